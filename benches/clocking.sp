@@ -1,0 +1,202 @@
+* Clocking testbench: receivers, divider and vote samplers
+
+.param period=250p
+.param period_fast=200p period_slow=400p
+* FB slips by sweep_step a cycle against CLK, so LATE sees one phase per cycle
+.param sweep_step=2p
+.csparam period=250p period_fast=200p period_slow=400p
+
+Vdd vdd 0 {vdd}
+
+* forwarded clock, 4.0 GHz
+V_clk clk_source 0 PULSE(0 {vdd} 0 20p 20p {period/2-20p} {period})
+V_clkb clkb_source 0 PULSE({vdd} 0 0 20p 20p {period/2-20p} {period})
+R_clk clk_source clk {50*res_scale}
+R_clkb clkb_source clkb {50*res_scale}
+X_rx_clk clk clki vdd 0 receiver
+X_rx_clkb clkb clkbi vdd 0 receiver
+Cw_clki clki 0 {cwire*cap_scale}
+Cw_clkbi clkbi 0 {cwire*cap_scale}
+
+* CLKI taps: line A and line S input stages, samplers
+X_line_a clki vdd line_a vdd 0 std_stage
+X_line_s clki vdd line_s vdd 0 std_stage
+X_samplers clki mid fb sq early_in harm late early vdd 0 vote_samplers
+
+* CLKBI taps: PFD reference stage, divider, dummy
+X_pfd_ref clkbi vdd pfd_ref vdd 0 std_stage
+X_div clkbi divclk vdd 0 tspc_div8
+X_dummy clkbi vdd dummy vdd 0 std_stage
+
+* first coarse element of a half-line, or its like, behind each input stage
+X_load_line_a 0 vdd line_a line_a_n INVx1_ASAP7_75t_R
+X_load_line_s 0 vdd line_s line_s_n INVx1_ASAP7_75t_R
+X_load_pfd_ref 0 vdd pfd_ref pfd_ref_n INVx1_ASAP7_75t_R
+X_load_dummy 0 vdd dummy dummy_n INVx1_ASAP7_75t_R
+Cw_line_a line_a 0 {cwire*cap_scale}
+Cw_line_s line_s 0 {cwire*cap_scale}
+Cw_pfd_ref pfd_ref 0 {cwire*cap_scale}
+Cw_dummy dummy 0 {cwire*cap_scale}
+Cw_line_a_n line_a_n 0 {cwire*cap_scale}
+Cw_line_s_n line_s_n 0 {cwire*cap_scale}
+Cw_pfd_ref_n pfd_ref_n 0 {cwire*cap_scale}
+Cw_dummy_n dummy_n 0 {cwire*cap_scale}
+
+* sampler inputs, each from a driver like a half-line output stage
+* MID is high every other cycle and EARLY_IN two cycles in four, both
+* changing half a period away from CLK rising.
+V_mid mid_source 0 PULSE(0 {vdd} {period/2} 20p 20p {period-20p} {2*period})
+V_early early_source 0 PULSE(0 {vdd} {period/2} 20p 20p {2*period-20p} {4*period})
+V_fb fb_source 0 PULSE(0 {vdd} {period/2-20*sweep_step} 20p 20p {period/2-20p} {period+sweep_step})
+V_sq sq_source 0 PULSE(0 {vdd} {period/4} 20p 20p {period/2-20p} {period})
+R_mid mid_source mid_in {50*res_scale}
+R_early early_source early_in_in {50*res_scale}
+R_fb fb_source fb_in {50*res_scale}
+R_sq sq_source sq_in {50*res_scale}
+X_drv_mid mid_in mid vdd 0 receiver
+X_drv_early early_in_in early_in vdd 0 receiver
+X_drv_fb fb_in fb vdd 0 receiver
+X_drv_sq sq_in sq vdd 0 receiver
+Cw_mid mid 0 {cwire*cap_scale}
+Cw_early_in early_in 0 {cwire*cap_scale}
+Cw_fb fb 0 {cwire*cap_scale}
+Cw_sq sq 0 {cwire*cap_scale}
+
+* controller inputs
+C_harm harm 0 {1f*cap_scale}
+C_late late 0 {1f*cap_scale}
+C_early early 0 {1f*cap_scale}
+C_divclk divclk 0 {1f*cap_scale}
+Cw_harm harm 0 {cwire*cap_scale}
+Cw_late late 0 {cwire*cap_scale}
+Cw_early early 0 {cwire*cap_scale}
+Cw_divclk divclk 0 {cwire*cap_scale}
+
+* divider at the ends of the clock range
+V_clkb_fast clkb_fast_source 0 PULSE({vdd} 0 0 20p 20p {period_fast/2-20p} {period_fast})
+R_clkb_fast clkb_fast_source clkb_fast {50*res_scale}
+X_rx_fast clkb_fast clkbi_fast vdd 0 receiver
+X_div_fast clkbi_fast divclk_fast vdd 0 tspc_div8
+Cw_clkbi_fast clkbi_fast 0 {cwire*cap_scale}
+C_divclk_fast divclk_fast 0 {1f*cap_scale}
+V_clkb_slow clkb_slow_source 0 PULSE({vdd} 0 0 20p 20p {period_slow/2-20p} {period_slow})
+R_clkb_slow clkb_slow_source clkb_slow {50*res_scale}
+X_rx_slow clkb_slow clkbi_slow vdd 0 receiver
+X_div_slow clkbi_slow divclk_slow vdd 0 tspc_div8
+Cw_clkbi_slow clkbi_slow 0 {cwire*cap_scale}
+C_divclk_slow divclk_slow 0 {1f*cap_scale}
+
+* The run starts from 0 V on every node because the divider's dynamic nodes
+* have no DC operating point. The fast divider starts from another state.
+.ic v(x_div_fast.x_div1.fb)={vdd} v(x_div_fast.x_div2.y)=0 v(x_div_fast.x_div3.fb)={vdd} v(x_div_fast.x_div3.x)={vdd}
+.tran 1p 12.5n uic
+
+.control
+set num_threads=1
+run
+let vh = 0.5*v(vdd)[0]
+
+* receiver delay, duty cycle and skew, averaged over four cycles from 5 ns
+let t_start = 5n - 0.25*period
+meas tran rx_rise trig v(clk) val=$&vh td=$&t_start rise=1 targ v(clki) val=$&vh td=$&t_start rise=1
+meas tran rx_fall trig v(clk) val=$&vh td=$&t_start fall=1 targ v(clki) val=$&vh td=$&t_start fall=1
+meas tran clki_rise_1 when v(clki)=$&vh rise=1 td=$&t_start
+meas tran clki_rise_5 when v(clki)=$&vh rise=5 td=$&t_start
+meas tran clki_fall_1 when v(clki)=$&vh fall=1 td=$&clki_rise_1
+meas tran clki_fall_5 when v(clki)=$&vh fall=5 td=$&clki_rise_1
+meas tran clkbi_rise_1 when v(clkbi)=$&vh rise=1 td=$&clki_rise_1
+meas tran clkbi_rise_5 when v(clkbi)=$&vh rise=5 td=$&clki_rise_1
+let high_time = (clki_fall_1 + clki_fall_5 - clki_rise_1 - clki_rise_5)/2
+let receiver_delay_ps = 1e12*(rx_rise + rx_fall)/2
+let receiver_duty_pct = 100*high_time/period
+let receiver_skew_ps = 1e12*((clkbi_rise_1 + clkbi_rise_5 - clki_rise_1 - clki_rise_5)/2 - period/2)
+echo "receiver_delay_ps = $&receiver_delay_ps"
+echo "receiver_duty_pct = $&receiver_duty_pct"
+echo "receiver_skew_ps = $&receiver_skew_ps"
+
+* divider period over two output cycles at each rate, and full swing
+meas tran div_rise_1 when v(divclk)=$&vh rise=1 td=4n
+meas tran div_rise_3 when v(divclk)=$&vh rise=3 td=4n
+meas tran div_high max v(divclk) from=4n to=12.5n
+meas tran div_low min v(divclk) from=4n to=12.5n
+let div_period_ps = 1e12*(div_rise_3 - div_rise_1)/2
+echo "div_period_ps = $&div_period_ps"
+let div_ok = abs(div_period_ps - 8e12*period) lt 1 & div_high gt 0.9*v(vdd)[0] & div_low lt 0.1*v(vdd)[0]
+meas tran fast_rise_1 when v(divclk_fast)=$&vh rise=1 td=4n
+meas tran fast_rise_4 when v(divclk_fast)=$&vh rise=4 td=4n
+meas tran fast_high max v(divclk_fast) from=4n to=12.5n
+meas tran fast_low min v(divclk_fast) from=4n to=12.5n
+let div_fast_period_ps = 1e12*(fast_rise_4 - fast_rise_1)/3
+echo "div_fast_period_ps = $&div_fast_period_ps"
+let div_fast_ok = abs(div_fast_period_ps - 8*1e12*period_fast) lt 1 & fast_high gt 0.9*v(vdd)[0] & fast_low lt 0.1*v(vdd)[0]
+meas tran slow_rise_1 when v(divclk_slow)=$&vh rise=1 td=4n
+meas tran slow_rise_2 when v(divclk_slow)=$&vh rise=2 td=4n
+meas tran slow_high max v(divclk_slow) from=4n to=12.5n
+meas tran slow_low min v(divclk_slow) from=4n to=12.5n
+let div_slow_period_ps = 1e12*(slow_rise_2 - slow_rise_1)
+echo "div_slow_period_ps = $&div_slow_period_ps"
+let div_slow_ok = abs(div_slow_period_ps - 8*1e12*period_slow) lt 1 & slow_high gt 0.9*v(vdd)[0] & slow_low lt 0.1*v(vdd)[0]
+echo "div_ok = $&div_ok"
+echo "div_fast_ok = $&div_fast_ok"
+echo "div_slow_ok = $&div_slow_ok"
+
+* LATE clock delay behind CLKI
+meas tran late_clock when v(x_samplers.clock_late)=$&vh rise=1 td=$&clki_rise_1
+meas tran sample_clock when v(x_samplers.clock)=$&vh rise=1 td=$&clki_rise_1
+let late_clock_ps = 1e12*(late_clock - clki_rise_1)
+let sample_clock_ps = 1e12*(sample_clock - clki_rise_1)
+echo "late_clock_ps = $&late_clock_ps"
+echo "sample_clock_ps = $&sample_clock_ps"
+
+* sampler function, cycle by cycle from 2.5 ns
+* Each vote is read 0.8 period after its CLKI edge, well after the flop and
+* before the next edge. FB's falling edge moves from about 20 ps before to 50 ps after
+* CLKI rising over the sweep, so LATE must step from 0 to 1 exactly once.
+let harm_errors = 0
+let early_errors = 0
+let harm_ones = 0
+let early_ones = 0
+let late_steps = 0
+let late_ones = 0
+let late_previous = 0
+let late_lag_previous = 0
+let late_threshold_ps = 1000
+let cycle = 10
+repeat 38
+  let t_from = (cycle - 0.25)*period
+  meas tran t_edge when v(clki)=$&vh rise=1 td=$&t_from
+  let t_vote = t_edge + 0.8*period
+  let t_fb_from = t_edge - 0.4*period
+  meas tran t_fb_fall when v(fb)=$&vh fall=1 td=$&t_fb_from
+  meas tran mid_level find v(mid) at=$&t_edge
+  meas tran early_level find v(early_in) at=$&t_edge
+  meas tran harm_level find v(harm) at=$&t_vote
+  meas tran early_vote find v(early) at=$&t_vote
+  meas tran late_level find v(late) at=$&t_vote
+  let mid_bit = mid_level gt vh
+  let early_bit = early_level gt vh
+  let late_bit = late_level gt vh
+  let harm_errors = harm_errors + ((harm_level gt vh) ne mid_bit)
+  let early_errors = early_errors + ((early_vote gt vh) ne early_bit)
+  let harm_ones = harm_ones + mid_bit
+  let early_ones = early_ones + early_bit
+  let late_lag = t_fb_fall - t_edge
+  if late_bit ne late_previous
+    let late_steps = late_steps + 1
+    let late_threshold_ps = 1e12*(late_lag + late_lag_previous)/2
+  end
+  let late_ones = late_ones + late_bit
+  let late_previous = late_bit
+  let late_lag_previous = late_lag
+  let cycle = cycle + 1
+end
+let harm_ok = harm_errors eq 0 & harm_ones ge 8 & harm_ones le 30
+let early_ok = early_errors eq 0 & early_ones ge 8 & early_ones le 30
+let late_ok = late_steps eq 1 & late_ones ge 3 & late_ones le 35
+echo "harm_ok = $&harm_ok"
+echo "early_ok = $&early_ok"
+echo "late_ok = $&late_ok"
+echo "late_threshold_ps = $&late_threshold_ps"
+.endc
+
+.end

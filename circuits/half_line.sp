@@ -1,0 +1,223 @@
+* Half-line: gated input, 16-element fold-back NAND/NOR coarse chain, switched-load fine stage
+.subckt half_line IN OUT GATE C0 C1 C2 C3 F0 F1 F2 F3 F4 F5 VDD VSS
+
+* input stage
+X_input IN GATE fwd0 VDD VSS std_stage
+
+* coarse chain
+* Elements alternate NAND and NOR so that every code change made while IN and
+* GATE are high moves no node of the chain, which keeps tracking updates glitch-free.
+X_e0 fwd0 fwd1 back1 back0 select_low0 select_high0 VDD VSS line_element_nand
+X_e1 fwd1 fwd2 back2 back1 select_low1_n select_high0_n VDD VSS line_element_nor
+X_e2 fwd2 fwd3 back3 back2 select_low2 select_high0 VDD VSS line_element_nand
+X_e3 fwd3 fwd4 back4 back3 select_low3_n select_high0_n VDD VSS line_element_nor
+X_e4 fwd4 fwd5 back5 back4 select_low0 select_high1 VDD VSS line_element_nand
+X_e5 fwd5 fwd6 back6 back5 select_low1_n select_high1_n VDD VSS line_element_nor
+X_e6 fwd6 fwd7 back7 back6 select_low2 select_high1 VDD VSS line_element_nand
+X_e7 fwd7 fwd8 back8 back7 select_low3_n select_high1_n VDD VSS line_element_nor
+X_e8 fwd8 fwd9 back9 back8 select_low0 select_high2 VDD VSS line_element_nand
+X_e9 fwd9 fwd10 back10 back9 select_low1_n select_high2_n VDD VSS line_element_nor
+X_e10 fwd10 fwd11 back11 back10 select_low2 select_high2 VDD VSS line_element_nand
+X_e11 fwd11 fwd12 back12 back11 select_low3_n select_high2_n VDD VSS line_element_nor
+X_e12 fwd12 fwd13 back13 back12 select_low0 select_high3 VDD VSS line_element_nand
+X_e13 fwd13 fwd14 back14 back13 select_low1_n select_high3_n VDD VSS line_element_nor
+X_e14 fwd14 fwd15 back15 back14 select_low2 select_high3 VDD VSS line_element_nand
+* last element turns back into a grounded input, the idle level of a NOR
+X_e15 fwd15 fwd16 VSS back15 select_low3_n select_high3_n VDD VSS line_element_nor
+
+* code inverters
+MP_c1 c1_n C1 VDD VDD pmos_rvt l=20n nfin=2
+MN_c1 c1_n C1 VSS VSS nmos_rvt l=20n nfin=2
+MP_c2 c2_n C2 VDD VDD pmos_rvt l=20n nfin=2
+MN_c2 c2_n C2 VSS VSS nmos_rvt l=20n nfin=2
+MP_c3 c3_n C3 VDD VDD pmos_rvt l=20n nfin=2
+MN_c3 c3_n C3 VSS VSS nmos_rvt l=20n nfin=2
+
+* low predecode, active high for NAND elements and active low for NOR elements
+* each line drives four turn gates, so the series devices get three fins
+X_low0 C1 C0 select_low0 VDD VSS line_nor2
+X_low2 c1_n C0 select_low2 VDD VSS line_nor2
+X_low1 c1_n C0 select_low1_n VDD VSS line_nand2
+X_low3 C1 C0 select_low3_n VDD VSS line_nand2
+
+* high predecode, both senses
+X_high0 C3 C2 select_high0 VDD VSS line_nor2
+X_high1 C3 c2_n select_high1 VDD VSS line_nor2
+X_high2 c3_n C2 select_high2 VDD VSS line_nor2
+X_high3 c3_n c2_n select_high3 VDD VSS line_nor2
+X_high0_n c3_n c2_n select_high0_n VDD VSS line_nand2
+X_high1_n c3_n C2 select_high1_n VDD VSS line_nand2
+X_high2_n C3 c2_n select_high2_n VDD VSS line_nand2
+X_high3_n C3 C2 select_high3_n VDD VSS line_nand2
+
+* fine stage
+* A p switch keeps its load on back0 through the falling edge that makes the
+* rising output, where an n switch would let go at VDD minus a threshold.
+MP_f0i f0_n F0 VDD VDD pmos_rvt l=20n nfin=1
+MN_f0i f0_n F0 VSS VSS nmos_rvt l=20n nfin=1
+MP_f1i f1_n F1 VDD VDD pmos_rvt l=20n nfin=1
+MN_f1i f1_n F1 VSS VSS nmos_rvt l=20n nfin=1
+MP_f2i f2_n F2 VDD VDD pmos_rvt l=20n nfin=1
+MN_f2i f2_n F2 VSS VSS nmos_rvt l=20n nfin=1
+* larger switch gates get stronger inverters to keep the code settling short
+MP_f3i f3_n F3 VDD VDD pmos_rvt l=20n nfin=2
+MN_f3i f3_n F3 VSS VSS nmos_rvt l=20n nfin=2
+MP_f4i f4_n F4 VDD VDD pmos_rvt l=20n nfin=3
+MN_f4i f4_n F4 VSS VSS nmos_rvt l=20n nfin=3
+MP_f5i f5_n F5 VDD VDD pmos_rvt l=20n nfin=4
+MN_f5i f5_n F5 VSS VSS nmos_rvt l=20n nfin=4
+* binary weights, switch and load scaled together
+MP_f0 back0 f0_n load0 VDD pmos_rvt l=20n nfin=1
+MN_f0c VSS load0 VSS VSS nmos_rvt l=20n nfin=1
+MP_f1 back0 f1_n load1 VDD pmos_rvt l=20n nfin=2
+MN_f1c VSS load1 VSS VSS nmos_rvt l=20n nfin=2
+MP_f2 back0 f2_n load2 VDD pmos_rvt l=20n nfin=4
+MN_f2c VSS load2 VSS VSS nmos_rvt l=20n nfin=4
+MP_f3 back0 f3_n load3 VDD pmos_rvt l=20n nfin=8
+MN_f3c VSS load3 VSS VSS nmos_rvt l=20n nfin=8
+MP_f4 back0 f4_n load4 VDD pmos_rvt l=20n nfin=16
+MN_f4c VSS load4 VSS VSS nmos_rvt l=20n nfin=16
+MP_f5 back0 f5_n load5 VDD pmos_rvt l=20n nfin=32
+MN_f5c VSS load5 VSS VSS nmos_rvt l=20n nfin=32
+
+* output stage
+* NOR with the inverted GATE, so that OUT stays low while a gated line is recoded
+MP_g gate_n GATE VDD VDD pmos_rvt l=20n nfin=1
+MN_g gate_n GATE VSS VSS nmos_rvt l=20n nfin=1
+* the GATE-side p device is static, so it is made wide to leave the stack to back0
+MP_out1 out_stack gate_n VDD VDD pmos_rvt l=20n nfin=6
+MP_out2 OUT back0 out_stack VDD pmos_rvt l=20n nfin=4
+MN_out1 OUT back0 VSS VSS nmos_rvt l=20n nfin=3
+* holds OUT low while gated, speed not needed
+MN_out2 OUT gate_n VSS VSS nmos_rvt l=20n nfin=1
+
+* wire
+Cw_fwd0 fwd0 VSS {cwire*cap_scale}
+Cw_fwd1 fwd1 VSS {cwire*cap_scale}
+Cw_fwd2 fwd2 VSS {cwire*cap_scale}
+Cw_fwd3 fwd3 VSS {cwire*cap_scale}
+Cw_fwd4 fwd4 VSS {cwire*cap_scale}
+Cw_fwd5 fwd5 VSS {cwire*cap_scale}
+Cw_fwd6 fwd6 VSS {cwire*cap_scale}
+Cw_fwd7 fwd7 VSS {cwire*cap_scale}
+Cw_fwd8 fwd8 VSS {cwire*cap_scale}
+Cw_fwd9 fwd9 VSS {cwire*cap_scale}
+Cw_fwd10 fwd10 VSS {cwire*cap_scale}
+Cw_fwd11 fwd11 VSS {cwire*cap_scale}
+Cw_fwd12 fwd12 VSS {cwire*cap_scale}
+Cw_fwd13 fwd13 VSS {cwire*cap_scale}
+Cw_fwd14 fwd14 VSS {cwire*cap_scale}
+Cw_fwd15 fwd15 VSS {cwire*cap_scale}
+Cw_fwd16 fwd16 VSS {cwire*cap_scale}
+Cw_back0 back0 VSS {cwire*cap_scale}
+Cw_back1 back1 VSS {cwire*cap_scale}
+Cw_back2 back2 VSS {cwire*cap_scale}
+Cw_back3 back3 VSS {cwire*cap_scale}
+Cw_back4 back4 VSS {cwire*cap_scale}
+Cw_back5 back5 VSS {cwire*cap_scale}
+Cw_back6 back6 VSS {cwire*cap_scale}
+Cw_back7 back7 VSS {cwire*cap_scale}
+Cw_back8 back8 VSS {cwire*cap_scale}
+Cw_back9 back9 VSS {cwire*cap_scale}
+Cw_back10 back10 VSS {cwire*cap_scale}
+Cw_back11 back11 VSS {cwire*cap_scale}
+Cw_back12 back12 VSS {cwire*cap_scale}
+Cw_back13 back13 VSS {cwire*cap_scale}
+Cw_back14 back14 VSS {cwire*cap_scale}
+Cw_back15 back15 VSS {cwire*cap_scale}
+Cw_c1_n c1_n VSS {cwire*cap_scale}
+Cw_c2_n c2_n VSS {cwire*cap_scale}
+Cw_c3_n c3_n VSS {cwire*cap_scale}
+Cw_select_low0 select_low0 VSS {cwire*cap_scale}
+Cw_select_low2 select_low2 VSS {cwire*cap_scale}
+Cw_select_low1_n select_low1_n VSS {cwire*cap_scale}
+Cw_select_low3_n select_low3_n VSS {cwire*cap_scale}
+Cw_select_high0 select_high0 VSS {cwire*cap_scale}
+Cw_select_high1 select_high1 VSS {cwire*cap_scale}
+Cw_select_high2 select_high2 VSS {cwire*cap_scale}
+Cw_select_high3 select_high3 VSS {cwire*cap_scale}
+Cw_select_high0_n select_high0_n VSS {cwire*cap_scale}
+Cw_select_high1_n select_high1_n VSS {cwire*cap_scale}
+Cw_select_high2_n select_high2_n VSS {cwire*cap_scale}
+Cw_select_high3_n select_high3_n VSS {cwire*cap_scale}
+Cw_f0_n f0_n VSS {cwire*cap_scale}
+Cw_f1_n f1_n VSS {cwire*cap_scale}
+Cw_f2_n f2_n VSS {cwire*cap_scale}
+Cw_f3_n f3_n VSS {cwire*cap_scale}
+Cw_f4_n f4_n VSS {cwire*cap_scale}
+Cw_f5_n f5_n VSS {cwire*cap_scale}
+Cw_load0 load0 VSS {cwire*cap_scale}
+Cw_load1 load1 VSS {cwire*cap_scale}
+Cw_load2 load2 VSS {cwire*cap_scale}
+Cw_load3 load3 VSS {cwire*cap_scale}
+Cw_load4 load4 VSS {cwire*cap_scale}
+Cw_load5 load5 VSS {cwire*cap_scale}
+Cw_gate_n gate_n VSS {cwire*cap_scale}
+Cw_out_stack out_stack VSS {cwire*cap_scale}
+.ends half_line
+
+* Coarse element, NAND type: forward inverter, NAND3 turn, NAND2 return
+.subckt line_element_nand FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
+* forward stage
+MP_fwd FWD_OUT FWD_IN VDD VDD pmos_rvt l=20n nfin=1
+MN_fwd FWD_OUT FWD_IN VSS VSS nmos_rvt l=20n nfin=1
+* turn gate, selects at the bottom of the stack so that the inner nodes sit discharged
+MN_turn1 turn FWD_IN turn_s1 VSS nmos_rvt l=20n nfin=2
+MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_rvt l=20n nfin=2
+MN_turn3 turn_s2 SEL_B VSS VSS nmos_rvt l=20n nfin=2
+MP_turn1 turn FWD_IN VDD VDD pmos_rvt l=20n nfin=1
+MP_turn2 turn SEL_A VDD VDD pmos_rvt l=20n nfin=1
+MP_turn3 turn SEL_B VDD VDD pmos_rvt l=20n nfin=1
+* return gate, two-fin stack against one-fin pull-ups for equal edges
+MN_back1 BACK_OUT BACK_IN back_s VSS nmos_rvt l=20n nfin=2
+MN_back2 back_s turn VSS VSS nmos_rvt l=20n nfin=2
+MP_back1 BACK_OUT BACK_IN VDD VDD pmos_rvt l=20n nfin=1
+MP_back2 BACK_OUT turn VDD VDD pmos_rvt l=20n nfin=1
+Cw_turn turn VSS {cwire*cap_scale}
+Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
+Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
+Cw_back_s back_s VSS {cwire*cap_scale}
+.ends line_element_nand
+
+* Coarse element, NOR type: the dual of line_element_nand
+.subckt line_element_nor FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
+* forward stage
+MP_fwd FWD_OUT FWD_IN VDD VDD pmos_rvt l=20n nfin=1
+MN_fwd FWD_OUT FWD_IN VSS VSS nmos_rvt l=20n nfin=1
+* turn gate, selects at the top of the stack so that the inner nodes sit charged
+MP_turn1 turn FWD_IN turn_s1 VDD pmos_rvt l=20n nfin=2
+MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_rvt l=20n nfin=2
+MP_turn3 turn_s2 SEL_B VDD VDD pmos_rvt l=20n nfin=2
+MN_turn1 turn FWD_IN VSS VSS nmos_rvt l=20n nfin=1
+MN_turn2 turn SEL_A VSS VSS nmos_rvt l=20n nfin=1
+MN_turn3 turn SEL_B VSS VSS nmos_rvt l=20n nfin=1
+* return gate, two-fin stack against one-fin pull-downs for equal edges
+MP_back1 BACK_OUT BACK_IN back_s VDD pmos_rvt l=20n nfin=2
+MP_back2 back_s turn VDD VDD pmos_rvt l=20n nfin=2
+MN_back1 BACK_OUT BACK_IN VSS VSS nmos_rvt l=20n nfin=1
+MN_back2 BACK_OUT turn VSS VSS nmos_rvt l=20n nfin=1
+Cw_turn turn VSS {cwire*cap_scale}
+Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
+Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
+Cw_back_s back_s VSS {cwire*cap_scale}
+.ends line_element_nor
+
+* Predecode NOR2
+.subckt line_nor2 A B Y VDD VSS
+* series pull-up gets the extra fin
+MP_a y_s A VDD VDD pmos_rvt l=20n nfin=3
+MP_b Y B y_s VDD pmos_rvt l=20n nfin=3
+MN_a Y A VSS VSS nmos_rvt l=20n nfin=2
+MN_b Y B VSS VSS nmos_rvt l=20n nfin=2
+Cw_y_s y_s VSS {cwire*cap_scale}
+.ends line_nor2
+
+* Predecode NAND2
+.subckt line_nand2 A B Y VDD VSS
+* series pull-down gets the extra fin
+MN_a Y A y_s VSS nmos_rvt l=20n nfin=3
+MN_b y_s B VSS VSS nmos_rvt l=20n nfin=3
+MP_a Y A VDD VDD pmos_rvt l=20n nfin=2
+MP_b Y B VDD VDD pmos_rvt l=20n nfin=2
+Cw_y_s y_s VSS {cwire*cap_scale}
+.ends line_nand2

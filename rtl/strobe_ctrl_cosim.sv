@@ -1,0 +1,58 @@
+// Controller with one input and one output vector, for ngspice d_cosim
+
+`timescale 1ps / 1ps
+
+// The shim hands the first node of the A-device list to the leftmost bit, so
+// both vectors are declared ascending and bit i is the i-th node in the list.
+/* verilator lint_off ASCRANGE */
+module strobe_ctrl_cosim (
+    input  wire [0:15] from_spice,
+    output wire [0:15] to_spice
+);
+/* verilator lint_on ASCRANGE */
+
+  // Input order: divclk early harm late rst_n preset pc0..pc9
+  wire       divclk = from_spice[0];
+  wire       early  = from_spice[1];
+  wire       harm   = from_spice[2];
+  wire       late   = from_spice[3];
+  wire       rst_n  = from_spice[4];
+  wire       preset = from_spice[5];
+  wire [9:0] preset_code;
+
+  wire [9:0] code;
+  wire       update, gate, lock;
+  wire [2:0] state;
+
+  genvar bit_index;
+  generate
+    for (bit_index = 0; bit_index < 10; bit_index = bit_index + 1) begin : g_bits
+      assign preset_code[bit_index] = from_spice[6 + bit_index];
+      assign to_spice[bit_index]    = code[bit_index];
+    end
+  endgenerate
+
+  // Output order: code0..code9 update gate lock state0 state1 state2
+  assign to_spice[10] = update;
+  assign to_spice[11] = gate;
+  assign to_spice[12] = lock;
+  assign to_spice[13] = state[0];
+  assign to_spice[14] = state[1];
+  assign to_spice[15] = state[2];
+
+  strobe_ctrl controller (
+      .clk(divclk),
+      .rst_n(rst_n),
+      .early(early),
+      .harm(harm),
+      .late(late),
+      .preset(preset),
+      .preset_code(preset_code),
+      .code(code),
+      .update(update),
+      .gate(gate),
+      .lock(lock),
+      .state(state)
+  );
+
+endmodule

@@ -1,0 +1,89 @@
+"""Half-line delay against code at one corner, and the code that gives a wanted delay."""
+
+import math
+
+import numpy as np
+
+import spicerun
+
+COARSE_CODES = 16
+FINE_CODES = 64
+
+
+def deck(header, netlist, vdd, rate, points):
+    """A deck that measures the rising-edge delay of one loaded half-line at each (coarse, fine) point."""
+    period = 1 / rate
+    lines = [
+        "* half-line delay table",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "Vdd vdd 0 {vdd}",
+        f"Vclk clk_source 0 pulse(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+        "Rclk clk_source clk_pad {50*res_scale}",
+        "X_receive clk_pad line_in vdd 0 receiver",
+        "X_line line_in line_out gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line",
+        "X_next line_out vdd next_out vdd 0 std_stage",
+        "X_clock_stage line_out vdd clock_out vdd 0 std_stage",
+        "X_flop 0 vdd line_in line_out flop_out DFFHQNx1_ASAP7_75t_R",
+        "X_rate_dummy line_in vdd rate_out vdd 0 std_stage",
+        "Cw_in line_in 0 {cwire*cap_scale}",
+        "Cw_out line_out 0 {cwire*cap_scale}",
+        "Cw_next next_out 0 {cwire*cap_scale}",
+        "Cw_clock clock_out 0 {cwire*cap_scale}",
+        "Cw_flop flop_out 0 {cwire*cap_scale}",
+        "Cw_rate rate_out 0 {cwire*cap_scale}",
+        "Vgate gate 0 {vdd}",
+    ]
+    lines += [f"Vc{bit} c{bit} 0 0" for bit in range(4)] + [f"Vf{bit} f{bit} 0 0" for bit in range(6)]
+    lines += [".options method=trap", ".control", "set noaskquit"]
+    for coarse, fine in points:
+        for bit in range(4):
+            lines.append(f"alter Vc{bit} dc = {vdd if coarse >> bit & 1 else 0}")
+        for bit in range(6):
+            lines.append(f"alter Vf{bit} dc = {vdd if fine >> bit & 1 else 0}")
+        lines += [
+            f"tran 0.5p {6 * period:.6g} 0 1p",
+            f"meas tran delay trig v(line_in) val={vdd / 2} rise=5 targ v(line_out) val={vdd / 2} rise=5",
+            f"echo LINEPOINT {coarse} {fine} $&delay",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(env, rate, points, name="line_table"):
+    text = spicerun.run(deck(env["header"], env["netlist"], env["vdd"], rate, points), env["folder"], name, minutes=20)
+    rows = spicerun.echoed(text, "LINEPOINT")
+    found = {(int(row[0]), int(row[1])): row[2] for row in rows if len(row) == 3}
+    missing = [point for point in points if point not in found]
+    if missing or any(not math.isfinite(value) or value <= 0 for value in found.values()):
+        raise spicerun.SpiceError(f"line table: no delay measured at {missing or 'a point'}")
+    return found
+
+
+def pick_code(coarse_delays, fine_span, wanted):
+    """The (coarse, fine) code whose delay lies nearest wanted, from the delays at fine 0 and the fine span of each coarse.
+
+    coarse_delays[c] is the delay at (c, 0); fine_span[c] is the delay at (c, 63) less that at (c, 0).
+    """
+    coarse_delays = np.asarray(coarse_delays, float)
+    fine_span = np.asarray(fine_span, float)
+    if coarse_delays.size != COARSE_CODES or fine_span.size != COARSE_CODES:
+        raise ValueError("a line table needs all sixteen coarse codes")
+    if np.any(np.diff(coarse_delays) <= 0) or np.any(fine_span <= 0):
+        raise ValueError("the line table is not monotonic")
+    if not coarse_delays[0] <= wanted <= coarse_delays[-1] + fine_span[-1]:
+        raise ValueError(f"{wanted * 1e12:.1f} ps lies outside the line's range")
+    best = None
+    for coarse in range(COARSE_CODES):
+        lsb = fine_span[coarse] / (FINE_CODES - 1)
+        fine = int(round((wanted - coarse_delays[coarse]) / lsb))
+        if 0 <= fine < FINE_CODES:
+            miss = abs(coarse_delays[coarse] + fine * lsb - wanted)
+            # prefer a code with fine headroom on both sides
+            key = (miss > lsb, abs(fine - FINE_CODES // 2), miss)
+            if best is None or key < best[0]:
+                best = (key, coarse, fine)
+    if best is None:
+        raise ValueError("no code reaches the wanted delay")
+    return best[1], best[2]

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Closed loop on transistors: the whole analog core with the controller in d_cosim, at one corner."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line_table  # noqa: E402
+import loop_measure  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RATE = 4.0e9
+PHASE_STEP = 4e-12
+DIVIDE = 8
+PRESET_NS = 4.0
+STEP_NS = 10.0
+# votes after the step's updates: four reversals, four votes held in lock, and spare
+VOTES_AFTER_ARRIVAL = 14
+MAX_STEP = 2e-12
+EDGE = 20e-12
+
+
+def preset_code(env):
+    """Code that puts the master at T/2 plus the phase step, from this corner's own line table."""
+    points = [(coarse, 0) for coarse in range(16)]
+    table = line_table.measure(env, RATE, points, "line_coarse")
+    coarse_delays = [table[(coarse, 0)] for coarse in range(16)]
+    wanted = (0.5 / RATE + PHASE_STEP) / 2
+    near = int(np.argmin([abs(delay - wanted) if delay <= wanted else 1 for delay in coarse_delays]))
+    near = max(0, min(near, 14))
+    span_points = [(near, 63), (near + 1, 63)]
+    spans = line_table.measure(env, RATE, span_points, "line_fine")
+    fine_span = [np.nan] * 16
+    for coarse in (near, near + 1):
+        fine_span[coarse] = spans[(coarse, 63)] - table[(coarse, 0)]
+    # coarse codes that were not spanned borrow the nearest span; only the chosen pair decides the code
+    known = np.array([span if math.isfinite(span) else fine_span[near] for span in fine_span])
+    coarse, fine = line_table.pick_code(coarse_delays, known, wanted)
+    lsb = known[coarse] / 63
+    return coarse, fine, lsb, coarse_delays
+
+
+def clock_sources(period, stop, step_at):
+    """CLK as a pulse, CLKB as a PWL that sits PHASE_STEP late until step_at and exactly T/2 after."""
+    clk = f"Vclk clk_source 0 pulse(0 {{vdd}} 0 {EDGE:.6g} {EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})"
+    points, cycle = [], 0
+    while cycle * period < stop + period:
+        start = cycle * period + period / 2 + (PHASE_STEP if cycle * period + period / 2 < step_at else 0)
+        points += [(start, 0), (start + EDGE, 1), (start + period / 2, 1), (start + period / 2 + EDGE, 0)]
+        cycle += 1
+    text = " ".join(f"{time:.6g} {{{level}*vdd}}" if level else f"{time:.6g} 0" for time, level in [(0, 0)] + points)
+    return clk, f"Vclkb clkb_source 0 pwl({text})"
+
+
+def controller_lines(coarse, fine):
+    code = coarse << 6 | fine
+    lines = [
+        "* controller in d_cosim, fed and read through bridges",
+        "Vrst rst_n_a 0 {vdd}",
+        f"Vpreset preset_a 0 pwl(0 {{vdd}} {PRESET_NS}n {{vdd}} {PRESET_NS + 0.02}n 0)",
+    ]
+    lines += [f"Vpc{bit} pc{bit}_a 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]
+    inputs = "divclk early harm late rst_n_a preset_a " + " ".join(f"pc{bit}_a" for bit in range(10))
+    digital_in = "d_divclk d_early d_harm d_late d_rst_n d_preset " + " ".join(f"d_pc{bit}" for bit in range(10))
+    outputs = " ".join(f"d_code{bit}" for bit in range(10)) + " d_update d_gate d_lock d_state0 d_state1 d_state2"
+    analog_out = " ".join(f"code{bit}" for bit in range(10)) + " update gate lock state0 state1 state2"
+    lines += [
+        f"A_in [{inputs}] [{digital_in}] to_logic",
+        f"A_ctrl [{digital_in}] [{outputs}] null controller",
+        f"A_out [{outputs}] [{analog_out}] to_core",
+        ".model to_logic adc_bridge(in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1p fall_delay=1p)",
+        ".model to_core dac_bridge(out_low=0 out_high={vdd} out_undef={vdd*0.5} input_load=1f t_rise=15p t_fall=15p)",
+        # ngspice lowers the case of sim_args, so the controller is linked into the run folder
+        '.model controller d_cosim(simulation="ivlng" sim_args=["controller.vvp"] delay=20p)',
+    ]
+    return lines
+
+
+def loop_deck(env, coarse, fine, stop):
+    period = 1 / RATE
+    clk, clkb = clock_sources(period, stop, STEP_NS * 1e-9)
+    core_pins = " ".join(f"code{bit}" for bit in range(10))
+    lines = [
+        "* closed loop",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f'.include "{ROOT / "benches/strobe_load.sp"}"',
+        "Vdd vdd 0 {vdd}",
+        "Vddl vddl 0 {vdd}",
+        clk,
+        clkb,
+        "Rclk clk_source clk_pad {50*res_scale}",
+        "Rclkb clkb_source clkb_pad {50*res_scale}",
+        f"X_core clk_pad clkb_pad {core_pins} update gate strobe divclk early harm late vdd 0 dll_core",
+        "X_load strobe vddl 0 strobe_load",
+        *controller_lines(coarse, fine),
+        ".options method=trap",
+        ".control",
+        "set noaskquit",
+        "save v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) v(divclk) "
+        "v(lock) v(update) v(gate) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
+        f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loop_waves.txt v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) "
+        "v(divclk) v(lock) v(update) v(gate) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    env = spicerun.environment()
+    controller = ROOT / "build/rtl/strobe_ctrl_cosim.vvp"
+    if not controller.is_file():
+        raise spicerun.SpiceError(f"{controller} is not built; run make")
+    link = env["folder"] / "controller.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(controller)
+    coarse, fine, lsb, coarse_delays = preset_code(env)
+    updates_expected = math.ceil(PHASE_STEP / (2 * lsb))
+    divclk_period = DIVIDE / RATE
+    stop = STEP_NS * 1e-9 + (updates_expected + VOTES_AFTER_ARRIVAL) * divclk_period
+    spicerun.run(loop_deck(env, coarse, fine, stop), env["folder"], "loop", minutes=80)
+    waves = loop_measure.load(env["folder"] / "loop_waves.txt", stop)
+    result = loop_measure.analyse(waves, env["vdd"], RATE, STEP_NS * 1e-9, lsb, DIVIDE)
+    result |= {"preset_coarse": coarse, "preset_fine": fine, "fine_lsb_ps": lsb * 1e12,
+               "simulated_ns": stop * 1e9, "updates_expected": updates_expected}
+    (env["folder"] / "loop_result.json").write_text(json.dumps(result, indent=1))
+    loop_measure.write_trace(waves, env["vdd"], RATE, env["folder"] / "loop_trace.csv")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, loop_measure.MeasureError, ValueError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,168 @@
+"""Controller benches in Icarus and the d_cosim smoke deck in ngspice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "rtl"
+CONTROLLER = ["rtl/strobe_ctrl.sv"]
+COSIM = "build/rtl/strobe_ctrl_cosim.vvp"
+
+CTRL_CASES = ["reset", "preset", "vote_rule", "reentry", "code_ends", "lock_detect", "lock_window", "loss",
+              "unknown_outputs"]
+LOOP_CASES = ["step_tt", "step_ss", "step_ff", "step_in_lock_ff", "step_in_lock_tt", "step_in_lock_ss",
+              "cross_up_tt", "cross_down_tt", "cross_up_ss", "cross_down_ff", "dither_tt"]
+
+SUMMARY = re.compile(r"^(\w+): (\d+) passed, (\d+) failed$")
+
+
+class BenchError(RuntimeError):
+    """A bench or deck whose output does not show a clean pass."""
+
+
+def case_counts(text, cases):
+    """Per-case (passed, failed) from a bench's summary lines; every case and the total must be there."""
+    counts = {}
+    for line in text.splitlines():
+        if found := SUMMARY.match(line.strip()):
+            counts[found.group(1)] = (int(found.group(2)), int(found.group(3)))
+    missing = [name for name in cases + ["total"] if name not in counts]
+    if missing:
+        raise BenchError(f"no summary for {', '.join(missing)}")
+    for name in cases:
+        if counts[name][0] + counts[name][1] == 0:
+            raise BenchError(f"case {name} ran no check")
+    if sum(counts[name][0] for name in cases) != counts["total"][0]:
+        raise BenchError("case counts do not add up to the total")
+    return counts
+
+
+def smoke_rows(text):
+    """Rows (time, code, state, update, gate, lock) that the smoke deck echoed, all as integers but time."""
+    if "smoke_done" not in text:
+        raise BenchError("smoke deck did not finish")
+    if re.search(r"(?im)^\s*(error|fatal)\b", text):
+        raise BenchError("ngspice reported an error")
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "smoke":
+            continue
+        if len(words) != 7:
+            raise BenchError(f"unreadable smoke line: {line.strip()}")
+        try:
+            rows.append((float(words[1]), *(int(round(float(word))) for word in words[2:])))
+        except ValueError:
+            raise BenchError(f"unreadable smoke line: {line.strip()}") from None
+    if not rows:
+        raise BenchError("smoke deck printed no rows")
+    return rows
+
+
+def run(command, **options):
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300, **options)
+    text = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise BenchError(f"{' '.join(command)} exited {done.returncode}:\n{text}")
+    return text
+
+
+def build(top, sources, output):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    run(["iverilog", "-g2012", "-Wall", "-o", str(output), "-s", top, *sources])
+
+
+def bench(name, cases):
+    vvp = BUILD / f"{name}.vvp"
+    build(name, CONTROLLER + [f"tests/rtl/{name}.sv"], vvp)
+    text = run(["vvp", "-n", str(vvp)])
+    counts = case_counts(text, cases)
+    failures = [f"{case}: {counts[case][1]} failed" for case in cases if counts[case][1]]
+    assert not failures and "FAIL" not in text, text
+
+
+# Parsers
+
+
+def test_case_counts_reads_every_case():
+    text = "FAIL at 3 ps\nreset: 4 passed, 0 failed\nloss: 2 passed, 1 failed\ntotal: 6 passed, 1 failed\n"
+    counts = case_counts(text, ["reset", "loss"])
+    assert counts["reset"] == (4, 0)
+    assert counts["loss"] == (2, 1)
+
+
+def test_case_counts_fails_on_a_missing_case():
+    with pytest.raises(BenchError):
+        case_counts("reset: 4 passed, 0 failed\ntotal: 4 passed, 0 failed\n", ["reset", "loss"])
+
+
+def test_case_counts_fails_on_a_case_with_no_check():
+    with pytest.raises(BenchError):
+        case_counts("reset: 0 passed, 0 failed\ntotal: 0 passed, 0 failed\n", ["reset"])
+
+
+def test_case_counts_fails_on_garbled_output():
+    with pytest.raises(BenchError):
+        case_counts("reset: four passed\n", ["reset"])
+
+
+def test_smoke_rows_known_answer():
+    text = "smoke 1E-09 252 3 1 0 0\nsmoke 2E-09 274 4 0 1 1\nsmoke_done\n"
+    assert smoke_rows(text) == [(1e-9, 252, 3, 1, 0, 0), (2e-9, 274, 4, 0, 1, 1)]
+
+
+@pytest.mark.parametrize("text", [
+    "smoke 1E-09 252 3 1 0 0\n",
+    "smoke 1E-09 252 3 1 0\nsmoke_done\n",
+    "smoke 1E-09 2x2 3 1 0 0\nsmoke_done\n",
+    "Error: no such vector\nsmoke 1E-09 252 3 1 0 0\nsmoke_done\n",
+    "smoke_done\n",
+])
+def test_smoke_rows_fail_on_bad_output(text):
+    with pytest.raises(BenchError):
+        smoke_rows(text)
+
+
+# Benches
+
+
+def test_controller_bench():
+    bench("tb_ctrl", CTRL_CASES)
+
+
+def test_closed_loop_bench():
+    bench("tb_loop", LOOP_CASES)
+
+
+# Samples at even nanoseconds from 12 ns, one a DIVCLK cycle: (code, state, lock)
+SMOKE_EXPECTED = [
+    (252, 3, 0), (252, 3, 0), (253, 3, 0), (254, 3, 0), (255, 3, 0), (254, 3, 0), (255, 3, 0), (274, 3, 0),
+    (275, 3, 0), (276, 3, 0), (275, 3, 0), (276, 4, 1), (275, 4, 1), (276, 4, 1), (275, 4, 1), (276, 4, 1),
+    (275, 4, 1), (274, 3, 0), (273, 3, 0), (274, 3, 0),
+]
+
+
+def test_cosim_smoke(tmp_path):
+    build("strobe_ctrl_cosim", CONTROLLER + ["rtl/strobe_ctrl_cosim.sv"], ROOT / COSIM)
+    # a private HOME keeps any user .spiceinit out of the run
+    text = run(["ngspice", "-b", "tests/cases/cosim_smoke.sp"], env=os.environ | {"HOME": str(tmp_path)})
+    rows = {round(row[0] * 1e9, 3): row[1:] for row in smoke_rows(text)}
+
+    for time in (0.0, 2.0, 4.0):
+        assert rows[time] == (0, 0, 0, 0, 0), f"reset outputs at {time} ns"
+    for time in (6.0, 8.0, 10.0):
+        code, state, _, gate, lock = rows[time]
+        assert (code, state, gate, lock) == (252, 3, 0, 0), f"preset at {time} ns"
+
+    previous_code, previous_update = rows[10.0][0], rows[10.0][2]
+    for index, (code, state, lock) in enumerate(SMOKE_EXPECTED):
+        time = 12.0 + 2 * index
+        seen_code, seen_state, update, gate, seen_lock = rows[time]
+        assert (seen_code, seen_state, seen_lock) == (code, state, lock), f"at {time} ns"
+        assert gate == 1, f"gate at {time} ns"
+        assert (update != previous_update) == (code != previous_code), f"update toggle at {time} ns"
+        previous_code, previous_update = code, update
