@@ -96,7 +96,7 @@ set num_threads=1
 run
 let vh = 0.5*v(vdd)[0]
 
-* receiver delay, duty cycle and skew, averaged over four cycles from 5 ns
+* receiver delay, duty cycle and skew, from the first and fifth cycles after 5 ns
 let t_start = 5n - 0.25*period
 meas tran rx_rise trig v(clk) val=$&vh td=$&t_start rise=1 targ v(clki) val=$&vh td=$&t_start rise=1
 meas tran rx_fall trig v(clk) val=$&vh td=$&t_start fall=1 targ v(clki) val=$&vh td=$&t_start fall=1
@@ -109,12 +109,13 @@ meas tran clkbi_rise_5 when v(clkbi)=$&vh rise=5 td=$&clki_rise_1
 let high_time = (clki_fall_1 + clki_fall_5 - clki_rise_1 - clki_rise_5)/2
 let receiver_delay_ps = 1e12*(rx_rise + rx_fall)/2
 let receiver_duty_pct = 100*high_time/period
-let receiver_skew_ps = 1e12*((clkbi_rise_1 + clkbi_rise_5 - clki_rise_1 - clki_rise_5)/2 - period/2)
+* rounded to 1 fs so that a zero skew doesn't print as a tiny number without its prefix
+let receiver_skew_ps = 1e-3*floor(1e15*((clkbi_rise_1 + clkbi_rise_5 - clki_rise_1 - clki_rise_5)/2 - period/2) + 0.5)
 echo "receiver_delay_ps = $&receiver_delay_ps"
 echo "receiver_duty_pct = $&receiver_duty_pct"
 echo "receiver_skew_ps = $&receiver_skew_ps"
 
-* divider period over two output cycles at each rate, and full swing
+* divider period and swing at each rate
 meas tran div_rise_1 when v(divclk)=$&vh rise=1 td=4n
 meas tran div_rise_3 when v(divclk)=$&vh rise=3 td=4n
 meas tran div_high max v(divclk) from=4n to=12.5n
@@ -140,12 +141,12 @@ echo "div_ok = $&div_ok"
 echo "div_fast_ok = $&div_fast_ok"
 echo "div_slow_ok = $&div_slow_ok"
 
-* LATE clock delay behind CLKI
+* flop clocks behind CLKI
 meas tran late_clock when v(x_samplers.clock_late)=$&vh rise=1 td=$&clki_rise_1
 meas tran sample_clock when v(x_samplers.clock)=$&vh rise=1 td=$&clki_rise_1
-let late_clock_ps = 1e12*(late_clock - clki_rise_1)
+let late_delay_ps = 1e12*(late_clock - clki_rise_1)
 let sample_clock_ps = 1e12*(sample_clock - clki_rise_1)
-echo "late_clock_ps = $&late_clock_ps"
+echo "late_delay_ps = $&late_delay_ps"
 echo "sample_clock_ps = $&sample_clock_ps"
 
 * sampler function, cycle by cycle from 2.5 ns

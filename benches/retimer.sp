@@ -8,7 +8,8 @@
 .csparam t_load2={t_load2}
 .csparam t_stop={t_stop}
 
-* The supply ramps up with GATE low, as at power-up, so the latches start from no stored code.
+* The supply ramps up with GATE low, as at power-up. This also skips the DC
+* operating point, which ngspice does not find at ff with the supply already on.
 Vdd vdd 0 PWL(0 0 100p {vdd})
 
 * MID and FB, FB a quarter period late

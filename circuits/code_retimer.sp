@@ -5,6 +5,7 @@
 * clock inputs
 XMID MID VDD midb VDD VSS std_stage
 XFB FB VDD fbb VDD VSS std_stage
+* one fin, to keep midb light for the enable path
 MP_CK midclk midb VDD VDD pmos_lvt l=20n nfin=1
 MN_CK midclk midb VSS VSS nmos_lvt l=20n nfin=1
 
@@ -153,12 +154,13 @@ Cw_qb_n8 qb_n8 VSS {cwire*cap_scale}
 Cw_qb_n9 qb_n9 VSS {cwire*cap_scale}
 .ends code_retimer
 
-* Positive-edge TSPC flop, minimum size, with a static hold while CK is low
+* Positive-edge TSPC flop with a static hold while CK is low
 .subckt retimer_tspc D CK CKB Q QN VDD VSS
 MP1 p1 D VDD VDD pmos_lvt l=20n nfin=1
 MP2 x CK p1 VDD pmos_lvt l=20n nfin=1
 MN1 x D VSS VSS nmos_lvt l=20n nfin=1
 MP3 y CK VDD VDD pmos_lvt l=20n nfin=1
+* y must fall before the output pull-down opens, or QN dips after every edge
 MN2 y x n2 VSS nmos_lvt l=20n nfin=2
 MN3 n2 CK VSS VSS nmos_lvt l=20n nfin=2
 MP4 QN y VDD VDD pmos_lvt l=20n nfin=2

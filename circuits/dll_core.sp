@@ -30,8 +30,8 @@ X_divide CLKBI DIVCLK VDD VSS tspc_div8
 * load matching
 * SQ has no retimer, so it drives a dummy of the retimer's clock stage
 X_dummy_sq SQ VDD dummy_sq VDD VSS std_stage
-* CLKBI must see what CLKI sees: lines A and S and the sampler clock
-X_dummy_clkb CLKBI VDD dummy_clkb VDD VSS std_stage
+* CLKBI feeds four input stages (PFD, integrator, SAFF, divider), CLKI three (A, S, samplers)
+X_dummy_clki CLKI VDD dummy_clki VDD VSS std_stage
 
 * wire on the core's own nets
 Cw_clki CLKI VSS {cwire*cap_scale}
@@ -45,7 +45,7 @@ Cw_su SU VSS {cwire*cap_scale}
 Cw_sd SD VSS {cwire*cap_scale}
 Cw_early_raw EARLY_RAW VSS {cwire*cap_scale}
 Cw_dummy_sq dummy_sq VSS {cwire*cap_scale}
-Cw_dummy_clkb dummy_clkb VSS {cwire*cap_scale}
+Cw_dummy_clki dummy_clki VSS {cwire*cap_scale}
 Cw_qa0 QA0 VSS {cwire*cap_scale}
 Cw_qa1 QA1 VSS {cwire*cap_scale}
 Cw_qa2 QA2 VSS {cwire*cap_scale}

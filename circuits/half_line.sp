@@ -26,15 +26,14 @@ X_e14 fwd14 fwd15 back15 back14 select_low2 select_high3 VDD VSS line_element_na
 X_e15 fwd15 fwd16 VSS back15 select_low3_n select_high3_n VDD VSS line_element_nor
 
 * code inverters
-MP_c1 c1_n C1 VDD VDD pmos_rvt l=20n nfin=2
-MN_c1 c1_n C1 VSS VSS nmos_rvt l=20n nfin=2
-MP_c2 c2_n C2 VDD VDD pmos_rvt l=20n nfin=2
-MN_c2 c2_n C2 VSS VSS nmos_rvt l=20n nfin=2
-MP_c3 c3_n C3 VDD VDD pmos_rvt l=20n nfin=2
-MN_c3 c3_n C3 VSS VSS nmos_rvt l=20n nfin=2
+MP_c1 c1_n C1 VDD VDD pmos_lvt l=20n nfin=2
+MN_c1 c1_n C1 VSS VSS nmos_lvt l=20n nfin=2
+MP_c2 c2_n C2 VDD VDD pmos_lvt l=20n nfin=2
+MN_c2 c2_n C2 VSS VSS nmos_lvt l=20n nfin=2
+MP_c3 c3_n C3 VDD VDD pmos_lvt l=20n nfin=2
+MN_c3 c3_n C3 VSS VSS nmos_lvt l=20n nfin=2
 
 * low predecode, active high for NAND elements and active low for NOR elements
-* each line drives four turn gates, so the series devices get three fins
 X_low0 C1 C0 select_low0 VDD VSS line_nor2
 X_low2 c1_n C0 select_low2 VDD VSS line_nor2
 X_low1 c1_n C0 select_low1_n VDD VSS line_nand2
@@ -51,45 +50,34 @@ X_high2_n C3 c2_n select_high2_n VDD VSS line_nand2
 X_high3_n C3 C2 select_high3_n VDD VSS line_nand2
 
 * fine stage
-* A p switch keeps its load on back0 through the falling edge that makes the
-* rising output, where an n switch would let go at VDD minus a threshold.
-MP_f0i f0_n F0 VDD VDD pmos_rvt l=20n nfin=1
-MN_f0i f0_n F0 VSS VSS nmos_rvt l=20n nfin=1
-MP_f1i f1_n F1 VDD VDD pmos_rvt l=20n nfin=1
-MN_f1i f1_n F1 VSS VSS nmos_rvt l=20n nfin=1
-MP_f2i f2_n F2 VDD VDD pmos_rvt l=20n nfin=1
-MN_f2i f2_n F2 VSS VSS nmos_rvt l=20n nfin=1
-* larger switch gates get stronger inverters to keep the code settling short
-MP_f3i f3_n F3 VDD VDD pmos_rvt l=20n nfin=2
-MN_f3i f3_n F3 VSS VSS nmos_rvt l=20n nfin=2
-MP_f4i f4_n F4 VDD VDD pmos_rvt l=20n nfin=3
-MN_f4i f4_n F4 VSS VSS nmos_rvt l=20n nfin=3
-MP_f5i f5_n F5 VDD VDD pmos_rvt l=20n nfin=4
-MN_f5i f5_n F5 VSS VSS nmos_rvt l=20n nfin=4
-* binary weights, switch and load scaled together
-MP_f0 back0 f0_n load0 VDD pmos_rvt l=20n nfin=1
-MN_f0c VSS load0 VSS VSS nmos_rvt l=20n nfin=1
-MP_f1 back0 f1_n load1 VDD pmos_rvt l=20n nfin=2
-MN_f1c VSS load1 VSS VSS nmos_rvt l=20n nfin=2
-MP_f2 back0 f2_n load2 VDD pmos_rvt l=20n nfin=4
-MN_f2c VSS load2 VSS VSS nmos_rvt l=20n nfin=4
-MP_f3 back0 f3_n load3 VDD pmos_rvt l=20n nfin=8
-MN_f3c VSS load3 VSS VSS nmos_rvt l=20n nfin=8
-MP_f4 back0 f4_n load4 VDD pmos_rvt l=20n nfin=16
-MN_f4c VSS load4 VSS VSS nmos_rvt l=20n nfin=16
-MP_f5 back0 f5_n load5 VDD pmos_rvt l=20n nfin=32
-MN_f5c VSS load5 VSS VSS nmos_rvt l=20n nfin=32
+* Each load is a metal capacitor whose bottom plate an n switch grounds when its
+* bit is 1. MOS capacitors were tried first and did not track the coarse step
+* over corners. The small values make up for the wire on each bottom plate, so
+* the weights stay binary.
+C_f0 back0 plate0 {0.12f*cap_scale}
+C_f1 back0 plate1 {0.19f*cap_scale}
+C_f2 back0 plate2 {0.32f*cap_scale}
+C_f3 back0 plate3 {0.53f*cap_scale}
+C_f4 back0 plate4 {0.94f*cap_scale}
+C_f5 back0 plate5 {1.72f*cap_scale}
+* switches sized to keep the plate time constant near 1 ps
+MN_f0 plate0 F0 VSS VSS nmos_lvt l=20n nfin=1
+MN_f1 plate1 F1 VSS VSS nmos_lvt l=20n nfin=1
+MN_f2 plate2 F2 VSS VSS nmos_lvt l=20n nfin=1
+MN_f3 plate3 F3 VSS VSS nmos_lvt l=20n nfin=2
+MN_f4 plate4 F4 VSS VSS nmos_lvt l=20n nfin=4
+MN_f5 plate5 F5 VSS VSS nmos_lvt l=20n nfin=8
 
 * output stage
 * NOR with the inverted GATE, so that OUT stays low while a gated line is recoded
-MP_g gate_n GATE VDD VDD pmos_rvt l=20n nfin=1
-MN_g gate_n GATE VSS VSS nmos_rvt l=20n nfin=1
-* the GATE-side p device is static, so it is made wide to leave the stack to back0
-MP_out1 out_stack gate_n VDD VDD pmos_rvt l=20n nfin=6
-MP_out2 OUT back0 out_stack VDD pmos_rvt l=20n nfin=4
-MN_out1 OUT back0 VSS VSS nmos_rvt l=20n nfin=3
-* holds OUT low while gated, speed not needed
-MN_out2 OUT gate_n VSS VSS nmos_rvt l=20n nfin=1
+MP_g gate_n GATE VDD VDD pmos_lvt l=20n nfin=1
+MN_g gate_n GATE VSS VSS nmos_lvt l=20n nfin=1
+* gate_n is static in use, so its p device is wide and back0 sees a near-inverter
+MP_out1 out_stack gate_n VDD VDD pmos_lvt l=20n nfin=12
+MP_out2 OUT back0 out_stack VDD pmos_lvt l=20n nfin=5
+MN_out1 OUT back0 VSS VSS nmos_lvt l=20n nfin=3
+* holds OUT low while gated, no speed needed
+MN_out2 OUT gate_n VSS VSS nmos_lvt l=20n nfin=1
 
 * wire
 Cw_fwd0 fwd0 VSS {cwire*cap_scale}
@@ -140,39 +128,34 @@ Cw_select_high0_n select_high0_n VSS {cwire*cap_scale}
 Cw_select_high1_n select_high1_n VSS {cwire*cap_scale}
 Cw_select_high2_n select_high2_n VSS {cwire*cap_scale}
 Cw_select_high3_n select_high3_n VSS {cwire*cap_scale}
-Cw_f0_n f0_n VSS {cwire*cap_scale}
-Cw_f1_n f1_n VSS {cwire*cap_scale}
-Cw_f2_n f2_n VSS {cwire*cap_scale}
-Cw_f3_n f3_n VSS {cwire*cap_scale}
-Cw_f4_n f4_n VSS {cwire*cap_scale}
-Cw_f5_n f5_n VSS {cwire*cap_scale}
-Cw_load0 load0 VSS {cwire*cap_scale}
-Cw_load1 load1 VSS {cwire*cap_scale}
-Cw_load2 load2 VSS {cwire*cap_scale}
-Cw_load3 load3 VSS {cwire*cap_scale}
-Cw_load4 load4 VSS {cwire*cap_scale}
-Cw_load5 load5 VSS {cwire*cap_scale}
+Cw_plate0 plate0 VSS {cwire*cap_scale}
+Cw_plate1 plate1 VSS {cwire*cap_scale}
+Cw_plate2 plate2 VSS {cwire*cap_scale}
+Cw_plate3 plate3 VSS {cwire*cap_scale}
+Cw_plate4 plate4 VSS {cwire*cap_scale}
+Cw_plate5 plate5 VSS {cwire*cap_scale}
 Cw_gate_n gate_n VSS {cwire*cap_scale}
 Cw_out_stack out_stack VSS {cwire*cap_scale}
 .ends half_line
 
 * Coarse element, NAND type: forward inverter, NAND3 turn, NAND2 return
 .subckt line_element_nand FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
-* forward stage
-MP_fwd FWD_OUT FWD_IN VDD VDD pmos_rvt l=20n nfin=1
-MN_fwd FWD_OUT FWD_IN VSS VSS nmos_rvt l=20n nfin=1
+* forward stage, p one fin up to match the n pull-down
+MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
+MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 * turn gate, selects at the bottom of the stack so that the inner nodes sit discharged
-MN_turn1 turn FWD_IN turn_s1 VSS nmos_rvt l=20n nfin=2
-MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_rvt l=20n nfin=2
-MN_turn3 turn_s2 SEL_B VSS VSS nmos_rvt l=20n nfin=2
-MP_turn1 turn FWD_IN VDD VDD pmos_rvt l=20n nfin=1
-MP_turn2 turn SEL_A VDD VDD pmos_rvt l=20n nfin=1
-MP_turn3 turn SEL_B VDD VDD pmos_rvt l=20n nfin=1
-* return gate, two-fin stack against one-fin pull-ups for equal edges
-MN_back1 BACK_OUT BACK_IN back_s VSS nmos_rvt l=20n nfin=2
-MN_back2 back_s turn VSS VSS nmos_rvt l=20n nfin=2
-MP_back1 BACK_OUT BACK_IN VDD VDD pmos_rvt l=20n nfin=1
-MP_back2 BACK_OUT turn VDD VDD pmos_rvt l=20n nfin=1
+MN_turn1 turn FWD_IN turn_s1 VSS nmos_lvt l=20n nfin=2
+MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=2
+MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=2
+* the signal pull-up sets the rising turn edge, the select pull-ups only hold
+MP_turn1 turn FWD_IN VDD VDD pmos_lvt l=20n nfin=2
+MP_turn2 turn SEL_A VDD VDD pmos_lvt l=20n nfin=1
+MP_turn3 turn SEL_B VDD VDD pmos_lvt l=20n nfin=1
+* return gate, the stack carries the rising-input edge and sets the coarse step
+MN_back1 BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=4
+MN_back2 back_s turn VSS VSS nmos_lvt l=20n nfin=4
+MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=2
+MP_back2 BACK_OUT turn VDD VDD pmos_lvt l=20n nfin=2
 Cw_turn turn VSS {cwire*cap_scale}
 Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
 Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
@@ -181,43 +164,43 @@ Cw_back_s back_s VSS {cwire*cap_scale}
 
 * Coarse element, NOR type: the dual of line_element_nand
 .subckt line_element_nor FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
-* forward stage
-MP_fwd FWD_OUT FWD_IN VDD VDD pmos_rvt l=20n nfin=1
-MN_fwd FWD_OUT FWD_IN VSS VSS nmos_rvt l=20n nfin=1
+* forward stage, as in the NAND element
+MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
+MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 * turn gate, selects at the top of the stack so that the inner nodes sit charged
-MP_turn1 turn FWD_IN turn_s1 VDD pmos_rvt l=20n nfin=2
-MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_rvt l=20n nfin=2
-MP_turn3 turn_s2 SEL_B VDD VDD pmos_rvt l=20n nfin=2
-MN_turn1 turn FWD_IN VSS VSS nmos_rvt l=20n nfin=1
-MN_turn2 turn SEL_A VSS VSS nmos_rvt l=20n nfin=1
-MN_turn3 turn SEL_B VSS VSS nmos_rvt l=20n nfin=1
-* return gate, two-fin stack against one-fin pull-downs for equal edges
-MP_back1 BACK_OUT BACK_IN back_s VDD pmos_rvt l=20n nfin=2
-MP_back2 back_s turn VDD VDD pmos_rvt l=20n nfin=2
-MN_back1 BACK_OUT BACK_IN VSS VSS nmos_rvt l=20n nfin=1
-MN_back2 BACK_OUT turn VSS VSS nmos_rvt l=20n nfin=1
+MP_turn1 turn FWD_IN turn_s1 VDD pmos_lvt l=20n nfin=2
+MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_lvt l=20n nfin=2
+MP_turn3 turn_s2 SEL_B VDD VDD pmos_lvt l=20n nfin=2
+MN_turn1 turn FWD_IN VSS VSS nmos_lvt l=20n nfin=2
+MN_turn2 turn SEL_A VSS VSS nmos_lvt l=20n nfin=1
+MN_turn3 turn SEL_B VSS VSS nmos_lvt l=20n nfin=1
+* return gate, p stack one fin wider than the NAND n stack to even out odd and even steps
+MP_back1 BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=5
+MP_back2 back_s turn VDD VDD pmos_lvt l=20n nfin=5
+MN_back1 BACK_OUT BACK_IN VSS VSS nmos_lvt l=20n nfin=2
+MN_back2 BACK_OUT turn VSS VSS nmos_lvt l=20n nfin=2
 Cw_turn turn VSS {cwire*cap_scale}
 Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
 Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
 Cw_back_s back_s VSS {cwire*cap_scale}
 .ends line_element_nor
 
-* Predecode NOR2
+* Predecode NOR2, each output drives two to four turn gates
 .subckt line_nor2 A B Y VDD VSS
-* series pull-up gets the extra fin
-MP_a y_s A VDD VDD pmos_rvt l=20n nfin=3
-MP_b Y B y_s VDD pmos_rvt l=20n nfin=3
-MN_a Y A VSS VSS nmos_rvt l=20n nfin=2
-MN_b Y B VSS VSS nmos_rvt l=20n nfin=2
+* series pull-up one fin wider
+MP_a y_s A VDD VDD pmos_lvt l=20n nfin=3
+MP_b Y B y_s VDD pmos_lvt l=20n nfin=3
+MN_a Y A VSS VSS nmos_lvt l=20n nfin=2
+MN_b Y B VSS VSS nmos_lvt l=20n nfin=2
 Cw_y_s y_s VSS {cwire*cap_scale}
 .ends line_nor2
 
-* Predecode NAND2
+* Predecode NAND2, each output drives two to four turn gates
 .subckt line_nand2 A B Y VDD VSS
-* series pull-down gets the extra fin
-MN_a Y A y_s VSS nmos_rvt l=20n nfin=3
-MN_b y_s B VSS VSS nmos_rvt l=20n nfin=3
-MP_a Y A VDD VDD pmos_rvt l=20n nfin=2
-MP_b Y B VDD VDD pmos_rvt l=20n nfin=2
+* series pull-down one fin wider
+MN_a Y A y_s VSS nmos_lvt l=20n nfin=3
+MN_b y_s B VSS VSS nmos_lvt l=20n nfin=3
+MP_a Y A VDD VDD pmos_lvt l=20n nfin=2
+MP_b Y B VDD VDD pmos_lvt l=20n nfin=2
 Cw_y_s y_s VSS {cwire*cap_scale}
 .ends line_nand2

@@ -5,9 +5,9 @@ Cw_ref_b ref_b VSS {cwire*cap_scale}
 
 * Reset pulse
 * We reset SU and SD with a short pulse about five stages after REF falls, once the SAFF
-* (clocked on REF falling) has decided, and end it before the next cycle's pulses. Holding
+* (clocked on REF falling) has decided, and end it before the next pulses near lock. Holding
 * the reset for all of REF low would wipe a DN pulse that starts while REF is still low,
-* as it does whenever FB leads (at 5.0 GHz, by more than a few ps).
+* as it does whenever FB leads.
 MP_d1 d1 ref_b VDD VDD pmos_rvt l=20n nfin=1
 MN_d1 d1 ref_b VSS VSS nmos_rvt l=20n nfin=1
 MP_d2 d2 d1 VDD VDD pmos_rvt l=20n nfin=1

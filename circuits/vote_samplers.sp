@@ -1,20 +1,26 @@
 * Harmonic, late and early vote samplers
 .subckt vote_samplers CK MID FB SQ EARLY_IN HARM LATE EARLY VDD VSS
 
-* clock entry and flop clock buffer
+* clock entry
 X_entry CK VDD clock_n VDD VSS std_stage
 Cw_clock_n clock_n VSS {cwire*cap_scale}
-* three flop clock pins of 2+2 fins each
+
+* clock for HARM, EARLY and the dummy
+* 3+3 fins for three flop clock pins
 MP_clock clock clock_n VDD VDD pmos_rvt l=20n nfin=3
 MN_clock clock clock_n VSS VSS nmos_rvt l=20n nfin=3
 Cw_clock clock VSS {cwire*cap_scale}
 
-* late sampler clock
+* clock for LATE
+* One inverter for the LATE flop alone. With the entry stage and the flop's own
+* clock-to-sample delay, FB is sampled 26 ps after CLKI at tt (19 ps ff, 38 ps ss).
+* A longer chain would bring that close to the PFD's 55 ps sign reach at ss.
 MP_late_clock clock_late clock_n VDD VDD pmos_rvt l=20n nfin=2
 MN_late_clock clock_late clock_n VSS VSS nmos_rvt l=20n nfin=2
 Cw_clock_late clock_late VSS {cwire*cap_scale}
 
 * samplers
+* SQ sees the same D pin as MID and FB
 X_harm VSS VDD clock MID harm_n DFFHQNx1_ASAP7_75t_R
 X_late VSS VDD clock_late FB late_n DFFHQNx1_ASAP7_75t_R
 X_early VSS VDD clock EARLY_IN early_n DFFHQNx1_ASAP7_75t_R

@@ -130,10 +130,11 @@ Cw_sd sd 0 {{cwire*cap_scale}}
 Cw_early early 0 {{cwire*cap_scale}}
 Cw_early_load early_load 0 {{cwire*cap_scale}}
 
-* Start the bistable and floating nodes from one consistent state
-.nodeset v(su)={{vdd}} v(sd)={{vdd}} v(dummy_su)={{vdd}} v(dummy_sd)={{vdd}} v(dummy_early)={{vdd}} v(x_fb_dummy_saff.early_b)=0 v(early)={{vdd}} v(x_saff.early_b)=0
+* The kit's models often find no DC operating point for the latches, so the run starts from
+* rest (uic) with the clocks high, the SAFF in precharge and the sense nodes charged
+.ic v(vdd)={{vdd}} v(su)={{vdd}} v(sd)={{vdd}} v(dummy_su)={{vdd}} v(dummy_sd)={{vdd}}
 .options method=trap
-.tran {MAX_STEP:.3e} {stop:.9e} 0 {MAX_STEP:.3e}
+.tran {MAX_STEP:.3e} {stop:.9e} 0 {MAX_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -222,7 +223,9 @@ def cycle_signs(run, vdd):
     of cycle k + 1, just before the SAFF is clocked again."""
     time, traces = run["time"], run["traces"]
     count = len(run["ref_edges"])
+    # the run starts from rest, so REF rises once before the stimulus begins
     ref_rising = edge_times(time, traces["ref"], vdd / 2, True, count)
+    ref_rising = ref_rising[ref_rising > run["ref_edges"][0] - run["period"] / 2]
     if ref_rising.size != count:
         raise BenchError(f"REF shows {ref_rising.size} rising edges, the stimulus has {count}")
     falls = cycle_falls(time, traces["ref"], vdd, ref_rising[0], count)
@@ -275,7 +278,7 @@ def settle_delays(starts, time, values, level, rising, longest):
     return np.array(delays)
 
 
-def precharge_time(run, vdd):
+def precharge_time(run, vdd, largest_error_ps=max(DEAD_ZONE_ERRORS_PS)):
     """Worst precharge time of the two PFD blocks, in seconds.
 
     Each block's dynamic node (seen) precharges low once both inputs are low, and the two
@@ -287,7 +290,12 @@ def precharge_time(run, vdd):
     first = run["ref_edges"][0] - REACH_ERRORS_PS[-1] * PS - EDGE
     ref_falls = cycle_falls(time, traces["ref"], vdd, first, count)
     fb_falls = cycle_falls(time, traces["fb"], vdd, first, count)
-    both_low = np.maximum(ref_falls, fb_falls)
+    # Only cycles where both neighbours are near lock count. With a large error the both-low
+    # window is shorter than the precharge time, which is the blind zone and not this figure.
+    small = np.abs(run["errors"]) <= largest_error_ps
+    both_low = np.maximum(ref_falls, fb_falls)[small & np.append(small[1:], True)]
+    if both_low.size == 0:
+        raise BenchError("no cycle near lock to time the precharge on")
     level, longest = PRECHARGED_FRACTION * vdd, run["period"] / 2
     worst = [settle_delays(both_low, time, traces[node], level, False, longest).max()
              for node in ("x_pfd.up_seen", "x_pfd.dn_seen", "x_pfd.up_ended", "x_pfd.dn_ended")]

@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RATE = 4.0e9
 PHASE_STEP = 4e-12
 DIVIDE = 8
-PRESET_NS = 4.0
+RESET_NS = 2.2
+PRESET_NS = 5.0
 STEP_NS = 10.0
 # votes after the step's updates: four reversals, four votes held in lock, and spare
 VOTES_AFTER_ARRIVAL = 14
@@ -61,7 +62,8 @@ def controller_lines(coarse, fine):
     code = coarse << 6 | fine
     lines = [
         "* controller in d_cosim, fed and read through bridges",
-        "Vrst rst_n_a 0 {vdd}",
+        # reset must span a DIVCLK edge, whose phase at start-up is unknown
+        f"Vrst rst_n_a 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
         f"Vpreset preset_a 0 pwl(0 {{vdd}} {PRESET_NS}n {{vdd}} {PRESET_NS + 0.02}n 0)",
     ]
     lines += [f"Vpc{bit} pc{bit}_a 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]
@@ -90,8 +92,9 @@ def loop_deck(env, coarse, fine, stop):
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
         f'.include "{ROOT / "benches/strobe_load.sp"}"',
-        "Vdd vdd 0 {vdd}",
-        "Vddl vddl 0 {vdd}",
+        # supplies ramp up with GATE low, because the retimer latches have no DC solution at ff
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Vddl vddl 0 pwl(0 0 100p {vdd})",
         clk,
         clkb,
         "Rclk clk_source clk_pad {50*res_scale}",

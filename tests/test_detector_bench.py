@@ -148,6 +148,21 @@ def test_precharge_time_fails_when_a_node_never_precharges():
         bench.precharge_time(run, VDD)
 
 
+def test_precharge_time_skips_cycles_far_from_lock():
+    delays = {node: 10 * PS for node in PRECHARGE_NODES}
+    run = synthetic_run(delays, cycles=4)
+    run["errors"] = np.array([0.0, 0.0, 70.0, 0.0])
+    time, slow = run["time"], run["traces"]["x_pfd.up_ended"]
+    # the node misses its precharge in the cycle with the 70 ps error
+    after = run["ref_edges"][1] + run["period"] / 2 + 5 * PS
+    window = (time > after) & (time < after + 100 * PS)
+    run["traces"]["x_pfd.up_ended"] = np.where(window, VDD, slow)
+    assert bench.precharge_time(run, VDD) == pytest.approx(10.8 * PS, abs=0.3 * PS)
+    run["errors"] = np.full(4, 70.0)
+    with pytest.raises(bench.BenchError):
+        bench.precharge_time(run, VDD)
+
+
 def test_precharge_time_starts_at_the_later_input():
     delays = {node: 10 * PS for node in PRECHARGE_NODES}
     run = synthetic_run(delays)

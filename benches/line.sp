@@ -1,0 +1,258 @@
+* Half-line delay, code range and code settling bench
+
+* codes before and after each load, and the load times
+.param coarse_a=0 fine_a=0 coarse_b=0 fine_b=0
+.param t_change1=900p t_change2=2300p
+.param period=250p
+
+* code bits, D0..D5 fine and D6..D9 coarse
+.param fa0={fine_a-2*floor(fine_a/2)} fa1={floor(fine_a/2)-2*floor(fine_a/4)} fa2={floor(fine_a/4)-2*floor(fine_a/8)}
+.param fa3={floor(fine_a/8)-2*floor(fine_a/16)} fa4={floor(fine_a/16)-2*floor(fine_a/32)} fa5={floor(fine_a/32)-2*floor(fine_a/64)}
+.param fb0={fine_b-2*floor(fine_b/2)} fb1={floor(fine_b/2)-2*floor(fine_b/4)} fb2={floor(fine_b/4)-2*floor(fine_b/8)}
+.param fb3={floor(fine_b/8)-2*floor(fine_b/16)} fb4={floor(fine_b/16)-2*floor(fine_b/32)} fb5={floor(fine_b/32)-2*floor(fine_b/64)}
+.param ca0={coarse_a-2*floor(coarse_a/2)} ca1={floor(coarse_a/2)-2*floor(coarse_a/4)}
+.param ca2={floor(coarse_a/4)-2*floor(coarse_a/8)} ca3={floor(coarse_a/8)-2*floor(coarse_a/16)}
+.param cb0={coarse_b-2*floor(coarse_b/2)} cb1={floor(coarse_b/2)-2*floor(coarse_b/4)}
+.param cb2={floor(coarse_b/4)-2*floor(coarse_b/8)} cb3={floor(coarse_b/8)-2*floor(coarse_b/16)}
+
+Vdd vdd 0 {vdd}
+
+* clock through the receiver, 50 ohm and 20 ps edges
+V_clk clk_source 0 PULSE(0 {vdd} 300p 20p 20p {period/2-20p} {period})
+R_clk clk_source clk_pad {50*res_scale}
+X_receiver clk_pad clk vdd 0 receiver
+
+* GATE holds the line empty until the start-up transient is over
+V_gate gate 0 PWL(0 0 150p 0 170p {vdd})
+
+* controller side of the retimer
+V_d0 d0 0 PWL(0 {vdd*fa0} {t_change1} {vdd*fa0} {t_change1+15p} {vdd*fb0} {t_change2} {vdd*fb0} {t_change2+15p} {vdd*fa0})
+V_d1 d1 0 PWL(0 {vdd*fa1} {t_change1} {vdd*fa1} {t_change1+15p} {vdd*fb1} {t_change2} {vdd*fb1} {t_change2+15p} {vdd*fa1})
+V_d2 d2 0 PWL(0 {vdd*fa2} {t_change1} {vdd*fa2} {t_change1+15p} {vdd*fb2} {t_change2} {vdd*fb2} {t_change2+15p} {vdd*fa2})
+V_d3 d3 0 PWL(0 {vdd*fa3} {t_change1} {vdd*fa3} {t_change1+15p} {vdd*fb3} {t_change2} {vdd*fb3} {t_change2+15p} {vdd*fa3})
+V_d4 d4 0 PWL(0 {vdd*fa4} {t_change1} {vdd*fa4} {t_change1+15p} {vdd*fb4} {t_change2} {vdd*fb4} {t_change2+15p} {vdd*fa4})
+V_d5 d5 0 PWL(0 {vdd*fa5} {t_change1} {vdd*fa5} {t_change1+15p} {vdd*fb5} {t_change2} {vdd*fb5} {t_change2+15p} {vdd*fa5})
+V_d6 d6 0 PWL(0 {vdd*ca0} {t_change1} {vdd*ca0} {t_change1+15p} {vdd*cb0} {t_change2} {vdd*cb0} {t_change2+15p} {vdd*ca0})
+V_d7 d7 0 PWL(0 {vdd*ca1} {t_change1} {vdd*ca1} {t_change1+15p} {vdd*cb1} {t_change2} {vdd*cb1} {t_change2+15p} {vdd*ca1})
+V_d8 d8 0 PWL(0 {vdd*ca2} {t_change1} {vdd*ca2} {t_change1+15p} {vdd*cb2} {t_change2} {vdd*cb2} {t_change2+15p} {vdd*ca2})
+V_d9 d9 0 PWL(0 {vdd*ca3} {t_change1} {vdd*ca3} {t_change1+15p} {vdd*cb3} {t_change2} {vdd*cb3} {t_change2+15p} {vdd*ca3})
+V_update update 0 PWL(0 0 {t_change1+50p} 0 {t_change1+65p} {vdd} {t_change2+50p} {vdd} {t_change2+65p} 0)
+
+* The retimer drives the code pins, transparent while GATE is low, so static
+* codes reach the line before it starts and loads use the real latch outputs.
+* FB is held low because only the A and S outputs are exercised here.
+X_retimer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 update gate out 0
++ f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 vdd 0 code_retimer
+
+* device under test
+X_line clk out gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line
+
+* load of every half-line output, the retimer clock input being inside X_retimer
+X_next out vdd next_out vdd 0 std_stage
+X_sampler 0 vdd clk out sampler_qn DFFHQNx1_ASAP7_75t_R
+
+* wire
+Cw_clk clk 0 {cwire*cap_scale}
+Cw_out out 0 {cwire*cap_scale}
+Cw_gate gate 0 {cwire*cap_scale}
+Cw_next_out next_out 0 {cwire*cap_scale}
+Cw_sampler_qn sampler_qn 0 {cwire*cap_scale}
+Cw_c0 c0 0 {cwire*cap_scale}
+Cw_c1 c1 0 {cwire*cap_scale}
+Cw_c2 c2 0 {cwire*cap_scale}
+Cw_c3 c3 0 {cwire*cap_scale}
+Cw_f0 f0 0 {cwire*cap_scale}
+Cw_f1 f1 0 {cwire*cap_scale}
+Cw_f2 f2 0 {cwire*cap_scale}
+Cw_f3 f3 0 {cwire*cap_scale}
+Cw_f4 f4 0 {cwire*cap_scale}
+Cw_f5 f5 0 {cwire*cap_scale}
+Cw_qb0 qb0 0 {cwire*cap_scale}
+Cw_qb1 qb1 0 {cwire*cap_scale}
+Cw_qb2 qb2 0 {cwire*cap_scale}
+Cw_qb3 qb3 0 {cwire*cap_scale}
+Cw_qb4 qb4 0 {cwire*cap_scale}
+Cw_qb5 qb5 0 {cwire*cap_scale}
+Cw_qb6 qb6 0 {cwire*cap_scale}
+Cw_qb7 qb7 0 {cwire*cap_scale}
+Cw_qb8 qb8 0 {cwire*cap_scale}
+Cw_qb9 qb9 0 {cwire*cap_scale}
+
+.control
+* Every transient starts from zero with uic. The operating point of the gated
+* line does not converge (gmin and source stepping both fail on these models),
+* and GATE keeps the line empty until the start-up transient has died out.
+
+* delay at one code: second clock edge after GATE, rising and falling
+* Each run measures under its own names, so a failed measure cannot hand an
+* earlier run's value to a later figure.
+
+* coarse sweep at fine 0
+set step_max = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam coarse_a = $code
+  alterparam coarse_b = $code
+  alterparam fine_a = 0
+  alterparam fine_b = 0
+  reset
+  tran 1p 1100p 0 2p uic
+  let vsupply = v(vdd)[length(time)-1]
+  meas tran in_rise_c$code when v(clk)=$&vsupply/2 rise=2 td=200p
+  meas tran out_rise_c$code when v(out)=$&vsupply/2 rise=2 td=200p
+  meas tran in_fall_c$code when v(clk)=$&vsupply/2 fall=2 td=200p
+  meas tran out_fall_c$code when v(out)=$&vsupply/2 fall=2 td=200p
+  let rise = out_rise_c$code - in_rise_c$code
+  let fall = out_fall_c$code - in_fall_c$code
+  if $code = 0
+    set rise_min = $&rise
+    set fall_min = $&fall
+  else
+    let step = rise - $rise_last
+    if step > $step_max
+      set step_max = $&step
+    end
+  end
+  if $code = 8
+    set rise_mid0 = $&rise
+  end
+  set rise_last = $&rise
+end
+
+* highest code, mid code at full fine, and mid code at mid fine at two time steps
+foreach run top mid_full mid_half mid_half_fine
+  if $run eq top
+    alterparam coarse_a = 15
+    alterparam fine_a = 63
+    alterparam coarse_b = 15
+    alterparam fine_b = 63
+  else
+    alterparam coarse_a = 8
+    alterparam coarse_b = 8
+  end
+  if $run eq mid_full
+    alterparam fine_a = 63
+    alterparam fine_b = 63
+  end
+  if $run eq mid_half
+    alterparam fine_a = 32
+    alterparam fine_b = 32
+  end
+  reset
+  if $run eq mid_half_fine
+    tran 0.25p 1100p 0 0.5p uic
+  else
+    tran 1p 1100p 0 2p uic
+  end
+  let vsupply = v(vdd)[length(time)-1]
+  meas tran in_rise_$run when v(clk)=$&vsupply/2 rise=2 td=200p
+  meas tran out_rise_$run when v(out)=$&vsupply/2 rise=2 td=200p
+  meas tran in_fall_$run when v(clk)=$&vsupply/2 fall=2 td=200p
+  meas tran out_fall_$run when v(out)=$&vsupply/2 fall=2 td=200p
+  let rise = out_rise_$run - in_rise_$run
+  let fall = out_fall_$run - in_fall_$run
+  set rise_$run = $&rise
+  set fall_$run = $&fall
+end
+
+* two loads through the retimer, 7/63 to 8/0 and back, every code pin toggling
+alterparam coarse_a = 7
+alterparam fine_a = 63
+alterparam coarse_b = 8
+alterparam fine_b = 0
+reset
+tran 0.5p 3300p 0 1p uic
+let vsupply = v(vdd)[length(time)-1]
+let half = vsupply/2
+let n = length(time)
+let t0 = time[0,n-2]
+let t1 = time[1,n-1]
+let v0 = v(out)[0,n-2]
+let v1 = v(out)[1,n-1]
+let out_up = (v1 ge half) and (v0 lt half)
+let out_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - out_up)
+set switch_max = 0
+set settle_max = 0
+set loads_seen = 0
+foreach load 1 2
+  if $load = 1
+    let start = 950p
+  else
+    let start = 2350p
+  end
+
+  * first code pin edge after the UPDATE toggle
+  let pin_at = 1
+  foreach pin c0 c1 c2 c3 f0 f1 f2 f3 f4 f5
+    let v0 = v($pin)[0,n-2]
+    let v1 = v($pin)[1,n-1]
+    let cross = (v1 ge half) ne (v0 ge half)
+    let at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - cross)
+    let late = cross*(at gt start)
+    let first = vecmin(at*late + 1 - late)
+    if first < pin_at
+      let pin_at = first
+    end
+  end
+
+  * the MID edge that loaded, and the last tap-select node to settle after it
+  let loaded = out_up*(out_at lt pin_at)
+  let mid_at = vecmax(out_at*loaded)
+  let window_end = mid_at + 250p
+  let settled_at = 0
+  foreach node x_line.select_low0 x_line.select_low2 x_line.select_low1_n x_line.select_low3_n x_line.select_high0 x_line.select_high1 x_line.select_high2 x_line.select_high3 x_line.select_high0_n x_line.select_high1_n x_line.select_high2_n x_line.select_high3_n f0 f1 f2 f3 f4 f5
+    let tail = (time ge window_end - 10p) and (time le window_end)
+    let final = mean(v($node)*tail)/mean(tail)
+    let away = (abs(v($node) - final) gt 0.1*vsupply) and (time ge mid_at) and (time le window_end)
+    let last = vecmax(time*away)
+    if last > settled_at
+      let settled_at = last
+    end
+  end
+
+  * a load must show a pin edge within 1 ns of the toggle and a MID edge before it
+  if (pin_at < start + 1n) & (mid_at > start - 1n)
+    let switch = settled_at - mid_at
+    let settle = settled_at - pin_at
+    if switch > $switch_max
+      set switch_max = $&switch
+    end
+    if settle > $settle_max
+      set settle_max = $&settle
+    end
+    set loads_seen = $&loads_seen
+    let loads_seen = $loads_seen + 1
+    set loads_seen = $&loads_seen
+  end
+end
+
+* figures
+let min_delay_ps = $rise_min*1e12
+let min_fall_delay_ps = $fall_min*1e12
+let max_delay_ps = $rise_top*1e12
+let max_fall_delay_ps = $fall_top*1e12
+let coarse_step_ps = $step_max*1e12
+let fine_fs_ps = ($rise_mid_full - $rise_mid0)*1e12
+let fine_lsb_ps = fine_fs_ps/63
+let fine_fs_ratio = fine_fs_ps/coarse_step_ps
+let step_check_ps = ($rise_mid_half - $rise_mid_half_fine)*1e12
+echo "min_delay_ps = $&min_delay_ps"
+echo "min_fall_delay_ps = $&min_fall_delay_ps"
+echo "max_delay_ps = $&max_delay_ps"
+echo "max_fall_delay_ps = $&max_fall_delay_ps"
+echo "coarse_step_ps = $&coarse_step_ps"
+echo "fine_fs_ps = $&fine_fs_ps"
+echo "fine_lsb_ps = $&fine_lsb_ps"
+echo "fine_fs_ratio = $&fine_fs_ratio"
+echo "step_check_ps = $&step_check_ps"
+if $loads_seen = 2
+  let code_settle_ps = $settle_max*1e12
+  let retimer_to_switch_ps = $switch_max*1e12
+  echo "code_settle_ps = $&code_settle_ps"
+  echo "retimer_to_switch_ps = $&retimer_to_switch_ps"
+else
+  echo "code_settle_ps = failed"
+  echo "retimer_to_switch_ps = failed"
+end
+.endc
+
+.end
