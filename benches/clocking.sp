@@ -28,7 +28,7 @@ X_pfd_ref clkbi vdd pfd_ref vdd 0 std_stage
 X_div clkbi divclk vdd 0 tspc_div8
 X_dummy clkbi vdd dummy vdd 0 std_stage
 
-* first coarse element of a half-line, or its like, behind each input stage
+* stand-ins for the first coarse element behind each input stage
 X_load_line_a 0 vdd line_a line_a_n INVx1_ASAP7_75t_R
 X_load_line_s 0 vdd line_s line_s_n INVx1_ASAP7_75t_R
 X_load_pfd_ref 0 vdd pfd_ref pfd_ref_n INVx1_ASAP7_75t_R

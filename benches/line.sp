@@ -2,7 +2,7 @@
 
 * codes before and after each load, and the load times
 .param coarse_a=0 fine_a=0 coarse_b=0 fine_b=0
-.param t_change1=900p t_change2=2300p
+.param t_change1=1100p t_change2=2500p
 .param period=250p
 
 * code bits, D0..D5 fine and D6..D9 coarse
@@ -18,12 +18,12 @@
 Vdd vdd 0 {vdd}
 
 * clock through the receiver, 50 ohm and 20 ps edges
-V_clk clk_source 0 PULSE(0 {vdd} 300p 20p 20p {period/2-20p} {period})
+V_clk clk_source 0 PULSE(0 {vdd} 500p 20p 20p {period/2-20p} {period})
 R_clk clk_source clk_pad {50*res_scale}
 X_receiver clk_pad clk vdd 0 receiver
 
 * GATE holds the line empty until the start-up transient is over
-V_gate gate 0 PWL(0 0 150p 0 170p {vdd})
+V_gate gate 0 PWL(0 0 400p 0 420p {vdd})
 
 * controller side of the retimer
 V_d0 d0 0 PWL(0 {vdd*fa0} {t_change1} {vdd*fa0} {t_change1+15p} {vdd*fb0} {t_change2} {vdd*fb0} {t_change2+15p} {vdd*fa0})
@@ -95,12 +95,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam fine_a = 0
   alterparam fine_b = 0
   reset
-  tran 1p 1100p 0 2p uic
+  tran 1p 1300p 0 2p uic
   let vsupply = v(vdd)[length(time)-1]
-  meas tran in_rise_c$code when v(clk)=$&vsupply/2 rise=2 td=200p
-  meas tran out_rise_c$code when v(out)=$&vsupply/2 rise=2 td=200p
-  meas tran in_fall_c$code when v(clk)=$&vsupply/2 fall=2 td=200p
-  meas tran out_fall_c$code when v(out)=$&vsupply/2 fall=2 td=200p
+  meas tran in_rise_c$code when v(clk)=$&vsupply/2 rise=2 td=450p
+  meas tran out_rise_c$code when v(out)=$&vsupply/2 rise=2 td=450p
+  meas tran in_fall_c$code when v(clk)=$&vsupply/2 fall=2 td=450p
+  meas tran out_fall_c$code when v(out)=$&vsupply/2 fall=2 td=450p
   let rise = out_rise_c$code - in_rise_c$code
   let fall = out_fall_c$code - in_fall_c$code
   if $code = 0
@@ -118,40 +118,45 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set rise_last = $&rise
 end
 
-* highest code, mid code at full fine, and mid code at mid fine at two time steps
-foreach run top mid_full mid_half mid_half_fine
-  if $run eq top
+* runs 1 to 5: top code, mid code at full fine, and mid code at half fine
+* at 2 ps, 0.5 ps and 1 ps maximum step
+foreach run 1 2 3 4 5
+  if $run = 1
     alterparam coarse_a = 15
-    alterparam fine_a = 63
     alterparam coarse_b = 15
+    alterparam fine_a = 63
     alterparam fine_b = 63
   else
     alterparam coarse_a = 8
     alterparam coarse_b = 8
   end
-  if $run eq mid_full
+  if $run = 2
     alterparam fine_a = 63
     alterparam fine_b = 63
   end
-  if $run eq mid_half
+  if $run > 2
     alterparam fine_a = 32
     alterparam fine_b = 32
   end
   reset
-  if $run eq mid_half_fine
-    tran 0.25p 1100p 0 0.5p uic
-  else
-    tran 1p 1100p 0 2p uic
+  if $run = 4
+    tran 0.25p 1300p 0 0.5p uic
+  end
+  if $run = 5
+    tran 0.5p 1300p 0 1p uic
+  end
+  if $run < 4
+    tran 1p 1300p 0 2p uic
   end
   let vsupply = v(vdd)[length(time)-1]
-  meas tran in_rise_$run when v(clk)=$&vsupply/2 rise=2 td=200p
-  meas tran out_rise_$run when v(out)=$&vsupply/2 rise=2 td=200p
-  meas tran in_fall_$run when v(clk)=$&vsupply/2 fall=2 td=200p
-  meas tran out_fall_$run when v(out)=$&vsupply/2 fall=2 td=200p
-  let rise = out_rise_$run - in_rise_$run
-  let fall = out_fall_$run - in_fall_$run
-  set rise_$run = $&rise
-  set fall_$run = $&fall
+  meas tran in_rise_r$run when v(clk)=$&vsupply/2 rise=2 td=450p
+  meas tran out_rise_r$run when v(out)=$&vsupply/2 rise=2 td=450p
+  meas tran in_fall_r$run when v(clk)=$&vsupply/2 fall=2 td=450p
+  meas tran out_fall_r$run when v(out)=$&vsupply/2 fall=2 td=450p
+  let rise = out_rise_r$run - in_rise_r$run
+  let fall = out_fall_r$run - in_fall_r$run
+  set rise_r$run = $&rise
+  set fall_r$run = $&fall
 end
 
 * two loads through the retimer, 7/63 to 8/0 and back, every code pin toggling
@@ -160,7 +165,7 @@ alterparam fine_a = 63
 alterparam coarse_b = 8
 alterparam fine_b = 0
 reset
-tran 0.5p 3300p 0 1p uic
+tran 0.5p 3500p 0 1p uic
 let vsupply = v(vdd)[length(time)-1]
 let half = vsupply/2
 let n = length(time)
@@ -170,14 +175,21 @@ let v0 = v(out)[0,n-2]
 let v1 = v(out)[1,n-1]
 let out_up = (v1 ge half) and (v0 lt half)
 let out_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - out_up)
+* The loads must not add or drop an output edge.
+let v0 = v(clk)[0,n-2]
+let v1 = v(clk)[1,n-1]
+let in_up = (v1 ge half) and (v0 lt half)
+let in_edges = mean(in_up*(t1 gt 450p)*(t1 lt 3150p))*(n-1)
+let out_edges = mean(out_up*(t1 gt 450p)*(t1 lt 3260p))*(n-1)
+let load_extra_edges = out_edges - in_edges
 set switch_max = 0
 set settle_max = 0
 set loads_seen = 0
 foreach load 1 2
   if $load = 1
-    let start = 950p
+    let start = 1150p
   else
-    let start = 2350p
+    let start = 2550p
   end
 
   * first code pin edge after the UPDATE toggle
@@ -219,22 +231,22 @@ foreach load 1 2
     if settle > $settle_max
       set settle_max = $&settle
     end
-    set loads_seen = $&loads_seen
-    let loads_seen = $loads_seen + 1
-    set loads_seen = $&loads_seen
+    let seen = $loads_seen + 1
+    set loads_seen = $&seen
   end
 end
 
 * figures
 let min_delay_ps = $rise_min*1e12
 let min_fall_delay_ps = $fall_min*1e12
-let max_delay_ps = $rise_top*1e12
-let max_fall_delay_ps = $fall_top*1e12
+let max_delay_ps = $rise_r1*1e12
+let max_fall_delay_ps = $fall_r1*1e12
 let coarse_step_ps = $step_max*1e12
-let fine_fs_ps = ($rise_mid_full - $rise_mid0)*1e12
+let fine_fs_ps = ($rise_r2 - $rise_mid0)*1e12
 let fine_lsb_ps = fine_fs_ps/63
 let fine_fs_ratio = fine_fs_ps/coarse_step_ps
-let step_check_ps = ($rise_mid_half - $rise_mid_half_fine)*1e12
+let step_check_ps = ($rise_r3 - $rise_r4)*1e12
+let step_check_1ps_ps = ($rise_r5 - $rise_r4)*1e12
 echo "min_delay_ps = $&min_delay_ps"
 echo "min_fall_delay_ps = $&min_fall_delay_ps"
 echo "max_delay_ps = $&max_delay_ps"
@@ -244,6 +256,8 @@ echo "fine_fs_ps = $&fine_fs_ps"
 echo "fine_lsb_ps = $&fine_lsb_ps"
 echo "fine_fs_ratio = $&fine_fs_ratio"
 echo "step_check_ps = $&step_check_ps"
+echo "step_check_1ps_ps = $&step_check_1ps_ps"
+echo "load_extra_edges = $&load_extra_edges"
 if $loads_seen = 2
   let code_settle_ps = $settle_max*1e12
   let retimer_to_switch_ps = $switch_max*1e12

@@ -28,8 +28,8 @@ Cw_harm harm 0 {cwire*cap_scale}
 Cw_late late 0 {cwire*cap_scale}
 Cw_early early 0 {cwire*cap_scale}
 
-* slave half-line, coarse 0 and fine 0
-X_slave clki sq vddr 0 0 0 0 0 0 0 0 0 0 vddr 0 half_line
+* slave half-line, coarse 2 and fine 12, near 62.5 ps at ss
+X_slave clki sq vddr 0 vddr 0 0 0 0 vddr vddr 0 0 vddr 0 half_line
 Cw_sq sq 0 {cwire*cap_scale}
 
 * SQ load as on a master half-line: buffer, the samplers' dummy flop above,

@@ -1,4 +1,4 @@
-* Half-line: gated input, 16-element fold-back NAND/NOR coarse chain, switched-load fine stage
+* Half-line with a fold-back coarse chain and a switched-load fine stage
 .subckt half_line IN OUT GATE C0 C1 C2 C3 F0 F1 F2 F3 F4 F5 VDD VSS
 
 * input stage
@@ -25,13 +25,13 @@ X_e14 fwd14 fwd15 back15 back14 select_low2 select_high3 VDD VSS line_element_na
 * last element turns back into a grounded input, the idle level of a NOR
 X_e15 fwd15 fwd16 VSS back15 select_low3_n select_high3_n VDD VSS line_element_nor
 
-* code inverters
-MP_c1 c1_n C1 VDD VDD pmos_lvt l=20n nfin=2
-MN_c1 c1_n C1 VSS VSS nmos_lvt l=20n nfin=2
-MP_c2 c2_n C2 VDD VDD pmos_lvt l=20n nfin=2
-MN_c2 c2_n C2 VSS VSS nmos_lvt l=20n nfin=2
-MP_c3 c3_n C3 VDD VDD pmos_lvt l=20n nfin=2
-MN_c3 c3_n C3 VSS VSS nmos_lvt l=20n nfin=2
+* code inverters, three fins for up to four predecode inputs each
+MP_c1 c1_n C1 VDD VDD pmos_lvt l=20n nfin=3
+MN_c1 c1_n C1 VSS VSS nmos_lvt l=20n nfin=3
+MP_c2 c2_n C2 VDD VDD pmos_lvt l=20n nfin=3
+MN_c2 c2_n C2 VSS VSS nmos_lvt l=20n nfin=3
+MP_c3 c3_n C3 VDD VDD pmos_lvt l=20n nfin=3
+MN_c3 c3_n C3 VSS VSS nmos_lvt l=20n nfin=3
 
 * low predecode, active high for NAND elements and active low for NOR elements
 X_low0 C1 C0 select_low0 VDD VSS line_nor2
@@ -50,16 +50,25 @@ X_high2_n C3 c2_n select_high2_n VDD VSS line_nand2
 X_high3_n C3 C2 select_high3_n VDD VSS line_nand2
 
 * fine stage
-* Each load is a metal capacitor whose bottom plate an n switch grounds when its
-* bit is 1. MOS capacitors were tried first and did not track the coarse step
-* over corners. The small values make up for the wire on each bottom plate, so
-* the weights stay binary.
-C_f0 back0 plate0 {0.12f*cap_scale}
-C_f1 back0 plate1 {0.19f*cap_scale}
-C_f2 back0 plate2 {0.32f*cap_scale}
-C_f3 back0 plate3 {0.53f*cap_scale}
-C_f4 back0 plate4 {0.94f*cap_scale}
-C_f5 back0 plate5 {1.72f*cap_scale}
+* Each load is a metal capacitor in parallel with an n MOS capacitor, whose
+* shared bottom plate an n switch grounds when its bit is 1. The metal part
+* follows cap_scale and the MOS part does not, and this mix keeps the fine full
+* scale near 1.4 coarse steps at every corner, where either alone misses one end.
+* Values are trimmed for the wire on each plate, so the weights stay binary.
+* metal part, about three fifths of each weight
+C_f0 back0 plate0 {0.045f*cap_scale}
+C_f1 back0 plate1 {0.106f*cap_scale}
+C_f2 back0 plate2 {0.157f*cap_scale}
+C_f3 back0 plate3 {0.294f*cap_scale}
+C_f4 back0 plate4 {0.565f*cap_scale}
+C_f5 back0 plate5 {1.01f*cap_scale}
+* MOS part, about two fifths of each weight
+MN_f0c plate0 back0 plate0 VSS nmos_lvt l=20n nfin=1
+MN_f1c plate1 back0 plate1 VSS nmos_lvt l=20n nfin=1
+MN_f2c plate2 back0 plate2 VSS nmos_lvt l=20n nfin=2
+MN_f3c plate3 back0 plate3 VSS nmos_lvt l=20n nfin=3
+MN_f4c plate4 back0 plate4 VSS nmos_lvt l=20n nfin=5
+MN_f5c plate5 back0 plate5 VSS nmos_lvt l=20n nfin=10
 * switches sized to keep the plate time constant near 1 ps
 MN_f0 plate0 F0 VSS VSS nmos_lvt l=20n nfin=1
 MN_f1 plate1 F1 VSS VSS nmos_lvt l=20n nfin=1
@@ -143,19 +152,22 @@ Cw_out_stack out_stack VSS {cwire*cap_scale}
 * forward stage, p one fin up to match the n pull-down
 MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
 MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
-* turn gate, selects at the bottom of the stack so that the inner nodes sit discharged
+* turn gate, selects at the bottom of the stack so that the inner nodes sit
+* discharged, and one fin wide to keep the predecode load low (they slow only
+* the falling turn edge)
 MN_turn1 turn FWD_IN turn_s1 VSS nmos_lvt l=20n nfin=2
-MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=2
-MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=2
+MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=1
+MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=1
 * the signal pull-up sets the rising turn edge, the select pull-ups only hold
 MP_turn1 turn FWD_IN VDD VDD pmos_lvt l=20n nfin=2
 MP_turn2 turn SEL_A VDD VDD pmos_lvt l=20n nfin=1
 MP_turn3 turn SEL_B VDD VDD pmos_lvt l=20n nfin=1
-* return gate, the stack carries the rising-input edge and sets the coarse step
+* return gate, the stack carries the rising-input edge and sets the coarse
+* step, and the three-fin pull-ups keep the falling edge within about 10% of it
 MN_back1 BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=4
 MN_back2 back_s turn VSS VSS nmos_lvt l=20n nfin=4
-MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=2
-MP_back2 BACK_OUT turn VDD VDD pmos_lvt l=20n nfin=2
+MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=3
+MP_back2 BACK_OUT turn VDD VDD pmos_lvt l=20n nfin=3
 Cw_turn turn VSS {cwire*cap_scale}
 Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
 Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
@@ -167,18 +179,20 @@ Cw_back_s back_s VSS {cwire*cap_scale}
 * forward stage, as in the NAND element
 MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
 MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
-* turn gate, selects at the top of the stack so that the inner nodes sit charged
+* turn gate, selects at the top of the stack so that the inner nodes sit
+* charged, one fin wide as in the NAND element
 MP_turn1 turn FWD_IN turn_s1 VDD pmos_lvt l=20n nfin=2
-MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_lvt l=20n nfin=2
-MP_turn3 turn_s2 SEL_B VDD VDD pmos_lvt l=20n nfin=2
+MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_lvt l=20n nfin=1
+MP_turn3 turn_s2 SEL_B VDD VDD pmos_lvt l=20n nfin=1
 MN_turn1 turn FWD_IN VSS VSS nmos_lvt l=20n nfin=2
 MN_turn2 turn SEL_A VSS VSS nmos_lvt l=20n nfin=1
 MN_turn3 turn SEL_B VSS VSS nmos_lvt l=20n nfin=1
-* return gate, p stack one fin wider than the NAND n stack to even out odd and even steps
+* return gate, p stack one fin wider than the NAND n stack to even out odd and
+* even steps, three-fin pull-downs as in the NAND element
 MP_back1 BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=5
 MP_back2 back_s turn VDD VDD pmos_lvt l=20n nfin=5
-MN_back1 BACK_OUT BACK_IN VSS VSS nmos_lvt l=20n nfin=2
-MN_back2 BACK_OUT turn VSS VSS nmos_lvt l=20n nfin=2
+MN_back1 BACK_OUT BACK_IN VSS VSS nmos_lvt l=20n nfin=3
+MN_back2 BACK_OUT turn VSS VSS nmos_lvt l=20n nfin=3
 Cw_turn turn VSS {cwire*cap_scale}
 Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
 Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}

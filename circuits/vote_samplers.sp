@@ -13,7 +13,7 @@ Cw_clock clock VSS {cwire*cap_scale}
 
 * clock for LATE
 * One inverter for the LATE flop alone. With the entry stage and the flop's own
-* clock-to-sample delay, FB is sampled 26 ps after CLKI at tt (19 ps ff, 38 ps ss).
+* clock-to-sample delay, FB is sampled 24 ps after CLKI at tt (19 ps ff, 36 ps ss).
 * A longer chain would bring that close to the PFD's 55 ps sign reach at ss.
 MP_late_clock clock_late clock_n VDD VDD pmos_rvt l=20n nfin=2
 MN_late_clock clock_late clock_n VSS VSS nmos_rvt l=20n nfin=2

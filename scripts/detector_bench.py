@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wave import WaveError, crossings, read_wrdata  # noqa: E402  (scripts/wave.py, not the standard module)
+from waveform import WaveError, crossings, read_wrdata  # noqa: E402
 
 PS = 1e-12
 EDGE = 20 * PS

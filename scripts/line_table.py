@@ -17,7 +17,8 @@ def deck(header, netlist, vdd, rate, points):
         "* half-line delay table",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        "Vdd vdd 0 {vdd}",
+        # the supply ramps up because latch-like nodes give no DC solution with it on
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
         f"Vclk clk_source 0 pulse(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
         "Rclk clk_source clk_pad {50*res_scale}",
         "X_receive clk_pad line_in vdd 0 receiver",
@@ -32,7 +33,7 @@ def deck(header, netlist, vdd, rate, points):
         "Cw_clock clock_out 0 {cwire*cap_scale}",
         "Cw_flop flop_out 0 {cwire*cap_scale}",
         "Cw_rate rate_out 0 {cwire*cap_scale}",
-        "Vgate gate 0 {vdd}",
+        "Vgate gate 0 pwl(0 0 100p {vdd})",
     ]
     lines += [f"Vc{bit} c{bit} 0 0" for bit in range(4)] + [f"Vf{bit} f{bit} 0 0" for bit in range(6)]
     lines += [".options method=trap", ".control", "set noaskquit"]
@@ -42,8 +43,11 @@ def deck(header, netlist, vdd, rate, points):
         for bit in range(6):
             lines.append(f"alter Vf{bit} dc = {vdd if fine >> bit & 1 else 0}")
         lines += [
-            f"tran 0.5p {6 * period:.6g} 0 1p",
-            f"meas tran delay trig v(line_in) val={vdd / 2} rise=5 targ v(line_out) val={vdd / 2} rise=5",
+            f"tran 0.5p {6 * period:.6g} 0 1p uic",
+            f"meas tran edge_in when v(line_in)={vdd / 2} rise=5",
+            # the output edge that belongs to this input edge may come after the next input edge
+            f"meas tran edge_out when v(line_out)={vdd / 2} rise=1 from=$&edge_in",
+            "let delay = edge_out - edge_in",
             f"echo LINEPOINT {coarse} {fine} $&delay",
             "destroy all",
         ]

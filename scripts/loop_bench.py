@@ -107,7 +107,7 @@ def loop_deck(env, coarse, fine, stop):
         "set noaskquit",
         "save v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) v(divclk) "
         "v(lock) v(update) v(gate) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
-        f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g}",
+        f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop_waves.txt v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) "

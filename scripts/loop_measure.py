@@ -2,7 +2,7 @@
 
 import numpy as np
 
-import wave
+import waveform
 
 SIGNALS = ["v(x_core.clki)", "v(x_core.mid)", "v(x_core.fb)", "v(x_core.sq)", "v(divclk)", "v(lock)", "i(vdd)"]
 HELD_VOTES = 4
@@ -14,8 +14,8 @@ class MeasureError(RuntimeError):
 
 def load(path, stop):
     try:
-        waves = wave.read_wrdata(path)
-    except wave.WaveError as failure:
+        waves = waveform.read_wrdata(path)
+    except waveform.WaveError as failure:
         raise MeasureError(str(failure)) from None
     missing = [name for name in SIGNALS if name not in waves]
     if missing:
@@ -58,11 +58,11 @@ def analyse(waves, vdd, rate, step_at, lsb, divide):
     period = 1 / rate
     time = waves["time"]
     half = vdd / 2
-    clki = wave.crossings(time, waves["v(x_core.clki)"], half)
-    mid = wave.crossings(time, waves["v(x_core.mid)"], half)
-    fb = wave.crossings(time, waves["v(x_core.fb)"], half)
-    sq = wave.crossings(time, waves["v(x_core.sq)"], half)
-    votes = wave.crossings(time, waves["v(divclk)"], half)
+    clki = waveform.crossings(time, waves["v(x_core.clki)"], half)
+    mid = waveform.crossings(time, waves["v(x_core.mid)"], half)
+    fb = waveform.crossings(time, waves["v(x_core.fb)"], half)
+    sq = waveform.crossings(time, waves["v(x_core.sq)"], half)
+    votes = waveform.crossings(time, waves["v(divclk)"], half)
     if votes.size < HELD_VOTES + 2:
         raise MeasureError(f"only {votes.size} DIVCLK edges in the run")
     vote_spacing = np.median(np.diff(votes))
@@ -92,7 +92,7 @@ def analyse(waves, vdd, rate, step_at, lsb, divide):
     master_moments, _ = per_cycle_delays(clki, fb, period)
     master_inside = (master_moments >= window_start) & (master_moments < window_stop)
     master_error = np.mean(master[master_inside]) - period / 2 if np.any(master_inside) else np.nan
-    power = wave.mean_power(time, waves["i(vdd)"], vdd, window_start, window_stop)
+    power = waveform.mean_power(time, waves["i(vdd)"], vdd, window_start, window_stop)
 
     # lines A and S carry one code, so their delays differ by a fixed load offset only
     a_moments, line_a = per_cycle_delays(clki, mid, period)
@@ -121,8 +121,8 @@ def write_trace(waves, vdd, rate, path):
     period = 1 / rate
     half = vdd / 2
     time = waves["time"]
-    clki = wave.crossings(time, waves["v(x_core.clki)"], half)
-    sq = wave.crossings(time, waves["v(x_core.sq)"], half)
+    clki = waveform.crossings(time, waves["v(x_core.clki)"], half)
+    sq = waveform.crossings(time, waves["v(x_core.sq)"], half)
     moments, slave = per_cycle_delays(clki, sq, period)
     codes = code_at(waves, vdd, moments)
     lock = np.interp(moments, time, waves["v(lock)"]) > half

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import detector_bench as bench  # noqa: E402
-from wave import crossings  # noqa: E402
+from waveform import crossings  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7

@@ -15,9 +15,9 @@ stepping had failed.
 Cause
 -----
 
-With the clock held at a DC level, the output node of each stage's last
-section and the precharged node float. ngspice can't solve the operating point
-with nodes that have no DC path.
+With the clock held at a DC level, one dynamic node in each stage has no DC
+path (``fb`` while the stage clock is low, ``x`` while it is high and ``fb`` is
+low), and ngspice can't solve the operating point with floating nodes.
 
 Fix
 ---

@@ -37,16 +37,16 @@ a cycle past CLKI and noting where LATE steps (``late_threshold_ps``, within
      - LATE clock pin after CLKI (ps)
      - LATE sampling point after CLKI (ps)
    * - tt
-     - 15.4
-     - 26.3
+     - 14.2
+     - 24.4
    * - ss
-     - 21.8
-     - 37.8
+     - 19.9
+     - 36.0
    * - ff
-     - 11.3
+     - 10.5
      - 18.7
 
 The entry stage, one inverter and the flop set the shortest offset we can
-reach, so LATE covers trials from 19 to 38 ps above lock, depending on the
+reach, so LATE covers trials from 19 to 36 ps above lock, depending on the
 corner, rather than 20 ps at every corner. The PFD must give the right sign up
-to 38 ps at ss, which is inside the specification's 55 ps sign reach.
+to 36 ps at ss, which is inside the specification's 55 ps sign reach.

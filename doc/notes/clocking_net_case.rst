@@ -25,6 +25,6 @@ Fix
 
 The internal clock nets were renamed ``clock_n``, ``clock`` and
 ``clock_late``. We now keep every internal net name clear of the port names in
-any case. After the fix the same run gives a 12.2 ps receiver delay, 50.1% duty
-cycle and a skew under 0.01 ps. The clocking testbench covers this through
-``receiver_duty_pct`` and ``receiver_skew_ps``.
+any case. With the fix the clocking testbench at tt gives a 10.4 ps receiver
+delay, a 50.07% duty cycle and a skew of 0.002 ps. The clocking testbench
+covers this through ``receiver_duty_pct`` and ``receiver_skew_ps``.

@@ -1,0 +1,27 @@
+Half-line fine stage did not track the coarse step over corners
+===============================================================
+
+What we saw
+-----------
+
+The fine stage must span 1.3 to 1.5 coarse steps at every corner. With the
+loads made only of MOS capacitors (n devices with the gate on ``back0``), the
+fine full scale hardly moved between corners (about 15 ps at tt, 16 ps at ss
+and 14 ps at ff) while the coarse step went from 11.5 ps at ss to 6.4 ps at ff,
+so the ratio ran from 1.4 at ss to 2.2 at ff. With only metal capacitors the
+error turned the other way (1.85 at ss, 1.39 at ff).
+
+Cause
+-----
+
+The coarse step is set by gate and wire loads together. The metal capacitors
+follow ``cap_scale`` (plus or minus 15%) like the wire, and the MOS capacitors
+do not, so neither kind alone scales like the chain.
+
+Fix
+---
+
+Each bit is now a metal capacitor in parallel with an n MOS capacitor, about
+three parts metal to two parts MOS by delay, on one switched bottom plate. The
+line bench gives a ratio of 1.42 at tt, 1.40 at ss and 1.38 at ff, with an LSB
+of 0.19, 0.26 and 0.15 ps.
