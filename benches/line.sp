@@ -175,7 +175,7 @@ let v0 = v(out)[0,n-2]
 let v1 = v(out)[1,n-1]
 let out_up = (v1 ge half) and (v0 lt half)
 let out_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - out_up)
-* The loads must not add or drop an output edge.
+* output edges against input edges across both loads
 let v0 = v(clk)[0,n-2]
 let v1 = v(clk)[1,n-1]
 let in_up = (v1 ge half) and (v0 lt half)

@@ -24,14 +24,15 @@ X_integrate UP DN CLKBI SU SD VDD VSS pulse_integrator
 X_decide SU SD CLKBI EARLY_RAW VDD VSS saff
 
 * samplers and divider
-X_sample CLKI MID FB SQ EARLY_RAW HARM LATE EARLY VDD VSS vote_samplers
+X_sample CLKI CLKBI MID FB SQ EARLY_RAW HARM LATE EARLY VDD VSS vote_samplers
 X_divide CLKBI DIVCLK VDD VSS tspc_div8
 
 * load matching
 * SQ has no retimer, so it drives a dummy of the retimer's clock stage
 X_dummy_sq SQ VDD dummy_sq VDD VSS std_stage
-* CLKBI feeds four input stages (PFD, integrator, SAFF, divider), CLKI three (A, S, samplers)
-X_dummy_clki CLKI VDD dummy_clki VDD VSS std_stage
+* CLKBI feeds five input stages (PFD, integrator, SAFF, divider, LATE sampler), CLKI three
+X_dummy_clki0 CLKI VDD dummy_clki0 VDD VSS std_stage
+X_dummy_clki1 CLKI VDD dummy_clki1 VDD VSS std_stage
 
 * wire on the core's own nets
 Cw_clki CLKI VSS {cwire*cap_scale}
@@ -45,7 +46,8 @@ Cw_su SU VSS {cwire*cap_scale}
 Cw_sd SD VSS {cwire*cap_scale}
 Cw_early_raw EARLY_RAW VSS {cwire*cap_scale}
 Cw_dummy_sq dummy_sq VSS {cwire*cap_scale}
-Cw_dummy_clki dummy_clki VSS {cwire*cap_scale}
+Cw_dummy_clki0 dummy_clki0 VSS {cwire*cap_scale}
+Cw_dummy_clki1 dummy_clki1 VSS {cwire*cap_scale}
 Cw_qa0 QA0 VSS {cwire*cap_scale}
 Cw_qa1 QA1 VSS {cwire*cap_scale}
 Cw_qa2 QA2 VSS {cwire*cap_scale}

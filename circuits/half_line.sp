@@ -163,7 +163,7 @@ MP_turn1 turn FWD_IN VDD VDD pmos_lvt l=20n nfin=2
 MP_turn2 turn SEL_A VDD VDD pmos_lvt l=20n nfin=1
 MP_turn3 turn SEL_B VDD VDD pmos_lvt l=20n nfin=1
 * return gate, the stack carries the rising-input edge and sets the coarse
-* step, and the three-fin pull-ups keep the falling edge within about 10% of it
+* step, and the three-fin pull-ups keep the falling delay within about 10%
 MN_back1 BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=4
 MN_back2 back_s turn VSS VSS nmos_lvt l=20n nfin=4
 MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=3

@@ -1,34 +1,44 @@
 * Harmonic, late and early vote samplers
-.subckt vote_samplers CK MID FB SQ EARLY_IN HARM LATE EARLY VDD VSS
+.subckt vote_samplers CK CKB MID FB SQ EARLY_IN HARM LATE EARLY VDD VSS
 
-* clock entry
+* clock entries
 X_entry CK VDD clock_n VDD VSS std_stage
+X_entry_b CKB VDD clockb_n VDD VSS std_stage
 Cw_clock_n clock_n VSS {cwire*cap_scale}
+Cw_clockb_n clockb_n VSS {cwire*cap_scale}
 
-* clock for HARM, EARLY and the dummy
-* 3+3 fins for three flop clock pins
-MP_clock clock clock_n VDD VDD pmos_rvt l=20n nfin=3
-MN_clock clock clock_n VSS VSS nmos_rvt l=20n nfin=3
+* clock for HARM, EARLY, the LATE retimer and the dummy
+* 4+4 fins for four flop clock pins
+MP_clock clock clock_n VDD VDD pmos_rvt l=20n nfin=4
+MN_clock clock clock_n VSS VSS nmos_rvt l=20n nfin=4
 Cw_clock clock VSS {cwire*cap_scale}
 
-* clock for LATE
-* One inverter for the LATE flop alone. With the entry stage and the flop's own
-* clock-to-sample delay, FB is sampled 24 ps after CLKI at tt (19 ps ff, 36 ps ss).
-* A longer chain would bring that close to the PFD's 55 ps sign reach at ss.
-MP_late_clock clock_late clock_n VDD VDD pmos_rvt l=20n nfin=2
-MN_late_clock clock_late clock_n VSS VSS nmos_rvt l=20n nfin=2
+* clock for the LATE sampler
+* LATE looks at FB's rising edge against CLKBI, not at its falling edge against
+* CLKI, because each half-line stretches its high phase by about 11 ps. One
+* inverter after the entry stage puts the sample 24 ps after CLKBI at tt
+* (19 ps ff, 36 ps ss), inside the PFD's 55 ps sign reach.
+MP_late_clock clock_late clockb_n VDD VDD pmos_rvt l=20n nfin=2
+MN_late_clock clock_late clockb_n VSS VSS nmos_rvt l=20n nfin=2
 Cw_clock_late clock_late VSS {cwire*cap_scale}
 
 * samplers
 * SQ sees the same D pin as MID and FB
 X_harm VSS VDD clock MID harm_n DFFHQNx1_ASAP7_75t_R
-X_late VSS VDD clock_late FB late_n DFFHQNx1_ASAP7_75t_R
+X_late_sample VSS VDD clock_late FB late_sample_n DFFHQNx1_ASAP7_75t_R
 X_early VSS VDD clock EARLY_IN early_n DFFHQNx1_ASAP7_75t_R
 X_dummy VSS VDD clock SQ dummy_n DFFHQNx1_ASAP7_75t_R
 Cw_harm_n harm_n VSS {cwire*cap_scale}
-Cw_late_n late_n VSS {cwire*cap_scale}
+Cw_late_sample_n late_sample_n VSS {cwire*cap_scale}
 Cw_early_n early_n VSS {cwire*cap_scale}
 Cw_dummy_n dummy_n VSS {cwire*cap_scale}
+
+* LATE onto CLKI
+* late_sample_n is high when FB was still low, which is the late reading. It is
+* retimed on CLKI so that all three votes change together, half a period from
+* the DIVCLK edge that reads them.
+X_late_retime VSS VDD clock late_sample_n late_n DFFHQNx1_ASAP7_75t_R
+Cw_late_n late_n VSS {cwire*cap_scale}
 
 * true-polarity outputs
 MP_harm HARM harm_n VDD VDD pmos_rvt l=20n nfin=1

@@ -106,12 +106,12 @@ def loop_deck(env, coarse, fine, stop):
         ".control",
         "set noaskquit",
         "save v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) v(divclk) "
-        "v(lock) v(update) v(gate) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
+        "v(lock) v(update) v(gate) v(early) v(harm) v(late) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
         f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop_waves.txt v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) "
-        "v(divclk) v(lock) v(update) v(gate) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
+        "v(divclk) v(lock) v(update) v(gate) v(early) v(harm) v(late) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
         "quit",
         ".endc",
         ".end",

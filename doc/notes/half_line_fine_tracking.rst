@@ -4,12 +4,12 @@ Half-line fine stage did not track the coarse step over corners
 What we saw
 -----------
 
-The fine stage must span 1.3 to 1.5 coarse steps at every corner. With the
-loads made only of MOS capacitors (n devices with the gate on ``back0``), the
+The fine stage must span 1.3 to 1.5 coarse steps at every corner. In
+exploratory runs (not kept as a bench) with the loads made only of MOS capacitors (n devices with the gate on ``back0``), the
 fine full scale hardly moved between corners (about 15 ps at tt, 16 ps at ss
 and 14 ps at ff) while the coarse step went from 11.5 ps at ss to 6.4 ps at ff,
 so the ratio ran from 1.4 at ss to 2.2 at ff. With only metal capacitors the
-error turned the other way (1.85 at ss, 1.39 at ff).
+line bench showed the error the other way (1.85 at ss, 1.39 at ff).
 
 Cause
 -----

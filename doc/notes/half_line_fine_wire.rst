@@ -5,8 +5,9 @@ What we saw
 -----------
 
 A first fine stage hung p switches with MOS loads on ``back0``, one switched
-node per bit. At ss the code 32 was 0.6 ps faster than the code 31, and the
-LSB alone added about 1.1 ps against a target of 0.26 ps.
+node per bit. In exploratory runs at ss (not kept as a bench) the code 32 was
+0.6 ps faster than the code 31, and the LSB alone added about 1.1 ps against a
+target of 0.26 ps.
 
 Cause
 -----
@@ -22,6 +23,6 @@ Fix
 The load is now a capacitor from ``back0`` to a bottom plate that an n switch
 grounds. When the switch is off the plate wire sits in series with the load
 instead of adding to it, and the capacitor values are trimmed to absorb what
-is left. The weights read 1, 2, 3.6, 7.7, 15.9 and 32.3 LSB at tt, and every
-major code transition (7 to 8, 15 to 16, 31 to 32) moves the delay up at all
-three corners.
+is left. In the same exploratory runs every major code transition (7 to 8,
+15 to 16, 31 to 32) moved the delay up at all three corners, and the line bench
+now gives an LSB of 0.19 ps at tt.

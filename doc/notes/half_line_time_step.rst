@@ -19,6 +19,7 @@ held by the maximum, not by the error control.
 Fix
 ---
 
-None in the circuit. At a 1 ps maximum step the error is 0.24 ps at tt (the
-bench prints it as ``step_check_1ps_ps``), so the closed loop needs a 1 ps step
-or must carry this error in its budget.
+None in the circuit. At a 1 ps maximum step the error is 0.24 ps at tt,
+0.15 ps at ss and 0.30 ps at ff (the bench prints it as ``step_check_1ps_ps``),
+so the closed loop needs a 1 ps step or must carry the larger error in its
+budget.
