@@ -15,11 +15,18 @@ Cw_clock clock VSS {cwire*cap_scale}
 
 * clock for the LATE sampler
 * LATE looks at FB's rising edge against CLKBI, not at its falling edge against
-* CLKI, because each half-line stretches its high phase by about 11 ps. One
-* inverter after the entry stage puts the sample 24 ps after CLKBI at tt
-* (19 ps ff, 36 ps ss), inside the PFD's 55 ps sign reach.
-MP_late_clock clock_late clockb_n VDD VDD pmos_rvt l=20n nfin=2
-MN_late_clock clock_late clockb_n VSS VSS nmos_rvt l=20n nfin=2
+* CLKI, because each half-line stretches its high phase by about 11 ps. The flop
+* takes a rising D about 3.5 ps before its clock pin, so three inverters are
+* needed to put the threshold 20 ps after CLKBI at tt (15 ps ff, 32 ps ss),
+* inside the PFD's 55 ps sign reach.
+MP_late_delay0 late_delay0 clockb_n VDD VDD pmos_rvt l=20n nfin=1
+MN_late_delay0 late_delay0 clockb_n VSS VSS nmos_rvt l=20n nfin=1
+Cw_late_delay0 late_delay0 VSS {cwire*cap_scale}
+MP_late_delay1 late_delay1 late_delay0 VDD VDD pmos_rvt l=20n nfin=1
+MN_late_delay1 late_delay1 late_delay0 VSS VSS nmos_rvt l=20n nfin=1
+Cw_late_delay1 late_delay1 VSS {cwire*cap_scale}
+MP_late_clock clock_late late_delay1 VDD VDD pmos_rvt l=20n nfin=2
+MN_late_clock clock_late late_delay1 VSS VSS nmos_rvt l=20n nfin=2
 Cw_clock_late clock_late VSS {cwire*cap_scale}
 
 * samplers

@@ -1,52 +1,26 @@
-LATE sampling point too late
-============================
+LATE sampling point
+===================
 
-LATE is FB sampled a little after CLKI rises, so it reads 1 when the master
-delay lies between T/2 plus that offset and T plus that offset. The offset
-must stay well inside the PFD's sign reach, because the PFD alone decides
-trials closer to lock.
+LATE reads 1 when FB's rising edge comes more than about 20 ps after CLKBI's, so the PFD alone decides
+trials closer to lock and never works near its blind zone. The threshold must stay well inside the PFD's
+55 ps sign reach at ss and well clear of the dither around lock at ff.
 
 What was seen
 -------------
 
-The first cut buffered the sampler clock to all four flops and took the LATE
-clock from that buffer through two more inverters. The clocking testbench at
-tt (schematic, 4.0 GHz) put the LATE clock pin 36 ps after CLKI, and LATE only
-stepped to 1 once the falling edge of FB came 48 ps after CLKI.
+The first cut sampled FB's falling edge against CLKI, with a LATE clock 36 ps after CLKI, and LATE stepped
+to 1 only when FB fell 48 ps after CLKI. A single faster inverter brought that to 24 ps. Once LATE was moved
+to FB's rising edge against CLKBI (see the note on the stuck LATE vote), the same single inverter gave a
+threshold of only 8.5 ps at tt and 4.7 ps at ff in the clocking testbench.
 
 Cause
 -----
 
-The buffer that drives three flop clock pins is slow, and the flop adds about
-12 ps of its own between its clock pin and the point where it samples D. The
-two extra inverters then put the sampling point near the PFD's reach instead
-of about 20 ps from lock.
+The kit flop captures a rising D about 3.5 ps before its clock pin rises at tt, but a falling D about 10 ps
+after it. Moving from the falling to the rising edge of FB moved the sampling point by about 14 ps.
 
 Fix
 ---
 
-The LATE flop now has its own 2+2 fin inverter straight after the entry stage.
-The sampling point is measured in the clocking testbench by sliding FB by 2 ps
-a cycle past CLKI and noting where LATE steps (``late_threshold_ps``, within
-1 ps).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - LATE clock pin after CLKI (ps)
-     - LATE sampling point after CLKI (ps)
-   * - tt
-     - 14.2
-     - 24.4
-   * - ss
-     - 19.9
-     - 36.0
-   * - ff
-     - 10.5
-     - 18.7
-
-The entry stage, one inverter and the flop set the shortest offset we can
-reach, so LATE covers trials from 19 to 36 ps above lock, depending on the
-corner, rather than 20 ps at every corner. The PFD must give the right sign up
-to 36 ps at ss, which is inside the specification's 55 ps sign reach.
+The LATE clock now passes three inverters after the entry stage (two of 1+1 fins, then the 2+2 fin driver).
+The clocking testbench puts the threshold at 20.5 ps at tt, 32.1 ps at ss and 14.8 ps at ff.

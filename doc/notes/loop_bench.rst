@@ -1,0 +1,44 @@
+Closed-loop bench
+=================
+
+The loop bench (``scripts/loop_bench.py``) first measures one loaded half-line at the corner, picks the code
+that puts the master at T/2 + 4 ps at 4.0 GHz, and starts the whole core there with CLKB 4 ps late. After
+10 ns CLKB steps to exactly T/2 after CLK, and the run lasts until the loop should have held LOCK for four
+votes. The failures below were met while bringing it up.
+
+Controller outputs unknown at start
+-----------------------------------
+
+UPDATE came out of the dac bridge at half supply for the whole run. The controller's flops reset on the
+falling edge of RST_N or on a DIVCLK edge with RST_N low, and RST_N was high from time zero, so neither
+happened. The bench now holds RST_N low for 2.2 ns, which spans at least one DIVCLK edge whatever state the
+divider starts in.
+
+Line table points with no operating point
+-----------------------------------------
+
+Some code points of the line table (coarse 3 at tt) gave no DC solution, so their delay was missing and the
+run failed. Code pins sat at VDD while the supply ramp began at zero. Every run now starts from rest
+(``uic``) with the supply ramping up in 100 ps.
+
+Line table paired the wrong edges
+---------------------------------
+
+At the top codes the half-line is longer than half a period at 4.0 GHz, and a measure from the fifth input
+edge to the fifth output edge gave a negative delay. The output edge is now searched from the input edge
+onwards.
+
+Loop walked down without end
+----------------------------
+
+The first closed loop at tt voted late at every vote and walked the code down through a coarse step, past
+lock, and on. Each half-line delays its falling edge about 11 ps more than its rising edge, so at lock FB
+fell 26 ps after CLKI. The LATE flop sampled FB 24 ps after CLKI, read it high, and forced a late vote. LATE
+now samples FB's rising edge about 24 ps after CLKBI and is retimed onto CLKI (see the vote samplers), and the
+same run locked.
+
+Runs of one bench share a folder
+--------------------------------
+
+``signoff sim`` empties the bench's folder before it runs, so a second corner started by hand deleted the
+first corner's results. Corners of the loop bench are run together by one ``signoff sim`` call.
