@@ -36,7 +36,7 @@ def deck(header, netlist, vdd, rate, points):
         "Vgate gate 0 pwl(0 0 100p {vdd})",
     ]
     lines += [f"Vc{bit} c{bit} 0 0" for bit in range(4)] + [f"Vf{bit} f{bit} 0 0" for bit in range(6)]
-    lines += [".options method=trap", ".control", "set noaskquit"]
+    lines += [".options method=trap rshunt=1e9", ".control", "set noaskquit"]
     for coarse, fine in points:
         for bit in range(4):
             lines.append(f"alter Vc{bit} dc = {vdd if coarse >> bit & 1 else 0}")

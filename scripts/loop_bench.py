@@ -102,7 +102,8 @@ def loop_deck(env, coarse, fine, stop):
         f"X_core clk_pad clkb_pad {core_pins} update gate strobe divclk early harm late vdd 0 dll_core",
         "X_load strobe vddl 0 strobe_load",
         *controller_lines(coarse, fine),
-        ".options method=trap",
+        # rshunt of 1 Gohm (under 1 nA a node) stops a time-step collapse seen at ff about 5 ns in
+        ".options method=trap rshunt=1e9",
         ".control",
         "set noaskquit",
         "save v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) v(divclk) "

@@ -42,3 +42,10 @@ Runs of one bench share a folder
 
 ``signoff sim`` empties the bench's folder before it runs, so a second corner started by hand deleted the
 first corner's results. Corners of the loop bench are run together by one ``signoff sim`` call.
+
+Time step collapsed at ff
+-------------------------
+
+The first ff run stopped with "Timestep too small" at 4.96 ns, just before GATE rose, with the preset code
+(6, 43). The same deck ran with a 1 Gohm shunt on every node (``rshunt``) or with gear integration. We keep
+trap and add the shunt, which draws under 1 nA a node and moves no figure that we print.
