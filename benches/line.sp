@@ -89,6 +89,7 @@ Cw_qb9 qb9 0 {cwire*cap_scale}
 
 * coarse sweep at fine 0
 set step_max = 0
+set skew_coarse = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam coarse_a = $code
   alterparam coarse_b = $code
@@ -116,6 +117,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set rise_mid0 = $&rise
   end
   set rise_last = $&rise
+  let skew = abs(fall - rise)
+  if skew > $skew_coarse
+    set skew_coarse = $&skew
+  end
 end
 
 * runs 1 to 5: top code, mid code at full fine, and mid code at half fine
@@ -247,6 +252,20 @@ let fine_lsb_ps = fine_fs_ps/63
 let fine_fs_ratio = fine_fs_ps/coarse_step_ps
 let step_check_ps = ($rise_r3 - $rise_r4)*1e12
 let step_check_1ps_ps = ($rise_r5 - $rise_r4)*1e12
+
+* falling minus rising delay, worst of the min, mid and max codes
+let skew_min = $fall_min - $rise_min
+let skew_mid = $fall_r3 - $rise_r3
+let skew_max = $fall_r1 - $rise_r1
+let skew_worst = abs(skew_min)
+if abs(skew_mid) > skew_worst
+  let skew_worst = abs(skew_mid)
+end
+if abs(skew_max) > skew_worst
+  let skew_worst = abs(skew_max)
+end
+let fall_minus_rise_ps = skew_worst*1e12
+let fall_minus_rise_coarse_ps = $skew_coarse*1e12
 echo "min_delay_ps = $&min_delay_ps"
 echo "min_fall_delay_ps = $&min_fall_delay_ps"
 echo "max_delay_ps = $&max_delay_ps"
@@ -257,6 +276,8 @@ echo "fine_lsb_ps = $&fine_lsb_ps"
 echo "fine_fs_ratio = $&fine_fs_ratio"
 echo "step_check_ps = $&step_check_ps"
 echo "step_check_1ps_ps = $&step_check_1ps_ps"
+echo "fall_minus_rise_ps = $&fall_minus_rise_ps"
+echo "fall_minus_rise_coarse_ps = $&fall_minus_rise_coarse_ps"
 echo "load_extra_edges = $&load_extra_edges"
 if $loads_seen = 2
   let code_settle_ps = $settle_max*1e12

@@ -7,7 +7,7 @@ X_input IN GATE fwd0 VDD VSS std_stage
 * coarse chain
 * Elements alternate NAND and NOR so that every code change made while IN and
 * GATE are high moves no node of the chain, which keeps tracking updates glitch-free.
-X_e0 fwd0 fwd1 back1 back0 select_low0 select_high0 VDD VSS line_element_nand
+X_e0 fwd0 fwd1 back1 back0 select_low0 select_high0 VDD VSS line_element_first
 X_e1 fwd1 fwd2 back2 back1 select_low1_n select_high0_n VDD VSS line_element_nor
 X_e2 fwd2 fwd3 back3 back2 select_low2 select_high0 VDD VSS line_element_nand
 X_e3 fwd3 fwd4 back4 back3 select_low3_n select_high0_n VDD VSS line_element_nor
@@ -25,7 +25,7 @@ X_e14 fwd14 fwd15 back15 back14 select_low2 select_high3 VDD VSS line_element_na
 * last element turns back into a grounded input, the idle level of a NOR
 X_e15 fwd15 fwd16 VSS back15 select_low3_n select_high3_n VDD VSS line_element_nor
 
-* code inverters, three fins for up to four predecode inputs each
+* code inverters
 MP_c1 c1_n C1 VDD VDD pmos_lvt l=20n nfin=3
 MN_c1 c1_n C1 VSS VSS nmos_lvt l=20n nfin=3
 MP_c2 c2_n C2 VDD VDD pmos_lvt l=20n nfin=3
@@ -55,14 +55,14 @@ X_high3_n C3 C2 select_high3_n VDD VSS line_nand2
 * follows cap_scale and the MOS part does not, and this mix keeps the fine full
 * scale near 1.4 coarse steps at every corner, where either alone misses one end.
 * Values are trimmed for the wire on each plate, so the weights stay binary.
-* metal part, about three fifths of each weight
-C_f0 back0 plate0 {0.045f*cap_scale}
-C_f1 back0 plate1 {0.106f*cap_scale}
-C_f2 back0 plate2 {0.157f*cap_scale}
-C_f3 back0 plate3 {0.294f*cap_scale}
-C_f4 back0 plate4 {0.565f*cap_scale}
-C_f5 back0 plate5 {1.01f*cap_scale}
-* MOS part, about two fifths of each weight
+* metal part, about two thirds of each weight
+C_f0 back0 plate0 {0.0634f*cap_scale}
+C_f1 back0 plate1 {0.149f*cap_scale}
+C_f2 back0 plate2 {0.221f*cap_scale}
+C_f3 back0 plate3 {0.415f*cap_scale}
+C_f4 back0 plate4 {0.797f*cap_scale}
+C_f5 back0 plate5 {1.42f*cap_scale}
+* MOS part, about one third of each weight
 MN_f0c plate0 back0 plate0 VSS nmos_lvt l=20n nfin=1
 MN_f1c plate1 back0 plate1 VSS nmos_lvt l=20n nfin=1
 MN_f2c plate2 back0 plate2 VSS nmos_lvt l=20n nfin=2
@@ -153,11 +153,11 @@ Cw_out_stack out_stack VSS {cwire*cap_scale}
 MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
 MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 * turn gate, selects at the bottom of the stack so that the inner nodes sit
-* discharged, and one fin wide to keep the predecode load low (they slow only
-* the falling turn edge)
-MN_turn1 turn FWD_IN turn_s1 VSS nmos_lvt l=20n nfin=2
-MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=1
-MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=1
+* discharged. The stack is sized to pull down as fast as the two-fin p device
+* pulls up, because the falling line edge always takes the stack.
+MN_turn1 turn FWD_IN turn_s1 VSS nmos_lvt l=20n nfin=3
+MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=4
+MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=4
 * the signal pull-up sets the rising turn edge, the select pull-ups only hold
 MP_turn1 turn FWD_IN VDD VDD pmos_lvt l=20n nfin=2
 MP_turn2 turn SEL_A VDD VDD pmos_lvt l=20n nfin=1
@@ -174,25 +174,56 @@ Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
 Cw_back_s back_s VSS {cwire*cap_scale}
 .ends line_element_nand
 
+* Coarse element 0, a NAND element whose return gate drives back0
+.subckt line_element_first FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
+* forward stage, p one fin up to match the n pull-down
+MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
+MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
+* turn gate, selects at the bottom of the stack so that the inner nodes sit
+* discharged. The stack is sized to pull down as fast as the two-fin p device
+* pulls up, because the falling line edge always takes the stack.
+MN_turn1 turn FWD_IN turn_s1 VSS nmos_lvt l=20n nfin=3
+MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=4
+MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=4
+* the signal pull-up sets the rising turn edge, the select pull-ups only hold
+MP_turn1 turn FWD_IN VDD VDD pmos_lvt l=20n nfin=2
+MP_turn2 turn SEL_A VDD VDD pmos_lvt l=20n nfin=1
+MP_turn3 turn SEL_B VDD VDD pmos_lvt l=20n nfin=1
+* return gate into back0 and the fine stage
+* The MOS part of the fine load is larger while back0 is high, so back0 falls
+* more slowly than it rises under the same load. The wider n stack and the
+* trimmed pull-ups balance the two edges over the fine range.
+MN_back1 BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=5
+MN_back2 back_s turn VSS VSS nmos_lvt l=20n nfin=5
+MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=3
+* regular threshold, a fraction of a fin for the fine balance
+MP_back1_trim BACK_OUT BACK_IN VDD VDD pmos_rvt l=20n nfin=1
+MP_back2 BACK_OUT turn VDD VDD pmos_lvt l=20n nfin=4
+Cw_turn turn VSS {cwire*cap_scale}
+Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
+Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
+Cw_back_s back_s VSS {cwire*cap_scale}
+.ends line_element_first
+
 * Coarse element, NOR type: the dual of line_element_nand
 .subckt line_element_nor FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
 * forward stage, as in the NAND element
 MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
 MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 * turn gate, selects at the top of the stack so that the inner nodes sit
-* charged, one fin wide as in the NAND element
-MP_turn1 turn FWD_IN turn_s1 VDD pmos_lvt l=20n nfin=2
-MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_lvt l=20n nfin=1
-MP_turn3 turn_s2 SEL_B VDD VDD pmos_lvt l=20n nfin=1
+* charged, and sized as the NAND turn gate for equal rising and falling edges
+MP_turn1 turn FWD_IN turn_s1 VDD pmos_lvt l=20n nfin=4
+MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_lvt l=20n nfin=5
+MP_turn3 turn_s2 SEL_B VDD VDD pmos_lvt l=20n nfin=5
 MN_turn1 turn FWD_IN VSS VSS nmos_lvt l=20n nfin=2
 MN_turn2 turn SEL_A VSS VSS nmos_lvt l=20n nfin=1
 MN_turn3 turn SEL_B VSS VSS nmos_lvt l=20n nfin=1
 * return gate, p stack one fin wider than the NAND n stack to even out odd and
-* even steps, three-fin pull-downs as in the NAND element
+* even steps, and the turn pull-down one fin up for the slower turn edge
 MP_back1 BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=5
 MP_back2 back_s turn VDD VDD pmos_lvt l=20n nfin=5
 MN_back1 BACK_OUT BACK_IN VSS VSS nmos_lvt l=20n nfin=3
-MN_back2 BACK_OUT turn VSS VSS nmos_lvt l=20n nfin=3
+MN_back2 BACK_OUT turn VSS VSS nmos_lvt l=20n nfin=4
 Cw_turn turn VSS {cwire*cap_scale}
 Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
 Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}

@@ -27,6 +27,29 @@ Attempts
 3. Four-fin predecode stacks: 21 ps, but 20% more load on the code pins, so it
    was not kept.
 
+The turn gates were widened later for equal rising and falling delays (see the
+note on the duty cycle), and each select line now drives up to 20 fins. The
+line bench then gives 79.1 ps at ss, 57.1 ps at tt and 44.0 ps at ff.
+
+A timeline of the 7/63 to 8/0 load at ss shows where the time goes, counted
+from the MID edge at the line output:
+
+========================================  ===========  ===============
+node                                      50% (ps)     settled (ps)
+========================================  ===========  ===============
+retimer enable ``en_a``                   24           (pulse)
+F0 pin (one fin of load)                  32           46
+F5 pin (eight fins)                       35           53
+C2 and C3 pins (about 26 fins each)       41 to 43     65 to 68
+last select line (``select_high2``)       64           72
+========================================  ===========  ===============
+
+Even a pin with one fin of load settles 46 ps after MID, so a faster decode
+alone cannot reach 50 ps. The code pins must be unloaded first, for example
+with one small inverter at each C and F pin so that the latch outputs switch
+fast and the decode starts at their 50% point. The F switch gates would then be
+internal nodes, and the bench must measure those instead of the pins.
+
 This stays open. Note that the falling edge that follows a load reaches element
 k about k forward stages after IN falls, which leaves the high elements some
 more time than the window.

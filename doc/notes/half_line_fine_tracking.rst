@@ -21,7 +21,7 @@ do not, so neither kind alone scales like the chain.
 Fix
 ---
 
-Each bit is now a metal capacitor in parallel with an n MOS capacitor, about
-three parts metal to two parts MOS by delay, on one switched bottom plate. The
-line bench gives a ratio of 1.42 at tt, 1.40 at ss and 1.38 at ff, with an LSB
-of 0.19, 0.26 and 0.15 ps.
+Each bit is now a metal capacitor in parallel with an n MOS capacitor on one
+switched bottom plate, about two parts metal to one part MOS by delay since the
+stronger ``back0`` driver of element 0 came in. The line bench gives a ratio of
+1.41 at tt, 1.47 at ss and 1.32 at ff, with an LSB of 0.20, 0.29 and 0.15 ps.
