@@ -33,29 +33,31 @@ First review
      - high
      - LATE sampler: FB sampled on CLKI delayed about 20 ps. A trial is late if EARLY is 0, HARM is 1 or
        LATE is 1.
-     - LATE sampler function in the clocking bench. The search itself is not built yet, so the logic bench
-       cases at 5.0 GHz are not yet covered.
+     - Row late_sampler (clocking bench, threshold 20.5 ps tt, 32.1 ps ss, 14.8 ps ff). LATE now reads FB's
+       rising edge against CLKBI, because the half-lines stretch FB's high phase. The search itself is not
+       built yet, so the logic bench cases at 5.0 GHz are not yet covered.
    * - R3
      - The harmonic cap did not add up across corners and doubled wire, and HARM is blind above two periods.
      - medium
      - The bound the search needs replaces the cap: coarse step at ss under 3T/32 = 18.75 ps at 5.0 GHz.
        One restart before FAIL.
-     - Line bench prints the largest coarse step at each corner. The FAIL case waits for the search logic.
+     - Row coarse_step_slow (line bench, 12.3 ps at ss). The FAIL case waits for the search logic.
    * - R4
      - The code bus reached the retimers at an uncontrolled phase, so at 5.0 GHz lines A and S could latch
        different mixes of an old and a new code.
      - high
      - CODE is held steady and a one-bit UPDATE toggle is synchronised on MID. A and S take one latch bank,
        loaded at a MID edge, and B copies it after the next FB edge.
-     - Loop bench prints the reference cycles in which A and S delays differ by more than 1.5 fine LSB
-       (sa_code_mismatch_cycles). Retimer bench load and glitch counts.
+     - Row slave_carries_master_code (loop bench, reference cycles in which the A and S delays differ by more
+       than 1.5 fine LSB) and row retimer_glitch_free.
    * - R5
      - Lines were not quiet during a search (5.0 GHz, ss, coarse 8 is longer than T/2), and in TRACK a DFF
        plus decoder missed the 50 ps window.
      - high
      - GATE drains the lines around a code change in the search modes. In TRACK the retimer latches
        change just after the line's own edge.
-     - Retimer bench settle times and line bench code settle time at ss and 5.0 GHz against T/4.
+     - Rows retimer_load_settle (met, 39.0 ps at ss) and line_quiet_window (missed: 79.1 ps from the MID
+       edge to the last tap-select node at ss against 50 ps, listed in ``signoff/pending``).
    * - R6
      - With a 5-bit fine code a 4 ps step settled in 4 updates, so one update was 25% of the settling time
        and the 20% agreement row could not be resolved.
@@ -69,12 +71,14 @@ First review
      - high
      - One-cycle latency (vote read and code registered on one DIVCLK edge), run length from the measured
        LSB until LOCK has held for four votes, 2 ps maximum step checked against 0.5 ps on the line bench.
-     - Loop bench prints simulated_ns, votes_after_step and locked. Line bench prints step_check_ps.
+     - Loop bench prints simulated_ns, votes_after_step and locked. Row line_time_step is missed (0.8 to
+       1.5 ps against 0.3 ps, listed in ``signoff/pending``). A loop run at 1 ps moved the quarter error by
+       0.13 ps and the update count by two (design note on the closed-loop bench).
    * - R8
      - The ripple budget assumed a 22 ps output buffer, but the buffer drives about 27 fF.
      - medium
      - Budget 100 ps of supply-sensitive path. Low-threshold buffer stages near fanout 4.
-     - Ripple bench at ss.
+     - Row supply_ripple_jitter (ripple bench at ss).
 
 Second review
 -------------
@@ -94,7 +98,7 @@ Second review
      - high
      - The retimer latches are static and transparent while GATE is low, and GATE comes straight from the
        controller without retiming.
-     - Retimer bench transparent_ok. The search modes that use it are not built yet.
+     - Row retimer_gated_transparent (retimer bench). The search modes that use it are not built yet.
    * - S2
      - With CLKB left 4 ps off after the step, the closed loop measured a static quarter error biased by
        2 ps.

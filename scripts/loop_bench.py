@@ -21,7 +21,7 @@ RESET_NS = 2.2
 PRESET_NS = 5.0
 STEP_NS = 10.0
 # votes after the step's updates: four reversals, four votes held in lock, and spare
-VOTES_AFTER_ARRIVAL = 14
+VOTES_AFTER_ARRIVAL = 16
 MAX_STEP = 2e-12
 EDGE = 20e-12
 
@@ -44,6 +44,56 @@ def preset_code(env):
     coarse, fine = line_table.pick_code(coarse_delays, known, wanted)
     lsb = known[coarse] / 63
     return coarse, fine, lsb, coarse_delays
+
+
+def core_deck(env, coarse, fine, stop):
+    """The core alone with a fixed code and CLKB 4 ps late, to read the master delay in place."""
+    period = 1 / RATE
+    clk, clkb = clock_sources(period, stop, stop * 2)
+    code = coarse << 6 | fine
+    lines = [
+        "* master delay in place",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f'.include "{ROOT / "benches/strobe_load.sp"}"',
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Vddl vddl 0 pwl(0 0 100p {vdd})",
+        # GATE rises after the supply, so the transparent retimer has taken the code
+        "Vgate gate 0 pwl(0 0 300p 0 320p {vdd})",
+        "Vupdate update 0 0",
+        *[f"Vcode{bit} code{bit} 0 {'pwl(0 0 100p {vdd})' if code >> bit & 1 else 0}" for bit in range(10)],
+        clk,
+        clkb,
+        "Rclk clk_source clk_pad {50*res_scale}",
+        "Rclkb clkb_source clkb_pad {50*res_scale}",
+        "X_core clk_pad clkb_pad " + " ".join(f"code{bit}" for bit in range(10))
+        + " update gate strobe divclk early harm late vdd 0 dll_core",
+        "X_load strobe vddl 0 strobe_load",
+        ".options method=trap rshunt=1e9",
+        ".control",
+        "set noaskquit",
+        f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata core_waves.txt v(x_core.clki) v(x_core.fb)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def trim_preset(env, coarse, fine, lsb):
+    """Move the fine code so the master, measured in the core, sits at T/2 plus the phase step."""
+    stop = 12 / RATE
+    spicerun.run(core_deck(env, coarse, fine, stop), env["folder"], "core_preset", minutes=20)
+    master = loop_measure.master_delay(env["folder"] / "core_waves.txt", env["vdd"], RATE, 6 / RATE)
+    wanted = 0.5 / RATE + PHASE_STEP
+    trimmed = fine + int(round((wanted - master) / (2 * lsb)))
+    if not 0 <= trimmed <= 63:
+        raise ValueError(f"the preset needs fine code {trimmed}, past the fine range at coarse {coarse}")
+    return trimmed, master
 
 
 def clock_sources(period, stop, step_at):
@@ -129,14 +179,16 @@ def main():
     link = env["folder"] / "controller.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(controller)
-    coarse, fine, lsb, coarse_delays = preset_code(env)
+    coarse, table_fine, lsb, coarse_delays = preset_code(env)
+    fine, master_at_table_code = trim_preset(env, coarse, table_fine, lsb)
     updates_expected = math.ceil(PHASE_STEP / (2 * lsb))
     divclk_period = DIVIDE / RATE
     stop = STEP_NS * 1e-9 + (updates_expected + VOTES_AFTER_ARRIVAL) * divclk_period
     spicerun.run(loop_deck(env, coarse, fine, stop), env["folder"], "loop", minutes=80)
     waves = loop_measure.load(env["folder"] / "loop_waves.txt", stop)
     result = loop_measure.analyse(waves, env["vdd"], RATE, STEP_NS * 1e-9, lsb, DIVIDE)
-    result |= {"preset_coarse": coarse, "preset_fine": fine, "fine_lsb_ps": lsb * 1e12,
+    result |= {"preset_coarse": coarse, "preset_fine": fine, "table_fine": table_fine,
+               "table_master_error_ps": (master_at_table_code - 0.5 / RATE - PHASE_STEP) * 1e12, "fine_lsb_ps": lsb * 1e12,
                "simulated_ns": stop * 1e9, "updates_expected": updates_expected}
     (env["folder"] / "loop_result.json").write_text(json.dumps(result, indent=1))
     loop_measure.write_trace(waves, env["vdd"], RATE, env["folder"] / "loop_trace.csv")

@@ -116,6 +116,20 @@ def analyse(waves, vdd, rate, step_at, lsb, divide):
     }
 
 
+def master_delay(path, vdd, rate, start):
+    """Mean delay from CLKI to FB over the rising edges after start."""
+    try:
+        waves = waveform.read_wrdata(path)
+        clki = waveform.crossings(waves["time"], waves["v(x_core.clki)"], vdd / 2)
+        fb = waveform.crossings(waves["time"], waves["v(x_core.fb)"], vdd / 2)
+    except (waveform.WaveError, KeyError) as failure:
+        raise MeasureError(f"master delay: {failure}") from None
+    moments, delays = per_cycle_delays(clki[clki >= start], fb, 1.0 / rate * 1.5)
+    if delays.size < 3:
+        raise MeasureError("master delay: fewer than three CLKI to FB pairs")
+    return float(np.mean(delays))
+
+
 def write_trace(waves, vdd, rate, path):
     """Per reference cycle: time, quarter-phase error and applied code, for the lock transient plot."""
     period = 1 / rate

@@ -49,3 +49,15 @@ Time step collapsed at ff
 The first ff run stopped with "Timestep too small" at 4.96 ns, just before GATE rose, with the preset code
 (6, 43). The same deck ran with a 1 Gohm shunt on every node (``rshunt``) or with gear integration. We keep
 trap and add the shunt, which draws under 1 nA a node at 0.735 V. Its effect on the other corners was not measured on its own.
+
+Time step of the closed loop
+----------------------------
+
+The line bench shows that a 2 ps maximum step moves a half-line's delay by 0.8 to 1.5 ps against a 0.5 ps
+step, well over the 0.3 ps the plan assumed. In the loop all three half-lines carry the same error, so the
+quarter-phase error, which is the slave against half the master, should move much less. One tt run of the
+loop bench at a 1 ps maximum step (outside CI, on the netlist before the half-line's rise and fall were
+balanced) gave a quarter error of 0.13 ps against 0.26 ps at 2 ps, a settling time of 24 ns against 28 ns, and
+12 updates for the 4 ps step against 14. The quarter error is well inside its row at either step, but the
+update count moved by two, which the model comparison will have to allow for or avoid by running the loop at
+1 ps. CI keeps 2 ps because a 1 ps loop doubles the run time.
