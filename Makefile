@@ -6,7 +6,7 @@ LOOP_RUN := build/signoff/strobe.sim.loop/spec/loop/tt
 RTL := rtl/strobe_ctrl.sv rtl/strobe_ctrl_cosim.sv
 CONTROLLER := build/rtl/strobe_ctrl_cosim.vvp
 
-.PHONY: all lock test signoff clean
+.PHONY: all lock tuning test signoff clean
 
 all: $(CONTROLLER)
 
@@ -17,6 +17,10 @@ $(CONTROLLER): $(RTL)
 lock: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_trace.csv doc/lock_transient.png
+
+tuning:
+	$(SIGNOFF) sim $(CONFIG) line
+	$(PYTHON) scripts/plot_tuning.py build/signoff/strobe.sim.line/spec/line doc/tuning_curve.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -24,9 +24,37 @@ Figures come from the runs named beside them. "Transistors" means the hand-writt
 `circuits/` simulated in ngspice with the ASAP7 models, wire loads and ideal passives through the corner's
 spread; nothing is laid out yet. "Model" means the SystemVerilog real-number loop in `tests/rtl/`.
 
-RESULTS_TABLE
+All figures below are from the schematic (transistors) at the corners tt (0.70 V, 25 C), ss (0.665 V,
+125 C) and ff (0.735 V, -40 C), from `signoff sim signoff/strobe.toml BENCH` runs on this revision. The
+specification's limit is given beside each row. Nothing is from the model yet.
 
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| half-line delay, lowest code | at most 45 ps | 28.9 | 40.1 | 21.6 | line bench |
+| half-line delay, highest code | at least 110 ps | 166.7 | 228.7 | 127.3 | line bench |
+| coarse step (largest) | under 18.75 ps at ss | 9.06 | 12.34 | 7.06 | line bench |
+| fine LSB of one half-line | | 0.203 | 0.287 | 0.148 | line bench |
+| detector dead zone | at most 1 ps at ss | 0.25 | 0.25 | 0.25 | detector bench, smallest swept error |
+| detector sign reach at 5.0 GHz | at least 55 ps | 70 | 70 | 70 | detector bench, largest swept error |
+| PFD precharge time | at most 45 ps at ss | 25.5 | 36.6 | 18.3 | detector bench |
+| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.48 | | ripple bench |
+| closed loop locks, from a 4 ps CLKB step | locked at every corner | yes | yes | yes | loop bench |
+| static quarter-phase error at 4.0 GHz | within 4 ps | +0.41 | -0.49 | +0.24 | loop bench |
+| analog power at 4.0 GHz | at most 2 mW at tt | 0.33 | 0.30 | 0.40 | loop bench |
+| updates for the 4 ps step (expected from the fine LSB) | | 10 (10) | 8 (8) | 12 (14) | loop bench |
+| votes from the step to LOCK | | 12 | 11 | 15 | loop bench |
+| cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench |
+
+The loop rows come from the closed loop on transistors (loop bench): the whole core of about 1,500
+transistors with the controller in ngspice's d_cosim, started with the code preset for CLKB 4 ps late, then
+CLKB stepped to exactly half a period after CLK, at 4.0 GHz and a 2 ps maximum time step. Lock means that
+LOCK was high at the last four votes of the run. The quarter-phase error is the mean of the slave
+half-line's delay less T/4 over those four votes. Analog power is the mean power from the core's supply over
+the same window, without the controller and without the strobe flops' own supply. The lock transient is in
+`doc/lock_transient.png` and the tuning curves in `doc/tuning_curve.png`.
+
+Random jitter, mismatch, lock from reset and the model's agreement are not measured yet, and the search,
+the registers, the model and the flow are not built. These are listed in `signoff/pending`.
 
 ## Set-up
 
