@@ -104,8 +104,11 @@ Second review
        2 ps.
      - medium
      - The loop starts with CLKB 4 ps late and the code preset to match, then CLKB steps to exactly T/2
-       and the quarter error is measured after the loop has settled there.
-     - Loop bench (scripts/loop_bench.py), and the synthetic-run tests of its measurement.
+       and the quarter error is measured after the loop has settled there. The preset is trimmed on the
+       master delay measured in the core, so the loop starts settled (the line table alone left it 2.1 to
+       2.8 ps off).
+     - Rows static_quarter_error and lock_corners (loop bench), and the synthetic-run tests of its
+       measurement.
    * - S3
      - A 4 ps step in LOCKED at ff needs about 15 one-sign votes, so a loss count of 16 dropped LOCK and
        stopped the strobe just as tracking finished.

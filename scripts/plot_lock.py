@@ -16,7 +16,7 @@ def main(trace, picture):
         raise SystemExit(f"{trace} holds too few cycles to plot")
     figure, (code_axis, error_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     code_axis.step(data["time_ns"], data["code"], where="post", color="tab:blue")
-    code_axis.set_ylabel("code")
+    code_axis.set_ylabel("code (64 coarse + fine)")
     locked = data["lock"] > 0
     if np.any(locked):
         code_axis.axvspan(data["time_ns"][locked][0], data["time_ns"][-1], color="tab:green", alpha=0.12, label="LOCK high")
