@@ -43,7 +43,7 @@ def preset_code(env):
     known = np.array([span if math.isfinite(span) else fine_span[near] for span in fine_span])
     coarse, fine = line_table.pick_code(coarse_delays, known, wanted)
     lsb = known[coarse] / 63
-    return coarse, fine, lsb, coarse_delays
+    return coarse, fine, lsb
 
 
 def core_deck(env, coarse, fine, stop):
@@ -179,7 +179,7 @@ def main():
     link = env["folder"] / "controller.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(controller)
-    coarse, table_fine, lsb, coarse_delays = preset_code(env)
+    coarse, table_fine, lsb = preset_code(env)
     fine, master_at_table_code = trim_preset(env, coarse, table_fine, lsb)
     updates_expected = math.ceil(PHASE_STEP / (2 * lsb))
     divclk_period = DIVIDE / RATE

@@ -88,8 +88,7 @@ def analyse(waves, vdd, rate, step_at, lsb, divide):
     if np.count_nonzero(inside) < 4:
         raise MeasureError("fewer than four slave edges in the final window")
     quarter_error = np.mean(slave[inside]) - period / 4
-    _, master = per_cycle_delays(clki, fb, period)
-    master_moments, _ = per_cycle_delays(clki, fb, period)
+    master_moments, master = per_cycle_delays(clki, fb, period)
     master_inside = (master_moments >= window_start) & (master_moments < window_stop)
     master_error = np.mean(master[master_inside]) - period / 2 if np.any(master_inside) else np.nan
     power = waveform.mean_power(time, waves["i(vdd)"], vdd, window_start, window_stop)
