@@ -26,7 +26,8 @@ spread; nothing is laid out yet. "Model" means the SystemVerilog real-number loo
 
 All figures below are from the schematic (transistors) at the corners tt (0.70 V, 25 C), ss (0.665 V,
 125 C) and ff (0.735 V, -40 C), from `signoff sim signoff/strobe.toml BENCH` runs on this revision. The
-specification's limit is given beside each row. Nothing is from the model yet.
+limit column gives the specification's limit, or the project's own row where the specification sets none
+(coarse step, codes of lines A and S). Nothing is from the model yet.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -45,13 +46,14 @@ specification's limit is given beside each row. Nothing is from the model yet.
 | votes from the step to LOCK | | 12 | 11 | 15 | loop bench |
 | cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench |
 
-The loop rows come from the closed loop on transistors (loop bench): the whole core of about 1,500
-transistors with the controller in ngspice's d_cosim, started with the code preset for CLKB 4 ps late, then
+The loop rows come from the closed loop on transistors (loop bench): the core's 1,405 transistors and the
+strobe load's eight flops, with the controller in ngspice's d_cosim, started with the code preset for CLKB 4 ps late, then
 CLKB stepped to exactly half a period after CLK, at 4.0 GHz and a 2 ps maximum time step. Lock means that
 LOCK was high at the last four votes of the run. The quarter-phase error is the mean of the slave
 half-line's delay less T/4 over those four votes. Analog power is the mean power from the core's supply over
-the same window, without the controller and without the strobe flops' own supply. The lock transient is in
-`doc/lock_transient.png` and the tuning curves in `doc/tuning_curve.png`.
+the same window, without the controller and without the strobe flops' own supply. The lock transient in
+`doc/lock_transient.png` is drawn by `make lock` from the tt run, and the tuning curves in
+`doc/tuning_curve.png` by `make tuning` from the line bench.
 
 Random jitter, mismatch, lock from reset and the model's agreement are not measured yet, and the search,
 the registers, the model and the flow are not built. These are listed in `signoff/pending`.
