@@ -2,15 +2,14 @@
 """Detector bench: pfd, pulse_integrator and saff on transistors, driven by real clocks."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
 from waveform import WaveError, crossings, read_wrdata  # noqa: E402
 
 PS = 1e-12
@@ -165,17 +164,13 @@ def run_rate(folder, rate_ghz, errors_ps, header, netlist, vdd):
     ref, fb, errors = clock_edges(period, errors_ps)
     stop = ref[-1] + 2 * period
     name = f"detector_{rate_ghz:g}ghz".replace(".", "g")
-    deck = folder / f"{name}.sp"
     data_file = folder / f"{name}.data"
     data_file.unlink(missing_ok=True)
-    deck.write_text(deck_text(f"Detector bench at {rate_ghz:g} GHz", header, netlist, period, ref, fb, vdd, stop,
-                              data_file.name))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
+    try:
+        text = spicerun.run(deck_text(f"Detector bench at {rate_ghz:g} GHz", header, netlist, period, ref, fb, vdd, stop,
+                                      data_file.name), folder, name, minutes=20)
+    except spicerun.SpiceError as problem:
+        raise BenchError(str(problem)) from None
     try:
         data = read_wrdata(data_file)
     except WaveError as problem:
@@ -374,18 +369,12 @@ def transistor_count(netlist_text, cells):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"detector bench needs {missing.args[0]} in the environment", file=sys.stderr)
+        env = spicerun.environment()
+    except spicerun.SpiceError as problem:
+        print(f"detector bench: {problem}", file=sys.stderr)
         return 2
-    match = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text())
-    if not match:
-        print(f"no .param vdd in {header}", file=sys.stderr)
-        return 2
-    vdd = float(match.group(1))
+    header, netlist, folder = (env[key].resolve() for key in ("header", "netlist", "folder"))
+    corner, vdd = env["corner"], env["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
 
     try:

@@ -88,7 +88,7 @@ def trim_preset(env, coarse, fine, lsb):
     """Move the fine code so the master, measured in the core, sits at T/2 plus the phase step."""
     stop = 12 / RATE
     spicerun.run(core_deck(env, coarse, fine, stop), env["folder"], "core_preset", minutes=20)
-    master = loop_measure.master_delay(env["folder"] / "core_waves.txt", env["vdd"], RATE, 6 / RATE)
+    master = loop_measure.master_delay(env["folder"] / "core_waves.txt", env["vdd"], RATE, 6 / RATE, stop)
     wanted = 0.5 / RATE + PHASE_STEP
     trimmed = fine + int(round((wanted - master) / (2 * lsb)))
     if not 0 <= trimmed <= 63:

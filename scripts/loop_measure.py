@@ -115,10 +115,12 @@ def analyse(waves, vdd, rate, step_at, lsb, divide):
     }
 
 
-def master_delay(path, vdd, rate, start):
-    """Mean delay from CLKI to FB over the rising edges after start."""
+def master_delay(path, vdd, rate, start, stop):
+    """Mean delay from CLKI to FB over the rising edges after start, from a run that reached stop."""
     try:
         waves = waveform.read_wrdata(path)
+        if waves["time"][-1] < stop * 0.999:
+            raise MeasureError(f"master delay: the run stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
         clki = waveform.crossings(waves["time"], waves["v(x_core.clki)"], vdd / 2)
         fb = waveform.crossings(waves["time"], waves["v(x_core.fb)"], vdd / 2)
     except (waveform.WaveError, KeyError) as failure:

@@ -120,11 +120,13 @@ def test_master_delay_of_a_known_core(tmp_path):
     path = tmp_path / "core_waves.txt"
     fb_late = clock(time, np.full(cycles, PERIOD / 2 + 4e-12))
     np.savetxt(path, np.column_stack([time, clki, fb_late]), header="time v(x_core.clki) v(x_core.fb)", comments="")
-    assert loop_measure.master_delay(path, VDD, RATE, 1e-9) == pytest.approx(129e-12, abs=0.01e-12)
+    assert loop_measure.master_delay(path, VDD, RATE, 1e-9, 3.9e-9) == pytest.approx(129e-12, abs=0.01e-12)
     # FB a quarter period ahead reads as three quarters, never as a negative delay
     fb_ahead = clock(time, np.full(cycles, PERIOD * 3 / 4))
     np.savetxt(path, np.column_stack([time, clki, fb_ahead]), header="time v(x_core.clki) v(x_core.fb)", comments="")
-    assert loop_measure.master_delay(path, VDD, RATE, 1e-9) == pytest.approx(0.75 * PERIOD, abs=0.01e-12)
+    assert loop_measure.master_delay(path, VDD, RATE, 1e-9, 3.9e-9) == pytest.approx(0.75 * PERIOD, abs=0.01e-12)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.master_delay(path, VDD, RATE, 1e-9, 6e-9)
     np.savetxt(path, np.column_stack([time, clki]), header="time v(x_core.clki)", comments="")
     with pytest.raises(loop_measure.MeasureError):
-        loop_measure.master_delay(path, VDD, RATE, 1e-9)
+        loop_measure.master_delay(path, VDD, RATE, 1e-9, 3.9e-9)
