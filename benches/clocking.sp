@@ -3,9 +3,17 @@
 .param period=250p
 .param period_fast=200p period_slow=400p
 .param sweep_step=2p
+.param fb_lag0=-11p
+* 1 for the second run, which holds only the dividers at the ends of the clock range
+.param end_rates=0
 .csparam period=250p period_fast=200p period_slow=400p
 
 Vdd vdd 0 {vdd}
+
+* The dividers at the ends of the clock range share nothing with the rest but the
+* supply. They get a short run of their own, so that they don't add to every step
+* of the long one.
+.if (end_rates == 0)
 
 * forwarded clock, 4.0 GHz
 V_clk clk_source 0 PULSE(0 {vdd} 0 20p 20p {period/2-20p} {period})
@@ -55,9 +63,9 @@ Cw_saff_ref_n saff_ref_n 0 {cwire*cap_scale}
 V_mid mid_source 0 PULSE(0 {vdd} {period/2} 20p 20p {period-20p} {2*period})
 V_early early_source 0 PULSE(0 {vdd} {period/2} 20p 20p {2*period-20p} {4*period})
 * FB's period is sweep_step longer than the clock's, so its rising edge slides past CLKBI
-* from about 11 ps ahead (cycle 8) to 107 ps behind (cycle 67). Its high phase is
+* from about 7 ps ahead (cycle 2) to 99 ps behind (cycle 55). Its high phase is
 * 22 ps longer than T/2, as it is after two half-lines.
-V_fb fb_source 0 PULSE(0 {vdd} {period/2-11p-8*sweep_step} 20p 20p {period/2+2p} {period+sweep_step})
+V_fb fb_source 0 PULSE(0 {vdd} {period/2+fb_lag0} 20p 20p {period/2+2p} {period+sweep_step})
 V_sq sq_source 0 PULSE(0 {vdd} {period/4} 20p 20p {period/2-20p} {period})
 R_mid mid_source mid_in {50*res_scale}
 R_early early_source early_in_in {50*res_scale}
@@ -82,6 +90,8 @@ Cw_late late 0 {cwire*cap_scale}
 Cw_early early 0 {cwire*cap_scale}
 Cw_divclk divclk 0 {cwire*cap_scale}
 
+.else
+
 * divider at the ends of the clock range
 V_clkb_fast clkb_fast_source 0 PULSE({vdd} 0 0 20p 20p {period_fast/2-20p} {period_fast})
 R_clkb_fast clkb_fast_source clkb_fast {50*res_scale}
@@ -96,10 +106,14 @@ X_div_slow clkbi_slow divclk_slow vdd 0 tspc_div8
 Cw_clkbi_slow clkbi_slow 0 {cwire*cap_scale}
 C_divclk_slow divclk_slow 0 {1f*cap_scale}
 
-* The run starts from 0 V on every node because the divider's dynamic nodes
-* have no DC operating point. The fast divider starts from another state.
+* The fast divider starts from another state.
 .ic v(x_div_fast.x_div1.fb)={vdd} v(x_div_fast.x_div2.y)=0 v(x_div_fast.x_div3.fb)={vdd} v(x_div_fast.x_div3.x)={vdd}
-.tran 1p 17.5n uic
+
+.endif
+
+* Both runs start from 0 V on every node because the divider's dynamic nodes
+* have no DC operating point.
+.tran 1p 14.25n uic
 
 .control
 set num_threads=1
@@ -108,8 +122,10 @@ let vh = 0.5*v(vdd)[0]
 
 * Intermediate measures go to /dev/null so that only the figures are printed.
 
-* receiver delay, duty cycle and skew, from the first and fifth cycles after 5 ns
-let t_start = 5n - 0.25*period
+* receiver delay, duty cycle and skew, from the first and fifth cycles after 3 ns
+* FB lags CLKBI by about 13 ps in the first of them. Keep that lag when moving
+* this window, because late_delay_ps reads 0.16 ps more with FB 19 ps behind.
+let t_start = 3n - 0.25*period
 meas tran rx_rise trig v(clk) val=$&vh td=$&t_start rise=1 targ v(clki) val=$&vh td=$&t_start rise=1 > /dev/null
 meas tran rx_fall trig v(clk) val=$&vh td=$&t_start fall=1 targ v(clki) val=$&vh td=$&t_start fall=1 > /dev/null
 meas tran clki_rise_1 when v(clki)=$&vh rise=1 td=$&t_start > /dev/null
@@ -127,7 +143,7 @@ echo "receiver_delay_ps = $&receiver_delay_ps"
 echo "receiver_duty_pct = $&receiver_duty_pct"
 echo "receiver_skew_ps = $&receiver_skew_ps"
 
-* divider period and swing at each rate
+* divider period and swing
 meas tran div_rise_1 when v(divclk)=$&vh rise=1 td=4n > /dev/null
 meas tran div_rise_3 when v(divclk)=$&vh rise=3 td=4n > /dev/null
 meas tran div_high max v(divclk) from=4n to=12.5n > /dev/null
@@ -135,23 +151,7 @@ meas tran div_low min v(divclk) from=4n to=12.5n > /dev/null
 let div_period_ps = 1e12*(div_rise_3 - div_rise_1)/2
 echo "div_period_ps = $&div_period_ps"
 let div_ok = abs(div_period_ps - 8e12*period) lt 1 & div_high gt 0.9*v(vdd)[0] & div_low lt 0.1*v(vdd)[0]
-meas tran fast_rise_1 when v(divclk_fast)=$&vh rise=1 td=4n > /dev/null
-meas tran fast_rise_4 when v(divclk_fast)=$&vh rise=4 td=4n > /dev/null
-meas tran fast_high max v(divclk_fast) from=4n to=12.5n > /dev/null
-meas tran fast_low min v(divclk_fast) from=4n to=12.5n > /dev/null
-let div_fast_period_ps = 1e12*(fast_rise_4 - fast_rise_1)/3
-echo "div_fast_period_ps = $&div_fast_period_ps"
-let div_fast_ok = abs(div_fast_period_ps - 8*1e12*period_fast) lt 1 & fast_high gt 0.9*v(vdd)[0] & fast_low lt 0.1*v(vdd)[0]
-meas tran slow_rise_1 when v(divclk_slow)=$&vh rise=1 td=4n > /dev/null
-meas tran slow_rise_2 when v(divclk_slow)=$&vh rise=2 td=4n > /dev/null
-meas tran slow_high max v(divclk_slow) from=4n to=12.5n > /dev/null
-meas tran slow_low min v(divclk_slow) from=4n to=12.5n > /dev/null
-let div_slow_period_ps = 1e12*(slow_rise_2 - slow_rise_1)
-echo "div_slow_period_ps = $&div_slow_period_ps"
-let div_slow_ok = abs(div_slow_period_ps - 8*1e12*period_slow) lt 1 & slow_high gt 0.9*v(vdd)[0] & slow_low lt 0.1*v(vdd)[0]
 echo "div_ok = $&div_ok"
-echo "div_fast_ok = $&div_fast_ok"
-echo "div_slow_ok = $&div_slow_ok"
 
 * flop clocks, LATE behind CLKBI and the rest behind CLKI
 meas tran late_clock when v(x_samplers.clock_late)=$&vh rise=1 td=$&clkbi_rise_1 > /dev/null
@@ -162,12 +162,12 @@ echo "late_delay_ps = $&late_delay_ps"
 echo "sample_clock_ps = $&sample_clock_ps"
 
 * FB high phase beyond T/2
-meas tran fb_rise when v(fb)=$&vh rise=1 td=5n > /dev/null
+meas tran fb_rise when v(fb)=$&vh rise=1 td=3n > /dev/null
 meas tran fb_fall when v(fb)=$&vh fall=1 td=$&fb_rise > /dev/null
 let fb_stretch_ps = 1e12*(fb_fall - fb_rise - period/2)
 echo "fb_stretch_ps = $&fb_stretch_ps"
 
-* sampler function, cycle by cycle from cycle 8
+* sampler function, cycle by cycle from cycle 2
 * Each pass takes one CLKBI rising edge and the CLKI edge that follows it. LATE
 * samples FB against the CLKBI edge and is retimed on the CLKI edge, where HARM
 * and EARLY sample MID and EARLY_IN. Every vote is read 0.8 period after that
@@ -186,8 +186,8 @@ let late_previous = -1
 let lag_first = 0
 let lag_previous = 0
 let late_threshold_ps = 1000
-let cycle = 8
-repeat 60
+let cycle = 2
+repeat 54
   let t_from = (cycle + 0.25)*period
   let t_clkbi = -1
   let t_fb_rise = -1
@@ -228,7 +228,10 @@ repeat 60
 end
 
 * LATE must read 0 up to 10 ps of lag and 1 from its threshold to T/2 - 30 ps,
-* with one step between, over a sweep that covers both ends.
+* with one step between, over a sweep that covers both ends. The sweep used to
+* run from 11 ps ahead to 107 ps behind. FB rising 9 or 11 ps ahead only holds D
+* high for longer before the LATE flop's clock than at 7 ps, and lags beyond
+* T/2 - 30 ps are outside the range that LATE must hold, so those ends are left out.
 let swept = lag_first le 0 & lag_previous ge period/2 - 30e-12 & unmeasured eq 0
 let harm_ok = swept & harm_misses eq 0 & harm_ones ge 8 & harm_ones le 48
 let early_ok = swept & early_misses eq 0 & early_ones ge 8 & early_ones le 48
@@ -237,6 +240,29 @@ echo "harm_ok = $&harm_ok"
 echo "early_ok = $&early_ok"
 echo "late_ok = $&late_ok"
 echo "late_threshold_ps = $&late_threshold_ps"
+
+* dividers at the ends of the clock range
+* Measured from 1 ns, so that the first periods out of each start state count.
+alterparam end_rates=1
+reset
+tran 1p 7.25n uic
+let vh = 0.5*v(vdd)[0]
+meas tran fast_rise_1 when v(divclk_fast)=$&vh rise=1 td=1n > /dev/null
+meas tran fast_rise_4 when v(divclk_fast)=$&vh rise=4 td=1n > /dev/null
+meas tran fast_high max v(divclk_fast) from=1n to=7.25n > /dev/null
+meas tran fast_low min v(divclk_fast) from=1n to=7.25n > /dev/null
+let div_fast_period_ps = 1e12*(fast_rise_4 - fast_rise_1)/3
+echo "div_fast_period_ps = $&div_fast_period_ps"
+let div_fast_ok = abs(div_fast_period_ps - 8*1e12*period_fast) lt 1 & fast_high gt 0.9*v(vdd)[0] & fast_low lt 0.1*v(vdd)[0]
+meas tran slow_rise_1 when v(divclk_slow)=$&vh rise=1 td=1n > /dev/null
+meas tran slow_rise_2 when v(divclk_slow)=$&vh rise=2 td=1n > /dev/null
+meas tran slow_high max v(divclk_slow) from=1n to=7.25n > /dev/null
+meas tran slow_low min v(divclk_slow) from=1n to=7.25n > /dev/null
+let div_slow_period_ps = 1e12*(slow_rise_2 - slow_rise_1)
+echo "div_slow_period_ps = $&div_slow_period_ps"
+let div_slow_ok = abs(div_slow_period_ps - 8*1e12*period_slow) lt 1 & slow_high gt 0.9*v(vdd)[0] & slow_low lt 0.1*v(vdd)[0]
+echo "div_fast_ok = $&div_fast_ok"
+echo "div_slow_ok = $&div_slow_ok"
 .endc
 
 .end

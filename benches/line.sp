@@ -1,8 +1,8 @@
 * Half-line delay, code range and code settling bench
 
-* codes before and after each load, and the load times
+* codes before and after each load, GATE and the load times
 .param coarse_a=0 fine_a=0 coarse_b=0 fine_b=0
-.param t_change1=1100p t_change2=2500p
+.param t_gate=400p t_change1={t_gate+700p} t_change2={t_gate+1850p}
 .param period=250p
 
 * code bits, D0..D5 fine and D6..D9 coarse
@@ -18,12 +18,12 @@
 Vdd vdd 0 {vdd}
 
 * clock through the receiver, 50 ohm and 20 ps edges
-V_clk clk_source 0 PULSE(0 {vdd} 500p 20p 20p {period/2-20p} {period})
+V_clk clk_source 0 PULSE(0 {vdd} {t_gate+100p} 20p 20p {period/2-20p} {period})
 R_clk clk_source clk_pad {50*res_scale}
 X_receiver clk_pad clk vdd 0 receiver
 
 * GATE holds the line empty until the start-up transient is over
-V_gate gate 0 PWL(0 0 400p 0 420p {vdd})
+V_gate gate 0 PWL(0 0 {t_gate} 0 {t_gate+20p} {vdd})
 
 * controller side of the retimer
 V_d0 d0 0 PWL(0 {vdd*fa0} {t_change1} {vdd*fa0} {t_change1+15p} {vdd*fb0} {t_change2} {vdd*fb0} {t_change2+15p} {vdd*fa0})
@@ -83,35 +83,78 @@ Cw_qb9 qb9 0 {cwire*cap_scale}
 * line does not converge (gmin and source stepping both fail on these models),
 * and GATE keeps the line empty until the start-up transient has died out.
 
+* Run timing
+* From zero the line settles in about three quarters of its own delay, as back0
+* settles only once the start-up has rippled along the selected path (210 ps
+* for 15/63 at ss with doubled wire). So each run raises GATE 30 ps after three
+* quarters of a bound on its code's delay, and stops 385 ps (rising edge only)
+* or 510 ps after GATE plus that bound, about 10 ps after the second clock edge
+* plus the bound. The bound is the delay of a slower code measured earlier in
+* the deck, and a code slower than its bound fails its measures. GATE, the
+* clock, the code loads and the measure windows all move with t_gate.
+
 * delay at one code: second clock edge after GATE, rising and falling
 * Each run measures under its own names, so a failed measure cannot hand an
 * earlier run's value to a later figure.
 
-* coarse sweep at fine 0
+* top code first, bounded by the slowest case (275 ps at ss, doubled wire)
+alterparam coarse_a = 15
+alterparam coarse_b = 15
+alterparam fine_a = 63
+alterparam fine_b = 63
+let gate_at = 0.75*300p + 30p
+let stop_at = gate_at + 510p + 300p
+let measure_from = gate_at + 50p
+set measure_from = $&measure_from
+alterparam t_gate = $&gate_at
+reset
+tran 1p $&stop_at 0 2p uic
+let vsupply = v(vdd)[length(time)-1]
+meas tran in_rise_r1 when v(clk)=$&vsupply/2 rise=2 td=$measure_from
+meas tran out_rise_r1 when v(out)=$&vsupply/2 rise=2 td=$measure_from
+meas tran in_fall_r1 when v(clk)=$&vsupply/2 fall=2 td=$measure_from
+meas tran out_fall_r1 when v(out)=$&vsupply/2 fall=2 td=$measure_from
+let rise = out_rise_r1 - in_rise_r1
+let fall = out_fall_r1 - in_fall_r1
+set rise_r1 = $&rise
+set fall_r1 = $&fall
+let bound = rise
+if fall > rise
+  let bound = fall
+end
+set bound = $&bound
+
+* coarse sweep at fine 0, top down so that each code is bounded by the one above
 set step_max = 0
 set skew_coarse = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+alterparam fine_a = 0
+alterparam fine_b = 0
+foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alterparam coarse_a = $code
   alterparam coarse_b = $code
-  alterparam fine_a = 0
-  alterparam fine_b = 0
+  let gate_at = 0.75*$bound + 30p
+  let stop_at = gate_at + 510p + $bound
+  let measure_from = gate_at + 50p
+  set measure_from = $&measure_from
+  alterparam t_gate = $&gate_at
   reset
-  tran 1p 1300p 0 2p uic
+  tran 1p $&stop_at 0 2p uic
   let vsupply = v(vdd)[length(time)-1]
-  meas tran in_rise_c$code when v(clk)=$&vsupply/2 rise=2 td=450p
-  meas tran out_rise_c$code when v(out)=$&vsupply/2 rise=2 td=450p
-  meas tran in_fall_c$code when v(clk)=$&vsupply/2 fall=2 td=450p
-  meas tran out_fall_c$code when v(out)=$&vsupply/2 fall=2 td=450p
+  meas tran in_rise_c$code when v(clk)=$&vsupply/2 rise=2 td=$measure_from
+  meas tran out_rise_c$code when v(out)=$&vsupply/2 rise=2 td=$measure_from
+  meas tran in_fall_c$code when v(clk)=$&vsupply/2 fall=2 td=$measure_from
+  meas tran out_fall_c$code when v(out)=$&vsupply/2 fall=2 td=$measure_from
   let rise = out_rise_c$code - in_rise_c$code
   let fall = out_fall_c$code - in_fall_c$code
-  if $code = 0
-    set rise_min = $&rise
-    set fall_min = $&fall
-  else
-    let step = rise - $rise_last
+  if $code < 15
+    let step = $rise_last - rise
     if step > $step_max
       set step_max = $&step
     end
+  end
+  if $code = 0
+    set rise_min = $&rise
+    set fall_min = $&fall
   end
   if $code = 8
     set rise_mid0 = $&rise
@@ -121,56 +164,78 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if skew > $skew_coarse
     set skew_coarse = $&skew
   end
+  let bound = rise
+  if fall > rise
+    let bound = fall
+  end
+  set bound = $&bound
+  if $code = 10
+    set bound_mid = $&bound
+  end
 end
 
-* runs 1 to 5: top code, mid code at full fine, and mid code at half fine
-* at 2 ps, 0.5 ps and 1 ps maximum step
-foreach run 1 2 3 4 5
-  if $run = 1
-    alterparam coarse_a = 15
-    alterparam coarse_b = 15
-    alterparam fine_a = 63
-    alterparam fine_b = 63
-  else
-    alterparam coarse_a = 8
-    alterparam coarse_b = 8
-  end
+* runs 2 to 5: mid code at full fine, and at half fine at 2 ps, 0.5 ps and
+* 1 ps maximum step, all bounded by code 10 at fine 0
+* Only run 3 feeds a falling delay into a figure, so runs 2, 4 and 5 stop
+* after the rising edge.
+alterparam coarse_a = 8
+alterparam coarse_b = 8
+foreach run 2 3 4 5
   if $run = 2
     alterparam fine_a = 63
     alterparam fine_b = 63
-  end
-  if $run > 2
+  else
     alterparam fine_a = 32
     alterparam fine_b = 32
   end
+  let gate_at = 0.75*$bound_mid + 30p
+  let stop_at = gate_at + 385p + $bound_mid
+  if $run = 3
+    let stop_at = gate_at + 510p + $bound_mid
+  end
+  let measure_from = gate_at + 50p
+  set measure_from = $&measure_from
+  alterparam t_gate = $&gate_at
   reset
   if $run = 4
-    tran 0.25p 1300p 0 0.5p uic
+    tran 0.25p $&stop_at 0 0.5p uic
   end
   if $run = 5
-    tran 0.5p 1300p 0 1p uic
+    tran 0.5p $&stop_at 0 1p uic
   end
   if $run < 4
-    tran 1p 1300p 0 2p uic
+    tran 1p $&stop_at 0 2p uic
   end
   let vsupply = v(vdd)[length(time)-1]
-  meas tran in_rise_r$run when v(clk)=$&vsupply/2 rise=2 td=450p
-  meas tran out_rise_r$run when v(out)=$&vsupply/2 rise=2 td=450p
-  meas tran in_fall_r$run when v(clk)=$&vsupply/2 fall=2 td=450p
-  meas tran out_fall_r$run when v(out)=$&vsupply/2 fall=2 td=450p
+  meas tran in_rise_r$run when v(clk)=$&vsupply/2 rise=2 td=$measure_from
+  meas tran out_rise_r$run when v(out)=$&vsupply/2 rise=2 td=$measure_from
   let rise = out_rise_r$run - in_rise_r$run
-  let fall = out_fall_r$run - in_fall_r$run
   set rise_r$run = $&rise
-  set fall_r$run = $&fall
+  if $run = 3
+    meas tran in_fall_r3 when v(clk)=$&vsupply/2 fall=2 td=$measure_from
+    meas tran out_fall_r3 when v(out)=$&vsupply/2 fall=2 td=$measure_from
+    let fall = out_fall_r3 - in_fall_r3
+    set fall_r3 = $&fall
+  end
 end
 
 * two loads through the retimer, 7/63 to 8/0 and back, every code pin toggling
+* The second load is taken on the MID edge of the tenth clock edge, 2370 ps
+* after GATE plus one line delay, and its window closes 250 ps later, so the
+* run stops 20 ps after that at the delay bound of code 10. The second load
+* cannot come a period sooner, since its code change would then reach the
+* retimer while the latch is still closing after the first load.
 alterparam coarse_a = 7
 alterparam fine_a = 63
 alterparam coarse_b = 8
 alterparam fine_b = 0
+let gate_at = 0.75*$bound_mid + 30p
+let stop_at = gate_at + 2640p + $bound_mid
+set gate_at = $&gate_at
+alterparam t_gate = $&gate_at
 reset
-tran 0.5p 3500p 0 1p uic
+tran 0.5p $&stop_at 0 1p uic
+let gate_at = $gate_at
 let vsupply = v(vdd)[length(time)-1]
 let half = vsupply/2
 let n = length(time)
@@ -184,17 +249,17 @@ let out_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - out_up)
 let v0 = v(clk)[0,n-2]
 let v1 = v(clk)[1,n-1]
 let in_up = (v1 ge half) and (v0 lt half)
-let in_edges = mean(in_up*(t1 gt 450p)*(t1 lt 3150p))*(n-1)
-let out_edges = mean(out_up*(t1 gt 450p)*(t1 lt 3260p))*(n-1)
+let in_edges = mean(in_up*(t1 gt (gate_at + 50p))*(t1 lt (gate_at + 2500p)))*(n-1)
+let out_edges = mean(out_up*(t1 gt (gate_at + 50p))*(t1 lt (gate_at + 2610p)))*(n-1)
 let load_extra_edges = out_edges - in_edges
 set switch_max = 0
 set settle_max = 0
 set loads_seen = 0
 foreach load 1 2
   if $load = 1
-    let start = 1150p
+    let start = gate_at + 750p
   else
-    let start = 2550p
+    let start = gate_at + 1900p
   end
 
   * first code pin edge after the UPDATE toggle
@@ -216,18 +281,21 @@ foreach load 1 2
   let mid_at = vecmax(out_at*loaded)
   let window_end = mid_at + 250p
   let settled_at = 0
-  foreach node x_line.select_low0 x_line.select_low2 x_line.select_low1_n x_line.select_low3_n x_line.select_high0 x_line.select_high1 x_line.select_high2 x_line.select_high3 x_line.select_high0_n x_line.select_high1_n x_line.select_high2_n x_line.select_high3_n f0 f1 f2 f3 f4 f5
-    let tail = (time ge window_end - 10p) and (time le window_end)
-    let final = mean(v($node)*tail)/mean(tail)
-    let away = (abs(v($node) - final) gt 0.1*vsupply) and (time ge mid_at) and (time le window_end)
-    let last = vecmax(time*away)
-    if last > settled_at
-      let settled_at = last
+  if window_end < time[n-1]
+    foreach node x_line.select_low0 x_line.select_low2 x_line.select_low1_n x_line.select_low3_n x_line.select_high0 x_line.select_high1 x_line.select_high2 x_line.select_high3 x_line.select_high0_n x_line.select_high1_n x_line.select_high2_n x_line.select_high3_n f0 f1 f2 f3 f4 f5
+      let tail = (time ge window_end - 10p) and (time le window_end)
+      let final = mean(v($node)*tail)/mean(tail)
+      let away = (abs(v($node) - final) gt 0.1*vsupply) and (time ge mid_at) and (time le window_end)
+      let last = vecmax(time*away)
+      if last > settled_at
+        let settled_at = last
+      end
     end
   end
 
-  * a load must show a pin edge within 1 ns of the toggle and a MID edge before it
-  if (pin_at < start + 1n) & (mid_at > start - 1n)
+  * a load must show a pin edge within 1 ns of the toggle, a MID edge before it
+  * and its whole window inside the run
+  if (pin_at < start + 1n) & (mid_at > start - 1n) & (window_end < time[n-1])
     let switch = settled_at - mid_at
     let settle = settled_at - pin_at
     if switch > $switch_max

@@ -48,8 +48,9 @@ Cw_retimer_ck_n retimer_ck_n 0 {cwire*cap_scale}
 X_load strobe vddl 0 strobe_load
 Cw_strobe strobe 0 {cwire*cap_scale}
 
-* 200 steps a cycle
-.tran 1.25p 25.2n
+* 200 steps a cycle. The run ends 1 ns past the ripple's trough at 19 ns, because the
+* 50 MHz ripple is quasi-static to the path and its peak (9 ns) and trough bound the spread.
+.tran 1.25p 20.2n
 
 .control
 set num_threads=1
@@ -66,7 +67,7 @@ let slave_high = 0
 let clean_cycles = 0
 let ripple_cycles = 0
 let cycle = 4
-repeat 96
+repeat 76
   let t_from = (cycle - 0.25)*period
   meas tran t_in when v(clki)=$&vh rise=1 td=$&t_from
   meas tran t_out when v(x_load.far)=$&vh rise=1 td=$&t_in

@@ -71,9 +71,11 @@ First review
      - high
      - One-cycle latency (vote read and code registered on one DIVCLK edge), run length from the measured
        LSB until LOCK has held for four votes, 2 ps maximum step checked against 0.5 ps on the line bench.
-     - Loop bench prints simulated_ns, votes_after_step and locked. Row line_time_step is missed (0.8 to
-       1.5 ps against 0.3 ps, listed in ``signoff/pending``). A loop run at 1 ps moved the quarter error by
-       0.13 ps and the update count by two (design note on the closed-loop bench).
+     - Loop bench prints simulated_ns, votes_after_step and locked, and stops 4.6 votes after LOCK rises.
+       Row line_time_step is missed (0.8 to 1.5 ps against 0.3 ps, listed in ``signoff/pending``). A loop
+       run at 1 ps moved the quarter error by 0.13 ps and the update count by two (design note on the
+       closed-loop bench). CI on two cores ran past the loop's time-out and is still over the 30-minute aim
+       (design note on CI run time, listed as ci_time in ``signoff/pending``).
    * - R8
      - The ripple budget assumed a 22 ps output buffer, but the buffer drives about 27 fF.
      - medium

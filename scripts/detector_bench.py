@@ -14,16 +14,23 @@ from waveform import WaveError, crossings, read_wrdata  # noqa: E402
 
 PS = 1e-12
 EDGE = 20 * PS
-SETTLE_CYCLES = 4
+# The clocks are held high from rest for 300 ps before the opening falling edge. At 5.0 GHz
+# precharge_time also times that edge, and at tt it gives the slowest precharge (25.45 ps
+# against 25.11 ps in the stimulus), so a shorter rest would move the figure.
+REST = 300 * PS
+# one zero-error cycle, which also gives each rate its slowest precharge in the stimulus
+SETTLE_CYCLES = 1
 DEAD_ZONE_ERRORS_PS = (0.25, 0.5, 1.0, 2.0)
 REACH_ERRORS_PS = (1, 2, 3, 5, 8, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70)
 REACH_ROW_PS = 55
+# FB low time before a +E cycle that directly follows a -E cycle, 10 ps over the precharge limit
+REACH_FB_LOW_PS = 55
 DEAD_ZONE_FAILED = 99.0
 PRECHARGED_FRACTION = 0.1
 MAX_STEP = 0.5 * PS
 RATES_GHZ = (4.0, 2.5, 5.0)
-PROBES = ("ref", "fb", "up", "dn", "su", "sd", "early", "x_pfd.up_seen", "x_pfd.dn_seen",
-          "x_pfd.up_ended", "x_pfd.dn_ended", "x_saff.ck")
+PROBES = ("ref", "fb", "up", "dn", "early", "x_pfd.up_seen", "x_pfd.dn_seen", "x_pfd.up_ended",
+          "x_pfd.dn_ended", "x_saff.ck")
 
 
 class BenchError(RuntimeError):
@@ -42,23 +49,27 @@ def dead_zone_sequence(magnitudes=DEAD_ZONE_ERRORS_PS):
     return sequence
 
 
-def reach_sequence(magnitudes=REACH_ERRORS_PS):
-    """Largest error first, each sign, then a cycle at zero error (not judged).
+def reach_sequence(period, magnitudes=REACH_ERRORS_PS):
+    """Largest error first, each sign, with a cycle at zero error (not judged) where FB needs one.
 
-    FB must not move earlier by more than half a period between two cycles, or one of its
-    edges would be lost, so every +E/-E pair is followed by a zero-error cycle."""
+    Going from -E to the next pair's +E' moves FB earlier by E + E', which takes that much off
+    its low time. Where less than REACH_FB_LOW_PS would be left, a zero-error cycle goes between
+    the pairs, so FB loses no edge and the PFD has precharged before the next judged cycle."""
+    sizes = sorted(magnitudes, reverse=True)
     sequence = []
-    for size in sorted(magnitudes, reverse=True):
-        sequence += [size, -size, 0.0]
+    for size, following in zip(sizes, sizes[1:] + [None]):
+        sequence += [size, -size]
+        if following is not None and round(period / 2 / PS) - size - following < REACH_FB_LOW_PS:
+            sequence.append(0.0)
     return sequence
 
 
 # Stimulus
 
-def clock_edges(period, errors_ps, settle=SETTLE_CYCLES):
+def clock_edges(period, errors_ps, settle=SETTLE_CYCLES, rest=REST):
     """Rising-edge times (50 % points) of REF and FB. FB leads REF by the cycle's error."""
     errors = [0.0] * settle + list(errors_ps)
-    start = 2 * period
+    start = rest + period / 2
     ref = np.array([start + index * period for index in range(len(errors))])
     fb = ref - np.array(errors) * PS
     if np.any(np.diff(fb) <= period / 2 + EDGE):
@@ -133,6 +144,7 @@ Cw_early_load early_load 0 {{cwire*cap_scale}}
 * rest (uic) with the clocks high, the SAFF in precharge and the sense nodes charged
 .ic v(vdd)={{vdd}} v(su)={{vdd}} v(sd)={{vdd}} v(dummy_su)={{vdd}} v(dummy_sd)={{vdd}}
 .options method=trap
+.save {probes}
 .tran {MAX_STEP:.3e} {stop:.9e} 0 {MAX_STEP:.3e} uic
 .control
 set wr_singlescale
@@ -162,7 +174,8 @@ def check_log(text, stop, data):
 def run_rate(folder, rate_ghz, errors_ps, header, netlist, vdd):
     period = 1e-9 / rate_ghz
     ref, fb, errors = clock_edges(period, errors_ps)
-    stop = ref[-1] + 2 * period
+    # the last decision is read a period after the last REF falling edge, which lags by the driver
+    stop = ref[-1] + 1.5 * period + 50 * PS
     name = f"detector_{rate_ghz:g}ghz".replace(".", "g")
     data_file = folder / f"{name}.data"
     data_file.unlink(missing_ok=True)
@@ -383,7 +396,7 @@ def main():
         reach = clock = None
         for rate in RATES_GHZ:
             small = dead_zone_sequence()
-            sequence = small + (reach_sequence() if rate == 5.0 else [])
+            sequence = small + (reach_sequence(1e-9 / rate) if rate == 5.0 else [])
             run = run_rate(folder, rate, sequence, header, netlist, vdd)
             signs = cycle_signs(run, vdd)[SETTLE_CYCLES:]
             judged = np.array(sequence) != 0

@@ -65,25 +65,37 @@ def measure(env, rate, points, name="line_table"):
     return found
 
 
-def pick_code(coarse_delays, fine_span, wanted):
-    """The (coarse, fine) code whose delay lies nearest wanted, from the delays at fine 0 and the fine span of each coarse.
+def estimate_coarse(lowest, highest, wanted):
+    """First guess at the coarse code below wanted, from the delays at codes (0, 0) and (15, 0)."""
+    if not lowest < highest:
+        raise ValueError("the line's end delays are not in order")
+    guess = int(np.floor((wanted - lowest) / (highest - lowest) * (COARSE_CODES - 1)))
+    return max(0, min(guess, COARSE_CODES - 2))
 
-    coarse_delays[c] is the delay at (c, 0); fine_span[c] is the delay at (c, 63) less that at (c, 0).
+
+def pick_code(coarse_delays, fine_span, wanted):
+    """The (coarse, fine) code whose delay lies nearest wanted.
+
+    coarse_delays maps each measured coarse code to its delay at fine 0, and fine_span maps the
+    same codes to the delay at fine 63 less that at fine 0. The codes must be consecutive.
     """
-    coarse_delays = np.asarray(coarse_delays, float)
-    fine_span = np.asarray(fine_span, float)
-    if coarse_delays.size != COARSE_CODES or fine_span.size != COARSE_CODES:
-        raise ValueError("a line table needs all sixteen coarse codes")
-    if np.any(np.diff(coarse_delays) <= 0) or np.any(fine_span <= 0):
+    codes = sorted(coarse_delays)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)) or sorted(fine_span) != codes:
+        raise ValueError("a line table needs the delay and fine span of consecutive coarse codes")
+    if not all(0 <= code < COARSE_CODES for code in codes):
+        raise ValueError("a coarse code lies outside the line")
+    delays = np.array([coarse_delays[code] for code in codes], float)
+    spans = np.array([fine_span[code] for code in codes], float)
+    if np.any(np.diff(delays) <= 0) or np.any(spans <= 0):
         raise ValueError("the line table is not monotonic")
-    if not coarse_delays[0] <= wanted <= coarse_delays[-1] + fine_span[-1]:
-        raise ValueError(f"{wanted * 1e12:.1f} ps lies outside the line's range")
+    if not delays[0] <= wanted <= delays[-1] + spans[-1]:
+        raise ValueError(f"{wanted * 1e12:.1f} ps lies outside the measured codes")
     best = None
-    for coarse in range(COARSE_CODES):
-        lsb = fine_span[coarse] / (FINE_CODES - 1)
-        fine = int(round((wanted - coarse_delays[coarse]) / lsb))
+    for coarse, delay, span in zip(codes, delays, spans):
+        lsb = span / (FINE_CODES - 1)
+        fine = int(round((wanted - delay) / lsb))
         if 0 <= fine < FINE_CODES:
-            miss = abs(coarse_delays[coarse] + fine * lsb - wanted)
+            miss = abs(delay + fine * lsb - wanted)
             # prefer a code with fine headroom on both sides
             key = (miss > lsb, abs(fine - FINE_CODES // 2), miss)
             if best is None or key < best[0]:

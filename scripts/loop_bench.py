@@ -6,8 +6,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line_table  # noqa: E402
 import loop_measure  # noqa: E402
@@ -22,28 +20,35 @@ PRESET_NS = 5.0
 STEP_NS = 10.0
 # votes after the step's updates: four reversals, four votes held in lock, and spare
 VOTES_AFTER_ARRIVAL = 16
+# the run ends this many votes after LOCK rises, so the last four votes read LOCK high
+HELD_RUN_VOTES = 4.6
 MAX_STEP = 2e-12
 EDGE = 20e-12
 
 
 def preset_code(env):
-    """Code that puts the master at T/2 plus the phase step, from this corner's own line table."""
-    points = [(coarse, 0) for coarse in range(16)]
-    table = line_table.measure(env, RATE, points, "line_coarse")
-    coarse_delays = [table[(coarse, 0)] for coarse in range(16)]
+    """Code that puts the master at T/2 plus the phase step, from this corner's own line delays."""
     wanted = (0.5 / RATE + PHASE_STEP) / 2
-    near = int(np.argmin([abs(delay - wanted) if delay <= wanted else 1 for delay in coarse_delays]))
-    near = max(0, min(near, 14))
-    span_points = [(near, 63), (near + 1, 63)]
-    spans = line_table.measure(env, RATE, span_points, "line_fine")
-    fine_span = [np.nan] * 16
-    for coarse in (near, near + 1):
-        fine_span[coarse] = spans[(coarse, 63)] - table[(coarse, 0)]
-    # coarse codes that were not spanned borrow the nearest span; only the chosen pair decides the code
-    known = np.array([span if math.isfinite(span) else fine_span[near] for span in fine_span])
-    coarse, fine = line_table.pick_code(coarse_delays, known, wanted)
-    lsb = known[coarse] / 63
-    return coarse, fine, lsb
+    ends = line_table.measure(env, RATE, [(0, 0), (15, 0)], "line_ends")
+    coarse = line_table.estimate_coarse(ends[(0, 0)], ends[(15, 0)], wanted)
+
+    # The codes that can hold the wanted delay are the last one whose fine 0 lies below it and the one
+    # before, and the guess may be one off, so four codes are measured and moved until they bracket it.
+    last = line_table.COARSE_CODES - 1
+    for attempt in range(line_table.COARSE_CODES):
+        codes = range(max(0, min(coarse - 2, last - 3)), max(0, min(coarse - 2, last - 3)) + 4)
+        table = line_table.measure(env, RATE, [(code, fine) for code in codes for fine in (0, 63)],
+                                   f"line_near_{attempt}")
+        if wanted < table[(codes[0], 0)] and codes[0] > 0:
+            coarse -= 2
+        elif wanted > table[(codes[-1], 63)] and codes[-1] < last:
+            coarse += 2
+        else:
+            break
+    delays = {code: table[(code, 0)] for code in codes}
+    spans = {code: table[(code, 63)] - table[(code, 0)] for code in codes}
+    chosen, fine = line_table.pick_code(delays, spans, wanted)
+    return chosen, fine, spans[chosen] / 63
 
 
 def core_deck(env, coarse, fine, stop):
@@ -69,9 +74,10 @@ def core_deck(env, coarse, fine, stop):
         "X_core clk_pad clkb_pad " + " ".join(f"code{bit}" for bit in range(10))
         + " update gate strobe divclk early harm late vdd 0 dll_core",
         "X_load strobe vddl 0 strobe_load",
-        ".options method=trap rshunt=1e9",
+        ".options method=trap rshunt=1e9 klu",
         ".control",
         "set noaskquit",
+        "save v(x_core.clki) v(x_core.fb)",
         f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -135,7 +141,8 @@ def controller_lines(coarse, fine):
 
 def loop_deck(env, coarse, fine, stop):
     period = 1 / RATE
-    clk, clkb = clock_sources(period, stop, STEP_NS * 1e-9)
+    held = HELD_RUN_VOTES * DIVIDE / RATE
+    clk, clkb = clock_sources(period, stop + held, STEP_NS * 1e-9)
     core_pins = " ".join(f"code{bit}" for bit in range(10))
     lines = [
         "* closed loop",
@@ -152,13 +159,26 @@ def loop_deck(env, coarse, fine, stop):
         f"X_core clk_pad clkb_pad {core_pins} update gate strobe divclk early harm late vdd 0 dll_core",
         "X_load strobe vddl 0 strobe_load",
         *controller_lines(coarse, fine),
-        # rshunt of 1 Gohm (under 1 nA a node) stops a time-step collapse seen at ff about 5 ns in
-        ".options method=trap rshunt=1e9",
+        # rshunt of 1 Gohm (under 1 nA a node) stops a time-step collapse seen at ff about 5 ns in.
+        # KLU factors the core's matrix in a third of Sparse's time. It is kept to the core decks,
+        # because it stopped a detector run with "timestep too small" where Sparse did not.
+        ".options method=trap rshunt=1e9 klu",
         ".control",
         "set noaskquit",
         "save v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) v(divclk) "
         "v(lock) v(update) v(gate) v(early) v(harm) v(late) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
-        f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic",
+        # stop at LOCK rising, then run on for the held votes only
+        f"stop when v(lock) > {0.75 * env['vdd']:.6g}",
+        f"tran 0.5p {stop + held:.6g} 0 {MAX_STEP:.6g} uic",
+        "let lock_at = time[length(time)-1]",
+        f"if lock_at < {stop + held - 1e-12:.6g}",
+        "  delete all",
+        f"  let hold_end = lock_at + {held:.6g}",
+        "  stop when time > $&hold_end",
+        "  resume",
+        "end",
+        "let run_end = time[length(time)-1]",
+        "echo LOOPEND $&lock_at $&run_end",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop_waves.txt v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(strobe) "
@@ -169,6 +189,21 @@ def loop_deck(env, coarse, fine, stop):
         "",
     ]
     return "\n".join(lines)
+
+
+def loop_end(text, stop):
+    """LOCK's rise and the run's end, as the deck printed them; a run cut short fails."""
+    rows = spicerun.echoed(text, "LOOPEND")
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise spicerun.SpiceError("the loop deck printed no LOOPEND line")
+    lock_at, run_end = rows[0]
+    held = HELD_RUN_VOTES * DIVIDE / RATE
+    if lock_at >= stop + held - 1e-12:
+        if run_end < (stop + held) * 0.999:
+            raise spicerun.SpiceError(f"the loop stopped at {run_end * 1e9:.2f} ns of {(stop + held) * 1e9:.2f} ns")
+    elif run_end < lock_at + held * 0.999:
+        raise spicerun.SpiceError(f"the loop stopped {(run_end - lock_at) * 1e9:.2f} ns after LOCK rose")
+    return lock_at, run_end
 
 
 def main():
@@ -184,12 +219,13 @@ def main():
     updates_expected = math.ceil(PHASE_STEP / (2 * lsb))
     divclk_period = DIVIDE / RATE
     stop = STEP_NS * 1e-9 + (updates_expected + VOTES_AFTER_ARRIVAL) * divclk_period
-    spicerun.run(loop_deck(env, coarse, fine, stop), env["folder"], "loop", minutes=80)
-    waves = loop_measure.load(env["folder"] / "loop_waves.txt", stop)
+    text = spicerun.run(loop_deck(env, coarse, fine, stop), env["folder"], "loop", minutes=140)
+    lock_at, run_end = loop_end(text, stop)
+    waves = loop_measure.load(env["folder"] / "loop_waves.txt", run_end)
     result = loop_measure.analyse(waves, env["vdd"], RATE, STEP_NS * 1e-9, lsb, DIVIDE)
     result |= {"preset_coarse": coarse, "preset_fine": fine, "table_fine": table_fine,
                "table_master_error_ps": (master_at_table_code - 0.5 / RATE - PHASE_STEP) * 1e12, "fine_lsb_ps": lsb * 1e12,
-               "simulated_ns": stop * 1e9, "updates_expected": updates_expected}
+               "simulated_ns": run_end * 1e9, "planned_ns": stop * 1e9, "updates_expected": updates_expected}
     (env["folder"] / "loop_result.json").write_text(json.dumps(result, indent=1))
     loop_measure.write_trace(waves, env["vdd"], RATE, env["folder"] / "loop_trace.csv")
     for name, value in result.items():

@@ -184,8 +184,31 @@ def test_clock_edges_refuses_a_lost_edge():
         bench.clock_edges(200 * PS, [-70, 70])
 
 
+def test_clock_edges_start_after_the_rest():
+    ref, fb, _ = bench.clock_edges(200 * PS, [1.0], settle=1, rest=300 * PS)
+    assert ref / PS == pytest.approx([400, 600])
+    assert (ref - fb) / PS == pytest.approx([0, 1])
+
+
+def test_reach_sequence_known_answer():
+    sequence = bench.reach_sequence(200 * PS)
+    judged = [error for error in sequence if error != 0]
+    assert judged == [sign * size for size in sorted(bench.REACH_ERRORS_PS, reverse=True) for sign in (1, -1)]
+    # a zero-error cycle after every pair down to 30 ps, where 100 ps - 30 ps - 25 ps is under 55 ps
+    assert sequence[-21:] == [30, -30, 0, 25, -25, 20, -20, 15, -15, 10, -10, 8, -8, 5, -5, 3, -3, 2, -2, 1, -1]
+    assert sequence.count(0) == 9
+    assert bench.reach_sequence(400 * PS).count(0) == 0
+
+
 def test_reach_sequence_keeps_every_fb_edge():
-    bench.clock_edges(200 * PS, bench.dead_zone_sequence() + bench.reach_sequence())
+    period = 200 * PS
+    bench.clock_edges(period, bench.dead_zone_sequence() + bench.reach_sequence(period))
+    ref, fb, errors = bench.clock_edges(period, bench.reach_sequence(period))
+    # FB low time where a +E cycle follows a -E cycle with no zero-error cycle between
+    low = fb[1:] - fb[:-1] - period / 2
+    jumps = (errors[:-1] < 0) & (errors[1:] > 0)
+    assert np.count_nonzero(jumps) == 8
+    assert low[jumps].min() == pytest.approx(bench.REACH_FB_LOW_PS * PS)
 
 
 def test_pwl_crosses_half_supply_at_each_edge():
@@ -194,6 +217,13 @@ def test_pwl_crosses_half_supply_at_each_edge():
     time, volts = np.array(numbers[0::2]), np.array(numbers[1::2])
     assert crossings(time, volts, VDD / 2, True) == pytest.approx(rising, abs=1e-16)
     assert crossings(time, volts, VDD / 2, False)[1:] == pytest.approx(rising + period / 2, abs=1e-16)
+
+
+def test_deck_saves_every_probe():
+    ref, fb, _ = bench.clock_edges(250 * PS, [0.5])
+    text = bench.deck_text("deck", "header.spice", "cells.spice", 250 * PS, ref, fb, VDD, 1e-9, "run.data")
+    save = [line.split()[1:] for line in text.splitlines() if line.startswith(".save")]
+    assert save == [[f"v({name})" for name in bench.PROBES]]
 
 
 def test_transistor_count_expands_own_subcircuits():

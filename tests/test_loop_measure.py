@@ -97,16 +97,36 @@ def test_first_run_counts_one_sign_moves():
 
 
 def test_pick_code_finds_the_nearest_code():
-    delays = 30e-12 + 10e-12 * np.arange(16)
-    spans = np.full(16, 14e-12)
+    delays = dict(enumerate(30e-12 + 10e-12 * np.arange(16)))
+    spans = {code: 14e-12 for code in range(16)}
     coarse, fine = line_table.pick_code(delays, spans, 64.5e-12)
-    assert coarse_delay(delays, spans, coarse, fine) == pytest.approx(64.5e-12, abs=spans[0] / 63)
+    assert coarse_delay(delays, spans, coarse, fine) == pytest.approx(64.5e-12, abs=14e-12 / 63)
     with pytest.raises(ValueError):
         line_table.pick_code(delays, spans, 500e-12)
     with pytest.raises(ValueError):
-        line_table.pick_code(delays[::-1], spans, 64.5e-12)
+        line_table.pick_code({code: delays[15 - code] for code in range(16)}, spans, 64.5e-12)
     with pytest.raises(ValueError):
-        line_table.pick_code(delays[:8], spans, 64.5e-12)
+        line_table.pick_code({code: delays[code] for code in range(8)}, spans, 64.5e-12)
+
+
+def test_pick_code_works_on_a_pair_of_codes():
+    delays = {3: 60e-12, 4: 70e-12}
+    spans = {3: 14e-12, 4: 14e-12}
+    assert line_table.pick_code(delays, spans, 64.5e-12) == (3, 20)
+    assert line_table.pick_code(delays, spans, 80e-12) == (4, 45)
+    with pytest.raises(ValueError):
+        line_table.pick_code({3: 60e-12, 5: 70e-12}, {3: 14e-12, 5: 14e-12}, 64.5e-12)
+    with pytest.raises(ValueError):
+        line_table.pick_code(delays, spans, 59e-12)
+
+
+def test_estimate_coarse_from_the_line_ends():
+    # 30 ps at code 0 and 180 ps at code 15 give 10 ps a coarse step
+    assert line_table.estimate_coarse(30e-12, 180e-12, 64.5e-12) == 3
+    assert line_table.estimate_coarse(30e-12, 180e-12, 20e-12) == 0
+    assert line_table.estimate_coarse(30e-12, 180e-12, 400e-12) == 14
+    with pytest.raises(ValueError):
+        line_table.estimate_coarse(180e-12, 30e-12, 64.5e-12)
 
 
 def coarse_delay(delays, spans, coarse, fine):

@@ -18,6 +18,10 @@ low while ``back0`` was still wrong.
 Fix
 ---
 
-GATE now rises at 400 ps, the clock starts at 500 ps and measurements start at
-450 ps. Note that any bench or loop deck that starts the half-line from zero
-must allow the same time before it releases GATE.
+GATE was moved to 400 ps, with the clock at 500 ps and measurements from
+450 ps. The line bench now scales this wait with the code. From zero the line
+settles in about three quarters of its own delay (210 ps for code 15/63 at ss
+with doubled wire), so each run raises GATE 30 ps after three quarters of a
+bound on its code's delay, taken from a slower code measured earlier in the
+deck. Note that any bench or loop deck that starts the half-line from zero must
+allow this time before it releases GATE.

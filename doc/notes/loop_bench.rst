@@ -1,10 +1,12 @@
 Closed-loop bench
 =================
 
-The loop bench (``scripts/loop_bench.py``) first measures one loaded half-line at the corner, picks the code
-that puts the master at T/2 + 4 ps at 4.0 GHz, and starts the whole core there with CLKB 4 ps late. After
-10 ns CLKB steps to exactly T/2 after CLK, and the run lasts until the loop should have held LOCK for four
-votes. The failures below were met while bringing it up.
+The loop bench (``scripts/loop_bench.py``) first measures one loaded half-line at the corner, at its two end
+codes and then at four coarse codes around the wanted delay, picks the code that puts the master at
+T/2 + 4 ps at 4.0 GHz, trims it in the core, and starts the whole core there with CLKB 4 ps late. After 10 ns
+CLKB steps to exactly T/2 after CLK. ngspice stops the run when LOCK rises and then runs on for 4.6 votes, so
+the last four votes of the run read LOCK high. A loop that never locks runs to a limit of 16 votes past the
+updates that the fine LSB predicts for the step. The failures below were met while bringing it up.
 
 Controller outputs unknown at start
 -----------------------------------

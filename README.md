@@ -48,8 +48,8 @@ limit column gives the specification's limit, or the project's own row where the
 
 The loop rows come from the closed loop on transistors (loop bench): the core's 1,405 transistors and the
 strobe load's eight flops, with the controller in ngspice's d_cosim, started with the code preset for CLKB 4 ps late, then
-CLKB stepped to exactly half a period after CLK, at 4.0 GHz and a 2 ps maximum time step. Lock means that
-LOCK was high at the last four votes of the run. The quarter-phase error is the mean of the slave
+CLKB stepped to exactly half a period after CLK, at 4.0 GHz and a 2 ps maximum time step. The run stops
+4.6 votes after LOCK rises, and lock means that LOCK was high at the last four votes of the run. The quarter-phase error is the mean of the slave
 half-line's delay less T/4 over those four votes. Analog power is the mean power from the core's supply over
 the same window, without the controller and without the strobe flops' own supply. The lock transient in
 `doc/lock_transient.png` is drawn by `make lock` from the tt run, and the tuning curves in
