@@ -35,6 +35,10 @@ The loop bench at tt went from 4,185 to 2,141 CPU seconds, with the same figures
 0.413 ps before, 0.408 ps after, from the last four votes of each run). Its time-out is now 150 minutes,
 because on two cores a corner can wait for a core as long as it runs.
 
+A whole ``.ci/run`` of this revision on a clean clone used 13,090 CPU seconds (48 minutes on 8 cores
+here), against 21,556 before. The loop figures at tt, ss and ff are the same as before to 0.01 ps, and the
+ff loop simulated 51.2 ns in place of 70 ns.
+
 The specification aims CI at 30 minutes. With two cores and a transistor loop at every corner this is not
 reached. The specification's fallback (a settling run on the model and ten reference cycles on
 transistors) needs the real-number model, which is not built yet.
