@@ -20,8 +20,8 @@ PRESET_NS = 5.0
 STEP_NS = 10.0
 # votes after the step's updates: four reversals, four votes held in lock, and spare
 VOTES_AFTER_ARRIVAL = 16
-# the run ends this many votes after LOCK rises, so the last four votes read LOCK high
-HELD_RUN_VOTES = 4.6
+# the run ends this long after LOCK rises, so the last four votes read LOCK high
+HELD = 4.6 * DIVIDE / RATE
 MAX_STEP = 2e-12
 EDGE = 20e-12
 
@@ -35,14 +35,15 @@ def preset_code(env):
     # The codes that can hold the wanted delay are the last one whose fine 0 lies below it and the one
     # before, and the guess may be one off, so four codes are measured and moved until they bracket it.
     last = line_table.COARSE_CODES - 1
+    first = max(0, min(coarse - 2, last - 3))
     for attempt in range(line_table.COARSE_CODES):
-        codes = range(max(0, min(coarse - 2, last - 3)), max(0, min(coarse - 2, last - 3)) + 4)
+        codes = range(first, first + 4)
         table = line_table.measure(env, RATE, [(code, fine) for code in codes for fine in (0, 63)],
                                    f"line_near_{attempt}")
-        if wanted < table[(codes[0], 0)] and codes[0] > 0:
-            coarse -= 2
+        if wanted < table[(first, 0)] and first > 0:
+            first = max(0, first - 2)
         elif wanted > table[(codes[-1], 63)] and codes[-1] < last:
-            coarse += 2
+            first = min(last - 3, first + 2)
         else:
             break
     delays = {code: table[(code, 0)] for code in codes}
@@ -139,10 +140,9 @@ def controller_lines(coarse, fine):
     return lines
 
 
-def loop_deck(env, coarse, fine, stop):
+def loop_deck(env, coarse, fine, limit):
     period = 1 / RATE
-    held = HELD_RUN_VOTES * DIVIDE / RATE
-    clk, clkb = clock_sources(period, stop + held, STEP_NS * 1e-9)
+    clk, clkb = clock_sources(period, limit, STEP_NS * 1e-9)
     core_pins = " ".join(f"code{bit}" for bit in range(10))
     lines = [
         "* closed loop",
@@ -169,11 +169,11 @@ def loop_deck(env, coarse, fine, stop):
         "v(lock) v(update) v(gate) v(early) v(harm) v(late) " + " ".join(f"v(code{bit})" for bit in range(10)) + " i(vdd)",
         # stop at LOCK rising, then run on for the held votes only
         f"stop when v(lock) > {0.75 * env['vdd']:.6g}",
-        f"tran 0.5p {stop + held:.6g} 0 {MAX_STEP:.6g} uic",
+        f"tran 0.5p {limit:.6g} 0 {MAX_STEP:.6g} uic",
         "let lock_at = time[length(time)-1]",
-        f"if lock_at < {stop + held - 1e-12:.6g}",
+        f"if lock_at < {limit - 1e-12:.6g}",
         "  delete all",
-        f"  let hold_end = lock_at + {held:.6g}",
+        f"  let hold_end = lock_at + {HELD:.6g}",
         "  stop when time > $&hold_end",
         "  resume",
         "end",
@@ -191,17 +191,16 @@ def loop_deck(env, coarse, fine, stop):
     return "\n".join(lines)
 
 
-def loop_end(text, stop):
+def loop_end(text, limit):
     """LOCK's rise and the run's end, as the deck printed them; a run cut short fails."""
     rows = spicerun.echoed(text, "LOOPEND")
     if len(rows) != 1 or len(rows[0]) != 2:
         raise spicerun.SpiceError("the loop deck printed no LOOPEND line")
     lock_at, run_end = rows[0]
-    held = HELD_RUN_VOTES * DIVIDE / RATE
-    if lock_at >= stop + held - 1e-12:
-        if run_end < (stop + held) * 0.999:
-            raise spicerun.SpiceError(f"the loop stopped at {run_end * 1e9:.2f} ns of {(stop + held) * 1e9:.2f} ns")
-    elif run_end < lock_at + held * 0.999:
+    if lock_at >= limit - 1e-12:
+        if run_end < limit * 0.999:
+            raise spicerun.SpiceError(f"the loop stopped at {run_end * 1e9:.2f} ns of {limit * 1e9:.2f} ns")
+    elif run_end < lock_at + HELD * 0.999:
         raise spicerun.SpiceError(f"the loop stopped {(run_end - lock_at) * 1e9:.2f} ns after LOCK rose")
     return lock_at, run_end
 
@@ -218,14 +217,14 @@ def main():
     fine, master_at_table_code = trim_preset(env, coarse, table_fine, lsb)
     updates_expected = math.ceil(PHASE_STEP / (2 * lsb))
     divclk_period = DIVIDE / RATE
-    stop = STEP_NS * 1e-9 + (updates_expected + VOTES_AFTER_ARRIVAL) * divclk_period
-    text = spicerun.run(loop_deck(env, coarse, fine, stop), env["folder"], "loop", minutes=140)
-    lock_at, run_end = loop_end(text, stop)
+    limit = STEP_NS * 1e-9 + (updates_expected + VOTES_AFTER_ARRIVAL) * divclk_period + HELD
+    text = spicerun.run(loop_deck(env, coarse, fine, limit), env["folder"], "loop", minutes=140)
+    lock_at, run_end = loop_end(text, limit)
     waves = loop_measure.load(env["folder"] / "loop_waves.txt", run_end)
     result = loop_measure.analyse(waves, env["vdd"], RATE, STEP_NS * 1e-9, lsb, DIVIDE)
     result |= {"preset_coarse": coarse, "preset_fine": fine, "table_fine": table_fine,
                "table_master_error_ps": (master_at_table_code - 0.5 / RATE - PHASE_STEP) * 1e12, "fine_lsb_ps": lsb * 1e12,
-               "simulated_ns": run_end * 1e9, "planned_ns": stop * 1e9, "updates_expected": updates_expected}
+               "simulated_ns": run_end * 1e9, "limit_ns": limit * 1e9, "updates_expected": updates_expected}
     (env["folder"] / "loop_result.json").write_text(json.dumps(result, indent=1))
     loop_measure.write_trace(waves, env["vdd"], RATE, env["folder"] / "loop_trace.csv")
     for name, value in result.items():
