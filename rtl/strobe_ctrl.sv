@@ -1,32 +1,22 @@
-// On every DIVCLK rising edge the controller reads one early/late vote from the
-// analog samplers and registers the next line code, so each vote sees the code
-// set one cycle before and in lock the code dithers between two neighbours.
-// In TRACK and LOCKED the fine code moves by one per vote with a coarse step and
-// fine re-entry at the fine ends, and every code change flips UPDATE once for the
-// retimers. Lock is declared after enough vote reversals in a short window and is
-// dropped after a long run of one-sign votes or a harmonic reading.
+// The controller starts every acquisition at the minimum delay, finds the half-period code by a binary
+// search over the coarse and then the fine bits, and then tracks it bang-bang with one fine step per vote.
+// Outside tracking every code change drains the lines with GATE low first and discards the first vote after
+// they refill, while in TRACK and LOCKED the code changes under a toggle of UPDATE that the retimers follow.
+// Lock is declared after enough vote reversals within 16 votes, and is dropped on a long run of one-sign
+// votes or a harmonic reading, which restarts the acquisition.
 
 `timescale 1ps / 1ps
 
-// Fine re-entry sits 45 codes from the far end because a coarse step is 44.7
-// (tt) to 48.5 (ss) fine LSBs, so a coarse step moves the half-line by at most
-// 0.9 ps (ss) and the two re-entry points give hysteresis at every coarse edge.
-// LOSS_COUNT is 64 rather than 16 because a 4 ps CLKB step at ff takes about
-// 15 one-sign votes, and LOCK must stay high while such a step is tracked out.
-module strobe_ctrl #(
-    parameter logic [5:0] REENTRY_UP     = 6'd18,
-    parameter logic [5:0] REENTRY_DOWN   = 6'd45,
-    parameter logic [3:0] LOCK_REVERSALS = 4'd4,
-    parameter logic [4:0] LOCK_WINDOW    = 5'd16,
-    parameter logic [7:0] LOSS_COUNT     = 8'd64
-) (
+module strobe_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       early,
     input  logic       harm,
     input  logic       late,
-    input  logic       preset,
-    input  logic [9:0] preset_code,
+    input  logic       reg_we,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata,
     output logic [9:0] code,
     output logic       update,
     output logic       gate,
@@ -41,149 +31,357 @@ module strobe_ctrl #(
   localparam logic [2:0] LOCKED = 3'd4;
   localparam logic [2:0] FAIL   = 3'd5;
 
-  localparam logic [3:0] COARSE_MAX = 4'd15;
-  localparam logic [5:0] FINE_MAX   = 6'd63;
+  // Reload phases, READY is the vote edge
+  localparam logic [1:0] READY = 2'd0;
+  localparam logic [1:0] LOAD  = 2'd1;
+  localparam logic [1:0] FILL  = 2'd2;
+  localparam logic [1:0] SKIP  = 2'd3;
 
-  logic       gate_before;
-  logic       have_vote;
-  logic       last_up;
-  logic [4:0] window_count;
-  logic [3:0] reversal_count;
-  logic [7:0] run_count;
+  localparam logic [3:0] ADDR_CTRL    = 4'd0;
+  localparam logic [3:0] ADDR_STATUS  = 4'd1;
+  localparam logic [3:0] ADDR_COARSE  = 4'd2;
+  localparam logic [3:0] ADDR_FINE    = 4'd3;
+  localparam logic [3:0] ADDR_REENTRY = 4'd4;
+  localparam logic [3:0] ADDR_LOCKCFG = 4'd5;
+
+  localparam logic [9:0] CODE_MAX     = 10'd1023;
+  localparam logic [3:0] FIRST_TRIAL  = 4'd9;
+  localparam logic [3:0] LAST_COARSE  = 4'd6;
+  localparam logic [2:0] START_CYCLES = 3'd7;
+  localparam logic [6:0] RUN_MAX      = 7'd127;
+
+  // Reset synchroniser
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // Register block
+  logic       enable, freeze, override;
+  logic       harm_seen;
+  logic [3:0] pending_coarse;
+  logic [5:0] reentry;
+  logic [3:0] lock_reversals, loss_units;
+
+  // Sequencer
+  logic [1:0]  phase;
+  logic [9:0]  target;
+  logic [3:0]  trial_bit;
+  logic [2:0]  wait_count;
+  logic        gate_before;
+  logic        restart_flag;
+  logic        have_vote;
+  logic        last_up;
+  logic [14:0] reversal_history;
+  logic [6:0]  run_count;
+
+  logic [2:0]  state_next;
+  logic [1:0]  phase_next;
+  logic [9:0]  code_next, target_next;
+  logic        update_next, gate_next, lock_next;
+  logic [3:0]  trial_bit_next;
+  logic [2:0]  wait_count_next;
+  logic        restart_flag_next, have_vote_next, last_up_next;
+  logic [14:0] reversal_history_next;
+  logic [6:0]  run_count_next;
+
+  // Register writes
+  logic write_ctrl, write_status, write_coarse, write_fine, write_reentry, write_lockcfg;
+  logic restart_now, override_load;
+
+  assign write_ctrl    = reg_we && (reg_addr == ADDR_CTRL);
+  assign write_status  = reg_we && (reg_addr == ADDR_STATUS);
+  assign write_coarse  = reg_we && (reg_addr == ADDR_COARSE);
+  assign write_fine    = reg_we && (reg_addr == ADDR_FINE);
+  assign write_reentry = reg_we && (reg_addr == ADDR_REENTRY);
+  assign write_lockcfg = reg_we && (reg_addr == ADDR_LOCKCFG);
+
+  assign restart_now   = write_ctrl && reg_wdata[1];
+  assign override_load = write_fine && override && enable && (state != FAIL);
+
+  // CTRL to LOCKCFG
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      enable         <= 1'b1;
+      freeze         <= 1'b0;
+      override       <= 1'b0;
+      harm_seen      <= 1'b0;
+      pending_coarse <= 4'd0;
+      reentry        <= 6'd18;
+      lock_reversals <= 4'd4;
+      loss_units     <= 4'd8;
+    end else begin
+      if (write_ctrl) begin
+        enable   <= reg_wdata[0];
+        freeze   <= reg_wdata[2];
+        override <= reg_wdata[3];
+      end
+      if (write_coarse) pending_coarse <= reg_wdata[3:0];
+      if (write_reentry) reentry <= reg_wdata[5:0];
+      if (write_lockcfg) {loss_units, lock_reversals} <= reg_wdata;
+
+      // A harmonic seen while frozen is kept for software, because it cannot drop lock then
+      harm_seen <= (harm_seen && !(write_status && reg_wdata[5]) && !restart_now) || (freeze && harm);
+    end
+  end
+
+  // Code fields
+  logic [3:0] coarse;
+  logic [5:0] fine;
+  logic [9:0] override_code;
+
+  assign {coarse, fine} = code;
+  assign override_code  = {pending_coarse, reg_wdata[5:0]};
 
   // Vote rule
   logic vote_up;
   assign vote_up = early && !harm && !late;
 
-  // One bang-bang step
-  function automatic logic [9:0] step_code(input logic [9:0] current, input logic up);
-    logic [3:0] coarse_part;
-    logic [5:0] fine_part;
-    coarse_part = current[9:6];
-    fine_part   = current[5:0];
-    if (up) begin
-      if (fine_part != FINE_MAX) return {coarse_part, fine_part + 6'd1};
-      if (coarse_part != COARSE_MAX) return {coarse_part + 4'd1, REENTRY_UP};
-    end else begin
-      if (fine_part != 6'd0) return {coarse_part, fine_part - 6'd1};
-      if (coarse_part != 4'd0) return {coarse_part - 4'd1, REENTRY_DOWN};
-    end
-    return current;
-  endfunction
-
-  // The first vote after GATE rises is dropped because the samplers may still
-  // hold a reading taken while the lines were empty.
-  logic tracking, vote_valid;
-  assign tracking   = (state == TRACK) || (state == LOCKED);
-  assign vote_valid = tracking && gate && gate_before;
-
-  logic [9:0] code_step;
-  assign code_step = step_code(code, vote_up);
-
-  // Lock and loss bookkeeping. A window of LOCK_WINDOW votes opens at a
-  // reversal, and LOCKED is entered once LOCK_REVERSALS reversals fall inside it.
-  logic       reversal;
-  logic [4:0] window_next;
-  logic [3:0] reversals_next;
-  logic [7:0] run_next;
-  logic       lock_found, lock_lost;
+  // Bang-bang step with fine re-entry
+  logic [9:0] step_code;
 
   always_comb begin
-    reversal = have_vote && (vote_up != last_up);
-
-    if (window_count != 5'd0) begin
-      window_next    = window_count + 5'd1;
-      reversals_next = reversal_count + {3'd0, reversal};
+    step_code = code;
+    if (vote_up) begin
+      if (fine != 6'd63) step_code = code + 10'd1;
+      else if (coarse != 4'd15) step_code = {coarse + 4'd1, reentry};
     end else begin
-      window_next    = {4'd0, reversal};
-      reversals_next = {3'd0, reversal};
+      if (fine != 6'd0) step_code = code - 10'd1;
+      else if (coarse != 4'd0) step_code = {coarse - 4'd1, 6'd63 - reentry};
     end
-    lock_found = (window_next != 5'd0) && (reversals_next >= LOCK_REVERSALS);
-
-    // A window that runs out restarts at once if this vote is itself a reversal.
-    if (!lock_found && window_next >= LOCK_WINDOW) begin
-      window_next    = {4'd0, reversal};
-      reversals_next = {3'd0, reversal};
-    end
-
-    if (!have_vote || reversal) run_next = 8'd1;
-    else if (run_count != 8'hff) run_next = run_count + 8'd1;
-    else run_next = run_count;
-    lock_lost = harm || (run_next >= LOSS_COUNT);
   end
 
-  // Registers
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state          <= START;
-      code           <= 10'd0;
-      update         <= 1'b0;
-      gate           <= 1'b0;
-      lock           <= 1'b0;
-      gate_before    <= 1'b0;
-      have_vote      <= 1'b0;
-      last_up        <= 1'b0;
-      window_count   <= 5'd0;
-      reversal_count <= 4'd0;
-      run_count      <= 8'd0;
+  // Lock window and loss run
+  logic        reversal;
+  logic [15:0] reversal_window;
+  logic [14:0] reversal_shifted;
+  logic [4:0]  reversal_total;
+  logic [3:0]  reversals_needed;
+  logic [6:0]  run_step;
+  logic        lock_found, run_lost, end_hit;
+
+  assign reversal         = have_vote && (vote_up != last_up);
+  assign reversal_window  = {reversal_history, reversal};
+  assign reversal_shifted = {reversal_history[13:0], reversal};
+
+  always_comb begin
+    reversal_total = 5'd0;
+    for (int index = 0; index < 16; index++) reversal_total = reversal_total + {4'd0, reversal_window[index]};
+
+    reversals_needed = (lock_reversals == 4'd0) ? 4'd1 : lock_reversals;
+    lock_found       = reversal_total >= {1'b0, reversals_needed};
+
+    if (!have_vote || reversal) run_step = 7'd1;
+    else if (run_count != RUN_MAX) run_step = run_count + 7'd1;
+    else run_step = run_count;
+    run_lost = (loss_units != 4'd0) && (run_step >= {loss_units, 3'b000});
+
+    end_hit = vote_up ? (code == CODE_MAX) : (code == 10'd0);
+  end
+
+  // Next state
+  logic       start_request, reload_request, clear_votes;
+  logic [9:0] reload_code, decided;
+
+  always_comb begin
+    state_next            = state;
+    phase_next            = phase;
+    code_next             = code;
+    target_next           = target;
+    update_next           = update;
+    gate_next             = gate;
+    lock_next             = lock;
+    trial_bit_next        = trial_bit;
+    wait_count_next       = wait_count;
+    restart_flag_next     = restart_flag;
+    have_vote_next        = have_vote;
+    last_up_next          = last_up;
+    reversal_history_next = reversal_history;
+    run_count_next        = run_count;
+
+    start_request  = 1'b0;
+    reload_request = 1'b0;
+    clear_votes    = 1'b0;
+    reload_code    = 10'd0;
+    decided        = code;
+
+    // Restart and enable act even while frozen. FAIL is left only by restart.
+    if (restart_now || (!enable && state != START && state != FAIL)) begin
+      start_request = 1'b1;
+      if (restart_now) restart_flag_next = 1'b0;
+    end else if (freeze) begin
+      // frozen, everything holds
+    end else if (override_load) begin
+      state_next     = TRACK;
+      lock_next      = 1'b0;
+      reload_request = 1'b1;
+      reload_code    = override_code;
+      clear_votes    = 1'b1;
     end else begin
-      gate_before <= gate;
+      case (state)
+        START: begin
+          if (phase == LOAD) begin
+            code_next  = 10'd0;
+            phase_next = READY;
+          end else if (!enable) begin
+            wait_count_next = 3'd0;
+          end else if (wait_count == START_CYCLES) begin
+            state_next      = COARSE;
+            trial_bit_next  = FIRST_TRIAL;
+            wait_count_next = 3'd0;
+            reload_request  = 1'b1;
+            reload_code     = 10'b10_0000_0000;
+          end else begin
+            wait_count_next = wait_count + 3'd1;
+          end
+        end
 
-      if (preset) begin
-        state          <= TRACK;
-        code           <= preset_code;
-        update         <= update ^ (preset_code != code);
-        gate           <= 1'b0;
-        lock           <= 1'b0;
-        have_vote      <= 1'b0;
-        window_count   <= 5'd0;
-        reversal_count <= 4'd0;
-        run_count      <= 8'd0;
-      end else begin
-        case (state)
-          TRACK, LOCKED: begin
-            gate <= 1'b1;
-            if (vote_valid) begin
-              code      <= code_step;
-              update    <= update ^ (code_step != code);
-              have_vote <= 1'b1;
-              last_up   <= vote_up;
-              run_count <= run_next;
+        COARSE, FINE, TRACK, LOCKED: begin
+          case (phase)
+            LOAD: begin
+              code_next  = target;
+              phase_next = FILL;
+            end
+            FILL: begin
+              gate_next  = 1'b1;
+              phase_next = SKIP;
+            end
+            SKIP: phase_next = READY;
 
-              // Loss of lock returns to TRACK until the search states are built.
-              if (state == TRACK) begin
-                window_count   <= window_next;
-                reversal_count <= reversals_next;
-                if (lock_found) begin
-                  state          <= LOCKED;
-                  lock           <= 1'b1;
-                  window_count   <= 5'd0;
-                  reversal_count <= 4'd0;
+            default: begin
+              if (state == COARSE || state == FINE) begin
+                // search trial
+                if (!vote_up) decided[trial_bit] = 1'b0;
+                if (trial_bit == 4'd0) begin
+                  state_next     = TRACK;
+                  reload_request = 1'b1;
+                  reload_code    = decided;
+                  clear_votes    = 1'b1;
+                end else begin
+                  if (trial_bit == LAST_COARSE) state_next = FINE;
+                  trial_bit_next = trial_bit - 4'd1;
+                  reload_request = 1'b1;
+                  reload_code    = decided;
+                  reload_code[trial_bit - 4'd1] = 1'b1;
                 end
-              end else if (lock_lost) begin
-                state <= TRACK;
-                lock  <= 1'b0;
+              end else if (state == LOCKED && (harm || run_lost)) begin
+                start_request = 1'b1;
+              end else if (end_hit) begin
+                // one restart, then FAIL
+                if (restart_flag) begin
+                  state_next = FAIL;
+                  lock_next  = 1'b0;
+                end else begin
+                  restart_flag_next = 1'b1;
+                  start_request     = 1'b1;
+                end
+              end else begin
+                code_next             = step_code;
+                update_next           = update ^ (step_code != code);
+                have_vote_next        = 1'b1;
+                last_up_next          = vote_up;
+                reversal_history_next = reversal_shifted;
+                run_count_next        = run_step;
+                if (state == TRACK && lock_found) begin
+                  state_next        = LOCKED;
+                  lock_next         = 1'b1;
+                  restart_flag_next = 1'b0;
+                end
               end
             end
-          end
+          endcase
+        end
 
-          // START holds the drained lines at the minimum code until the search
-          // states are built. COARSE, FINE and FAIL are not reachable yet.
-          START: begin
-            code   <= 10'd0;
-            update <= update ^ (code != 10'd0);
-            gate   <= 1'b0;
-            lock   <= 1'b0;
-          end
+        default: ;
+      endcase
+    end
 
-          default: begin
-            state <= START;
-            gate  <= 1'b0;
-            lock  <= 1'b0;
-          end
-        endcase
+    // Reload sequence. DRAIN is skipped when the lines have been empty since the edge before.
+    if (reload_request) begin
+      target_next = reload_code;
+      if (gate || gate_before) begin
+        gate_next  = 1'b0;
+        phase_next = LOAD;
+      end else begin
+        code_next  = reload_code;
+        phase_next = FILL;
       end
     end
+
+    if (start_request) begin
+      state_next      = START;
+      lock_next       = 1'b0;
+      wait_count_next = 3'd0;
+      clear_votes     = 1'b1;
+      if (gate || gate_before) begin
+        gate_next  = 1'b0;
+        phase_next = LOAD;
+      end else begin
+        code_next  = 10'd0;
+        phase_next = READY;
+      end
+    end
+
+    if (clear_votes) begin
+      have_vote_next        = 1'b0;
+      reversal_history_next = 15'd0;
+      run_count_next        = 7'd0;
+    end
+  end
+
+  // Sequencer registers
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state            <= START;
+      phase            <= READY;
+      code             <= 10'd0;
+      target           <= 10'd0;
+      update           <= 1'b0;
+      gate             <= 1'b0;
+      gate_before      <= 1'b0;
+      lock             <= 1'b0;
+      trial_bit        <= 4'd0;
+      wait_count       <= 3'd0;
+      restart_flag     <= 1'b0;
+      have_vote        <= 1'b0;
+      last_up          <= 1'b0;
+      reversal_history <= 15'd0;
+      run_count        <= 7'd0;
+    end else begin
+      state            <= state_next;
+      phase            <= phase_next;
+      code             <= code_next;
+      target           <= target_next;
+      update           <= update_next;
+      gate             <= gate_next;
+      gate_before      <= gate;
+      lock             <= lock_next;
+      trial_bit        <= trial_bit_next;
+      wait_count       <= wait_count_next;
+      restart_flag     <= restart_flag_next;
+      have_vote        <= have_vote_next;
+      last_up          <= last_up_next;
+      reversal_history <= reversal_history_next;
+      run_count        <= run_count_next;
+    end
+  end
+
+  // Register read
+  always_comb begin
+    case (reg_addr)
+      ADDR_CTRL:    reg_rdata = {4'd0, override, freeze, 1'b0, enable};
+      ADDR_STATUS:  reg_rdata = {2'd0, harm_seen, state, state == FAIL, lock};
+      ADDR_COARSE:  reg_rdata = {4'd0, coarse};
+      ADDR_FINE:    reg_rdata = {2'd0, fine};
+      ADDR_REENTRY: reg_rdata = {2'd0, reentry};
+      ADDR_LOCKCFG: reg_rdata = {loss_units, lock_reversals};
+      default:      reg_rdata = 8'd0;
+    endcase
   end
 
 endmodule

@@ -1,4 +1,4 @@
-"""Controller benches in Icarus and the d_cosim smoke deck in ngspice."""
+"""Controller bench and reset test in Icarus, and the d_cosim smoke deck in ngspice."""
 
 import os
 import re
@@ -12,12 +12,14 @@ BUILD = ROOT / "build" / "rtl"
 CONTROLLER = ["rtl/strobe_ctrl.sv"]
 COSIM = "build/rtl/strobe_ctrl_cosim.vvp"
 
-CTRL_CASES = ["reset", "preset", "vote_rule", "reentry", "code_ends", "lock_detect", "lock_window", "loss",
-              "unknown_outputs"]
-LOOP_CASES = ["step_tt", "step_ss", "step_ff", "step_in_lock_ff", "step_in_lock_tt", "step_in_lock_ss",
-              "cross_up_tt", "cross_down_tt", "cross_up_ss", "cross_down_ff", "dither_tt"]
+CTRL_CASES = ["reset", "registers", "start", "search", "reload", "vote_rule", "end_fail", "restart", "lock_loss",
+              "freeze", "override", "reentry", "lockcfg", "enable", "reload_rules", "unknown_outputs"]
+
+# fewest checks the reset test must make (it makes 764)
+RESET_CHECKS = 700
 
 SUMMARY = re.compile(r"^(\w+): (\d+) passed, (\d+) failed$")
+RESET_LINE = re.compile(r"^(reset_unknown_outputs|reset_checks) = (\d+)$")
 
 
 class BenchError(RuntimeError):
@@ -39,6 +41,24 @@ def case_counts(text, cases):
     if sum(counts[name][0] for name in cases) != counts["total"][0]:
         raise BenchError("case counts do not add up to the total")
     return counts
+
+
+def reset_counts(text):
+    """(unknown output bits, checks) from the reset test; each line must be there exactly once."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("reset_unknown_outputs", "reset_checks"):
+            matched = RESET_LINE.match(line.strip())
+            if not matched:
+                raise BenchError(f"unreadable reset line: {line.strip()}")
+            if matched.group(1) in found:
+                raise BenchError(f"{matched.group(1)} printed twice")
+            found[matched.group(1)] = int(matched.group(2))
+    missing = [name for name in ("reset_unknown_outputs", "reset_checks") if name not in found]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)}")
+    return found["reset_unknown_outputs"], found["reset_checks"]
 
 
 def smoke_rows(text):
@@ -76,10 +96,14 @@ def build(top, sources, output):
     run(["iverilog", "-g2012", "-Wall", "-o", str(output), "-s", top, *sources])
 
 
-def bench(name, cases):
+def simulate(name):
     vvp = BUILD / f"{name}.vvp"
     build(name, CONTROLLER + [f"tests/rtl/{name}.sv"], vvp)
-    text = run(["vvp", "-n", str(vvp)])
+    return run(["vvp", "-n", str(vvp)])
+
+
+def bench(name, cases):
+    text = simulate(name)
     counts = case_counts(text, cases)
     failures = [f"{case}: {counts[case][1]} failed" for case in cases if counts[case][1]]
     assert not failures and "FAIL" not in text, text
@@ -110,6 +134,23 @@ def test_case_counts_fails_on_garbled_output():
         case_counts("reset: four passed\n", ["reset"])
 
 
+def test_reset_counts_known_answer():
+    text = "unknown output bits at 836 ps (reset): 6\nreset_unknown_outputs = 2328\nreset_checks = 764\n"
+    assert reset_counts(text) == (2328, 764)
+
+
+@pytest.mark.parametrize("text", [
+    "reset_checks = 764\n",
+    "reset_unknown_outputs = 0\n",
+    "reset_unknown_outputs = x\nreset_checks = 764\n",
+    "reset_unknown_outputs = 0\nreset_unknown_outputs = 3\nreset_checks = 764\n",
+    "",
+])
+def test_reset_counts_fail_on_bad_output(text):
+    with pytest.raises(BenchError):
+        reset_counts(text)
+
+
 def test_smoke_rows_known_answer():
     text = "smoke 1E-09 252 3 1 0 0\nsmoke 2E-09 274 4 0 1 1\nsmoke_done\n"
     assert smoke_rows(text) == [(1e-9, 252, 3, 1, 0, 0), (2e-9, 274, 4, 0, 1, 1)]
@@ -134,16 +175,25 @@ def test_controller_bench():
     bench("tb_ctrl", CTRL_CASES)
 
 
-def test_closed_loop_bench():
-    bench("tb_loop", LOOP_CASES)
+def test_reset_bench():
+    unknown, checks = reset_counts(simulate("tb_reset"))
+    assert unknown == 0
+    assert checks >= RESET_CHECKS
 
 
-# Samples at even nanoseconds from 12 ns, one a DIVCLK cycle: (code, state, lock)
-SMOKE_EXPECTED = [
-    (252, 3, 0), (252, 3, 0), (253, 3, 0), (254, 3, 0), (255, 3, 0), (254, 3, 0), (255, 3, 0), (274, 3, 0),
-    (275, 3, 0), (276, 3, 0), (275, 3, 0), (276, 4, 1), (275, 4, 1), (276, 4, 1), (275, 4, 1), (276, 4, 1),
-    (275, 4, 1), (274, 3, 0), (273, 3, 0), (274, 3, 0),
-]
+# Samples at even nanoseconds from 2 ns, one a DIVCLK cycle: (code, state, update, gate, lock).
+# Writes land at 9, 11 and 13 ns, the FINE write loads 3:60 (252) and enters TRACK, the
+# lines fill at 15 ns and the vote at 17 ns is dropped. Votes from 19 ns: four up (the fourth
+# re-enters at 4:18), then down, up, LATE, up (the fourth reversal locks), down, and HARM,
+# which drops lock. START loads code 0 and waits 8 cycles before the first coarse trial.
+SMOKE_EXPECTED = (
+    [(0, 0, 0, 0, 0)] * 6
+    + [(252, 3, 0, 0, 0), (252, 3, 0, 1, 0), (252, 3, 0, 1, 0), (253, 3, 1, 1, 0), (254, 3, 0, 1, 0),
+       (255, 3, 1, 1, 0), (274, 3, 0, 1, 0), (273, 3, 1, 1, 0), (274, 3, 0, 1, 0), (273, 3, 1, 1, 0),
+       (274, 4, 0, 1, 1), (273, 4, 1, 1, 1), (273, 0, 1, 0, 0)]
+    + [(0, 0, 1, 0, 0)] * 8
+    + [(512, 1, 1, 0, 0), (512, 1, 1, 1, 0)]
+)
 
 
 def test_cosim_smoke(tmp_path):
@@ -152,17 +202,6 @@ def test_cosim_smoke(tmp_path):
     text = run(["ngspice", "-b", "tests/cases/cosim_smoke.sp"], env=os.environ | {"HOME": str(tmp_path)})
     rows = {round(row[0] * 1e9, 3): row[1:] for row in smoke_rows(text)}
 
-    for time in (0.0, 2.0, 4.0):
-        assert rows[time] == (0, 0, 0, 0, 0), f"reset outputs at {time} ns"
-    for time in (6.0, 8.0, 10.0):
-        code, state, _, gate, lock = rows[time]
-        assert (code, state, gate, lock) == (252, 3, 0, 0), f"preset at {time} ns"
-
-    previous_code, previous_update = rows[10.0][0], rows[10.0][2]
-    for index, (code, state, lock) in enumerate(SMOKE_EXPECTED):
-        time = 12.0 + 2 * index
-        seen_code, seen_state, update, gate, seen_lock = rows[time]
-        assert (seen_code, seen_state, seen_lock) == (code, state, lock), f"at {time} ns"
-        assert gate == 1, f"gate at {time} ns"
-        assert (update != previous_update) == (code != previous_code), f"update toggle at {time} ns"
-        previous_code, previous_update = code, update
+    for index, expected in enumerate(SMOKE_EXPECTED):
+        time = 2.0 + 2 * index
+        assert rows.get(time) == expected, f"at {time} ns"

@@ -3,21 +3,32 @@ Controller d_cosim smoke test, no PDK
 * DIVCLK at 500 MHz, rising edges at odd nanoseconds
 Vdivclk divclk 0 pulse(0 0.7 1n 20p 20p 980p 2n)
 Vrst rst_n 0 pwl(0 0 4.5n 0 4.52n 0.7)
-Vpreset preset 0 pwl(0 0.7 10.5n 0.7 10.52n 0)
 
-* votes, switched half a cycle away from DIVCLK edges
-Vearly early 0 pulse(0.7 0 30.5n 20p 20p 1.98n 4n)
-Vharm harm 0 pwl(0 0 44.5n 0 44.52n 0.7 46.5n 0.7 46.52n 0)
-Vlate late 0 pwl(0 0 20.5n 0 20.52n 0.7 22.5n 0.7 22.52n 0)
-
-* preset code: coarse 3, fine 60
-Vhigh high 0 0.7
+* register writes CTRL = 0x09, COARSE = 3, FINE = 60 at the edges at 9, 11 and 13 ns;
+* address and data change at even nanoseconds while REG_WE is low
+Vwe reg_we 0 pwl(0 0 8.4n 0 8.42n 0.7 9.6n 0.7 9.62n 0 10.4n 0 10.42n 0.7 11.6n 0.7 11.62n 0
++ 12.4n 0 12.42n 0.7 13.6n 0.7 13.62n 0)
+Vaddr0 addr0 0 pwl(0 0 12n 0 12.02n 0.7 14n 0.7 14.02n 0)
+Vaddr1 addr1 0 pwl(0 0 10n 0 10.02n 0.7 14n 0.7 14.02n 0)
+Vdata0 data0 0 pwl(0 0 8n 0 8.02n 0.7 12n 0.7 12.02n 0)
+Vdata1 data1 0 pwl(0 0 10n 0 10.02n 0.7 12n 0.7 12.02n 0)
+Vdata2 data2 0 pwl(0 0 12n 0 12.02n 0.7 14n 0.7 14.02n 0)
+Vdata3 data3 0 pwl(0 0 8n 0 8.02n 0.7 10n 0.7 10.02n 0 12n 0 12.02n 0.7 14n 0.7 14.02n 0)
+Vdata4 data4 0 pwl(0 0 12n 0 12.02n 0.7 14n 0.7 14.02n 0)
+Vdata5 data5 0 pwl(0 0 12n 0 12.02n 0.7 14n 0.7 14.02n 0)
 Vlow low 0 0
 
-Ain [divclk early harm late rst_n preset low low high high high high high high low low]
-+ [d_divclk d_early d_harm d_late d_rst_n d_preset d_pc0 d_pc1 d_pc2 d_pc3 d_pc4 d_pc5 d_pc6 d_pc7 d_pc8 d_pc9]
+* votes, switched half a cycle away from DIVCLK edges
+Vearly early 0 pwl(0 0.7 26n 0.7 26.02n 0 28n 0 28.02n 0.7 34n 0.7 34.02n 0 36n 0 36.02n 0.7 38n 0.7 38.02n 0)
+Vharm harm 0 pwl(0 0 36n 0 36.02n 0.7 38n 0.7 38.02n 0)
+Vlate late 0 pwl(0 0 30n 0 30.02n 0.7 32n 0.7 32.02n 0)
+
+Ain [divclk early harm late rst_n reg_we addr0 addr1 low low data0 data1 data2 data3 data4 data5 low low]
++ [d_divclk d_early d_harm d_late d_rst_n d_we d_addr0 d_addr1 d_addr2 d_addr3
++ d_data0 d_data1 d_data2 d_data3 d_data4 d_data5 d_data6 d_data7]
 + to_logic
-Actrl [d_divclk d_early d_harm d_late d_rst_n d_preset d_pc0 d_pc1 d_pc2 d_pc3 d_pc4 d_pc5 d_pc6 d_pc7 d_pc8 d_pc9]
+Actrl [d_divclk d_early d_harm d_late d_rst_n d_we d_addr0 d_addr1 d_addr2 d_addr3
++ d_data0 d_data1 d_data2 d_data3 d_data4 d_data5 d_data6 d_data7]
 + [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
 + d_update d_gate d_lock d_state0 d_state1 d_state2] null controller
 Aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
@@ -50,7 +61,7 @@ Rstate2 state2 0 1meg
 .control
 set noaskquit
 set num_threads=1
-tran 1n 50n 0 10p
+tran 1n 60n 0 10p
 linearize
 let level = 0.35
 let code = (v(code0) gt level) + 2*(v(code1) gt level) + 4*(v(code2) gt level) + 8*(v(code3) gt level)
