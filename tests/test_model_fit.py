@@ -1,0 +1,205 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model_bench  # noqa: E402
+import model_fit as fit  # noqa: E402
+
+PS = 1e-12
+VDD = 0.7
+
+
+def pulse_trace(time, ups, downs, edge=2 * PS):
+    """High from each up to the matching down, with linear edges about each 50 % point."""
+    values = np.zeros_like(time)
+    for up, down in zip(ups, downs):
+        rise = np.clip((time - up) / edge + 0.5, 0, 1)
+        fall = np.clip((time - down) / edge + 0.5, 0, 1)
+        values = np.maximum(values, rise - fall)
+    return values * VDD
+
+
+def line_run(delays, receiver=12 * PS, glitch_at=None):
+    """Synthetic CLKI and line output for the schedule of the given delays."""
+    rises, changes = fit.line_schedule([delay + 60 * PS for delay in delays])
+    falls = [change + fit.CODE_SETTLE for change in changes]
+    time = np.arange(0, falls[-1] + 300 * PS, 0.25 * PS)
+    ins = np.array(rises) + receiver
+    line_in = pulse_trace(time, ins, np.array(falls) + receiver)
+    ups, downs = ins + np.array(delays), np.array(falls) + receiver + np.array(delays)
+    if glitch_at is not None:
+        ups, downs = np.sort(np.append(ups, glitch_at + 10 * PS)), np.sort(np.append(downs, glitch_at))
+    return time, line_in, pulse_trace(time, ups, downs), rises, changes
+
+
+# Line table
+
+def test_line_delays_known_answer():
+    delays = [30 * PS, 95 * PS, 40 * PS, 170 * PS]
+    time, line_in, line_out, rises, changes = line_run(delays)
+    found = fit.line_delays(time, line_in, line_out, VDD, rises, changes)
+    assert found == pytest.approx(delays, abs=0.01 * PS)
+
+
+def test_line_delays_glitch_at_code_change_fails():
+    delays = [30 * PS, 95 * PS, 40 * PS]
+    _, _, _, _, changes = line_run(delays)
+    time, line_in, line_out, rises, changes = line_run(delays, glitch_at=changes[1] + 20 * PS)
+    with pytest.raises(fit.FitError, match="output rises"):
+        fit.line_delays(time, line_in, line_out, VDD, rises, changes)
+
+
+def test_line_delays_edge_inside_at_code_change_fails():
+    delays = [30 * PS, 95 * PS, 40 * PS]
+    time, line_in, line_out, rises, changes = line_run(delays)
+    early = list(changes)
+    early[1] = rises[1] + 50 * PS
+    with pytest.raises(fit.FitError, match="pulse 1 is still inside"):
+        fit.line_delays(time, line_in, line_out, VDD, rises, early)
+
+
+def test_line_delays_missing_pulse_fails():
+    delays = [30 * PS, 95 * PS, 40 * PS]
+    time, line_in, line_out, rises, changes = line_run(delays)
+    line_out[time > changes[1]] = 0
+    with pytest.raises(fit.FitError, match="for 3 points"):
+        fit.line_delays(time, line_in, line_out, VDD, rises, changes)
+
+
+def test_code_sources_move_only_changed_bits():
+    lines = fit.code_sources([(0, 0), (5, 63), (4, 63)], [1e-9, 2e-9])
+    pins = {line.split()[0]: line for line in lines}
+    assert pins["Vc0"] == "Vc0 c0 0 pwl(0 0 1e-09 0 1.015e-09 {vdd} 2e-09 {vdd} 2.015e-09 0)"
+    assert pins["Vc1"] == "Vc1 c1 0 pwl(0 0)"
+    assert pins["Vc2"] == "Vc2 c2 0 pwl(0 0 1e-09 0 1.015e-09 {vdd})"
+    assert pins["Vf5"] == "Vf5 f5 0 pwl(0 0 1e-09 0 1.015e-09 {vdd})"
+
+
+# LATE sampler
+
+def test_late_threshold_is_midway_at_the_flip():
+    lags = np.arange(-3, 49, 3) * PS
+    late = (lags > 22 * PS).astype(int)
+    assert fit.late_threshold(lags, late) == pytest.approx(22.5 * PS)
+    assert fit.late_threshold(lags, (lags > 30 * PS).astype(int)) == pytest.approx(31.5 * PS)
+
+
+@pytest.mark.parametrize("late", [[0, 0, 1, 0, 1, 1], [0, 0, 0, 0, 0, 0], [1, 1, 0, 0, 0, 0], [1, 1, 1, 1, 1, 1]])
+def test_late_threshold_needs_one_rising_flip(late):
+    with pytest.raises(fit.FitError):
+        fit.late_threshold(np.arange(6) * 3 * PS, late)
+
+
+# Detector
+
+RAMPS = np.array([0, 1.0, 0.3, 0.1, -0.1, -0.3, -1.0, -0.3, -0.1, 0.1, 0.3, 1.0])
+
+
+def decide(errors, offset, dead_zone, first=1):
+    """EARLY of an ideal detector that keeps its last decision inside the dead zone."""
+    signs, last = [], first
+    for error in errors:
+        if abs(error - offset) >= dead_zone:
+            last = 1 if error > offset else -1
+        signs.append(last)
+    return np.array(signs)
+
+
+def test_zero_crossing_known_offset():
+    offset, dead_zone = fit.zero_crossing(RAMPS, decide(RAMPS, 0.2, 0))
+    assert offset == pytest.approx(0.2)
+    assert dead_zone == pytest.approx(0)
+    offset, _ = fit.zero_crossing(RAMPS, decide(RAMPS, -0.2, 0))
+    assert offset == pytest.approx(-0.2)
+
+
+def test_zero_crossing_dead_zone():
+    offset, dead_zone = fit.zero_crossing(RAMPS, decide(RAMPS, 0, 0.2))
+    assert offset == pytest.approx(0)
+    assert dead_zone == pytest.approx(0.2)
+
+
+def test_zero_crossing_swapped_sign_fails():
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.zero_crossing(RAMPS, -decide(RAMPS, 0, 0))
+
+
+def test_zero_crossing_needs_both_flips():
+    with pytest.raises(fit.FitError, match="never flips"):
+        fit.zero_crossing(RAMPS[1:7], decide(RAMPS[1:7], 0, 0))
+
+
+def test_zero_crossing_undecided_cycle_fails():
+    signs = decide(RAMPS, 0, 0)
+    signs[4] = 0
+    with pytest.raises(fit.FitError, match="between levels"):
+        fit.zero_crossing(RAMPS, signs)
+
+
+# Parameter file
+
+def params():
+    return {key: float(index) / 4 for index, key in enumerate(fit.KEYS)}
+
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "model.params"
+    fit.write_params(params(), path, "the model bench", "ss")
+    assert path.read_text().splitlines()[0] == "# generated by the model bench at corner ss"
+    assert fit.read_params(path) == params()
+
+
+def test_write_params_needs_every_key(tmp_path):
+    values = params()
+    del values["precharge_ps"]
+    with pytest.raises(fit.FitError, match="precharge_ps"):
+        fit.write_params(values, tmp_path / "model.params", "the model bench", "tt")
+
+
+@pytest.mark.parametrize("bad", ["dead_zone_ps", "dead_zone_ps 0.1 ps", "dead_zone_ps zero", "dead_zone 0.1",
+                                 "receiver_delay_ps 12"])
+def test_read_params_garbled_line_fails(tmp_path, bad):
+    path = tmp_path / "model.params"
+    fit.write_params(params(), path, "the model bench", "tt")
+    path.write_text(path.read_text() + bad + "\n")
+    with pytest.raises(fit.FitError, match="unreadable"):
+        fit.read_params(path)
+
+
+def test_read_params_missing_key_fails(tmp_path):
+    path = tmp_path / "model.params"
+    fit.write_params(params(), path, "the model bench", "tt")
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "late_threshold" not in line))
+    with pytest.raises(fit.FitError, match="lacks late_threshold_ps"):
+        fit.read_params(path)
+
+
+# Model runs
+
+STAND_IN = """`timescale 1ps / 1fs
+module model_run;
+  initial begin
+    $display("lock_time_us = 0.25");
+    if ($test$plusargs("broken")) $fatal(1, "broken");
+    $display("assertion_failures = 0");
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_run_model_reads_figures_and_fails_on_missing_or_fatal(tmp_path):
+    source = tmp_path / "stand_in.sv"
+    source.write_text(STAND_IN)
+    runner = tmp_path / "model_run.vvp"
+    assert subprocess.run(["iverilog", "-g2012", "-o", str(runner), str(source)]).returncode == 0
+    figures = model_bench.run_model(runner, "none", "reset_lock", wanted=["lock_time_us"])
+    assert figures == {"lock_time_us": 0.25, "assertion_failures": 0}
+    with pytest.raises(fit.FitError, match="rates_locked"):
+        model_bench.run_model(runner, "none", "rates", wanted=["rates_locked"])
+    with pytest.raises(fit.FitError, match="failed"):
+        model_bench.run_model(runner, "none", "reset_lock", "+broken", wanted=["lock_time_us"])
