@@ -99,6 +99,7 @@ Cw_qb9 qb9 0 {cwire*cap_scale}
 
 .tran 1p 3800p 0 1p
 .control
+set num_threads=1
 run
 let n = length(time)
 let half = 0.5*v(vdd)[n-1]

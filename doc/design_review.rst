@@ -117,3 +117,87 @@ Second review
      - medium
      - Loss count default 64 votes.
      - Behavioural loop testbench case at the ff table with the step applied in LOCKED.
+
+Review of the first closed loop
+-------------------------------
+
+After the first loop landed, its netlists, benches, pending list and a clean-clone sign-off run were read
+again, and the new parts of the plan (search, registers, model, run time) went to a reviewer who had only
+the specification and the plan. The numbering follows the plan's own review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The whole sign-off took 13,090 CPU seconds, about 110 minutes on two cores, before the model,
+       logic, mismatch, fault and flow benches were added, against a 120-minute landing limit.
+     - high
+     - Whole transistor loop at tt only, the specification's two-run fallback at ss and ff, doubled wire
+       as ``make wire2``, and block benches that simulate only what their rows read.
+     - CPU table of the clean-clone run in the design note on CI run time.
+   * - R10
+     - At ss the SAFF clock comes 2.5 ps after the later PFD pulse ends, and with doubled wire it comes
+       before, so errors of 45 to 70 ps get the wrong sign.
+     - high
+     - Not made yet. Alternate-cycle integration or a faster PFD is planned with the margin work.
+     - Not yet covered (``saff_margin`` in ``signoff/pending``).
+   * - R11
+     - The last tap-select node settles 79.1 ps after the MID edge at ss against a 50 ps quiet window, so a
+       tracking update at 5.0 GHz can put a runt on MID, FB or SQ.
+     - high
+     - Not made yet. A driver on each code pin is planned.
+     - Row line_quiet_window, missed and listed in ``signoff/pending``.
+   * - R12
+     - The dead-zone figure is the detector sweep's smallest error (0.25 ps), so it can't tell 0.01 ps
+       from 0.24 ps.
+     - medium
+     - The model bench's detector fit sweeps errors of 0.1, 0.3 and 1 ps of both signs, in both orders,
+       and reads the offset and the zone from it to 0.1 ps. The detector bench's own sweep is not
+       extended yet.
+     - Model bench (``dead_zone_ps`` and ``detector_offset_ps`` printed at each corner). The detector
+       bench's sweep to 0.05 ps is listed in ``signoff/pending``.
+   * - R13
+     - A model that switches at zero error settles a different number of updates from the transistors,
+       which settle at their own offset.
+     - high
+     - The model takes the detector's zero crossing and the receivers' skew from transistor runs at its
+       corner. Settling times are compared only when both final dither pairs agree within one fine code.
+     - Loop bench at tt (``settling_mismatch_pct`` printed beside both pairs).
+   * - R14
+     - A fallback that is all model would not show a detector offset that only the transistors have.
+     - high
+     - The transistor run holds the model's final pair with no controller and checks that EARLY calls for
+       more delay at the lower code and less at the upper, stepping the pair until it does, and that
+       DIVCLK counts eight CLKB cycles. The static quarter error at ss and ff comes from that run.
+     - Loop bench at ss and ff.
+   * - R15
+     - With freeze set in LOCKED every vote has one sign, so after 65 votes LOCK fell and the lines were
+       drained.
+     - medium
+     - While frozen the code, state, lock window and loss count hold, and HARM only sets STATUS bit 5.
+     - Logic bench case ``freeze`` (200 one-sign votes) and the controller's unit bench.
+   * - R16
+     - The tt loop ran past 30 minutes, and four votes of LOCK high proved nothing about holding.
+     - medium
+     - The step comes at the first valid vote after the preset, the run stops two votes after LOCK
+       rises, and the hold is the code staying on its final pair.
+     - Loop bench at tt, and the held-pair tests of its measurement.
+   * - R17
+     - The line table's delays are not the core's, so a model fitted to the table alone settles 5 to 10
+       fine codes away from the transistors.
+     - high
+     - The model takes the line's shape from the table and its absolute offset from the master measured
+       in the core at the preset code, at the loop's time step.
+     - Loop bench at tt (both final pairs printed).
+   * - R18
+     - The PFD blocks are not the named cascade of a p-precharge stage, an n-precharge stage and an
+       inverter.
+     - medium
+     - Not made yet.
+     - Not yet covered (``pfd_cascade`` in ``signoff/pending``).

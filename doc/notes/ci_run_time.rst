@@ -42,3 +42,66 @@ ff loop simulated 51.2 ns in place of 70 ns.
 The specification aims CI at 30 minutes. With two cores and a transistor loop at every corner this is not
 reached. The specification's fallback (a settling run on the model and ten reference cycles on
 transistors) needs the real-number model, which is not built yet.
+
+Block benches
+-------------
+
+The ripple bench was the longest block bench. It simulated 20.2 ns at 1.25 ps (200 steps a cycle at
+4.0 GHz): clean cycles first, then the ripple from its zero crossing at 4 ns through its crest at 9 ns
+to its trough at 19 ns. The 50 MHz ripple is quasi-static to the path, so only the cycles at the crest
+and at the trough set the spread. The bench now runs the path three times for 2.2 ns each, on a clean
+supply and then with the crest and with the trough on the middle one of five measured cycles (cycles 4
+to 8), where the supply stays within 0.09 mV of its extreme. The ripple keeps its 14 mV and 50 MHz, and
+the clock, the loads and the maximum step are unchanged. The clean spread is now taken over the same
+five cycles as the ripple runs, where it was taken over eleven cycles before the ripple started.
+
+Figures of ``signoff sim signoff/strobe.toml ripple --corner ss`` before and after the change, the
+doubled-wire columns with ``--at cwire=3.0e-16``:
+
+======================  =======  =======  ==============  =============
+figure (ps)             before   after    before, wire×2  after, wire×2
+======================  =======  =======  ==============  =============
+``jitter_pp_ps``        2.476    2.484    2.919           2.943
+``clean_pp_ps``         0.016    0.010    0.030           0.018
+``slave_ripple_pp_ps``  1.384    1.383    1.723           1.731
+``slave_delay_ps``      66.536   66.536   80.702          80.702
+``path_delay_ps``       107.924  107.930  126.145         126.157
+======================  =======  =======  ==============  =============
+
+The spread between crest and trough (``jitter_pp_ps`` plus ``clean_pp_ps``) agrees within 0.002 ps
+with the normal wire and within 0.012 ps with doubled wire. The rest of the change in the figure
+comes from the clean spread, which is mostly the slow drift from the operating point and so shrinks
+with the shorter window. Both changes raise the figure. The 0.012 ps with doubled wire is probably
+the supply's history, because the old bench reached each extreme after 5 ns of ripple and the new runs
+start near it. Measuring cycles 8 to 12 in place of 4 to 8, 1 ns further from the operating point,
+moved that spread by only 0.003 ps and cost half as much again, so we kept the shorter runs.
+
+CPU seconds of each ``signoff sim BENCH --corner CORNER`` command (user plus system time, from GNU
+time), measured while other simulations shared the eight cores:
+
+========  ==============  ======  =====  ============================================
+bench     corner          before  after  change
+========  ==============  ======  =====  ============================================
+ripple    ss              386     150    three runs of 2.2 ns in place of one of 20.2 ns
+ripple    ss, wire×2      452     186    the same
+line      tt              120            none
+line      ss              153            none
+detector  tt              181            none
+detector  ss              186            none
+clocking  tt              148            none
+clocking  ss              138            none
+retimer   tt              28      24     one thread set, as in the other decks
+retimer   ss              23      25     the same
+========  ==============  ======  =====  ============================================
+
+The line, detector, clocking and retimer benches each took under 190 s a corner, and every run in
+them feeds a row or a figure that a design note reports, so they were not cut. At tt and ff only the sign reach is judged of the detector's rows, so the 2.5 and 4.0 GHz
+runs there feed no row, but the dead zone and the precharge time are reported at every corner.
+
+``make wire2`` runs every bench that has corners, except the model and the loop, one bench after
+another through ``signoff sim`` at cwire = 0.3 fF, at the corners of the bench's rows (two at a time,
+``WIRE2_JOBS``) and each into its own folder under ``build/wire2``. Everything that each run prints, rows met and missed included,
+goes to ``build/wire2/summary.txt``, and the target fails at the end if any bench failed or missed a
+row. It has been run for the retimer bench alone (``make wire2 WIRE2_BENCHES=retimer WIRE2_JOBS=1``,
+80 CPU seconds), where every row was met at every corner, with ``qa_settle_ps`` at 32.74 ps (tt), 46.46 ps
+(ss) and 23.88 ps (ff) against 50 ps. The whole target has not been run.
