@@ -1,9 +1,4 @@
-"""A loaded half-line for delay tables, and the code of a table that gives a wanted delay."""
-
-import numpy as np
-
-COARSE_CODES = 16
-FINE_CODES = 64
+"""A loaded half-line for delay tables."""
 
 
 def loaded_line(header, netlist, clock):
@@ -30,35 +25,3 @@ def loaded_line(header, netlist, clock):
         "Cw_rate rate_out 0 {cwire*cap_scale}",
         "Vgate gate 0 pwl(0 0 100p {vdd})",
     ]
-
-
-def pick_code(coarse_delays, fine_span, wanted):
-    """The (coarse, fine) code whose delay lies nearest wanted.
-
-    coarse_delays maps each measured coarse code to its delay at fine 0, and fine_span maps the
-    same codes to the delay at fine 63 less that at fine 0. The codes must be consecutive.
-    """
-    codes = sorted(coarse_delays)
-    if not codes or codes != list(range(codes[0], codes[-1] + 1)) or sorted(fine_span) != codes:
-        raise ValueError("a line table needs the delay and fine span of consecutive coarse codes")
-    if not all(0 <= code < COARSE_CODES for code in codes):
-        raise ValueError("a coarse code lies outside the line")
-    delays = np.array([coarse_delays[code] for code in codes], float)
-    spans = np.array([fine_span[code] for code in codes], float)
-    if np.any(np.diff(delays) <= 0) or np.any(spans <= 0):
-        raise ValueError("the line table is not monotonic")
-    if not delays[0] <= wanted <= delays[-1] + spans[-1]:
-        raise ValueError(f"{wanted * 1e12:.1f} ps lies outside the measured codes")
-    best = None
-    for coarse, delay, span in zip(codes, delays, spans):
-        lsb = span / (FINE_CODES - 1)
-        fine = int(round((wanted - delay) / lsb))
-        if 0 <= fine < FINE_CODES:
-            miss = abs(delay + fine * lsb - wanted)
-            # prefer a code with fine headroom on both sides
-            key = (miss > lsb, abs(fine - FINE_CODES // 2), miss)
-            if best is None or key < best[0]:
-                best = (key, coarse, fine)
-    if best is None:
-        raise ValueError("no code reaches the wanted delay")
-    return best[1], best[2]

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -8,22 +9,17 @@ import loop_bench  # noqa: E402
 import spicerun  # noqa: E402
 
 LIMIT = 50e-9
-HELD = loop_bench.HELD
+HOLD = loop_bench.HOLD
 
 
-def test_held_time_covers_four_votes():
-    # 4.6 DIVCLK periods of 2 ns at 4.0 GHz
-    assert HELD == pytest.approx(9.2e-9)
+def test_hold_covers_two_votes():
+    # two DIVCLK periods of 2 ns at 4.0 GHz, and the read of the last code
+    assert 4.0e-9 < HOLD < 4.5e-9
 
 
 def test_loop_end_after_lock():
-    text = f"noise\nLOOPEND 3.0e-08 {3.0e-08 + HELD:.6e}\n"
-    lock_at, run_end = loop_bench.loop_end(text, LIMIT)
-    assert lock_at == pytest.approx(30e-9)
-    assert run_end == pytest.approx(30e-9 + HELD)
-
-
-def test_loop_end_without_lock_runs_to_the_limit():
+    lock_at, run_end = loop_bench.loop_end(f"noise\nLOOPEND 3.0e-08 {3.0e-08 + HOLD:.6e}\n", LIMIT)
+    assert (lock_at, run_end) == (pytest.approx(30e-9), pytest.approx(30e-9 + HOLD))
     assert loop_bench.loop_end(f"LOOPEND {LIMIT:.6e} {LIMIT:.6e}", LIMIT)[1] == pytest.approx(LIMIT)
 
 
@@ -31,10 +27,108 @@ def test_loop_end_without_lock_runs_to_the_limit():
     "",
     "LOOPEND 3.0e-08",
     "LOOPEND 3.0e-08 banana",
-    "LOOPEND 3.0e-08 3.5e-08",
+    "LOOPEND 3.0e-08 3.2e-08",
     f"LOOPEND {LIMIT:.6e} 2.0e-08",
     "LOOPEND 3e-08 5e-08\nLOOPEND 3e-08 5e-08",
 ])
 def test_loop_end_rejects_a_short_or_garbled_run(text):
     with pytest.raises(spicerun.SpiceError):
         loop_bench.loop_end(text, LIMIT)
+
+
+def level_at(source, moment_ns):
+    """Level (0 or 1) of a PWL source line written by loop_bench.pwl at a time in ns."""
+    words = re.search(r"pwl\((.*)\)", source)[1].split()
+    points = [(float(time.rstrip("n")), level == "{vdd}") for time, level in zip(words[::2], words[1::2])]
+    return int([level for time, level in points if time <= moment_ns][-1])
+
+
+def test_register_writes_follow_the_preset_protocol():
+    lines = {line.split()[0]: line for line in loop_bench.controller_sources(5, 37) if line.startswith("V")}
+    assert [level_at(lines["Vrst"], moment) for moment in (2.1, 2.3)] == [0, 1]
+    we = [level_at(lines["Vwe"], moment) for moment in (6.2, 7.0, 8.5, 9.0, 10.8, 12.0, 13.1)]
+    assert we == [0, 1, 0, 1, 0, 1, 0]
+
+    def bus(prefix, width, moment):
+        return sum(level_at(lines[f"{prefix}{bit}"], moment) << bit for bit in range(width))
+
+    # CTRL 0x09, COARSE 5, FINE 37, each set 0.1 ns before REG_WE rises and held 0.1 ns after it falls
+    moments = (6.15, 6.25, 8.45, 8.55, 10.75, 10.85, 13.05, 13.2)
+    assert [bus("Vaddr", 4, moment) for moment in moments] == [0, 0, 0, 2, 2, 3, 3, 0]
+    assert [bus("Vdata", 8, moment) for moment in moments] == [0, 9, 9, 5, 5, 37, 37, 0]
+
+
+def test_neighbours_re_enter_at_a_coarse_step():
+    assert loop_bench.neighbour(5 * 64 + 20, True) == 5 * 64 + 21
+    assert loop_bench.neighbour(5 * 64 + 63, True) == 6 * 64 + 18
+    assert loop_bench.neighbour(6 * 64, False) == 5 * 64 + 45
+    with pytest.raises(ValueError):
+        loop_bench.neighbour(1023, True)
+
+
+def held(call, slave_ps=63.0, cycles=8, mismatch=0):
+    return {"call": call, "divclk_cycles": cycles, "slave_ps": slave_ps, "master_ps": 125.5,
+            "sa_code_mismatch_cycles": mismatch}
+
+
+def test_bracket_walks_to_the_lock_point():
+    measured = []
+
+    def measure(code):
+        measured.append(code)
+        return held(1 if code < 300.5 else -1, slave_ps=60 + (code - 300) * 0.25)
+
+    pair, moves, runs = loop_bench.bracket((296, 297), measure)
+    assert (pair, moves) == ((300, 301), 4)
+    assert measured == [296, 297, 298, 299, 300, 301]
+    figures = loop_bench.lock_point(1, pair, moves, runs)
+    assert figures["locked"] == 1
+    assert figures["quarter_error_ps"] == pytest.approx(60.125 - 62.5)
+    assert loop_bench.bracket((305, 306), measure)[0] == (300, 301)
+
+
+def test_bracket_fails_on_a_swapped_sign_or_far_pair():
+    def swapped(code):
+        return held(-1 if code < 300.5 else 1)
+
+    for start in ((300, 301), (296, 297)):
+        figures = loop_bench.lock_point(1, *loop_bench.bracket(start, swapped))
+        assert figures["locked"] == 0
+
+    def far(code):
+        return held(1 if code < 320.5 else -1)
+
+    pair, moves, runs = loop_bench.bracket((296, 297), far)
+    assert (pair, moves) == ((302, 303), 6)
+    assert loop_bench.lock_point(1, pair, moves, runs)["locked"] == 0
+
+
+def test_lock_point_needs_the_model_lock_and_the_divclk_count():
+    runs = {300: held(1), 301: held(-1, mismatch=1)}
+    assert loop_bench.lock_point(1, (300, 301), 0, runs)["locked"] == 1
+    assert loop_bench.lock_point(0, (300, 301), 0, runs)["locked"] == 0
+    assert loop_bench.lock_point(1, (300, 301), 0, runs)["sa_code_mismatch_cycles"] == 1
+    runs[301] = held(-1, cycles=6)
+    assert loop_bench.lock_point(1, (300, 301), 0, runs)["locked"] == 0
+
+
+def table(offset_ps=25.0, step_ps=9.0, span_ps=13.0):
+    params = {f"line_delay_ps_{coarse}": offset_ps + step_ps * coarse for coarse in range(16)}
+    return params | {f"line_span_ps_{coarse}": span_ps for coarse in range(16)}
+
+
+def test_table_code_and_pair_agreement():
+    params = table()
+    coarse, fine, lsb = loop_bench.table_code(params)
+    # the master at T/2 + 4 ps is 129 ps, so each half-line 64.5 ps
+    assert loop_bench.table_delay(params, coarse * 64 + fine) == pytest.approx(64.5e-12, abs=lsb)
+    assert lsb == pytest.approx(13e-12 / 63)
+    # 64.5 ps is coarse 4 at fine 17 or coarse 3 at fine 61, too near the top for the trim
+    assert loop_bench.table_code(table())[:2] == (4, 17)
+    # with a shorter coarse step coarse 4 at fine 46 leaves the walk room, where coarse 5 at fine 10 does not
+    assert loop_bench.table_code(table(step_ps=7.5))[:2] == (4, 46)
+    with pytest.raises(ValueError):
+        loop_bench.table_code(table(offset_ps=70.0))
+    assert loop_bench.agree(params, (300, 301), (301, 302), lsb)
+    assert not loop_bench.agree(params, (300, 301), (302, 303), lsb)
+    assert not loop_bench.agree(params, (302, 303), (300, 301), lsb)

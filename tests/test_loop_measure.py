@@ -5,12 +5,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import line_table  # noqa: E402
 import loop_measure  # noqa: E402
 
 VDD = 0.7
 RATE = 4e9
 PERIOD = 1 / RATE
+VOTE = 8 * PERIOD
 STEP_AT = 10e-9
 LSB = 0.2e-12
 
@@ -19,134 +19,149 @@ def clock(time, delays, period=PERIOD, edge=20e-12):
     """A clock whose k-th rising edge comes delays[k] after k periods."""
     index = np.floor(time / period).astype(int)
     phase = time - index * period - delays[np.clip(index, 0, delays.size - 1)]
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - period / 2) / edge, 0, 1)
-    return VDD * (rise - fall)
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1))
 
 
-def synthetic_run(slave_error=1.5e-12, lock_from=20, updates=10, codes_before=5, stop=40e-9, current=-1e-3):
-    """A loop that tracks a step with one-sign updates, then dithers, with a known slave error."""
+def synthetic_loop(codes, lock_from=None, slave_error=1.5e-12, stop=40e-9, current=-1e-3, a_jump=0.0):
+    """A closed loop whose controller registers codes[k] at the k-th vote after the step (20 ps later)."""
     time = np.arange(0, stop, 0.5e-12)
     cycles = int(stop / PERIOD) + 2
-    divclk = clock(time, np.zeros(cycles // 8 + 2), period=8 * PERIOD)
-    votes = np.arange(cycles // 8 + 2) * 8 * PERIOD
-    code = np.full(votes.size, 300)
+    votes = np.arange(cycles // 8 + 2) * VOTE + 10e-12
     first = np.nonzero(votes > STEP_AT)[0][0]
-    for index in range(first, votes.size):
-        step = index - first + 1
-        code[index] = 300 - min(step, updates) + (0 if step <= updates else (step - updates) % 2)
-    code[:codes_before] = 300
-    code_wave = np.interp(time, votes + 20e-12, code, left=300)
-    code_wave = np.floor(code_wave).astype(int)
+    per_vote = np.full(votes.size, 300)
+    per_vote[first:first + len(codes)] = codes
+    per_vote[first + len(codes):] = codes[-1]
+    code_wave = per_vote[np.clip(np.searchsorted(votes + 20e-12, time) - 1, 0, None)]
+    mid_delays = np.full(cycles, PERIOD / 4 + slave_error + 0.3e-12)
+    mid_delays[60:62] += a_jump
+    lock = np.zeros_like(time) if lock_from is None else np.where(time > votes[first + lock_from] + 20e-12, VDD, 0.0)
     waves = {"time": time, "v(x_core.clki)": clock(time, np.zeros(cycles)),
              "v(x_core.sq)": clock(time, np.full(cycles, PERIOD / 4 + slave_error)),
-             "v(x_core.mid)": clock(time, np.full(cycles, PERIOD / 4 + slave_error + 0.3e-12)),
+             "v(x_core.mid)": clock(time, mid_delays),
              "v(x_core.fb)": clock(time, np.full(cycles, PERIOD / 2 - 0.8e-12)),
-             "v(divclk)": divclk,
-             "v(lock)": np.where(time > votes[first + lock_from - 1] if first + lock_from - 1 < votes.size else time > stop, VDD, 0.0) if lock_from else np.zeros_like(time),
+             "v(divclk)": clock(time, np.zeros(votes.size), period=VOTE), "v(lock)": lock,
              "i(vdd)": np.full_like(time, current)}
     for bit in range(10):
         waves[f"v(code{bit})"] = VDD * ((code_wave >> bit) & 1)
     return waves
 
 
-def analyse(waves):
-    return loop_measure.analyse(waves, VDD, RATE, STEP_AT, LSB, 8)
+# ten votes down from 300, then a dither on 290 and 291
+SETTLING = [299, 298, 297, 296, 295, 294, 293, 292, 291, 290, 291, 290, 291, 290, 291]
 
 
-def test_known_run_gives_known_figures():
-    result = analyse(synthetic_run(lock_from=10))
-    assert result["quarter_error_ps"] == pytest.approx(1.5, abs=0.01)
-    assert result["master_error_ps"] == pytest.approx(-0.8, abs=0.01)
-    assert result["analog_power_mw"] == pytest.approx(0.7, rel=1e-3)
-    assert result["step_updates"] == 10
+def loop(waves):
+    return loop_measure.loop(waves, VDD, RATE, STEP_AT, LSB, 8)
+
+
+def test_known_loop_gives_known_figures():
+    result = loop(synthetic_loop(SETTLING, lock_from=12))
     assert result["locked"] == 1
+    assert (result["pair_low"], result["pair_high"]) == (290, 291)
+    # the code reaches 291 at the ninth vote after the step (10.01 ns) and stays on the pair
+    assert result["settle_ns"] == pytest.approx(16.01, abs=1e-3)
+    assert result["step_updates"] == 10
+    assert result["votes_to_lock"] == 13
+    assert result["quarter_error_ps"] == pytest.approx(1.5, abs=0.01)
+    assert result["analog_power_mw"] == pytest.approx(0.7, rel=1e-3)
     assert result["sa_code_mismatch_cycles"] == 0
 
 
 def test_sign_and_scale_follow_the_waveforms():
-    late = analyse(synthetic_run(slave_error=3e-12, lock_from=10, current=-2e-3))
-    early = analyse(synthetic_run(slave_error=-3e-12, lock_from=10))
+    late = loop(synthetic_loop(SETTLING, lock_from=12, slave_error=3e-12, current=-2e-3))
+    early = loop(synthetic_loop(SETTLING, lock_from=12, slave_error=-3e-12))
     assert late["quarter_error_ps"] == pytest.approx(3.0, abs=0.01)
     assert early["quarter_error_ps"] == pytest.approx(-3.0, abs=0.01)
     assert late["analog_power_mw"] == pytest.approx(1.4, rel=1e-3)
 
 
-def test_a_loop_that_never_locks_reads_zero():
-    assert analyse(synthetic_run(lock_from=0))["locked"] == 0
+def test_a_walking_code_fails_the_hold():
+    walking = loop(synthetic_loop(list(range(299, 284, -1)), lock_from=12))
+    assert walking["locked"] == 0
+    assert (walking["pair_low"], walking["pair_high"]) == (285, 288)
+    # a loop that walks off its pair after LOCK rose also fails
+    assert loop(synthetic_loop(SETTLING[:-3] + [289, 288, 287], lock_from=12))["locked"] == 0
 
 
-def test_missing_signal_and_short_run_fail(tmp_path):
-    waves = synthetic_run(lock_from=10)
-    path = tmp_path / "loop_waves.txt"
-    names = ["time"] + [name for name in waves if name not in ("time", "v(lock)")]
-    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
+def test_lock_low_or_too_few_held_votes_fail():
+    assert loop(synthetic_loop(SETTLING))["locked"] == 0
+    assert loop(synthetic_loop(SETTLING, lock_from=14))["locked"] == 0
+
+
+def test_settle_takes_the_last_code_off_the_pair():
+    assert loop_measure.settle([5, 4, 3, 2, 3, 2]) == ((2, 3), 2)
+    assert loop_measure.settle([5, 4, 3, 4, 3]) == ((3, 4), 1)
+    assert loop_measure.settle([3, 4, 3, 4]) == ((3, 4), 0)
+    # three neighbours inside the dead zone
+    assert loop_measure.settle([6, 5, 4, 3, 4, 5, 4, 3]) == ((3, 5), 1)
     with pytest.raises(loop_measure.MeasureError):
-        loop_measure.load(path, 40e-9)
-    names = list(waves)
-    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
-    assert loop_measure.load(path, 40e-9)["time"][-1] > 39e-9
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.load(path, 60e-9)
+        loop_measure.settle([3, 4, 3])
 
 
 def test_first_run_counts_one_sign_moves():
-    assert loop_measure.first_run(np.array([5, 6, 7, 8, 7, 8])) == (3, 3)
-    assert loop_measure.first_run(np.array([8, 7, 6, 7])) == (2, 2)
-    assert loop_measure.first_run(np.array([4, 4, 4])) == (0, None)
+    assert loop_measure.first_run([5, 6, 7, 8, 7, 8]) == 3
+    assert loop_measure.first_run([8, 7, 7, 6, 7]) == 2
+    assert loop_measure.first_run([4, 4, 4]) == 0
 
 
-def test_pick_code_finds_the_nearest_code():
-    delays = dict(enumerate(30e-12 + 10e-12 * np.arange(16)))
-    spans = {code: 14e-12 for code in range(16)}
-    coarse, fine = line_table.pick_code(delays, spans, 64.5e-12)
-    assert coarse_delay(delays, spans, coarse, fine) == pytest.approx(64.5e-12, abs=14e-12 / 63)
-    with pytest.raises(ValueError):
-        line_table.pick_code(delays, spans, 500e-12)
-    with pytest.raises(ValueError):
-        line_table.pick_code({code: delays[15 - code] for code in range(16)}, spans, 64.5e-12)
-    with pytest.raises(ValueError):
-        line_table.pick_code({code: delays[code] for code in range(8)}, spans, 64.5e-12)
+def test_lines_a_and_s_apart_are_counted():
+    assert loop(synthetic_loop(SETTLING, lock_from=12, a_jump=2e-12))["sa_code_mismatch_cycles"] == 2
+    assert loop(synthetic_loop(SETTLING, lock_from=12, a_jump=0.2e-12))["sa_code_mismatch_cycles"] == 0
 
 
-def test_pick_code_works_on_a_pair_of_codes():
-    delays = {3: 60e-12, 4: 70e-12}
-    spans = {3: 14e-12, 4: 14e-12}
-    assert line_table.pick_code(delays, spans, 64.5e-12) == (3, 20)
-    assert line_table.pick_code(delays, spans, 80e-12) == (4, 45)
-    with pytest.raises(ValueError):
-        line_table.pick_code({3: 60e-12, 5: 70e-12}, {3: 14e-12, 5: 14e-12}, 64.5e-12)
-    with pytest.raises(ValueError):
-        line_table.pick_code(delays, spans, 59e-12)
+def synthetic_held(early, harm=0, late=0, divide=8, stop=3.32e-9):
+    """A core with its code held: CLKBI at T/2, DIVCLK from CLKBI, votes flipping just after CLKI rises."""
+    time = np.arange(0, stop, 0.5e-12)
+    cycles = int(stop / PERIOD) + 2
+
+    def level(value):
+        return np.full_like(time, VDD * value)
+
+    return {"time": time, "v(x_core.clki)": clock(time, np.zeros(cycles)),
+            "v(x_core.clkbi)": clock(time, np.full(cycles, PERIOD / 2)),
+            "v(x_core.mid)": clock(time, np.full(cycles, 64e-12)),
+            "v(x_core.fb)": clock(time, np.full(cycles, 126e-12)),
+            "v(x_core.sq)": clock(time, np.full(cycles, 63.5e-12)),
+            "v(divclk)": clock(time, np.full(cycles, PERIOD / 2 + 30e-12), period=divide * PERIOD),
+            "v(early)": level(early), "v(harm)": level(harm), "v(late)": level(late)}
 
 
-def test_estimate_coarse_from_the_line_ends():
-    # 30 ps at code 0 and 180 ps at code 15 give 10 ps a coarse step
-    assert line_table.estimate_coarse(30e-12, 180e-12, 64.5e-12) == 3
-    assert line_table.estimate_coarse(30e-12, 180e-12, 20e-12) == 0
-    assert line_table.estimate_coarse(30e-12, 180e-12, 400e-12) == 14
-    with pytest.raises(ValueError):
-        line_table.estimate_coarse(180e-12, 30e-12, 64.5e-12)
+def held(waves):
+    return loop_measure.held(waves, VDD, RATE, 0.82e-9, LSB, 8)
 
 
-def coarse_delay(delays, spans, coarse, fine):
-    return delays[coarse] + fine * spans[coarse] / 63
+def test_held_run_gives_its_call_count_and_delays():
+    more = held(synthetic_held(early=1))
+    assert (more["call"], more["divclk_cycles"], more["sa_code_mismatch_cycles"]) == (1, 8, 0)
+    assert more["slave_ps"] == pytest.approx(63.5, abs=0.01)
+    assert more["master_ps"] == pytest.approx(126, abs=0.01)
+    assert held(synthetic_held(early=0))["call"] == -1
+    assert held(synthetic_held(early=1, harm=1))["call"] == -1
+    assert held(synthetic_held(early=1, late=1))["call"] == -1
+    assert held(synthetic_held(early=1, divide=6, stop=5e-9))["divclk_cycles"] == 6
 
 
-def test_master_delay_of_a_known_core(tmp_path):
-    time = np.arange(0, 4e-9, 0.5e-12)
-    cycles = int(4e-9 / PERIOD) + 2
-    clki = clock(time, np.zeros(cycles))
-    path = tmp_path / "core_waves.txt"
-    fb_late = clock(time, np.full(cycles, PERIOD / 2 + 4e-12))
-    np.savetxt(path, np.column_stack([time, clki, fb_late]), header="time v(x_core.clki) v(x_core.fb)", comments="")
-    assert loop_measure.master_delay(path, VDD, RATE, 1e-9, 3.9e-9) == pytest.approx(129e-12, abs=0.01e-12)
-    # FB a quarter period ahead reads as three quarters, never as a negative delay
-    fb_ahead = clock(time, np.full(cycles, PERIOD * 3 / 4))
-    np.savetxt(path, np.column_stack([time, clki, fb_ahead]), header="time v(x_core.clki) v(x_core.fb)", comments="")
-    assert loop_measure.master_delay(path, VDD, RATE, 1e-9, 3.9e-9) == pytest.approx(0.75 * PERIOD, abs=0.01e-12)
+def test_mixed_votes_make_no_call():
+    waves = synthetic_held(early=1)
+    waves["v(early)"] = np.where(waves["time"] > 2e-9, 0.0, VDD)
+    assert held(waves)["call"] == 0
+
+
+def test_missing_garbled_or_short_traces_fail(tmp_path):
+    waves = synthetic_held(early=1)
+    path = tmp_path / "waves.txt"
+    names = [name for name in waves if name != "v(early)"]
+    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
     with pytest.raises(loop_measure.MeasureError):
-        loop_measure.master_delay(path, VDD, RATE, 1e-9, 6e-9)
-    np.savetxt(path, np.column_stack([time, clki]), header="time v(x_core.clki)", comments="")
+        loop_measure.load(path, 3.3e-9, loop_measure.HELD_SIGNALS)
+    names = list(waves)
+    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
+    assert loop_measure.load(path, 3.3e-9, loop_measure.HELD_SIGNALS)["time"][-1] > 3.3e-9
     with pytest.raises(loop_measure.MeasureError):
-        loop_measure.master_delay(path, VDD, RATE, 1e-9, 3.9e-9)
+        loop_measure.load(path, 6e-9, loop_measure.HELD_SIGNALS)
+    path.write_text(path.read_text().replace("e-", "x-", 5))
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.load(path, 3.3e-9, loop_measure.HELD_SIGNALS)
+    waves["v(divclk)"] = np.zeros_like(waves["time"])
+    with pytest.raises(loop_measure.MeasureError):
+        held(waves)

@@ -1,12 +1,92 @@
 Closed-loop bench
 =================
 
-The loop bench (``scripts/loop_bench.py``) first measures one loaded half-line at the corner, at its two end
-codes and then at four coarse codes around the wanted delay, picks the code that puts the master at
-T/2 + 4 ps at 4.0 GHz, trims it in the core, and starts the whole core there with CLKB 4 ps late. After 10 ns
-CLKB steps to exactly T/2 after CLK. ngspice stops the run when LOCK rises and then runs on for 4.6 votes, so
-the last four votes of the run read LOCK high. A loop that never locks runs to a limit of 16 votes past the
-updates that the fine LSB predicts for the step. The failures below were met while bringing it up.
+The loop bench (``scripts/loop_bench.py``) is the model bench continued onto the transistor core. At each
+corner it fits the model to that corner's blocks, picks from the fitted line table the code that puts the
+master at T/2 + 4 ps at 4.0 GHz, and runs the core with that code held and CLKB 4 ps late, at the loop's
+2 ps maximum step. Where two coarse codes reach that delay, the bench takes the higher fine code (up to 55),
+so that the step's walk of 10 to 14 fine codes stays inside one coarse code. The fine code is trimmed by the master measured there, and the same measurement sets the
+model's line offset (half the master in the core less the table's half-line delay at that code), because
+the table's absolute delays do not hold inside the core. The model then runs its step scenario from the
+trimmed preset: the preset protocol through the register port, CLKB 4 ps late until 19.0 ns and exactly
+T/2 after.
+
+At tt the whole loop runs on transistors, with the controller in ngspice's d_cosim and the preset written
+through REG_WE, REG_ADDR and REG_WDATA at the same times as in the model. ngspice stops the run two votes
+after LOCK rises. A loop that never locks runs to a limit of 16 votes past the updates that the fine LSB
+predicts for the step.
+
+At ss and ff the whole loop would take over 30 minutes of one core, so the bench uses the specification's
+two-run fallback. The model's run gives lock, settling and its final code pair. The core then runs with
+each code of that pair held through the retimers (GATE low, then high, and no controller), CLKB exactly
+T/2 after CLK, for ten reference cycles after the lines have filled. EARLY must call for more delay at the
+lower code and for less at the upper one. When both calls point the same way, the pair moves one fine
+step that way and the new code is run, at most six times.
+
+Both runs use one definition of settling. The final dither pair is the span of the codes after the last
+four votes, because inside the dead zone the code can cycle over three neighbours. Settling is the time
+from the step to the first vote after which the code stays on that pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 48
+
+   * - figure
+     - run
+     - meaning
+   * - ``locked``
+     - tt: transistors. ss, ff: model and transistors
+     - tt: LOCK high at the end, a pair two or three codes wide, and the code on it from the vote at which
+       LOCK rose. ss, ff: the model locked, EARLY brackets the lock point at the transistor pair, and
+       DIVCLK counts eight CLKB cycles
+   * - ``quarter_error_ps``
+     - transistors
+     - slave delay (CLKI to SQ) less T/4, over the votes after LOCK rose (tt) or the mean of the two held
+       runs at the bracketing pair (ss, ff)
+   * - ``analog_power_mw``
+     - transistors, tt only
+     - mean power from the core supply over the votes after LOCK rose
+   * - ``settling_mismatch_pct``
+     - model against transistors, tt only
+     - 100 (model settling less transistor settling) / transistor settling. It is printed only when the
+       two final pairs agree within one fine code, because otherwise the offset fit is wrong
+   * - ``sa_code_mismatch_cycles``
+     - transistors
+     - reference cycles in which lines A and S differ by more than 1.5 fine LSB from their fixed offset
+
+Figures of one run only carry its name (``model_settle_ns``, ``transistor_pair_low``), and a line such as
+``run of locked: ...`` names the run behind each judged figure. The bench prints its own CPU time as
+``bench_cpu_s``.
+
+Held votes read too early
+-------------------------
+
+In the first held-code run at ss (code 95, master 124.3 ps against 125 ps) EARLY read 0 at the first read
+after the lines had filled and 1 at the eight after it, so the call came out mixed and the pair could not
+bracket. The detector and the samplers need about three reference cycles after FB's first edge to give a
+valid EARLY. The votes of a held run are now read from four cycles after the fill, which leaves six reads
+of the ten cycles.
+
+Model agreement lost at a coarse edge
+-------------------------------------
+
+The first whole run at tt took the preset (4, 9), the code nearest mid-range. The transistors settled on
+(4, 0) and (4, 1) after 10 updates (16.97 ns), the model on (3, 36) and (3, 37) after 17 updates
+(33.98 ns), and settling_mismatch_pct came out at +100%. The two pairs are 0.29 ps of half-line apart by
+the fitted table, so they agree within one fine code and the comparison stood.
+
+The transistor loop locks with the master 0.36 ps above T/2, while the fitted model has no detector offset
+(the detector bench's sweep changes sign between -0.1 ps and +0.1 ps) and locks at T/2. The transistors
+stopped at fine 0 of coarse 4. The model voted once more, stepped down to coarse 3 at the re-entry fine 45,
+which by the fitted table is 1.5 ps of half-line above (4, 0) because this coarse step is only 37 fine LSB
+long, and walked nine more codes. So with the lock point at a coarse edge the settling time hangs on a
+fraction of a code.
+
+The preset now takes the higher of the two fine codes that reach the wanted delay, so the walk after the
+step stays inside one coarse code. At tt this is (3, 46). The next whole run settled on (3, 36) and (3, 37)
+in both the model and the transistors, in 15.98 ns and 14.97 ns (8 and 9 updates), so
+settling_mismatch_pct was +6.7%. The missing detector offset remains, and a lock point near a coarse edge
+at another rate or corner would show it again.
 
 Controller outputs unknown at start
 -----------------------------------
