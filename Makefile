@@ -7,7 +7,7 @@ MODEL_PARAMS_RUN := build/model-params
 RTL := rtl/strobe_ctrl.sv rtl/strobe_ctrl_cosim.sv
 CONTROLLER := build/rtl/strobe_ctrl_cosim.vvp
 
-.PHONY: all lock tuning test signoff wire2 clean model-params
+.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners
 
 all: $(CONTROLLER)
 
@@ -38,6 +38,12 @@ model-params:
 	      > tests/cases/model_$$corner.params; \
 	  else status=1; fi; \
 	done; exit $$status
+
+# The whole transistor loop at ss and ff too, with the model's agreement, outside CI
+loop-corners: all
+	LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss --out build/loop-corners/ss & slow=$$!; \
+	LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out build/loop-corners/ff & fast=$$!; \
+	status=0; wait $$slow || status=1; wait $$fast || status=1; exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: the model bench continued onto the whole transistor core, at one corner."""
 
+import os
 import resource
 import subprocess
 import sys
@@ -264,7 +265,9 @@ def agree(params, first, second, lsb):
 def main():
     start_cpu = cpu_seconds()
     env = spicerun.environment()
-    if env["corner"] == "tt" and not CONTROLLER.is_file():
+    # make loop-corners asks for the whole loop at every corner
+    whole = env["corner"] == "tt" or os.environ.get("LOOP_WHOLE") == "1"
+    if whole and not CONTROLLER.is_file():
         raise spicerun.SpiceError(f"{CONTROLLER.relative_to(ROOT)} is not built; run make")
 
     # model fitted at this corner, its line offset from the master in the core
@@ -286,7 +289,7 @@ def main():
                "fine_lsb_ps": env["lsb"] * 1e12}
     figures |= {f"model_{name}": value for name, value in model.items()}
 
-    if env["corner"] == "tt":
+    if whole:
         loop = transistor_loop(env, coarse, fine, round(PHASE_STEP / (2 * env["lsb"]) + 0.5))
         pair = loop["pair_low"], loop["pair_high"]
         figures |= {name: loop[name] for name in ("locked", "quarter_error_ps", "analog_power_mw",
