@@ -18,6 +18,61 @@ CLKB -[50R]-> receiver -CLKBI-----------------------------------------------+-> 
                  code_retimer <- CODE, UPDATE, GATE <- controller (rtl/strobe_ctrl.sv) <- EARLY, HARM, LATE
 ```
 
+## Controller
+
+The controller (`rtl/strobe_ctrl.sv`) runs on DIVCLK and reads one vote a cycle. A vote asks for more delay
+when EARLY is 1 and neither HARM nor LATE is. After reset it starts at the minimum code, searches the four
+coarse bits and then the six fine bits MSB first, and then tracks bang-bang with one fine step a vote.
+Outside tracking every code change drains the lines first: GATE falls, the code changes one cycle later,
+GATE rises, and the vote after the lines refill is dropped, so a search trial takes four DIVCLK cycles. In
+TRACK and LOCKED the code changes under a toggle of UPDATE, which the retimers follow at a MID edge.
+
+| state | what it does | leaves when |
+|---|---|---|
+| START | GATE low, code 0, eight cycles | always, to COARSE |
+| COARSE | four trials with fine 0 | the fourth trial, to FINE |
+| FINE | six trials | the sixth trial, to TRACK with the result |
+| TRACK | one fine step a vote, coarse step with fine re-entry at the fine ends | LOCKCFG reversals within 16 votes, to LOCKED |
+| LOCKED | as TRACK, LOCK high | a run of one-sign votes reaching the loss count, or HARM, to START |
+| FAIL | code held, LOCK low, STATUS.fail high | reset or CTRL.restart |
+
+A vote that points past either end of the code range in TRACK restarts the search once. The second one
+ends in FAIL, which is how a clock outside the line's range shows. RST_N clears every register at once and
+is released through two flops on DIVCLK.
+
+### Registers
+
+Registers are written on a DIVCLK edge with REG_WE high, and REG_RDATA shows the register at REG_ADDR.
+Unmapped addresses read 0.
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 restart (reads 0), 2 freeze, 3 override | 0x01 |
+| 1 | STATUS | 0 lock, 1 fail, 4:2 state, 5 HARM seen while frozen (write 1 to clear); read only | 0x00 |
+| 2 | COARSE | 3:0 applied coarse code; a write holds the coarse part of the next override load | 0x00 |
+| 3 | FINE | 5:0 applied fine code; a write with CTRL.override loads the code and enters TRACK | 0x00 |
+| 4 | REENTRY | 5:0 fine code after a coarse step up; a step down re-enters at 63 less this | 18 |
+| 5 | LOCKCFG | 3:0 reversals for lock within 16 votes, 7:4 loss count in units of 8 votes (0 turns it off) | 0x84 |
+
+States read from STATUS as START 0, COARSE 1, FINE 2, TRACK 3, LOCKED 4 and FAIL 5. While CTRL.freeze is
+set the code, the state and the lock and loss counts hold, and HARM only sets STATUS bit 5. Restart and
+enable act even while frozen.
+
+The loop benches preset the code through this port, as software would: CTRL = 0x09 (enable and override),
+then COARSE, then FINE. The controller has no pin that only a bench drives.
+
+## Model
+
+The real-number model in `model/` has one SystemVerilog module a block, with edges as events at real times,
+and wraps the controller unchanged. Its parameters are fitted at each corner by the model bench from
+transistor runs at that corner: the line table (every coarse code at fine 0 and 63, 0.5 ps maximum step),
+the receivers, the detector's zero crossing, dead zone and precharge time, the LATE threshold, the divider
+and the output buffer. The loop bench adds the line's absolute offset from the master measured in the core
+at the loop's own 2 ps step. `make model-params` writes the fitted sets into `tests/cases/`, where the
+logic bench reads them. The model counts three invariant failures: lines A and S carrying different codes
+at a CLKI edge, a code changing while an edge is inside its line, and LOCK rising with the master more
+than two coarse steps from half a period.
+
 ## Results
 
 Figures come from the runs named beside them. "Transistors" means the hand-written schematics in
