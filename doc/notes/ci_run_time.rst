@@ -105,3 +105,32 @@ goes to ``build/wire2/summary.txt``, and the target fails at the end if any benc
 row. It has been run for the retimer bench alone (``make wire2 WIRE2_BENCHES=retimer WIRE2_JOBS=1``,
 80 CPU seconds), where every row was met at every corner, with ``qa_settle_ps`` at 32.74 ps (tt), 46.46 ps
 (ss) and 23.88 ps (ff) against 50 ps. The whole target has not been run.
+
+Sign-off with the model and the two-run fallback
+------------------------------------------------
+
+With the whole transistor loop at tt alone and the specification's two-run fallback at ss and ff, a whole
+``.ci/run`` on a clean clone of revision 7c778f2, on eight cores here, took 24 minutes and 3,828 CPU
+seconds (GNU time over the whole run), against 13,090 before and a budget of 10,000. The verdict was
+SIGNOFF OPEN. On two cores of the same speed that is about 32 minutes of CPU-bound work, and the tt loop
+(about 21 minutes of one core) is the longest single run. The two-core run itself (``taskset``) was not
+made, because the total is far under the budget.
+
+CPU seconds of each bench and corner:
+
+==========  ======  ======  ======  ==========================================================
+bench       tt      ss      ff      run
+==========  ======  ======  ======  ==========================================================
+loop        1,289   349     366     bench_cpu_s printed by the clean-clone run
+model       182     184     155     signoff sim runs of the same bench code, one corner each
+line        120     153             signoff sim runs (ff not timed on its own)
+detector    181     186             signoff sim runs (ff not timed on its own)
+clocking    148     138             signoff sim runs (ff not timed on its own)
+retimer     24      25              signoff sim runs (ff not timed on its own)
+ripple              150             signoff sim run, ss only
+logic       2                       no corners, RTL and model in Icarus
+==========  ======  ======  ======  ==========================================================
+
+The block bench figures were timed on their own while other simulations shared the machine, not taken
+from the clean-clone run, whose report gives no CPU time a bench. The specification aims CI at 30 minutes,
+which the eight-core run meets.

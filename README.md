@@ -75,43 +75,53 @@ than two coarse steps from half a period.
 
 ## Results
 
-Figures come from the runs named beside them. "Transistors" means the hand-written schematics in
-`circuits/` simulated in ngspice with the ASAP7 models, wire loads and ideal passives through the corner's
-spread; nothing is laid out yet. "Model" means the SystemVerilog real-number loop in `tests/rtl/`.
-
-All figures below are from the schematic (transistors) at the corners tt (0.70 V, 25 C), ss (0.665 V,
-125 C) and ff (0.735 V, -40 C), from `signoff sim signoff/strobe.toml BENCH` runs on this revision. The
-limit column gives the specification's limit, or the project's own row where the specification sets none
-(coarse step, codes of lines A and S). Nothing is from the model yet.
+Figures come from the whole `.ci/run` on a clean clone of revision 7c778f2 (2026-12-22), except where a row
+names another run. "Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the
+ASAP7 models, wire loads and ideal passives through the corner's spread; nothing is laid out. "Model" means
+the real-number model in `model/`, fitted at that corner by transistor runs at that corner. Corners are tt
+(0.70 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C). The sign-off verdict was SIGNOFF OPEN, with every
+failed item on `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| half-line delay, lowest code | at most 45 ps | 28.9 | 40.1 | 21.6 | line bench |
-| half-line delay, highest code | at least 110 ps | 166.7 | 228.7 | 127.3 | line bench |
-| coarse step (largest) | under 18.75 ps at ss | 9.06 | 12.34 | 7.06 | line bench |
-| fine LSB of one half-line | | 0.203 | 0.287 | 0.148 | line bench |
-| detector dead zone | at most 1 ps at ss | 0.25 | 0.25 | 0.25 | detector bench, smallest swept error |
-| detector sign reach at 5.0 GHz | at least 55 ps | 70 | 70 | 70 | detector bench, largest swept error |
-| PFD precharge time | at most 45 ps at ss | 25.5 | 36.6 | 18.3 | detector bench |
-| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.48 | | ripple bench |
-| closed loop locks, from a 4 ps CLKB step | locked at every corner | yes | yes | yes | loop bench |
-| static quarter-phase error at 4.0 GHz | within 4 ps | +0.41 | -0.49 | +0.24 | loop bench |
-| analog power at 4.0 GHz | at most 2 mW at tt | 0.33 | 0.30 | 0.40 | loop bench |
-| updates for the 4 ps step (expected from the fine LSB) | | 10 (10) | 8 (8) | 12 (14) | loop bench |
-| votes from the step to LOCK | | 12 | 11 | 15 | loop bench |
-| cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench |
+| half-line delay, lowest code | at most 45 ps | 28.9 | 40.1 | 21.6 | line bench, schematic |
+| half-line delay, highest code | at least 110 ps | 166.7 | 228.7 | 127.3 | line bench, schematic |
+| coarse step (largest) | under 18.75 ps at ss | | 12.34 | | line bench, schematic |
+| detector dead zone | at most 1 ps at ss | | 0.25 | | detector bench, schematic, smallest swept error |
+| detector sign reach at 5.0 GHz | at least 55 ps | 70 | 70 | 70 | detector bench, schematic |
+| PFD precharge time | at most 45 ps at ss | | 36.6 | | detector bench, schematic |
+| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.48 | | ripple bench, schematic |
+| lock from reset at 2.5 GHz, worst of 32 starts | at most 1.5 us | 0.186 | 0.186 | 0.186 | model bench, model |
+| rates locked on the fundamental within 4 ps | 6 of 6 | 6 | 6 | 6 | model bench, model |
+| closed loop locks after a 4 ps CLKB step | locked | yes | yes | yes | loop bench: tt whole loop on schematic; ss and ff model settling run and schematic lock-point runs |
+| static quarter-phase error at 4.0 GHz | within 4 ps | -0.04 | -0.49 | +0.23 | loop bench, schematic (tt whole loop; ss and ff slave at the bracketing pair) |
+| analog power at 4.0 GHz | at most 2 mW at tt | 0.34 | | | loop bench, schematic |
+| model against transistors, settling after the 4 ps step | within 20% | +6.7 | | | loop bench, model and schematic |
+| cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench, schematic |
+| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench, RTL around the model (no corner) |
 
-The loop rows come from the closed loop on transistors (loop bench): the core's 1,405 transistors and the
-strobe load's eight flops, with the controller in ngspice's d_cosim, started with the code preset for CLKB 4 ps late, then
-CLKB stepped to exactly half a period after CLK, at 4.0 GHz and a 2 ps maximum time step. The run stops
-4.6 votes after LOCK rises, and lock means that LOCK was high at the last four votes of the run. The quarter-phase error is the mean of the slave
-half-line's delay less T/4 over those four votes. Analog power is the mean power from the core's supply over
-the same window, without the controller and without the strobe flops' own supply. The lock transient in
-`doc/lock_transient.png` is drawn by `make lock` from the tt run, and the tuning curves in
-`doc/tuning_curve.png` by `make tuning` from the line bench.
+At tt the model and the transistors both settle on codes 228 and 229 (15.98 ns against 14.97 ns from the
+step). At ss and ff the model's final pair was bracketed by the transistors with no move (opposite EARLY
+calls at the two codes, DIVCLK counting eight CLKB cycles). The lock transient in `doc/lock_transient.png`
+was drawn by `make lock` on a clean clone of the same revision, and the tuning curves in
+`doc/tuning_curve.png` by `make tuning` from an earlier line bench run.
 
-Random jitter, mismatch, lock from reset and the model's agreement are not measured yet, and the search,
-the registers, the model and the flow are not built. These are listed in `signoff/pending`.
+Mismatch, random jitter, the controller's flow and doubled wire are not measured on this revision. They
+are listed in `signoff/pending`.
+
+### Longer runs
+
+`make loop-corners` runs the whole transistor loop at ss and ff. Its run on 2026-12-22 at revision 39fc1a3
+(schematic and model):
+
+| corner | locked | quarter error | power | settling, model against transistors | agreement |
+|---|---|---|---|---|---|
+| ss | yes | -0.49 ps | 0.30 mW | 14.0 ns against 11.0 ns, pair 95/96 in both | +27.4%, missed |
+| ff | yes | +0.24 ps | 0.40 mW | 26.0 ns against 20.9 ns, pair 398/399 in both | +23.9%, missed |
+
+The model settles one or two votes later than the transistors at both corners. The agreement row is held
+at tt in CI, and these misses are listed in `signoff/pending`. `make wire2` (doubled wire on every block
+bench) has not been run whole on this revision.
 
 ## Set-up
 
