@@ -148,6 +148,7 @@ is on the pending list. CI (`.ci/run`) installs the Python packages, runs `make`
 | `circuits/` | one subcircuit a file, the analog blocks and the core `dll_core` |
 | `benches/` | ngspice decks for the block benches, and the strobe load |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `model/` | the real-number model of each block and its runner |
 | `scripts/` | the command benches and their measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the controller, with their inputs in `tests/cases/` |
