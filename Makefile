@@ -7,7 +7,7 @@ MODEL_PARAMS_RUN := build/model-params
 RTL := rtl/strobe_ctrl.sv rtl/strobe_ctrl_cosim.sv
 CONTROLLER := build/rtl/strobe_ctrl_cosim.vvp
 
-.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners
+.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners loop-wire2 crossings
 
 all: $(CONTROLLER)
 
@@ -68,6 +68,30 @@ wire2:
 	done; \
 	cat build/wire2/summary.txt; \
 	if [ -n "$$failed" ]; then echo "wire2 failed or missed a row:$$failed" | tee -a build/wire2/summary.txt; exit 1; fi
+
+# The whole loop with doubled wire at the three corners, outside CI
+loop-wire2: all
+	rm -rf build/loop-wire2
+	LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss,ff --at cwire=3.0e-16 -j 3 --out build/loop-wire2
+
+# Each block's shortest bench at the crossings of the specification's ranges: slow process cold,
+# fast process hot at the low supply, and the passives spread against the transistors. The ss
+# corner itself is slow and hot. A bench that fails or misses a row doesn't stop the rest.
+CROSSING_BENCHES ?= line retimer clocking detector ripple
+CROSSING_JOBS ?= 2
+CROSSINGS := ss_cold:ss:temp=-40 ff_hot_low:ff:temp=125,vdd=0.665 \
+	ss_passive_low:ss:res_scale=0.85,cap_scale=0.85 ff_passive_high:ff:res_scale=1.15,cap_scale=1.15
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench:$$crossing; done; done | \
+	xargs -P $(CROSSING_JOBS) -I{} sh -c 'bench=$${1%%:*}; rest=$${1#*:}; name=$${rest%%:*}; rest=$${rest#*:}; \
+		corner=$${rest%%:*}; settings=$${rest#*:}; at=$$(echo $$settings | sed "s/\([^,]*\),*/--at \1 /g"); \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at -j 1 --out build/crossings/$$bench.$$name \
+		> build/crossings/$$bench.$$name.log 2>&1 || echo "$$bench $$name failed or missed a row" >> build/crossings/missed.txt' _ {}
+	@grep -h "^row \|^Not a sign-off\|rror" build/crossings/*.log | sort | uniq
+	@if [ -s build/crossings/missed.txt ]; then cat build/crossings/missed.txt; exit 1; fi
 
 # Logic bench and reset test
 # Tool output goes to build/logic and is shown only when a step fails, so that `make -s` prints
