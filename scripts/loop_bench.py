@@ -2,19 +2,19 @@
 """Loop bench: the model bench continued onto the whole transistor core, at one corner."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop_measure  # noqa: E402
 import model_bench  # noqa: E402
-import model_fit  # noqa: E402
 import spicerun  # noqa: E402
+import waveform  # noqa: E402
+from model_bench import FitError, cpu_seconds, following, load, source  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-COMMAND = "python3 scripts/loop_bench.py"
 CONTROLLER = ROOT / "build/rtl/strobe_ctrl_cosim.vvp"
 RATE = 4.0e9
 PERIOD = 1 / RATE
@@ -34,27 +34,22 @@ HELD_CYCLES = 10
 # the detector and samplers give a valid vote about three cycles after the lines fill
 VOTES_FROM = FILLED + 4 * PERIOD
 MODEL_FIGURES = ["settle_ns", "pair_low", "pair_high", "step_updates", "votes_to_lock", "locked"]
+CORE = ["v(x_core.clki)", "v(x_core.mid)", "v(x_core.fb)", "v(x_core.sq)", "v(divclk)"]
+LOOP_SIGNALS = CORE + ["v(lock)", "v(update)", "v(gate)", "i(vdd)", *[f"v(code{bit})" for bit in range(10)]]
+HELD_SIGNALS = CORE + ["v(x_core.clkbi)", "v(early)", "v(harm)", "v(late)"]
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
+# Codes
 
 def table_delay(params, code):
-    """Half-line delay of the fitted line table at a code, in seconds."""
     coarse, fine = divmod(code, 64)
     return (params[f"line_delay_ps_{coarse}"] + fine * params[f"line_span_ps_{coarse}"] / 63) * 1e-12
 
 
 def table_code(params):
-    """Code of the fitted line table that puts the master at T/2 plus the phase step, and its fine LSB.
-
-    The step walks the code down by 10 to 14 fine codes, and the trim moves it by up to about 10. Where
-    two coarse codes reach the wanted delay, the highest fine code up to 55 is taken, so the walk stays
-    inside one coarse code. At a coarse edge the settling time would hang on a fraction of a code,
-    because the re-entry at 45 lands above the edge.
-    """
+    """Code of the fitted table that puts the master at T/2 plus the phase step, and its fine LSB."""
+    # Where two coarse codes reach that delay we take the highest fine code up to 55, so the step's walk
+    # of 10 to 14 fine codes and the trim stay inside one coarse code.
     wanted = (PERIOD / 2 + PHASE_STEP) / 2 * 1e12
     found = []
     for coarse in range(16):
@@ -68,7 +63,6 @@ def table_code(params):
 
 
 def neighbour(code, up):
-    """The controller's next code in TRACK, with the fine re-entry at a coarse step."""
     coarse, fine = divmod(code, 64)
     if up:
         following = code + 1 if fine < 63 else (coarse + 1) * 64 + REENTRY
@@ -79,115 +73,48 @@ def neighbour(code, up):
     return following
 
 
-def pwl(name, node, changes, initial=0):
-    """A source that holds each level (0 or 1 times vdd) from its time in ns, with 20 ps edges."""
-    volts = ["0", "{vdd}"]
-    points, level = [f"0 {volts[initial]}"], initial
-    for moment, wanted in changes:
-        if wanted != level:
-            points += [f"{moment:.4f}n {volts[level]}", f"{moment + EDGE * 1e9:.4f}n {volts[wanted]}"]
-            level = wanted
-    return f"{name} {node} 0 pwl({' '.join(points)})"
+def agree(params, first, second, lsb):
+    return all(abs(table_delay(params, one) - table_delay(params, other)) <= 1.5 * lsb
+               for one, other in zip(first, second))
 
 
-def clock_sources(stop, step_at):
-    """CLK as a pulse, CLKB as a PWL that sits PHASE_STEP late until step_at and exactly T/2 after."""
-    clk = f"Vclk clk_source 0 pulse(0 {{vdd}} 0 {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"
-    points, cycle = ["0 0"], 0
-    while cycle * PERIOD < stop + PERIOD:
-        start = cycle * PERIOD + PERIOD / 2
-        start += PHASE_STEP if start < step_at else 0
-        points += [f"{start:.6g} 0", f"{start + EDGE:.6g} {{vdd}}", f"{start + PERIOD / 2:.6g} {{vdd}}",
-                   f"{start + PERIOD / 2 + EDGE:.6g} 0"]
-        cycle += 1
-    return [clk, f"Vclkb clkb_source 0 pwl({' '.join(points)})"]
-
-
-def deck(env, title, stop, step_at, sources, control, signals, waves):
-    """The core with its strobe load, driven by the given code, UPDATE and GATE sources."""
-    pins = " ".join(f"code{bit}" for bit in range(10))
-    return "\n".join([
-        title,
-        f'.include "{env["header"]}"',
-        f'.include "{env["netlist"]}"',
-        f'.include "{ROOT / "benches/strobe_load.sp"}"',
-        # supplies ramp up with GATE low, because the retimer latches have no DC solution at ff
-        "Vdd vdd 0 pwl(0 0 100p {vdd})",
-        "Vddl vddl 0 pwl(0 0 100p {vdd})",
-        *clock_sources(stop, step_at),
-        "Rclk clk_source clk_pad {50*res_scale}",
-        "Rclkb clkb_source clkb_pad {50*res_scale}",
-        f"X_core clk_pad clkb_pad {pins} update gate strobe divclk early harm late vdd 0 dll_core",
-        "X_load strobe vddl 0 strobe_load",
-        *sources,
-        # rshunt of 1 Gohm (under 1 nA a node) stops a time-step collapse seen at ff about 5 ns in
-        ".options method=trap rshunt=1e9 klu",
-        ".control",
-        "set noaskquit",
-        f"save {signals}",
-        *control,
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {waves} {signals}",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def held_run(env, code, name, late=0.0):
-    """The core with a code held through the retimers, ten reference cycles after the lines have filled."""
-    stop = FILLED + HELD_CYCLES * PERIOD
-    sources = [
-        # GATE rises after the supply, so the transparent retimer has taken the code
-        "Vgate gate 0 pwl(0 0 300p 0 320p {vdd})",
-        "Vupdate update 0 0",
-        *[f"Vcode{bit} code{bit} 0 {'pwl(0 0 100p {vdd})' if code >> bit & 1 else 0}" for bit in range(10)],
-    ]
-    signals = " ".join(["v(x_core.clki) v(x_core.clkbi) v(x_core.mid) v(x_core.fb) v(x_core.sq)",
-                        "v(divclk) v(early) v(harm) v(late)"])
-    text = deck(env, f"* core with code {code} held", stop, 2 * stop if late else 0, sources,
-                [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"], signals, f"{name}_waves.txt")
-    spicerun.run(text, env["folder"], name, minutes=20)
-    waves = loop_measure.load(env["folder"] / f"{name}_waves.txt", stop, loop_measure.HELD_SIGNALS)
-    return loop_measure.held(waves, env["vdd"], RATE, VOTES_FROM, env["lsb"], DIVIDE)
-
+# Runs
 
 def controller_sources(coarse, fine):
-    """RST_N and the register port as sources, into the controller in d_cosim, and its outputs out."""
+    # preset writes in ns: CTRL 0x09, COARSE and FINE
     writes = [(6.3, 8.4, 0, 0x09), (8.6, 10.7, 2, coarse), (10.9, 13.0, 3, fine)]
-    lines = [pwl("Vrst", "rst_n", [(2.2, 1)]),
-             pwl("Vwe", "reg_we", [(time, level) for rise, fall, _, _ in writes
-                                  for time, level in ((rise, 1), (fall, 0))])]
+    changes = {"rst_n": [(2.2, 1)], "reg_we": [(time, level) for rise, fall, _, _ in writes
+                                               for time, level in ((rise, 1), (fall, 0))]}
     # address and data are set 0.1 ns before REG_WE rises and held until 0.1 ns after it falls
     for name, field, width in (("addr", 2, 4), ("data", 3, 8)):
-        lines += [pwl(f"V{name}{bit}", f"{name}{bit}", [(write[0] - 0.1, write[field] >> bit & 1) for write in writes]
-                      + [(writes[-1][1] + 0.1, 0)]) for bit in range(width)]
-    inputs = ["divclk", "early", "harm", "late", "rst_n", "reg_we"] + [f"addr{bit}" for bit in range(4)] + \
-        [f"data{bit}" for bit in range(8)]
-    outputs = [f"code{bit}" for bit in range(10)] + ["update", "gate", "lock", "state0", "state1", "state2"]
-    logic_in = " ".join(f"d_{name}" for name in inputs)
-    logic_out = " ".join(f"d_{name}" for name in outputs)
-    return lines + [
-        f"A_in [{' '.join(inputs)}] [{logic_in}] to_logic",
-        f"A_ctrl [{logic_in}] [{logic_out}] null controller",
-        f"A_out [{logic_out}] [{' '.join(outputs)}] to_core",
-        ".model to_logic adc_bridge(in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1p fall_delay=1p)",
-        ".model to_core dac_bridge(out_low=0 out_high={vdd} out_undef={vdd*0.5} input_load=1f t_rise=15p t_fall=15p)",
-        # ngspice lowers the case of sim_args, so the controller is linked into the run folder
-        '.model controller d_cosim(simulation="ivlng" sim_args=["controller.vvp"] delay=20p)',
-    ]
+        changes |= {f"{name}{bit}": [(write[0] - 0.1, write[field] >> bit & 1) for write in writes]
+                    + [(writes[-1][1] + 0.1, 0)] for bit in range(width)}
+    return [source(name, moments, EDGE * 1e9, form="{:.4f}n") for name, moments in changes.items()]
+
+
+def run(env, name, stop, step_at, lines, signals, control, controller=0, minutes=20):
+    # CLKB is PHASE_STEP late until step_at
+    starts = [cycle * PERIOD + PERIOD / 2 for cycle in range(int(stop / PERIOD) + 2)]
+    clkb = [(start + (PHASE_STEP if start < step_at else 0) + shift, level)
+            for start in starts for shift, level in ((0, 1), (PERIOD / 2, 0))]
+    return model_bench.simulate(env, name, "loop.sp", dict(controller=controller),
+                                [source("clkb_source", clkb, EDGE), *lines], signals, control, minutes)
+
+
+def held_run(env, code, name, late=False):
+    stop = FILLED + HELD_CYCLES * PERIOD
+    # GATE rises after the supply, so the transparent retimer has taken the code
+    sources = ["Vgate gate 0 pwl(0 0 300p 0 320p {vdd})", "Vupdate update 0 0",
+               *[f"Vcode{bit} code{bit} 0 {'pwl(0 0 100p {vdd})' if code >> bit & 1 else 0}" for bit in range(10)]]
+    run(env, name, stop, 2 * stop if late else 0, sources, HELD_SIGNALS, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
+    return held(load(env["folder"] / f"{name}.txt", stop, HELD_SIGNALS), env["vdd"], VOTES_FROM, env["lsb"])
 
 
 def transistor_loop(env, coarse, fine, updates_expected):
-    """The whole loop on transistors from the preset, stopped two votes after LOCK rises."""
     link = env["folder"] / "controller.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(CONTROLLER)
     limit = STEP_AT + (updates_expected + 16) * VOTE + HOLD
-    signals = " ".join(["v(x_core.clki) v(x_core.mid) v(x_core.fb) v(x_core.sq) v(divclk) v(lock) v(update)",
-                        "v(gate) i(vdd)", *[f"v(code{bit})" for bit in range(10)]])
     control = [
         # stop at LOCK rising, then run on for the held votes only
         f"stop when v(lock) > {0.75 * env['vdd']:.6g}",
@@ -202,17 +129,14 @@ def transistor_loop(env, coarse, fine, updates_expected):
         "let run_end = time[length(time)-1]",
         "echo LOOPEND $&lock_at $&run_end",
     ]
-    text = deck(env, "* closed loop", limit, STEP_AT, controller_sources(coarse, fine), control, signals,
-                "loop_waves.txt")
-    text = spicerun.run(text, env["folder"], "loop", minutes=140)
+    text = run(env, "loop", limit, STEP_AT, controller_sources(coarse, fine), LOOP_SIGNALS, control, 1, 140)
     lock_at, run_end = loop_end(text, limit)
-    waves = loop_measure.load(env["folder"] / "loop_waves.txt", run_end, loop_measure.LOOP_SIGNALS)
-    loop_measure.write_trace(waves, env["vdd"], RATE, env["folder"] / "loop_trace.csv")
-    return loop_measure.loop(waves, env["vdd"], RATE, STEP_AT, env["lsb"], DIVIDE) | {"simulated_ns": run_end * 1e9}
+    waves = load(env["folder"] / "loop.txt", run_end, LOOP_SIGNALS)
+    write_trace(waves, env["vdd"], env["folder"] / "loop_trace.csv")
+    return loop(waves, env["vdd"], STEP_AT, env["lsb"]) | {"simulated_ns": run_end * 1e9}
 
 
 def loop_end(text, limit):
-    """LOCK's rise and the run's end, as the deck printed them; a run cut short fails."""
     rows = spicerun.echoed(text, "LOOPEND")
     if len(rows) != 1 or len(rows[0]) != 2:
         raise spicerun.SpiceError("the loop deck printed no LOOPEND line")
@@ -225,8 +149,10 @@ def loop_end(text, limit):
     return lock_at, run_end
 
 
+# Two-run fallback
+
 def bracket(pair, measure, moves=MOVES):
-    """Move a code pair by one fine step the way both calls point until the calls bracket the lock point."""
+    # move the pair one fine step the way both calls point, until they bracket the lock point
     runs, (low, high) = {}, pair
     for move in range(moves + 1):
         for code in (low, high):
@@ -240,7 +166,6 @@ def bracket(pair, measure, moves=MOVES):
 
 
 def lock_point(model_locked, pair, moves, runs):
-    """Figures of the two-run fallback: the model's lock, and the transistor runs at the pair it led to."""
     low, high = runs[pair[0]], runs[pair[1]]
     bracketed = (low["call"], high["call"]) == (1, -1)
     counted = low["divclk_cycles"] == high["divclk_cycles"] == DIVIDE
@@ -256,10 +181,125 @@ def lock_point(model_locked, pair, moves, runs):
     }
 
 
-def agree(params, first, second, lsb):
-    """Two code pairs agree when each end lies within one fine code, by the fitted table's delays."""
-    return all(abs(table_delay(params, one) - table_delay(params, other)) <= 1.5 * lsb
-               for one, other in zip(first, second))
+# Figures of the transistor runs
+
+def rises(waves, vdd, *signals):
+    return [waveform.crossings(waves["time"], waves[signal], vdd / 2) for signal in signals]
+
+
+def code_at(waves, vdd, moments):
+    bits = [np.interp(moments, waves["time"], waves[f"v(code{bit})"]) > vdd / 2 for bit in range(10)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
+def settle(codes):
+    """Final dither pair and the first vote from which the code stays on it."""
+    # Inside the dead zone the code can cycle over three neighbours, so as in the model the pair is the
+    # span of the codes after the last four votes.
+    codes = [int(code) for code in codes]
+    if len(codes) < 4:
+        raise FitError(f"{len(codes)} votes after the step, fewer than four")
+    pair = (min(codes[-4:]), max(codes[-4:]))
+    off = [index for index, code in enumerate(codes) if not pair[0] <= code <= pair[1]]
+    return pair, off[-1] + 1 if off else 0
+
+
+def first_run(codes):
+    """Code moves of one sign before the code first turns."""
+    moves = np.sign(np.diff(codes))
+    moves = moves[moves != 0]
+    turn = np.nonzero(moves != moves[0])[0] if moves.size else []
+    return int(turn[0]) if len(turn) else int(moves.size)
+
+
+def code_mismatch(clki, mid, sq, lsb, after):
+    """Reference cycles after a moment in which lines A and S differ by more than a fixed offset."""
+    line_a = dict(zip(*following(clki, mid, PERIOD)))
+    difference = np.array([line_a[moment] - delay for moment, delay in zip(*following(clki, sq, PERIOD))
+                           if moment in line_a and moment > after])
+    if difference.size < 4:
+        raise FitError("fewer than four cycles with both line A and line S edges")
+    return int(np.count_nonzero(np.abs(difference - np.median(difference)) > 1.5 * lsb))
+
+
+def loop(waves, vdd, step_at, lsb):
+    time = waves["time"]
+    clki, mid, _, sq, votes = rises(waves, vdd, *CORE)
+    if votes.size > 1 and abs(np.median(np.diff(votes)) - VOTE) > 0.05 * VOTE:
+        raise FitError(f"DIVCLK period {np.median(np.diff(votes)) * 1e9:.3f} ns is not {DIVIDE} reference periods")
+
+    # the code and LOCK registered at each vote, read an eighth of a vote later
+    votes = votes[(votes > step_at) & (votes + VOTE / 8 < time[-1])]
+    codes = code_at(waves, vdd, votes + VOTE / 8)
+    lock = np.interp(votes + VOTE / 8, time, waves["v(lock)"]) > vdd / 2
+    pair, start = settle(codes)
+    before = int(code_at(waves, vdd, np.array([step_at]))[0])
+    risen = np.nonzero(lock & ~np.concatenate([[False], lock[:-1]]))[0]
+    lock_vote = int(risen[-1]) if risen.size and lock[-1] else -1
+    # a code still walking spans more than three codes over the last four votes
+    held = lock_vote >= 0 and 1 <= pair[1] - pair[0] <= 2 and start <= lock_vote and votes.size - lock_vote >= 3
+
+    # figures from the vote at which LOCK rose to the end
+    window = votes[min(lock_vote % votes.size, votes.size - 3)], votes[-1]
+    moments, slave = following(clki, sq, PERIOD)
+    inside = (moments >= window[0]) & (moments < window[1])
+    if np.count_nonzero(inside) < 4:
+        raise FitError("fewer than four slave edges in the final window")
+    return {
+        "locked": int(held),
+        "quarter_error_ps": (np.mean(slave[inside]) - PERIOD / 4) * 1e12,
+        "analog_power_mw": waveform.mean_power(time, waves["i(vdd)"], vdd, *window) * 1e3,
+        "sa_code_mismatch_cycles": code_mismatch(clki, mid, sq, lsb, step_at - 4 * PERIOD),
+        "pair_low": pair[0],
+        "pair_high": pair[1],
+        "settle_ns": (votes[start] - step_at) * 1e9,
+        "step_updates": first_run(np.concatenate([[before], codes])),
+        "votes_to_lock": lock_vote + 1 if lock_vote >= 0 else -1,
+        "votes_after_lock": votes.size - lock_vote - 1 if lock_vote >= 0 else 0,
+    }
+
+
+def held(waves, vdd, start, lsb):
+    time = waves["time"]
+    clki, mid, fb, sq, _, clkbi = rises(waves, vdd, *HELD_SIGNALS[:6])
+
+    # votes are read half a period after the CLKI edge that clocks the samplers
+    reads = clki[clki >= start] + PERIOD / 2
+    reads = reads[reads < time[-1]]
+    if reads.size < 4:
+        raise FitError(f"only {reads.size} vote reads after {start * 1e9:.2f} ns")
+    early, harm, late = (np.interp(reads, time, waves[f"v({name})"]) > vdd / 2 for name in ("early", "harm", "late"))
+    up = early & ~harm & ~late
+
+    # CLKB cycles between DIVCLK edges of either sign, after the supply ramp
+    divclk = np.sort(np.concatenate([waveform.crossings(time, waves["v(divclk)"], vdd / 2, rising)
+                                     for rising in (True, False)]))
+    divclk = divclk[divclk > clkbi[0]] if clkbi.size else divclk[:0]
+    if divclk.size < 3:
+        raise FitError(f"only {divclk.size} DIVCLK edges in the run")
+    counts = [np.count_nonzero((clkbi > first) & (clkbi <= second)) for first, second in zip(divclk, divclk[1:])]
+
+    moments, slave = following(clki, sq, PERIOD)
+    master_moments, master = following(clki, fb, 1.5 * PERIOD)
+    if np.count_nonzero(moments >= start) < 4 or np.count_nonzero(master_moments >= start) < 4:
+        raise FitError("fewer than four slave or master edges in the held run")
+    return {
+        "call": 1 if np.all(up) else -1 if not np.any(up) else 0,
+        "divclk_cycles": 2 * counts[0] if len(set(counts)) == 1 else -1,
+        "slave_ps": np.mean(slave[moments >= start]) * 1e12,
+        "master_ps": np.mean(master[master_moments >= start]) * 1e12,
+        "sa_code_mismatch_cycles": code_mismatch(clki, mid, sq, lsb, start),
+    }
+
+
+def write_trace(waves, vdd, path):
+    moments, slave = following(*rises(waves, vdd, "v(x_core.clki)", "v(x_core.sq)"), PERIOD)
+    codes = code_at(waves, vdd, moments)
+    lock = np.interp(moments, waves["time"], waves["v(lock)"]) > vdd / 2
+    rows = ["time_ns,quarter_error_ps,code,lock"]
+    rows += [f"{moment * 1e9:.4f},{(delay - PERIOD / 4) * 1e12:.4f},{code},{int(locked)}"
+             for moment, delay, code, locked in zip(moments, slave, codes, lock)]
+    path.write_text("\n".join(rows) + "\n")
 
 
 def main():
@@ -271,16 +311,16 @@ def main():
         raise spicerun.SpiceError(f"{CONTROLLER.relative_to(ROOT)} is not built; run make")
 
     # model fitted at this corner, its line offset from the master in the core
-    params = model_fit.fit(env)
+    params = model_bench.fit(env, {})
     fit_cpu = cpu_seconds() - start_cpu
     coarse, table_fine, env["lsb"] = table_code(params)
-    master = held_run(env, coarse * 64 + table_fine, "core_preset", late=PHASE_STEP)["master_ps"] * 1e-12
+    master = held_run(env, coarse * 64 + table_fine, "core_preset", late=True)["master_ps"] * 1e-12
     fine = table_fine + round((PERIOD / 2 + PHASE_STEP - master) / (2 * env["lsb"]))
     if not 0 <= fine <= 63:
         raise ValueError(f"the preset needs fine code {fine}, past the fine range at coarse {coarse}")
     params["line_offset_ps"] = (master / 2 - table_delay(params, coarse * 64 + table_fine)) * 1e12
     params_path = env["folder"] / "model.params"
-    model_fit.write_params(params, params_path, COMMAND, env["corner"])
+    model_bench.write_params(params, params_path, "python3 scripts/loop_bench.py", env["corner"])
     model = model_bench.run_model(model_bench.compile_model(env["folder"]), params_path, "step", f"+coarse={coarse}",
                                   f"+fine={fine}", wanted=MODEL_FIGURES)
     model_pair = int(model["pair_low"]), int(model["pair_high"])
@@ -290,17 +330,18 @@ def main():
     figures |= {f"model_{name}": value for name, value in model.items()}
 
     if whole:
-        loop = transistor_loop(env, coarse, fine, round(PHASE_STEP / (2 * env["lsb"]) + 0.5))
-        pair = loop["pair_low"], loop["pair_high"]
-        figures |= {name: loop[name] for name in ("locked", "quarter_error_ps", "analog_power_mw",
-                                                  "sa_code_mismatch_cycles")}
-        figures |= {f"transistor_{name}": value for name, value in loop.items() if name not in figures}
+        loop_figures = transistor_loop(env, coarse, fine, round(PHASE_STEP / (2 * env["lsb"]) + 0.5))
+        pair = loop_figures["pair_low"], loop_figures["pair_high"]
+        judged = ("locked", "quarter_error_ps", "analog_power_mw", "sa_code_mismatch_cycles")
+        figures |= {name: loop_figures[name] for name in judged}
+        figures |= {f"transistor_{name}": value for name, value in loop_figures.items() if name not in judged}
         notes = ["run of locked: transistors, the whole loop with the controller in d_cosim",
                  "run of quarter_error_ps: transistors, the slave over the votes after LOCK rose",
                  "run of analog_power_mw: transistors, the core supply over the votes after LOCK rose",
                  "run of sa_code_mismatch_cycles: transistors, every cycle from the step on"]
         if agree(params, model_pair, pair, env["lsb"]):
-            figures["settling_mismatch_pct"] = 100 * (model["settle_ns"] - loop["settle_ns"]) / loop["settle_ns"]
+            settle_ns = loop_figures["settle_ns"]
+            figures["settling_mismatch_pct"] = 100 * (model["settle_ns"] - settle_ns) / settle_ns
             notes.append("run of settling_mismatch_pct: the model against the transistors, same preset and step")
         else:
             notes.append(f"run of settling_mismatch_pct: none, because the model settles on {model_pair} and the "
@@ -320,7 +361,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SpiceError, loop_measure.MeasureError, model_fit.FitError, ValueError, KeyError, OSError,
+    except (spicerun.SpiceError, waveform.WaveError, FitError, ValueError, KeyError, OSError,
             subprocess.TimeoutExpired) as failure:
         print(f"loop bench failed: {failure!r}", file=sys.stderr)
         sys.exit(1)

@@ -2,70 +2,336 @@
 """Model bench: fit the real-number model to this corner's blocks, then lock it from reset and at every rate."""
 
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model_fit  # noqa: E402
+import detector_bench  # noqa: E402
 import spicerun  # noqa: E402
+import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-COMMAND = "python3 scripts/model_bench.py"
-RATE_NAMES = ("2p5", "3p0", "3p5", "4p0", "4p5", "5p0")
-FIGURE = re.compile(r"^(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)$")
+PS = 1e-12
+RATE_GHZ = 4.0
+PERIOD = 1e-9 / RATE_GHZ
+EDGE = 20 * PS
+KEYS = (["receiver_delay_ps", "receiver_skew_ps"]
+        + [f"line_delay_ps_{code}" for code in range(16)] + [f"line_span_ps_{code}" for code in range(16)]
+        + ["line_offset_ps", "slave_offset_ps", "detector_offset_ps", "dead_zone_ps", "precharge_ps",
+           "late_threshold_ps", "divider_delay_ps", "buffer_delay_ps"])
+RATE_FIGURES = [f"{figure}_{rate}" for rate in ("2p5", "3p0", "3p5", "4p0", "4p5", "5p0")
+                for figure in ("lock_time_ns", "quarter_error_ps", "harmonic")]
 
+# line table
+LINE_POINTS = [(coarse, fine) for coarse in range(16) for fine in (0, 63)]
+LINE_START = 300 * PS
+LINE_LOW = 125 * PS
+CODE_SETTLE = 50 * PS
+CODE_EDGE = 15 * PS
+
+# slave path deck: GATE is up at 320 ps and one CLK edge at 350 ps may take 450 ps to reach STROBE
+SLAVE_GATE = 320 * PS
+SLAVE_STOP = 800 * PS
+
+# LATE sweep: cycles of the deck's FB read, from the first in which FB leads CLKBI
+SWEEP_FIRST_CYCLE = 2
+SWEEP_CYCLES = 18
+
+# detector ramps through zero both ways, so each flip follows a decision of either sign
+DETECTOR_ERRORS_PS = (1.0, 0.3, 0.1, -0.1, -0.3, -1.0, -0.3, -0.1, 0.1, 0.3, 1.0)
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# Runs
+
+def simulate(env, name, bench, params, lines, signals, control, minutes=20):
+    names = " ".join(signals)
+    text = "\n".join([
+        f"* {name}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+        *(f".param {key}={value:.6g}" for key, value in params.items()), f'.include "{ROOT / "benches" / bench}"',
+        *lines, ".control", "set noaskquit", "set num_threads=1", f"save {names}", *control, "set wr_singlescale",
+        "set wr_vecnames", f"wrdata {name}.txt {names}", "quit", ".endc", ".end", ""])
+    (env["folder"] / f"{name}.txt").unlink(missing_ok=True)
+    return spicerun.run(text, env["folder"], name, minutes)
+
+
+def load(path, stop, signals):
+    waves = waveform.read_wrdata(path)
+    missing = [signal for signal in signals if signal not in waves]
+    if missing:
+        raise FitError(f"{path} lacks {', '.join(missing)}")
+    if waves["time"][-1] < stop * (1 - 1e-5):
+        raise FitError(f"{path}: the run stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    return waves
+
+
+def transient(env, name, bench, params, lines, signals, stop, step):
+    simulate(env, name, bench, params, lines, signals, [f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"])
+    waves = load(env["folder"] / f"{name}.txt", stop, signals)
+    return waves, {signal: waveform.crossings(waves["time"], waves[signal], env["vdd"] / 2) for signal in signals}
+
+
+def following(starts, ends, longest, what=None):
+    """Starts with an end edge within longest, and the delays; a start without one fails where what is given."""
+    moments, delays = [], []
+    for start in starts:
+        later = ends[ends >= start]
+        if later.size and later[0] - start <= longest:
+            moments.append(start)
+            delays.append(later[0] - start)
+        elif what:
+            raise FitError(f"{what}: no edge within {longest / PS:.0f} ps of {start * 1e9:.4f} ns")
+    return np.array(moments), np.array(delays)
+
+
+def pwl(name, points, form="{:.6g}"):
+    levels = " ".join(f"{form.format(time) if time else 0} {level and '{vdd}'}" for time, level in points)
+    return f"V{name} {name} 0 pwl({levels})"
+
+
+def source(name, changes, edge, level=0, form="{:.6g}"):
+    """PWL source between 0 and vdd that takes each (moment, level) with a linear edge."""
+    points = [(0, level)]
+    for moment, wanted in changes:
+        if wanted != level:
+            points += [(moment, level), (moment + edge, wanted)]
+            level = wanted
+    return pwl(name, points, form)
+
+
+# Line table
+
+def line_schedule(bounds):
+    """CLK rise of each point, and the moment the next point's code is applied.
+
+    The code moves once the rising edge has left the line and CLK falls CODE_SETTLE later, so each
+    measured rise follows a fall by half a period at 4.0 GHz as in steady running."""
+    rises, changes, moment = [], [], LINE_START
+    for bound in bounds:
+        rises.append(moment)
+        changes.append(moment + bound)
+        moment += bound + CODE_SETTLE + LINE_LOW
+    return rises, changes
+
+
+def code_sources(points, changes):
+    pins = [(f"c{bit}", 0, bit) for bit in range(4)] + [(f"f{bit}", 1, bit) for bit in range(6)]
+    return [source(name, [(change, point[field] >> shift & 1) for change, point in zip(changes, points[1:])],
+                   CODE_EDGE, points[0][field] >> shift & 1) for name, field, shift in pins]
+
+
+def line_delays(time, line_in, line_out, vdd, rises, changes):
+    """Delay of each pulse through the line, which must come out once and before the next code is applied."""
+    found = [waveform.crossings(time, trace, vdd / 2, rising)
+             for trace, rising in ((line_in, True), (line_out, True), (line_out, False))]
+    ins, ups, downs = (moments[moments > rises[0] - EDGE] for moments in found)
+    if not ins.size == ups.size == downs.size == len(rises):
+        raise FitError(f"line table: {ins.size} CLKI pulses, {ups.size} output rises and {downs.size} falls "
+                       f"for {len(rises)} points")
+    late = np.nonzero(ups >= changes)[0]
+    if late.size:
+        raise FitError(f"line table: pulse {late[0]} is still inside the line when the next code is applied")
+    if not (np.all(ins < ups) and np.all(ups < downs) and np.all(downs[:-1] < ups[1:])):
+        raise FitError("line table: output edges out of order")
+    return ups - ins
+
+
+def measure_line(env, top_delay):
+    # a first pulse at the first code only sets the line running
+    points = LINE_POINTS[:1] + LINE_POINTS
+    # the delay rises about evenly with the code from 0.3 of the top code's, so these bounds stay above it
+    bounds = [1.1 * top_delay * (0.3 + 0.7 * (coarse + fine / 63) / 16) + 30 * PS for coarse, fine in points]
+    rises, changes = line_schedule(bounds)
+    falls = [change + CODE_SETTLE for change in changes]
+    clock = [(0, 0)] + [(moment + shift, level) for rise, fall in zip(rises, falls)
+                        for moment, shift, level in ((rise, -EDGE / 2, 0), (rise, EDGE / 2, 1), (fall, -EDGE / 2, 1),
+                                                     (fall, EDGE / 2, 0))]
+    lines = [pwl("clk_source", clock), *code_sources(points, changes)]
+    waves, _ = transient(env, "line_table", "model_line.sp", {}, lines, ["v(line_in)", "v(line_out)"],
+                         falls[-1] + bounds[-1], PS / 2)
+    table = dict(zip(LINE_POINTS, line_delays(waves["time"], waves["v(line_in)"], waves["v(line_out)"], env["vdd"],
+                                              rises, changes)[1:]))
+    spans = [table[(coarse, 63)] - table[(coarse, 0)] for coarse in range(16)]
+    starts = [table[(coarse, 0)] for coarse in range(16)]
+    if min(spans) <= 0 or np.any(np.diff(starts) <= 0):
+        raise FitError("the line table is not monotonic in the code")
+    return starts, spans
+
+
+def measure_slave_path(env):
+    signals = ["v(clki)", "v(sq)", "v(strobe)"]
+    _, rise = transient(env, "slave_path", "model_slave.sp", {}, [], signals, SLAVE_STOP, PS)
+    clki = rise["v(clki)"][rise["v(clki)"] > SLAVE_GATE]
+    if clki.size != 1:
+        raise FitError(f"slave path: {clki.size} CLKI rises after GATE, not one")
+    line = following(clki, rise["v(sq)"], SLAVE_STOP, "slave line")[1]
+    return line[0], following(clki + line, rise["v(strobe)"], SLAVE_STOP, "output buffer")[1][0]
+
+
+# Receivers, LATE sampler and divider
+
+def late_threshold(lags, late):
+    """FB lag midway between the two readings either side of LATE's one flip from 0 to 1."""
+    lags, late = np.asarray(lags, float), np.asarray(late, int)
+    if lags.size != late.size or lags.size < 2 or np.any(np.diff(lags) <= 0):
+        raise FitError("the LATE sweep needs rising lags, one reading each")
+    flips = np.nonzero(np.diff(late))[0]
+    if late[0] != 0 or late[-1] != 1 or flips.size != 1:
+        raise FitError(f"LATE reads {''.join(map(str, late))} over lags {lags[0] / PS:.1f} to {lags[-1] / PS:.1f} ps, "
+                       "not one flip from 0 to 1")
+    return (lags[flips[0]] + lags[flips[0] + 1]) / 2
+
+
+def measure_clocking(env):
+    stop = (SWEEP_FIRST_CYCLE + SWEEP_CYCLES + 1.5) * PERIOD
+    signals = ["v(clk_source)", "v(clkb_source)", "v(clki)", "v(clkbi)", "v(fb)", "v(late)", "v(divclk)"]
+    # At a 2 ps maximum step the receiver delay moves by 0.03 ps and the divider's by 0.2 ps at tt
+    # against 1 ps, for a third of the run time
+    waves, rise = transient(env, "clocking", "model_clocking.sp", {}, [], signals, stop, 2 * PS)
+
+    # receivers, over cycles 2 to 5
+    clk, clkb = (rise[f"v({name}_source)"][rise[f"v({name}_source)"] > 1.9 * PERIOD][:4] for name in ("clk", "clkb"))
+    clk_delay = following(clk, rise["v(clki)"], PERIOD / 2, "CLK receiver")[1]
+    clkb_delay = following(clkb, rise["v(clkbi)"], PERIOD / 2, "CLKB receiver")[1]
+
+    # LATE against FB's lag behind CLKBI, read 0.8 T after the next CLKI rise
+    clkbi = rise["v(clkbi)"][rise["v(clkbi)"] > (SWEEP_FIRST_CYCLE + 0.25) * PERIOD][:SWEEP_CYCLES]
+    if clkbi.size != SWEEP_CYCLES:
+        raise FitError(f"LATE sweep: {clkbi.size} CLKBI rises of {SWEEP_CYCLES}")
+    lags = following(clkbi - 0.3 * PERIOD, rise["v(fb)"], 0.8 * PERIOD, "FB")[1] - 0.3 * PERIOD
+    reads = clkbi + following(clkbi, rise["v(clki)"], PERIOD, "CLKI")[1] + 0.8 * PERIOD
+    late = (np.interp(reads, waves["time"], waves["v(late)"]) > env["vdd"] / 2).astype(int)
+
+    # divider, from each DIVCLK rise back to the CLKBI rise that caused it
+    divclk = rise["v(divclk)"][rise["v(divclk)"] > 2 * PERIOD]
+    if divclk.size < 2 or abs(np.diff(divclk).mean() - 8 * PERIOD) > 1 * PS:
+        raise FitError(f"DIVCLK shows {divclk.size} rises, not one every 8 periods")
+    divider = [moment - rise["v(clkbi)"][rise["v(clkbi)"] < moment][-1] for moment in divclk]
+    return dict(receiver_delay_ps=clk_delay.mean() / PS, receiver_skew_ps=(clkb_delay - clk_delay).mean() / PS,
+                late_threshold_ps=late_threshold(lags, late) / PS, divider_delay_ps=np.mean(divider) / PS)
+
+
+# Detector
+
+def zero_crossing(errors_ps, signs):
+    """Detector offset and dead zone from EARLY against FB's lead.
+
+    After EARLY 1 it flips to 0 below offset - dead zone, after EARLY 0 back to 1 above offset + dead zone,
+    and each flip is taken midway between the nearest errors decided either way."""
+    errors, signs = np.asarray(errors_ps, float), np.asarray(signs, int)
+    if errors.shape != signs.shape or errors.size < 3:
+        raise FitError("detector errors and decisions must pair up")
+    if np.any(signs == 0):
+        raise FitError(f"EARLY sat between levels at {errors[signs == 0]} ps")
+    flips = []
+    for before in (1, -1):
+        picked = signs[:-1] == before
+        shown, decided = errors[1:][picked], signs[1:][picked]
+        low, high = shown[decided < 0], shown[decided > 0]
+        if low.size == 0 or high.size == 0:
+            raise FitError(f"EARLY never flips after a decision of {int(before > 0)}")
+        if low.max() >= high.min():
+            raise FitError("EARLY does not rise with FB's lead over REF")
+        flips.append((low.max() + high.min()) / 2)
+    down, up = flips
+    return (down + up) / 2, max(up - down, 0.0) / 2
+
+
+def measure_detector(env):
+    try:
+        run = detector_bench.run_rate(env["folder"], RATE_GHZ, DETECTOR_ERRORS_PS, env["header"], env["netlist"],
+                                      env["vdd"])
+        signs = detector_bench.cycle_signs(run, env["vdd"])
+        precharge = detector_bench.precharge_time(run, env["vdd"])
+    except (detector_bench.BenchError, waveform.WaveError) as failure:
+        raise FitError(f"detector: {failure}") from None
+    offset, dead_zone = zero_crossing(run["errors"], signs)
+    return dict(detector_offset_ps=offset, dead_zone_ps=dead_zone, precharge_ps=precharge / PS)
+
+
+# Fit
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def fit(env, cpu):
+    """Every parameter of the model at this corner, in ps, with each measurement's CPU seconds put in cpu."""
+    def timed(name, measure, *args):
+        start = cpu_seconds()
+        result = measure(env, *args)
+        cpu[name] = cpu_seconds() - start
+        return result
+
+    top, buffer = timed("slave_path", measure_slave_path)
+    starts, spans = timed("line_table", measure_line, top)
+    params = dict(line_offset_ps=0.0, slave_offset_ps=0.0, buffer_delay_ps=buffer / PS)
+    params |= {f"line_delay_ps_{code}": value / PS for code, value in enumerate(starts)}
+    params |= {f"line_span_ps_{code}": value / PS for code, value in enumerate(spans)}
+    params |= timed("clocking", measure_clocking)
+    params |= timed("detector", measure_detector)
+    return {key: float(params[key]) for key in KEYS}
+
+
+def write_params(params, path, command, corner):
+    missing = [key for key in KEYS if key not in params or not np.isfinite(params[key])]
+    if missing:
+        raise FitError(f"no value for {', '.join(missing)}")
+    lines = [f"# generated by {command} at corner {corner}"] + [f"{key} {params[key]:.4f}" for key in KEYS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Model runs
 
 def compile_model(folder):
-    """The model runner, built from the controller RTL and model/ into folder."""
     runner = Path(folder) / "model_run.vvp"
     sources = [ROOT / "rtl/strobe_ctrl.sv", *sorted((ROOT / "model").glob("*.sv"))]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(runner), "-s", "model_run", *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not runner.is_file():
-        raise model_fit.FitError(f"iverilog failed on the model:\n{done.stdout}{done.stderr}")
+        raise FitError(f"iverilog failed on the model:\n{done.stdout}{done.stderr}")
     return runner
 
 
 def run_model(runner, params, scenario, *plusargs, wanted=()):
-    """Figures ("name = number") that one scenario of the runner prints; every one in wanted must be there."""
-    command = ["vvp", "-n", str(runner), f"+params={params}", f"+scenario={scenario}", *plusargs]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
+    """Figures that one scenario prints, which must include assertion_failures and every one wanted."""
+    done = subprocess.run(["vvp", "-n", str(runner), f"+params={params}", f"+scenario={scenario}", *plusargs],
+                          capture_output=True, text=True, timeout=3600)
     log = Path(runner).with_name(f"model_{scenario}.log")
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
-        raise model_fit.FitError(f"the model's {scenario} run failed (exit {done.returncode}), see {log}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        if found := FIGURE.match(line.strip()):
-            figures[found.group(1)] = float(found.group(2))
+        raise FitError(f"the model's {scenario} run failed (exit {done.returncode}), see {log}")
+    figures = {name: float(value) for name, value in
+               re.findall(r"(?m)^[ \t]*(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)[ \t\r]*$", done.stdout)}
     missing = [name for name in ("assertion_failures", *wanted) if name not in figures]
     if missing:
-        raise model_fit.FitError(f"the model's {scenario} run printed no {', '.join(missing)}, see {log}")
+        raise FitError(f"the model's {scenario} run printed no {', '.join(missing)}, see {log}")
     return figures
 
 
 def main():
     env = spicerun.environment()
     cpu = {}
-    params = model_fit.fit(env, cpu)
+    params = fit(env, cpu)
     params_file = env["folder"] / "model.params"
-    model_fit.write_params(params, params_file, COMMAND, env["corner"])
+    write_params(params, params_file, "python3 scripts/model_bench.py", env["corner"])
 
     runner = compile_model(env["folder"])
     lock = run_model(runner, params_file, "reset_lock", "+rate_ghz=2.5", wanted=["lock_time_us", "lock_cases_failed"])
-    rates = run_model(runner, params_file, "rates", wanted=["rates_locked"] + [
-        f"{figure}_{rate}" for rate in RATE_NAMES for figure in ("lock_time_ns", "quarter_error_ps", "harmonic")])
-
-    print(f"lock_time_us = {lock['lock_time_us']:g}")
-    print(f"lock_cases_failed = {lock['lock_cases_failed']:g}")
-    print(f"rates_locked = {rates['rates_locked']:g}")
-    for rate in RATE_NAMES:
-        for figure in ("lock_time_ns", "quarter_error_ps", "harmonic"):
-            print(f"{figure}_{rate} = {rates[f'{figure}_{rate}']:g}")
-    print(f"assertion_failures = {lock['assertion_failures'] + rates['assertion_failures']:g}")
-    for key, value in params.items():
-        print(f"{key} = {value:.4f}")
+    rates = run_model(runner, params_file, "rates", wanted=["rates_locked", *RATE_FIGURES])
+    figures = lock | rates | {"assertion_failures": lock["assertion_failures"] + rates["assertion_failures"]}
+    for name in ["lock_time_us", "lock_cases_failed", "rates_locked", *RATE_FIGURES, "assertion_failures"]:
+        print(f"{name} = {figures[name]:g}")
+    for name, value in params.items():
+        print(f"{name} = {value:.4f}")
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"fit_cpu_s = {sum(cpu.values()):.1f}")
@@ -74,6 +340,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SpiceError, model_fit.FitError, OSError, subprocess.TimeoutExpired) as failure:
+    except (spicerun.SpiceError, waveform.WaveError, FitError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

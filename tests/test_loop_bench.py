@@ -37,16 +37,16 @@ def test_loop_end_rejects_a_short_or_garbled_run(text):
 
 
 def level_at(source, moment_ns):
-    """Level (0 or 1) of a PWL source line written by loop_bench.pwl at a time in ns."""
+    """Level (0 or 1) of a PWL source line with times in ns."""
     words = re.search(r"pwl\((.*)\)", source)[1].split()
     points = [(float(time.rstrip("n")), level == "{vdd}") for time, level in zip(words[::2], words[1::2])]
     return int([level for time, level in points if time <= moment_ns][-1])
 
 
 def test_register_writes_follow_the_preset_protocol():
-    lines = {line.split()[0]: line for line in loop_bench.controller_sources(5, 37) if line.startswith("V")}
-    assert [level_at(lines["Vrst"], moment) for moment in (2.1, 2.3)] == [0, 1]
-    we = [level_at(lines["Vwe"], moment) for moment in (6.2, 7.0, 8.5, 9.0, 10.8, 12.0, 13.1)]
+    lines = {line.split()[0]: line for line in loop_bench.controller_sources(5, 37)}
+    assert [level_at(lines["Vrst_n"], moment) for moment in (2.1, 2.3)] == [0, 1]
+    we = [level_at(lines["Vreg_we"], moment) for moment in (6.2, 7.0, 8.5, 9.0, 10.8, 12.0, 13.1)]
     assert we == [0, 1, 0, 1, 0, 1, 0]
 
     def bus(prefix, width, moment):
@@ -110,6 +110,9 @@ def test_lock_point_needs_the_model_lock_and_the_divclk_count():
     assert loop_bench.lock_point(1, (300, 301), 0, runs)["sa_code_mismatch_cycles"] == 1
     runs[301] = held(-1, cycles=6)
     assert loop_bench.lock_point(1, (300, 301), 0, runs)["locked"] == 0
+    assert loop_bench.lock_point(1, (300, 301), 0, runs)["transistor_divclk_cycles"] == 6
+    runs = {300: held(1, cycles=6), 301: held(-1)}
+    assert loop_bench.lock_point(1, (300, 301), 0, runs)["transistor_divclk_cycles"] == 6
 
 
 def table(offset_ps=25.0, step_ps=9.0, span_ps=13.0):

@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import loop_measure  # noqa: E402
+import loop_bench  # noqa: E402
+import model_bench  # noqa: E402
+import waveform  # noqa: E402
 
 VDD = 0.7
 RATE = 4e9
@@ -51,7 +53,7 @@ SETTLING = [299, 298, 297, 296, 295, 294, 293, 292, 291, 290, 291, 290, 291, 290
 
 
 def loop(waves):
-    return loop_measure.loop(waves, VDD, RATE, STEP_AT, LSB, 8)
+    return loop_bench.loop(waves, VDD, STEP_AT, LSB)
 
 
 def test_known_loop_gives_known_figures():
@@ -89,19 +91,19 @@ def test_lock_low_or_too_few_held_votes_fail():
 
 
 def test_settle_takes_the_last_code_off_the_pair():
-    assert loop_measure.settle([5, 4, 3, 2, 3, 2]) == ((2, 3), 2)
-    assert loop_measure.settle([5, 4, 3, 4, 3]) == ((3, 4), 1)
-    assert loop_measure.settle([3, 4, 3, 4]) == ((3, 4), 0)
+    assert loop_bench.settle([5, 4, 3, 2, 3, 2]) == ((2, 3), 2)
+    assert loop_bench.settle([5, 4, 3, 4, 3]) == ((3, 4), 1)
+    assert loop_bench.settle([3, 4, 3, 4]) == ((3, 4), 0)
     # three neighbours inside the dead zone
-    assert loop_measure.settle([6, 5, 4, 3, 4, 5, 4, 3]) == ((3, 5), 1)
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.settle([3, 4, 3])
+    assert loop_bench.settle([6, 5, 4, 3, 4, 5, 4, 3]) == ((3, 5), 1)
+    with pytest.raises(model_bench.FitError):
+        loop_bench.settle([3, 4, 3])
 
 
 def test_first_run_counts_one_sign_moves():
-    assert loop_measure.first_run([5, 6, 7, 8, 7, 8]) == 3
-    assert loop_measure.first_run([8, 7, 7, 6, 7]) == 2
-    assert loop_measure.first_run([4, 4, 4]) == 0
+    assert loop_bench.first_run([5, 6, 7, 8, 7, 8]) == 3
+    assert loop_bench.first_run([8, 7, 7, 6, 7]) == 2
+    assert loop_bench.first_run([4, 4, 4]) == 0
 
 
 def test_lines_a_and_s_apart_are_counted():
@@ -127,7 +129,7 @@ def synthetic_held(early, harm=0, late=0, divide=8, stop=3.32e-9):
 
 
 def held(waves):
-    return loop_measure.held(waves, VDD, RATE, 0.82e-9, LSB, 8)
+    return loop_bench.held(waves, VDD, 0.82e-9, LSB)
 
 
 def test_held_run_gives_its_call_count_and_delays():
@@ -152,16 +154,29 @@ def test_missing_garbled_or_short_traces_fail(tmp_path):
     path = tmp_path / "waves.txt"
     names = [name for name in waves if name != "v(early)"]
     np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.load(path, 3.3e-9, loop_measure.HELD_SIGNALS)
+    with pytest.raises(model_bench.FitError, match="lacks v\\(early\\)"):
+        model_bench.load(path, 3.3e-9, loop_bench.HELD_SIGNALS)
     names = list(waves)
     np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
-    assert loop_measure.load(path, 3.3e-9, loop_measure.HELD_SIGNALS)["time"][-1] > 3.3e-9
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.load(path, 6e-9, loop_measure.HELD_SIGNALS)
+    assert model_bench.load(path, 3.3e-9, loop_bench.HELD_SIGNALS)["time"][-1] > 3.3e-9
+    with pytest.raises(model_bench.FitError):
+        model_bench.load(path, 6e-9, loop_bench.HELD_SIGNALS)
+    with pytest.raises(model_bench.FitError, match="stopped at 3.3"):
+        model_bench.load(path, 3.4e-9, loop_bench.HELD_SIGNALS)
     path.write_text(path.read_text().replace("e-", "x-", 5))
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.load(path, 3.3e-9, loop_measure.HELD_SIGNALS)
+    with pytest.raises(waveform.WaveError):
+        model_bench.load(path, 3.3e-9, loop_bench.HELD_SIGNALS)
+    with pytest.raises(waveform.WaveError):
+        model_bench.load(tmp_path / "absent.txt", 3.3e-9, loop_bench.HELD_SIGNALS)
     waves["v(divclk)"] = np.zeros_like(waves["time"])
-    with pytest.raises(loop_measure.MeasureError):
+    with pytest.raises(model_bench.FitError):
         held(waves)
+
+
+def test_following_pairs_each_start_with_the_next_end():
+    starts, ends = np.array([1.0, 5.0, 9.0]), np.array([0.5, 2.0, 5.0, 7.5, 12.0])
+    moments, delays = model_bench.following(starts, ends, 2.5)
+    assert list(moments) == [1.0, 5.0] and list(delays) == [1.0, 0.0]
+    with pytest.raises(model_bench.FitError, match="slave: no edge within"):
+        model_bench.following(starts, ends, 2.5, "slave")
+    assert list(model_bench.following(starts, ends, 3.0, "slave")[1]) == [1.0, 0.0, 3.0]
