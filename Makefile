@@ -119,3 +119,8 @@ logic-bench:
 
 clean:
 	rm -rf build
+
+# Forty seeds of the mismatch bench, recorded outside CI
+.PHONY: mismatch
+mismatch:
+	MISMATCH_SEEDS=40 $(SIGNOFF) sim $(CONFIG) mismatch --corner tt --out build/mismatch

@@ -19,9 +19,7 @@ X_line_s CLKI SQ GATE QA6 QA7 QA8 QA9 QA0 QA1 QA2 QA3 QA4 QA5 VDD VSS half_line
 X_drive SQ STROBE VDD VSS out_buffer
 
 * detector
-X_pfd CLKBI FB UP DN VDD VSS pfd
-X_integrate UP DN CLKBI SU SD VDD VSS pulse_integrator
-X_decide SU SD CLKBI EARLY_RAW VDD VSS saff
+X_detect CLKBI FB EARLY_RAW VDD VSS phase_detector
 
 * samplers and divider
 X_sample CLKI CLKBI MID FB SQ EARLY_RAW HARM LATE EARLY VDD VSS vote_samplers
@@ -30,7 +28,7 @@ X_divide CLKBI DIVCLK VDD VSS tspc_div8
 * load matching
 * SQ has no retimer, so it drives a dummy of the retimer's clock stage
 X_dummy_sq SQ VDD dummy_sq VDD VSS std_stage
-* CLKBI feeds five input stages (PFD, integrator, SAFF, divider, LATE sampler), CLKI three
+* CLKBI feeds five input stages (PFD, two in the integrator, divider, LATE sampler), CLKI three
 X_dummy_clki0 CLKI VDD dummy_clki0 VDD VSS std_stage
 X_dummy_clki1 CLKI VDD dummy_clki1 VDD VSS std_stage
 
@@ -40,10 +38,6 @@ Cw_clkbi CLKBI VSS {cwire*cap_scale}
 Cw_mid MID VSS {cwire*cap_scale}
 Cw_fb FB VSS {cwire*cap_scale}
 Cw_sq SQ VSS {cwire*cap_scale}
-Cw_up UP VSS {cwire*cap_scale}
-Cw_dn DN VSS {cwire*cap_scale}
-Cw_su SU VSS {cwire*cap_scale}
-Cw_sd SD VSS {cwire*cap_scale}
 Cw_early_raw EARLY_RAW VSS {cwire*cap_scale}
 Cw_dummy_sq dummy_sq VSS {cwire*cap_scale}
 Cw_dummy_clki0 dummy_clki0 VSS {cwire*cap_scale}

@@ -1,22 +1,63 @@
-* Sense-amplifier flip-flop with SR output latch
-.subckt saff SU SD REF EARLY VDD VSS
-X_ref_in REF VDD ref_b VDD VSS std_stage
-Cw_ref_b ref_b VSS {cwire*cap_scale}
+* Sense-amplifier flip-flop pair with a shared output latch
+* Each sense amplifier decides on its integrator half when that half's select falls and stays
+* out of precharge until the select rises again, a period later. The two alternate, so the
+* latch takes one decision a cycle.
+.subckt saff SU_A SD_A SU_B SD_B SEL_A SEL_B EARLY VDD VSS
 
-* Clock buffer
-* The SAFF decides on REF falling, half a period after REF rises. The pulses of every error
-* up to 55 ps have ended by then at 5.0 GHz, and EARLY changes just after the samplers'
-* CLKI edge rather than on it.
-MP_ck1 ck_b ref_b VDD VDD pmos_rvt l=20n nfin=2
-MN_ck1 ck_b ref_b VSS VSS nmos_rvt l=20n nfin=2
-MP_ck2 ck ck_b VDD VDD pmos_rvt l=20n nfin=4
-MN_ck2 ck ck_b VSS VSS nmos_rvt l=20n nfin=4
+* Clocks
+* 4+4 fins for eight tail fins and four precharge gates
+MP_cka ck_a SEL_A VDD VDD pmos_rvt l=20n nfin=4
+MN_cka ck_a SEL_A VSS VSS nmos_rvt l=20n nfin=4
+MP_ckb ck_b SEL_B VDD VDD pmos_rvt l=20n nfin=4
+MN_ckb ck_b SEL_B VSS VSS nmos_rvt l=20n nfin=4
+Cw_ck_a ck_a VSS {cwire*cap_scale}
 Cw_ck_b ck_b VSS {cwire*cap_scale}
-Cw_ck ck VSS {cwire*cap_scale}
+
+X_sense_a SU_A SD_A ck_a qu_a qd_a VDD VSS saff_sense
+X_sense_b SU_B SD_B ck_b qu_b qd_b VDD VSS saff_sense
+
+* Output inverters
+* Each sense amplifier output drives one inverter, a load that does not depend on the other
+* amplifier's state. A NAND merge straight on the outputs made one amplifier copy the other's
+* last decision for inputs near 1 mV, because the two hand over at the same moment.
+MP_up_a up_a qu_a VDD VDD pmos_rvt l=20n nfin=1
+MN_up_a up_a qu_a VSS VSS nmos_rvt l=20n nfin=1
+MP_dn_a dn_a qd_a VDD VDD pmos_rvt l=20n nfin=1
+MN_dn_a dn_a qd_a VSS VSS nmos_rvt l=20n nfin=1
+MP_up_b up_b qu_b VDD VDD pmos_rvt l=20n nfin=1
+MN_up_b up_b qu_b VSS VSS nmos_rvt l=20n nfin=1
+MP_dn_b dn_b qd_b VDD VDD pmos_rvt l=20n nfin=1
+MN_dn_b dn_b qd_b VSS VSS nmos_rvt l=20n nfin=1
+Cw_up_a up_a VSS {cwire*cap_scale}
+Cw_dn_a dn_a VSS {cwire*cap_scale}
+Cw_up_b up_b VSS {cwire*cap_scale}
+Cw_dn_b dn_b VSS {cwire*cap_scale}
+
+* Output latch
+* Single-fin cross-coupled pair that the 2-fin nMOS of either amplifier's decision flips
+MN_set_a held_b up_a VSS VSS nmos_rvt l=20n nfin=2
+MN_set_b held_b up_b VSS VSS nmos_rvt l=20n nfin=2
+MN_clr_a held dn_a VSS VSS nmos_rvt l=20n nfin=2
+MN_clr_b held dn_b VSS VSS nmos_rvt l=20n nfin=2
+MP_keep held held_b VDD VDD pmos_rvt l=20n nfin=1
+MN_keep held held_b VSS VSS nmos_rvt l=20n nfin=1
+MP_keep_b held_b held VDD VDD pmos_rvt l=20n nfin=1
+MN_keep_b held_b held VSS VSS nmos_rvt l=20n nfin=1
+Cw_held held VSS {cwire*cap_scale}
+Cw_held_b held_b VSS {cwire*cap_scale}
+
+* EARLY drives the sampler's D pin and the core's wire
+MP_early EARLY held_b VDD VDD pmos_rvt l=20n nfin=2
+MN_early EARLY held_b VSS VSS nmos_rvt l=20n nfin=2
+.ends saff
+
+* One sense amplifier, precharged while CK is low
+.subckt saff_sense SU SD CK QU QD VDD VSS
 
 * Tail
-MN_tail1 tail ck VSS VSS nmos_rvt l=20n nfin=3
-MN_tail2 tail ck VSS VSS nmos_rvt l=20n nfin=3
+* 8 fins, so the pair resolves 1 mV within 55 ps at ss with doubled wire
+MN_tail1 tail CK VSS VSS nmos_rvt l=20n nfin=4
+MN_tail2 tail CK VSS VSS nmos_rvt l=20n nfin=4
 Cw_tail tail VSS {cwire*cap_scale}
 
 * Input pair
@@ -33,39 +74,18 @@ Cw_xu xu VSS {cwire*cap_scale}
 Cw_xd xd VSS {cwire*cap_scale}
 
 * Regenerative latch
-MN_latu qu qd xu VSS nmos_rvt l=20n nfin=3
-MN_latd qd qu xd VSS nmos_rvt l=20n nfin=3
-MP_latu qu qd VDD VDD pmos_rvt l=20n nfin=2
-MP_latd qd qu VDD VDD pmos_rvt l=20n nfin=2
-Cw_qu qu VSS {cwire*cap_scale}
-Cw_qd qd VSS {cwire*cap_scale}
+* 4+3 fins against the wire on QU and QD
+MN_latu QU QD xu VSS nmos_rvt l=20n nfin=4
+MN_latd QD QU xd VSS nmos_rvt l=20n nfin=4
+MP_latu QU QD VDD VDD pmos_rvt l=20n nfin=3
+MP_latd QD QU VDD VDD pmos_rvt l=20n nfin=3
+Cw_qu QU VSS {cwire*cap_scale}
+Cw_qd QD VSS {cwire*cap_scale}
 
 * Precharge
-MP_pre_qu qu ck VDD VDD pmos_rvt l=20n nfin=1
-MP_pre_qd qd ck VDD VDD pmos_rvt l=20n nfin=1
-MP_pre_xu xu ck VDD VDD pmos_rvt l=20n nfin=1
-MP_pre_xd xd ck VDD VDD pmos_rvt l=20n nfin=1
-
-* Output latch
-* Inverters give the latch outputs a load that does not depend on the held state. A NAND
-* latch straight on qu and qd gave a few millivolts of hysteresis.
-MP_su_out su_out qu VDD VDD pmos_rvt l=20n nfin=1
-MN_su_out su_out qu VSS VSS nmos_rvt l=20n nfin=1
-MP_sd_out sd_out qd VDD VDD pmos_rvt l=20n nfin=1
-MN_sd_out sd_out qd VSS VSS nmos_rvt l=20n nfin=1
-Cw_su_out su_out VSS {cwire*cap_scale}
-Cw_sd_out sd_out VSS {cwire*cap_scale}
-
-* EARLY set when SU stays higher than SD
-MP_set1 set_mid sd_out VDD VDD pmos_rvt l=20n nfin=2
-MP_set2 EARLY early_b set_mid VDD pmos_rvt l=20n nfin=2
-MN_set1 EARLY sd_out VSS VSS nmos_rvt l=20n nfin=1
-MN_set2 EARLY early_b VSS VSS nmos_rvt l=20n nfin=1
-MP_clr1 clr_mid su_out VDD VDD pmos_rvt l=20n nfin=2
-MP_clr2 early_b EARLY clr_mid VDD pmos_rvt l=20n nfin=2
-MN_clr1 early_b su_out VSS VSS nmos_rvt l=20n nfin=1
-MN_clr2 early_b EARLY VSS VSS nmos_rvt l=20n nfin=1
-Cw_early_b early_b VSS {cwire*cap_scale}
-Cw_set_mid set_mid VSS {cwire*cap_scale}
-Cw_clr_mid clr_mid VSS {cwire*cap_scale}
-.ends saff
+* single fins, with a whole period to precharge
+MP_pre_qu QU CK VDD VDD pmos_rvt l=20n nfin=1
+MP_pre_qd QD CK VDD VDD pmos_rvt l=20n nfin=1
+MP_pre_xu xu CK VDD VDD pmos_rvt l=20n nfin=1
+MP_pre_xd xd CK VDD VDD pmos_rvt l=20n nfin=1
+.ends saff_sense

@@ -10,60 +10,49 @@ from waveform import crossings  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7
+PERIOD = 250 * PS
 
 
-def clock_trace(time, rising, period, edge=2 * PS, vdd=VDD):
-    """A clock that is high for half a period after each rising 50 % point."""
-    values = np.zeros_like(time)
-    for moment in rising:
-        up = np.clip((time - moment) / edge + 0.5, 0, 1)
-        down = np.clip((time - moment - period / 2) / edge + 0.5, 0, 1)
-        values = np.maximum(values, up - down)
-    return values * vdd
+def rows_run(errors, rows, period=PERIOD):
+    """A run as run_rate returns it: each row EARLY (V), UP and DN precharge, SAFF clock delay,
+    SAFF clock margin, select margin after the later pulse end and before the next pulse (ps)."""
+    return dict(period=period, ref_edges=np.arange(len(errors)) * period, errors=np.array(errors, float),
+                rows=np.array(rows, float))
 
 
-def falling_node(time, falls, delay, edge=2 * PS, vdd=VDD):
-    """A node that falls a fixed delay after each moment and rises again 60 ps later."""
-    values = np.full_like(time, vdd)
-    for moment in falls:
-        start = moment + delay
-        down = np.clip((time - start) / edge + 0.5, 0, 1)
-        up = np.clip((time - start - 60 * PS) / edge + 0.5, 0, 1)
-        values = np.minimum(values, (1 - down + up) * vdd)
-    return values
+def deck_output(rows):
+    return "".join(f"cycle {index} " + " ".join(f"{value:g}" for value in row) + "\n"
+                   for index, row in enumerate(rows)) + "detector_run_finished\n"
 
 
-def synthetic_run(delays, period=250 * PS, cycles=3):
-    """REF and FB in phase, each PFD node settling its own delay after the falling edges."""
-    ref_edges = np.array([400 * PS + index * period for index in range(cycles)])
-    time = np.arange(0, ref_edges[-1] + 2 * period, 0.05 * PS)
-    falls = ref_edges + period / 2
-    traces = {"ref": clock_trace(time, ref_edges, period), "fb": clock_trace(time, ref_edges, period)}
-    for node, delay in delays.items():
-        traces[node] = falling_node(time, falls, delay)
-    return dict(period=period, ref_edges=ref_edges, errors=np.zeros(cycles), time=time, traces=traces)
-
-
-PRECHARGE_NODES = ("x_pfd.up_seen", "x_pfd.dn_seen", "x_pfd.up_ended", "x_pfd.dn_ended")
+NEAR = [VDD, 20, 22, 60, 40, 30, 90]
 
 
 # Decisions
 
 def test_dead_zone_is_smallest_magnitude_all_right():
-    errors = np.array([0.25, -0.25, 0.5, -0.5, 1, -1, 2, -2])
+    errors = np.array([0.05, -0.05, 0.25, -0.25, 1, -1, 2, -2])
     right = np.sign(errors)
-    assert bench.dead_zone(errors, right) == 0.25
+    assert bench.dead_zone(errors, right) == 0.05
     wrong_small = right.copy()
     wrong_small[1] = 1
-    assert bench.dead_zone(errors, wrong_small) == 0.5
+    assert bench.dead_zone(errors, wrong_small) == 0.25
     wrong_one = right.copy()
     wrong_one[5] = 0
     assert bench.dead_zone(errors, wrong_one) == 2
 
 
 def test_dead_zone_catches_swapped_sign():
-    errors = np.array([0.25, -0.25, 2, -2])
+    errors = np.array([0.05, -0.05, 2, -2])
     assert bench.dead_zone(errors, -np.sign(errors)) is None
+
+
+def test_sweep_reaches_down_to_a_twentieth_of_a_picosecond():
+    assert min(bench.DEAD_ZONE_ERRORS_PS) == 0.05
+    sequence = bench.dead_zone_sequence()
+    assert sequence[:4] == [0.05, -0.05, 0.1, -0.1]
+    # each small error also follows the largest error of the other sign
+    assert sequence[12:16] == [-2.0, 0.05, 2.0, -0.05]
 
 
 def test_sign_reach_stops_at_first_wrong_magnitude():
@@ -93,82 +82,76 @@ def test_right_signs_refuses_bad_input():
         bench.right_signs([], [])
 
 
-def test_level_at_reads_clean_levels_only():
-    time = np.linspace(0, 100 * PS, 101)
-    early = np.interp(time, [0, 40 * PS, 60 * PS, 100 * PS], [0, 0, VDD, VDD])
-    assert list(bench.level_at(time, early, [10 * PS, 50 * PS, 90 * PS], VDD)) == [-1, 0, 1]
+def test_cycle_signs_reads_clean_levels_only():
+    run = rows_run([1, -1, 0.5], [[VDD] + NEAR[1:], [0.02] + NEAR[1:], [VDD / 2] + NEAR[1:]])
+    assert list(bench.cycle_signs(run, VDD)) == [1, -1, 0]
+
+
+def test_cycle_rows_known_answer():
+    rows = [[VDD, 20, 22, 60, 40, 30, 90], [0.0, 21, 19, 61, 38, 28, 1e12]]
+    got = bench.cycle_rows("meas lines\n" + deck_output(rows), 2)
+    assert got.tolist() == rows
+
+
+@pytest.mark.parametrize("text", [
+    deck_output([NEAR]),                                   # one cycle short
+    deck_output([NEAR, NEAR[:-1]]),                        # a short row
+    deck_output([NEAR, NEAR]).replace("cycle 1", "cycle 2"),  # a skipped cycle
+    deck_output([NEAR, NEAR]).replace("40", "x"),            # garbled
+    deck_output([NEAR, NEAR]).replace("detector_run_finished", ""),  # stopped early
+])
+def test_cycle_rows_refuses_missing_or_garbled_output(text):
     with pytest.raises(bench.BenchError):
-        bench.level_at(time, early, [150 * PS], VDD)
-
-
-def test_cycle_signs_reads_each_decision_at_the_next_falling_edge():
-    period = 250 * PS
-    ref_edges = np.array([300 * PS + index * period for index in range(3)])
-    time = np.arange(0, ref_edges[-1] + 2 * period, 0.1 * PS)
-    ref = clock_trace(time, ref_edges, period)
-    # decisions 1, 0, 1 settle 40 ps after each REF falling edge
-    levels = [1, 0, 1]
-    early = np.zeros_like(time)
-    for moment, level in zip(ref_edges + period / 2 + 40 * PS, levels):
-        early = np.where(time >= moment, level * VDD, early)
-    run = dict(period=period, ref_edges=ref_edges, time=time, traces={"ref": ref, "early": early})
-    assert list(bench.cycle_signs(run, VDD)) == [1, -1, 1]
-
-
-def test_cycle_signs_needs_every_ref_edge():
-    period = 250 * PS
-    ref_edges = np.array([300 * PS + index * period for index in range(3)])
-    time = np.arange(0, ref_edges[-1] + 2 * period, 0.1 * PS)
-    ref = clock_trace(time, ref_edges[:2], period)
-    run = dict(period=period, ref_edges=ref_edges, time=time, traces={"ref": ref, "early": ref})
-    with pytest.raises(bench.BenchError):
-        bench.cycle_signs(run, VDD)
+        bench.cycle_rows(text, 2)
 
 
 # Precharge time
 
-def test_precharge_time_known_answer():
-    delays = {node: 10 * PS for node in PRECHARGE_NODES}
-    delays["x_pfd.up_ended"] = 30 * PS
-    assert bench.precharge_time(synthetic_run(delays), VDD) == pytest.approx(30 * PS + 0.8 * PS, abs=0.3 * PS)
-
-
-@pytest.mark.parametrize("slow", PRECHARGE_NODES)
-def test_precharge_time_picks_the_slowest_node(slow):
-    delays = {node: 12 * PS for node in PRECHARGE_NODES}
-    delays[slow] = 25 * PS
-    assert bench.precharge_time(synthetic_run(delays), VDD) == pytest.approx(25.8 * PS, abs=0.3 * PS)
-
-
-def test_precharge_time_fails_when_a_node_never_precharges():
-    delays = {node: 10 * PS for node in PRECHARGE_NODES}
-    run = synthetic_run(delays)
-    run["traces"]["x_pfd.dn_seen"] = np.full_like(run["time"], VDD)
-    with pytest.raises(bench.BenchError):
-        bench.precharge_time(run, VDD)
+@pytest.mark.parametrize("up, dn", [(20, 31), (31, 20)])
+def test_precharge_time_takes_the_slower_block_in_either_order(up, dn):
+    run = rows_run([0, 0.5], [[VDD, up, dn, 60, 40, 30, 90], NEAR])
+    assert bench.precharge_time(run, VDD) == pytest.approx(31 * PS)
 
 
 def test_precharge_time_skips_cycles_far_from_lock():
-    delays = {node: 10 * PS for node in PRECHARGE_NODES}
-    run = synthetic_run(delays, cycles=4)
-    run["errors"] = np.array([0.0, 0.0, 70.0, 0.0])
-    time, slow = run["time"], run["traces"]["x_pfd.up_ended"]
-    # the node misses its precharge in the cycle with the 70 ps error
-    after = run["ref_edges"][1] + run["period"] / 2 + 5 * PS
-    window = (time > after) & (time < after + 100 * PS)
-    run["traces"]["x_pfd.up_ended"] = np.where(window, VDD, slow)
-    assert bench.precharge_time(run, VDD) == pytest.approx(10.8 * PS, abs=0.3 * PS)
-    run["errors"] = np.full(4, 70.0)
+    slow = [VDD, 95, 20, 60, 40, 30, 90]
+    run = rows_run([0, 70, 0, 0], [slow, slow, NEAR, NEAR])
+    # the 70 ps cycle and the one before it are left out
+    assert bench.precharge_time(run, VDD) == pytest.approx(22 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.precharge_time(rows_run([70, 70], [NEAR, NEAR]), VDD)
+
+
+def test_precharge_time_fails_when_a_block_never_precharges():
+    run = rows_run([0, 0], [NEAR, [VDD, 20, 250, 60, 40, 30, 90]])
     with pytest.raises(bench.BenchError):
         bench.precharge_time(run, VDD)
 
 
-def test_precharge_time_starts_at_the_later_input():
-    delays = {node: 10 * PS for node in PRECHARGE_NODES}
-    run = synthetic_run(delays)
-    late_fb = run["ref_edges"] + 5 * PS
-    run["traces"]["fb"] = clock_trace(run["time"], late_fb, run["period"])
-    assert bench.precharge_time(run, VDD) == pytest.approx(5.8 * PS, abs=0.3 * PS)
+# Decision timing
+
+def test_decision_timing_known_answer():
+    rows = [[VDD, 20, 20, 60, 40, 30, 90], [VDD, 20, 20, 64, 35, 45, 25], [VDD, 20, 20, 62, 50, 20, 1e12]]
+    delay, clock_margin, select_margin = bench.decision_timing(rows_run([0, 55, -55], rows), VDD)
+    assert delay == pytest.approx(62 * PS)
+    assert clock_margin == pytest.approx(35 * PS)
+    # the last cycle has no next pulse, so its select margin is not judged
+    assert select_margin == pytest.approx(25 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decision_timing_takes_the_least_margins_in_either_order(order):
+    rows = [[VDD, 20, 20, 60, 12, 30, 90], [VDD, 20, 20, 60, 40, 8, 90], NEAR][::order]
+    _, clock_margin, select_margin = bench.decision_timing(rows_run([0, 1, 2], rows), VDD)
+    assert (clock_margin, select_margin) == (pytest.approx(12 * PS), pytest.approx(8 * PS))
+
+
+def test_decision_timing_skips_errors_past_the_row():
+    rows = [[VDD, 20, 20, 60, -5, -5, -5], NEAR, NEAR]
+    _, clock_margin, select_margin = bench.decision_timing(rows_run([70, 0, 0], rows), VDD)
+    assert clock_margin == pytest.approx(40 * PS) and select_margin == pytest.approx(30 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.decision_timing(rows_run([70, 0, 70], rows), VDD)
 
 
 # Stimulus and bookkeeping
@@ -204,7 +187,6 @@ def test_reach_sequence_keeps_every_fb_edge():
     period = 200 * PS
     bench.clock_edges(period, bench.dead_zone_sequence() + bench.reach_sequence(period))
     ref, fb, errors = bench.clock_edges(period, bench.reach_sequence(period))
-    # FB low time where a +E cycle follows a -E cycle with no zero-error cycle between
     low = fb[1:] - fb[:-1] - period / 2
     jumps = (errors[:-1] < 0) & (errors[1:] > 0)
     assert np.count_nonzero(jumps) == 8
@@ -219,11 +201,13 @@ def test_pwl_crosses_half_supply_at_each_edge():
     assert crossings(time, volts, VDD / 2, False)[1:] == pytest.approx(rising + period / 2, abs=1e-16)
 
 
-def test_deck_saves_every_probe():
+def test_deck_gives_the_bench_its_stimulus():
     ref, fb, _ = bench.clock_edges(250 * PS, [0.5])
-    text = bench.deck_text("deck", "header.spice", "cells.spice", 250 * PS, ref, fb, VDD, 1e-9, "run.data")
-    save = [line.split()[1:] for line in text.splitlines() if line.startswith(".save")]
-    assert save == [[f"v({name})" for name in bench.PROBES]]
+    lines = bench.deck_text("deck", "header.spice", "cells.spice", 250 * PS, ref, fb, VDD, 1e-9).splitlines()
+    assert lines[3] == f".param period=2.5e-10 cycles=2 first_edge={ref[0]:.9e} stop_at=1.000000000e-09"
+    assert lines[4].endswith('benches/detector.sp"')
+    assert [line.split()[0] for line in lines if line.startswith("V_")] == ["V_ref", "V_fb"]
+    assert (bench.ROOT / "benches/detector.sp").is_file()
 
 
 def test_transistor_count_expands_own_subcircuits():
@@ -252,25 +236,3 @@ def test_worst_of_either_order():
         bench.worst_of({})
     with pytest.raises(bench.BenchError):
         bench.worst_of({"a": float("nan")})
-
-
-# Run checks
-
-def test_check_log_needs_the_end_of_the_run():
-    data = {"time": np.array([0.0, 1e-9])}
-    bench.check_log("detector_run_finished\n", 1e-9, data)
-    with pytest.raises(bench.BenchError):
-        bench.check_log("no marker\n", 1e-9, data)
-    with pytest.raises(bench.BenchError):
-        bench.check_log("detector_run_finished\n", 2e-9, data)
-    with pytest.raises(bench.BenchError):
-        bench.check_log("Error: timestep too small\ndetector_run_finished\n", 1e-9, data)
-
-
-def test_garbled_waveform_fails(tmp_path):
-    garbled = tmp_path / "run.data"
-    garbled.write_text("time v(ref)\n0 0\n1e-12 x\n")
-    with pytest.raises(Exception):
-        bench.read_wrdata(garbled)
-    with pytest.raises(Exception):
-        bench.read_wrdata(tmp_path / "missing.data")
