@@ -58,16 +58,15 @@ WIRE2_BENCHES ?= line retimer clocking detector ripple
 WIRE2_JOBS ?= 2
 
 wire2:
-	rm -rf build/wire2
 	mkdir -p build/wire2
 	@failed=; \
 	for bench in $(WIRE2_BENCHES); do \
-		echo "== $$bench, cwire = 3.0e-16" >> build/wire2/summary.txt; \
+		rm -rf build/wire2/$$bench build/wire2/$$bench.txt; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --at cwire=3.0e-16 -j $(WIRE2_JOBS) --out build/wire2/$$bench \
-			>> build/wire2/summary.txt 2>&1 || failed="$$failed $$bench"; \
+			> build/wire2/$$bench.txt 2>&1 || failed="$$failed $$bench"; \
+		cat build/wire2/$$bench.txt; \
 	done; \
-	cat build/wire2/summary.txt; \
-	if [ -n "$$failed" ]; then echo "wire2 failed or missed a row:$$failed" | tee -a build/wire2/summary.txt; exit 1; fi
+	if [ -n "$$failed" ]; then echo "wire2 failed or missed a row:$$failed"; exit 1; fi
 
 # The whole loop with doubled wire at the three corners, outside CI
 loop-wire2: all
@@ -83,8 +82,8 @@ CROSSINGS := ss_cold:ss:temp=-40 ff_hot_low:ff:temp=125,vdd=0.665 \
 	ss_passive_low:ss:res_scale=0.85,cap_scale=0.85 ff_passive_high:ff:res_scale=1.15,cap_scale=1.15
 
 crossings:
-	rm -rf build/crossings
 	mkdir -p build/crossings
+	rm -f build/crossings/missed.txt
 	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench:$$crossing; done; done | \
 	xargs -P $(CROSSING_JOBS) -I{} sh -c 'bench=$${1%%:*}; rest=$${1#*:}; name=$${rest%%:*}; rest=$${rest#*:}; \
 		corner=$${rest%%:*}; settings=$${rest#*:}; at=$$(echo $$settings | sed "s/\([^,]*\),*/--at \1 /g"); \

@@ -40,12 +40,27 @@ V_update update 0 PWL(0 0 {t_change1+50p} 0 {t_change1+65p} {vdd} {t_change2+50p
 
 * The retimer drives the code pins, transparent while GATE is low, so static
 * codes reach the line before it starts and loads use the real latch outputs.
-* FB is held low because only the A and S outputs are exercised here.
+* FB is held low, so the retimer moves the pins as soon as MID falls, where in
+* the core it waits a quarter period for FB to fall. That is the harder case for
+* the line's own code latches, which close as MID falls.
 X_retimer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 update gate out 0
 + f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 vdd 0 code_retimer
 
 * device under test
 X_line clk out gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line
+
+* code latches of line S, which shares the pins in the core, closed as they are
+* while the pins move
+X_s0 c0 0 vdd s_held0 s_held_n0 vdd 0 line_latch_dual
+X_s1 c1 0 vdd s_held1 s_held_n1 vdd 0 line_latch_single
+X_s2 c2 0 vdd s_held2 s_held_n2 vdd 0 line_latch_dual
+X_s3 c3 0 vdd s_held3 s_held_n3 vdd 0 line_latch_single
+X_s4 f0 0 vdd s_held4 s_held_n4 vdd 0 line_latch_fine
+X_s5 f1 0 vdd s_held5 s_held_n5 vdd 0 line_latch_fine
+X_s6 f2 0 vdd s_held6 s_held_n6 vdd 0 line_latch_fine
+X_s7 f3 0 vdd s_held7 s_held_n7 vdd 0 line_latch_fine
+X_s8 f4 0 vdd s_held8 s_held_n8 vdd 0 line_latch_fine
+X_s9 f5 0 vdd s_held9 s_held_n9 vdd 0 line_latch_fine
 
 * load of every half-line output, the retimer clock input being inside X_retimer
 X_next out vdd next_out vdd 0 std_stage
@@ -56,6 +71,26 @@ Cw_clk clk 0 {cwire*cap_scale}
 Cw_out out 0 {cwire*cap_scale}
 Cw_gate gate 0 {cwire*cap_scale}
 Cw_next_out next_out 0 {cwire*cap_scale}
+Cw_s_held0 s_held0 0 {cwire*cap_scale}
+Cw_s_held_n0 s_held_n0 0 {cwire*cap_scale}
+Cw_s_held1 s_held1 0 {cwire*cap_scale}
+Cw_s_held_n1 s_held_n1 0 {cwire*cap_scale}
+Cw_s_held2 s_held2 0 {cwire*cap_scale}
+Cw_s_held_n2 s_held_n2 0 {cwire*cap_scale}
+Cw_s_held3 s_held3 0 {cwire*cap_scale}
+Cw_s_held_n3 s_held_n3 0 {cwire*cap_scale}
+Cw_s_held4 s_held4 0 {cwire*cap_scale}
+Cw_s_held_n4 s_held_n4 0 {cwire*cap_scale}
+Cw_s_held5 s_held5 0 {cwire*cap_scale}
+Cw_s_held_n5 s_held_n5 0 {cwire*cap_scale}
+Cw_s_held6 s_held6 0 {cwire*cap_scale}
+Cw_s_held_n6 s_held_n6 0 {cwire*cap_scale}
+Cw_s_held7 s_held7 0 {cwire*cap_scale}
+Cw_s_held_n7 s_held_n7 0 {cwire*cap_scale}
+Cw_s_held8 s_held8 0 {cwire*cap_scale}
+Cw_s_held_n8 s_held_n8 0 {cwire*cap_scale}
+Cw_s_held9 s_held9 0 {cwire*cap_scale}
+Cw_s_held_n9 s_held_n9 0 {cwire*cap_scale}
 Cw_sampler_qn sampler_qn 0 {cwire*cap_scale}
 Cw_c0 c0 0 {cwire*cap_scale}
 Cw_c1 c1 0 {cwire*cap_scale}
@@ -253,7 +288,8 @@ let in_edges = mean(in_up*(t1 gt (gate_at + 50p))*(t1 lt (gate_at + 2500p)))*(n-
 let out_edges = mean(out_up*(t1 gt (gate_at + 50p))*(t1 lt (gate_at + 2610p)))*(n-1)
 let load_extra_edges = out_edges - in_edges
 set switch_max = 0
-set settle_max = 0
+set setup_min = 0
+set early_total = 0
 set loads_seen = 0
 foreach load 1 2
   if $load = 1
@@ -276,13 +312,17 @@ foreach load 1 2
     end
   end
 
-  * the MID edge that loaded, and the last tap-select node to settle after it
-  let loaded = out_up*(out_at lt pin_at)
-  let mid_at = vecmax(out_at*loaded)
+  * the MID edge that opens the window after the pins moved, and the last
+  * tap-select node to settle after it
+  * The switch gates of the fine stage sit behind the line's code latches.
+  let window = out_up*(out_at gt pin_at)
+  let mid_at = vecmin(out_at*window + 1 - window)
   let window_end = mid_at + 250p
   let settled_at = 0
+  let early_moves = 0
+  let pins_done = 0
   if window_end < time[n-1]
-    foreach node x_line.select_low0 x_line.select_low2 x_line.select_low1_n x_line.select_low3_n x_line.select_high0 x_line.select_high1 x_line.select_high2 x_line.select_high3 x_line.select_high0_n x_line.select_high1_n x_line.select_high2_n x_line.select_high3_n f0 f1 f2 f3 f4 f5
+    foreach node x_line.select_low0 x_line.select_low2 x_line.select_low1_n x_line.select_low3_n x_line.select_high0 x_line.select_high1 x_line.select_high2 x_line.select_high3 x_line.select_high0_n x_line.select_high1_n x_line.select_high2_n x_line.select_high3_n x_line.fine0 x_line.fine1 x_line.fine2 x_line.fine3 x_line.fine4 x_line.fine5
       let tail = (time ge window_end - 10p) and (time le window_end)
       let final = mean(v($node)*tail)/mean(tail)
       let away = (abs(v($node) - final) gt 0.1*vsupply) and (time ge mid_at) and (time le window_end)
@@ -290,20 +330,41 @@ foreach load 1 2
       if last > settled_at
         let settled_at = last
       end
+
+      * a tap select that crosses between the pin edge and the window moved early
+      let v0 = v($node)[0,n-2]
+      let v1 = v($node)[1,n-1]
+      let cross = (v1 ge half) ne (v0 ge half)
+      let early_moves = early_moves + mean(cross*(t1 gt pin_at)*(t0 lt mid_at))*(n-1)
+    end
+
+    * last code pin edge before the window
+    foreach pin c0 c1 c2 c3 f0 f1 f2 f3 f4 f5
+      let v0 = v($pin)[0,n-2]
+      let v1 = v($pin)[1,n-1]
+      let cross = (v1 ge half) ne (v0 ge half)
+      let at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - cross)
+      let mine = cross*(at gt start)*(at lt window_end)
+      let pins_done = max(pins_done, vecmax(at*mine))
     end
   end
 
-  * a load must show a pin edge within 1 ns of the toggle, a MID edge before it
+  * a load must show a pin edge within 1 ns of the toggle, a MID edge after it
   * and its whole window inside the run
-  if (pin_at < start + 1n) & (mid_at > start - 1n) & (window_end < time[n-1])
+  if (pin_at < start + 1n) & (mid_at < pin_at + 1n) & (window_end < time[n-1])
     let switch = settled_at - mid_at
-    let settle = settled_at - pin_at
+    let setup = mid_at - pins_done
     if switch > $switch_max
       set switch_max = $&switch
     end
-    if settle > $settle_max
-      set settle_max = $&settle
+    if $loads_seen = 0
+      set setup_min = $&setup
     end
+    if setup < $setup_min
+      set setup_min = $&setup
+    end
+    let moves = $early_total + early_moves
+    set early_total = $&moves
     let seen = $loads_seen + 1
     set loads_seen = $&seen
   end
@@ -348,12 +409,15 @@ echo "fall_minus_rise_ps = $&fall_minus_rise_ps"
 echo "fall_minus_rise_coarse_ps = $&fall_minus_rise_coarse_ps"
 echo "load_extra_edges = $&load_extra_edges"
 if $loads_seen = 2
-  let code_settle_ps = $settle_max*1e12
+  let code_setup_ps = $setup_min*1e12
+  let code_early_moves = floor($early_total + 0.5)
   let retimer_to_switch_ps = $switch_max*1e12
-  echo "code_settle_ps = $&code_settle_ps"
+  echo "code_setup_ps = $&code_setup_ps"
+  echo "code_early_moves = $&code_early_moves"
   echo "retimer_to_switch_ps = $&retimer_to_switch_ps"
 else
-  echo "code_settle_ps = failed"
+  echo "code_setup_ps = failed"
+  echo "code_early_moves = failed"
   echo "retimer_to_switch_ps = failed"
 end
 .endc

@@ -45,37 +45,72 @@ V_d9 d9 0 PWL(0 0 {t_code} 0 {t_code+20p} {vdd} {t_load1} {vdd} {t_load1+20p} 0 
 XDUT d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 update gate mid fb
 + qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 vdd 0 code_retimer
 
-* code inputs of lines A and S on QA, line B on QB
-XLA0 qa0 vdd la0 vdd 0 std_stage
-XLS0 qa0 vdd ls0 vdd 0 std_stage
-XLB0 qb0 vdd lb0 vdd 0 std_stage
-XLA1 qa1 vdd la1 vdd 0 std_stage
-XLS1 qa1 vdd ls1 vdd 0 std_stage
-XLB1 qb1 vdd lb1 vdd 0 std_stage
-XLA2 qa2 vdd la2 vdd 0 std_stage
-XLS2 qa2 vdd ls2 vdd 0 std_stage
-XLB2 qb2 vdd lb2 vdd 0 std_stage
-XLA3 qa3 vdd la3 vdd 0 std_stage
-XLS3 qa3 vdd ls3 vdd 0 std_stage
-XLB3 qb3 vdd lb3 vdd 0 std_stage
-XLA4 qa4 vdd la4 vdd 0 std_stage
-XLS4 qa4 vdd ls4 vdd 0 std_stage
-XLB4 qb4 vdd lb4 vdd 0 std_stage
-XLA5 qa5 vdd la5 vdd 0 std_stage
-XLS5 qa5 vdd ls5 vdd 0 std_stage
-XLB5 qb5 vdd lb5 vdd 0 std_stage
-XLA6 qa6 vdd la6 vdd 0 std_stage
-XLS6 qa6 vdd ls6 vdd 0 std_stage
-XLB6 qb6 vdd lb6 vdd 0 std_stage
-XLA7 qa7 vdd la7 vdd 0 std_stage
-XLS7 qa7 vdd ls7 vdd 0 std_stage
-XLB7 qb7 vdd lb7 vdd 0 std_stage
-XLA8 qa8 vdd la8 vdd 0 std_stage
-XLS8 qa8 vdd ls8 vdd 0 std_stage
-XLB8 qb8 vdd lb8 vdd 0 std_stage
-XLA9 qa9 vdd la9 vdd 0 std_stage
-XLS9 qa9 vdd ls9 vdd 0 std_stage
-XLB9 qb9 vdd lb9 vdd 0 std_stage
+* loads of the pins: line B whole on QB, input held low, and the code latches of
+* lines A and S on QA, closed as they are in the core while the pins move
+* C0 and C2 (bits 6 and 8) have dual-rail latches in the half-line, C1 and C3
+* single-rail ones and F0 to F5 fine ones.
+X_line_b 0 out_b gate qb6 qb7 qb8 qb9 qb0 qb1 qb2 qb3 qb4 qb5 vdd 0 half_line
+X_a0 qa0 0 vdd a_held0 a_held_n0 vdd 0 line_latch_fine
+X_a1 qa1 0 vdd a_held1 a_held_n1 vdd 0 line_latch_fine
+X_a2 qa2 0 vdd a_held2 a_held_n2 vdd 0 line_latch_fine
+X_a3 qa3 0 vdd a_held3 a_held_n3 vdd 0 line_latch_fine
+X_a4 qa4 0 vdd a_held4 a_held_n4 vdd 0 line_latch_fine
+X_a5 qa5 0 vdd a_held5 a_held_n5 vdd 0 line_latch_fine
+X_a6 qa6 0 vdd a_held6 a_held_n6 vdd 0 line_latch_dual
+X_a7 qa7 0 vdd a_held7 a_held_n7 vdd 0 line_latch_single
+X_a8 qa8 0 vdd a_held8 a_held_n8 vdd 0 line_latch_dual
+X_a9 qa9 0 vdd a_held9 a_held_n9 vdd 0 line_latch_single
+X_s0 qa0 0 vdd s_held0 s_held_n0 vdd 0 line_latch_fine
+X_s1 qa1 0 vdd s_held1 s_held_n1 vdd 0 line_latch_fine
+X_s2 qa2 0 vdd s_held2 s_held_n2 vdd 0 line_latch_fine
+X_s3 qa3 0 vdd s_held3 s_held_n3 vdd 0 line_latch_fine
+X_s4 qa4 0 vdd s_held4 s_held_n4 vdd 0 line_latch_fine
+X_s5 qa5 0 vdd s_held5 s_held_n5 vdd 0 line_latch_fine
+X_s6 qa6 0 vdd s_held6 s_held_n6 vdd 0 line_latch_dual
+X_s7 qa7 0 vdd s_held7 s_held_n7 vdd 0 line_latch_single
+X_s8 qa8 0 vdd s_held8 s_held_n8 vdd 0 line_latch_dual
+X_s9 qa9 0 vdd s_held9 s_held_n9 vdd 0 line_latch_single
+Cw_out_b out_b 0 {cwire*cap_scale}
+Cw_a_held0 a_held0 0 {cwire*cap_scale}
+Cw_a_held_n0 a_held_n0 0 {cwire*cap_scale}
+Cw_a_held1 a_held1 0 {cwire*cap_scale}
+Cw_a_held_n1 a_held_n1 0 {cwire*cap_scale}
+Cw_a_held2 a_held2 0 {cwire*cap_scale}
+Cw_a_held_n2 a_held_n2 0 {cwire*cap_scale}
+Cw_a_held3 a_held3 0 {cwire*cap_scale}
+Cw_a_held_n3 a_held_n3 0 {cwire*cap_scale}
+Cw_a_held4 a_held4 0 {cwire*cap_scale}
+Cw_a_held_n4 a_held_n4 0 {cwire*cap_scale}
+Cw_a_held5 a_held5 0 {cwire*cap_scale}
+Cw_a_held_n5 a_held_n5 0 {cwire*cap_scale}
+Cw_a_held6 a_held6 0 {cwire*cap_scale}
+Cw_a_held_n6 a_held_n6 0 {cwire*cap_scale}
+Cw_a_held7 a_held7 0 {cwire*cap_scale}
+Cw_a_held_n7 a_held_n7 0 {cwire*cap_scale}
+Cw_a_held8 a_held8 0 {cwire*cap_scale}
+Cw_a_held_n8 a_held_n8 0 {cwire*cap_scale}
+Cw_a_held9 a_held9 0 {cwire*cap_scale}
+Cw_a_held_n9 a_held_n9 0 {cwire*cap_scale}
+Cw_s_held0 s_held0 0 {cwire*cap_scale}
+Cw_s_held_n0 s_held_n0 0 {cwire*cap_scale}
+Cw_s_held1 s_held1 0 {cwire*cap_scale}
+Cw_s_held_n1 s_held_n1 0 {cwire*cap_scale}
+Cw_s_held2 s_held2 0 {cwire*cap_scale}
+Cw_s_held_n2 s_held_n2 0 {cwire*cap_scale}
+Cw_s_held3 s_held3 0 {cwire*cap_scale}
+Cw_s_held_n3 s_held_n3 0 {cwire*cap_scale}
+Cw_s_held4 s_held4 0 {cwire*cap_scale}
+Cw_s_held_n4 s_held_n4 0 {cwire*cap_scale}
+Cw_s_held5 s_held5 0 {cwire*cap_scale}
+Cw_s_held_n5 s_held_n5 0 {cwire*cap_scale}
+Cw_s_held6 s_held6 0 {cwire*cap_scale}
+Cw_s_held_n6 s_held_n6 0 {cwire*cap_scale}
+Cw_s_held7 s_held7 0 {cwire*cap_scale}
+Cw_s_held_n7 s_held_n7 0 {cwire*cap_scale}
+Cw_s_held8 s_held8 0 {cwire*cap_scale}
+Cw_s_held_n8 s_held_n8 0 {cwire*cap_scale}
+Cw_s_held9 s_held9 0 {cwire*cap_scale}
+Cw_s_held_n9 s_held_n9 0 {cwire*cap_scale}
 Cw_qa0 qa0 0 {2*cwire*cap_scale}
 Cw_qb0 qb0 0 {cwire*cap_scale}
 Cw_qa1 qa1 0 {2*cwire*cap_scale}
@@ -96,6 +131,7 @@ Cw_qa8 qa8 0 {2*cwire*cap_scale}
 Cw_qb8 qb8 0 {cwire*cap_scale}
 Cw_qa9 qa9 0 {2*cwire*cap_scale}
 Cw_qb9 qb9 0 {cwire*cap_scale}
+Cw_gate gate 0 {cwire*cap_scale}
 
 .tran 1p 3800p 0 1p
 .control
@@ -106,15 +142,15 @@ let half = 0.5*v(vdd)[n-1]
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
 
-* rising clock edges
+* rising MID edges and falling FB edges
 let v0 = v(mid)[0,n-2]
 let v1 = v(mid)[1,n-1]
 let mid_up = (v1 ge half) and (v0 lt half)
 let mid_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - mid_up)
 let v0 = v(fb)[0,n-2]
 let v1 = v(fb)[1,n-1]
-let fb_up = (v1 ge half) and (v0 lt half)
-let fb_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - fb_up)
+let fb_down = (v1 lt half) and (v0 ge half)
+let fb_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - fb_down)
 
 * transparent phase
 let v0 = v(d9)[0,n-2]
@@ -136,7 +172,9 @@ foreach node qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qb0 qb1 qb2 qb3 qb4 qb5 qb6
 end
 
 * loads through UPDATE
-* Every bit must cross exactly once after each toggle, and the settle times start at the clock edge that launched the change.
+* Every bit must cross exactly once after each toggle. Both settle times start
+* at the FB falling edge that opened the latches, and load_cycles counts the
+* MID rising edges from the toggle to the first QA bit.
 let qa_settle = 0
 let qb_settle = 0
 let load_cycles = 0
@@ -171,8 +209,9 @@ while load lt 2
     let last = max(last, vecmax(at*m))
   end
   let m = mid_up*(mid_at gt toggle_at)*(mid_at lt first)
-  let launch = vecmax(mid_at*m)
   let load_cycles = max(load_cycles, mean(m)*(n-1))
+  let m = fb_down*(fb_at gt toggle_at)*(fb_at lt first)
+  let launch = vecmax(fb_at*m)
   let qa_settle = max(qa_settle, last - launch)
 
   let first = 1
@@ -189,7 +228,7 @@ while load lt 2
     let first = min(first, vecmin(at*m + 1 - m))
     let last = max(last, vecmax(at*m))
   end
-  let m = fb_up*(fb_at gt toggle_at)*(fb_at lt first)
+  let m = fb_down*(fb_at gt toggle_at)*(fb_at lt first)
   let launch = vecmax(fb_at*m)
   let qb_settle = max(qb_settle, last - launch)
   let load = load + 1

@@ -5,7 +5,7 @@
 * clock inputs
 XMID MID VDD midb VDD VSS std_stage
 XFB FB VDD fbb VDD VSS std_stage
-* one fin, to keep midb light for the enable path
+* one fin, to keep midb light
 MP_CK midclk midb VDD VDD pmos_lvt l=20n nfin=1
 MN_CK midclk midb VSS VSS nmos_lvt l=20n nfin=1
 
@@ -24,34 +24,43 @@ MN_L2 nl1 held VSS VSS nmos_lvt l=20n nfin=1
 MN_L3 load sync2_n nl2 VSS nmos_lvt l=20n nfin=1
 MN_L4 nl2 held_n VSS VSS nmos_lvt l=20n nfin=1
 
-* clock gate latch, open while MID is low
-* armed_n is dynamic only while MID is high, and MID always stops low.
-MP_G1 pg load VDD VDD pmos_lvt l=20n nfin=2
-MP_G2 armed_n midclk pg VDD pmos_lvt l=20n nfin=2
-MN_G2 armed_n midb ng VSS nmos_lvt l=20n nfin=2
-MN_G1 ng load VSS VSS nmos_lvt l=20n nfin=2
+* GATE inverter, static in use
+MP_GN gate_n GATE VDD VDD pmos_lvt l=20n nfin=1
+MN_GN gate_n GATE VSS VSS nmos_lvt l=20n nfin=1
 
-* A enable, en_a = (armed and MID) or not GATE
-* Built as one OAI gate on midb, so the load pulse starts one gate after the
-* input stage. The pull-up stack drives 50 fins of latch clock and inverter.
-MP_A1 pa armed_n VDD VDD pmos_lvt l=20n nfin=8
-MP_A2 en_a midb pa VDD pmos_lvt l=20n nfin=7
-MP_A3 en_a GATE VDD VDD pmos_rvt l=20n nfin=1
-* closing is not timed, so the pull-down stays small
-MN_A1 en_a armed_n na VSS nmos_rvt l=20n nfin=1
-MN_A2 en_a midb na VSS nmos_rvt l=20n nfin=1
-MN_A3 na GATE VSS VSS nmos_rvt l=20n nfin=2
-* falling edge opens the latch pull-ups (50 fins), so a wide pull-down
-MP_AN en_a_n en_a VDD VDD pmos_lvt l=20n nfin=2
-MN_AN en_a_n en_a VSS VSS nmos_lvt l=20n nfin=8
+* armed while MID is low and a load is due
+* load moves only while MID is high, a few stages after midb falls, so this
+* gate needs no clock-gate latch.
+MP_R1 armed_n midb VDD VDD pmos_lvt l=20n nfin=1
+MP_R2 armed_n load VDD VDD pmos_lvt l=20n nfin=1
+MN_R1 armed_n midb nr VSS nmos_lvt l=20n nfin=2
+MN_R2 nr load VSS VSS nmos_lvt l=20n nfin=2
+MP_R3 armed armed_n VDD VDD pmos_lvt l=20n nfin=2
+MN_R3 armed armed_n VSS VSS nmos_lvt l=20n nfin=1
 
-* B enable, en_b = FB or not GATE
-MP_B1 en_b fbb VDD VDD pmos_lvt l=20n nfin=4
-MP_B2 en_b GATE VDD VDD pmos_rvt l=20n nfin=1
-MN_B1 en_b fbb nb VSS nmos_lvt l=20n nfin=3
-MN_B2 nb GATE VSS VSS nmos_rvt l=20n nfin=3
-MP_BN en_b_n en_b VDD VDD pmos_lvt l=20n nfin=2
-MN_BN en_b_n en_b VSS VSS nmos_lvt l=20n nfin=8
+* A enable, en_a = (armed and FB low) or not GATE
+* At lock FB falls a quarter period after MID, when lines A and S have closed
+* their code latches, and QA settles before MID rises and opens them again.
+* The pull-down stack drives 40 fins of latch clock and the inverter, and the
+* armed device is the wider one because armed settles long before FB falls.
+MN_A1 en_a_n fbb na VSS nmos_lvt l=20n nfin=8
+MN_A2 na armed VSS VSS nmos_lvt l=20n nfin=14
+MN_A3 en_a_n gate_n VSS VSS nmos_lvt l=20n nfin=1
+* opening is not timed, so the pull-up stays small
+MP_A1 pa fbb VDD VDD pmos_lvt l=20n nfin=2
+MP_A2 pa armed VDD VDD pmos_lvt l=20n nfin=2
+MP_A3 en_a_n gate_n pa VDD pmos_lvt l=20n nfin=3
+MP_AN en_a en_a_n VDD VDD pmos_lvt l=20n nfin=6
+MN_AN en_a en_a_n VSS VSS nmos_lvt l=20n nfin=2
+
+* B enable, en_b = FB low or not GATE
+* QB follows QA while FB is low and line B has closed its code latches.
+MN_B1 en_b_n fbb VSS VSS nmos_lvt l=20n nfin=2
+MN_B2 en_b_n gate_n VSS VSS nmos_lvt l=20n nfin=1
+MP_B1 pb fbb VDD VDD pmos_lvt l=20n nfin=2
+MP_B2 en_b_n gate_n pb VDD pmos_lvt l=20n nfin=2
+MP_BN en_b en_b_n VDD VDD pmos_lvt l=20n nfin=4
+MN_BN en_b en_b_n VSS VSS nmos_lvt l=20n nfin=2
 
 * code input inverters, not timed
 MP_D0 d_n0 D0 VDD VDD pmos_rvt l=20n nfin=1
@@ -112,45 +121,46 @@ Cw_pl pl VSS {cwire*cap_scale}
 Cw_nl1 nl1 VSS {cwire*cap_scale}
 Cw_nl2 nl2 VSS {cwire*cap_scale}
 Cw_load load VSS {cwire*cap_scale}
-Cw_pg pg VSS {cwire*cap_scale}
-Cw_ng ng VSS {cwire*cap_scale}
 Cw_armed_n armed_n VSS {cwire*cap_scale}
+Cw_nr nr VSS {cwire*cap_scale}
+Cw_armed armed VSS {cwire*cap_scale}
+Cw_gate_n gate_n VSS {cwire*cap_scale}
+Cw_pb pb VSS {cwire*cap_scale}
 Cw_pa pa VSS {cwire*cap_scale}
 Cw_na na VSS {cwire*cap_scale}
-Cw_nb nb VSS {cwire*cap_scale}
 Cw_en_a en_a VSS {cwire*cap_scale}
 Cw_en_a_n en_a_n VSS {cwire*cap_scale}
 Cw_en_b en_b VSS {cwire*cap_scale}
 Cw_en_b_n en_b_n VSS {cwire*cap_scale}
 Cw_d_n0 d_n0 VSS {cwire*cap_scale}
-Cw_d_n1 d_n1 VSS {cwire*cap_scale}
-Cw_d_n2 d_n2 VSS {cwire*cap_scale}
-Cw_d_n3 d_n3 VSS {cwire*cap_scale}
-Cw_d_n4 d_n4 VSS {cwire*cap_scale}
-Cw_d_n5 d_n5 VSS {cwire*cap_scale}
-Cw_d_n6 d_n6 VSS {cwire*cap_scale}
-Cw_d_n7 d_n7 VSS {cwire*cap_scale}
-Cw_d_n8 d_n8 VSS {cwire*cap_scale}
-Cw_d_n9 d_n9 VSS {cwire*cap_scale}
 Cw_qa_n0 qa_n0 VSS {cwire*cap_scale}
-Cw_qa_n1 qa_n1 VSS {cwire*cap_scale}
-Cw_qa_n2 qa_n2 VSS {cwire*cap_scale}
-Cw_qa_n3 qa_n3 VSS {cwire*cap_scale}
-Cw_qa_n4 qa_n4 VSS {cwire*cap_scale}
-Cw_qa_n5 qa_n5 VSS {cwire*cap_scale}
-Cw_qa_n6 qa_n6 VSS {cwire*cap_scale}
-Cw_qa_n7 qa_n7 VSS {cwire*cap_scale}
-Cw_qa_n8 qa_n8 VSS {cwire*cap_scale}
-Cw_qa_n9 qa_n9 VSS {cwire*cap_scale}
 Cw_qb_n0 qb_n0 VSS {cwire*cap_scale}
+Cw_d_n1 d_n1 VSS {cwire*cap_scale}
+Cw_qa_n1 qa_n1 VSS {cwire*cap_scale}
 Cw_qb_n1 qb_n1 VSS {cwire*cap_scale}
+Cw_d_n2 d_n2 VSS {cwire*cap_scale}
+Cw_qa_n2 qa_n2 VSS {cwire*cap_scale}
 Cw_qb_n2 qb_n2 VSS {cwire*cap_scale}
+Cw_d_n3 d_n3 VSS {cwire*cap_scale}
+Cw_qa_n3 qa_n3 VSS {cwire*cap_scale}
 Cw_qb_n3 qb_n3 VSS {cwire*cap_scale}
+Cw_d_n4 d_n4 VSS {cwire*cap_scale}
+Cw_qa_n4 qa_n4 VSS {cwire*cap_scale}
 Cw_qb_n4 qb_n4 VSS {cwire*cap_scale}
+Cw_d_n5 d_n5 VSS {cwire*cap_scale}
+Cw_qa_n5 qa_n5 VSS {cwire*cap_scale}
 Cw_qb_n5 qb_n5 VSS {cwire*cap_scale}
+Cw_d_n6 d_n6 VSS {cwire*cap_scale}
+Cw_qa_n6 qa_n6 VSS {cwire*cap_scale}
 Cw_qb_n6 qb_n6 VSS {cwire*cap_scale}
+Cw_d_n7 d_n7 VSS {cwire*cap_scale}
+Cw_qa_n7 qa_n7 VSS {cwire*cap_scale}
 Cw_qb_n7 qb_n7 VSS {cwire*cap_scale}
+Cw_d_n8 d_n8 VSS {cwire*cap_scale}
+Cw_qa_n8 qa_n8 VSS {cwire*cap_scale}
 Cw_qb_n8 qb_n8 VSS {cwire*cap_scale}
+Cw_d_n9 d_n9 VSS {cwire*cap_scale}
+Cw_qa_n9 qa_n9 VSS {cwire*cap_scale}
 Cw_qb_n9 qb_n9 VSS {cwire*cap_scale}
 .ends code_retimer
 
@@ -186,16 +196,18 @@ Cw_k2 k2 VSS {cwire*cap_scale}
 
 * Inverting static latch, transparent while EN is high, Q is the storage node
 .subckt retimer_latch D EN ENB Q QN VDD VSS
-* clocked inverter sized for two half-line code inputs on Q
-MP_D pu D VDD VDD pmos_lvt l=20n nfin=6
-MP_E Q ENB pu VDD pmos_lvt l=20n nfin=5
-MN_E Q EN pd VSS nmos_lvt l=20n nfin=4
-MN_D pd D VSS VSS nmos_lvt l=20n nfin=4
-MP_O QN Q VDD VDD pmos_rvt l=20n nfin=1
-MN_O QN Q VSS VSS nmos_rvt l=20n nfin=1
-* one rvt fin, so the clocked inverter always overwrites it
-MP_K Q QN VDD VDD pmos_rvt l=20n nfin=1
-MN_K Q QN VSS VSS nmos_rvt l=20n nfin=1
+* clocked inverter for the code latches of two half-lines on Q, with data
+* devices wider than the clocked ones, which load the enables
+MP_D pu D VDD VDD pmos_lvt l=20n nfin=9
+MP_E Q ENB pu VDD pmos_lvt l=20n nfin=4
+MN_E Q EN pd VSS nmos_lvt l=20n nfin=3
+MN_D pd D VSS VSS nmos_lvt l=20n nfin=7
+* QN feeds the keeper and, in the A latches, the B latch of the same bit
+MP_O QN Q VDD VDD pmos_lvt l=20n nfin=2
+MN_O QN Q VSS VSS nmos_lvt l=20n nfin=2
+* one sram fin, so the clocked inverter always overwrites it
+MP_K Q QN VDD VDD pmos_sram l=20n nfin=1
+MN_K Q QN VSS VSS nmos_sram l=20n nfin=1
 Cw_pu pu VSS {cwire*cap_scale}
 Cw_pd pd VSS {cwire*cap_scale}
 .ends retimer_latch

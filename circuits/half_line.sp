@@ -25,43 +25,79 @@ X_e14 fwd14 fwd15 back15 back14 select_low2 select_high3 VDD VSS line_element_na
 * last element turns back into a grounded input, the idle level of a NOR
 X_e15 fwd15 fwd16 VSS back15 select_low3_n select_high3_n VDD VSS line_element_nor
 
-* code inverters
-MP_c1 c1_n C1 VDD VDD pmos_lvt l=20n nfin=3
-MN_c1 c1_n C1 VSS VSS nmos_lvt l=20n nfin=3
-MP_c2 c2_n C2 VDD VDD pmos_lvt l=20n nfin=3
-MN_c2 c2_n C2 VSS VSS nmos_lvt l=20n nfin=3
-MP_c3 c3_n C3 VDD VDD pmos_lvt l=20n nfin=3
-MN_c3 c3_n C3 VSS VSS nmos_lvt l=20n nfin=3
+* code latches
+* The latches pass the pins only while back0 is low (OUT high, the line's quiet
+* window) or while GATE is low. The retimer moves the pins while OUT is low, so
+* a new code already waits at the latches when the window opens, and only the
+* latch and one or two predecode gates lie between the output edge and the taps.
+* window tap on back0, one stage ahead of OUT
+* The 3-fin pull-up opens the latches, and the closing edge needs only one fin.
+* The 4 fins cost about 1 ps of minimum delay at ss, against about 2 ps of code
+* settling with doubled wire for each fin taken off the pull-up.
+MP_w1 window back0 VDD VDD pmos_lvt l=20n nfin=3
+MP_w2 window GATE VDD VDD pmos_lvt l=20n nfin=1
+MN_w1 window back0 window_s VSS nmos_lvt l=20n nfin=1
+MN_w2 window_s GATE VSS VSS nmos_lvt l=20n nfin=4
+* latch enables, each drives about 50 fins of clocked devices
+MP_on open_n window VDD VDD pmos_lvt l=20n nfin=4
+MN_on open_n window VSS VSS nmos_lvt l=20n nfin=8
+MP_open open open_n VDD VDD pmos_lvt l=20n nfin=10
+MN_open open open_n VSS VSS nmos_lvt l=20n nfin=3
+* C0 and C2 drive both rails, C1 and C3 only the inverted one
+X_l0 C0 open open_n coarse0 coarse0_n VDD VSS line_latch_dual
+X_l1 C1 open open_n coarse1 coarse1_n VDD VSS line_latch_single
+X_l2 C2 open open_n coarse2 coarse2_n VDD VSS line_latch_dual
+X_l3 C3 open open_n coarse3 coarse3_n VDD VSS line_latch_single
+X_l4 F0 open open_n fine0 fine0_n VDD VSS line_latch_fine
+X_l5 F1 open open_n fine1 fine1_n VDD VSS line_latch_fine
+X_l6 F2 open open_n fine2 fine2_n VDD VSS line_latch_fine
+X_l7 F3 open open_n fine3 fine3_n VDD VSS line_latch_fine
+X_l8 F4 open open_n fine4 fine4_n VDD VSS line_latch_fine
+X_l9 F5 open open_n fine5 fine5_n VDD VSS line_latch_fine
 
 * low predecode, active high for NAND elements and active low for NOR elements
-X_low0 C1 C0 select_low0 VDD VSS line_nor2
-X_low2 c1_n C0 select_low2 VDD VSS line_nor2
-X_low1 c1_n C0 select_low1_n VDD VSS line_nand2
-X_low3 C1 C0 select_low3_n VDD VSS line_nand2
+* Only latch outputs that switch on the first latch stage feed the predecode:
+* both rails of C0 and C2 and the inverted rail of C1 and C3. Functions of two
+* inverted rails take a gate and an inverter.
+X_low0 coarse1_n coarse0_n low0_pre VDD VSS line_nand2
+X_low2 coarse1_n coarse0 select_low2 VDD VSS line_nor2
+X_low1 coarse1_n coarse0 select_low1_n VDD VSS line_nand2
+X_low3 coarse1_n coarse0_n low3_pre VDD VSS line_nor2
+* inverters for four turn gates each
+MP_low0 select_low0 low0_pre VDD VDD pmos_lvt l=20n nfin=5
+MN_low0 select_low0 low0_pre VSS VSS nmos_lvt l=20n nfin=3
+MP_low3 select_low3_n low3_pre VDD VDD pmos_lvt l=20n nfin=4
+MN_low3 select_low3_n low3_pre VSS VSS nmos_lvt l=20n nfin=4
 
-* high predecode, both senses
-X_high0 C3 C2 select_high0 VDD VSS line_nor2
-X_high1 C3 c2_n select_high1 VDD VSS line_nor2
-X_high2 c3_n C2 select_high2 VDD VSS line_nor2
-X_high3 c3_n c2_n select_high3 VDD VSS line_nor2
-X_high0_n c3_n c2_n select_high0_n VDD VSS line_nand2
-X_high1_n c3_n C2 select_high1_n VDD VSS line_nand2
-X_high2_n C3 c2_n select_high2_n VDD VSS line_nand2
-X_high3_n C3 C2 select_high3_n VDD VSS line_nand2
+* high predecode, one sense from a gate and the other from an inverter
+X_high0_n coarse3_n coarse2_n select_high0_n VDD VSS line_nand2
+X_high1_n coarse3_n coarse2 select_high1_n VDD VSS line_nand2
+X_high2 coarse3_n coarse2 select_high2 VDD VSS line_nor2
+X_high3 coarse3_n coarse2_n select_high3 VDD VSS line_nor2
+* inverters for two turn gates each, stronger on the edge that selects
+MP_high0 select_high0 select_high0_n VDD VDD pmos_lvt l=20n nfin=5
+MN_high0 select_high0 select_high0_n VSS VSS nmos_lvt l=20n nfin=3
+MP_high1 select_high1 select_high1_n VDD VDD pmos_lvt l=20n nfin=5
+MN_high1 select_high1 select_high1_n VSS VSS nmos_lvt l=20n nfin=3
+MP_high2 select_high2_n select_high2 VDD VDD pmos_lvt l=20n nfin=3
+MN_high2 select_high2_n select_high2 VSS VSS nmos_lvt l=20n nfin=4
+MP_high3 select_high3_n select_high3 VDD VDD pmos_lvt l=20n nfin=3
+MN_high3 select_high3_n select_high3 VSS VSS nmos_lvt l=20n nfin=4
 
 * fine stage
 * Each load is a metal capacitor in parallel with an n MOS capacitor, whose
 * shared bottom plate an n switch grounds when its bit is 1. The metal part
 * follows cap_scale and the MOS part does not, and this mix keeps the fine full
 * scale near 1.4 coarse steps at every corner, where either alone misses one end.
-* Values are trimmed for the wire on each plate, so the weights stay binary.
+* Values are trimmed for the wire on each plate, so the weights stay binary,
+* and for the window tap on back0, which takes 1 to 3% off the full scale.
 * metal part, about two thirds of each weight
-C_f0 back0 plate0 {0.0634f*cap_scale}
-C_f1 back0 plate1 {0.149f*cap_scale}
-C_f2 back0 plate2 {0.221f*cap_scale}
-C_f3 back0 plate3 {0.415f*cap_scale}
-C_f4 back0 plate4 {0.797f*cap_scale}
-C_f5 back0 plate5 {1.42f*cap_scale}
+C_f0 back0 plate0 {0.0654f*cap_scale}
+C_f1 back0 plate1 {0.154f*cap_scale}
+C_f2 back0 plate2 {0.228f*cap_scale}
+C_f3 back0 plate3 {0.428f*cap_scale}
+C_f4 back0 plate4 {0.823f*cap_scale}
+C_f5 back0 plate5 {1.47f*cap_scale}
 * MOS part, about one third of each weight
 MN_f0c plate0 back0 plate0 VSS nmos_lvt l=20n nfin=1
 MN_f1c plate1 back0 plate1 VSS nmos_lvt l=20n nfin=1
@@ -69,13 +105,13 @@ MN_f2c plate2 back0 plate2 VSS nmos_lvt l=20n nfin=2
 MN_f3c plate3 back0 plate3 VSS nmos_lvt l=20n nfin=3
 MN_f4c plate4 back0 plate4 VSS nmos_lvt l=20n nfin=5
 MN_f5c plate5 back0 plate5 VSS nmos_lvt l=20n nfin=10
-* switches sized to keep the plate time constant near 1 ps
-MN_f0 plate0 F0 VSS VSS nmos_lvt l=20n nfin=1
-MN_f1 plate1 F1 VSS VSS nmos_lvt l=20n nfin=1
-MN_f2 plate2 F2 VSS VSS nmos_lvt l=20n nfin=1
-MN_f3 plate3 F3 VSS VSS nmos_lvt l=20n nfin=2
-MN_f4 plate4 F4 VSS VSS nmos_lvt l=20n nfin=4
-MN_f5 plate5 F5 VSS VSS nmos_lvt l=20n nfin=8
+* switches sized to keep the plate time constant near 1 ps, gated by the latches
+MN_f0 plate0 fine0 VSS VSS nmos_lvt l=20n nfin=1
+MN_f1 plate1 fine1 VSS VSS nmos_lvt l=20n nfin=1
+MN_f2 plate2 fine2 VSS VSS nmos_lvt l=20n nfin=1
+MN_f3 plate3 fine3 VSS VSS nmos_lvt l=20n nfin=2
+MN_f4 plate4 fine4 VSS VSS nmos_lvt l=20n nfin=4
+MN_f5 plate5 fine5 VSS VSS nmos_lvt l=20n nfin=8
 
 * output stage
 * NOR with the inverted GATE, so that OUT stays low while a gated line is recoded
@@ -122,10 +158,33 @@ Cw_back12 back12 VSS {cwire*cap_scale}
 Cw_back13 back13 VSS {cwire*cap_scale}
 Cw_back14 back14 VSS {cwire*cap_scale}
 Cw_back15 back15 VSS {cwire*cap_scale}
-Cw_c1_n c1_n VSS {cwire*cap_scale}
-Cw_c2_n c2_n VSS {cwire*cap_scale}
-Cw_c3_n c3_n VSS {cwire*cap_scale}
+Cw_window window VSS {cwire*cap_scale}
+Cw_window_s window_s VSS {cwire*cap_scale}
+Cw_open_n open_n VSS {cwire*cap_scale}
+Cw_open open VSS {cwire*cap_scale}
+Cw_coarse0 coarse0 VSS {cwire*cap_scale}
+Cw_coarse0_n coarse0_n VSS {cwire*cap_scale}
+Cw_coarse1 coarse1 VSS {cwire*cap_scale}
+Cw_coarse1_n coarse1_n VSS {cwire*cap_scale}
+Cw_coarse2 coarse2 VSS {cwire*cap_scale}
+Cw_coarse2_n coarse2_n VSS {cwire*cap_scale}
+Cw_coarse3 coarse3 VSS {cwire*cap_scale}
+Cw_coarse3_n coarse3_n VSS {cwire*cap_scale}
+Cw_fine0 fine0 VSS {cwire*cap_scale}
+Cw_fine0_n fine0_n VSS {cwire*cap_scale}
+Cw_fine1 fine1 VSS {cwire*cap_scale}
+Cw_fine1_n fine1_n VSS {cwire*cap_scale}
+Cw_fine2 fine2 VSS {cwire*cap_scale}
+Cw_fine2_n fine2_n VSS {cwire*cap_scale}
+Cw_fine3 fine3 VSS {cwire*cap_scale}
+Cw_fine3_n fine3_n VSS {cwire*cap_scale}
+Cw_fine4 fine4 VSS {cwire*cap_scale}
+Cw_fine4_n fine4_n VSS {cwire*cap_scale}
+Cw_fine5 fine5 VSS {cwire*cap_scale}
+Cw_fine5_n fine5_n VSS {cwire*cap_scale}
 Cw_select_low0 select_low0 VSS {cwire*cap_scale}
+Cw_low0_pre low0_pre VSS {cwire*cap_scale}
+Cw_low3_pre low3_pre VSS {cwire*cap_scale}
 Cw_select_low2 select_low2 VSS {cwire*cap_scale}
 Cw_select_low1_n select_low1_n VSS {cwire*cap_scale}
 Cw_select_low3_n select_low3_n VSS {cwire*cap_scale}
@@ -230,22 +289,80 @@ Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
 Cw_back_s back_s VSS {cwire*cap_scale}
 .ends line_element_nor
 
-* Predecode NOR2, each output drives two to four turn gates
+* Predecode NOR2, for up to four turn gates or an inverter
 .subckt line_nor2 A B Y VDD VSS
-* series pull-up one fin wider
-MP_a y_s A VDD VDD pmos_lvt l=20n nfin=3
-MP_b Y B y_s VDD pmos_lvt l=20n nfin=3
+* series pull-up three times the pull-down, for a short settling tail
+MP_a y_s A VDD VDD pmos_lvt l=20n nfin=6
+MP_b Y B y_s VDD pmos_lvt l=20n nfin=6
 MN_a Y A VSS VSS nmos_lvt l=20n nfin=2
 MN_b Y B VSS VSS nmos_lvt l=20n nfin=2
 Cw_y_s y_s VSS {cwire*cap_scale}
 .ends line_nor2
 
-* Predecode NAND2, each output drives two to four turn gates
+* Predecode NAND2, for up to four turn gates or an inverter
 .subckt line_nand2 A B Y VDD VSS
-* series pull-down one fin wider
-MN_a Y A y_s VSS nmos_lvt l=20n nfin=3
-MN_b y_s B VSS VSS nmos_lvt l=20n nfin=3
+* series pull-down three times the pull-up, for a short settling tail
+MN_a Y A y_s VSS nmos_lvt l=20n nfin=6
+MN_b y_s B VSS VSS nmos_lvt l=20n nfin=6
 MP_a Y A VDD VDD pmos_lvt l=20n nfin=2
 MP_b Y B VDD VDD pmos_lvt l=20n nfin=2
 Cw_y_s y_s VSS {cwire*cap_scale}
 .ends line_nand2
+
+* Code latch with one driven rail: a clocked inverter into QN, Q for the keeper
+.subckt line_latch_single D EN ENB Q QN VDD VSS
+* QN drives four predecode inputs. The pin has time to spare, so the data
+* devices are wider than the clocked ones, which load the enables.
+MP_D pu D VDD VDD pmos_lvt l=20n nfin=7
+MP_E QN ENB pu VDD pmos_lvt l=20n nfin=6
+MN_E QN EN pd VSS nmos_lvt l=20n nfin=5
+MN_D pd D VSS VSS nmos_lvt l=20n nfin=6
+MP_O Q QN VDD VDD pmos_lvt l=20n nfin=3
+MN_O Q QN VSS VSS nmos_lvt l=20n nfin=3
+* one sram fin, weak enough that the clocked inverter overwrites it quickly
+MP_K QN Q VDD VDD pmos_sram l=20n nfin=1
+MN_K QN Q VSS VSS nmos_sram l=20n nfin=1
+Cw_pu pu VSS {cwire*cap_scale}
+Cw_pd pd VSS {cwire*cap_scale}
+.ends line_latch_single
+
+* Code latch with both rails driven, from the pin and from its inverse
+.subckt line_latch_dual D EN ENB Q QN VDD VSS
+* pin inverter, settled long before the window opens
+MP_I dn D VDD VDD pmos_lvt l=20n nfin=2
+MN_I dn D VSS VSS nmos_lvt l=20n nfin=2
+* each rail drives two predecode inputs
+MP_D pu D VDD VDD pmos_lvt l=20n nfin=6
+MP_E QN ENB pu VDD pmos_lvt l=20n nfin=5
+MN_E QN EN pd VSS nmos_lvt l=20n nfin=4
+MN_D pd D VSS VSS nmos_lvt l=20n nfin=5
+MP_DN pun dn VDD VDD pmos_lvt l=20n nfin=6
+MP_EN Q ENB pun VDD pmos_lvt l=20n nfin=5
+MN_EN Q EN pdn VSS nmos_lvt l=20n nfin=4
+MN_DN pdn dn VSS VSS nmos_lvt l=20n nfin=5
+* cross-coupled sram keepers
+MP_K QN Q VDD VDD pmos_sram l=20n nfin=1
+MN_K QN Q VSS VSS nmos_sram l=20n nfin=1
+MP_KN Q QN VDD VDD pmos_sram l=20n nfin=1
+MN_KN Q QN VSS VSS nmos_sram l=20n nfin=1
+Cw_dn dn VSS {cwire*cap_scale}
+Cw_pu pu VSS {cwire*cap_scale}
+Cw_pd pd VSS {cwire*cap_scale}
+Cw_pun pun VSS {cwire*cap_scale}
+Cw_pdn pdn VSS {cwire*cap_scale}
+.ends line_latch_dual
+
+* Code latch for a fine bit, Q drives one switch gate of up to 8 fins
+.subckt line_latch_fine D EN ENB Q QN VDD VSS
+* the fine path has slack, so small clocked devices keep the enables light
+MP_D pu D VDD VDD pmos_lvt l=20n nfin=4
+MP_E QN ENB pu VDD pmos_lvt l=20n nfin=2
+MN_E QN EN pd VSS nmos_lvt l=20n nfin=2
+MN_D pd D VSS VSS nmos_lvt l=20n nfin=4
+MP_O Q QN VDD VDD pmos_lvt l=20n nfin=4
+MN_O Q QN VSS VSS nmos_lvt l=20n nfin=4
+MP_K QN Q VDD VDD pmos_sram l=20n nfin=1
+MN_K QN Q VSS VSS nmos_sram l=20n nfin=1
+Cw_pu pu VSS {cwire*cap_scale}
+Cw_pd pd VSS {cwire*cap_scale}
+.ends line_latch_fine

@@ -145,8 +145,12 @@ the specification and the plan. The numbering follows the plan's own review tabl
      - At ss the SAFF clock comes 2.5 ps after the later PFD pulse ends, and with doubled wire it comes
        before, so errors of 45 to 70 ps get the wrong sign.
      - high
-     - Not made yet. Alternate-cycle integration or a faster PFD is planned with the margin work.
-     - Not yet covered (``saff_margin`` in ``signoff/pending``).
+     - The integrator has two halves that take alternate REF cycles, chosen by a REF/2 toggle, each with
+       its own SAFF, so integrate, decide and reset each get a whole period. Each PFD block now
+       precharges while its own clock is low. At ss with doubled wire the margin is 43.9 ps and the sign
+       reach 70 ps (detector note).
+     - Row ``detector_saff_margin`` (at least 15 ps, every corner, detector bench); the detector bench at
+       ss with doubled wire in ``make wire2``.
    * - R11
      - The last tap-select node settles 79.1 ps after the MID edge at ss against a 50 ps quiet window, so a
        tracking update at 5.0 GHz can put a runt on MID, FB or SQ.
@@ -157,11 +161,10 @@ the specification and the plan. The numbering follows the plan's own review tabl
      - The dead-zone figure is the detector sweep's smallest error (0.25 ps), so it can't tell 0.01 ps
        from 0.24 ps.
      - medium
-     - The model bench's detector fit sweeps errors of 0.1, 0.3 and 1 ps of both signs, in both orders,
-       and reads the offset and the zone from it to 0.1 ps. The detector bench's own sweep is not
-       extended yet.
-     - Model bench (``dead_zone_ps`` and ``detector_offset_ps`` printed at each corner). The detector
-       bench's sweep to 0.05 ps is listed in ``signoff/pending``.
+     - The detector bench sweeps errors of 0.05, 0.1, 0.25, 0.5, 1 and 2 ps of both signs. Every corner
+       reads 0.05 ps, so without mismatch the zone lies below the sweep's grid. The mismatch bench
+       prints each seed's detector offset.
+     - Detector bench (row ``detector_dead_zone``); mismatch bench (``offset_sigma_ps``).
    * - R13
      - A model that switches at zero error settles a different number of updates from the transistors,
        which settle at their own offset.
@@ -199,5 +202,8 @@ the specification and the plan. The numbering follows the plan's own review tabl
      - The PFD blocks are not the named cascade of a p-precharge stage, an n-precharge stage and an
        inverter.
      - medium
-     - Not made yet.
-     - Not yet covered (``pfd_cascade`` in ``signoff/pending``).
+     - The literal 16-transistor cascade was built and run at ss with doubled wire beside the block kept.
+       Its pulses ended later (80.3 ps against 66.3 ps after the later clock edge at 55 ps of error) and
+       did not end within the cycle from 60 ps of error, so the kept block is the faster one. The
+       detector note shows stage by stage how the kept block maps onto the cascade.
+     - Detector note (comparison table); detector bench rows at every corner.

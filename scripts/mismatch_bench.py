@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mismatch bench: delvtrand at 20 mV a device on the receivers, half-lines and detector, over fixed seeds."""
+"""Mismatch bench: delvtrand on the receivers, half-lines and detector over fixed seeds."""
 
 import os
 import re
@@ -20,9 +20,8 @@ EDGE = 20 * PS
 SIGMA_VOLTS = 0.02
 TERMS = ("line_a_ps", "line_b_ps", "line_s_ps", "receiver_skew_ps", "offset_ps")
 
-# FB's lateness at REF, held three cycles at each step. The first cycle after a step is not
-# judged, because the detector decides it differently. The fine steps span the coarse steps
-# on either side of every coarse reading that changed sign.
+# FB lateness steps, each held three cycles
+# The first cycle after a step is not judged, because the detector decides it differently.
 FIRST_EDGE = 200 * PS
 STARTUP = 3
 DWELL = 3
@@ -35,8 +34,7 @@ class MismatchError(RuntimeError):
 
 
 def with_mismatch(text):
-    """The netlist with delvtrand on every transistor, and the kit cells in it. A kit cell's trailing
-    layout comment ($) is dropped, since ngspice would read the parameter as part of it."""
+    # a kit cell's trailing layout comment ($) would swallow the parameter
     lines = [line.partition("$")[0].rstrip() + " delvtrand={agauss(0,delvt_sigma,1)}"
              if line[:1] in "MmNn" and re.search(r"\s[np]mos_", line) else line for line in text.splitlines()]
     kit = re.findall(r"(?im)^\.subckt\s+(\S+_asap7_\S+)", text)
@@ -74,8 +72,7 @@ def line_run(env, seed, sigma, coarse, fine):
 
 
 def lock_code(env):
-    """Without mismatch, the coarse code that the controller's search takes (the highest whose master at
-    fine 0 is within T/2), then the fine code whose master is closest to T/2."""
+    # the controller's coarse search, then the fine code with the master closest to T/2
     master, target = {}, PERIOD / 2 / PS
 
     def delay(coarse, fine):
@@ -105,9 +102,7 @@ def clock(rises):
 
 
 def sweep(env, folder, seed, steps_ps):
-    """FB's lateness at the pins, EARLY (1 for FB early) and the cycle's parity for every judged cycle.
-
-    The first cycles let the detector start up, and a last one reads the decision before it."""
+    # start-up cycles first, and a last one to read the decision before it
     lateness = np.concatenate([steps_ps[:1].repeat(STARTUP), np.repeat(steps_ps, DWELL), steps_ps[-1:]])
     rises = FIRST_EDGE + PERIOD * np.arange(lateness.size)
     log = simulate(env, folder, "mismatch_detector.sp", seed, SIGMA_VOLTS, [
@@ -124,8 +119,7 @@ def sweep(env, folder, seed, steps_ps):
 
 
 def flip(lateness, early):
-    """The lateness with as many cycles below it as EARLY called FB early. For a clean step it lies midway
-    between the latest 1 and the earliest 0, and where the decisions toggle near the flip it is their balance."""
+    # the lateness with as many cycles below it as EARLY called FB early
     order = np.argsort(lateness, kind="stable")
     if early[order[0]] != 1 or early[order[-1]] != 0:
         raise MismatchError(f"EARLY is not 1 at {lateness.min():.1f} ps and 0 at {lateness.max():.1f} ps of lateness")
@@ -134,11 +128,10 @@ def flip(lateness, early):
 
 
 def detector_offset(env, seed):
-    """FB's lateness at REF where the detector balances, for even and odd cycles apart, because the
-    integrator's two halves take turns and each has its own offset."""
     pins, early, _, drawn = sweep(env, env["folder"] / f"detector_{seed}", seed, COARSE_PS)
     flip(pins, early)
-    # the drivers' own skew moves the pins off the stimulus
+
+    # fine steps across the flip, less the drivers' own skew
     skew = np.mean(pins - np.repeat(COARSE_PS, DWELL - 1))
     spacing = COARSE_PS[1] - COARSE_PS[0]
     low, high = pins[early == 0].min() - spacing, pins[early == 1].max() + spacing
@@ -146,6 +139,8 @@ def detector_offset(env, seed):
     pins, early, parity, again = sweep(env, env["folder"] / f"detector_{seed}_fine", seed, steps)
     if again != drawn:
         raise MismatchError(f"seed {seed} drew {again} mV in its second run, {drawn} mV in its first")
+
+    # the integrator halves take turns, each with its own offset
     return dict(offsets_ps=[flip(pins[parity == half], early[parity == half]) for half in (0, 1)],
                 detector_drawn_mv=drawn)
 
@@ -153,7 +148,6 @@ def detector_offset(env, seed):
 # Statistics
 
 def statistics(rows):
-    """Mean and sigma (n - 1) of each term and of e = S - (A + B)/2 + (skew + offset)/2, and 3 sigma of e."""
     if len(rows) < 2:
         raise MismatchError("a sigma needs two seeds or more")
     terms = {name: np.array([row[key] for row in rows]) for name, key in zip(("a", "b", "s", "skew", "offset"), TERMS)}
@@ -166,8 +160,7 @@ def statistics(rows):
 
 
 def worst_half(rows):
-    """Statistics with the offset of each integrator half, the worse first. The controller reads every
-    eighth decision, so the loop balances one half, and which one depends on the divider's start."""
+    # the loop balances one half, chosen by the divider's start
     halves = [statistics([dict(row, offset_ps=row["offsets_ps"][half]) for row in rows]) for half in (0, 1)]
     return sorted(halves, key=lambda half: -half[1]["quarter_error_3sigma_ps"])
 

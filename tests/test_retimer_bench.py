@@ -41,10 +41,11 @@ class Case:
         self.code_at = 310 * PS
         self.toggles = [1710 * PS, 2910 * PS]
         mid, _ = mid_edges()
-        fb, _ = mid_edges(50 * PS)
-        # third MID and FB edge after each toggle
-        self.launch_a = [next(edge for edge in mid if edge > toggle) + 400 * PS for toggle in self.toggles]
-        self.launch_b = [next(edge for edge in fb if edge > toggle) + 400 * PS for toggle in self.toggles]
+        _, fb_falls = mid_edges(50 * PS)
+        # both latches open on the FB fall that follows the second MID rise after each toggle
+        second = [[edge for edge in mid if edge > toggle][1] for toggle in self.toggles]
+        self.launch_a = [next(edge for edge in fb_falls if edge > rise) for rise in second]
+        self.launch_b = list(self.launch_a)
         self.bits = {}
         for index in range(10):
             self.bits[f"qa{index}"] = [self.code_at + 40 * PS, self.launch_a[0] + 25 * PS, self.launch_a[1] + 25 * PS]
@@ -84,7 +85,7 @@ def test_known_answers(tmp_path):
     figures, log = measure(case, tmp_path)
     assert figures["qa_settle_ps"] == pytest.approx(35, abs=0.5), log
     assert figures["qb_settle_ps"] == pytest.approx(30, abs=0.5)
-    assert figures["load_cycles"] == 3
+    assert figures["load_cycles"] == 2
     assert figures["glitch_count"] == 0
     assert figures["transparent_ok"] == 1
 
@@ -104,11 +105,11 @@ def test_early_load_shows_in_cycles_and_settle(tmp_path):
     for index in range(10):
         case.bits[f"qa{index}"][1] -= 200 * PS
     figures, _ = measure(case, tmp_path)
-    assert figures["load_cycles"] == 3  # the larger of the two loads
+    assert figures["load_cycles"] == 2  # the larger of the two loads
     for index in range(10):
         case.bits[f"qa{index}"][2] -= 200 * PS
     figures, _ = measure(case, tmp_path)
-    assert figures["load_cycles"] == 2
+    assert figures["load_cycles"] == 1
     assert figures["qa_settle_ps"] == pytest.approx(25, abs=0.5)
 
 

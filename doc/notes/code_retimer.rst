@@ -2,11 +2,11 @@ Code retimer
 ============
 
 The code retimer (``circuits/code_retimer.sp``) takes the code from the
-controller and hands it to the three half-lines so that every change lands
-in the quiet window of its own line. Lines A and S read QA, which changes just
-after a MID rising edge. Line B reads QB, which copies QA just after the
-following FB rising edge. At lock both windows last a quarter period after the
-line's output edge, which is 50 ps at 5.0 GHz.
+controller and hands it to the three half-lines. Lines A and S read QA and
+line B reads QB. Each half-line holds its code in its own latches, which open
+only while the line's output is high (see the note on the quiet window), so the
+retimer's job is to move QA while MID is low and QB while FB is low, and to
+have them settled before the next rising edge opens the line latches.
 
 Operation
 ---------
@@ -14,14 +14,19 @@ Operation
 In tracking the controller holds D[9:0] steady and toggles UPDATE once per new
 code. UPDATE passes two TSPC flops clocked by MID (``sync1``, ``sync2``), and a
 third flop keeps the previous value (``held``). So ``load = sync2 xor held`` is
-high for exactly one MID cycle. A clock-gate latch, open while MID is low, turns
-``load`` into ``armed_n``, and the A enable ``en_a`` is then high for the MID-high
-phase of the next cycle. The ten A latches are open while ``en_a`` is high and
-the ten B latches while FB is high. The B latches are open every FB cycle but
-only see a change when QA has moved.
+high for exactly one MID cycle. While MID is low in that cycle, ``armed`` is
+high, and the A latches open when FB falls. At lock FB falls a quarter period
+after MID, so lines A and S have closed their latches a quarter period before
+QA moves, and QA has another quarter period to settle before MID rises. The
+ten B latches are open whenever FB is low and copy QA, so QB moves while line
+B's latches are closed and settles within half a period.
 
-A toggle placed mid-cycle reaches QA on the third MID rising edge (sync, sync,
-load), so the bench reads ``load_cycles = 3``. A toggle that just misses the
+``load`` only moves a few stages after MID rises, while ``armed`` is already
+low, so the A enable needs no clock-gate latch.
+
+A toggle placed mid-cycle reaches QA after the second MID rising edge (sync,
+sync, then the FB fall), so the bench reads ``load_cycles = 2``. The lines take
+the code on the third MID rising edge, as before. A toggle that just misses the
 first edge takes one cycle more.
 
 When GATE is low every latch is transparent, so the code reaches all three
@@ -31,14 +36,15 @@ START with GATE low and the clocks cannot run.
 
 The code is held in static latches because MID and FB stop whenever GATE is
 low. Each latch is a clocked inverter that drives the QA or QB pin directly,
-with a one-fin keeper. The latch's own inverter (``qa_n<i>``) feeds the keeper
-and the B latch of the same bit.
+with a one-fin sram keeper. The latch's own inverter (``qa_n<i>``) feeds the
+keeper and the B latch of the same bit. The data devices are wider than the
+clocked ones, because the pins have time to spare and the clocked devices load
+the enables.
 
 MID and FB each see exactly one ``std_stage`` with B tied high, as a half-line
-input does. The enable is one OAI gate on ``midb``, so the load pulse starts one
-gate after the input stage.
+input does.
 
-The block has 261 transistors, 8 of them in the two input stages.
+The block has 265 transistors, 8 of them in the two input stages.
 
 Nodes worth probing
 -------------------
@@ -49,7 +55,7 @@ node                          what it shows
 ``xdut.midb``, ``xdut.fbb``   clock input stages (inverted)
 ``xdut.sync2``, ``xdut.held`` synchroniser, equal after a fresh toggle
 ``xdut.load``                 high for one MID cycle per toggle
-``xdut.armed_n``              clock-gate latch, low while a load is armed
+``xdut.armed``                high while MID is low in a load cycle
 ``xdut.en_a``, ``xdut.en_b``  latch enables, high while transparent
 ``xdut.qa_n<i>``              inverted A latch output, input of B latch
 ============================= ===========================================
@@ -58,28 +64,25 @@ Results
 -------
 
 All figures come from the schematic (transistors) with ``signoff sim
-signoff/strobe.toml retimer`` at 5.0 GHz. The settle times run from the 50%
-point of the launching clock edge to the last of the ten bits at 50%, taking the
-worse of two loads that flip all ten bits in each direction.
+signoff/strobe.toml retimer`` at 5.0 GHz. The pins carry line B whole and the
+code latches of lines A and S. The settle times run from the 50% point of the
+FB falling edge that opened the latches to the last of the ten bits at 50%,
+taking the worse of two loads that flip all ten bits in each direction.
 
-======================== ======= ======= =======
-figure                   ss      tt      ff
-======================== ======= ======= =======
-``qa_settle_ps``         38.97   28.25   21.22
-``qb_settle_ps``         35.78   24.59   18.18
-``load_cycles``          3       3       3
-``transparent_ok``       1       1       1
-``glitch_count``         0       0       0
-======================== ======= ======= =======
+======================== ======= ======= ======= ==============
+figure                   ss      tt      ff      ss, 2x wire
+======================== ======= ======= ======= ==============
+``qa_settle_ps``         40.00   29.70   23.00   46.46
+``qb_settle_ps``         70.26   52.64   41.31   81.99
+``load_cycles``          2       2       2       2
+``transparent_ok``       1       1       1       1
+``glitch_count``         0       0       0       0
+======================== ======= ======= ======= ==============
 
-The same bench was run at the crossings of the ranges. At ss and -40 C it gives
-33.8 ps and 29.9 ps, and at ff, 125 C and 0.665 V it gives 27.4 ps and 23.7 ps.
-With every wire load doubled (``--at cwire=3e-16``) it gives 46.5 ps and 45.7 ps
-at ss and 32.7 ps and 28.9 ps at tt.
-
-Note that the settle time is only part of the window. The half-line's own
-decode must fit in the 11 ps left at ss, and in only 3.5 ps with doubled wire.
-The line bench shows whether it does.
+QA must settle within a quarter period and QB within half a period, which is
+50 ps and 100 ps at 5.0 GHz. Note that the earlier bench loaded each pin with
+two standard input stages, about a quarter of the real load, so its figures
+were optimistic.
 
 Failure notes
 -------------
@@ -95,8 +98,7 @@ with GATE low, as at power-up.
 inner node and then through an inverter to QA, with two-fin devices throughout.
 Each QA pin carries two half-line code inputs, so the output inverter alone took
 12 ps at tt and the whole path 50 ps. We moved the storage node to the pin and
-drive it from a clocked inverter sized for that load. We also widened the enable
-drivers, because ``en_a_n`` switches 50 fins of pull-up. This gave 39 ps at ss.
+drive it from a clocked inverter sized for that load.
 
 **Synchroniser glitch with doubled wire.** At ss with doubled wire every flop
 output dipped for about 20 ps after each MID edge, and ``load`` pulsed with it.
@@ -105,6 +107,13 @@ output low before the precharged node had discharged. The pulses fell while the
 clock-gate latch was closed and did no harm, but with only about 30 ps to spare.
 We made the second stage pull-down two fins wide and the output pull-down one
 fin. The outputs are now clean at ss, tt and ff, and at ss with doubled wire.
+
+**Quiet window missed.** The retimer used to load QA on the MID rising edge, and
+the half-line decoded the pins after that, which took 79 ps at ss against a
+50 ps window. The note on the quiet window describes the fix. The retimer part
+of it is the move of both loads into the low half of the lines' clocks, with
+the A latches waiting for FB. A first version opened them as soon as MID fell,
+and at ff QA moved only 1 to 5 ps after lines A and S had closed their latches.
 
 A flop left at a random value by power-up, or by a long stop of MID, can make
 one extra load within three MID cycles of the clocks starting. It reloads the

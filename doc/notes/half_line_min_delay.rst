@@ -28,3 +28,7 @@ Attempts
 A stronger element-0 return gate gave nothing, because its own input load
 grows as fast. The standard input stage was left at regular threshold since
 every block shares it. The spec row is met and the budget is not.
+
+The code latches take their window from back0, and that tap adds about 1 ps.
+The line bench now gives 41.2 ps at ss and 51.0 ps at ss with doubled wire
+(schematic, see the note on the quiet window).

@@ -3,18 +3,19 @@
 islet-strobe is the read-strobe DLL of a wide stacked-memory PHY on ASAP7 at 0.7 V. It takes the forwarded
 clock CLK/CLKB at 2.5 to 5.0 GHz and delivers STROBE, a copy of CLK delayed by a quarter period, centred on
 the read data at every corner. A master line of two identical half-lines is locked to half a period against
-CLKB by a precharge phase-frequency detector whose UP and DN pulses are integrated on two matched sense nodes
-and compared by a sense-amplifier flip-flop. A slave half-line carries the master's code and gives the quarter
+CLKB by a precharge phase-frequency detector. Its UP and DN pulses are integrated on alternate reference
+cycles by two matched halves, each with its own pair of sense nodes and its own sense-amplifier flip-flop, so
+that integrating, deciding and resetting each take a whole period. A slave half-line carries the master's code and gives the quarter
 period. The controller is synthesisable SystemVerilog clocked at CLK/8.
 
 ```
-CLK  -[50R]-> receiver -CLKI-+-> half_line A -MID-> half_line B -FB--> pfd -UP/DN-> pulse_integrator -> saff
-                             |                 |                  |      ^                               |
-                             |                 +-> vote_samplers <+      |                          EARLY_RAW
-                             |                     (HARM, LATE, EARLY on CLKI)                           |
-                             +-> half_line S -SQ-> out_buffer -> STROBE -> strobe wire and 8 flops        |
-CLKB -[50R]-> receiver -CLKBI-----------------------------------------------+-> tspc_div8 -> DIVCLK        |
-                                                                                  |                      |
+CLK  -[50R]-> receiver -CLKI-+-> half_line A -MID-> half_line B -FB--> phase_detector ------------------+
+                             |                 |                  |     (pfd, two integrator halves,     |
+                             |                 +-> vote_samplers <+      two saff, REF/2 toggle)    EARLY_RAW
+                             |                     (HARM, LATE, EARLY on CLKI)      ^                    |
+                             +-> half_line S -SQ-> out_buffer -> STROBE -> strobe wire and 8 flops       |
+CLKB -[50R]-> receiver -CLKBI-----------------------------------------------+-> tspc_div8 -> DIVCLK       |
+                                                                                  |                     |
                  code_retimer <- CODE, UPDATE, GATE <- controller (rtl/strobe_ctrl.sv) <- EARLY, HARM, LATE
 ```
 
