@@ -155,8 +155,11 @@ the specification and the plan. The numbering follows the plan's own review tabl
      - The last tap-select node settles 79.1 ps after the MID edge at ss against a 50 ps quiet window, so a
        tracking update at 5.0 GHz can put a runt on MID, FB or SQ.
      - high
-     - Not made yet. A driver on each code pin is planned.
-     - Row line_quiet_window, missed and listed in ``signoff/pending``.
+     - Each half-line latches its ten code pins, transparent only while back0 is low (OUT high) or GATE is
+       low, with the predecode behind the latches. The taps settle 40.5 ps after MID at ss and 45.2 ps
+       with doubled wire, and no extra MID edge follows a load (design note on the half-line code latches).
+     - Rows ``line_quiet_window`` and ``line_extra_edges`` (line bench, every corner for the edge count);
+       the line bench at ss with doubled wire in ``make wire2``.
    * - R12
      - The dead-zone figure is the detector sweep's smallest error (0.25 ps), so it can't tell 0.01 ps
        from 0.24 ps.

@@ -31,8 +31,9 @@ HOLD = 2 * VOTE + 0.3e-9
 # GATE rises at 320 ps, and the lines have filled two periods later
 FILLED = 0.32e-9 + 2 * PERIOD
 HELD_CYCLES = 10
-# the detector and samplers give a valid vote about three cycles after the lines fill
-VOTES_FROM = FILLED + 4 * PERIOD
+# Each integrator half decides a cycle after it integrates, so the first steady vote of both halves
+# comes about four cycles after the lines fill. The read at four cycles still showed the start at ss.
+VOTES_FROM = FILLED + 5 * PERIOD
 MODEL_FIGURES = ["settle_ns", "pair_low", "pair_high", "step_updates", "votes_to_lock", "locked"]
 CORE = ["v(x_core.clki)", "v(x_core.mid)", "v(x_core.fb)", "v(x_core.sq)", "v(divclk)"]
 LOOP_SIGNALS = CORE + ["v(lock)", "v(update)", "v(gate)", "i(vdd)", *[f"v(code{bit})" for bit in range(10)]]
@@ -167,7 +168,8 @@ def bracket(pair, measure, moves=MOVES):
 
 def lock_point(model_locked, pair, moves, runs):
     low, high = runs[pair[0]], runs[pair[1]]
-    bracketed = (low["call"], high["call"]) == (1, -1)
+    # a split call at one end still brackets, because the vote reads one half only
+    bracketed = low["call"] in (1, 0) and high["call"] in (0, -1) and (low["call"], high["call"]) != (0, 0)
     counted = low["divclk_cycles"] == high["divclk_cycles"] == DIVIDE
     return {
         "locked": int(model_locked == 1 and bracketed and counted),
@@ -259,6 +261,14 @@ def loop(waves, vdd, step_at, lsb):
     }
 
 
+def held_call(up):
+    # Consecutive reads come from the detector's two integrator halves. 1 or -1 when both halves call
+    # that way, 0 when each half is steady but they differ (the code lies between the halves' lock
+    # points), 2 when a half changes its call during the run.
+    calls = {1 if np.all(half) else -1 if not np.any(half) else 2 for half in (up[0::2], up[1::2])}
+    return 2 if 2 in calls else calls.pop() if len(calls) == 1 else 0
+
+
 def held(waves, vdd, start, lsb):
     time = waves["time"]
     clki, mid, fb, sq, _, clkbi = rises(waves, vdd, *HELD_SIGNALS[:6])
@@ -284,7 +294,7 @@ def held(waves, vdd, start, lsb):
     if np.count_nonzero(moments >= start) < 4 or np.count_nonzero(master_moments >= start) < 4:
         raise FitError("fewer than four slave or master edges in the held run")
     return {
-        "call": 1 if np.all(up) else -1 if not np.any(up) else 0,
+        "call": held_call(up),
         "divclk_cycles": 2 * counts[0] if len(set(counts)) == 1 else -1,
         "slave_ps": np.mean(slave[moments >= start]) * 1e12,
         "master_ps": np.mean(master[master_moments >= start]) * 1e12,

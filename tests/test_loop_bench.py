@@ -135,3 +135,16 @@ def test_table_code_and_pair_agreement():
     assert loop_bench.agree(params, (300, 301), (301, 302), lsb)
     assert not loop_bench.agree(params, (300, 301), (302, 303), lsb)
     assert not loop_bench.agree(params, (302, 303), (300, 301), lsb)
+
+
+def test_a_split_call_brackets_at_one_end_only():
+    def locked(low, high):
+        return loop_bench.lock_point(1, (300, 301), 0, {300: held(low), 301: held(high)})["locked"]
+
+    assert locked(0, -1) == 1
+    assert locked(1, 0) == 1
+    assert locked(0, 0) == 0
+    assert locked(-1, 0) == 0
+    assert locked(0, 1) == 0
+    assert locked(1, 2) == 0
+    assert locked(2, -1) == 0

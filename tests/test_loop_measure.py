@@ -146,6 +146,12 @@ def test_held_run_gives_its_call_count_and_delays():
 def test_mixed_votes_make_no_call():
     waves = synthetic_held(early=1)
     waves["v(early)"] = np.where(waves["time"] > 2e-9, 0.0, VDD)
+    assert held(waves)["call"] == 2
+
+
+def test_halves_that_differ_make_a_split_call():
+    waves = synthetic_held(early=1)
+    waves["v(early)"] = np.where(np.floor((waves["time"] - 0.1e-12) / PERIOD) % 2 == 0, VDD, 0.0)
     assert held(waves)["call"] == 0
 
 
