@@ -180,7 +180,9 @@ the specification and the plan. The numbering follows the plan's own review tabl
      - high
      - The transistor run holds the model's final pair with no controller and checks that EARLY calls for
        more delay at the lower code and less at the upper, stepping the pair until it does, and that
-       DIVCLK counts eight CLKB cycles. The static quarter error at ss and ff comes from that run.
+       DIVCLK counts eight CLKB cycles. The static quarter error at ss and ff comes from that run. With the
+       two-half detector the calls are read per half, and a code where the halves differ counts as
+       bracketing at one end of the pair (design note on held-code calls).
      - Loop bench at ss and ff.
    * - R15
      - With freeze set in LOCKED every vote has one sign, so after 65 votes LOCK fell and the lines were

@@ -86,55 +86,24 @@ against the specification's 6 ps.
 Figures
 -------
 
-=================================  ===============================================================
-figure                             definition
-=================================  ===============================================================
-``quarter_error_3sigma_ps``        3 sigma of e about its mean, worse half (limit 6 ps)
-``quarter_error_mean_ps``          mean of e, the same half
-``a_``, ``b_``, ``s_``,            mean and sigma of each term, sigma with n - 1
-``skew_``, ``offset_``
-``mean_ps`` and ``sigma_ps``
-``offset_split_sigma_ps``          sigma of the difference between the two halves' offsets
-``quarter_error_halves_``          3 sigma of e with the two halves' offsets averaged
-``averaged_3sigma_ps``
-``lock_coarse``, ``lock_fine``     lock code, and the master delay there without mismatch
-``master_nominal_ps``
-``seeds``, ``sigma_mv``            seeds run and the sigma drawn
-``cpu_s``                          CPU seconds of the bench's ngspice runs
-=================================  ===============================================================
-
-The per-seed table is ``mismatch_seeds.csv`` in the run folder. CI runs eight seeds, and
-``make mismatch`` runs forty (``MISMATCH_SEEDS=40``) into ``build/mismatch``. A seed whose
-run fails, or whose EARLY does not change sign inside its range, fails the bench with its
-reason.
-
-Results
--------
-
-Schematic (transistors), eight seeds, ``signoff sim`` of the mismatch bench at tt, with the
-detector as it stood in the working tree at the time (the ``pfd_block`` PFD and the
-alternating integrator). The lock code is coarse 8, fine 28, where the master takes 200.06 ps
-without mismatch. The run took 586 s of CPU.
-
+=================================  ==========  ==========  ======
+term (40 seeds)    mean (ps)   sigma (ps)  budget
 =================  ==========  ==========  ======
-term               mean (ps)   sigma (ps)  budget
-=================  ==========  ==========  ======
-A                  100.94      1.32        1.2
-B                  100.78      1.94        1.2
-S                  100.32      1.21        1.2
-receiver skew      0.52        0.71
-detector offset    0.34        2.10
-e                  -0.10       2.19        1.78
+A                  100.42      2.02        1.2
+B                  100.53      1.36        1.2
+S                  100.99      1.64        1.2
+receiver skew      0.23        0.91
+detector offset    0.98        2.27
+e                  1.12        2.77        1.78
 =================  ==========  ==========  ======
 
-The row is missed: 3 sigma of e is 6.58 ps against 6 ps, and 6.21 ps with the two halves'
-offsets averaged (6.06 ps with the other half). Over these seeds S - (A + B)/2 has a sigma
-of 1.93 ps against 1.47 ps, and the receiver skew plus the worse half's offset 2.44 ps against
-2.0 ps. The two halves' offsets differ by 1.63 ps (sigma). Eight seeds give a sigma only to about ±25 %,
-and B spreads more than A here although the two lines are identical, so ``make mismatch``
-should be run before the design is changed for this row. An earlier state of the detector
-(before the ``pfd_block`` PFD) gave 8.02 ps in the same bench, with a detector offset sigma
-of 2.95 ps, so the figure follows the detector closely.
+The eight seeds (544 CPU s) meet the row at 5.49 ps, but the forty seeds (2,709 CPU s) miss it at
+8.30 ps, and 8.01 ps with the two halves' offsets averaged. The eight-seed figure is a lucky draw,
+and the forty-seed miss is listed in ``signoff/pending``. Every term is over its budget: the
+half-lines spread 1.4 to 2.0 ps against 1.2 ps, and the detector's worse half 2.27 ps. The two
+halves' offsets differ by 2.07 ps (sigma), and the vote reads one half only. No design change for
+this row has been tried yet. The half-lines would need their devices split into repeated single-fin
+instances, because with 20 mV per device whatever its size only repeated instances average.
 
 Problems met and their fixes
 ----------------------------
