@@ -76,53 +76,85 @@ than two coarse steps from half a period.
 
 ## Results
 
-Figures come from the whole `.ci/run` on a clean clone of revision 7c778f2 (2026-12-22), except where a row
+Figures come from the whole `.ci/run` on a clean clone of revision 33511a6 (2026-12-22), except where a row
 names another run. "Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the
 ASAP7 models, wire loads and ideal passives through the corner's spread; nothing is laid out. "Model" means
 the real-number model in `model/`, fitted at that corner by transistor runs at that corner. Corners are tt
-(0.70 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C). The sign-off verdict was SIGNOFF OPEN, with every
-failed item on `signoff/pending`.
+(0.70 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C). The sign-off verdict was SIGNOFF OPEN, with every failed item on `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| half-line delay, lowest code | at most 45 ps | 28.9 | 40.1 | 21.6 | line bench, schematic |
-| half-line delay, highest code | at least 110 ps | 166.7 | 228.7 | 127.3 | line bench, schematic |
-| coarse step (largest) | under 18.75 ps at ss | | 12.34 | | line bench, schematic |
-| detector dead zone | at most 1 ps at ss | | 0.25 | | detector bench, schematic, smallest swept error |
+| half-line delay, lowest code | at most 45 ps | 29.8 | 41.2 | 22.3 | line bench, schematic |
+| half-line delay, highest code | at least 110 ps | 167.7 | 230.1 | 128.1 | line bench, schematic |
+| coarse step (largest) | under 18.75 ps at ss | | 12.4 | | line bench, schematic |
+| fine full scale over a coarse step | 1.3 to 1.5 | 1.43 | 1.49 | 1.32 | line bench, schematic |
+| MID edge to the taps settled, 5.0 GHz | at most 50 ps at ss | | 40.5 | | line bench, schematic |
+| extra MID edges after a code load | 0 | 0 | 0 | 0 | line bench, schematic |
+| detector dead zone | at most 1 ps at ss | | 0.05 | | detector bench, schematic, smallest swept error |
 | detector sign reach at 5.0 GHz | at least 55 ps | 70 | 70 | 70 | detector bench, schematic |
-| PFD precharge time | at most 45 ps at ss | | 36.6 | | detector bench, schematic |
-| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.48 | | ripple bench, schematic |
-| lock from reset at 2.5 GHz, worst of 32 starts | at most 1.5 us | 0.186 | 0.186 | 0.186 | model bench, model |
+| PFD precharge time | at most 45 ps at ss | | 32.5 | | detector bench, schematic |
+| SAFF clock after the later pulse end | at least 15 ps | 46.6 | 45.5 | 47.2 | detector bench, schematic |
+| quarter error added by mismatch, 3 sigma, 8 seeds | at most 6 ps at tt | 5.49 | | | mismatch bench, schematic |
+| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.53 | | ripple bench, schematic |
+| lock from reset at 2.5 GHz, worst of 32 starts | at most 1.5 us | 0.185 | 0.186 | 0.186 | model bench, model |
 | rates locked on the fundamental within 4 ps | 6 of 6 | 6 | 6 | 6 | model bench, model |
-| closed loop locks after a 4 ps CLKB step | locked | yes | yes | yes | loop bench: tt whole loop on schematic; ss and ff model settling run and schematic lock-point runs |
-| static quarter-phase error at 4.0 GHz | within 4 ps | -0.04 | -0.49 | +0.23 | loop bench, schematic (tt whole loop; ss and ff slave at the bracketing pair) |
-| analog power at 4.0 GHz | at most 2 mW at tt | 0.34 | | | loop bench, schematic |
-| model against transistors, settling after the 4 ps step | within 20% | +6.7 | | | loop bench, model and schematic |
+| closed loop locks after a 4 ps CLKB step | 1 | 1 | 1 | 1 | loop bench: tt whole loop on schematic; ss and ff model settling run and schematic lock-point runs |
+| static quarter-phase error at 4.0 GHz | within 4 ps | -0.284 | -0.482 | 0.186 | loop bench, schematic (tt whole loop; ss and ff slave at the bracketing pair) |
+| analog power at 4.0 GHz | at most 2 mW at tt | 0.369 | | | loop bench, schematic |
+| model against transistors, settling after the 4 ps step | within 20% | 17.7 | | | loop bench, model and schematic |
 | cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench, schematic |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench, RTL around the model (no corner) |
 
-At tt the model and the transistors both settle on codes 228 and 229 (15.98 ns against 14.97 ns from the
-step). At ss and ff the model's final pair was bracketed by the transistors with no move (opposite EARLY
-calls at the two codes, DIVCLK counting eight CLKB cycles). The lock transient in `doc/lock_transient.png`
-was drawn by `make lock` on a clean clone of the same revision, and the tuning curves in
-`doc/tuning_curve.png` by `make tuning` from an earlier line bench run.
+The line's time-step check (`line_time_step`) and the controller's flow rows are missed or not built, and are
+listed in `signoff/pending`. Two [[fault]] entries ran and were caught: the vote rule without LATE (logic
+bench) and a divider stage clocked from the wrong toggle (clocking bench). The lock transient in
+`doc/lock_transient.png` and the tuning curves in `doc/tuning_curve.png` were drawn from earlier revisions
+(the lock plot by `make lock` at 7c778f2) and have not been redrawn for the half-line code latches and the
+new detector.
 
-Mismatch, random jitter, the controller's flow and doubled wire are not measured on this revision. They
-are listed in `signoff/pending`.
+In the ss and ff fallback the held-code runs read EARLY per integrator half, because consecutive decisions
+come from the detector's two halves and the controller's vote reads one of them. A code whose two halves
+call differently lies between the halves' lock points, and it counts as bracketing at one end of the pair.
 
 ### Longer runs
 
-`make loop-corners` runs the whole transistor loop at ss and ff. Its run on 2026-12-22 at revision 39fc1a3
-(schematic and model):
+Doubled wire (cwire = 0.3 fF on every local net), `make wire2` and `make loop-wire2` on 2026-12-22 with the
+circuits of revision 19816a0, schematic (the detector and clocking benches ran before that commit on the
+same detector and clocking circuits). Binding rows only, worst corner where a row holds at every corner:
 
-| corner | locked | quarter error | power | settling, model against transistors | agreement |
-|---|---|---|---|---|---|
-| ss | yes | -0.49 ps | 0.30 mW | 14.0 ns against 11.0 ns, pair 95/96 in both | +27.4%, missed |
-| ff | yes | +0.24 ps | 0.40 mW | 26.0 ns against 20.9 ns, pair 398/399 in both | +23.9%, missed |
+| row | limit | doubled wire | met |
+|---|---|---|---|
+| half-line delay, lowest code | at most 45 ps | 51.0 ps at ss (35.8 tt, 26.0 ff) | no |
+| half-line delay, highest code | at least 110 ps | 144.5 ps at ff | yes |
+| coarse step at ss | at most 18.75 ps | 14.90 ps | yes |
+| fine full scale | 1.3 to 1.5 | 1.04 ss, 1.07 tt, 1.07 ff | no |
+| MID edge to the taps settled at ss | at most 50 ps | 45.2 ps | yes |
+| extra MID edges after a load | 0 | 0 at every corner | yes |
+| retimer QA settle, glitches, gated load | 50 ps, 0, 1 | 46.5 ps at ss, 0, 1 | yes |
+| LATE, HARM and divider checks | 1 | 1 at every corner | yes |
+| detector dead zone, sign reach, precharge | 1, 55, 45 ps | 0.05, 70, 41.07 ps at ss | yes |
+| SAFF clock margin | at least 15 ps | 43.9 ps at ss | yes |
+| ripple jitter at ss | at most 3 ps | 3.03 ps | no |
+| closed loop, tt (whole loop) | locked, within 4 ps, 2 mW, 20% | locked, -0.35 ps, 0.41 mW, -4.7% | yes |
+| closed loop, ff (whole loop) | locked, within 4 ps | locked, -0.23 ps, 0.49 mW, agreement -6.2% | yes |
+| closed loop, ss (whole loop) | locked | no figure: the model bench's line table stopped with "timestep too small" | no |
 
-The model settles one or two votes later than the transistors at both corners. The agreement row is held
-at tt in CI, and these misses are listed in `signoff/pending`. `make wire2` (doubled wire on every block
-bench) has not been run whole on this revision.
+Mismatch, `make mismatch` (forty seeds, 20 mV a device, tt, 2.5 GHz, schematic) on 2026-12-22 with the
+circuits of revision 19816a0: 3 sigma of the quarter error 8.30 ps against the specification's 6 ps, missed.
+Sigma of A 2.02 ps, B 1.36 ps, S 1.64 ps (the plan allows 1.2 ps each), receiver skew 0.91 ps, detector
+offset 2.27 ps (worse half), and 8.01 ps with the two halves' offsets averaged. The eight seeds of CI read
+5.49 ps, so the CI row passes on a lucky draw; the forty-seed miss is listed in `signoff/pending`.
+
+Crossings of the specification's ranges, `make crossings` on 2026-12-22 with the circuits of 19816a0
+(schematic): slow process at -40 C, fast process at 125 C and 0.665 V, and the passives at 0.85 with slow and
+1.15 with fast transistors. Every row of the line, retimer, clocking and detector benches is met there except
+the fine full scale (1.64, 1.24, 1.23 and 1.52) and the time-step check. The ripple deck finds no operating
+point at ss and -40 C nor at ff with passives at 1.15, and reads 2.29 ps and 1.50 ps at the other two. These
+are listed in `signoff/pending`.
+
+`make loop-corners` ran the whole transistor loop at ss and ff at revision 39fc1a3, before the new detector
+and the code latches. Both locked (-0.49 ps and +0.24 ps), and the model's agreement missed there (+27.4% and
++23.9%). It has not been run on this revision.
 
 ## Set-up
 
