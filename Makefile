@@ -7,7 +7,7 @@ MODEL_PARAMS_RUN := build/model-params
 RTL := rtl/strobe_ctrl.sv rtl/strobe_ctrl_cosim.sv
 CONTROLLER := build/rtl/strobe_ctrl_cosim.vvp
 
-.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners loop-wire2 crossings
+.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners loop-wire2 crossings flow
 
 all: $(CONTROLLER)
 
@@ -44,6 +44,10 @@ loop-corners: all
 	LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss --out build/loop-corners/ss & slow=$$!; \
 	LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out build/loop-corners/ff & fast=$$!; \
 	status=0; wait $$slow || status=1; wait $$fast || status=1; exit $$status
+
+# The controller through the stock ORFS flow, as the flow bench runs it
+flow:
+	SIGNOFF_DIR=build/flow sh flow/flow.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests
