@@ -7,7 +7,7 @@ MODEL_PARAMS_RUN := build/model-params
 RTL := rtl/strobe_ctrl.sv rtl/strobe_ctrl_cosim.sv
 CONTROLLER := build/rtl/strobe_ctrl_cosim.vvp
 
-.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners loop-wire2 crossings flow
+.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners loop-wire2 crossings flow area detector-plot
 
 all: $(CONTROLLER)
 
@@ -44,6 +44,18 @@ loop-corners: all
 	LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss --out build/loop-corners/ss & slow=$$!; \
 	LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out build/loop-corners/ff & fast=$$!; \
 	status=0; wait $$slow || status=1; wait $$fast || status=1; exit $$status
+
+# The core's area estimate at ss, where a fin of MOS capacitor gives the least
+area:
+	rm -rf build/area
+	$(SIGNOFF) sim $(CONFIG) area --corner ss --out build/area
+	cat build/area/spec/area/ss/command.log
+
+detector-plot:
+	for corner in tt ss ff; do rm -rf build/detector-plot/$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) detector --corner $$corner --out build/detector-plot/$$corner -j 1 || exit 1; done
+	$(PYTHON) scripts/plot_detector.py doc/detector_characteristic.png \
+	  build/detector-plot/tt/spec/detector/tt build/detector-plot/ss/spec/detector/ss build/detector-plot/ff/spec/detector/ff
 
 # The controller through the stock ORFS flow, as the flow bench runs it
 flow:

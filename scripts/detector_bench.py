@@ -167,8 +167,9 @@ def transistor_count(netlist_text, cells):
     for words in (line.lower().split() for line in netlist_text.splitlines()):
         if not words or words[0].startswith("*"):
             continue
+        # A cell can reach the text twice (signoff's netlist and its own file), so the last body stands
         if words[0] == ".subckt":
-            current = bodies.setdefault(words[1], [])
+            current = bodies[words[1]] = []
         elif words[0].startswith(".ends"):
             current = None
         elif current is not None:

@@ -225,6 +225,7 @@ NMP_up UP ref_b VDD VDD pmos_rvt l=20n nfin=1
 """
     assert bench.transistor_count(netlist, ["pfd"]) == 5
     assert bench.transistor_count(netlist, ["pfd", "std_stage"]) == 7
+    assert bench.transistor_count(netlist + netlist, ["pfd"]) == 5
     with pytest.raises(bench.BenchError):
         bench.transistor_count(netlist, ["saff"])
 

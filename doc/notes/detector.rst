@@ -162,7 +162,9 @@ SAFF clock margin          46.57  45.47  47.17  43.91
 select margin              31.70  23.11  34.95  14.07
 =========================  =====  =====  =====  ==========
 
-The detector has 187 transistors (the single-integrator detector had 118). Every binding row
+The detector has 171 transistors (pfd 30, integrator 83, SAFFs 58). The bench printed 187 until
+its count stopped adding a subcircuit's body twice when the netlist held it twice, and the 118
+quoted earlier for the single-integrator detector came from the same count. Every binding row
 is met, and so are the doubled-wire stretch rows for the detector. The dead zone reads the
 smallest error swept at every corner, so the bench shows it is below 0.05 ps without mismatch;
 the mismatch bench sets the real zone. The sign reach is the largest error swept. Run in its

@@ -1,0 +1,74 @@
+Core area estimate
+==================
+
+Nothing analog is drawn on ASAP7, so the datasheet gives the analog core's area as an estimate
+from the schematic. ``scripts/core_area.py`` flattens ``dll_core`` from the ``circuits/*.sp``
+files and places every device on the grid of the kit's 7.5-track cells (site ``asap7sc7p5t``,
+0.054 µm gate pitch, 0.270 µm rows). It runs as a command bench, so it gets the corner's
+model header from signoff.
+
+Method
+------
+
+The kit's cell netlists draw every transistor as 3-fin fingers, one finger a gate pitch, with
+the nMOS and pMOS of a column in one row (``INVx4_ASAP7_75t_R`` has four 3-fin fingers of each
+and is 0.324 µm wide). We draw the core the same way:
+
+- A device of n fins takes ceil(n/3) fingers, plus one gate pitch of diffusion break.
+- nMOS and pMOS share the columns of a row, so a block takes as many columns as its wider side.
+- A kit cell (the five ``DFFHQNx1_ASAP7_75t_R`` samplers) takes its LEF size, 1.08 × 0.27 µm.
+- An ideal capacitor becomes an nMOS capacitor with the gate on the node and source, drain and
+  body on ground. Its fins are its nominal value over the gate capacitance of a fin, rounded
+  up, and the pMOS half of its columns stays empty.
+- Wire capacitors (``Cw_*``) take no area of their own.
+- The device area is doubled for wiring, well taps, guard rings and the supply grid.
+
+The factor of 2 is an assumption, usual for hand-placed analog, and no layout backs it. The
+gate capacitance comes from ``benches/gate_cap.sp``, a 3-fin ``nmos_lvt`` and ``nmos_rvt``
+with the gate at VDD, measured by an AC run at 1 GHz. The script takes the lesser of the two.
+A MOS capacitor must reach its value at the corner where a fin gives the least, which is ss
+(0.665 V, 125 °C), so the datasheet quotes the ss run.
+
+Results
+-------
+
+Schematic, ``scripts/core_area.py`` under ``signoff sim`` at each corner. The device rows do
+not depend on the corner.
+
+=================  =======  =====  =======  =========  ==========
+block              devices  fins   fingers  kit cells  area (µm²)
+=================  =======  =====  =======  =========  ==========
+receivers          12       62     24       0          0.32
+retimers           265      746    373      0          4.72
+half-lines         1077     3600   1641     0          19.90
+output buffer      10       184    64       0          0.54
+detector           171      370    203      0          3.21
+samplers           22       42     24       5          1.79
+divider            43       53     43       0          0.67
+load dummies       12       30     12       0          0.17
+capacitors (ss)    22       634    221      0          3.54
+all blocks (ss)                                        34.88
+core, ×2 (ss)                                          69.75
+=================  =======  =====  =======  =========  ==========
+
+==================================  =======  =======  =======
+corner                              tt       ss       ff
+==================================  =======  =======  =======
+gate capacitance a fin (fF)         0.0656   0.0538   0.0832
+capacitors (µm²)                    3.00     3.54     2.43
+core, ×2 (µm²)                      68.67    69.75    67.53
+==================================  =======  =======  =======
+
+The half-lines are 57 % of the device area. Each is 359 transistors, mostly the 16 coarse
+elements and the ten code latches. The capacitors are 10 %, and two thirds of that are the
+four 6 fF sense capacitors of the pulse integrator.
+
+Caveats
+-------
+
+The fine bank's metal part would in practice be a metal finger capacitor over the devices and
+take no area of its own (1.27 µm² of the capacitor row at ss). It cannot be built as a MOS
+capacitor anyway, because its weights rely on the metal part following ``cap_scale``. Stacked
+devices share diffusion in a real layout, so the break per device overstates the columns a
+little. Pairing nMOS and pMOS over a whole block understates them where a block's two sides
+cannot be matched column by column.

@@ -169,7 +169,8 @@ make test
 `make` alone builds what the benches need (the controller for ngspice's d_cosim), and `make signoff` runs the
 whole sign-off. The project needs these tools on the machine: ngspice 45 with its XSPICE code models and the
 Icarus shim `ivlng`, Icarus Verilog, Python 3 with numpy, pytest and matplotlib (`requirements.txt`), the ASAP7
-kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command. `signoff run signoff/strobe.toml` prints a
+kit under `$PDK_ROOT/asap7`, OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts and its asap7 platform at
+`$FLOW_HOME` (the flow bench, also `make flow`), and `signoff`, the sign-off command. `signoff run signoff/strobe.toml` prints a
 verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list. CI (`.ci/run`) installs the Python packages, runs `make`, `make test` and then
 `signoff run` on every configuration in `signoff/`.
@@ -181,6 +182,7 @@ is on the pending list. CI (`.ci/run`) installs the Python packages, runs `make`
 | `circuits/` | one subcircuit a file, the analog blocks and the core `dll_core` |
 | `benches/` | ngspice decks for the block benches, and the strobe load |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `flow/` | the controller's ORFS configuration, constraints, flow script and timing report |
 | `model/` | the real-number model of each block and its runner |
 | `scripts/` | the command benches and their measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
