@@ -7,7 +7,7 @@ MODEL_PARAMS_RUN := build/model-params
 RTL := rtl/strobe_ctrl.sv rtl/strobe_ctrl_cosim.sv
 CONTROLLER := build/rtl/strobe_ctrl_cosim.vvp
 
-.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners loop-wire2 crossings flow area detector-plot
+.PHONY: all lock tuning test signoff wire2 clean model-params loop-corners loop-wire2 crossings flow area detector-plot noise-plot
 
 all: $(CONTROLLER)
 
@@ -56,6 +56,14 @@ detector-plot:
 	  $(SIGNOFF) sim $(CONFIG) detector --corner $$corner --out build/detector-plot/$$corner -j 1 || exit 1; done
 	$(PYTHON) scripts/plot_detector.py doc/detector_characteristic.png \
 	  build/detector-plot/tt/spec/detector/tt build/detector-plot/ss/spec/detector/ss build/detector-plot/ff/spec/detector/ff
+
+# The noise bench at every corner, one after another, and the jitter-by-source plot from its tables
+NOISE_RUN := build/noise-plot
+noise-plot:
+	for corner in tt ss ff; do rm -rf $(NOISE_RUN)/$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out $(NOISE_RUN)/$$corner || exit 1; done
+	$(PYTHON) scripts/noise_budget.py --plot doc/jitter_by_source.png \
+	  $(foreach corner,tt ss ff,$(NOISE_RUN)/$(corner)/spec/noise/$(corner)/jitter_by_source.csv)
 
 # The controller through the stock ORFS flow, as the flow bench runs it
 flow:

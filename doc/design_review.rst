@@ -25,8 +25,9 @@ First review
      - high
      - Each pulse discharges its own precharged sense node for its width, and the SAFF compares the two
        nodes after both pulses. Integrator and SAFF input pair are built from repeated instances.
-     - Detector bench dead-zone sweep at ss (errors of 0.25 to 2 ps, both signs).
-       Mismatch run: not yet covered.
+     - Detector bench dead-zone sweep at every corner (errors of 0.05 to 2 ps, both signs). Mismatch
+       bench (eight seeds in CI, forty in ``make mismatch``, whose 8.30 ps miss is listed in
+       ``signoff/pending``).
    * - R2
      - A coarse trial could land in the PFD's blind zone (5.0 GHz, tt, coarse 8 gives a master 94 ps late
        with HARM low), and a wrong "early" ends the search near one period.
@@ -34,14 +35,16 @@ First review
      - LATE sampler: FB sampled on CLKI delayed about 20 ps. A trial is late if EARLY is 0, HARM is 1 or
        LATE is 1.
      - Row late_sampler (clocking bench, threshold 20.5 ps tt, 32.1 ps ss, 14.8 ps ff). LATE now reads FB's
-       rising edge against CLKBI, because the half-lines stretch FB's high phase. The search itself is not
-       built yet, so the logic bench cases at 5.0 GHz are not yet covered.
+       rising edge against CLKBI, because the half-lines stretch FB's high phase. Logic bench case
+       ``search_guards`` (ss and tt at 5.0 GHz, trials decided by HARM and LATE) and the fault
+       ``vote_ignores_late``.
    * - R3
      - The harmonic cap did not add up across corners and doubled wire, and HARM is blind above two periods.
      - medium
      - The bound the search needs replaces the cap: coarse step at ss under 3T/32 = 18.75 ps at 5.0 GHz.
        One restart before FAIL.
-     - Row coarse_step_slow (line bench, 12.3 ps at ss). The FAIL case waits for the search logic.
+     - Row coarse_step_slow (line bench, 12.4 ps at ss). Logic bench case ``no_lock`` (one restart, then
+       FAIL) and row ``logic_calibration_failure``.
    * - R4
      - The code bus reached the retimers at an uncontrolled phase, so at 5.0 GHz lines A and S could latch
        different mixes of an old and a new code.
@@ -56,15 +59,16 @@ First review
      - high
      - GATE drains the lines around a code change in the search modes. In TRACK the retimer latches
        change just after the line's own edge.
-     - Rows retimer_load_settle (met, 39.0 ps at ss) and line_quiet_window (missed: 79.1 ps from the MID
-       edge to the last tap-select node at ss against 50 ps, listed in ``signoff/pending``).
+     - Rows retimer_load_settle and line_quiet_window (40.5 ps at ss since the half-line code latches,
+       see R11).
    * - R6
      - With a 5-bit fine code a 4 ps step settled in 4 updates, so one update was 25% of the settling time
        and the 20% agreement row could not be resolved.
      - medium
      - 6-bit fine code, settling timed from the first vote after the step in both runs, preset code from
        the bench's own line measurement.
-     - Loop bench prints step_updates beside the settling time. The model comparison is not built yet.
+     - Loop bench prints step_updates beside the settling time, and row ``model_agreement`` at tt
+       (17.7%).
    * - R7
      - The closed loop was too short to see lock at ff and CI was too long, and the plan read as a
        two-cycle loop latency.
@@ -74,8 +78,8 @@ First review
      - Loop bench prints simulated_ns, votes_after_step and locked, and stops 4.6 votes after LOCK rises.
        Row line_time_step is missed (0.8 to 1.5 ps against 0.3 ps, listed in ``signoff/pending``). A loop
        run at 1 ps moved the quarter error by 0.13 ps and the update count by two (design note on the
-       closed-loop bench). CI on two cores ran past the loop's time-out and is still over the 30-minute aim
-       (design note on CI run time, listed as ci_time in ``signoff/pending``).
+       closed-loop bench). CI on two cores ran past the loop's time-out. The two-run fallback at ss and
+       ff (R9) brought the whole sign-off under the CPU budget (design note on CI run time).
    * - R8
      - The ripple budget assumed a 22 ps output buffer, but the buffer drives about 27 fF.
      - medium
@@ -100,7 +104,8 @@ Second review
      - high
      - The retimer latches are static and transparent while GATE is low, and GATE comes straight from the
        controller without retiming.
-     - Row retimer_gated_transparent (retimer bench). The search modes that use it are not built yet.
+     - Row retimer_gated_transparent (retimer bench), and the model's invariant checks in every logic
+       bench search (lines A and S never carry different codes at a CLKI edge).
    * - S2
      - With CLKB left 4 ps off after the step, the closed loop measured a static quarter error biased by
        2 ps.

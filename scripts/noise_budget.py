@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+"""Noise bench: random jitter of the slave path, an estimate from kick sensitivities and device noise."""
+
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+import waveform  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PS = 1e-12
+FC = 1e-15
+
+# kicked nodes, the path stage each belongs to, and a charge of about 20 mV on the node (fC)
+NODES = [("x_rx.mid", 1, 0.02), ("x_rx.out_stack", 2, 0.02), ("clki", 2, 0.03), ("x_slave.x_input.mid", 3, 0.02),
+         ("x_slave.fwd0", 3, 0.02), ("x_slave.fwd1", 4, 0.02), ("x_slave.fwd2", 5, 0.02),
+         ("x_slave.x_e2.turn", 6, 0.02), ("x_slave.x_e2.back_s", 7, 0.02), ("x_slave.back2", 7, 0.02),
+         ("x_slave.x_e1.back_s", 8, 0.02), ("x_slave.back1", 8, 0.02), ("x_slave.x_e0.back_s", 9, 0.02),
+         ("x_slave.plate2", 9, 0.02), ("x_slave.plate3", 9, 0.02), ("x_slave.back0", 9, 0.03),
+         ("x_slave.out_stack", 10, 0.02), ("sq", 10, 0.02), ("x_buffer.x_entry.mid", 11, 0.02),
+         ("x_buffer.a", 11, 0.02), ("x_buffer.b", 12, 0.05), ("x_buffer.c", 13, 0.15), ("strobe", 14, 0.4),
+         ("far", 15, 0.4)]
+PHASES = 12
+SPACING = 5
+EARLY, LATE = 5 * PS, 3 * PS
+KICK_WIDTH = 1 * PS
+QUIET_CYCLES = 3
+# the loop follows slower wander, and the edges sample at the clock rate
+FLICKER_BAND = (8e6, 2e9)
+GROUPS = {"x_rx": "receiver", "x_slave": "slave half-line", "x_buffer": "output buffer"}
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+# Edges
+
+def edge_times(time, values, level, rising):
+    """Crossings refined by a cubic through the four samples around each, so that a changed time grid
+    moves an edge by well under 0.01 ps."""
+    edges = []
+    for rough in waveform.crossings(time, values, level, rising):
+        index = int(np.clip(np.searchsorted(time, rough) - 2, 0, time.size - 4))
+        span = slice(index, index + 4)
+        roots = np.roots(np.polyfit(time[span] - rough, values[span] - level, 3))
+        roots = roots[abs(roots.imag) < 1e-30].real
+        near = roots[abs(roots) <= np.max(np.diff(time[span]))]
+        edges.append(rough + near[np.argmin(abs(near))] if near.size else rough)
+    return np.array(edges)
+
+
+def path_table(file):
+    """The deck's path columns as one array: time, then one column a stage."""
+    return np.column_stack(list(waveform.read_wrdata(file).values()))
+
+
+def stage_edges(path, level):
+    """Each stage's crossing in each clock cycle, relative to the clock pad's rising edge (cycles x stages).
+    A stage's edge is its first crossing, either way, after the stage before it."""
+    time, columns = path[:, 0], path[:, 1:]
+    origins = edge_times(time, columns[:, 0], level, True)
+    if origins.size < 2:
+        raise NoiseError("the clock pad shows fewer than two rising edges")
+    period = np.median(np.diff(origins))
+    table = np.full((origins.size, columns.shape[1]), np.nan)
+    table[:, 0] = 0
+    for stage in range(1, columns.shape[1]):
+        edges = np.sort(np.r_[edge_times(time, columns[:, stage], level, True),
+                              edge_times(time, columns[:, stage], level, False)])
+        for cycle, origin in enumerate(origins):
+            later = edges[(edges > origin + table[cycle, stage - 1]) & (edges < origin + period)]
+            if later.size:
+                table[cycle, stage] = later[0] - origin
+    return origins, table
+
+
+# Kicks
+
+def kick_sets(nodes=NODES, spacing=SPACING):
+    """Nodes kicked together in one cycle, each set with stages at least spacing apart."""
+    sets = []
+    for index, (_, stage, _) in enumerate(nodes):
+        home = next((group for group in sets if all(abs(nodes[other][1] - stage) >= spacing for other in group)), None)
+        if home is None:
+            sets.append(home := [])
+        home.append(index)
+    return sets
+
+
+def schedule(reference, nodes=NODES, phases=PHASES):
+    """Rows of (kicked cycle, node, phase, charge): every set at every phase, then the first set again at
+    twice the charge for the linearity check."""
+    rows, cycle = [], QUIET_CYCLES
+    sets = kick_sets(nodes)
+    for number, members in enumerate(sets + sets[:1]):
+        for step in range(phases):
+            for node in members:
+                stage = nodes[node][1]
+                start = reference[max(stage - 2, 0)] - EARLY
+                stop = reference[min(stage + 1, reference.size - 1)] + LATE
+                charge = nodes[node][2] * FC * (2 if number == len(sets) else 1)
+                rows.append((cycle, node, start + (stop - start) * step / (phases - 1), charge))
+            cycle += 1
+    return rows
+
+
+def kick_sources(rows, origin, period, nodes=NODES):
+    lines = []
+    for node, (name, _, _) in enumerate(nodes):
+        points = ["0 0"]
+        for cycle, _, phase, charge in sorted(row for row in rows if row[1] == node):
+            middle, peak = origin + cycle * period + phase, 2 * charge / KICK_WIDTH
+            points += [f"{middle - KICK_WIDTH / 2:.6e} 0", f"{middle:.6e} {peak:.6e}", f"{middle + KICK_WIDTH / 2:.6e} 0"]
+        lines.append(f"I_kick{node} 0 {name} PWL({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def sensitivities(rows, table, quiet, nodes=NODES):
+    """Impulse sensitivity of the strobe edge (s/C) for each row. A kick's share is the shift two stages
+    after its node, less the shift two stages before it when a kick further up shares its cycle."""
+    shifts = table - table[quiet].mean(axis=0)
+    last = table.shape[1] - 1
+    result = []
+    for cycle, node, phase, charge in rows:
+        stage = nodes[node][1]
+        if cycle >= table.shape[0] or np.isnan(shifts[cycle, [min(stage + 2, last), max(stage - 2, 0)]]).any():
+            raise NoiseError(f"kicked cycle {cycle} lacks an edge near {nodes[node][0]}")
+        upstream = any(other[0] == cycle and nodes[other[1]][1] < stage for other in rows)
+        before = shifts[cycle, stage - 2] if upstream else 0.0
+        result.append((shifts[cycle, min(stage + 2, last)] - before) / charge)
+    return np.array(result)
+
+
+# Devices
+
+def devices(netlist, deck):
+    """Transistors of the deck's instances, flattened: (name, drain, gate, source, model, fins)."""
+    cells = {name.lower(): (ports.lower().split(), body.lower().splitlines()) for name, ports, body in
+             re.findall(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", netlist)}
+    found = []
+
+    def expand(lines, prefix, nets):
+        def net(word):
+            return word if word == "0" else nets.get(word, prefix + word)
+
+        for words in (line.split() for line in lines):
+            if words and words[0][0] == "x":
+                ports, body = cells[words[-1]]
+                expand(body, f"{prefix}{words[0]}.", dict(zip(ports, map(net, words[1:-1]))))
+            elif words and words[0][0] in "mn" and re.match(r"[np]mos_", words[5]):
+                fins = re.search(r"nfin=(\d+)", " ".join(words))
+                found.append((prefix + words[0], net(words[1]), net(words[2]), net(words[3]), words[5],
+                              int(fins.group(1)) if fins else 1))
+
+    expand(deck.lower().splitlines(), "", {})
+    return found
+
+
+def noise_grid(log, vdd):
+    """White density (A^2/Hz) and flicker coefficient (A^2) a fin, on a square grid of |Vgs| by |Vds|."""
+    rows = np.array(spicerun.echoed(log, "point"))
+    side = int(round(math.sqrt(len(rows))))
+    if side < 2 or rows.shape != (side * side, 10) or not np.allclose(rows[-1, :2], vdd, rtol=1e-3):
+        raise NoiseError(f"the noise grid has {len(rows)} readable points, not a square up to {vdd} V")
+    low, high = rows[:, 2::2] ** 2, rows[:, 3::2] ** 2
+    flicker = (low - high) / (1 / 1e6 - 1 / 1e11)
+    grids = {}
+    for column, model in enumerate(("nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt")):
+        grids[model] = (high[:, column] - flicker[:, column] / 1e11).reshape(side, side), \
+            np.maximum(flicker[:, column], 0).reshape(side, side)
+    return grids
+
+
+def bilinear(grid, x, y, top):
+    step = top / (grid.shape[0] - 1)
+    u = np.clip(x / step, 0, grid.shape[0] - 1 - 1e-9)
+    v = np.clip(y / step, 0, grid.shape[1] - 1 - 1e-9)
+    i, j = u.astype(int), v.astype(int)
+    u, v = u - i, v - j
+    return (grid[i, j] * (1 - u) * (1 - v) + grid[i + 1, j] * u * (1 - v) + grid[i, j + 1] * (1 - u) * v
+            + grid[i + 1, j + 1] * u * v)
+
+
+def device_noise(model, drain, gate, source, grids, vdd):
+    """White density and flicker coefficient of one fin along the cycle, the lower terminal (upper for p)
+    taken as the source."""
+    if model.startswith("n"):
+        gate_drive, channel = gate - np.minimum(drain, source), abs(drain - source)
+    else:
+        gate_drive, channel = np.maximum(drain, source) - gate, abs(drain - source)
+    white, flicker = grids[model]
+    return bilinear(white, gate_drive, channel, vdd), bilinear(flicker, gate_drive, channel, vdd)
+
+
+# Budget
+
+def jitter(step, sensitivity_drain, sensitivity_source, white, flicker, band=FLICKER_BAND):
+    """Variances (s^2) of the edge from one noise current between drain and source: white with its
+    one-sided density, and flicker taken as constant over the edge and integrated over the band."""
+    net = sensitivity_drain - sensitivity_source
+    white_variance = np.sum(net ** 2 * white / 2) * step
+    flicker_variance = (np.sum(net * np.sqrt(flicker)) * step) ** 2 * math.log(band[1] / band[0])
+    return white_variance, flicker_variance
+
+
+def budget(rows, values, reference_nodes, grids, found, vdd, period, step=0.05 * PS):
+    """Variances by device from the sampled sensitivities and the reference cycle's node voltages."""
+    tau = np.arange(0, period, step)
+    curves = {}
+    for node, (name, _, _) in enumerate(NODES):
+        phases = np.array([row[2] for row in rows if row[1] == node])
+        samples = np.array([value for row, value in zip(rows, values) if row[1] == node])
+        spacing = phases[1] - phases[0]
+        curves[name] = np.interp(tau, np.r_[phases[0] - spacing, phases, phases[-1] + spacing], np.r_[0, samples, 0])
+    zero = np.zeros_like(tau)
+    result = []
+    for name, drain, gate, source, model, fins in found:
+        if drain not in curves and source not in curves:
+            continue
+        try:
+            voltages = [reference_nodes(net)(tau) for net in (drain, gate, source)]
+        except KeyError as missing:
+            raise NoiseError(f"the reference run wrote no voltage for {missing}") from None
+        white, flicker = device_noise(model, *voltages, grids, vdd)
+        result.append((name, *jitter(step, curves.get(drain, zero), curves.get(source, zero),
+                                     fins * white, fins * flicker)))
+    return result
+
+
+def table(result):
+    groups = {}
+    for name, white, flicker in result:
+        group = groups.setdefault(GROUPS.get(name.split(".")[0], "loads"), [0.0, 0.0])
+        group[0] += white
+        group[1] += flicker
+    return groups
+
+
+# Runs
+
+def simulate(env, name, deck, lines):
+    folder = env["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "\n".join([f"* noise bench, {name}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+                      *lines, f'.include "{ROOT / "benches" / deck}"', ".end", ""])
+    spicerun.run(text, folder, name, minutes=30)
+    return folder
+
+
+def main():
+    env = spicerun.environment()
+    vdd = env["vdd"]
+    points = simulate(env, "points", "noise_points.sp", [])
+    grids = noise_grid((points / "points.log").read_text(), vdd)
+    first = simulate(env, "reference", "noise_kicks.sp", [".param reference=1 stop_at=1.26n"])
+
+    origins, reference = stage_edges(path_table(first / "path.txt"), vdd / 2)
+    period = np.mean(np.diff(origins))
+    rows = schedule(reference[-1])
+    stop = origins[0] + (rows[-1][0] + 1) * period
+    (env["folder"] / "kicks").mkdir(exist_ok=True)
+    (env["folder"] / "kicks" / "kicks.inc").write_text(kick_sources(rows, origins[0], period))
+    kicked = simulate(env, "kicks", "noise_kicks.sp", [f".param reference=0 stop_at={stop:.6e}", '.include "kicks.inc"'])
+    kick_origins, edges = stage_edges(path_table(kicked / "path.txt"), vdd / 2)
+    if abs(kick_origins[0] - origins[0]) > 0.01 * PS:
+        raise NoiseError("the kicked run's clock does not start with the reference run's")
+    values = sensitivities(rows, edges, slice(1, QUIET_CYCLES))
+
+    # linearity: the first set at twice the charge
+    count = len(kick_sets()[0]) * PHASES
+    single, double = values[:count], values[-count:]
+    linearity = 100 * abs(math.sqrt(np.sum(double ** 2) / np.sum(single ** 2)) - 1)
+    rows, values = rows[:-count], values[:-count]
+
+    nodes = waveform.read_wrdata(first / "nodes.txt")
+    start = origins[-1]
+    if nodes["time"][-1] < start + 0.99 * period:
+        raise NoiseError("the reference run ends before its last cycle does")
+
+    def reference_nodes(net):
+        trace = nodes[net] if net != "0" else np.zeros_like(nodes["time"])
+        return lambda tau: np.interp(start + tau, nodes["time"], trace)
+
+    found = devices(env["netlist"].read_text(), (ROOT / "benches" / "noise_kicks.sp").read_text())
+    result = budget(rows, values, reference_nodes, grids, found, vdd, period)
+    groups = table(result)
+    white = sum(group[0] for group in groups.values())
+    flicker = sum(group[1] for group in groups.values())
+
+    print("note: an estimate from kick sensitivities and .noise densities, not a noise simulation")
+    lines = ["group,white_fs,flicker_fs,total_fs"]
+    for group, (white_part, flicker_part) in groups.items():
+        lines.append(f"{group},{math.sqrt(white_part) / 1e-15:.2f},{math.sqrt(flicker_part) / 1e-15:.2f},"
+                     f"{math.sqrt(white_part + flicker_part) / 1e-15:.2f}")
+        print(f"jitter by source: {group:16s} white {math.sqrt(white_part) / 1e-15:7.2f} fs  "
+              f"flicker {math.sqrt(flicker_part) / 1e-15:7.2f} fs")
+    (env["folder"] / "jitter_by_source.csv").write_text("\n".join(lines) + "\n")
+    for name, white_part, flicker_part in sorted(result, key=lambda item: -item[1] - item[2])[:8]:
+        print(f"largest source: {name:32s} {math.sqrt(white_part + flicker_part) / 1e-15:7.2f} fs")
+    print(f"devices = {len(result)}\nkicks = {len(rows)}\nkick_linearity_pct = {linearity:.2f}")
+    print(f"slave_delay_ps = {(reference[-1][-1] - reference[-1][2]) / PS:.3f}")
+    print(f"white_rj_ps = {math.sqrt(white) / PS:.4f}\nflicker_rj_ps = {math.sqrt(flicker) / PS:.4f}")
+    print(f"slave_rj_ps = {math.sqrt(white + flicker) / PS:.4f}")
+    print(f"cpu_s = {sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2]):.0f}")
+
+
+def plot(picture, tables):
+    """Bars of rms jitter by source and for the whole path, a group of bars a corner, from the CSV files."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.6, 3.4), dpi=100)
+    for offset, file in enumerate(tables):
+        rows = [line.split(",") for line in Path(file).read_text().splitlines()[1:]]
+        totals = [float(row[3]) for row in rows]
+        rows.append(["whole path"])
+        totals.append(math.sqrt(sum(total ** 2 for total in totals)))
+        axis.bar(np.arange(len(rows)) + 0.25 * (offset - 1), totals, 0.25, label=Path(file).parent.name)
+    axis.axhline(300, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xticks(range(len(rows)), [row[0] for row in rows])
+    axis.set(ylabel="rms jitter (fs)")
+    axis.set_title("Slave path random jitter, an estimate (transistors, noise bench)", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["--plot"]:
+        plot(sys.argv[2], sys.argv[3:])
+        sys.exit(0)
+    try:
+        main()
+    except (NoiseError, spicerun.SpiceError, waveform.WaveError, OSError, ValueError, KeyError) as failure:
+        print(f"noise bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
