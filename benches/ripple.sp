@@ -52,7 +52,7 @@ Cw_strobe strobe 0 {cwire*cap_scale}
 
 * The 50 MHz ripple is quasi-static to the path (the supply moves by 0.3 mV at
 * most during one path delay), so the crest and the trough bound the spread.
-* Simulating the 10 ns between them would triple the run, so we run the path
+* Simulating the 10 ns between them would triple the run, so the deck runs the path
 * three times from its operating point: on a clean supply, and with the crest and
 * then the trough on the middle one of five measured cycles, where the supply is
 * within 0.09 mV of its extreme. All three runs measure the same cycles at 200

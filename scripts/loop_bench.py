@@ -49,7 +49,7 @@ def table_delay(params, code):
 
 def table_code(params):
     """Code of the fitted table that puts the master at T/2 plus the phase step, and its fine LSB."""
-    # Where two coarse codes reach that delay we take the highest fine code up to 55, so the step's walk
+    # Where two coarse codes reach that delay the bench takes the highest fine code up to 55, so the step's walk
     # of 10 to 14 fine codes and the trim stay inside one coarse code.
     wanted = (PERIOD / 2 + PHASE_STEP) / 2 * 1e12
     found = []

@@ -1,8 +1,8 @@
 CI ran past the loop bench's time-out
 ======================================
 
-What we saw
------------
+What was seen
+-------------
 
 On the CI machine the whole ``signoff run`` took 5,975 s and failed, because the loop bench at ff had not
 finished after its 90 minutes. The same revision passed here on 8 cores. CI has two cores, so it runs two
@@ -74,7 +74,7 @@ comes from the clean spread, which is mostly the slow drift from the operating p
 with the shorter window. Both changes raise the figure. The 0.012 ps with doubled wire is probably
 the supply's history, because the old bench reached each extreme after 5 ns of ripple and the new runs
 start near it. Measuring cycles 8 to 12 in place of 4 to 8, 1 ns further from the operating point,
-moved that spread by only 0.003 ps and cost half as much again, so we kept the shorter runs.
+moved that spread by only 0.003 ps and cost half as much again, so the shorter runs were kept.
 
 CPU seconds of each ``signoff sim BENCH --corner CORNER`` command (user plus system time, from GNU
 time), measured while other simulations shared the eight cores:
@@ -134,3 +134,38 @@ logic       2                       no corners, RTL and model in Icarus
 The block bench figures were timed on their own while other simulations shared the machine, not taken
 from the clean-clone run, whose report gives no CPU time a bench. The specification aims CI at 30 minutes,
 which the eight-core run meets.
+
+Sign-off with the flow, the noise bench and four faults
+-------------------------------------------------------
+
+A whole ``.ci/run`` on a clean clone of revision 289200a with ``../shared`` beside it, on eight cores here,
+took 36 minutes and 8,240 CPU seconds (GNU time over the whole run: 8,183 s user, 56 s system), against
+the budget of 10,000. The verdict was SIGNOFF OPEN, with the line's time-step check the one failed item,
+listed in ``signoff/pending``, and the four faults caught. On two cores of the same speed that is about
+70 minutes of CPU-bound work, under the 120 minutes in which a CI run must land; the two-core run itself
+(``taskset``) was not made.
+
+CPU seconds of each bench and corner in that run, from a sampler that read every process's user and
+system time from ``/proc`` every 3 s and grouped it by the run folder each process worked in. It counted
+8,000 s in all; the 240 s it missed are the last seconds of each process and the short ones.
+
+==============================  ======  ======  ======  =======================================
+bench                           tt      ss      ff      notes
+==============================  ======  ======  ======  =======================================
+loop                            1,572   454     456     tt whole loop, ss and ff fallback
+mismatch                        603                     eight seeds
+detector                        356     363     340
+noise                           250     240     242
+model                           200     230     192
+ripple                                  201
+line                            170     179     168
+clocking                        107     110     111
+retimer                         52      53      50
+flow                            440                     ORFS, flow bench and its fault together
+fault fine_metal_grounded       492                     model bench at three corners
+fault divider_stage_skipped     290                     clocking bench at three corners
+fault vote_ignores_late         19                      logic bench
+logic, tests and the rest       about 30
+==============================  ======  ======  ======  =======================================
+
+The area bench feeds no row, so ``signoff run`` did not run it (``make area`` runs it).

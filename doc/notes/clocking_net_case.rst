@@ -24,7 +24,7 @@ Fix
 ---
 
 The internal clock nets were renamed ``clock_n``, ``clock`` and
-``clock_late``. We now keep every internal net name clear of the port names in
+``clock_late``. Every internal net name is now kept clear of the port names in
 any case. With the fix the clocking testbench at tt gives a 10.4 ps receiver
 delay, a 50.07% duty cycle and a skew of 0.002 ps. The clocking testbench
 covers this through ``receiver_duty_pct`` and ``receiver_skew_ps``.

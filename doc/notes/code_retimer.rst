@@ -90,22 +90,22 @@ Failure notes
 **No operating point.** The first bench run stopped in ngspice's operating
 point with every node at NaN. A TSPC flop leaves its output floating while its
 clock is low, and MID rests low, so the three synchroniser outputs had no DC
-path. We added a clocked keeper to each flop. It is closed only while the clock
+path. Each flop now has a clocked keeper. It is closed only while the clock
 is low, so it never fights the output stage. The bench also ramps the supply
 with GATE low, as at power-up.
 
 **Slow load (50 ps at tt).** The first latch passed D through a pass gate to an
 inner node and then through an inverter to QA, with two-fin devices throughout.
 Each QA pin carries two half-line code inputs, so the output inverter alone took
-12 ps at tt and the whole path 50 ps. We moved the storage node to the pin and
-drive it from a clocked inverter sized for that load.
+12 ps at tt and the whole path 50 ps. The storage node moved to the pin, and
+is driven from a clocked inverter sized for that load.
 
 **Synchroniser glitch with doubled wire.** At ss with doubled wire every flop
 output dipped for about 20 ps after each MID edge, and ``load`` pulsed with it.
 The TSPC output stage was stronger than the stage before it, so it pulled the
 output low before the precharged node had discharged. The pulses fell while the
 clock-gate latch was closed and did no harm, but with only about 30 ps to spare.
-We made the second stage pull-down two fins wide and the output pull-down one
+The second stage pull-down is now two fins wide and the output pull-down one
 fin. The outputs are now clean at ss, tt and ff, and at ss with doubled wire.
 
 **Quiet window missed.** The retimer used to load QA on the MID rising edge, and

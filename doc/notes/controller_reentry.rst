@@ -1,8 +1,8 @@
 Fine re-entry after a coarse step
 =================================
 
-What we saw
------------
+What was seen
+-------------
 
 The first whole tt loop bench with the model preset at (4, 9). The transistors settled on (4, 0) and (4, 1)
 after ten updates, while the model stepped down to coarse 3, re-entered at fine 45 and walked on to

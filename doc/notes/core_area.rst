@@ -12,7 +12,7 @@ Method
 
 The kit's cell netlists draw every transistor as 3-fin fingers, one finger a gate pitch, with
 the nMOS and pMOS of a column in one row (``INVx4_ASAP7_75t_R`` has four 3-fin fingers of each
-and is 0.324 µm wide). We draw the core the same way:
+and is 0.324 µm wide). The script places the core the same way:
 
 - A device of n fins takes ceil(n/3) fingers, plus one gate pitch of diffusion break.
 - nMOS and pMOS share the columns of a row, so a block takes as many columns as its wider side.

@@ -8,7 +8,7 @@ a plain ``{high}``. Numparam rewrites each parameter to 16 digits, and ngspice c
 one bit away from the same number written short. The breakpoints then move, and with them the
 time grid of the whole run.
 
-We found it by bisecting variants of the clocking deck (model bench at tt, run folders under the
+It was found by bisecting variants of the clocking deck (model bench at tt, run folders under the
 bench's own ``build`` folder). The fix is to write fixed stimulus times in the model and loop
 decks as plain numbers, and to pass only switches such as ``controller`` through ``.param``. The
 PWL sources that Python still writes (the line table's codes, CLKB and the register writes) give

@@ -63,7 +63,7 @@ PFD topology
 
 The specification names each PFD block as a p-precharge stage followed by an n-precharge
 stage and an inverter, the precharge PFD of the survey of phase frequency detector designs
-(Section III), 16 transistors in all. We built that cascade as a variant of ``pfd`` and ran it
+(Section III), 16 transistors in all. That cascade was built as a variant of ``pfd`` and run
 in the detector bench at ss with doubled wire. Behind the standard input stages it needs an
 inverter on each clock, because both of its stacks are nMOS:
 
@@ -80,7 +80,7 @@ stage so that ``out_b`` returns high when the own clock falls (9 transistors a b
 had single-fin stacks, so that ``out_b`` reaches ground before ``seen_b`` releases it and the
 pulses at zero error are full swing.
 
-The block we keep is the same cascade driven by the inverted clocks that the input stages
+The block kept is the same cascade driven by the inverted clocks that the input stages
 give, so every stage is the dual of the one above: ``seen`` is precharged by an nMOS and set
 through a pMOS stack, and the output stage pulls up through a pMOS stack. This saves the clock
 inverters, and the inverter pair between ``seen`` and the output stage sets the pulse width
@@ -169,7 +169,7 @@ is met, and so are the doubled-wire stretch rows for the detector. The dead zone
 smallest error swept at every corner, so the bench shows it is below 0.05 ps without mismatch;
 the mismatch bench sets the real zone. The sign reach is the largest error swept. Run in its
 bench deck at tt, 4.0 GHz and errors of ±1 ps, the detector alone draws 41.7 µW from its
-supply, against 40.5 µW for the single-integrator detector (schematic, our own runs with
+supply, against 40.5 µW for the single-integrator detector (schematic, runs of the detector bench deck with
 a separate supply on the detector).
 
 Problems met and their fixes

@@ -1,8 +1,8 @@
 Internal node named like a port
 ===============================
 
-What we saw
------------
+What was seen
+-------------
 
 A first version of the PFD with true-polarity clocks gave runt pulses, an asymmetric UP and
 DN at zero error and 70 ps edges on the bench's REF node at ss with doubled wire, where the

@@ -1,8 +1,8 @@
 Integrator reset before the SAFF had resolved
 =============================================
 
-What we saw
------------
+What was seen
+-------------
 
 In the first alternating integrator, errors of 0.05 ps at ss with doubled wire were decided
 at random. The sense nodes held about 0.6 mV of the right sign when the SAFF was clocked.

@@ -1,8 +1,8 @@
 One SAFF copying the other's decision
 =====================================
 
-What we saw
------------
+What was seen
+-------------
 
 With the two sense amplifiers merged into EARLY through NAND gates straight on their
 outputs, the amplifier of one integrator half decided inputs of 0.5 to 1.2 mV the same way as

@@ -1,8 +1,8 @@
 Select edges outside the gap between pulses
 ===========================================
 
-What we saw
------------
+What was seen
+-------------
 
 At ss with doubled wire and 5.0 GHz the bench's select margin read 2.6 ps: in the cycle with
 REF leading by 55 ps, the integrator halves swapped only 2.6 ps after the later pulse ended.

@@ -1,8 +1,8 @@
 Code load through the retimer missed the quiet window at ss
 ==========================================================
 
-What we saw
------------
+What was seen
+-------------
 
 After a load at a MID edge the last tap-select node of the half-line must be
 settled inside the quiet window, a quarter period (50 ps) at 5.0 GHz at the
@@ -50,7 +50,7 @@ over then turns a node of the return chain around, and the runt reaches MID.
 Fix
 ---
 
-We took the code path from MID out of the critical path. Each half-line now
+The code path from MID is now out of the critical path. Each half-line now
 holds its code in its own latches, which pass the pins only while its output
 is high and so open exactly when its quiet window does. The retimer moves the
 pins in the other half of the clock, so the new code already waits at the

@@ -1,8 +1,8 @@
 Half-line delayed its falling edge more than its rising edge
 ============================================================
 
-What we saw
------------
+What was seen
+-------------
 
 The master line is two half-lines, so any difference between the rising and
 the falling delay of one half-line stretches the high phase of FB and of the
@@ -14,7 +14,7 @@ by about 13 ps at tt at every code (41.3 ps against 28.5 ps at code 0/0).
 Cause
 -----
 
-We probed each stage for both edges at tt. The forward chain and the return
+Each stage was probed for both edges at tt. The forward chain and the return
 gates that only pass the edge on were within 0.5 ps. Almost all of the
 difference came from the selected element:
 

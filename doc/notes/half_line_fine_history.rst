@@ -1,8 +1,8 @@
 Half-line delay depends on what the fine loads did before
 =========================================================
 
-What we saw
------------
+What was seen
+-------------
 
 The model bench first measured its line table with CLK pulses from rest and a code
 change between pulses while CLK was low. At tt and a 0.5 ps maximum step, coarse 8

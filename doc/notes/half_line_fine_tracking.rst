@@ -1,8 +1,8 @@
 Half-line fine stage did not track the coarse step over corners
 ===============================================================
 
-What we saw
------------
+What was seen
+-------------
 
 The fine stage must span 1.3 to 1.5 coarse steps at every corner. In
 exploratory runs (not kept as a bench) with the loads made only of MOS capacitors (n devices with the gate on ``back0``), the

@@ -1,8 +1,8 @@
 Half-line fine code was not monotonic
 =====================================
 
-What we saw
------------
+What was seen
+-------------
 
 A first fine stage hung p switches with MOS loads on ``back0``, one switched
 node per bit. In exploratory runs at ss (not kept as a bench) the code 32 was

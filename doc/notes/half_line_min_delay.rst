@@ -1,8 +1,8 @@
 Half-line minimum delay over its budget at ss
 =============================================
 
-What we saw
------------
+What was seen
+-------------
 
 The minimum delay must stay at or below 45 ps (the specification's row) and was
 budgeted at 35 ps at ss. The line bench gives 39.6 ps at ss, and 49.6 ps at ss

@@ -1,8 +1,8 @@
 Half-line operating point does not converge
 ===========================================
 
-What we saw
------------
+What was seen
+-------------
 
 ``op`` failed on the half-line with its load (dynamic gmin, true gmin and
 source stepping all failed), and the transient fallback stopped with "timestep

@@ -3,7 +3,7 @@ Half-line code latches and the quiet window
 
 A half-line is quiet from the moment its output edge has left it until its
 input falls, a quarter period at lock. Every code change must land in that
-window. We now let each half-line enforce this itself: its ten code pins go
+window. Each half-line now enforces this itself: its ten code pins go
 through latches that are transparent only while back0 is low, which is while
 OUT is high, or while GATE is low. The retimer moves the pins while OUT is low,
 so the new code waits at the latches and passes as soon as the window opens.
@@ -70,7 +70,7 @@ line took half of the new code in the wrong half of the clock. Speeding up the
 close alone left under 5 ps between the latch closing and the first pin edge
 at ff.
 
-We moved the A load to the FB fall, a quarter period after MID falls, which
+The A load moved to the FB fall, a quarter period after MID falls, which
 makes the margin a quarter period at lock, and took the window from back0. The
 line bench holds FB low, so there QA still moves right after MID falls through
 the longer ``armed`` path. ``code_early_moves`` counts tap selects that cross
@@ -82,7 +82,7 @@ Fine full scale moved with the window tap
 Any load on the output stage changes the fine full scale. A tap on OUT (11
 fins) raised it by 4% at ss and pushed the ratio to 1.518, over its 1.5 limit,
 and cost 2 ps of minimum delay. The tap on back0 lowered it by 1 to 3% and
-took ff to 1.286, under its 1.3 limit. We raised the metal part of every fine
-load by 3.2%, which keeps the weights binary, and the line bench now gives 1.485
+took ff to 1.286, under its 1.3 limit. The metal part of every fine load was
+raised by 3.2%, which keeps the weights binary, and the line bench now gives 1.485
 (ss), 1.427 (tt) and 1.318 (ff), schematic. The margin to either limit is now
 0.015 to 0.018.

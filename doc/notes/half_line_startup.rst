@@ -1,8 +1,8 @@
 Line bench released GATE before the line had settled
 ====================================================
 
-What we saw
------------
+What was seen
+-------------
 
 With GATE released at 150 ps and the clock starting at 300 ps, the ss run at
 code 15 showed an extra output pulse at 180 ps, the falling-edge count slipped

@@ -1,8 +1,8 @@
 Half-line delay at a 2 ps time step is off by more than 0.3 ps
 ==============================================================
 
-What we saw
------------
+What was seen
+-------------
 
 The loop is planned at a 2 ps maximum step, provided that 2 ps and 0.5 ps give
 half-line delays within 0.3 ps. At the mid code (coarse 8, fine 32) the line

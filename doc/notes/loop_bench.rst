@@ -129,8 +129,8 @@ Time step collapsed at ff
 -------------------------
 
 The first ff run stopped with "Timestep too small" at 4.96 ns, just before GATE rose, with the preset code
-(6, 43). The same deck ran with a 1 Gohm shunt on every node (``rshunt``) or with gear integration. We keep
-trap and add the shunt, which draws under 1 nA a node at 0.735 V. Its effect on the other corners was not measured on its own.
+(6, 43). The same deck ran with a 1 Gohm shunt on every node (``rshunt``) or with gear integration. The bench keeps
+trap and adds the shunt, which draws under 1 nA a node at 0.735 V. Its effect on the other corners was not measured on its own.
 
 Time step of the closed loop
 ----------------------------

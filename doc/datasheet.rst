@@ -1,0 +1,288 @@
+islet-strobe read-strobe DLL
+============================
+
+islet-strobe is the read-strobe delay-locked loop of a wide stacked-memory PHY on ASAP7 at 0.7 V. It takes
+the forwarded clock CLK/CLKB at 2.5 to 5.0 GHz and drives STROBE, a copy of CLK delayed by a quarter
+period, into the read-data samplers. A master line of two identical half-lines is locked to half a period
+against CLKB, and a slave half-line with the master's code gives the quarter period. Nothing is trimmed:
+the loop searches and tracks its own code after reset.
+
+The detector sets the design apart. It is a precharge phase-frequency detector of two identical blocks with
+no reset feedback, whose UP and DN pulses are integrated on alternate reference cycles by two matched
+halves, each with its own sense-amplifier flip-flop (SAFF). Its dead zone lies below the smallest error
+swept (0.05 ps) at every corner without mismatch, and it gives the right sign up to 70 ps of error at
+5.0 GHz.
+
+This is a pre-layout design on the kit's predictive FinFET models. The analog core is hand-written SPICE
+and has not been drawn. The controller has been placed and routed by the stock OpenROAD flow.
+
+Block diagram
+-------------
+
+::
+
+   CLK  -[50R]-> receiver -CLKI-+-> half_line A -MID-> half_line B -FB-> phase_detector ---------+
+                                |                 |                 |    (PFD, two integrator    |
+                                |                 +-> vote_samplers <+     halves, two SAFFs)    EARLY
+                                |                    (HARM, LATE, EARLY)        ^                 |
+                                +-> half_line S -SQ-> out_buffer -> STROBE      | REF             |
+   CLKB -[50R]-> receiver -CLKBI------------------------------------------------+-> tspc_div8 -> DIVCLK
+                                                                                        |
+                   code_retimer <- CODE, UPDATE, GATE <- controller <- EARLY, HARM, LATE
+
+Each half-line is a fold-back coarse chain of 16 elements, alternately NAND and NOR so that a code change
+moves no node of a quiet line, followed by a binary-weighted fine stage of six switched loads (64 codes),
+each a metal capacitor beside an n MOS capacitor. The
+retimers latch a new code just after the line's own edge, so a code changes only while its line is quiet.
+The controller runs on DIVCLK (CLK/8, at most 625 MHz).
+
+Operating conditions
+--------------------
+
+============================  ==============================================================
+Parameter                     Value
+============================  ==============================================================
+Supply VDD                    0.70 V ±5% (0.665 to 0.735 V)
+Junction temperature          -40 to 125 °C
+Clock CLK/CLKB                2.5 to 5.0 GHz, differential, 50 Ω source, 20 ps edges
+STROBE load                   pi of 100 Ω and 20 fF into the clock pins of eight DFFHQNx1 flops
+Passives                      ideal, ±15% over corners
+Wire                          0.15 fF on every local net
+Corners                       tt (0.70 V, 25 °C), ss (0.665 V, 125 °C), ff (0.735 V, -40 °C)
+============================  ==============================================================
+
+ASAP7 is slowest hot and fastest cold at this supply, so the slow corner is hot and the fast corner cold.
+
+Ports
+-----
+
+The ports are those of the analog core (``dll_core``) and the controller (``strobe_ctrl``) together; the
+core's code bus, UPDATE, GATE, EARLY, HARM and LATE join the two inside the IP.
+
+=======================  =========  ============================================================
+Port                     Direction  Description
+=======================  =========  ============================================================
+CLK, CLKB                input      forwarded clock
+RST_N                    input      asynchronous reset, active low, released through two flops on DIVCLK
+REG_WE                   input      register write enable, sampled on DIVCLK rising
+REG_ADDR[3:0]            input      register address
+REG_WDATA[7:0]           input      register write data
+REG_RDATA[7:0]           output     data of the register at REG_ADDR
+DIVCLK                   output     CLK/8, for the register port
+STROBE                   output     quarter-phase clock into its load
+LOCK                     output     lock flag
+VDD, VSS                 supply     0.70 V
+=======================  =========  ============================================================
+
+Registers
+---------
+
+=======  ========  ======================================================================  =====
+Address  Register  Bits                                                                    Reset
+=======  ========  ======================================================================  =====
+0        CTRL      0 enable, 1 restart (reads 0), 2 freeze, 3 override                     0x01
+1        STATUS    0 lock, 1 fail, 4:2 state, 5 HARM seen while frozen (write 1 clears)    0x00
+2        COARSE    3:0 applied coarse code; a write holds the coarse part of an override   0x00
+3        FINE      5:0 applied fine code; a write with CTRL.override loads the code        0x00
+4        REENTRY   5:0 fine code after a coarse step up; a step down re-enters at 63 less  18
+5        LOCKCFG   3:0 reversals for lock within 16 votes, 7:4 loss count in 8 votes       0x84
+=======  ========  ======================================================================  =====
+
+Unmapped addresses read 0. STATUS reads the state as START 0, COARSE 1, FINE 2, TRACK 3, LOCKED 4 and
+FAIL 5.
+
+Operation
+---------
+
+After reset the controller gates the lines (GATE low) and sets the minimum code for eight DIVCLK cycles.
+It then searches the four coarse bits and the six fine bits, MSB first. A trial counts as too late when
+EARLY is 0, HARM is 1 or LATE is 1. HARM reads MID on CLKI rising and catches a master delay between one
+and two periods, and LATE catches FB more than about 20 ps late at tt (32 ps at ss), so the PFD is only asked
+near lock. During the search every code change drains the lines first, and the vote after they refill is
+dropped, so a trial takes four DIVCLK cycles.
+
+After the search the loop tracks bang-bang, one fine step a vote, and steps the coarse code with fine
+re-entry at the fine ends. The code changes under a toggle of UPDATE that the retimers follow at a MID edge.
+LOCK rises after four vote reversals within 16 votes (LOCKCFG), so in lock the code dithers between two
+neighbours.
+
+LOCK falls, and the search starts again, after a run of one-sign votes as long as the loss count (64 votes
+by default) or on a HARM reading.
+
+Special cases
+~~~~~~~~~~~~~
+
+* **Freeze.** With CTRL.freeze set the code, the state and the lock and loss counts hold, and HARM only sets
+  STATUS bit 5.
+* **Override.** With CTRL.override set, a write to FINE loads COARSE and FINE and enters TRACK. The loop
+  benches preset their codes this way (CTRL = 0x09, then COARSE, then FINE).
+* **Out of range.** A vote that points past either end of the code range in TRACK restarts the search once.
+  The second one ends in FAIL (STATUS.fail high, LOCK low) until reset or CTRL.restart.
+
+Results
+-------
+
+Every figure names its run and says whether it comes from the schematic (the circuits simulated in
+ngspice on the kit's models, with wire loads and ideal passives through the corner's spread), from the
+model (the SystemVerilog real-number model, fitted at each corner by transistor runs at that corner), or
+from the routed layout (the controller only). "CI" is the whole ``.ci/run`` on a clean clone at the
+revision named.
+
+Binding rows
+~~~~~~~~~~~~
+
+Rows of the specification and the project's own rows, from the whole ``.ci/run`` on a clean clone of
+revision 289200a (2026-12-22). Delays in ps.
+
+===============================================  =====================  =======  ======  ======  =================================
+row                                              limit                  tt       ss      ff      run
+===============================================  =====================  =======  ======  ======  =================================
+half-line delay, lowest code                     at most 45 ps          29.8     41.2    22.3    line bench, schematic
+half-line delay, highest code                    at least 110 ps        167.7    230.1   128.1   line bench, schematic
+coarse step, largest                             under 18.75 ps at ss            12.4            line bench, schematic
+fine full scale over a coarse step               1.3 to 1.5             1.43     1.49    1.32    line bench, schematic
+MID edge to the taps settled, 5.0 GHz            at most 50 ps at ss             40.5            line bench, schematic
+extra MID edges after a code load                0                      0        0       0       line bench, schematic
+line delay, 2 ps against 0.5 ps time step        at most 0.3 ps         1.24     0.84    1.47    line bench, schematic; missed (2)
+retimer settle after a load (QA)                 at most 50 ps          30.4     41.0    23.4    retimer bench, schematic
+retimer glitches; transparent while gated        0; 1                   0; 1     0; 1    0; 1    retimer bench, schematic
+LATE, HARM and divider checks                    1 each                 1        1       1       clocking bench, schematic
+detector dead zone                               at most 1 ps at ss              0.05            detector bench, schematic
+detector sign reach at 5.0 GHz                   at least 55 ps         70       70      70      detector bench, schematic
+PFD precharge time                               at most 45 ps at ss             32.5            detector bench, schematic
+SAFF clock after the later pulse end             at least 15 ps         46.6     45.5    47.2    detector bench, schematic
+quarter error from mismatch, 3 sigma, 8 seeds    at most 6 ps at tt     5.49                     mismatch bench, schematic
+ripple jitter, slave and buffer, 4.0 GHz         at most 3 ps pp at ss           2.53            ripple bench, schematic
+lock from reset at 2.5 GHz, worst of 32 (µs)     at most 1.5 µs         0.186    0.186   0.186   model bench, model
+rates locked on the fundamental within 4 ps      6 of 6                 6        6       6       model bench, model
+closed loop locks after a 4 ps CLKB step         1                      1        1       1       loop bench, schematic (1)
+static quarter-phase error at 4.0 GHz            within ±4 ps           -0.28    -0.48   +0.19   loop bench, schematic (1)
+analog power at 4.0 GHz (mW)                     at most 2 mW at tt     0.369                    loop bench, schematic
+model against transistors, settling (%)          within ±20%            17.7                     loop bench, model and schematic
+cycles in which lines A and S differ             0                      0        0       0       loop bench, schematic
+logic bench failures; failure flagged; unknowns  0; 1; 0                0; 1; 0                  logic bench, RTL and model
+===============================================  =====================  =======  ======  ======  =================================
+
+(1) The whole transistor loop at tt. At ss and ff the specification's two-run fallback: the model settles
+from the step, and transistor runs hold the model's final code pair and check that EARLY brackets the lock
+point; the quarter error there is the transistor slave's at that pair.
+
+(2) The line's time-step check is missed: the delay moves by 0.8 to 1.5 ps between a 2 ps and a 0.5 ps
+maximum step. A loop run at 1 ps moved the quarter error by 0.13 ps, and CI keeps 2 ps for run time. The
+item is listed in ``signoff/pending``.
+
+
+Stretch rows
+~~~~~~~~~~~~
+
+Random jitter added by the slave path (specification: at most 0.3 ps rms), from the noise bench in the same
+CI run. It is an estimate from device noise and kick sensitivities, not a noise simulation (design note on
+the noise budget):
+
+==============================  ======  ======  ======  ==========================
+figure                          tt      ss      ff      run
+==============================  ======  ======  ======  ==========================
+slave path random jitter (ps)   0.192   0.319   0.129   noise bench, schematic
+==============================  ======  ======  ======  ==========================
+
+At ss the estimate misses 0.3 ps. The slave's and the buffer's input stages give the most, and no change
+for it has been tried; the item is listed in ``signoff/pending``.
+
+Doubled wire and mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every wire load doubled (the specification's stretch row), ``make wire2`` and ``make loop-wire2`` on
+2026-12-22 with the circuits of revision 19816a0, schematic; the circuits that those rows read have not
+changed since. Binding rows, worst corner:
+
+=====================================  ===================  ===================================  ====
+row                                    limit                doubled wire                         met
+=====================================  ===================  ===================================  ====
+half-line delay, lowest code           at most 45 ps        51.0 ps at ss (35.8 tt, 26.0 ff)     no
+half-line delay, highest code          at least 110 ps      144.5 ps at ff                       yes
+coarse step at ss                      at most 18.75 ps     14.90 ps                             yes
+fine full scale                        1.3 to 1.5           1.04 ss, 1.07 tt, 1.07 ff            no
+MID edge to the taps settled at ss     at most 50 ps        45.2 ps                              yes
+detector dead zone, reach, precharge   1, 55, 45 ps         0.05, 70, 41.07 ps at ss             yes
+ripple jitter at ss                    at most 3 ps         3.03 ps                              no
+closed loop at tt and ff               locked, ±4 ps        locked, -0.35 and -0.23 ps           yes
+closed loop at ss                      locked               no figure: "timestep too small"      no
+=====================================  ===================  ===================================  ====
+
+Mismatch, ``make mismatch`` (forty seeds, 20 mV a device, tt, 2.5 GHz, schematic) at revision 19816a0: the
+quarter error's 3 sigma is 8.30 ps against the specification's 6 ps, missed. The sigma of lines A, B and
+S is 2.02, 1.36 and 1.64 ps, the receivers' skew 0.91 ps and the detector's offset 2.27 ps. The eight
+seeds of CI read 5.49 ps. Both misses are listed in ``signoff/pending``.
+
+Controller layout
+~~~~~~~~~~~~~~~~~
+
+The controller (``rtl/strobe_ctrl.sv``) through the stock OpenROAD flow (ORFS) on the kit's 7.5-track
+library, from the flow bench of the same CI run: synthesis by Yosys, floorplan at 40% utilisation, placement,
+clock tree, global and detailed routing, timed at the library's slow (WC) and fast (BC) corners with a 5%
+derate early and late and 20 ps of clock uncertainty, DIVCLK at 1.6 ns (625 MHz, CLK/8 at 5.0 GHz). Routed
+layout, controller only.
+
+=====================================  ==================  ==========
+figure                                 limit               result
+=====================================  ==================  ==========
+route violations                       0                   0
+DIVCLK period (ps)                     at most 1600        1600
+derate (%)                             at least 5          5
+setup slack, slow (ps)                 at least 0          225.29
+hold slack, slow (ps)                  at least 0          55.68
+setup slack, fast (ps)                 at least 0          774.44
+hold slack, fast (ps)                  at least 0          14.86
+=====================================  ==================  ==========
+
+ORFS stops before ``make lvs``, which fails as installed. The layout is not extracted back into the
+transistor benches: the controller meets the analog core only through the model and the d_cosim loop.
+
+Area
+----
+
+=====================================  ==========  =====================================================
+part                                   area (µm²)  method
+=====================================  ==========  =====================================================
+controller, die                        321.0       flow bench, routed layout
+controller, standard cells             102.6       flow bench, routed layout (812 logic cells; fill, taps and ties left out)
+analog core, estimate                  69.75       area bench at ss, from the schematic's devices
+=====================================  ==========  =====================================================
+
+Nothing analog is drawn. The area bench (``scripts/core_area.py``) flattens ``dll_core`` and places each
+device on the kit's grid as the kit's own cells are drawn: 3-fin fingers at the 0.054 µm gate pitch in
+0.270 µm rows, n and p devices sharing columns, one pitch of diffusion break a device. The five DFFHQNx1
+samplers take their LEF size, ideal capacitors become n MOS capacitors of the same value at ss (where a fin
+gives the least), and wire capacitors take no area. The device area, 34.88 µm², is doubled for wiring,
+taps, guard rings and the supply grid; that factor is an assumption that no layout backs. The half-lines
+are 57% of the device area (design note on the core's area). The core has 1,612 transistors of its own
+circuits and five kit flops.
+
+Plots
+-----
+
+.. figure:: tuning_curve.png
+
+   Half-line delay against coarse code at fine 0, tt, ss and ff (line bench, schematic, CI run of 289200a).
+
+.. figure:: lock_transient.png
+
+   Closed loop on transistors at tt and 4.0 GHz after a 4 ps step of CLKB: the code and the quarter error
+   at each vote, LOCK high shaded (loop bench, schematic, CI run of 289200a).
+
+.. figure:: detector_characteristic.png
+
+   EARLY against phase error at 2.5, 4.0 and 5.0 GHz, and the SAFF clock margin at 5.0 GHz, at tt, ss and ff
+   (detector bench, schematic, ``make detector-plot`` at 08938c6, whose circuits are those of 289200a).
+
+.. figure:: jitter_by_source.png
+
+   Random jitter of the slave path by source at tt, ss and ff (noise bench, schematic, one ``signoff sim``
+   run a corner with the circuits of 289200a, drawn as ``make noise-plot`` draws it). An estimate from device noise and sensitivity, not a noise simulation.
+
+Open items
+----------
+
+The items not yet met are listed in ``signoff/pending``, which CI prints. The chief ones are the
+quarter-phase error added by mismatch over forty seeds, the doubled-wire stretch rows and the line's
+time-step check.

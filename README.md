@@ -76,7 +76,9 @@ than two coarse steps from half a period.
 
 ## Results
 
-Figures come from the whole `.ci/run` on a clean clone of revision 33511a6 (2026-12-22), except where a row
+The datasheet (`doc/datasheet.rst`) gathers operation, ports, registers, results, area and plots.
+
+Figures come from the whole `.ci/run` on a clean clone of revision 289200a (2026-12-22), except where a row
 names another run. "Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the
 ASAP7 models, wire loads and ideal passives through the corner's spread; nothing is laid out. "Model" means
 the real-number model in `model/`, fitted at that corner by transistor runs at that corner. Corners are tt
@@ -104,13 +106,22 @@ the real-number model in `model/`, fitted at that corner by transistor runs at t
 | model against transistors, settling after the 4 ps step | within 20% | 17.7 | | | loop bench, model and schematic |
 | cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench, schematic |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench, RTL around the model (no corner) |
+| controller: route violations, DIVCLK period, derate | 0, at most 1600 ps, at least 5% | 0, 1600, 5 | | | flow bench, routed layout (no corner) |
+| controller: setup and hold slack at the library's slow corner | at least 0 | 225.29, 55.68 ps | | | flow bench, routed layout |
+| controller: setup and hold slack at the library's fast corner | at least 0 | 774.44, 14.86 ps | | | flow bench, routed layout |
+| random jitter added by the slave path (stretch) | at most 0.3 ps rms | 0.192 | 0.319 | 0.129 | noise bench, schematic, an estimate from device noise and sensitivity |
 
-The line's time-step check (`line_time_step`) and the controller's flow rows are missed or not built, and are
-listed in `signoff/pending`. Two [[fault]] entries ran and were caught: the vote rule without LATE (logic
-bench) and a divider stage clocked from the wrong toggle (clocking bench). The lock transient in
-`doc/lock_transient.png` and the tuning curves in `doc/tuning_curve.png` were drawn from earlier revisions
-(the lock plot by `make lock` at 7c778f2) and have not been redrawn for the half-line code latches and the
-new detector.
+The line's time-step check (`line_time_step`) is missed, and the noise estimate misses the stretch row at ss;
+both are listed in `signoff/pending`. Four [[fault]] entries ran and were caught: the vote rule without
+LATE (logic bench), a divider stage clocked from the wrong toggle (clocking bench), the fine loads' metal
+part grounded (model bench's rates row) and the DIVCLK period in the flow's constraints set for the slowest
+rate (flow bench's period row). The whole run took 8,240 CPU seconds (36 minutes on eight cores); the CPU
+of each bench is in the design note on CI run time. `doc/lock_transient.png` and `doc/tuning_curve.png`
+were redrawn from this run's loop and line folders.
+
+Controller area from the flow: die 321.0 µm², 102.6 µm² of 812 logic cells. Analog core, estimated from
+its devices on the kit's grid (`make area`, ss): 69.75 µm², of which 34.88 µm² are devices and the rest an
+assumed factor of two for wiring (design note on the core's area).
 
 In the ss and ff fallback the held-code runs read EARLY per integrator half, because consecutive decisions
 come from the detector's two halves and the controller's vote reads one of them. A code whose two halves
@@ -172,7 +183,8 @@ Icarus shim `ivlng`, Icarus Verilog, Python 3 with numpy, pytest and matplotlib 
 kit under `$PDK_ROOT/asap7`, OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts and its asap7 platform at
 `$FLOW_HOME` (the flow bench, also `make flow`), and `signoff`, the sign-off command. `signoff run signoff/strobe.toml` prints a
 verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list. CI (`.ci/run`) installs the Python packages, runs `make`, `make test` and then
+is on the pending list. `make noise-plot`, `make detector-plot`, `make tuning`, `make area` and `make flow` run
+one bench outside the sign-off and redraw its plot or print its figures. CI (`.ci/run`) installs the Python packages, runs `make`, `make test` and then
 `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the repository
