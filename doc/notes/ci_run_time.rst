@@ -169,3 +169,15 @@ logic, tests and the rest       about 30
 ==============================  ======  ======  ======  =======================================
 
 The area bench feeds no row, so ``signoff run`` did not run it (``make area`` runs it).
+
+The release run (``signoff run signoff/strobe.toml --release``) of the same revision ran while another
+whole CI run shared the eight cores. It used 10,047 CPU seconds of user time and 57 minutes, against
+8,183 s of user time for the whole CI run alone, which runs the same benches and faults and little else.
+Sharing the machine cost about a fifth more CPU time for the same work, so the 8,240 s of the lone run
+leaves a margin of about that size to the budget.
+
+A second whole ``.ci/run`` on a clean clone of 56b8b13 (289200a with the datasheet, these notes, the
+pending list's unkeyed rows and two comments changed) ran at the same time as that release run. It passed
+(exit 0, SIGNOFF OPEN with the same failed item, four faults caught) in 57 minutes and used 10,303 CPU
+seconds (10,240 s user, 63 s system), over the budget because the two runs shared the cores; its figures
+are not the budget's measure, the lone run's are.

@@ -117,7 +117,16 @@ LATE (logic bench), a divider stage clocked from the wrong toggle (clocking benc
 part grounded (model bench's rates row) and the DIVCLK period in the flow's constraints set for the slowest
 rate (flow bench's period row). The whole run took 8,240 CPU seconds (36 minutes on eight cores); the CPU
 of each bench is in the design note on CI run time. `doc/lock_transient.png` and `doc/tuning_curve.png`
-were redrawn from this run's loop and line folders.
+were redrawn from this run's loop and line folders. A second clean-clone CI run of 56b8b13, which changed only
+documents, the pending list's unkeyed rows and two comments, also passed (SIGNOFF OPEN, exit 0) while the
+release run shared the machine.
+
+Release run: `signoff run signoff/strobe.toml --release`, once, on the clean clone of 289200a on
+2026-12-22, printed `FAIL  spec  36 of 37 items passed`, `fail line_time_step: 1.4696 ps (at most 0.3) at ff`
+(the open row), `PASS  faults  4 of 4 items passed`, `PASS  lock`, and as its last line
+`SIGNOFF FAIL strobe (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals`, exit 1. A release takes nothing open, so no release is cut while the
+time-step row stands in `signoff/pending`.
 
 Controller area from the flow: die 321.0 µm², 102.6 µm² of 812 logic cells. Analog core, estimated from
 its devices on the kit's grid (`make area`, ss): 69.75 µm², of which 34.88 µm² are devices and the rest an
