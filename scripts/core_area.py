@@ -20,27 +20,14 @@ BLOCKS = {"receiver": "receivers", "half_line": "half-lines", "code_retimer": "r
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 
-def subcircuits(text):
-    bodies, current = {}, None
-    for line in re.sub(r"\n\+", " ", text).lower().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            if words[1] in bodies:
-                raise SystemExit(f"subcircuit {words[1]} is defined twice")
-            current = bodies[words[1]] = []
-        elif words[0].startswith(".ends"):
-            current = None
-        elif current is not None and not words[0].startswith("."):
-            current.append(words)
-    return bodies
-
-
 def load(paths):
     if not paths or not all(Path(path).is_file() for path in paths):
         raise SystemExit(f"netlist missing: {', '.join(map(str, paths)) or 'no files'}")
-    return subcircuits("\n".join(Path(path).read_text() for path in paths))
+    try:
+        cells = spicerun.subcircuits("\n".join(Path(path).read_text() for path in paths), unique=True)
+    except spicerun.SpiceError as problem:
+        raise SystemExit(str(problem)) from None
+    return {name: cell.lines for name, cell in cells.items()}
 
 
 def lef_sizes(text):

@@ -163,17 +163,7 @@ def worst_of(figures):
 
 
 def transistor_count(netlist_text, cells):
-    bodies, current = {}, None
-    for words in (line.lower().split() for line in netlist_text.splitlines()):
-        if not words or words[0].startswith("*"):
-            continue
-        # A cell can reach the text twice (signoff's netlist and its own file), so the last body stands
-        if words[0] == ".subckt":
-            current = bodies[words[1]] = []
-        elif words[0].startswith(".ends"):
-            current = None
-        elif current is not None:
-            current.append(words)
+    bodies = {name: cell.lines for name, cell in spicerun.subcircuits(netlist_text).items()}
 
     def count(cell, depth=0):
         fail_if(cell not in bodies or depth > 20, f"the netlist holds no subcircuit {cell}, or it nests too deep")

@@ -142,15 +142,14 @@ def sensitivities(rows, table, quiet, nodes=NODES):
 
 def devices(netlist, deck):
     """Transistors of the deck's instances, flattened: (name, drain, gate, source, model, fins)."""
-    cells = {name.lower(): (ports.lower().split(), body.lower().splitlines()) for name, ports, body in
-             re.findall(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", netlist)}
+    cells = spicerun.subcircuits(netlist)
     found = []
 
     def expand(lines, prefix, nets):
         def net(word):
             return word if word == "0" else nets.get(word, prefix + word)
 
-        for words in (line.split() for line in lines):
+        for words in lines:
             if words and words[0][0] == "x":
                 ports, body = cells[words[-1]]
                 expand(body, f"{prefix}{words[0]}.", dict(zip(ports, map(net, words[1:-1]))))
@@ -159,7 +158,7 @@ def devices(netlist, deck):
                 found.append((prefix + words[0], net(words[1]), net(words[2]), net(words[3]), words[5],
                               int(fins.group(1)) if fins else 1))
 
-    expand(deck.lower().splitlines(), "", {})
+    expand([line.split() for line in re.sub(r"\n\+", " ", deck).lower().splitlines()], "", {})
     return found
 
 

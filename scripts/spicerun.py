@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 
 ABORTED = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
@@ -11,6 +12,30 @@ ABORTED = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timest
 
 class SpiceError(RuntimeError):
     """An ngspice run that did not finish cleanly."""
+
+
+Cell = namedtuple("Cell", "ports lines")
+
+
+def subcircuits(text, unique=False):
+    """The .subckt definitions of a netlist by lower-case name, each with its ports and its element lines
+    as word lists, continuations joined and comments and dot lines left out. A cell can reach a netlist
+    twice (signoff's netlist and a bench's own copy), so the last body stands, unless unique asks for
+    a failure."""
+    cells, current = {}, None
+    for line in re.sub(r"\n\+", " ", text).lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            if len(words) < 2 or (unique and words[1] in cells):
+                raise SpiceError(f"subcircuit {words[1:2]} is unnamed or defined twice")
+            current = cells[words[1]] = Cell(words[2:], [])
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current.lines.append(words)
+    return cells
 
 
 def environment():

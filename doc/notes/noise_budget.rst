@@ -45,7 +45,9 @@ Device noise
 grid of gate and drain bias, on the Sparse solver (``.noise`` is not run with KLU here). The density at
 100 GHz is the white part, and the difference from 1 MHz is the flicker part, taken as K/f. Along the
 reference cycle each device's density is read from the grid at its own gate drive and drain-source voltage
-and scaled by its fins.
+and scaled by its fins. ``.noise`` stops without an AC source at the input it names, which the first
+version of the deck lacked, so the n gate source carries ``AC 1``; the bench reads only the output noise,
+never a gain.
 
 A device's noise current flows from its drain to its source, so its edge variance uses the difference of
 the two nodes' sensitivities:
