@@ -145,25 +145,31 @@ listed in ``signoff/pending``, and the four faults caught. On two cores of the s
 70 minutes of CPU-bound work, under the 120 minutes in which a CI run must land; the two-core run itself
 (``taskset``) was not made.
 
-CPU seconds of each bench and corner in that run, from a sampler that read every process's user and
-system time from ``/proc`` every 3 s and grouped it by the run folder each process worked in. It counted
-8,000 s in all; the 240 s it missed are the last seconds of each process and the short ones.
+The last whole ``.ci/run``, on a clean clone of 1ade225 (the benches' netlist reading shared in one
+function, with the same figures to the last digit), ran alone on the eight cores: exit 0, SIGNOFF OPEN with
+the same failed item, four faults caught, 39 minutes and 8,796 CPU seconds (8,740 s user, 55 s system).
+Every bench took 5 to 10% more CPU than in the run of 289200a, with the same work; the kernel's memory
+daemon took 89 s of it.
+
+CPU seconds of each bench and corner in the run of 1ade225, from a sampler that read every process's user
+and system time from ``/proc`` every 3 s and grouped it by the run folder each process worked in. It counted
+8,610 s in all; what it missed are the last seconds of each process and the short ones.
 
 ==============================  ======  ======  ======  =======================================
 bench                           tt      ss      ff      notes
 ==============================  ======  ======  ======  =======================================
-loop                            1,572   454     456     tt whole loop, ss and ff fallback
-mismatch                        603                     eight seeds
-detector                        356     363     340
-noise                           250     240     242
-model                           200     230     192
-ripple                                  201
-line                            170     179     168
-clocking                        107     110     111
-retimer                         52      53      50
-flow                            440                     ORFS, flow bench and its fault together
-fault fine_metal_grounded       492                     model bench at three corners
-fault divider_stage_skipped     290                     clocking bench at three corners
+loop                            1,673   521     512     tt whole loop, ss and ff fallback
+mismatch                        613                     eight seeds
+detector                        362     373     352
+noise                           273     256     263
+model                           209     234     206
+ripple                                  227
+line                            181     200     186
+clocking                        109     100     120
+retimer                         51      49      56
+flow                            470                     ORFS, flow bench and its fault together
+fault fine_metal_grounded       530                     model bench at three corners
+fault divider_stage_skipped     320                     clocking bench at three corners
 fault vote_ignores_late         19                      logic bench
 logic, tests and the rest       about 30
 ==============================  ======  ======  ======  =======================================

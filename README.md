@@ -119,7 +119,8 @@ rate (flow bench's period row). The whole run took 8,240 CPU seconds (36 minutes
 of each bench is in the design note on CI run time. `doc/lock_transient.png` and `doc/tuning_curve.png`
 were redrawn from this run's loop and line folders. A second clean-clone CI run of 56b8b13, which changed only
 documents, the pending list's unkeyed rows and two comments, also passed (SIGNOFF OPEN, exit 0) while the
-release run shared the machine.
+release run shared the machine. The last clean-clone CI run, of 1ade225 (one netlist reader shared by
+the benches), passed with the same figures in 39 minutes and 8,796 CPU seconds.
 
 Release run: `signoff run signoff/strobe.toml --release`, once, on the clean clone of 289200a on
 2026-12-22, printed `FAIL  spec  36 of 37 items passed`, `fail line_time_step: 1.4696 ps (at most 0.3) at ff`
