@@ -78,7 +78,7 @@ signoff: all
 # Doubled wire on every block bench, at the corners of each bench's rows. The model
 # and the loop have targets of their own. A bench that fails
 # or misses a row doesn't stop the rest, and the target fails at the end.
-WIRE2_BENCHES ?= line retimer clocking detector ripple
+WIRE2_BENCHES ?= line retimer clocking divider detector ripple
 WIRE2_JOBS ?= 2
 
 wire2:
@@ -100,7 +100,7 @@ loop-wire2: all
 # Each block's shortest bench at the crossings of the specification's ranges: slow process cold,
 # fast process hot at the low supply, and the passives spread against the transistors. The ss
 # corner itself is slow and hot. A bench that fails or misses a row doesn't stop the rest.
-CROSSING_BENCHES ?= line retimer clocking detector ripple
+CROSSING_BENCHES ?= line retimer clocking divider detector ripple
 CROSSING_JOBS ?= 2
 CROSSINGS := ss_cold:ss:temp=-40 ff_hot_low:ff:temp=125,vdd=0.665 \
 	ss_passive_low:ss:res_scale=0.85,cap_scale=0.85 ff_passive_high:ff:res_scale=1.15,cap_scale=1.15

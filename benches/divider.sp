@@ -1,0 +1,252 @@
+* Divider testbench: CLKBI/8 and the state decodes at the ends of the clock range
+
+.param fast=1
+.param period=200p
+.csparam period=200p period_slow=400p
+
+Vdd vdd 0 {vdd}
+
+.if (fast == 1)
+
+* eight dividers at 5.0 GHz, one from each start state
+* Two receivers each drive four dividers and one more input stage, the five
+* loads that CLKBI carries in the core.
+V_clkb clkb_source 0 PULSE(0 {vdd} {period} 20p 20p {period/2-20p} {period})
+R_clkb_a clkb_source clkb_a {50*res_scale}
+R_clkb_b clkb_source clkb_b {50*res_scale}
+X_rx_a clkb_a clkbi_a vdd 0 receiver
+X_rx_b clkb_b clkbi_b vdd 0 receiver
+X_other_a clkbi_a vdd other_a vdd 0 std_stage
+X_other_b clkbi_b vdd other_b vdd 0 std_stage
+Cw_clkbi_a clkbi_a 0 {cwire*cap_scale}
+Cw_clkbi_b clkbi_b 0 {cwire*cap_scale}
+Cw_other_a other_a 0 {cwire*cap_scale}
+Cw_other_b other_b 0 {cwire*cap_scale}
+X_fast0 clkbi_a divclk_0 window_0 vote_enable_0 vdd 0 tspc_div8
+X_fast1 clkbi_a divclk_1 window_1 vote_enable_1 vdd 0 tspc_div8
+X_fast2 clkbi_a divclk_2 window_2 vote_enable_2 vdd 0 tspc_div8
+X_fast3 clkbi_a divclk_3 window_3 vote_enable_3 vdd 0 tspc_div8
+X_fast4 clkbi_b divclk_4 window_4 vote_enable_4 vdd 0 tspc_div8
+X_fast5 clkbi_b divclk_5 window_5 vote_enable_5 vdd 0 tspc_div8
+X_fast6 clkbi_b divclk_6 window_6 vote_enable_6 vdd 0 tspc_div8
+X_fast7 clkbi_b divclk_7 window_7 vote_enable_7 vdd 0 tspc_div8
+
+* loads: the controller's clock input, the detector's and the rank's input stages
+X_window_in0 window_0 vdd window_in0 vdd 0 std_stage
+X_enable_in0 vote_enable_0 vdd enable_in0 vdd 0 std_stage
+C_divclk0 divclk_0 0 {1f*cap_scale}
+Cw_divclk0 divclk_0 0 {cwire*cap_scale}
+Cw_window0 window_0 0 {cwire*cap_scale}
+Cw_vote_enable0 vote_enable_0 0 {cwire*cap_scale}
+Cw_window_in0 window_in0 0 {cwire*cap_scale}
+Cw_enable_in0 enable_in0 0 {cwire*cap_scale}
+X_window_in1 window_1 vdd window_in1 vdd 0 std_stage
+X_enable_in1 vote_enable_1 vdd enable_in1 vdd 0 std_stage
+C_divclk1 divclk_1 0 {1f*cap_scale}
+Cw_divclk1 divclk_1 0 {cwire*cap_scale}
+Cw_window1 window_1 0 {cwire*cap_scale}
+Cw_vote_enable1 vote_enable_1 0 {cwire*cap_scale}
+Cw_window_in1 window_in1 0 {cwire*cap_scale}
+Cw_enable_in1 enable_in1 0 {cwire*cap_scale}
+X_window_in2 window_2 vdd window_in2 vdd 0 std_stage
+X_enable_in2 vote_enable_2 vdd enable_in2 vdd 0 std_stage
+C_divclk2 divclk_2 0 {1f*cap_scale}
+Cw_divclk2 divclk_2 0 {cwire*cap_scale}
+Cw_window2 window_2 0 {cwire*cap_scale}
+Cw_vote_enable2 vote_enable_2 0 {cwire*cap_scale}
+Cw_window_in2 window_in2 0 {cwire*cap_scale}
+Cw_enable_in2 enable_in2 0 {cwire*cap_scale}
+X_window_in3 window_3 vdd window_in3 vdd 0 std_stage
+X_enable_in3 vote_enable_3 vdd enable_in3 vdd 0 std_stage
+C_divclk3 divclk_3 0 {1f*cap_scale}
+Cw_divclk3 divclk_3 0 {cwire*cap_scale}
+Cw_window3 window_3 0 {cwire*cap_scale}
+Cw_vote_enable3 vote_enable_3 0 {cwire*cap_scale}
+Cw_window_in3 window_in3 0 {cwire*cap_scale}
+Cw_enable_in3 enable_in3 0 {cwire*cap_scale}
+X_window_in4 window_4 vdd window_in4 vdd 0 std_stage
+X_enable_in4 vote_enable_4 vdd enable_in4 vdd 0 std_stage
+C_divclk4 divclk_4 0 {1f*cap_scale}
+Cw_divclk4 divclk_4 0 {cwire*cap_scale}
+Cw_window4 window_4 0 {cwire*cap_scale}
+Cw_vote_enable4 vote_enable_4 0 {cwire*cap_scale}
+Cw_window_in4 window_in4 0 {cwire*cap_scale}
+Cw_enable_in4 enable_in4 0 {cwire*cap_scale}
+X_window_in5 window_5 vdd window_in5 vdd 0 std_stage
+X_enable_in5 vote_enable_5 vdd enable_in5 vdd 0 std_stage
+C_divclk5 divclk_5 0 {1f*cap_scale}
+Cw_divclk5 divclk_5 0 {cwire*cap_scale}
+Cw_window5 window_5 0 {cwire*cap_scale}
+Cw_vote_enable5 vote_enable_5 0 {cwire*cap_scale}
+Cw_window_in5 window_in5 0 {cwire*cap_scale}
+Cw_enable_in5 enable_in5 0 {cwire*cap_scale}
+X_window_in6 window_6 vdd window_in6 vdd 0 std_stage
+X_enable_in6 vote_enable_6 vdd enable_in6 vdd 0 std_stage
+C_divclk6 divclk_6 0 {1f*cap_scale}
+Cw_divclk6 divclk_6 0 {cwire*cap_scale}
+Cw_window6 window_6 0 {cwire*cap_scale}
+Cw_vote_enable6 vote_enable_6 0 {cwire*cap_scale}
+Cw_window_in6 window_in6 0 {cwire*cap_scale}
+Cw_enable_in6 enable_in6 0 {cwire*cap_scale}
+X_window_in7 window_7 vdd window_in7 vdd 0 std_stage
+X_enable_in7 vote_enable_7 vdd enable_in7 vdd 0 std_stage
+C_divclk7 divclk_7 0 {1f*cap_scale}
+Cw_divclk7 divclk_7 0 {cwire*cap_scale}
+Cw_window7 window_7 0 {cwire*cap_scale}
+Cw_vote_enable7 vote_enable_7 0 {cwire*cap_scale}
+Cw_window_in7 window_in7 0 {cwire*cap_scale}
+Cw_enable_in7 enable_in7 0 {cwire*cap_scale}
+
+* start states (q1,q2,q3), each node as a stage with that clock level holds it
+* The receivers and each clock entry start at their levels for a low CLKB, so
+* that no stage is clocked at time 0.
+.ic v(x_rx_a.mid)={vdd} v(x_rx_b.mid)={vdd}
+* (0,0,0)
+.ic v(x_fast0.x_div1.fb)={vdd} v(x_fast0.x_div1.x)=0 v(x_fast0.x_div1.y)={vdd}
+.ic v(x_fast0.x_div2.fb)={vdd} v(x_fast0.x_div2.x)=0 v(x_fast0.x_div2.y)={vdd}
+.ic v(x_fast0.x_div3.fb)={vdd} v(x_fast0.x_div3.x)=0 v(x_fast0.x_div3.y)={vdd}
+.ic v(x_fast0.divclk_n)={vdd} v(x_fast0.x_retime.x)=0 v(x_fast0.x_retime.y)={vdd}
+.ic v(x_fast0.ck_n)={vdd} v(x_fast0.clock)=0
+* (1,0,0)
+.ic v(x_fast1.x_div1.fb)=0 v(x_fast1.x_div1.x)={vdd} v(x_fast1.x_div1.y)={vdd}
+.ic v(x_fast1.x_div2.fb)={vdd} v(x_fast1.x_div2.x)=0 v(x_fast1.x_div2.y)=0
+.ic v(x_fast1.x_div3.fb)={vdd} v(x_fast1.x_div3.x)=0 v(x_fast1.x_div3.y)={vdd}
+.ic v(x_fast1.divclk_n)={vdd} v(x_fast1.x_retime.x)={vdd} v(x_fast1.x_retime.y)={vdd}
+.ic v(x_fast1.ck_n)={vdd} v(x_fast1.clock)=0
+* (0,1,0)
+.ic v(x_fast2.x_div1.fb)={vdd} v(x_fast2.x_div1.x)=0 v(x_fast2.x_div1.y)={vdd}
+.ic v(x_fast2.x_div2.fb)=0 v(x_fast2.x_div2.x)={vdd} v(x_fast2.x_div2.y)={vdd}
+.ic v(x_fast2.x_div3.fb)={vdd} v(x_fast2.x_div3.x)=0 v(x_fast2.x_div3.y)=0
+.ic v(x_fast2.divclk_n)={vdd} v(x_fast2.x_retime.x)={vdd} v(x_fast2.x_retime.y)={vdd}
+.ic v(x_fast2.ck_n)={vdd} v(x_fast2.clock)=0
+* (1,1,0)
+.ic v(x_fast3.x_div1.fb)=0 v(x_fast3.x_div1.x)={vdd} v(x_fast3.x_div1.y)={vdd}
+.ic v(x_fast3.x_div2.fb)=0 v(x_fast3.x_div2.x)=0 v(x_fast3.x_div2.y)={vdd}
+.ic v(x_fast3.x_div3.fb)={vdd} v(x_fast3.x_div3.x)=0 v(x_fast3.x_div3.y)=0
+.ic v(x_fast3.divclk_n)={vdd} v(x_fast3.x_retime.x)={vdd} v(x_fast3.x_retime.y)={vdd}
+.ic v(x_fast3.ck_n)={vdd} v(x_fast3.clock)=0
+* (0,0,1)
+.ic v(x_fast4.x_div1.fb)={vdd} v(x_fast4.x_div1.x)=0 v(x_fast4.x_div1.y)={vdd}
+.ic v(x_fast4.x_div2.fb)={vdd} v(x_fast4.x_div2.x)=0 v(x_fast4.x_div2.y)={vdd}
+.ic v(x_fast4.x_div3.fb)=0 v(x_fast4.x_div3.x)={vdd} v(x_fast4.x_div3.y)={vdd}
+.ic v(x_fast4.divclk_n)=0 v(x_fast4.x_retime.x)={vdd} v(x_fast4.x_retime.y)={vdd}
+.ic v(x_fast4.ck_n)={vdd} v(x_fast4.clock)=0
+* (1,0,1)
+.ic v(x_fast5.x_div1.fb)=0 v(x_fast5.x_div1.x)={vdd} v(x_fast5.x_div1.y)={vdd}
+.ic v(x_fast5.x_div2.fb)={vdd} v(x_fast5.x_div2.x)=0 v(x_fast5.x_div2.y)=0
+.ic v(x_fast5.x_div3.fb)=0 v(x_fast5.x_div3.x)={vdd} v(x_fast5.x_div3.y)={vdd}
+.ic v(x_fast5.divclk_n)=0 v(x_fast5.x_retime.x)=0 v(x_fast5.x_retime.y)={vdd}
+.ic v(x_fast5.ck_n)={vdd} v(x_fast5.clock)=0
+* (0,1,1)
+.ic v(x_fast6.x_div1.fb)={vdd} v(x_fast6.x_div1.x)=0 v(x_fast6.x_div1.y)={vdd}
+.ic v(x_fast6.x_div2.fb)=0 v(x_fast6.x_div2.x)={vdd} v(x_fast6.x_div2.y)={vdd}
+.ic v(x_fast6.x_div3.fb)=0 v(x_fast6.x_div3.x)=0 v(x_fast6.x_div3.y)={vdd}
+.ic v(x_fast6.divclk_n)=0 v(x_fast6.x_retime.x)=0 v(x_fast6.x_retime.y)={vdd}
+.ic v(x_fast6.ck_n)={vdd} v(x_fast6.clock)=0
+* (1,1,1)
+.ic v(x_fast7.x_div1.fb)=0 v(x_fast7.x_div1.x)={vdd} v(x_fast7.x_div1.y)={vdd}
+.ic v(x_fast7.x_div2.fb)=0 v(x_fast7.x_div2.x)=0 v(x_fast7.x_div2.y)={vdd}
+.ic v(x_fast7.x_div3.fb)=0 v(x_fast7.x_div3.x)=0 v(x_fast7.x_div3.y)={vdd}
+.ic v(x_fast7.divclk_n)=0 v(x_fast7.x_retime.x)=0 v(x_fast7.x_retime.y)={vdd}
+.ic v(x_fast7.ck_n)={vdd} v(x_fast7.clock)=0
+
+.else
+
+* one divider at 2.5 GHz, from 0 V on every node as at power-up
+V_clkb clkb_source 0 PULSE(0 {vdd} {period} 20p 20p {period/2-20p} {period})
+R_clkb clkb_source clkb {50*res_scale}
+X_rx clkb clkbi vdd 0 receiver
+X_other0 clkbi vdd other0 vdd 0 std_stage
+X_other1 clkbi vdd other1 vdd 0 std_stage
+X_other2 clkbi vdd other2 vdd 0 std_stage
+X_other3 clkbi vdd other3 vdd 0 std_stage
+X_slow clkbi divclk_slow window_slow vote_enable_slow vdd 0 tspc_div8
+X_window_in window_slow vdd window_in vdd 0 std_stage
+X_enable_in vote_enable_slow vdd enable_in vdd 0 std_stage
+C_divclk divclk_slow 0 {1f*cap_scale}
+Cw_clkbi clkbi 0 {cwire*cap_scale}
+Cw_other0 other0 0 {cwire*cap_scale}
+Cw_other1 other1 0 {cwire*cap_scale}
+Cw_other2 other2 0 {cwire*cap_scale}
+Cw_other3 other3 0 {cwire*cap_scale}
+Cw_divclk divclk_slow 0 {cwire*cap_scale}
+Cw_window window_slow 0 {cwire*cap_scale}
+Cw_vote_enable vote_enable_slow 0 {cwire*cap_scale}
+Cw_window_in window_in 0 {cwire*cap_scale}
+Cw_enable_in enable_in 0 {cwire*cap_scale}
+
+.endif
+
+* The dividers' dynamic nodes have no DC operating point, so both runs start with uic.
+.options klu
+.tran 2p 5.2n uic
+
+.control
+set num_threads=1
+run
+let vh = 0.5*v(vdd)[0]
+
+* 5.0 GHz, from each start state
+* From the first DIVCLK rise after 0.3 ns, two periods of 8T at full swing, with
+* WINDOW high once a frame from about 3T and VOTE_EN from about 7T, each for
+* one period.
+let fast_misses = 0
+let fast_period_worst = 0
+foreach state 0 1 2 3 4 5 6 7
+  meas tran rise_1 when v(divclk_$state)=$&vh rise=1 td=0.3n > /dev/null
+  meas tran rise_2 when v(divclk_$state)=$&vh rise=2 td=0.3n > /dev/null
+  meas tran rise_3 when v(divclk_$state)=$&vh rise=3 td=0.3n > /dev/null
+  meas tran high_level max v(divclk_$state) from=0.3n to=5.2n > /dev/null
+  meas tran low_level min v(divclk_$state) from=0.3n to=5.2n > /dev/null
+  let period_error = max(abs(rise_2 - rise_1 - 8*period), abs(rise_3 - rise_2 - 8*period))
+  let fast_period_worst = max(fast_period_worst, period_error)
+  let fast_misses = fast_misses + (period_error gt 1e-12) + (high_level lt 0.9*v(vdd)[0]) + (low_level gt 0.1*v(vdd)[0])
+
+  * one WINDOW and one VOTE_EN pulse a frame over the two measured frames
+  * The pulses are counted first, so that a divider that never decodes a state
+  * counts as a miss in place of a measure that finds nothing.
+  let points = length(time)
+  let counted = (time[1,points-1] gt rise_1) * (time[1,points-1] lt rise_3)
+  let window_above = v(window_$state) gt vh
+  let enable_above = v(vote_enable_$state) gt vh
+  let window_rises = (points - 1)*mean((window_above[1,points-1] gt window_above[0,points-2]) * counted)
+  let enable_rises = (points - 1)*mean((enable_above[1,points-1] gt enable_above[0,points-2]) * counted)
+  let decoded = abs(window_rises - 2) lt 0.5 & abs(enable_rises - 2) lt 0.5
+  let fast_misses = fast_misses + (1 - decoded)
+
+  * each decode from about 3T and 7T after DIVCLK rises, for one period
+  if decoded
+    meas tran window_rise when v(window_$state)=$&vh rise=1 td=$&rise_1 > /dev/null
+    meas tran window_fall when v(window_$state)=$&vh fall=1 td=$&window_rise > /dev/null
+    meas tran enable_rise when v(vote_enable_$state)=$&vh rise=1 td=$&rise_1 > /dev/null
+    meas tran enable_fall when v(vote_enable_$state)=$&vh fall=1 td=$&enable_rise > /dev/null
+    let window_at = (window_rise - rise_1)/period
+    let window_width = (window_fall - window_rise)/period
+    let enable_at = (enable_rise - rise_1)/period
+    let enable_width = (enable_fall - enable_rise)/period
+    let fast_misses = fast_misses + (abs(window_at - 3) gt 0.5) + (abs(window_width - 1) gt 0.2)
+    let fast_misses = fast_misses + (abs(enable_at - 7) gt 0.5) + (abs(enable_width - 1) gt 0.2)
+  end
+end
+let div_fast_worst_ps = 1e12*fast_period_worst
+echo "div_fast_period_error_ps = $&div_fast_worst_ps"
+let div_fast_ok = fast_misses eq 0
+echo "div_fast_ok = $&div_fast_ok"
+
+* 2.5 GHz from power-up, measured from 1 ns so that the first periods count
+alterparam fast=0
+alterparam period=400p
+reset
+tran 2p 7.5n uic
+let vh = 0.5*v(vdd)[0]
+meas tran slow_rise_1 when v(divclk_slow)=$&vh rise=1 td=1n > /dev/null
+meas tran slow_rise_2 when v(divclk_slow)=$&vh rise=2 td=1n > /dev/null
+meas tran slow_high max v(divclk_slow) from=1n to=7.5n > /dev/null
+meas tran slow_low min v(divclk_slow) from=1n to=7.5n > /dev/null
+let div_slow_period_ps = 1e12*(slow_rise_2 - slow_rise_1)
+echo "div_slow_period_ps = $&div_slow_period_ps"
+let div_slow_ok = abs(div_slow_period_ps - 8e12*period_slow) lt 1 & slow_high gt 0.9*v(vdd)[0] & slow_low lt 0.1*v(vdd)[0]
+echo "div_slow_ok = $&div_slow_ok"
+.endc
+
+.end
