@@ -65,9 +65,11 @@ noise-plot:
 	$(PYTHON) scripts/noise_budget.py --plot doc/jitter_by_source.png \
 	  $(foreach corner,tt ss ff,$(NOISE_RUN)/$(corner)/spec/noise/$(corner)/jitter_by_source.csv)
 
-# The controller through the stock ORFS flow, as the flow bench runs it
+# The controller through the stock ORFS flow, as the flow bench runs it, and the clock latency
+# and UPDATE arrival that the clocking bench includes copied into flow/
 flow:
 	SIGNOFF_DIR=build/flow sh flow/flow.sh
+	cp build/flow/controller_timing.sp flow/controller_timing.sp
 
 test: all
 	$(PYTHON) -m pytest -q tests

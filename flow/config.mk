@@ -13,6 +13,8 @@ export CORNER  = WC
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# read by the final report alone, for the clock latency at typical
+export TYPICAL_LIB_FILES = $(TC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
 # Floorplan

@@ -17,11 +17,12 @@ fi
 results="$WORK_HOME/results/asap7/strobe_ctrl/base"
 logs="$WORK_HOME/logs/asap7/strobe_ctrl/base"
 export RESULTS_DIR="$results" LOG_DIR="$logs" PLATFORM_DIR="$FLOW_HOME/platforms/asap7"
-for corner in SLOW FAST; do
+for corner in SLOW FAST TYPICAL; do
     libs=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" print-${corner}_LIB_FILES | sed -n "s/^${corner}_LIB_FILES: //p")
     test -n "$libs" || { echo "flow: no ${corner} libraries" >&2; exit 1; }
     export ${corner}_LIB_FILES="$libs"
 done
+export TIMING_FILE="$out/controller_timing.sp" TIMING_COMMITTED="$root/flow/controller_timing.sp"
 openroad -no_init -no_splash -exit "$root/flow/report.tcl" >"$out/report.log" 2>&1 || {
     tail -n 20 "$out/report.log"
     echo "flow: timing report failed" >&2

@@ -28,3 +28,34 @@ proc derate_pct { sdc_text } {
     }
     return [format %.2f [expr { 100.0 * min(1.0 - $early, $late - 1.0) }]]
 }
+
+# Least and greatest latency of the rising clock edge at the flops, from report_clock_latency
+proc rising_latency { report_text } {
+    if { ![regexp {rise -> rise\n(?:[^\n]*\n)*?\s*(-?[0-9.]+)\s+(-?[0-9.]+) latency\n} $report_text -> least most] } {
+        fail "no rising-edge latency in the clock latency report"
+    }
+    return [list $least $most]
+}
+
+# The .param values of a controller timing file, as a dict of name and ps
+proc timing_params { text } {
+    set params [dict create]
+    foreach {-> name value} [regexp -all -inline -line {(\w+)=(-?[0-9.]+)p\M} $text] {
+        dict set params $name $value
+    }
+    if { [dict size $params] == 0 } { fail "no timing parameters" }
+    return $params
+}
+
+# 1 when both files hold the same parameters, each within tolerance_ps
+proc timing_current { fresh committed tolerance_ps } {
+    set fresh_params [timing_params $fresh]
+    set committed_params [timing_params $committed]
+    if { [lsort [dict keys $fresh_params]] ne [lsort [dict keys $committed_params]] } { return 0 }
+    dict for {name value} $fresh_params {
+        if { abs([dict get $committed_params $name] - $value) > $tolerance_ps } {
+            return 0
+        }
+    }
+    return 1
+}
