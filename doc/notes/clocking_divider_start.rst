@@ -22,10 +22,15 @@ low), and ngspice can't solve the operating point with floating nodes.
 Fix
 ---
 
-The clocking testbench runs the transient with ``uic``, so every node starts at
-0 V as at power-up and the divider has to find its own way into the count. The
-5.0 GHz divider starts from a different state set by ``.ic`` on its dynamic
-nodes. All three dividers (2.5, 4.0 and 5.0 GHz) divide by exactly 8 with full
-swing at tt, ss and ff, which ``div_ok``, ``div_fast_ok`` and ``div_slow_ok``
-check. A testbench that places the divider inside a larger deck must also start
-with ``uic`` or give the dynamic nodes initial conditions.
+The testbenches run the transient with ``uic``. In the divider testbench the
+2.5 GHz divider starts from 0 V on every node as at power-up and has to find its
+own way into the count, and eight 5.0 GHz dividers start from the eight states,
+set by ``.ic`` on each stage's dynamic nodes as a stage at that clock level
+holds them. The clocking testbench starts its divider in state (0,0,0) the same
+way, so that its frames begin at the first CLKBI edge. Every divider divides by
+exactly 8 with full swing at tt, ss and ff, which ``div_ok`` (clocking),
+``div_fast_ok`` and ``div_slow_ok`` (divider) check. A testbench that places the
+divider inside a larger deck must also start with ``uic`` or give the dynamic
+nodes initial conditions, and the receiver and the divider's clock entry must
+start at their levels for the clock's first level, or the first stage is
+clocked at time 0.

@@ -3,9 +3,8 @@ LATE vote stuck at 1 by the half-line duty cycle
 
 LATE tells the controller that the master line is longer than half a period.
 At lock FB rises together with CLKBI, so LATE samples FB a little after CLKBI
-rises and reads 1 when FB is still low. The sample is retimed on the CLKI side,
-so HARM, LATE and EARLY all change half a period away from the DIVCLK edge that
-reads them.
+rises and reads 1 when FB is still low. The sample then passes the vote rank on
+CLKI with HARM and EARLY (see the note on the vote rank).
 
 What was seen
 -------------
@@ -34,9 +33,10 @@ inverted sample is retimed by a fourth flop on the CLKI-side clock. CLKI and
 CLKBI each drive five input stages in the core, and the clocking testbench
 loads them the same way.
 
-The testbench gives FB a high phase 22 ps longer than T/2 and a period 2 ps
-longer than the clock, so its rising edge slides from about 11 ps ahead of
-CLKBI to 107 ps behind it over 60 cycles. ``late_threshold_ps`` is the lag of
+The testbench gave FB a high phase 22 ps longer than T/2 and a period 2 ps
+longer than the clock, so its rising edge slid from about 11 ps ahead of
+CLKBI to 107 ps behind it over 60 cycles (now 3 ps a cycle, from 5 ps ahead to
+100 ps behind). ``late_threshold_ps`` is the lag of
 FB's rising edge after CLKBI (50% points) at which LATE steps to 1. LATE must
 read 0 for every lag up to 10 ps and 1 from the threshold up to T/2 - 30 ps,
 with exactly one step (``late_ok``). The threshold must also stay at or above
