@@ -142,8 +142,8 @@ V_fb fb_source 0 PULSE(0 {vdd} {period+fb_lag0} 20p 20p {period/2+2p} {period+sw
 * detector, deciding on REF edges e5 and e6 of every frame
 X_detect clkbi fb window early_in vdd 0 phase_detector
 
-* The timing runs repeat two frames. FB leads CLKB by fb_error in the first and
-* lags it in the second, so EARLY changes every frame. In the first frame FB's
+* The timing runs repeat two frames. FB lags CLKB by fb_error in the first and
+* leads it in the second, so EARLY changes every frame. In the first frame FB's
 * rise at e7 comes late_lag late, so LATE reads 1, and MID stays high across the
 * CLKI edge at 6.5T, so HARM reads 1. MID otherwise rises a quarter period
 * after CLKI, as at lock.

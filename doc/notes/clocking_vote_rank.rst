@@ -136,10 +136,11 @@ Testbench
    changes nowhere else.
 2. Three timing runs, at 2.5, 4.0 and 5.0 GHz, with the detector on its new ports. The divider starts
    in state (0,0,0) so that frame 0 begins at the first CLKBI edge, and FB and MID repeat a two-frame
-   pattern: FB leads CLKB by 2 ps in one frame and lags it in the next, so EARLY changes every frame;
-   in the first frame FB's e7 edge comes T/4 late (LATE reads 1) and MID stays high across the CLKI
-   edge at 6.5T (HARM reads 1). MID otherwise rises T/4 after CLKI, as at lock. Frame 0 follows the
-   start from rest, so votes and decisions are read in frames 1 and 2.
+   pattern. FB's source lags CLKB's by 2 ps in the first frame and leads it by 2 ps in the second, so
+   EARLY changes every frame. At the detector's pins that is 1.6 ps late and 2.3 ps early at tt
+   (1.6 and 2.4 ps at ss). In the first frame FB's e7 edge also comes T/4 late (LATE reads 1), and MID
+   stays high across the CLKI edge at 6.5T (HARM reads 1). MID otherwise rises T/4 after CLKI, as at
+   lock. Frame 0 follows the start from rest, so votes and decisions are read in frames 1 and 2.
 
 A frame in which DIVCLK does not rise right after e0, or a vote does not change within half a period
 of the rank's edge, counts as a miss of a million picoseconds in every figure of that rate.
