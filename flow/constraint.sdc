@@ -10,9 +10,14 @@ set_clock_uncertainty 20 [get_clocks divclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# EARLY, HARM and LATE come from flops clocked half a reference period from their change, and the
-# register port is driven from DIVCLK's own domain
-set_input_delay 320 -clock divclk [get_ports {early harm late reg_we reg_addr* reg_wdata* rst_n}]
+# The clocking bench puts each vote change at least 28 ps ahead of DIVCLK at the clk pin
+# (vote_setup_at_pin_ps, ss, 5.0 GHz) and at least 1533 ps after it (vote_hold_at_pin_ps, ff).
+# So the latest change comes 1600 - 28 ps after the launching edge and the earliest 1533 ps after it.
+set_input_delay -max 1572 -clock divclk [get_ports {early harm late}]
+set_input_delay -min 1533 -clock divclk [get_ports {early harm late}]
+
+# the register port is driven from DIVCLK's own domain
+set_input_delay 320 -clock divclk [get_ports {reg_we reg_addr* reg_wdata* rst_n}]
 
 # CODE, UPDATE and GATE feed the retimers, which load on a later reference edge
 set_output_delay 320 -clock divclk [all_outputs]
