@@ -2,7 +2,7 @@
 .subckt half_line IN OUT GATE C0 C1 C2 C3 F0 F1 F2 F3 F4 F5 VDD VSS
 
 * input stage
-X_input IN GATE fwd0 VDD VSS std_stage
+X_input IN GATE fwd0 VDD VSS line_input
 
 * coarse chain
 * Elements alternate NAND and NOR so that every code change made while IN and
@@ -16,14 +16,14 @@ X_e5 fwd5 fwd6 back6 back5 select_low1_n select_high1_n VDD VSS line_element_nor
 X_e6 fwd6 fwd7 back7 back6 select_low2 select_high1 VDD VSS line_element_nand
 X_e7 fwd7 fwd8 back8 back7 select_low3_n select_high1_n VDD VSS line_element_nor
 X_e8 fwd8 fwd9 back9 back8 select_low0 select_high2 VDD VSS line_element_nand
-X_e9 fwd9 fwd10 back10 back9 select_low1_n select_high2_n VDD VSS line_element_nor
-X_e10 fwd10 fwd11 back11 back10 select_low2 select_high2 VDD VSS line_element_nand
-X_e11 fwd11 fwd12 back12 back11 select_low3_n select_high2_n VDD VSS line_element_nor
-X_e12 fwd12 fwd13 back13 back12 select_low0 select_high3 VDD VSS line_element_nand
-X_e13 fwd13 fwd14 back14 back13 select_low1_n select_high3_n VDD VSS line_element_nor
-X_e14 fwd14 fwd15 back15 back14 select_low2 select_high3 VDD VSS line_element_nand
+X_e9 fwd9 fwd10 back10 back9 select_low1_n select_high2_n VDD VSS line_element_nor_upper
+X_e10 fwd10 fwd11 back11 back10 select_low2 select_high2 VDD VSS line_element_nand_upper
+X_e11 fwd11 fwd12 back12 back11 select_low3_n select_high2_n VDD VSS line_element_nor_upper
+X_e12 fwd12 fwd13 back13 back12 select_low0 select_high3 VDD VSS line_element_nand_upper
+X_e13 fwd13 fwd14 back14 back13 select_low1_n select_high3_n VDD VSS line_element_nor_upper
+X_e14 fwd14 fwd15 back15 back14 select_low2 select_high3 VDD VSS line_element_nand_upper
 * last element turns back into a grounded input, the idle level of a NOR
-X_e15 fwd15 fwd16 VSS back15 select_low3_n select_high3_n VDD VSS line_element_nor
+X_e15 fwd15 fwd16 VSS back15 select_low3_n select_high3_n VDD VSS line_element_nor_upper
 
 * code latches
 * The latches pass the pins only while back0 is low (OUT high, the line's quiet
@@ -119,8 +119,16 @@ MP_g gate_n GATE VDD VDD pmos_lvt l=20n nfin=1
 MN_g gate_n GATE VSS VSS nmos_lvt l=20n nfin=1
 * gate_n is static in use, so its p device is wide and back0 sees a near-inverter
 MP_out1 out_stack gate_n VDD VDD pmos_lvt l=20n nfin=12
-MP_out2 OUT back0 out_stack VDD pmos_lvt l=20n nfin=5
-MN_out1 OUT back0 VSS VSS nmos_lvt l=20n nfin=3
+* back0's devices are one instance a fin (five p, three n), so the output edge
+* averages their threshold offsets
+MP_out2_a OUT back0 out_stack VDD pmos_lvt l=20n nfin=1
+MP_out2_b OUT back0 out_stack VDD pmos_lvt l=20n nfin=1
+MP_out2_c OUT back0 out_stack VDD pmos_lvt l=20n nfin=1
+MP_out2_d OUT back0 out_stack VDD pmos_lvt l=20n nfin=1
+MP_out2_e OUT back0 out_stack VDD pmos_lvt l=20n nfin=1
+MN_out1_a OUT back0 VSS VSS nmos_lvt l=20n nfin=1
+MN_out1_b OUT back0 VSS VSS nmos_lvt l=20n nfin=1
+MN_out1_c OUT back0 VSS VSS nmos_lvt l=20n nfin=1
 * holds OUT low while gated, no speed needed
 MN_out2 OUT gate_n VSS VSS nmos_lvt l=20n nfin=1
 
@@ -206,10 +214,33 @@ Cw_gate_n gate_n VSS {cwire*cap_scale}
 Cw_out_stack out_stack VSS {cwire*cap_scale}
 .ends half_line
 
+* Input stage: the sizes, device types and node names of std_stage, with the
+* n devices one instance a fin
+* The rising line edge takes the n stack, and its three rvt IN fins were the
+* largest single offset of the line at ss. IN and GATE carry the load of a
+* std_stage input, so this copy must follow any change to std_stage.
+.subckt line_input A B Y VDD VSS
+MP_A Y A VDD VDD pmos_rvt l=20n nfin=2
+MP_B Y B VDD VDD pmos_rvt l=20n nfin=2
+MN_A_a Y A mid VSS nmos_rvt l=20n nfin=1
+MN_A_b Y A mid VSS nmos_rvt l=20n nfin=1
+MN_A_c Y A mid VSS nmos_rvt l=20n nfin=1
+MN_B_a mid B VSS VSS nmos_rvt l=20n nfin=1
+MN_B_b mid B VSS VSS nmos_rvt l=20n nfin=1
+MN_B_c mid B VSS VSS nmos_rvt l=20n nfin=1
+Cw_mid mid VSS {cwire*cap_scale}
+.ends line_input
+
 * Coarse element, NAND type: forward inverter, NAND3 turn, NAND2 return
+* The devices that carry the rising line edge are one instance a fin, so their
+* threshold offsets average. No row times the falling edge under mismatch, so
+* its devices keep one instance each.
 .subckt line_element_nand FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
-* forward stage, p one fin up to match the n pull-down
-MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
+* forward stage, p one fin up to match the n pull-down, p in four instances
+MP_fwd_a FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
+MP_fwd_b FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
+MP_fwd_c FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
+MP_fwd_d FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
 MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 * turn gate, selects at the bottom of the stack so that the inner nodes sit
 * discharged. The stack is sized to pull down as fast as the two-fin p device
@@ -217,14 +248,23 @@ MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 MN_turn1 turn FWD_IN turn_s1 VSS nmos_lvt l=20n nfin=3
 MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=4
 MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=4
-* the signal pull-up sets the rising turn edge, the select pull-ups only hold
-MP_turn1 turn FWD_IN VDD VDD pmos_lvt l=20n nfin=2
+* the signal pull-up sets the rising turn edge in two instances, the select
+* pull-ups only hold
+MP_turn1_a turn FWD_IN VDD VDD pmos_lvt l=20n nfin=1
+MP_turn1_b turn FWD_IN VDD VDD pmos_lvt l=20n nfin=1
 MP_turn2 turn SEL_A VDD VDD pmos_lvt l=20n nfin=1
 MP_turn3 turn SEL_B VDD VDD pmos_lvt l=20n nfin=1
 * return gate, the stack carries the rising-input edge and sets the coarse
-* step, and the three-fin pull-ups keep the falling delay within about 10%
-MN_back1 BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=4
-MN_back2 back_s turn VSS VSS nmos_lvt l=20n nfin=4
+* step, and the three-fin pull-ups keep the falling delay within about 10%.
+* The stack is eight one-fin instances on the shared back_s.
+MN_back1_a BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back1_b BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back1_c BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back1_d BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back2_a back_s turn VSS VSS nmos_lvt l=20n nfin=1
+MN_back2_b back_s turn VSS VSS nmos_lvt l=20n nfin=1
+MN_back2_c back_s turn VSS VSS nmos_lvt l=20n nfin=1
+MN_back2_d back_s turn VSS VSS nmos_lvt l=20n nfin=1
 MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=3
 MP_back2 BACK_OUT turn VDD VDD pmos_lvt l=20n nfin=3
 Cw_turn turn VSS {cwire*cap_scale}
@@ -233,10 +273,37 @@ Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
 Cw_back_s back_s VSS {cwire*cap_scale}
 .ends line_element_nand
 
+* Coarse element, NAND type, for elements 10 to 14
+* The sizes and reasons of line_element_nand, one instance a device. Elements above 8
+* carry the 2.5 GHz lock edge only at ff, where the spread is smallest, and
+* single devices save simulation time.
+.subckt line_element_nand_upper FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
+MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
+MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
+MN_turn1 turn FWD_IN turn_s1 VSS nmos_lvt l=20n nfin=3
+MN_turn2 turn_s1 SEL_A turn_s2 VSS nmos_lvt l=20n nfin=4
+MN_turn3 turn_s2 SEL_B VSS VSS nmos_lvt l=20n nfin=4
+MP_turn1 turn FWD_IN VDD VDD pmos_lvt l=20n nfin=2
+MP_turn2 turn SEL_A VDD VDD pmos_lvt l=20n nfin=1
+MP_turn3 turn SEL_B VDD VDD pmos_lvt l=20n nfin=1
+MN_back1 BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=4
+MN_back2 back_s turn VSS VSS nmos_lvt l=20n nfin=4
+MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=3
+MP_back2 BACK_OUT turn VDD VDD pmos_lvt l=20n nfin=3
+Cw_turn turn VSS {cwire*cap_scale}
+Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
+Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
+Cw_back_s back_s VSS {cwire*cap_scale}
+.ends line_element_nand_upper
+
 * Coarse element 0, a NAND element whose return gate drives back0
 .subckt line_element_first FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
-* forward stage, p one fin up to match the n pull-down
-MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
+* forward stage, p one fin up to match the n pull-down, p in four instances
+* because it carries the rising edge at every code
+MP_fwd_a FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
+MP_fwd_b FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
+MP_fwd_c FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
+MP_fwd_d FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=1
 MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 * turn gate, selects at the bottom of the stack so that the inner nodes sit
 * discharged. The stack is sized to pull down as fast as the two-fin p device
@@ -251,9 +318,19 @@ MP_turn3 turn SEL_B VDD VDD pmos_lvt l=20n nfin=1
 * return gate into back0 and the fine stage
 * The MOS part of the fine load is larger while back0 is high, so back0 falls
 * more slowly than it rises under the same load. The wider n stack and the
-* trimmed pull-ups balance the two edges over the fine range.
-MN_back1 BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=5
-MN_back2 back_s turn VSS VSS nmos_lvt l=20n nfin=5
+* trimmed pull-ups balance the two edges over the fine range. The n stack
+* carries the rising edge into the fine load at every code and is ten one-fin
+* instances on the shared back_s.
+MN_back1_a BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back1_b BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back1_c BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back1_d BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back1_e BACK_OUT BACK_IN back_s VSS nmos_lvt l=20n nfin=1
+MN_back2_a back_s turn VSS VSS nmos_lvt l=20n nfin=1
+MN_back2_b back_s turn VSS VSS nmos_lvt l=20n nfin=1
+MN_back2_c back_s turn VSS VSS nmos_lvt l=20n nfin=1
+MN_back2_d back_s turn VSS VSS nmos_lvt l=20n nfin=1
+MN_back2_e back_s turn VSS VSS nmos_lvt l=20n nfin=1
 MP_back1 BACK_OUT BACK_IN VDD VDD pmos_lvt l=20n nfin=3
 * regular threshold, a fraction of a fin for the fine balance
 MP_back1_trim BACK_OUT BACK_IN VDD VDD pmos_rvt l=20n nfin=1
@@ -265,20 +342,58 @@ Cw_back_s back_s VSS {cwire*cap_scale}
 .ends line_element_first
 
 * Coarse element, NOR type: the dual of line_element_nand
+* The devices that carry the rising line edge are one instance a fin, so their
+* threshold offsets average. No row times the falling edge under mismatch, so
+* its devices keep one instance each.
 .subckt line_element_nor FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
-* forward stage, as in the NAND element
+* forward stage, as in the NAND element, n in three instances
 MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
-MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
+MN_fwd_a FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=1
+MN_fwd_b FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=1
+MN_fwd_c FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=1
 * turn gate, selects at the top of the stack so that the inner nodes sit
 * charged, and sized as the NAND turn gate for equal rising and falling edges
+MP_turn1 turn FWD_IN turn_s1 VDD pmos_lvt l=20n nfin=4
+MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_lvt l=20n nfin=5
+MP_turn3 turn_s2 SEL_B VDD VDD pmos_lvt l=20n nfin=5
+* the signal pull-down sets the falling turn edge in two instances
+MN_turn1_a turn FWD_IN VSS VSS nmos_lvt l=20n nfin=1
+MN_turn1_b turn FWD_IN VSS VSS nmos_lvt l=20n nfin=1
+MN_turn2 turn SEL_A VSS VSS nmos_lvt l=20n nfin=1
+MN_turn3 turn SEL_B VSS VSS nmos_lvt l=20n nfin=1
+* return gate, p stack one fin wider than the NAND n stack to even out odd and
+* even steps, and the turn pull-down one fin up for the slower turn edge.
+* The p stack is ten one-fin instances on the shared back_s.
+MP_back1_a BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=1
+MP_back1_b BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=1
+MP_back1_c BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=1
+MP_back1_d BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=1
+MP_back1_e BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=1
+MP_back2_a back_s turn VDD VDD pmos_lvt l=20n nfin=1
+MP_back2_b back_s turn VDD VDD pmos_lvt l=20n nfin=1
+MP_back2_c back_s turn VDD VDD pmos_lvt l=20n nfin=1
+MP_back2_d back_s turn VDD VDD pmos_lvt l=20n nfin=1
+MP_back2_e back_s turn VDD VDD pmos_lvt l=20n nfin=1
+MN_back1 BACK_OUT BACK_IN VSS VSS nmos_lvt l=20n nfin=3
+MN_back2 BACK_OUT turn VSS VSS nmos_lvt l=20n nfin=4
+Cw_turn turn VSS {cwire*cap_scale}
+Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
+Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
+Cw_back_s back_s VSS {cwire*cap_scale}
+.ends line_element_nor
+
+* Coarse element, NOR type, for elements 9 to 15
+* The sizes and reasons of line_element_nor, one instance a device, as in
+* line_element_nand_upper
+.subckt line_element_nor_upper FWD_IN FWD_OUT BACK_IN BACK_OUT SEL_A SEL_B VDD VSS
+MP_fwd FWD_OUT FWD_IN VDD VDD pmos_lvt l=20n nfin=4
+MN_fwd FWD_OUT FWD_IN VSS VSS nmos_lvt l=20n nfin=3
 MP_turn1 turn FWD_IN turn_s1 VDD pmos_lvt l=20n nfin=4
 MP_turn2 turn_s1 SEL_A turn_s2 VDD pmos_lvt l=20n nfin=5
 MP_turn3 turn_s2 SEL_B VDD VDD pmos_lvt l=20n nfin=5
 MN_turn1 turn FWD_IN VSS VSS nmos_lvt l=20n nfin=2
 MN_turn2 turn SEL_A VSS VSS nmos_lvt l=20n nfin=1
 MN_turn3 turn SEL_B VSS VSS nmos_lvt l=20n nfin=1
-* return gate, p stack one fin wider than the NAND n stack to even out odd and
-* even steps, and the turn pull-down one fin up for the slower turn edge
 MP_back1 BACK_OUT BACK_IN back_s VDD pmos_lvt l=20n nfin=5
 MP_back2 back_s turn VDD VDD pmos_lvt l=20n nfin=5
 MN_back1 BACK_OUT BACK_IN VSS VSS nmos_lvt l=20n nfin=3
@@ -287,7 +402,7 @@ Cw_turn turn VSS {cwire*cap_scale}
 Cw_turn_s1 turn_s1 VSS {cwire*cap_scale}
 Cw_turn_s2 turn_s2 VSS {cwire*cap_scale}
 Cw_back_s back_s VSS {cwire*cap_scale}
-.ends line_element_nor
+.ends line_element_nor_upper
 
 * Predecode NOR2, for up to four turn gates or an inverter
 .subckt line_nor2 A B Y VDD VSS
