@@ -14,20 +14,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detector_bench as bench  # noqa: E402
 
 
+def plan(folder):
+    """The rates and sequences that the detector bench ran in a run folder named after its corner."""
+    return bench.PLANS.get(Path(folder).name, bench.OTHER_PLAN)
+
+
 def cycles(folder, rate_ghz):
-    """Phase error in ps, EARLY in V and SAFF clock margin in ps for every judged cycle of one rate."""
+    """Phase error in ps, EARLY in V and SAFF clock margin in ps for every judged frame of one rate."""
     log = Path(folder) / (f"detector_{rate_ghz:g}ghz".replace(".", "g") + ".log")
     if not log.is_file():
         raise SystemExit(f"{log} is missing")
-    period = 1e-9 / rate_ghz
-    errors = bench.dead_zone_sequence() + (bench.reach_sequence(period) if rate_ghz == 5.0 else [])
+    errors = np.array(bench.sequence(plan(folder)[rate_ghz]))
     try:
-        rows = bench.cycle_rows(log.read_text(), bench.SETTLE_CYCLES + len(errors))[bench.SETTLE_CYCLES:]
+        rows = bench.frame_rows(log.read_text(), bench.SETTLE_FRAMES + errors.size)[bench.SETTLE_FRAMES:]
     except bench.BenchError as problem:
         raise SystemExit(f"{log}: {problem}") from None
-    errors = np.array(errors)
-    judged = errors != 0
-    return errors[judged], rows[judged, 0], rows[judged, 4]
+    return errors, rows[:, bench.column("early")], rows[:, bench.column("clock_margin")]
 
 
 def main(picture, *folders):
@@ -36,7 +38,7 @@ def main(picture, *folders):
     for folder, color in zip(folders, ("C0", "C3", "C2", "C1")):
         corner = Path(folder).name
         upper.plot([], [], "-", color=color, label=corner)
-        for rate in bench.RATES_GHZ:
+        for rate in plan(folder):
             errors, early, margin = cycles(folder, rate)
             upper.plot(errors, early, markers[rate], color=color, markersize=3, fillstyle="none")
             if rate == 5.0:

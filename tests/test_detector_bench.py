@@ -10,22 +10,26 @@ from waveform import crossings  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7
-PERIOD = 250 * PS
+PERIOD = 200 * PS
+# one frame row as the deck prints it, without the frame index
+NEAR = dict(early=VDD, early_low=VDD, early_high=VDD, settle=0, read_margin=0, pre_up=30, pre_dn=31,
+            clock_delay=50, clock_margin=40, swap_early=20, swap_late=30, swap_precharge=25,
+            release_before=60, release_after=50, missing=0)
 
 
-def rows_run(errors, rows, period=PERIOD):
-    """A run as run_rate returns it: each row EARLY (V), UP and DN precharge, SAFF clock delay,
-    SAFF clock margin, select margin after the later pulse end and before the next pulse (ps)."""
-    return dict(period=period, ref_edges=np.arange(len(errors)) * period, errors=np.array(errors, float),
-                rows=np.array(rows, float))
+def row(**changes):
+    values = NEAR | changes
+    return [values[name] for name in bench.COLUMNS]
+
+
+def frames_run(errors, rows, period=PERIOD):
+    """A run as run_rate returns it, frame 0 (zero error) first."""
+    return dict(period=period, errors=np.array([0.0] + list(errors)), rows=np.array([row()] + rows, float))
 
 
 def deck_output(rows):
-    return "".join(f"cycle {index} " + " ".join(f"{value:g}" for value in row) + "\n"
-                   for index, row in enumerate(rows)) + "detector_run_finished\n"
-
-
-NEAR = [VDD, 20, 22, 60, 40, 30, 90]
+    return "".join(f"frame {index} " + " ".join(f"{value:g}" for value in values) + "\n"
+                   for index, values in enumerate(rows)) + "detector_run_finished\n"
 
 
 # Decisions
@@ -47,12 +51,31 @@ def test_dead_zone_catches_swapped_sign():
     assert bench.dead_zone(errors, -np.sign(errors)) is None
 
 
-def test_sweep_reaches_down_to_a_twentieth_of_a_picosecond():
-    assert min(bench.DEAD_ZONE_ERRORS_PS) == 0.05
+@pytest.mark.parametrize("signs, flip", [([-1, -1, -1, 1], 0.075), ([-1, 1, 1, 1], -0.075), ([-1, -1, 1, 1], 0.0)])
+def test_flip_point_lies_between_the_two_calls_in_either_direction(signs, flip):
+    errors = [-0.1, -0.05, 0.05, 0.1]
+    assert bench.flip_point(errors, signs) == pytest.approx(flip)
+
+
+def test_flip_point_needs_both_calls():
+    with pytest.raises(bench.BenchError):
+        bench.flip_point([-0.1, 0.1], [1, 1])
+
+
+def test_sequences_put_each_small_error_after_the_largest_of_the_other_sign():
     sequence = bench.dead_zone_sequence()
-    assert sequence[:4] == [0.05, -0.05, 0.1, -0.1]
-    # each small error also follows the largest error of the other sign
-    assert sequence[12:16] == [-2.0, 0.05, 2.0, -0.05]
+    assert len(sequence) == 4 * len(bench.DEAD_ZONE_ERRORS_PS)
+    for before, after in zip(sequence[0::2], sequence[1::2]):
+        assert before == -np.sign(after) * 2.0
+    assert sorted({abs(error) for error in sequence[1::2]}) == sorted(bench.DEAD_ZONE_ERRORS_PS)
+    assert bench.sequence(["smallest"]) == [-2.0, 0.05, 2.0, -0.05]
+
+
+def test_reach_sequence_falls_monotonically_through_both_signs():
+    sequence = bench.reach_sequence()
+    assert sequence[0] == max(bench.REACH_ERRORS_PS) and sequence[-1] == -max(bench.REACH_ERRORS_PS)
+    assert np.all(np.diff(sequence) < 0)
+    assert max(bench.REACH_ERRORS_PS) > bench.REACH_ROW_PS
 
 
 def test_sign_reach_stops_at_first_wrong_magnitude():
@@ -83,132 +106,155 @@ def test_right_signs_refuses_bad_input():
 
 
 def test_cycle_signs_reads_clean_levels_only():
-    run = rows_run([1, -1, 0.5], [[VDD] + NEAR[1:], [0.02] + NEAR[1:], [VDD / 2] + NEAR[1:]])
-    assert list(bench.cycle_signs(run, VDD)) == [1, -1, 0]
+    run = frames_run([1, -1, 0.5], [row(early=VDD), row(early=0.02), row(early=VDD / 2)])
+    assert list(bench.cycle_signs(run, VDD)) == [1, 1, -1, 0]
 
 
-def test_cycle_rows_known_answer():
-    rows = [[VDD, 20, 22, 60, 40, 30, 90], [0.0, 21, 19, 61, 38, 28, 1e12]]
-    got = bench.cycle_rows("meas lines\n" + deck_output(rows), 2)
+def test_hold_faults_counts_early_leaving_its_level():
+    held = [row(early=VDD, early_low=0.95 * VDD), row(early=0.0, early_low=0.0, early_high=0.05 * VDD)]
+    assert bench.hold_faults(frames_run([1, -1], held), VDD) == 0
+    moved = [row(early=VDD, early_low=0.5 * VDD), row(early=0.0, early_low=0.0, early_high=0.3 * VDD)]
+    assert bench.hold_faults(frames_run([1, -1], moved), VDD) == 2
+
+
+# Deck output
+
+def test_frame_rows_known_answer():
+    rows = [row(), row(early=0.0, clock_margin=17.5)]
+    got = bench.frame_rows("meas lines\n" + deck_output(rows), 2)
     assert got.tolist() == rows
 
 
 @pytest.mark.parametrize("text", [
-    deck_output([NEAR]),                                   # one cycle short
-    deck_output([NEAR, NEAR[:-1]]),                        # a short row
-    deck_output([NEAR, NEAR]).replace("cycle 1", "cycle 2"),  # a skipped cycle
-    deck_output([NEAR, NEAR]).replace("40", "x"),            # garbled
-    deck_output([NEAR, NEAR]).replace("detector_run_finished", ""),  # stopped early
+    deck_output([row()]),                                       # one frame short
+    deck_output([row(), row()[:-1]]),                           # a short row
+    deck_output([row(), row()]).replace("frame 1", "frame 2"),  # a skipped frame
+    deck_output([row(), row()]).replace(" 40 ", " x "),         # garbled
+    deck_output([row(), row()]).replace("detector_run_finished", ""),  # stopped early
+    deck_output([row(), row(missing=1)]),                       # a meas that found nothing
 ])
-def test_cycle_rows_refuses_missing_or_garbled_output(text):
+def test_frame_rows_refuses_missing_or_garbled_output(text):
     with pytest.raises(bench.BenchError):
-        bench.cycle_rows(text, 2)
+        bench.frame_rows(text, 2)
 
 
-# Precharge time
+# Timing
 
 @pytest.mark.parametrize("up, dn", [(20, 31), (31, 20)])
 def test_precharge_time_takes_the_slower_block_in_either_order(up, dn):
-    run = rows_run([0, 0.5], [[VDD, up, dn, 60, 40, 30, 90], NEAR])
+    run = frames_run([0.5, 1], [row(pre_up=up, pre_dn=dn), row()])
     assert bench.precharge_time(run, VDD) == pytest.approx(31 * PS)
 
 
-def test_precharge_time_skips_cycles_far_from_lock():
-    slow = [VDD, 95, 20, 60, 40, 30, 90]
-    run = rows_run([0, 70, 0, 0], [slow, slow, NEAR, NEAR])
-    # the 70 ps cycle and the one before it are left out
-    assert bench.precharge_time(run, VDD) == pytest.approx(22 * PS)
+def test_precharge_time_skips_frames_far_from_lock():
+    slow = row(pre_up=95)
+    run = frames_run([70, 0.5, 0.5], [slow, slow, row()])
+    # the 70 ps frame and the one after it are left out
+    assert bench.precharge_time(run, VDD) == pytest.approx(31 * PS)
     with pytest.raises(bench.BenchError):
-        bench.precharge_time(rows_run([70, 70], [NEAR, NEAR]), VDD)
+        bench.precharge_time(frames_run([70], [row()]) | dict(errors=np.array([70.0, 70.0])), VDD)
 
 
 def test_precharge_time_fails_when_a_block_never_precharges():
-    run = rows_run([0, 0], [NEAR, [VDD, 20, 250, 60, 40, 30, 90]])
     with pytest.raises(bench.BenchError):
-        bench.precharge_time(run, VDD)
+        bench.precharge_time(frames_run([0.5], [row(pre_dn=150)]), VDD)
 
-
-# Decision timing
 
 def test_decision_timing_known_answer():
-    rows = [[VDD, 20, 20, 60, 40, 30, 90], [VDD, 20, 20, 64, 35, 45, 25], [VDD, 20, 20, 62, 50, 20, 1e12]]
-    delay, clock_margin, select_margin = bench.decision_timing(rows_run([0, 55, -55], rows), VDD)
-    assert delay == pytest.approx(62 * PS)
-    assert clock_margin == pytest.approx(35 * PS)
-    # the last cycle has no next pulse, so its select margin is not judged
-    assert select_margin == pytest.approx(25 * PS)
+    rows = [row(clock_delay=60, clock_margin=35), row(clock_delay=64, swap_late=12), row(clock_delay=62, release_after=9)]
+    timing = bench.decision_timing(frames_run([0.5, 55, -0.5], rows), VDD)
+    assert timing["saff_clock_delay_ps"] == pytest.approx(62)
+    assert timing["saff_clock_margin_ps"] == pytest.approx(35)
+    assert timing["swap_late_margin_ps"] == pytest.approx(12)
+    assert timing["release_margin_ps"] == pytest.approx(9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_decision_timing_takes_the_least_margins_in_either_order(order):
-    rows = [[VDD, 20, 20, 60, 12, 30, 90], [VDD, 20, 20, 60, 40, 8, 90], NEAR][::order]
-    _, clock_margin, select_margin = bench.decision_timing(rows_run([0, 1, 2], rows), VDD)
-    assert (clock_margin, select_margin) == (pytest.approx(12 * PS), pytest.approx(8 * PS))
+    rows = [row(clock_margin=12, swap_early=8), row(swap_precharge=-3, release_before=7)][::order]
+    timing = bench.decision_timing(frames_run([1, 2], rows), VDD)
+    assert (timing["saff_clock_margin_ps"], timing["swap_early_margin_lock_ps"]) == (12, 8)
+    assert (timing["swap_precharge_margin_ps"], timing["release_margin_ps"]) == (-3, 7)
 
 
-def test_decision_timing_skips_errors_past_the_row():
-    rows = [[VDD, 20, 20, 60, -5, -5, -5], NEAR, NEAR]
-    _, clock_margin, select_margin = bench.decision_timing(rows_run([70, 0, 0], rows), VDD)
-    assert clock_margin == pytest.approx(40 * PS) and select_margin == pytest.approx(30 * PS)
+def test_decision_timing_skips_errors_past_the_row_and_frame_0():
+    run = frames_run([70, 0.5], [row(clock_margin=-5), row()])
+    run["rows"][0, bench.column("clock_margin")] = -9
+    assert bench.decision_timing(run, VDD)["saff_clock_margin_ps"] == 40
     with pytest.raises(bench.BenchError):
-        bench.decision_timing(rows_run([70, 0, 70], rows), VDD)
+        bench.decision_timing(frames_run([70], [row()]), VDD)
 
 
-# Stimulus and bookkeeping
+def test_decision_timing_gives_the_swap_margins_near_lock_apart():
+    timing = bench.decision_timing(frames_run([0.5, 55, -2], [row(swap_late=30), row(swap_late=-20), row()]), VDD)
+    assert (timing["swap_late_margin_ps"], timing["swap_late_margin_lock_ps"]) == (-20, 30)
+    with pytest.raises(bench.BenchError):
+        bench.decision_timing(frames_run([20, 55], [row(), row()]), VDD)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_early_timing_takes_the_worst_changed_frame_in_either_order(slow_first):
+    timings = [(150, 50), (120, 80)] if slow_first else [(120, 80), (150, 50)]
+    rows = [row(early=VDD), row(early=0.0, settle=timings[0][0], read_margin=timings[0][1]),
+            row(early=VDD, settle=timings[1][0], read_margin=timings[1][1]), row(early=VDD)]
+    settle, margin = bench.early_timing(frames_run([1, -1, 1, 1], rows), VDD)
+    assert (settle, margin) == (150, 50)
+
+
+def test_early_timing_fails_without_a_change_or_a_crossing():
+    with pytest.raises(bench.BenchError):
+        bench.early_timing(frames_run([1, 1], [row(), row()]), VDD)
+    with pytest.raises(bench.BenchError):
+        bench.early_timing(frames_run([-1], [row(early=0.0, settle=0)]), VDD)
+
+
+# Stimulus
+
+def test_cycle_errors_move_halfway_in_cycle_0():
+    assert bench.cycle_errors([2, -2], 4).tolist() == [1, 2, 2, 2, 0, -2, -2, -2]
+
 
 def test_fb_leads_by_a_positive_error():
-    ref, fb, errors = bench.clock_edges(200 * PS, [2.0, -0.5], settle=1)
-    assert list(errors) == [0, 2, -0.5]
-    assert (ref - fb) / PS == pytest.approx([0, 2, -0.5])
+    ref, fb, errors = bench.clock_edges(PERIOD, [2.0], frame_cycles=4, settle=1)
+    assert list(errors) == [0, 2]
+    assert (ref - fb) / PS == pytest.approx([0, 0, 0, 0, 1, 2, 2, 2])
+    assert np.diff(ref) / PS == pytest.approx(200)
 
 
-def test_clock_edges_refuses_a_lost_edge():
+def test_clock_edges_refuses_a_short_fb_low_time():
     with pytest.raises(bench.BenchError):
-        bench.clock_edges(200 * PS, [-70, 70])
-
-
-def test_clock_edges_start_after_the_rest():
-    ref, fb, _ = bench.clock_edges(200 * PS, [1.0], settle=1, rest=300 * PS)
-    assert ref / PS == pytest.approx([400, 600])
-    assert (ref - fb) / PS == pytest.approx([0, 1])
-
-
-def test_reach_sequence_known_answer():
-    sequence = bench.reach_sequence(200 * PS)
-    judged = [error for error in sequence if error != 0]
-    assert judged == [sign * size for size in sorted(bench.REACH_ERRORS_PS, reverse=True) for sign in (1, -1)]
-    # a zero-error cycle after every pair down to 30 ps, where 100 ps - 30 ps - 25 ps is under 55 ps
-    assert sequence[-21:] == [30, -30, 0, 25, -25, 20, -20, 15, -15, 10, -10, 8, -8, 5, -5, 3, -3, 2, -2, 1, -1]
-    assert sequence.count(0) == 9
-    assert bench.reach_sequence(400 * PS).count(0) == 0
-
-
-def test_reach_sequence_keeps_every_fb_edge():
-    period = 200 * PS
-    bench.clock_edges(period, bench.dead_zone_sequence() + bench.reach_sequence(period))
-    ref, fb, errors = bench.clock_edges(period, bench.reach_sequence(period))
-    low = fb[1:] - fb[:-1] - period / 2
-    jumps = (errors[:-1] < 0) & (errors[1:] > 0)
-    assert np.count_nonzero(jumps) == 8
-    assert low[jumps].min() == pytest.approx(bench.REACH_FB_LOW_PS * PS)
+        bench.clock_edges(PERIOD, [-70, 70], frame_cycles=4)
 
 
 def test_pwl_crosses_half_supply_at_each_edge():
-    period, rising = 200 * PS, np.array([500 * PS, 700.25 * PS])
-    numbers = [float(word) for word in bench.pwl(rising, period, VDD).split()]
+    rising = np.array([500 * PS, 700.25 * PS])
+    numbers = [float(word) for word in bench.pwl(rising, PERIOD, VDD).split()]
     time, volts = np.array(numbers[0::2]), np.array(numbers[1::2])
     assert crossings(time, volts, VDD / 2, True) == pytest.approx(rising, abs=1e-16)
-    assert crossings(time, volts, VDD / 2, False)[1:] == pytest.approx(rising + period / 2, abs=1e-16)
+    assert crossings(time, volts, VDD / 2, False)[1:] == pytest.approx(rising + PERIOD / 2, abs=1e-16)
+
+
+def test_window_is_high_from_the_last_cycle_of_a_frame_to_the_first_of_the_next():
+    ref, _, _ = bench.clock_edges(PERIOD, [1.0], frame_cycles=4, settle=1)
+    numbers = [float(word) for word in bench.window_pwl(ref, 4, VDD).split()]
+    time, volts = np.array(numbers[0::2]), np.array(numbers[1::2])
+    delay = bench.WINDOW_DELAY
+    assert crossings(time, volts, VDD / 2, False) == pytest.approx([ref[0] + delay, ref[4] + delay], abs=1e-16)
+    assert crossings(time, volts, VDD / 2, True) == pytest.approx([ref[3] + delay, ref[7] + delay], abs=1e-16)
+    assert volts[0] == VDD
 
 
 def test_deck_gives_the_bench_its_stimulus():
-    ref, fb, _ = bench.clock_edges(250 * PS, [0.5])
-    lines = bench.deck_text("deck", "header.spice", "cells.spice", 250 * PS, ref, fb, VDD, 1e-9).splitlines()
-    assert lines[3] == f".param period=2.5e-10 cycles=2 first_edge={ref[0]:.9e} stop_at=1.000000000e-09"
+    ref, fb, _ = bench.clock_edges(PERIOD, [0.5], frame_cycles=4)
+    lines = bench.deck_text("deck", "header.spice", "cells.spice", PERIOD, ref, fb, VDD, 4, 2e-9).splitlines()
+    assert lines[3] == (f".param period=2e-10 frames=2 frame_cycles=4 first_edge={ref[0]:.9e} "
+                        f"stop_at=2.000000000e-09 max_step={bench.MAX_STEP:.3g}")
     assert lines[4].endswith('benches/detector.sp"')
-    assert [line.split()[0] for line in lines if line.startswith("V_")] == ["V_ref", "V_fb"]
+    assert [line.split()[0] for line in lines if line.startswith("V_")] == ["V_ref", "V_fb", "V_window"]
     assert (bench.ROOT / "benches/detector.sp").is_file()
 
+
+# Bookkeeping
 
 def test_transistor_count_expands_own_subcircuits():
     netlist = """* cells
