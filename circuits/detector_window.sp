@@ -2,10 +2,9 @@
 .subckt detector_window REF FB WINDOW REF_B_B FB_A_B OPEN FIRST SECOND ARM ARM_B DECIDE VDD VSS
 
 * Clock entry
-* The flops take REF falling, so one inverter on REF is their clock. FB carries the same
-* inverter and a copy of the six flops on the same inputs, because the flops' clock load kicks
-* back into the pin: with MOS capacitors in place of the copy, REF's edges reached the PFD
-* 0.035 ps later than FB's at ss. 5+5 fins for 44 fins of clock gate.
+* One inverter on REF clocks the flops on REF falling. FB carries the same inverter and a copy of
+* the flops on the same inputs, because their clock load kicks back into the pin. 5+5 fins for
+* 44 fins of clock gate.
 MP_clock clock REF VDD VDD pmos_rvt l=20n nfin=5
 MN_clock clock REF VSS VSS nmos_rvt l=20n nfin=5
 MP_fb_clock fb_clock FB VDD VDD pmos_rvt l=20n nfin=5
@@ -35,16 +34,16 @@ Cw_mark4 mark4 VSS {cwire*cap_scale}
 
 * Swap arming
 * ARM is mark2 taken on REF rising, high from 5T to 6T, so that REF's own fall at 5.5T can
-* cross the PFD's input gates. It must settle well inside REF's high phase: a single-fin flop
-* took 90 ps at ss with doubled wire, and the swap then reached the gates with REF's next edge.
+* cross the PFD's input gates. A strong flop, because ARM must settle well inside REF's high
+* phase at ss with doubled wire.
 X_arm clock_rise mark2 ARM VDD VSS window_flop_strong
 MP_arm_b ARM_B ARM VDD VDD pmos_rvt l=20n nfin=3
 MN_arm_b ARM_B ARM VSS VSS nmos_rvt l=20n nfin=3
 
 * Open and late phases
 * Each spans several marks, and an OR of the marks would glitch where one mark hands over to
-* the next. So each is a flop of its own, on the OR of the marks one cycle earlier. OPEN is
-* high from 4.5T to 7.5T, and FIRST low from 5.5T to 7.5T.
+* the next, so each is a flop of its own on the OR of the marks a cycle earlier. OPEN is high
+* from 4.5T to 7.5T, FIRST low from 5.5T to 7.5T.
 MP_any3_1 any3_p1 mark1 VDD VDD pmos_rvt l=20n nfin=1
 MP_any3_2 any3_p2 mark2 any3_p1 VDD pmos_rvt l=20n nfin=1
 MP_any3_3 any3_n mark3 any3_p2 VDD pmos_rvt l=20n nfin=1
@@ -67,10 +66,9 @@ X_open clock any3 OPEN VDD VSS window_flop_strong
 X_first clock any2_n FIRST VDD VSS window_flop_strong
 
 * Second-cycle switches
-* On while both crossed gates of the PFD's inputs are closed and FIRST is low, so the first-cycle
-* switches are off before these come on and SU and SD are never joined, and off again when the
-* inputs are straightened, before the decision. The two crossed gates' drives see the same
-* load here. 4-fin series and 3-fin parallel devices for 16 fins of gate.
+* On while both crossed gates conduct and FIRST is low, so the two switch groups never join SU
+* and SD, and off again when the inputs straighten, before the decision. Both crossed drives
+* see this load. 4-fin series and 3-fin parallel devices for 16 fins of gate.
 MP_second_1 second_p1 REF_B_B VDD VDD pmos_rvt l=20n nfin=4
 MP_second_2 second_p2 FB_A_B second_p1 VDD pmos_rvt l=20n nfin=4
 MP_second_3 SECOND FIRST second_p2 VDD pmos_rvt l=20n nfin=4

@@ -6,10 +6,9 @@
 
 * Input swap
 * While crossed, REF and FB change places ahead of the input stages, so every device from here
-* to the integrator's pulse devices serves both signs of the error. Each path is a transmission
-* gate, which loads its pin the same in either state and whose delay and spread are far
-* smaller than a logic stage's. 3+3 fins, since 2+2 fins added 5.5 ps to the precharge time at
-* ss with doubled wire.
+* to the integrator's pulse devices serves both signs of the error. Transmission gates, because
+* they load the pins alike in either state and their delays spread far less than a stage's.
+* 3+3 fins: 2+2 fins added 5.5 ps to the precharge time at ss with doubled wire.
 MN_gate_ref_a clock_a ref_a REF VSS nmos_rvt l=20n nfin=3
 MP_gate_ref_a clock_a ref_a_b REF VDD pmos_rvt l=20n nfin=3
 MN_gate_fb_a clock_a fb_a FB VSS nmos_rvt l=20n nfin=3
@@ -22,10 +21,8 @@ Cw_clock_a clock_a VSS {cwire*cap_scale}
 Cw_clock_b clock_b VSS {cwire*cap_scale}
 
 * Swap timing
-* ARM is high from REF rising at 5T to REF rising at 6T, so REF's fall at 5.5T crosses the
-* gates and its fall at 6.5T straightens them, a few stages after the edge. Driven from the
-* window's flops the swap came 60 to 100 ps after REF fell at ss with doubled wire, too late
-* for the next edges.
+* ARM is high from REF rising at 5T to 6T, so REF's own fall at 5.5T crosses the gates and its
+* fall at 6.5T straightens them. Through the window's flops the swap came too late at ss.
 MP_cross_1 cross_p ARM_B VDD VDD pmos_rvt l=20n nfin=3
 MP_cross_2 cross REF cross_p VDD pmos_rvt l=20n nfin=3
 MN_cross_1 cross ARM_B VSS VSS nmos_rvt l=20n nfin=2
@@ -40,24 +37,17 @@ Cw_straighten_p straighten_p VSS {cwire*cap_scale}
 Cw_straighten straighten VSS {cwire*cap_scale}
 
 * Gate drives
-* Each input node opens its straight gate fully before its crossed gate closes, and the other
-* way round, so REF and FB are never joined. Both nodes have drives of one design and load:
-* with one crossed gate held by a three-high stack and the other by a two-high one, FB's edge
-* kicked its gate, and REF's pulse in the crossed cycle came out 0.16 ps wider than FB's at ss
-* with doubled wire. A's crossed gate, from FB, also waits until FB has been low since REF
-* fell. Otherwise an FB edge 55 ps late, still high at the swap, starts the A block, whose
-* pulse then reaches the wrong node: at ff both sense nodes ended near ground. REF is always
-* low here, so B's crossed gate waits on nothing. The two nodes do not wait for each other:
-* with B's crossed gate waiting for A's straight gate as well, B floated high after an FB
-* edge 55 ps late until 23 ps before REF rose, too short for the B block to precharge.
+* Each input node opens one gate fully before it closes the other, so REF and FB are never
+* joined, and the two nodes share one drive design so that both crossed gates are held alike.
+* A's gate from FB also waits until FB has been low since REF fell, so that a block is never
+* handed a clock that is still high from a late FB edge. REF is always low here.
 X_node_a cross straighten seen ref_a ref_a_b fb_a FB_A_B VDD VSS swap_drive
 X_node_b cross straighten VDD fb_b fb_b_b ref_b REF_B_B VDD VSS swap_drive
 
 * FB low since REF fell
-* seen is set once both clocks are low while the swap is armed, and cleared when ARM falls,
-* well after REF's edge at 6T. Cleared by that edge itself, it kicked the drive of FB's gate to
-* A, and REF's pulse in the crossed cycle came out 0.15 ps wider than FB's at ss with doubled
-* wire. The NOR has two pull-up stacks in opposite order, so REF and FB load it alike.
+* seen is cleared when ARM falls, after REF's edge at 6T, because clearing it on that edge
+* kicked the drive of FB's gate just as the edge passed. The NOR has two pull-up stacks in
+* opposite order, so REF and FB load it alike.
 MP_low_ref1 low_p1 REF VDD VDD pmos_rvt l=20n nfin=2
 MP_low_fb1 both_low FB low_p1 VDD pmos_rvt l=20n nfin=2
 MP_low_fb2 low_p2 FB VDD VDD pmos_rvt l=20n nfin=2
@@ -82,9 +72,8 @@ Cw_wait wait VSS {cwire*cap_scale}
 Cw_seen seen VSS {cwire*cap_scale}
 
 * Pin copies
-* Each gate above that REF alone drives has a copy on FB, of the same size and load, so the two
-* pins see the same gates and the same kick back from them. With the copies a size smaller,
-* FB's pulses came out 0.9 ps wider than REF's at ff.
+* Every gate above that REF alone drives has a copy on FB of the same size and load, because
+* a pin's edge depends on the kick back from its gates and the swap cannot cancel that.
 MP_copy_cross_1 copy_cross_p ARM_B VDD VDD pmos_rvt l=20n nfin=3
 MP_copy_cross_2 copy_cross FB copy_cross_p VDD pmos_rvt l=20n nfin=3
 MN_copy_cross_1 copy_cross ARM_B VSS VSS nmos_rvt l=20n nfin=2

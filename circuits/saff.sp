@@ -10,8 +10,9 @@ MN_tail2 tail CK VSS VSS nmos_rvt l=20n nfin=4
 Cw_tail tail VSS {cwire*cap_scale}
 
 * Input pair
-* Eight single-fin repeats a side. The offset is 20 mV a device whatever its width, so only
-* repeats average it, and this pair's offset is the one the swap does not cancel.
+* Sixteen single-fin repeats a side. The offset is 20 mV a device whatever its width, so only
+* repeats average it, and this pair's offset is the one the swap does not cancel: with eight a
+* side it was most of the detector's offset under mismatch.
 MN_inu1 xu SU tail VSS nmos_rvt l=20n nfin=1
 MN_inu2 xu SU tail VSS nmos_rvt l=20n nfin=1
 MN_inu3 xu SU tail VSS nmos_rvt l=20n nfin=1
@@ -20,6 +21,14 @@ MN_inu5 xu SU tail VSS nmos_rvt l=20n nfin=1
 MN_inu6 xu SU tail VSS nmos_rvt l=20n nfin=1
 MN_inu7 xu SU tail VSS nmos_rvt l=20n nfin=1
 MN_inu8 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu9 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu10 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu11 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu12 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu13 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu14 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu15 xu SU tail VSS nmos_rvt l=20n nfin=1
+MN_inu16 xu SU tail VSS nmos_rvt l=20n nfin=1
 MN_ind1 xd SD tail VSS nmos_rvt l=20n nfin=1
 MN_ind2 xd SD tail VSS nmos_rvt l=20n nfin=1
 MN_ind3 xd SD tail VSS nmos_rvt l=20n nfin=1
@@ -28,6 +37,14 @@ MN_ind5 xd SD tail VSS nmos_rvt l=20n nfin=1
 MN_ind6 xd SD tail VSS nmos_rvt l=20n nfin=1
 MN_ind7 xd SD tail VSS nmos_rvt l=20n nfin=1
 MN_ind8 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind9 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind10 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind11 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind12 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind13 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind14 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind15 xd SD tail VSS nmos_rvt l=20n nfin=1
+MN_ind16 xd SD tail VSS nmos_rvt l=20n nfin=1
 Cw_xu xu VSS {cwire*cap_scale}
 Cw_xd xd VSS {cwire*cap_scale}
 
