@@ -21,3 +21,7 @@ Fix
 The internal nodes were renamed (``ref_true``, ``fb_true``). Note that no local node may share
 a port's name in any spelling. A quick check is to list every node of a subcircuit in lower
 case and look for repeats against its port list.
+
+It happened again in the detector's window logic, where the reset-release flop drove a local
+node ``open`` and the subcircuit's port is ``OPEN``. The sense nodes stayed in reset, and every
+decision came from the SAFF's own offset.
