@@ -29,7 +29,7 @@ X_line_a clki vdd line_a vdd 0 std_stage
 X_load_line_a 0 vdd line_a line_a_n INVx1_ASAP7_75t_R
 Cw_line_a line_a 0 {cwire*cap_scale}
 Cw_line_a_n line_a_n 0 {cwire*cap_scale}
-X_samplers clki 0 0 0 sq 0 harm late early vdd 0 vote_samplers
+X_samplers clki 0 0 0 sq 0 0 harm late early vdd 0 vote_samplers
 Cw_harm harm 0 {cwire*cap_scale}
 Cw_late late 0 {cwire*cap_scale}
 Cw_early early 0 {cwire*cap_scale}

@@ -19,18 +19,17 @@ X_line_s CLKI SQ GATE QA6 QA7 QA8 QA9 QA0 QA1 QA2 QA3 QA4 QA5 VDD VSS half_line
 X_drive SQ STROBE VDD VSS out_buffer
 
 * detector
-X_detect CLKBI FB EARLY_RAW VDD VSS phase_detector
+X_detect CLKBI FB WINDOW EARLY_RAW VDD VSS phase_detector
 
 * samplers and divider
-X_sample CLKI CLKBI MID FB SQ EARLY_RAW HARM LATE EARLY VDD VSS vote_samplers
-X_divide CLKBI DIVCLK VDD VSS tspc_div8
+X_sample CLKI CLKBI MID FB SQ EARLY_RAW VOTE_EN HARM LATE EARLY VDD VSS vote_samplers
+X_divide CLKBI DIVCLK WINDOW VOTE_EN VDD VSS tspc_div8
 
 * load matching
 * SQ has no retimer, so it drives a dummy of the retimer's clock stage
 X_dummy_sq SQ VDD dummy_sq VDD VSS std_stage
-* CLKBI feeds five input stages (PFD, two in the integrator, divider, LATE sampler), CLKI three
-X_dummy_clki0 CLKI VDD dummy_clki0 VDD VSS std_stage
-X_dummy_clki1 CLKI VDD dummy_clki1 VDD VSS std_stage
+* CLKI feeds lines A and S and the sampler clock, and CLKBI the detector, the divider and the
+* LATE sampler, three input stages each, so neither needs a dummy
 
 * wire on the core's own nets
 Cw_clki CLKI VSS {cwire*cap_scale}
@@ -40,8 +39,8 @@ Cw_fb FB VSS {cwire*cap_scale}
 Cw_sq SQ VSS {cwire*cap_scale}
 Cw_early_raw EARLY_RAW VSS {cwire*cap_scale}
 Cw_dummy_sq dummy_sq VSS {cwire*cap_scale}
-Cw_dummy_clki0 dummy_clki0 VSS {cwire*cap_scale}
-Cw_dummy_clki1 dummy_clki1 VSS {cwire*cap_scale}
+Cw_window WINDOW VSS {cwire*cap_scale}
+Cw_vote_en VOTE_EN VSS {cwire*cap_scale}
 Cw_qa0 QA0 VSS {cwire*cap_scale}
 Cw_qa1 QA1 VSS {cwire*cap_scale}
 Cw_qa2 QA2 VSS {cwire*cap_scale}
