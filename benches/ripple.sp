@@ -20,11 +20,7 @@ R_clk clk_source clk {50*res_scale}
 X_rx clk clki vdd 0 receiver
 Cw_clki clki 0 {cwire*cap_scale}
 
-* other CLKI taps: line A input stage, the samplers and two dummies
-X_dummy0 clki vdd dummy0 vdd 0 std_stage
-X_dummy1 clki vdd dummy1 vdd 0 std_stage
-Cw_dummy0 dummy0 0 {cwire*cap_scale}
-Cw_dummy1 dummy1 0 {cwire*cap_scale}
+* other CLKI taps: line A input stage and the samplers
 X_line_a clki vdd line_a vdd 0 std_stage
 X_load_line_a 0 vdd line_a line_a_n INVx1_ASAP7_75t_R
 Cw_line_a line_a 0 {cwire*cap_scale}
