@@ -4,7 +4,7 @@
 .csparam period=250p
 * 0 for the function run at 4.0 GHz, 1 for the timing runs with the detector
 .param timing=0
-.param sweep_step=3p fb_lag0=-11p
+.param sweep_step=4p fb_lag0=-18p
 .param fb_error=2p late_lag={period/4}
 .param fb_high={period/2+22p} mid_high={period/2+11p}
 
@@ -31,20 +31,17 @@ X_rx_clkb clkb clkbi vdd 0 receiver
 Cw_clki clki 0 {cwire*cap_scale}
 Cw_clkbi clkbi 0 {cwire*cap_scale}
 
-* CLKI taps, as in the core
+* CLKI taps, as in the core: the input stages of lines A and S and the sampler clock
+* CLKBI's are the detector (below), the divider and the LATE sampler clock.
 X_line_a clki vdd line_a vdd 0 std_stage
 X_line_s clki vdd line_s vdd 0 std_stage
 X_samplers clki clkbi mid fb sq early_in vote_enable harm late early vdd 0 vote_samplers
-X_dummy_clki0 clki vdd dummy_clki0 vdd 0 std_stage
-X_dummy_clki1 clki vdd dummy_clki1 vdd 0 std_stage
 X_load_line_a 0 vdd line_a line_a_n INVx1_ASAP7_75t_R
 X_load_line_s 0 vdd line_s line_s_n INVx1_ASAP7_75t_R
 Cw_line_a line_a 0 {cwire*cap_scale}
 Cw_line_s line_s 0 {cwire*cap_scale}
 Cw_line_a_n line_a_n 0 {cwire*cap_scale}
 Cw_line_s_n line_s_n 0 {cwire*cap_scale}
-Cw_dummy_clki0 dummy_clki0 0 {cwire*cap_scale}
-Cw_dummy_clki1 dummy_clki1 0 {cwire*cap_scale}
 
 * divider
 X_div clkbi divclk window vote_enable vdd 0 tspc_div8
@@ -59,6 +56,8 @@ Cw_vote_enable vote_enable 0 {cwire*cap_scale}
 .ic v(x_div.x_div2.fb)={vdd} v(x_div.x_div2.x)=0 v(x_div.x_div2.y)={vdd}
 .ic v(x_div.x_div3.fb)={vdd} v(x_div.x_div3.x)=0 v(x_div.x_div3.y)={vdd}
 .ic v(x_div.divclk_n)={vdd} v(x_div.x_retime.x)=0 v(x_div.x_retime.y)={vdd}
+* the detector's sense nodes charged, as its reset leaves them
+.ic v(x_detect.su)={vdd} v(x_detect.sd)={vdd}
 
 * MID, FB and SQ loads besides the sampler D pins: line B and the retimer on MID,
 * the retimer on FB, the retimer dummy on SQ
@@ -104,27 +103,13 @@ Cw_divclk divclk 0 {cwire*cap_scale}
 
 .if (timing == 0)
 
-* stand-ins for the detector's REF, FB and WINDOW input stages
-X_pfd_ref clkbi vdd pfd_ref vdd 0 std_stage
-X_integrator_ref clkbi vdd integrator_ref vdd 0 std_stage
-X_saff_ref clkbi vdd saff_ref vdd 0 std_stage
-X_pfd_fb fb vdd pfd_fb vdd 0 std_stage
-X_window window vdd window_in vdd 0 std_stage
-X_load_pfd_ref 0 vdd pfd_ref pfd_ref_n INVx1_ASAP7_75t_R
-X_load_integrator_ref 0 vdd integrator_ref integrator_ref_n INVx1_ASAP7_75t_R
-X_load_saff_ref 0 vdd saff_ref saff_ref_n INVx1_ASAP7_75t_R
-X_load_pfd_fb 0 vdd pfd_fb pfd_fb_n INVx1_ASAP7_75t_R
-X_load_window 0 vdd window_in window_in_n INVx1_ASAP7_75t_R
-Cw_pfd_ref pfd_ref 0 {cwire*cap_scale}
-Cw_integrator_ref integrator_ref 0 {cwire*cap_scale}
-Cw_saff_ref saff_ref 0 {cwire*cap_scale}
-Cw_pfd_fb pfd_fb 0 {cwire*cap_scale}
-Cw_window_in window_in 0 {cwire*cap_scale}
-Cw_pfd_ref_n pfd_ref_n 0 {cwire*cap_scale}
-Cw_integrator_ref_n integrator_ref_n 0 {cwire*cap_scale}
-Cw_saff_ref_n saff_ref_n 0 {cwire*cap_scale}
-Cw_pfd_fb_n pfd_fb_n 0 {cwire*cap_scale}
-Cw_window_in_n window_in_n 0 {cwire*cap_scale}
+* detector, its EARLY into a copy of the rank's input inverter
+* The rank takes EARLY_IN from a source here, so that it sees both levels.
+X_detect clkbi fb window early_detected vdd 0 phase_detector
+Nmp_early_load early_load early_detected vdd vdd pmos_rvt l=20n nfin=2
+Nmn_early_load early_load early_detected 0 0 nmos_rvt l=20n nfin=2
+Cw_early_detected early_detected 0 {cwire*cap_scale}
+Cw_early_load early_load 0 {cwire*cap_scale}
 
 * MID is high one cycle in three and EARLY_IN two in three, both changing a
 * quarter or half a period away from CLKI rising, so the rank sees both levels.
@@ -133,8 +118,8 @@ V_early early_source 0 PULSE(0 {vdd} {period/4} 20p 20p {1.5*period-20p} {3*peri
 R_early early_source early_drive {50*res_scale}
 X_drv_early early_drive early_in vdd 0 receiver
 * FB's period is sweep_step longer than the clock's, so its rising edge slides past CLKBI
-* from about 5 ps ahead (cycle 2) to 100 ps behind (cycle 37). Its high phase is
-* 22 ps longer than T/2, as it is after two half-lines.
+* from 10 ps ahead (cycle 2) to 98 ps behind (cycle 29), through exactly 10 ps. Its
+* high phase is 22 ps longer than T/2, as it is after two half-lines.
 V_fb fb_source 0 PULSE(0 {vdd} {period+fb_lag0} 20p 20p {period/2+2p} {period+sweep_step})
 
 .else
@@ -147,6 +132,10 @@ X_detect clkbi fb window early_in vdd 0 phase_detector
 * rise at e7 comes late_lag late, so LATE reads 1, and MID stays high across the
 * CLKI edge at 6.5T, so HARM reads 1. MID otherwise rises a quarter period
 * after CLKI, as at lock.
+* Keep fb_error at 2 ps or more. At 1 ps the frame with FB ahead was decided late
+* at 2.5 GHz, because the detector's zero lies about 0.3 ps of FB lead away from
+* equal crossings at its pins, where FB and CLKBI come from differently loaded
+* drivers.
 V_fb fb_source 0 PWL(0 0 {0.875*period} 0
 + {1*period+fb_error} 0 {1*period+fb_error+20p} {vdd} {1*period+fb_error+fb_high} {vdd} {1*period+fb_error+fb_high+20p} 0
 + {2*period+fb_error} 0 {2*period+fb_error+20p} {vdd} {2*period+fb_error+fb_high} {vdd} {2*period+fb_error+fb_high+20p} 0
@@ -187,7 +176,7 @@ V_mid mid_source 0 PWL(0 0 {1.5*period} 0
 
 * KLU gives the same figures as Sparse here in two thirds of the time.
 .options klu
-.tran 2p 10.2n uic
+.tran 2p 8.3n uic
 
 .control
 set num_threads=1
@@ -197,7 +186,7 @@ let vh = 0.5*v(vdd)[0]
 * Intermediate measures go to /dev/null so that only the figures are printed.
 
 * receiver delay, duty cycle and skew, from the first and fifth cycles after 2 ns
-* FB lags CLKBI by about 13 ps in the first of them. Keep that lag when moving
+* FB lags CLKBI by about 14 ps in the first of them. Keep that lag when moving
 * this window, because late_delay_ps reads 0.16 ps more with FB 19 ps behind.
 let t_start = 2n + 0.25*period
 meas tran rx_rise trig v(clk) val=$&vh td=$&t_start rise=1 targ v(clki) val=$&vh td=$&t_start rise=1 > /dev/null
@@ -218,10 +207,10 @@ echo "receiver_duty_pct = $&receiver_duty_pct"
 echo "receiver_skew_ps = $&receiver_skew_ps"
 
 * divider period and swing
-meas tran div_rise_1 when v(divclk)=$&vh rise=1 td=4n > /dev/null
-meas tran div_rise_3 when v(divclk)=$&vh rise=3 td=4n > /dev/null
-meas tran div_high max v(divclk) from=4n to=10n > /dev/null
-meas tran div_low min v(divclk) from=4n to=10n > /dev/null
+meas tran div_rise_1 when v(divclk)=$&vh rise=1 td=2n > /dev/null
+meas tran div_rise_3 when v(divclk)=$&vh rise=3 td=2n > /dev/null
+meas tran div_high max v(divclk) from=2n to=8.2n > /dev/null
+meas tran div_low min v(divclk) from=2n to=8.2n > /dev/null
 let div_period_ps = 1e12*(div_rise_3 - div_rise_1)/2
 echo "div_period_ps = $&div_period_ps"
 let div_ok = abs(div_period_ps - 8e12*period) lt 1 & div_high gt 0.9*v(vdd)[0] & div_low lt 0.1*v(vdd)[0]
@@ -241,7 +230,7 @@ meas tran fb_fall when v(fb)=$&vh fall=1 td=$&fb_rise > /dev/null
 let fb_stretch_ps = 1e12*(fb_fall - fb_rise - period/2)
 echo "fb_stretch_ps = $&fb_stretch_ps"
 
-* samplers, cycle by cycle from cycle 2 to 37
+* samplers, cycle by cycle from cycle 2 to 29
 * Each pass takes one CLKBI rising edge and the CLKI edge that follows it. The
 * LATE sampler takes FB against the CLKBI edge and is read 0.8 period later, and
 * the HARM sampler takes MID at the CLKI edge and is read 0.8 period after that.
@@ -259,7 +248,7 @@ let lag_first = 0
 let lag_previous = 0
 let late_threshold_ps = 1000
 let cycle = 2
-repeat 36
+repeat 28
   let t_from = (cycle + 0.75)*period
   let t_clkbi = -1
   let t_fb_rise = -1
@@ -301,7 +290,7 @@ end
 * beyond T/2 - 30 ps are outside the range that LATE must hold, so the sweep
 * stops at both ends.
 let swept = lag_first le 0 & lag_previous ge period/2 - 30e-12 & unmeasured eq 0
-let harm_ok = swept & harm_misses eq 0 & harm_ones ge 6 & harm_ones le 30
+let harm_ok = swept & harm_misses eq 0 & harm_ones ge 6 & harm_ones le 22
 let late_ok = swept & late_first eq 0 & late_previous eq 1 & late_steps eq 1 & late_early_ones eq 0
 echo "harm_ok = $&harm_ok"
 echo "late_ok = $&late_ok"
@@ -311,7 +300,7 @@ echo "late_threshold_ps = $&late_threshold_ps"
 * The rank clock must rise once a frame, at the CLKI edge 7.5 periods after e0.
 * Each vote must then take its input as it was at that edge, keep it through the
 * frame, and change nowhere else. Frame f starts at e0 = (8f + 1) periods, and
-* every vote must read both levels over the four frames.
+* every vote must read both levels over the three frames.
 let rank_misses = 0
 let rank_late_edges = 0
 let expected_changes = 0
@@ -322,7 +311,7 @@ let early_previous = -1
 let harm_previous = -1
 let late_previous = -1
 let frame = 0
-repeat 4
+repeat 3
   let t_search = (8*frame + 7.75)*period
   let t_rank = -1
   meas tran t_rank when v(x_samplers.rank_clock)=$&vh rise=1 td=$&t_search > /dev/null
@@ -375,17 +364,21 @@ let late_flips = abs(late_above[1,points-1] - late_above[0,points-2]) * counted
 let rank_rises = (rank_above[1,points-1] gt rank_above[0,points-2]) * counted
 let vote_changes = (points - 1)*(mean(early_flips) + mean(harm_flips) + mean(late_flips))
 let rank_edges = (points - 1)*mean(rank_rises)
-let both_levels = early_rank_ones gt 0 & early_rank_ones lt 4 & harm_rank_ones gt 0 & harm_rank_ones lt 4 & late_rank_ones gt 0 & late_rank_ones lt 4
-let rank_ok = rank_misses eq 0 & rank_late_edges eq 0 & abs(vote_changes - expected_changes) lt 0.5 & abs(rank_edges - 3) lt 0.5 & both_levels
+let both_levels = early_rank_ones gt 0 & early_rank_ones lt 3 & harm_rank_ones gt 0 & harm_rank_ones lt 3 & late_rank_ones gt 0 & late_rank_ones lt 3
+let rank_ok = rank_misses eq 0 & rank_late_edges eq 0 & abs(vote_changes - expected_changes) lt 0.5 & abs(rank_edges - 2) lt 0.5 & both_levels
 echo "rank_ok = $&rank_ok"
 
 * timing runs at 2.5, 4.0 and 5.0 GHz
 * Frame f starts at e0 = (8f + 1) periods, the CLKBI edge on which DIVCLK rises.
 * Frame 0 follows the start from rest, so votes and decisions are read in frames
-* 1 and 2, and the DIVCLK edges and MID edges in frames 0 to 3.
+* 1 and 2, and the DIVCLK edges and MID edges in frames 0 to 2. FB leads in
+* frame 1, so the detector decides EARLY = 1 there and EARLY = 0 in frame 2.
+* Every measure is preset to -7 s, and one still there counts as a lost frame.
 * per-rate figures are named like vote_setup_distance_5000mhz_ps
 set per_rate = mhz_ps
 set per_rate_flag = mhz
+set frame_measures = ( t_e0 t_e3 t_e4 t_e5 t_e6 t_e7 t_e8 t_divclk t_divclk_next t_window_rise t_window_fall t_enable_rise t_enable_fall t_open_7 t_open_8 t_close_7 t_close_8 t_gate_on t_gate_off t_mid t_rank )
+set decision_measures = ( t_ref_fall t_decided t_fb_e5 t_fb_e6 t_early t_harm t_late early_vote )
 set setup_distance = 1e9
 set hold_distance = 1e9
 set setup_at_pin = 1e9
@@ -408,6 +401,9 @@ foreach mhz 2500 4000 5000
   let hold_least = 1
   let update_least = 1
   let decision_least = 1
+  let settle_most = 0
+  let pin_lag = 0
+  let pin_lead = 0
   let enable_setup_least = 1
   let enable_hold_least = 1
   let window_rise_most = 0
@@ -417,12 +413,17 @@ foreach mhz 2500 4000 5000
   let divider_most = 0
   let frame = 0
   repeat 3
+    foreach name $frame_measures $decision_measures
+      let $name = -7
+    end
     let t_frame = (8*frame + 0.75)*run_period
     meas tran t_e0 when v(clkbi)=$&vh rise=1 td=$&t_frame > /dev/null
     let t_frame = t_e0 + 2.75*run_period
     meas tran t_e3 when v(clkbi)=$&vh rise=1 td=$&t_frame > /dev/null
     let t_frame = t_e0 + 3.75*run_period
     meas tran t_e4 when v(clkbi)=$&vh rise=1 td=$&t_frame > /dev/null
+    let t_frame = t_e0 + 4.75*run_period
+    meas tran t_e5 when v(clkbi)=$&vh rise=1 td=$&t_frame > /dev/null
     let t_frame = t_e0 + 5.75*run_period
     meas tran t_e6 when v(clkbi)=$&vh rise=1 td=$&t_frame > /dev/null
     let t_frame = t_e0 + 6.75*run_period
@@ -441,7 +442,6 @@ foreach mhz 2500 4000 5000
     meas tran t_window_fall when v(window)=$&vh fall=1 td=$&t_e4 > /dev/null
     meas tran t_enable_rise when v(vote_enable)=$&vh rise=1 td=$&t_e7 > /dev/null
     meas tran t_enable_fall when v(vote_enable)=$&vh fall=1 td=$&t_e8 > /dev/null
-    let t_frame_start = t_e6
     let window_rise_most = max(window_rise_most, t_window_rise - t_e3)
     let window_fall_most = max(window_fall_most, t_window_fall - t_e4)
     let enable_rise_most = max(enable_rise_most, t_enable_rise - t_e7)
@@ -455,7 +455,7 @@ foreach mhz 2500 4000 5000
     meas tran t_open_8 when v(x_samplers.clock_n)=$&vh rise=1 td=$&t_frame > /dev/null
     meas tran t_close_7 when v(x_samplers.clock_n)=$&vh fall=1 td=$&t_open_7 > /dev/null
     meas tran t_close_8 when v(x_samplers.clock_n)=$&vh fall=1 td=$&t_open_8 > /dev/null
-    meas tran t_gate_on when v(x_samplers.enable_n)=$&vh fall=1 td=$&t_frame_start > /dev/null
+    meas tran t_gate_on when v(x_samplers.enable_n)=$&vh fall=1 td=$&t_e6 > /dev/null
     meas tran t_gate_off when v(x_samplers.enable_n)=$&vh rise=1 td=$&t_gate_on > /dev/null
     let enable_setup_least = min(enable_setup_least, min(t_close_7 - t_gate_on, t_close_8 - t_gate_off))
     let enable_hold_least = min(enable_hold_least, min(t_gate_on - t_open_7, t_gate_off - t_open_8))
@@ -465,21 +465,53 @@ foreach mhz 2500 4000 5000
     meas tran t_mid when v(mid)=$&vh rise=1 td=$&t_frame > /dev/null
     let update_least = min(update_least, t_mid - t_divclk - update_arrival)
 
-    * rank edge, decision and vote changes, from frame 1
+    * rank edge, from frame 0 on
     meas tran t_rank when v(x_samplers.rank_clock)=$&vh rise=1 td=$&t_e7 > /dev/null
     let frame_misses = frame_misses + (t_rank gt t_e8)
+    foreach name $frame_measures
+      let frame_misses = frame_misses + ($name lt -1)
+    end
+
+    * decision, from frame 1 on
+    * The detector must settle EARLY_IN in the expected direction after REF falls at
+    * 6.5T, and the rank must pass it to EARLY. The FB error at the pins is read at e5
+    * and e6.
     if frame gt 0
-      let t_frame = t_e6 + 0.5*run_period
-      meas tran t_decided when v(early_in)=$&vh cross=1 td=$&t_frame > /dev/null
+      let leads = frame eq 1
+      meas tran t_ref_fall when v(clkbi)=$&vh fall=1 td=$&t_e6 > /dev/null
+      if leads
+        meas tran t_decided when v(early_in)=$&vh rise=1 td=$&t_ref_fall > /dev/null
+      else
+        meas tran t_decided when v(early_in)=$&vh fall=1 td=$&t_ref_fall > /dev/null
+      end
       let decision_least = min(decision_least, t_rank - t_decided)
+      let settle_most = max(settle_most, t_decided - t_ref_fall)
+      let t_frame = t_e5 - 0.25*run_period
+      meas tran t_fb_e5 when v(fb)=$&vh rise=1 td=$&t_frame > /dev/null
+      let t_frame = t_e6 - 0.25*run_period
+      meas tran t_fb_e6 when v(fb)=$&vh rise=1 td=$&t_frame > /dev/null
+      let lag = (t_fb_e5 - t_e5 + t_fb_e6 - t_e6)/2
+      if leads
+        let pin_lead = -lag
+      else
+        let pin_lag = lag
+      end
+
+      * votes
       meas tran t_early when v(early)=$&vh cross=1 td=$&t_rank > /dev/null
       meas tran t_harm when v(harm)=$&vh cross=1 td=$&t_rank > /dev/null
       meas tran t_late when v(late)=$&vh cross=1 td=$&t_rank > /dev/null
+      let t_settled = t_rank + 0.5*run_period
+      meas tran early_vote find v(early) at=$&t_settled > /dev/null
+      let frame_misses = frame_misses + ((early_vote gt vh) ne leads)
       let first_change = min(t_early, min(t_harm, t_late))
       let last_change = max(t_early, max(t_harm, t_late))
       let change_misses = change_misses + (last_change gt t_rank + 0.5*run_period)
       let setup_least = min(setup_least, t_divclk_next - last_change)
       let hold_least = min(hold_least, first_change - t_divclk)
+      foreach name $decision_measures
+        let frame_misses = frame_misses + ($name lt -1)
+      end
     end
     let frame = frame + 1
   end
@@ -495,6 +527,9 @@ foreach mhz 2500 4000 5000
   let hold_ps = 1e12*(hold_least - latency_max) - missed
   let update_ps = 1e12*update_least - missed
   let decision_ps = 1e12*decision_least - missed
+  let settle_ps = 1e12*settle_most
+  let pin_lag_ps = 1e12*pin_lag
+  let pin_lead_ps = 1e12*pin_lead
   let enable_setup_ps = 1e12*enable_setup_least - missed
   let enable_hold_ps = 1e12*enable_hold_least - missed
   let divider_ps = 1e12*divider_most
@@ -502,6 +537,9 @@ foreach mhz 2500 4000 5000
   echo "vote_hold_distance_$mhz$per_rate = $&hold_ps"
   echo "update_slack_$mhz$per_rate = $&update_ps"
   echo "decision_slack_$mhz$per_rate = $&decision_ps"
+  echo "early_settle_$mhz$per_rate = $&settle_ps"
+  echo "fb_lag_at_detector_$mhz$per_rate = $&pin_lag_ps"
+  echo "fb_lead_at_detector_$mhz$per_rate = $&pin_lead_ps"
   echo "vote_enable_setup_$mhz$per_rate = $&enable_setup_ps"
   echo "vote_enable_hold_$mhz$per_rate = $&enable_hold_ps"
   echo "divider_delay_$mhz$per_rate = $&divider_ps"
