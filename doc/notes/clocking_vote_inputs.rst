@@ -3,8 +3,10 @@ Controller vote inputs against the frame
 
 The rank puts a vote change 7.5 periods after e0 plus the rank's delay, and the controller captures it
 on the DIVCLK edge at e8. At the controller's clock pin the vote is therefore only 28 ps (ss) to 65 ps
-(ff) ahead of DIVCLK at 5.0 GHz (``vote_setup_at_pin_ps``), and the controller has that time plus its
-clock latency between a vote pin and its flops.
+(ff) ahead of DIVCLK at 5.0 GHz (``vote_setup_at_pin_ps``, revision 1e5a74d), and the controller has
+that time plus its clock latency between a vote pin and its flops. With the detector's present load on
+CLKBI the bench reads 35.1 ps (ss) to 71.1 ps (ff), and the first change after a DIVCLK edge comes
+1528.0 ps after it at ff (revision dd273b9, note on CLKBI's load), 5 ps under the constraint's 1533 ps.
 
 What was seen
 -------------
@@ -28,9 +30,10 @@ changes right after the capturing edge, which it never did.
 Fix
 ---
 
-None in the clocking blocks. With the detector's 95 to 127 ps from REF falling to EARLY at ss (detector
-note), a decision at 6.5T settles about 7.15 periods after e0 at 5.0 GHz, so the rank's CLKI edge at
-7.5T is the first one after it, and a later DIVCLK would cost the update slack, which is 39.2 ps at ss.
+None in the clocking blocks. With the windowed detector's 121 ps from REF falling to EARLY at ss
+(detector note), a decision at 6.5T settles about 7.1 periods after e0 at 5.0 GHz, so the rank's CLKI
+edge at 7.5T is the first one after it, and a later DIVCLK would cost the update slack, which is
+33.7 ps at ss (clocking bench, revision dd273b9).
 The controller has to take the votes into flops of their own at the port and use them a DIVCLK period
 later. To keep each vote about the code it measured, the code can then move every second DIVCLK
 period, which halves the loop's update rate.

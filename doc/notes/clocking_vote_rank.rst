@@ -62,17 +62,18 @@ The clocking bench takes the DIVCLK edge at the core's pin and adds the controll
 the routed flow, which ``flow/report.tcl`` writes into ``flow/controller_timing.sp``. The controller
 shares the core's supply, so the bench takes the library's slow corner at 0.665 V, the fast one at
 0.735 V and the typical one at 0.70 V. The setup distance uses the least latency and the hold distance
-the greatest.
+the greatest. The bench includes the file as committed:
 
 ================================  =======  ========  =======
 controller, routed (ps)           slow     typical   fast
 ================================  =======  ========  =======
-clock latency, least              82.18    55.91     40.88
-clock latency, greatest           102.51   69.68     51.07
-UPDATE at the port                268.65   175.82    124.56
+clock latency, least              83.11    56.43     41.18
+clock latency, greatest           103.88   70.42     51.52
+UPDATE at the port                266.76   174.38    122.91
 ================================  =======  ========  =======
 
-The figures are defined as follows, each the least over the measured frames and votes.
+The figures are defined as follows, each the least (or for the settling, the greatest) over the
+measured frames and votes.
 
 =========================  ===================================================================  =====
 figure                     definition                                                           limit
@@ -82,73 +83,116 @@ figure                     definition                                           
 update slack               MID rising at 1.75T less (DIVCLK at the pin plus UPDATE's arrival)
 decision slack             rank clock at 7.5T less EARLY_IN's crossing after REF falls at 6.5T
 ``vote_fresh``             the lesser of the update and decision slacks                         20
+EARLY settling             REF falling at 6.5T to EARLY_IN's 50 % crossing
 VOTE_EN setup              ``enable_n`` settled to ``clock_n`` falling at 7.5T and at 8.5T
 VOTE_EN hold               ``clock_n`` rising at 7T and at 8T to ``enable_n`` moving
 =========================  ===================================================================  =====
 
-Results, schematic, clocking bench at revision 1e5a74d. These runs had the present detector wrapped
-behind the new port order (WINDOW on one input stage) in place of the detector with a window, which
-had not landed, so the decision slack is not given here. The vote timing does not depend on the detector.
+The decision slack takes the detector as it is in the core, on CLKBI, FB and the divider's WINDOW,
+with FB from a driver like a half-line's output stage. Its EARLY_IN must rise in the frame with FB
+ahead and fall in the next, and EARLY must follow at the rank's edge, or the rate counts as missed.
 
-=======  =====  ========  =========  ======  ========  =======  ========
-corner   GHz    setup     hold       update  VOTE_EN   VOTE_EN  DIVCLK
-                distance  distance   slack   setup     hold     delay
-=======  =====  ========  =========  ======  ========  =======  ========
-tt       2.5    207.1     2978.8     495.2   147.8     42.7     28.6
-tt       4.0    132.1     1853.8     232.7   72.8      42.7     28.6
-tt       5.0    107.0     1478.8     145.1   48.0      42.7     28.6
-ss       2.5    211.8     2965.9     389.2   122.9     62.3     41.8
-ss       4.0    136.7     1840.9     126.6   48.2      62.3     41.8
-ss       5.0    110.3     1465.7     39.2    23.5      62.3     41.8
-ff       2.5    206.2     2982.6     554.9   163.4     30.1     20.3
-ff       4.0    131.2     1857.6     292.4   88.5      30.1     20.3
-ff       5.0    106.2     1482.6     204.9   63.6      30.1     20.3
-=======  =====  ========  =========  ======  ========  =======  ========
+Results
+-------
 
-All figures are in ps. The decode delays, from the CLKBI edge to each 50 % crossing at 5.0 GHz, are
-the divider's tq1:
+Schematic, clocking bench at revision dd273b9 (``signoff sim signoff/strobe.toml clocking`` at each
+corner), with CLKI and CLKBI loaded as in the core and the detector of that revision. All figures are
+in ps.
+
+=======  =====  ========  =========  ======  ========  ========  =======  =======  ========
+corner   GHz    setup     hold       update  decision  EARLY     VOTE_EN  VOTE_EN  DIVCLK
+                distance  distance   slack   slack     settling  setup    hold     delay
+=======  =====  ========  =========  ======  ========  ========  =======  =======  ========
+tt       2.5    215.0     2970.7     491.5   334.4     78.9      140.6    50.3     30.7
+tt       4.0    140.0     1845.7     229.0   184.4     78.9      65.9     50.3     30.7
+tt       5.0    114.7     1470.7     141.4   134.1     79.3      40.9     50.3     30.7
+ss       2.5    222.7     2954.3     383.8   311.2     108.5     112.9    72.4     44.8
+ss       4.0    147.7     1829.2     121.2   161.0     108.5     38.2     72.5     44.8
+ss       5.0    118.3     1454.6     33.7    111.8     108.5     13.9     72.5     44.8
+ff       2.5    212.2     2976.5     552.6   342.3     66.6      157.9    36.3     21.8
+ff       4.0    137.2     1851.5     290.1   192.0     66.9      83.0     36.3     21.8
+ff       5.0    112.3     1476.5     202.6   141.8     67.1      58.0     36.2     21.8
+=======  =====  ========  =========  ======  ========  ========  =======  =======  ========
+
+``vote_fresh`` is therefore 134.1 (tt), 33.7 (ss) and 141.8 (ff), set by the decision slack at tt and
+ff and by the update slack at ss, all at 5.0 GHz. The function run gives the rest:
+
+=======  =========  ========  ========  =======  =================  =================
+corner   LATE       receiver  receiver  CLKBI    FB late at the     FB early at the
+         threshold  delay     duty (%)  skew     detector, 5.0 GHz  detector, 5.0 GHz
+=======  =========  ========  ========  =======  =================  =================
+tt       20.9       10.48     50.06     4.23     2.70               1.22
+ss       29.3       12.76     49.93     5.79     2.98               1.05
+ff       12.7       8.71      50.16     3.28     2.51               1.50
+=======  =========  ========  ========  =======  =================  =================
+
+The LATE threshold is read on a 4 ps grid that passes through 10 ps, so at ff it lies between 10 and
+14 ps and LATE still reads 0 at 10 ps of lag. The skew is CLKBI's heavier load with the present
+detector (see the note on CLKBI's load). It adds to every path launched on CLKBI and ended on CLKI, the
+VOTE_EN gate among them.
+
+The decode delays, from the CLKBI edge to each 50 % crossing at 5.0 GHz, are the divider's tq1:
 
 =======  ===========  ===========  ============  ============
 corner   WINDOW rise  WINDOW fall  VOTE_EN rise  VOTE_EN fall
 =======  ===========  ===========  ============  ============
-tt       53.2         45.4         53.0          44.4
-ss       77.5         64.8         77.3          63.6
-ff       37.8         33.0         37.7          32.1
+tt       55.0         46.8         55.1          46.5
+ss       80.1         66.9         80.3          66.6
+ff       39.1         33.9         39.1          33.7
 =======  ===========  ===========  ============  ============
 
-At 5.0 GHz and ss WINDOW rises 22.5 ps before REF falls at 3.5T, and VOTE_EN's gate is set up
-23.5 ps before the rank's CLKI edge. Those two and the setup distance at 5.0 GHz (6 to 10 ps above
-its row) are the tightest margins of the frame. The hold side is far from any limit, because a vote
-stays for a whole frame.
+At 5.0 GHz and ss WINDOW rises 19.9 ps before REF falls at 3.5T, and VOTE_EN's gate is set up
+13.9 ps before the rank's CLKI edge. Those two, the update slack at ss and the setup distance at
+5.0 GHz (12 to 18 ps above its row) are the tightest margins of the frame. The detector bench takes
+WINDOW 70 ps after REF rises, 10 ps earlier than the divider gives it at ss. The hold side is far from
+any limit, because a vote stays for a whole frame.
 
-The votes reach the controller's clock pin only 28 ps (ss) to 65 ps (ff) ahead of DIVCLK at 5.0 GHz,
-so the controller has its clock latency plus that time for everything between a vote pin and its flops.
-The note on the controller's vote inputs covers what the flow makes of it.
+EARLY settles here after an error of about 3 ps. Nearer the dead zone the detector settles about
+16 ps later (note on the 1 ps error), which leaves about 96 ps of decision slack at ss and 5.0 GHz.
+
+The votes reach the controller's clock pin 35.1 ps (ss), 58.3 ps (tt) and 71.1 ps (ff) ahead of
+DIVCLK at 5.0 GHz (``vote_setup_at_pin_ps``), and the first change after a DIVCLK edge comes
+1528.0 ps (ff), 1541.2 ps (tt) and 1558.5 ps (ss) after it (``vote_hold_at_pin_ps``). The latter is
+5 ps under the 1533 ps least input delay in ``flow/constraint.sdc``, because CLKBI's skew delays DIVCLK
+against the rank's CLKI edge. The note on the controller's vote inputs covers what the flow makes of
+these distances.
 
 Testbench
 ---------
 
-``benches/clocking.sp`` makes four runs:
+``benches/clocking.sp`` makes four runs. CLKI carries the input stages of lines A and S and the
+sampler clock, CLKBI the detector, the divider and the LATE sampler's clock, as in the core, and MID
+and FB carry their loads in the core.
 
-1. A function run at 4.0 GHz, the old one with detector stand-ins. FB slides past CLKBI by 3 ps a
-   cycle for the LATE threshold (``late_ok``), MID and EARLY_IN take both levels at the rank's edges,
-   and ``rank_ok`` checks over four frames that each vote takes its input at the enabled edge and
-   changes nowhere else.
-2. Three timing runs, at 2.5, 4.0 and 5.0 GHz, with the detector on its new ports. The divider starts
-   in state (0,0,0) so that frame 0 begins at the first CLKBI edge, and FB and MID repeat a two-frame
-   pattern. FB's source lags CLKB's by 2 ps in the first frame and leads it by 2 ps in the second, so
-   EARLY changes every frame. At the detector's pins that is 1.6 ps late and 2.3 ps early at tt
-   (1.6 and 2.4 ps at ss). In the first frame FB's e7 edge also comes T/4 late (LATE reads 1), and MID
-   stays high across the CLKI edge at 6.5T (HARM reads 1). MID otherwise rises T/4 after CLKI, as at
-   lock. Frame 0 follows the start from rest, so votes and decisions are read in frames 1 and 2.
+1. A function run at 4.0 GHz. FB slides past CLKBI by 4 ps a cycle, from 10 ps ahead (cycle 2) to
+   98 ps behind (cycle 29) through exactly 10 ps, for the LATE threshold (``late_ok``). MID and
+   EARLY_IN take both levels at the rank's edges, EARLY_IN from a source while the detector's own
+   EARLY drives a copy of the rank's input, and ``rank_ok`` checks over three frames that each vote
+   takes its input at the enabled edge and changes nowhere else.
+2. Three timing runs, at 2.5, 4.0 and 5.0 GHz, with the detector deciding the rank's EARLY_IN. The
+   divider starts in state (0,0,0) so that frame 0 begins at the first CLKBI edge, and FB and MID
+   repeat a two-frame pattern. FB's source lags CLKB's by 2 ps in the first frame and leads it by 2 ps
+   in the second, so EARLY changes every frame. In the first frame FB's e7 edge also comes T/4 late
+   (LATE reads 1), and MID stays high across the CLKI edge at 6.5T (HARM reads 1). MID otherwise rises
+   T/4 after CLKI, as at lock. Frame 0 follows the start from rest, so votes and decisions are read in
+   frames 1 and 2.
 
-A frame in which DIVCLK does not rise right after e0, or a vote does not change within half a period
-of the rank's edge, counts as a miss of a million picoseconds in every figure of that rate.
+A frame in which DIVCLK does not rise right after e0, a measure finds nothing, the detector decides
+the wrong way or a vote does not change within half a period of the rank's edge counts as a miss of a
+million picoseconds in every figure of that rate.
 
-The function run steps at 2 ps and the timing runs at 2 ps. At a 4 ps step the 2.5 GHz run stopped with
-"timestep too small", and a 2 ps function run read the LATE threshold within 0.01 ps of a 1 ps run at
-tt. KLU gave the same figures as Sparse in 71 % of the CPU time (327 s against 460 s at tt, on an
-earlier version of the bench). The bench took 237 s (ss),
-243 s (tt) and 244 s (ff) of CPU at revision 1e5a74d, with the stand-in detector and the machine shared.
-The divider checks at the ends of the clock range run in ``benches/divider.sp``: eight dividers at
-5.0 GHz, one from each start state, and one at 2.5 GHz from 0 V, in 48 to 54 s of CPU.
+Every run steps at 2 ps. At 3 ps the 2.5 GHz timing run took 24 % less CPU and read within 0.35 ps
+of the 2 ps run at tt, but it stopped at ff with "timestep too small", as a 4 ps step had before. A
+2 ps function run read the LATE threshold within 0.01 ps of a 1 ps run at tt. KLU gave the same
+figures as Sparse in 71 % of the CPU time (327 s against 460 s at tt, on an earlier version of the
+bench). At revision dd273b9 the bench took 302 s (tt), 292 s (ss) and 292 s (ff) of CPU, two corners
+at a time with the machine shared. The function run and the 2.5 GHz timing run take about 30 % each,
+and the detector is half of the transistors in every run. The bench before these changes,
+with the present detector in its timing runs alone, took 272 s at tt.
+
+The divider checks at the ends of the clock range run in ``benches/divider.sp``. Eight dividers run at
+5.0 GHz, one from each start state, on four receivers that each drive a detector and two dividers, so
+every CLKBI carries the core's three input stages. One divider runs at 2.5 GHz from 0 V, on a receiver
+with the detector and the LATE sampler's input stage. At revision e07dd98 the bench took 144 s (tt),
+151 s (ss) and 158 s (ff) of CPU, against 37 s at tt with the stand-ins, and the four detectors
+of the fast run are most of it.
