@@ -16,7 +16,7 @@ module code_retimer (
   // edge that has just left the line.
   localparam real SETTLE_PS = 5.0;
 
-  logic sync1 = 1'b0, sync2 = 1'b0;
+  logic sync1 = 1'b0, sync2 = 1'b0, held = 1'b0;
   logic b_pending = 1'b0;
 
   always begin
@@ -28,12 +28,15 @@ module code_retimer (
     @(code or gate);
   end
 
-  // A and S at the second MID edge after the toggle
+  // UPDATE passes two flops on MID and a third keeps its last value, so a toggle loads A and S at the
+  // third MID edge. The first edge samples it, QA moves while MID is low after the second, and the
+  // lines' own latches take it while MID is high after the third.
   always @(posedge mid) begin
-    if (gate && sync1 != sync2) begin
+    if (gate && sync2 != held) begin
       code_a    <= #(SETTLE_PS) code;
       b_pending <= #(SETTLE_PS) 1'b1;
     end
+    held  = sync2;
     sync2 = sync1;
     sync1 = update;
   end

@@ -21,9 +21,10 @@ module dll_model (
   real line_offset_ps, slave_offset_ps;
   real detector_offset_ps, dead_zone_ps, precharge_ps;
   real late_threshold_ps, divider_delay_ps, buffer_delay_ps;
+  real decode_delay_ps, decide_delay_ps, rank_delay_ps, controller_delay_ps;
   real clkb_delay_ps, slave_line_offset_ps;
 
-  localparam int KEYS = 42;
+  localparam int KEYS = 46;
 
   function automatic string key_name(input int index);
     if (index == 0) return "receiver_delay_ps";
@@ -39,6 +40,10 @@ module dll_model (
       39: return "late_threshold_ps";
       40: return "divider_delay_ps";
       41: return "buffer_delay_ps";
+      42: return "decode_delay_ps";
+      43: return "decide_delay_ps";
+      44: return "rank_delay_ps";
+      45: return "controller_delay_ps";
       default: return "";
     endcase
   endfunction
@@ -85,6 +90,10 @@ module dll_model (
     late_threshold_ps    = values[39];
     divider_delay_ps     = values[40];
     buffer_delay_ps      = values[41];
+    decode_delay_ps      = values[42];
+    decide_delay_ps      = values[43];
+    rank_delay_ps        = values[44];
+    controller_delay_ps  = values[45];
     clkb_delay_ps        = receiver_delay_ps + receiver_skew_ps;
     slave_line_offset_ps = line_offset_ps + slave_offset_ps;
   endtask
@@ -97,8 +106,10 @@ module dll_model (
 
   // Blocks
   wire        clki, clkbi, mid, fb, sq;
+  wire        window, vote_enable;
   wire        early_raw, early, harm, late;
   wire  [9:0] code, code_a, code_b;
+  wire  [9:0] early_code, vote_code;
   wire        update, gate;
   wire  [2:0] state;
 
@@ -118,26 +129,45 @@ module dll_model (
       .code(code_a), .gate(gate), .in(clki), .out(sq)
   );
 
+  // Codes behind MID's and FB's last rising edges, for the freshness check. A FB edge is paired with
+  // the last MID edge, which made it while line B is shorter than a period.
+  logic [9:0] mid_code = 10'bx, fb_code = 10'bx;
+
+  always @(posedge mid) mid_code = line_a.edge_code;
+  always @(posedge fb) fb_code = line_b.edge_code === mid_code ? mid_code : 10'bx;
+
   code_retimer retime (
       .code(code), .update(update), .gate(gate), .mid(mid), .fb(fb), .code_a(code_a), .code_b(code_b)
   );
 
   detector detect (
       .offset_ps(detector_offset_ps), .dead_zone_ps(dead_zone_ps), .precharge_ps(precharge_ps),
-      .ref_clock(clkbi), .fb(fb), .early(early_raw)
+      .decide_delay_ps(decide_delay_ps), .ref_clock(clkbi), .fb(fb), .window(window), .fb_code(fb_code),
+      .early(early_raw), .early_code(early_code)
   );
 
   samplers sample (
-      .late_threshold_ps(late_threshold_ps), .clki(clki), .clkbi(clkbi), .mid(mid), .fb(fb),
-      .early_raw(early_raw), .early(early), .harm(harm), .late(late)
+      .late_threshold_ps(late_threshold_ps), .rank_delay_ps(rank_delay_ps), .clki(clki), .clkbi(clkbi),
+      .mid(mid), .fb(fb), .early_in(early_raw), .early_code(early_code), .vote_enable(vote_enable),
+      .early(early), .harm(harm), .late(late), .vote_code(vote_code)
   );
 
-  divider divide (.delay_ps(divider_delay_ps), .clkbi(clkbi), .divclk(divclk));
+  divider divide (
+      .delay_ps(divider_delay_ps), .decode_delay_ps(decode_delay_ps), .clkbi(clkbi), .divclk(divclk),
+      .window(window), .vote_enable(vote_enable)
+  );
 
   out_buffer buffer (.delay_ps(buffer_delay_ps), .sq(sq), .strobe(strobe));
 
+  // The controller's flops take DIVCLK through their clock tree, and the model moves the outputs at
+  // that same edge. So controller_delay_ps is the clock latency plus the clock-to-output delay, and
+  // each capture comes that much later than in the circuit.
+  logic controller_clock = 1'b0;
+
+  always @(divclk) controller_clock <= #(controller_delay_ps) divclk;
+
   strobe_ctrl ctrl (
-      .clk(divclk), .rst_n(rst_n), .early(early), .harm(harm), .late(late),
+      .clk(controller_clock), .rst_n(rst_n), .early(early), .harm(harm), .late(late),
       .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
       .code(code), .update(update), .gate(gate), .lock(lock), .state(state)
   );

@@ -15,6 +15,10 @@ module half_line (
   int  hazards = 0;
   real busy_until = 0.0;
 
+  // Code that delayed the last rising edge out, for the benches. It is scheduled ahead of the edge
+  // itself, so a process woken by the edge reads the new value.
+  logic [9:0] edge_code = 10'bx;
+
   function automatic real delay_ps();
     return line_delay_ps[code[9:6]] + code[5:0] * line_span_ps[code[9:6]] / 63.0 + offset_ps;
   endfunction
@@ -26,6 +30,7 @@ module half_line (
   initial out = 1'b0;
 
   always @(entry) begin
+    if (entry) edge_code <= #(delay_ps()) code;
     out <= #(delay_ps()) entry;
     if ($realtime + delay_ps() > busy_until) busy_until = $realtime + delay_ps();
   end

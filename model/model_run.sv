@@ -39,7 +39,7 @@ module model_run;
     rst_n = 1'b1;
     release_time = $realtime;
     for (int edge_count = 0; edge_count < LOCK_LIMIT_PS / (8.0 * clocks.period_ps) && !lock; edge_count++)
-      @(posedge divclk);
+      @(posedge dut.controller_clock);
     #1;
     lock_time_ps = lock ? $realtime - release_time : -1.0;
   endtask
@@ -48,7 +48,7 @@ module model_run;
   task automatic quarter_error(input int votes, output real error);
     error = 0.0;
     for (int vote = 0; vote < votes; vote++) begin
-      @(posedge divclk);
+      @(posedge dut.controller_clock);
       error += dut.slave_ps() - clocks.period_ps / 4.0;
     end
     error /= votes;
@@ -91,7 +91,7 @@ module model_run;
     locked = 0;
     for (int index = 0; index < 6; index++) begin
       rate_ghz = 2.5 + 0.5 * index;
-      cold_start(rate_ghz, 0, 0.0, lock_time);
+      cold_start(rate_ghz, 4, 0.0, lock_time);
       period = clocks.period_ps;
       master = dut.master_ps();
       error  = NOT_LOCKED;
@@ -161,7 +161,7 @@ module model_run;
     lock_vote = -1;
     votes     = 0;
     while (votes < VOTE_LIMIT && (lock_vote < 0 || votes < lock_vote + 2)) begin
-      @(posedge divclk);
+      @(posedge dut.controller_clock);
       #1;
       codes[votes]      = dut.code;
       vote_times[votes] = $realtime - 1.0;

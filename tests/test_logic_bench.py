@@ -147,13 +147,15 @@ def model_run(tmp_path_factory):
 
 
 def test_model_step_known_answer(model_run):
-    # 4:11 puts the master 0.05 ps short of T/2 + 4 ps, and 4 ps is 9.9 master steps of 0.406 ps
+    # 4:11 puts the master 0.05 ps short of T/2 + 4 ps, so the preset dithers on 4:10 and 4:11. After the
+    # step the walk of 0.406 ps master steps passes 4:1, whose error of 0.11 ps lies inside the 0.25 ps
+    # dead zone, and turns at 4:0, which is 10 or 11 updates.
     status, text = model_run(f"+params={KNOWN}", "+scenario=step", "+coarse=4", "+fine=11")
     assert status == 0, text
     values = figures(text, ["settle_ns", "pair_low", "pair_high", "step_updates", "votes_to_lock", "locked",
                             "quarter_error_ps", "assertion_failures"])
     assert values["locked"] == 1 and values["assertion_failures"] == 0
-    assert 9 <= values["step_updates"] <= 10
+    assert 10 <= values["step_updates"] <= 11
     assert 256 <= values["pair_low"] < values["pair_high"] <= 258
     assert abs(values["quarter_error_ps"]) < 0.5
     assert 0 < values["settle_ns"] < 30

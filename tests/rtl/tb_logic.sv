@@ -69,13 +69,14 @@ module tb_logic;
     data = reg_rdata;
   endtask
 
-  // Vote monitor, sampled at the DIVCLK edge, so every value is the one the controller reads there
+  // Vote monitor, sampled at the controller's clock edge, so every value is the one the controller
+  // reads there
   int   trial_votes = 0, trial_harm = 0, trial_late = 0, up_votes = 0;
   int   start_entries = 0, lock_falls = 0;
   logic gate_seen = 1'b0;
   logic [2:0] state_seen = START;
 
-  always @(posedge divclk) begin
+  always @(posedge dut.controller_clock) begin
     if (dut.gate && gate_seen) begin
       if (dut.state == COARSE || dut.state == FINE) begin
         trial_votes++;
@@ -110,8 +111,8 @@ module tb_logic;
   endfunction
 
   // Cold start. The clocks stop and the lines drain before reset, because a reset under a running
-  // line would move its taps under an edge. The divider then powers up in a given state and the
-  // clocks start at a phase against the reset release.
+  // line would move its taps under an edge. The divider then powers up as after a given frame edge
+  // and the clocks start at a phase against the reset release.
   real release_time;
 
   task automatic cold_start(input string corner, input real rate_ghz, input int divider_state,
@@ -138,13 +139,13 @@ module tb_logic;
   task automatic wait_lock(input real limit_ps, output real lock_time);
     int edges;
     edges = $rtoi(limit_ps / (8.0 * clocks.period_ps)) + 1;
-    for (int edge_count = 0; edge_count < edges && !lock; edge_count++) @(posedge divclk);
+    for (int edge_count = 0; edge_count < edges && !lock; edge_count++) @(posedge dut.controller_clock);
     #1;
     lock_time = lock ? $realtime - release_time : -1.0;
   endtask
 
   task automatic wait_votes(input int count);
-    repeat (count) @(posedge divclk);
+    repeat (count) @(posedge dut.controller_clock);
     #1;
   endtask
 
@@ -153,7 +154,7 @@ module tb_logic;
     quarter_error = 0.0;
     master        = 0.0;
     for (int vote = 0; vote < count; vote++) begin
-      @(posedge divclk);
+      @(posedge dut.controller_clock);
       #1;
       quarter_error += dut.slave_ps() - clocks.period_ps / 4.0;
       master += dut.master_ps();
@@ -191,7 +192,7 @@ module tb_logic;
     begin_case();
     for (int corner = 0; corner < 3; corner++) begin
       for (int index = 0; index < 6; index++) begin
-        lock_and_measure(corner_names[corner], 2.5 + 0.5 * index, (corner + index) % 8,
+        lock_and_measure(corner_names[corner], 2.5 + 0.5 * index, (corner + index + 4) % 8,
                          index * 250.0 / (2.5 + 0.5 * index),
                          $sformatf("%s at %.1f GHz", corner_names[corner], 2.5 + 0.5 * index));
       end
@@ -202,11 +203,11 @@ module tb_logic;
   // R2: trials far from lock are decided by HARM and LATE, not by the PFD's blind zone
   task automatic search_guards();
     begin_case();
-    lock_and_measure("ss", 5.0, 3, 0.0, "ss at 5.0 GHz");
+    lock_and_measure("ss", 5.0, 7, 0.0, "ss at 5.0 GHz");
     check(trial_harm > 0, $sformatf("ss at 5.0 GHz: a trial read HARM (%0d)", trial_harm));
     check(trial_late > 0, $sformatf("ss at 5.0 GHz: a trial read LATE (%0d)", trial_late));
     check(trial_votes == 10, $sformatf("ss at 5.0 GHz: ten search trials (%0d)", trial_votes));
-    lock_and_measure("tt", 5.0, 5, 50.0, "tt at 5.0 GHz");
+    lock_and_measure("tt", 5.0, 1, 50.0, "tt at 5.0 GHz");
     check(trial_late > 0, $sformatf("tt at 5.0 GHz: a trial read LATE (%0d)", trial_late));
     check(trial_votes == 10, $sformatf("tt at 5.0 GHz: ten search trials (%0d)", trial_votes));
     finish_case("search_guards");
@@ -218,7 +219,7 @@ module tb_logic;
   task automatic no_lock();
     logic [7:0] status;
     begin_case();
-    cold_start("tt", 1.0, 0, 0.0);
+    cold_start("tt", 1.0, 4, 0.0);
     for (int vote = 0; vote < 400 && dut.state != FAIL; vote++) wait_votes(1);
     wait_votes(40);
     read_register(STATUS, status);
@@ -246,7 +247,7 @@ module tb_logic;
     int         updates;
     bit         turned;
     begin_case();
-    cold_start("ff", 4.0, 2, 0.0);
+    cold_start("ff", 4.0, 6, 0.0);
     clocks.clkb_late_ps = PHASE_STEP_PS;
     wait_lock(LOCK_LIMIT_PS, lock_time);
     check(lock_time >= 0.0, "locked with CLKB 4 ps late");
@@ -280,7 +281,7 @@ module tb_logic;
     logic [7:0] status;
     int         moved, unlocked, up_before;
     begin_case();
-    cold_start("tt", 4.0, 6, 0.0);
+    cold_start("tt", 4.0, 2, 0.0);
     wait_lock(LOCK_LIMIT_PS, lock_time);
     check(lock_time >= 0.0, "locked before freeze");
     wait_votes(8);
@@ -333,7 +334,7 @@ module tb_logic;
   task automatic clock_stop();
     real lock_time, quarter_error, master;
     begin_case();
-    cold_start("tt", 4.0, 1, 125.0);
+    cold_start("tt", 4.0, 5, 125.0);
     wait_lock(LOCK_LIMIT_PS, lock_time);
     check(lock_time >= 0.0, "locked before the stop");
     wait_votes(8);
@@ -357,7 +358,7 @@ module tb_logic;
     real        lock_time, quarter_error, master;
     int         gated;
     begin_case();
-    cold_start("tt", 4.0, 4, 0.0);
+    cold_start("tt", 4.0, 0, 0.0);
     wait_votes(2);
 
     // reset values
