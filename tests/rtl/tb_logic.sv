@@ -29,7 +29,8 @@ module tb_logic;
   // Checks
   int passed = 0, failed = 0;
   int total_passed = 0, total_failed = 0;
-  int assertions_before = 0;
+  int assertions_before = 0, stale_before = 0, read_before = 0;
+  int read_votes = 0, stale_votes = 0;
 
   task automatic check(input bit condition, input string what);
     if (condition) passed++;
@@ -44,10 +45,14 @@ module tb_logic;
     passed = 0;
     failed = 0;
     assertions_before = dut.assertion_failures();
+    stale_before      = stale_votes;
+    read_before       = read_votes;
   endtask
 
   task automatic finish_case(input string name);
     check(dut.assertion_failures() == assertions_before, "model invariants held");
+    check(stale_votes == stale_before, $sformatf("every vote read was decided on the code it follows (%0d stale of %0d)",
+                                                 stale_votes - stale_before, read_votes - read_before));
     $display("%s: %0d passed, %0d failed", name, passed, failed);
     total_passed += passed;
     total_failed += failed;
@@ -70,13 +75,23 @@ module tb_logic;
   endtask
 
   // Vote monitor, sampled at the controller's clock edge, so every value is the one the controller
-  // reads there
+  // reads there. A vote it acts on must have been decided on the code it holds, which is the code
+  // registered one edge before.
   int   trial_votes = 0, trial_harm = 0, trial_late = 0, up_votes = 0;
   int   start_entries = 0, lock_falls = 0;
   logic gate_seen = 1'b0;
   logic [2:0] state_seen = START;
 
   always @(posedge dut.controller_clock) begin
+    if (dut.ctrl.phase == 2'd0 && dut.gate && !dut.ctrl.freeze && dut.state >= COARSE && dut.state <= LOCKED) begin
+      read_votes++;
+      if (dut.vote_code !== dut.code) begin
+        stale_votes++;
+        if (stale_votes <= 10)
+          $display("stale vote at %.3f ns: decided on %0d:%0d, code %0d:%0d", $realtime / NS, dut.vote_code[9:6],
+                   dut.vote_code[5:0], dut.code[9:6], dut.code[5:0]);
+      end
+    end
     if (dut.gate && gate_seen) begin
       if (dut.state == COARSE || dut.state == FINE) begin
         trial_votes++;
@@ -448,6 +463,69 @@ module tb_logic;
     finish_case("registers");
   endtask
 
+  // R19 and R28: in lock every vote is decided on the code registered one edge before, so after each
+  // code change the next vote reflects the new code and the code dithers between two neighbours. A
+  // third code is allowed only where the middle code's error lies inside the detector's dead zone,
+  // because the SAFF then keeps its last decision.
+  task automatic vote_fresh();
+    localparam int VOTES = 48;
+    real        rates[3] = '{2.5, 4.0, 5.0};
+    real        lock_time, errors[VOTES];
+    logic [9:0] codes[VOTES], lowest, highest, middle;
+    int         changes, stale, distinct, unheld;
+    string      what;
+    begin_case();
+    for (int corner = 0; corner < 3; corner++) begin
+      for (int index = 0; index < 3; index++) begin
+        what = $sformatf("%s at %.1f GHz", corner_names[corner], rates[index]);
+        cold_start(corner_names[corner], rates[index], (3 * corner + index) % 8, index * 100.0 / rates[index]);
+        wait_lock(LOCK_LIMIT_PS, lock_time);
+        check(lock_time >= 0.0, $sformatf("%s locks", what));
+        if (lock_time < 0.0) continue;
+
+        // the code the controller holds at each read is the one the vote must be about
+        stale = stale_votes;
+        for (int vote = 0; vote < VOTES; vote++) begin
+          @(posedge dut.controller_clock);
+          codes[vote]  = dut.code;
+          errors[vote] = dut.detect.error;
+        end
+        #1;
+        changes = 0;
+        lowest  = codes[0];
+        highest = codes[0];
+        for (int vote = 1; vote < VOTES; vote++) begin
+          if (codes[vote] != codes[vote - 1]) changes++;
+          if (codes[vote] < lowest) lowest = codes[vote];
+          if (codes[vote] > highest) highest = codes[vote];
+        end
+        distinct = 0;
+        middle   = lowest;
+        for (int code = lowest; code <= highest; code++) begin
+          bit seen = 1'b0;
+          for (int vote = 0; vote < VOTES; vote++) if (codes[vote] == code) seen = 1'b1;
+          if (seen) distinct++;
+          if (seen && code != lowest && code != highest) middle = code;
+        end
+        unheld = 0;
+        if (distinct == 3)
+          for (int vote = 0; vote < VOTES; vote++)
+            if (codes[vote] == middle && !(errors[vote] < dut.dead_zone_ps && -errors[vote] < dut.dead_zone_ps)) unheld++;
+
+        $display("%s: %0d votes on %0d codes, %0d:%0d to %0d:%0d, %0d changes", what, VOTES, distinct, lowest[9:6],
+                 lowest[5:0], highest[9:6], highest[5:0], changes);
+        check(changes >= VOTES / 2, $sformatf("%s: the code moves in lock (%0d changes in %0d votes)", what, changes,
+                                              VOTES));
+        check(stale_votes == stale, $sformatf("%s: every vote after a change reflects the new code (%0d stale)", what,
+                                              stale_votes - stale));
+        check(distinct == 2 || (distinct == 3 && unheld == 0),
+              $sformatf("%s: the code dithers over %0d codes, %0d:%0d to %0d:%0d", what, distinct, lowest[9:6],
+                        lowest[5:0], highest[9:6], highest[5:0]));
+      end
+    end
+    finish_case("vote_fresh");
+  endtask
+
   initial begin
     for (int index = 0; index < 3; index++) begin
       string file;
@@ -463,6 +541,7 @@ module tb_logic;
     freeze();
     clock_stop();
     registers();
+    vote_fresh();
 
     $display("failures = %0d", total_failed);
     $display("checks = %0d", total_passed + total_failed);
