@@ -2,8 +2,10 @@
 // search over the coarse and then the fine bits, and then tracks it bang-bang with one fine step per vote.
 // Outside tracking every code change drains the lines with GATE low first and discards the first vote after
 // they refill, while in TRACK and LOCKED the code changes under a toggle of UPDATE that the retimers follow.
-// Lock is declared after enough vote reversals within 16 votes, and is dropped on a long run of one-sign
-// votes or a harmonic reading, which restarts the acquisition.
+// The votes change just ahead of the clock edge, so they only enter three flops, and at the edge that takes
+// a vote CODE selects its step from codes registered a cycle earlier. The lock count, which declares lock
+// after enough reversals within 16 votes, and the restarts on HARM, a long one-sign run or a range end act
+// on the registered vote a cycle later.
 
 `timescale 1ps / 1ps
 
@@ -61,8 +63,27 @@ module strobe_ctrl (
 
   assign reset_n = reset_sync[1];
 
+  // Vote flops. Nothing else may load the vote pins, because the clocking bench puts their last change
+  // only about 30 ps ahead of the edge at the clock pin.
+  logic early_vote, harm_vote, late_vote, vote_frozen;
+  logic freeze;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      early_vote  <= 1'b0;
+      harm_vote   <= 1'b0;
+      late_vote   <= 1'b0;
+      vote_frozen <= 1'b0;
+    end else begin
+      early_vote  <= early;
+      harm_vote   <= harm;
+      late_vote   <= late;
+      vote_frozen <= freeze;
+    end
+  end
+
   // Register block
-  logic       enable, freeze, override;
+  logic       enable, override;
   logic       harm_seen;
   logic [3:0] pending_coarse;
   logic [5:0] reentry;
@@ -70,7 +91,9 @@ module strobe_ctrl (
 
   // Sequencer
   logic [1:0]  phase;
-  logic [9:0]  target;
+  logic [9:0]  base_code, up_code, down_code;
+  logic        step_vote, trial_vote;
+  logic        take_up, take_down, take_harm;
   logic [3:0]  trial_bit;
   logic [2:0]  wait_count;
   logic        gate_before;
@@ -82,7 +105,9 @@ module strobe_ctrl (
 
   logic [2:0]  state_next;
   logic [1:0]  phase_next;
-  logic [9:0]  code_next, target_next;
+  logic [9:0]  base_code_next, up_code_next, down_code_next;
+  logic        step_vote_next, trial_vote_next;
+  logic        take_up_next, take_down_next, take_harm_next;
   logic        update_next, gate_next, lock_next;
   logic [3:0]  trial_bit_next;
   logic [2:0]  wait_count_next;
@@ -101,8 +126,7 @@ module strobe_ctrl (
   assign write_reentry = reg_we && (reg_addr == ADDR_REENTRY);
   assign write_lockcfg = reg_we && (reg_addr == ADDR_LOCKCFG);
 
-  assign restart_now   = write_ctrl && reg_wdata[1];
-  assign override_load = write_fine && override && enable && (state != FAIL);
+  assign restart_now = write_ctrl && reg_wdata[1];
 
   // CTRL to LOCKCFG
   always_ff @(posedge clk or negedge reset_n) begin
@@ -126,7 +150,7 @@ module strobe_ctrl (
       if (write_lockcfg) {loss_units, lock_reversals} <= reg_wdata;
 
       // A harmonic seen while frozen is kept for software, because it cannot drop lock then
-      harm_seen <= (harm_seen && !(write_status && reg_wdata[5]) && !restart_now) || (freeze && harm);
+      harm_seen <= (harm_seen && !(write_status && reg_wdata[5]) && !restart_now) || (vote_frozen && harm_vote);
     end
   end
 
@@ -140,21 +164,22 @@ module strobe_ctrl (
 
   // Vote rule
   logic vote_up;
-  assign vote_up = early && !harm && !late;
+  assign vote_up = early_vote && !harm_vote && !late_vote;
 
   // Bang-bang step with fine re-entry
-  logic [9:0] step_code;
-
-  always_comb begin
-    step_code = code;
-    if (vote_up) begin
-      if (fine != 6'd63) step_code = code + 10'd1;
-      else if (coarse != 4'd15) step_code = {coarse + 4'd1, reentry};
+  function automatic logic [9:0] step(input logic [9:0] from, input logic up, input logic [5:0] entry);
+    logic [3:0] from_coarse;
+    logic [5:0] from_fine;
+    {from_coarse, from_fine} = from;
+    step = from;
+    if (up) begin
+      if (from_fine != 6'd63) step = from + 10'd1;
+      else if (from_coarse != 4'd15) step = {from_coarse + 4'd1, entry};
     end else begin
-      if (fine != 6'd0) step_code = code - 10'd1;
-      else if (coarse != 4'd0) step_code = {coarse - 4'd1, 6'd63 - reentry};
+      if (from_fine != 6'd0) step = from - 10'd1;
+      else if (from_coarse != 4'd0) step = {from_coarse - 4'd1, 6'd63 - entry};
     end
-  end
+  endfunction
 
   // Lock window and loss run
   logic        reversal;
@@ -163,7 +188,8 @@ module strobe_ctrl (
   logic [4:0]  reversal_total;
   logic [3:0]  reversals_needed;
   logic [6:0]  run_step;
-  logic        lock_found, run_lost, end_hit;
+  logic        lock_found, end_hit, lock_drop;
+  logic        select_up, select_down;
 
   assign reversal         = have_vote && (vote_up != last_up);
   assign reversal_window  = {reversal_history, reversal};
@@ -179,20 +205,32 @@ module strobe_ctrl (
     if (!have_vote || reversal) run_step = 7'd1;
     else if (run_count != RUN_MAX) run_step = run_count + 7'd1;
     else run_step = run_count;
-    run_lost = (loss_units != 4'd0) && (run_step >= {loss_units, 3'b000});
 
-    end_hit = vote_up ? (code == CODE_MAX) : (code == 10'd0);
+    end_hit = vote_up ? (base_code == CODE_MAX) : (base_code == 10'd0);
   end
 
+  // Applied code. A step vote selects its step at the edge that took it, and a vote that drops lock holds
+  // the code. At either end of the range the step is the code itself. The selection starts at flops and
+  // stays a few gates deep, because the retimers take CODE when FB falls before the third MID edge after
+  // UPDATE toggles, about 3.5 reference periods after the edge.
+  assign select_up   = early_vote && !harm_vote && !late_vote && take_up;
+  assign select_down = harm_vote ? take_harm : (!early_vote || late_vote) && take_down;
+  assign lock_drop   = step_vote && !select_up && !select_down;
+  assign code        = select_up ? up_code : select_down ? down_code : base_code;
+
   // Next state
-  logic       start_request, reload_request, clear_votes;
-  logic [9:0] reload_code, decided;
+  logic       start_request, reload_request, clear_votes, counted;
+  logic       run_one_short, run_two_short, run_full;
+  logic [9:0] reload_up, reload_down, decided;
 
   always_comb begin
     state_next            = state;
     phase_next            = phase;
-    code_next             = code;
-    target_next           = target;
+    base_code_next        = code;
+    up_code_next          = up_code;
+    down_code_next        = down_code;
+    step_vote_next        = 1'b0;
+    trial_vote_next       = 1'b0;
     update_next           = update;
     gate_next             = gate;
     lock_next             = lock;
@@ -207,27 +245,72 @@ module strobe_ctrl (
     start_request  = 1'b0;
     reload_request = 1'b0;
     clear_votes    = 1'b0;
-    reload_code    = 10'd0;
-    decided        = code;
+    reload_up      = 10'd0;
+    reload_down    = 10'd0;
+    decided        = vote_up ? up_code : down_code;
 
-    // Restart and enable act even while frozen. FAIL is left only by restart.
-    if (restart_now || (!enable && state != START && state != FAIL)) begin
+    // A search trial's vote picks its reload code one edge later, and the choice is kept through a freeze
+    if (trial_vote) begin
+      up_code_next   = decided;
+      down_code_next = decided;
+    end
+
+    // Count the vote that stepped the code at the last edge. One that drops lock or points past an end of
+    // the range restarts or fails from here, and has held the code since it was taken.
+    counted = 1'b0;
+    if (step_vote) begin
+      if (lock_drop) begin
+        start_request = 1'b1;
+      end else if (end_hit) begin
+        // one restart, then FAIL
+        if (restart_flag) begin
+          state_next = FAIL;
+          lock_next  = 1'b0;
+        end else begin
+          restart_flag_next = 1'b1;
+          start_request     = 1'b1;
+        end
+      end else begin
+        counted               = 1'b1;
+        have_vote_next        = 1'b1;
+        last_up_next          = vote_up;
+        reversal_history_next = reversal_shifted;
+        run_count_next        = run_step;
+        if (state == TRACK && lock_found) begin
+          state_next        = LOCKED;
+          lock_next         = 1'b1;
+          restart_flag_next = 1'b0;
+        end
+      end
+    end
+
+    // Restart and enable act even while frozen. FAIL is left only by restart. Register writes take
+    // precedence over the count above, as they did over a vote at its own edge.
+    override_load = write_fine && override && enable && (state_next != FAIL);
+
+    if (restart_now || (!enable && state_next != START && state_next != FAIL)) begin
       start_request = 1'b1;
       if (restart_now) restart_flag_next = 1'b0;
     end else if (freeze) begin
-      // frozen, everything holds
+      // frozen, everything but the count above holds
     end else if (override_load) begin
+      start_request  = 1'b0;
       state_next     = TRACK;
       lock_next      = 1'b0;
       reload_request = 1'b1;
-      reload_code    = override_code;
+      reload_up      = override_code;
+      reload_down    = override_code;
       clear_votes    = 1'b1;
     end else begin
       case (state)
         START: begin
           if (phase == LOAD) begin
-            code_next  = 10'd0;
-            phase_next = READY;
+            if (gate) begin
+              gate_next = 1'b0;
+            end else begin
+              base_code_next = 10'd0;
+              phase_next     = READY;
+            end
           end else if (!enable) begin
             wait_count_next = 3'd0;
           end else if (wait_count == START_CYCLES) begin
@@ -235,7 +318,8 @@ module strobe_ctrl (
             trial_bit_next  = FIRST_TRIAL;
             wait_count_next = 3'd0;
             reload_request  = 1'b1;
-            reload_code     = 10'b10_0000_0000;
+            reload_up       = 10'b10_0000_0000;
+            reload_down     = 10'b10_0000_0000;
           end else begin
             wait_count_next = wait_count + 3'd1;
           end
@@ -244,8 +328,12 @@ module strobe_ctrl (
         COARSE, FINE, TRACK, LOCKED: begin
           case (phase)
             LOAD: begin
-              code_next  = target;
-              phase_next = FILL;
+              if (gate) begin
+                gate_next = 1'b0;
+              end else begin
+                base_code_next = decided;
+                phase_next     = FILL;
+              end
             end
             FILL: begin
               gate_next  = 1'b1;
@@ -255,43 +343,27 @@ module strobe_ctrl (
 
             default: begin
               if (state == COARSE || state == FINE) begin
-                // search trial
-                if (!vote_up) decided[trial_bit] = 1'b0;
+                // search trial, the trial bit kept on an up vote and cleared otherwise
+                trial_vote_next = 1'b1;
+                reload_request  = 1'b1;
+                reload_up       = code;
+                reload_down     = code;
+                reload_down[trial_bit] = 1'b0;
                 if (trial_bit == 4'd0) begin
-                  state_next     = TRACK;
-                  reload_request = 1'b1;
-                  reload_code    = decided;
-                  clear_votes    = 1'b1;
+                  state_next  = TRACK;
+                  clear_votes = 1'b1;
                 end else begin
                   if (trial_bit == LAST_COARSE) state_next = FINE;
                   trial_bit_next = trial_bit - 4'd1;
-                  reload_request = 1'b1;
-                  reload_code    = decided;
-                  reload_code[trial_bit - 4'd1] = 1'b1;
+                  reload_up[trial_bit - 4'd1]   = 1'b1;
+                  reload_down[trial_bit - 4'd1] = 1'b1;
                 end
-              end else if (state == LOCKED && (harm || run_lost)) begin
-                start_request = 1'b1;
-              end else if (end_hit) begin
-                // one restart, then FAIL
-                if (restart_flag) begin
-                  state_next = FAIL;
-                  lock_next  = 1'b0;
-                end else begin
-                  restart_flag_next = 1'b1;
-                  start_request     = 1'b1;
-                end
-              end else begin
-                code_next             = step_code;
-                update_next           = update ^ (step_code != code);
-                have_vote_next        = 1'b1;
-                last_up_next          = vote_up;
-                reversal_history_next = reversal_shifted;
-                run_count_next        = run_step;
-                if (state == TRACK && lock_found) begin
-                  state_next        = LOCKED;
-                  lock_next         = 1'b1;
-                  restart_flag_next = 1'b0;
-                end
+              end else if (!(step_vote && (lock_drop || end_hit))) begin
+                // the vote taken at this edge picks one of the two steps
+                step_vote_next = 1'b1;
+                update_next    = !update;
+                up_code_next   = step(code, 1'b1, reentry);
+                down_code_next = step(code, 1'b0, reentry);
               end
             end
           endcase
@@ -301,15 +373,20 @@ module strobe_ctrl (
       endcase
     end
 
-    // Reload sequence. DRAIN is skipped when the lines have been empty since the edge before.
+    // Reload sequence. DRAIN is skipped when the lines have been empty since the edge before. A search
+    // trial always drains, because GATE is high at every READY edge, so LOAD applies its vote.
+    // GATE falls only at an edge that follows a cycle without a step vote. CODE can glitch at the edge
+    // after one, which is harmless while GATE is high and no UPDATE toggle is pending, but not while the
+    // lines drain. So after a step vote GATE falls one edge later, in LOAD.
     if (reload_request) begin
-      target_next = reload_code;
+      up_code_next   = reload_up;
+      down_code_next = reload_down;
       if (gate || gate_before) begin
-        gate_next  = 1'b0;
+        gate_next  = gate && step_vote;
         phase_next = LOAD;
       end else begin
-        code_next  = reload_code;
-        phase_next = FILL;
+        base_code_next = reload_up;
+        phase_next     = FILL;
       end
     end
 
@@ -319,11 +396,11 @@ module strobe_ctrl (
       wait_count_next = 3'd0;
       clear_votes     = 1'b1;
       if (gate || gate_before) begin
-        gate_next  = 1'b0;
+        gate_next  = gate && step_vote;
         phase_next = LOAD;
       end else begin
-        code_next  = 10'd0;
-        phase_next = READY;
+        base_code_next = 10'd0;
+        phase_next     = READY;
       end
     end
 
@@ -332,6 +409,17 @@ module strobe_ctrl (
       reversal_history_next = 15'd0;
       run_count_next        = 7'd0;
     end
+
+    // Which kinds of the next vote step the code. In LOCKED HARM drops lock, and so does a vote that
+    // continues a run up to the loss count. The run is compared from the registers, one and two votes
+    // on, so that the vote counted here only picks the comparison.
+    run_one_short  = (loss_units != 4'd0) && ({1'b0, run_count} + 8'd1 >= {1'b0, loss_units, 3'b000});
+    run_two_short  = (loss_units != 4'd0) && ({1'b0, run_count} + 8'd2 >= {1'b0, loss_units, 3'b000});
+    run_full       = (state_next == LOCKED) && have_vote_next
+                     && (counted ? have_vote && !reversal && run_two_short : run_one_short);
+    take_up_next   = step_vote_next && !(run_full && last_up_next);
+    take_down_next = step_vote_next && !(run_full && !last_up_next);
+    take_harm_next = step_vote_next && (state_next != LOCKED);
   end
 
   // Sequencer registers
@@ -339,8 +427,14 @@ module strobe_ctrl (
     if (!reset_n) begin
       state            <= START;
       phase            <= READY;
-      code             <= 10'd0;
-      target           <= 10'd0;
+      base_code        <= 10'd0;
+      up_code          <= 10'd0;
+      down_code        <= 10'd0;
+      step_vote        <= 1'b0;
+      trial_vote       <= 1'b0;
+      take_up          <= 1'b0;
+      take_down        <= 1'b0;
+      take_harm        <= 1'b0;
       update           <= 1'b0;
       gate             <= 1'b0;
       gate_before      <= 1'b0;
@@ -355,8 +449,14 @@ module strobe_ctrl (
     end else begin
       state            <= state_next;
       phase            <= phase_next;
-      code             <= code_next;
-      target           <= target_next;
+      base_code        <= base_code_next;
+      up_code          <= up_code_next;
+      down_code        <= down_code_next;
+      step_vote        <= step_vote_next;
+      trial_vote       <= trial_vote_next;
+      take_up          <= take_up_next;
+      take_down        <= take_down_next;
+      take_harm        <= take_harm_next;
       update           <= update_next;
       gate             <= gate_next;
       gate_before      <= gate;

@@ -184,15 +184,16 @@ def test_reset_bench():
 # Samples at even nanoseconds from 2 ns, one a DIVCLK cycle: (code, state, update, gate, lock).
 # Writes land at 9, 11 and 13 ns, the FINE write loads 3:60 (252) and enters TRACK, the
 # lines fill at 15 ns and the vote at 17 ns is dropped. Votes from 19 ns: four up (the fourth
-# re-enters at 4:18), then down, up, LATE, up (the fourth reversal locks), down, and HARM,
-# which drops lock. START loads code 0 and waits 8 cycles before the first coarse trial.
+# re-enters at 4:18), then down, up, LATE, up (the fourth reversal, counted at the next edge,
+# which locks), down, and HARM, which holds the code under its toggle. Lock drops at the next
+# edge and GATE one edge later. START loads code 0 and waits 8 cycles before the first coarse trial.
 SMOKE_EXPECTED = (
     [(0, 0, 0, 0, 0)] * 6
     + [(252, 3, 0, 0, 0), (252, 3, 0, 1, 0), (252, 3, 0, 1, 0), (253, 3, 1, 1, 0), (254, 3, 0, 1, 0),
        (255, 3, 1, 1, 0), (274, 3, 0, 1, 0), (273, 3, 1, 1, 0), (274, 3, 0, 1, 0), (273, 3, 1, 1, 0),
-       (274, 4, 0, 1, 1), (273, 4, 1, 1, 1), (273, 0, 1, 0, 0)]
-    + [(0, 0, 1, 0, 0)] * 8
-    + [(512, 1, 1, 0, 0), (512, 1, 1, 1, 0)]
+       (274, 3, 0, 1, 0), (273, 4, 1, 1, 1), (273, 4, 0, 1, 1), (273, 0, 0, 1, 0), (273, 0, 0, 0, 0)]
+    + [(0, 0, 0, 0, 0)] * 8
+    + [(512, 1, 0, 0, 0)]
 )
 
 

@@ -64,11 +64,14 @@ module tb_ctrl;
 
   // Reload rules, checked after every edge. A code change without an UPDATE
   // toggle is a load and needs GATE low before and after the edge, and an
-  // UPDATE toggle needs a code change with GATE high in TRACK or LOCKED.
-  bit         monitor_on = 1'b0;
+  // UPDATE toggle needs GATE high in TRACK or LOCKED. A toggle that leaves the
+  // code alone is a vote that drops lock or points past an end, so the next
+  // edge must leave tracking. GATE never falls at the edge after a toggle,
+  // because CODE can glitch there.
+  bit         monitor_on = 1'b0, held_pending = 1'b0, toggled_before = 1'b0;
   logic [9:0] code_prev;
   logic       gate_prev, gate_earlier, update_prev;
-  int         loads_seen = 0, toggles_seen = 0, rule_errors = 0;
+  int         loads_seen = 0, toggles_seen = 0, held_toggles = 0, rule_errors = 0;
   logic [9:0] load_codes[0:63];
   logic [2:0] load_states[0:63];
   int         load_count = 0;
@@ -76,6 +79,15 @@ module tb_ctrl;
   always @(posedge clk) begin
     #1;
     if (monitor_on) begin
+      if (held_pending && !(state === START || state === FAIL)) begin
+        rule_errors++;
+        $display("FAIL %0t ps: held vote followed by state %0d", $time, state);
+      end
+      held_pending = 1'b0;
+      if (toggled_before && gate_prev === 1'b1 && gate === 1'b0) begin
+        rule_errors++;
+        $display("FAIL %0t ps: gate fell at the edge after an update toggle", $time);
+      end
       if (code !== code_prev && update === update_prev) begin
         loads_seen++;
         if (load_count < 64) begin
@@ -90,15 +102,20 @@ module tb_ctrl;
       end
       if (update !== update_prev) begin
         toggles_seen++;
-        if (code === code_prev || gate !== 1'b1 || gate_prev !== 1'b1 || !(state === TRACK || state === LOCKED)) begin
+        if (gate !== 1'b1 || gate_prev !== 1'b1 || !(state === TRACK || state === LOCKED)) begin
           rule_errors++;
           $display("FAIL %0t ps: update toggled with code %0d to %0d, gate %b, state %0d",
                    $time, code_prev, code, gate, state);
         end
+        if (code === code_prev) begin
+          held_toggles++;
+          held_pending = 1'b1;
+        end
       end
     end
-    gate_earlier = gate_prev;
-    gate_prev    = gate;
+    toggled_before = monitor_on && update !== update_prev;
+    gate_earlier   = gate_prev;
+    gate_prev      = gate;
     code_prev    = code;
     update_prev  = update;
   end
@@ -200,7 +217,8 @@ module tb_ctrl;
 
   // Reset, release at a falling edge, and pass the two synchroniser edges
   task automatic reset_dut();
-    monitor_on = 1'b0;
+    monitor_on   = 1'b0;
+    held_pending = 1'b0;
     ideal      = 1'b0;
     spoil      = 1'b0;
     blind      = 1'b0;
@@ -523,8 +541,14 @@ module tb_ctrl;
     // an end hit restarts once, the second ends in FAIL
     search(1024);
     check(code === 10'd1023 && state === TRACK, "search up to the top code");
+    update_before = update;
     tick();
-    check(state === START && gate === 1'b0 && code === 10'd1023 && lock === 1'b0, "top end hit drains");
+    check(state === TRACK && gate === 1'b1 && code === 10'd1023 && update !== update_before,
+          "top end hit holds the code");
+    tick();
+    check(state === START && gate === 1'b1 && code === 10'd1023 && lock === 1'b0, "and restarts at the next edge");
+    tick();
+    check(state === START && gate === 1'b0 && code === 10'd1023, "then drains");
     tick();
     check(state === START && code === 10'd0 && gate === 1'b0, "then loads the minimum code");
     read_reg(STATUS, value);
@@ -548,14 +572,16 @@ module tb_ctrl;
     search(0);
     check(code === 10'd0 && state === TRACK, "search down to the bottom code");
     tick();
-    check(state === START && gate === 1'b0, "bottom end hit restarts");
+    check(state === TRACK && code === 10'd0, "bottom end hit holds the code");
+    tick();
+    check(state === START && lock === 1'b0, "and restarts at the next edge");
     tick_until_state(TRACK, 80);
     tick_until_state(FAIL, 8);
     check(state === FAIL && code === 10'd0 && gate === 1'b1, "second bottom end hit fails");
 
     // reaching LOCKED clears the restart flag, a loss does not set it
     search(1024);
-    tick();
+    ticks(2);
     check(state === START, "first end hit");
     line_target = 500;
     tick_until_state(LOCKED, 120);
@@ -580,11 +606,11 @@ module tb_ctrl;
     tick_until_state(TRACK, 80);
     ticks(3);
     check(state === TRACK && code === 10'd1023, "search runs again after restart");
-    tick();
+    ticks(2);
     check(state === START, "one end hit after restart restarts");
     finish_case("restart");
 
-    // lock after 4 reversals, loss by run count and by HARM
+    // lock after 4 reversals, declared at the edge after the vote, loss by run count and by HARM
     preset(4'd8, 6'd20);
     up_votes(3);
     count = 0;
@@ -594,22 +620,31 @@ module tb_ctrl;
       count++;
       check(lock === (state === LOCKED), "lock follows state");
     end
-    check(state === LOCKED && lock === 1'b1 && count == 4, $sformatf("locked at the 4th reversal (%0d)", count));
+    check(state === LOCKED && lock === 1'b1 && count == 5,
+          $sformatf("locked at the vote after the 4th reversal (%0d)", count));
     read_reg(STATUS, value);
     check(value === status_of(LOCKED, 1'b0), "STATUS reads lock");
-    // the last vote was up
-    up_votes(62);
+    // the last vote was down
+    up_votes(63);
     check(state === LOCKED && lock === 1'b1, "63 one-sign votes keep lock");
     code_before = code;
     up_votes(1);
-    check(state === START && lock === 1'b0 && gate === 1'b0 && code === code_before, "64th drops lock and drains");
+    check(state === LOCKED && code === code_before, "64th holds the code");
+    tick();
+    check(state === START && lock === 1'b0 && gate === 1'b1 && code === code_before,
+          "and drops lock at the next edge");
+    tick();
+    check(state === START && gate === 1'b0 && code === code_before, "then drains");
     tick();
     check(code === 10'd0 && state === START, "loss loads the minimum code");
 
     preset_locked(4'd8, 6'd20);
     check(state === LOCKED, "locked again");
+    code_before = code;
     vote(1'b1, 1'b1, 1'b0);
-    check(state === START && lock === 1'b0, "HARM drops lock at once");
+    check(state === LOCKED && code === code_before, "HARM holds the code");
+    tick();
+    check(state === START && lock === 1'b0, "and drops lock at the next edge");
     read_reg(STATUS, value);
     check(value[5] === 1'b0, "HARM while not frozen leaves harm_seen clear");
 
@@ -619,7 +654,7 @@ module tb_ctrl;
     down_votes(5);
     up_votes(5);
     down_votes(5);
-    up_votes(1);
+    up_votes(2);
     check(state === LOCKED, "reversals at votes 1, 6, 11 and 16 lock");
     preset(4'd8, 6'd20);
     up_votes(2);
@@ -627,6 +662,7 @@ module tb_ctrl;
     up_votes(5);
     down_votes(6);
     up_votes(1);
+    down_votes(1);
     check(state === TRACK && lock === 1'b0, "reversals at votes 1, 6, 11 and 17 do not lock");
     down_votes(1);
     check(state === LOCKED, "a reversal at vote 18 locks with those at 6, 11 and 17");
@@ -652,6 +688,7 @@ module tb_ctrl;
     up_votes(52);
     check(state === LOCKED, "run count held through freeze (63 votes)");
     up_votes(1);
+    tick();
     check(state === START, "run count held through freeze (64 votes)");
     read_reg(STATUS, value);
     check(value[5] === 1'b1, "harm_seen is sticky");
@@ -680,13 +717,15 @@ module tb_ctrl;
     alternate(200);
     check(state === TRACK, "frozen reversals do not lock");
     write_with_vote(CTRL, 8'h09, 1'b1);
-    up_votes(1);
+    up_votes(2);
     check(state === LOCKED, "window kept through freeze");
 
-    // code, state and gate held mid-search
+    // code, state and gate held mid-search. The freeze lands on a trial's vote edge, and the frozen votes
+    // are spoiled, so the trial must keep its own vote.
     reset_dut();
     line_target = TRIAL_TARGET;
     ideal       = 1'b1;
+    spoil       = 1'b1;
     ticks(14);
     write_reg(CTRL, 8'h05);
     code_before  = code;
@@ -725,7 +764,10 @@ module tb_ctrl;
     code_before = code;
     check(code[9:6] === 4'd5, "COARSE write does not move the code");
     write_with_vote(FINE_REG, 8'd3, 1'b1);
-    check(state === TRACK && lock === 1'b0 && gate === 1'b0 && code === code_before, "override drains first");
+    check(state === TRACK && lock === 1'b0 && gate === 1'b1 && code === code_before,
+          "override after a step vote keeps GATE high for an edge");
+    tick();
+    check(gate === 1'b0 && code === code_before, "then drains");
     tick();
     check(code === {4'd9, 6'd3} && gate === 1'b0, "then loads");
     tick();
@@ -737,7 +779,7 @@ module tb_ctrl;
 
     write_reg(CTRL, 8'h0B);
     code_before = code;
-    check(state === START && gate === 1'b0, "restart drains");
+    check(state === START && gate === 1'b1, "restart after a step vote keeps GATE high for an edge");
     write_reg(FINE_REG, 8'd7);
     check(state === TRACK && gate === 1'b0 && code === code_before, "override right after a drain drains again");
     tick();
@@ -774,19 +816,22 @@ module tb_ctrl;
     write_with_vote(LOCKCFG, 8'h82, 1'b1);
     up_votes(1);
     down_votes(1);
-    check(state === TRACK, "one reversal does not lock at 2");
     up_votes(1);
+    check(state === TRACK, "one reversal does not lock at 2");
+    tick();
     check(state === LOCKED, "two reversals lock at 2");
     preset(4'd8, 6'd20);
     write_with_vote(LOCKCFG, 8'h80, 1'b1);
-    up_votes(3);
+    up_votes(4);
     check(state === TRACK, "no reversal no lock at 0");
     down_votes(1);
-    check(state === LOCKED, "0 is taken as one reversal");
     write_with_vote(LOCKCFG, 8'h14, 1'b0);
+    check(state === LOCKED, "0 is taken as one reversal");
     down_votes(5);
-    check(state === LOCKED, "7 one-sign votes keep lock at loss count 1");
+    code_before = code;
     down_votes(1);
+    check(state === LOCKED && code === code_before, "7 one-sign votes keep lock at loss count 1, the 8th holds");
+    tick();
     check(state === START, "8 one-sign votes drop lock at loss count 1");
     preset(4'd5, 6'd20);
     write_with_vote(LOCKCFG, 8'h04, 1'b1);
@@ -798,6 +843,7 @@ module tb_ctrl;
     check(state === LOCKED && code === code_expected,
           $sformatf("200 one-sign votes keep lock with the run check off (%0d, %0d)", code, code_expected));
     vote(1'b1, 1'b1, 1'b0);
+    tick();
     check(state === START, "HARM still drops lock with the run check off");
     finish_case("lockcfg");
 
@@ -806,7 +852,9 @@ module tb_ctrl;
     write_reg(CTRL, 8'h00);
     check(state === LOCKED, "enable takes effect after the write edge");
     tick();
-    check(state === START && lock === 1'b0 && gate === 1'b0, "enable low enters START");
+    check(state === START && lock === 1'b0 && gate === 1'b1, "enable low enters START");
+    tick();
+    check(gate === 1'b0, "and drains");
     tick();
     check(code === 10'd0, "and loads the minimum code");
     alternate(50);
@@ -824,6 +872,7 @@ module tb_ctrl;
     check(rule_errors == 0, $sformatf("reload rule errors %0d", rule_errors));
     check(loads_seen > 200, $sformatf("loads seen %0d", loads_seen));
     check(toggles_seen > 500, $sformatf("toggles seen %0d", toggles_seen));
+    check(held_toggles > 10, $sformatf("held votes seen %0d", held_toggles));
     finish_case("reload_rules");
 
     check(unknown_outputs == 0, "no unknown output after reset");
