@@ -43,6 +43,6 @@ and pass at 4.0 GHz.
 
 In the model a search trial's vote is on its own code, and so is the vote that the controller drops
 after the lines refill. This held for 80 of 80 trials over eight divider start states at 2.5, 4.0 and
-5.0 GHz at every corner (model, with the frame delays still hand-set in the parameter sets). The RTL is
-not changed. The dropped vote stays as a margin for the first edges after GATE rises, which the model
+5.0 GHz at every corner (model, with the frame delays still hand-set in the parameter sets). The
+controller still drops that vote, as a margin for the first edges after GATE rises, which the model
 does not time exactly.
