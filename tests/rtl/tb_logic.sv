@@ -29,7 +29,8 @@ module tb_logic;
   // Checks
   int passed = 0, failed = 0;
   int total_passed = 0, total_failed = 0;
-  int assertions_before = 0;
+  int assertions_before = 0, stale_before = 0, read_before = 0;
+  int read_votes = 0, stale_votes = 0;
 
   task automatic check(input bit condition, input string what);
     if (condition) passed++;
@@ -44,10 +45,14 @@ module tb_logic;
     passed = 0;
     failed = 0;
     assertions_before = dut.assertion_failures();
+    stale_before      = stale_votes;
+    read_before       = read_votes;
   endtask
 
   task automatic finish_case(input string name);
     check(dut.assertion_failures() == assertions_before, "model invariants held");
+    check(stale_votes == stale_before, $sformatf("every vote read was decided on the code it follows (%0d stale of %0d)",
+                                                 stale_votes - stale_before, read_votes - read_before));
     $display("%s: %0d passed, %0d failed", name, passed, failed);
     total_passed += passed;
     total_failed += failed;
@@ -69,13 +74,24 @@ module tb_logic;
     data = reg_rdata;
   endtask
 
-  // Vote monitor, sampled at the DIVCLK edge, so every value is the one the controller reads there
+  // Vote monitor, sampled at the controller's clock edge, so every value is the one the controller
+  // reads there. A vote it acts on must have been decided on the code it holds, which is the code
+  // registered one edge before.
   int   trial_votes = 0, trial_harm = 0, trial_late = 0, up_votes = 0;
   int   start_entries = 0, lock_falls = 0;
   logic gate_seen = 1'b0;
   logic [2:0] state_seen = START;
 
-  always @(posedge divclk) begin
+  always @(posedge dut.controller_clock) begin
+    if (dut.ctrl.phase == 2'd0 && dut.gate && !dut.ctrl.freeze && dut.state >= COARSE && dut.state <= LOCKED) begin
+      read_votes++;
+      if (dut.vote_code !== dut.code) begin
+        stale_votes++;
+        if (stale_votes <= 10)
+          $display("stale vote at %.3f ns: decided on %0d:%0d, code %0d:%0d", $realtime / NS, dut.vote_code[9:6],
+                   dut.vote_code[5:0], dut.code[9:6], dut.code[5:0]);
+      end
+    end
     if (dut.gate && gate_seen) begin
       if (dut.state == COARSE || dut.state == FINE) begin
         trial_votes++;
@@ -110,8 +126,8 @@ module tb_logic;
   endfunction
 
   // Cold start. The clocks stop and the lines drain before reset, because a reset under a running
-  // line would move its taps under an edge. The divider then powers up in a given state and the
-  // clocks start at a phase against the reset release.
+  // line would move its taps under an edge. The divider then powers up as after a given frame edge
+  // and the clocks start at a phase against the reset release.
   real release_time;
 
   task automatic cold_start(input string corner, input real rate_ghz, input int divider_state,
@@ -138,13 +154,13 @@ module tb_logic;
   task automatic wait_lock(input real limit_ps, output real lock_time);
     int edges;
     edges = $rtoi(limit_ps / (8.0 * clocks.period_ps)) + 1;
-    for (int edge_count = 0; edge_count < edges && !lock; edge_count++) @(posedge divclk);
+    for (int edge_count = 0; edge_count < edges && !lock; edge_count++) @(posedge dut.controller_clock);
     #1;
     lock_time = lock ? $realtime - release_time : -1.0;
   endtask
 
   task automatic wait_votes(input int count);
-    repeat (count) @(posedge divclk);
+    repeat (count) @(posedge dut.controller_clock);
     #1;
   endtask
 
@@ -153,7 +169,7 @@ module tb_logic;
     quarter_error = 0.0;
     master        = 0.0;
     for (int vote = 0; vote < count; vote++) begin
-      @(posedge divclk);
+      @(posedge dut.controller_clock);
       #1;
       quarter_error += dut.slave_ps() - clocks.period_ps / 4.0;
       master += dut.master_ps();
@@ -191,7 +207,7 @@ module tb_logic;
     begin_case();
     for (int corner = 0; corner < 3; corner++) begin
       for (int index = 0; index < 6; index++) begin
-        lock_and_measure(corner_names[corner], 2.5 + 0.5 * index, (corner + index) % 8,
+        lock_and_measure(corner_names[corner], 2.5 + 0.5 * index, (corner + index + 4) % 8,
                          index * 250.0 / (2.5 + 0.5 * index),
                          $sformatf("%s at %.1f GHz", corner_names[corner], 2.5 + 0.5 * index));
       end
@@ -202,11 +218,11 @@ module tb_logic;
   // R2: trials far from lock are decided by HARM and LATE, not by the PFD's blind zone
   task automatic search_guards();
     begin_case();
-    lock_and_measure("ss", 5.0, 3, 0.0, "ss at 5.0 GHz");
+    lock_and_measure("ss", 5.0, 7, 0.0, "ss at 5.0 GHz");
     check(trial_harm > 0, $sformatf("ss at 5.0 GHz: a trial read HARM (%0d)", trial_harm));
     check(trial_late > 0, $sformatf("ss at 5.0 GHz: a trial read LATE (%0d)", trial_late));
     check(trial_votes == 10, $sformatf("ss at 5.0 GHz: ten search trials (%0d)", trial_votes));
-    lock_and_measure("tt", 5.0, 5, 50.0, "tt at 5.0 GHz");
+    lock_and_measure("tt", 5.0, 1, 50.0, "tt at 5.0 GHz");
     check(trial_late > 0, $sformatf("tt at 5.0 GHz: a trial read LATE (%0d)", trial_late));
     check(trial_votes == 10, $sformatf("tt at 5.0 GHz: ten search trials (%0d)", trial_votes));
     finish_case("search_guards");
@@ -218,7 +234,7 @@ module tb_logic;
   task automatic no_lock();
     logic [7:0] status;
     begin_case();
-    cold_start("tt", 1.0, 0, 0.0);
+    cold_start("tt", 1.0, 4, 0.0);
     for (int vote = 0; vote < 400 && dut.state != FAIL; vote++) wait_votes(1);
     wait_votes(40);
     read_register(STATUS, status);
@@ -246,7 +262,7 @@ module tb_logic;
     int         updates;
     bit         turned;
     begin_case();
-    cold_start("ff", 4.0, 2, 0.0);
+    cold_start("ff", 4.0, 6, 0.0);
     clocks.clkb_late_ps = PHASE_STEP_PS;
     wait_lock(LOCK_LIMIT_PS, lock_time);
     check(lock_time >= 0.0, "locked with CLKB 4 ps late");
@@ -280,7 +296,7 @@ module tb_logic;
     logic [7:0] status;
     int         moved, unlocked, up_before;
     begin_case();
-    cold_start("tt", 4.0, 6, 0.0);
+    cold_start("tt", 4.0, 2, 0.0);
     wait_lock(LOCK_LIMIT_PS, lock_time);
     check(lock_time >= 0.0, "locked before freeze");
     wait_votes(8);
@@ -333,7 +349,7 @@ module tb_logic;
   task automatic clock_stop();
     real lock_time, quarter_error, master;
     begin_case();
-    cold_start("tt", 4.0, 1, 125.0);
+    cold_start("tt", 4.0, 5, 125.0);
     wait_lock(LOCK_LIMIT_PS, lock_time);
     check(lock_time >= 0.0, "locked before the stop");
     wait_votes(8);
@@ -357,7 +373,7 @@ module tb_logic;
     real        lock_time, quarter_error, master;
     int         gated;
     begin_case();
-    cold_start("tt", 4.0, 4, 0.0);
+    cold_start("tt", 4.0, 0, 0.0);
     wait_votes(2);
 
     // reset values
@@ -447,6 +463,69 @@ module tb_logic;
     finish_case("registers");
   endtask
 
+  // R19 and R28: in lock every vote is decided on the code registered one edge before, so after each
+  // code change the next vote reflects the new code and the code dithers between two neighbours. A
+  // third code is allowed only where the middle code's error lies inside the detector's dead zone,
+  // because the SAFF then keeps its last decision.
+  task automatic vote_fresh();
+    localparam int VOTES = 48;
+    real        rates[3] = '{2.5, 4.0, 5.0};
+    real        lock_time, errors[VOTES];
+    logic [9:0] codes[VOTES], lowest, highest, middle;
+    int         changes, stale, distinct, unheld;
+    string      what;
+    begin_case();
+    for (int corner = 0; corner < 3; corner++) begin
+      for (int index = 0; index < 3; index++) begin
+        what = $sformatf("%s at %.1f GHz", corner_names[corner], rates[index]);
+        cold_start(corner_names[corner], rates[index], (3 * corner + index) % 8, index * 100.0 / rates[index]);
+        wait_lock(LOCK_LIMIT_PS, lock_time);
+        check(lock_time >= 0.0, $sformatf("%s locks", what));
+        if (lock_time < 0.0) continue;
+
+        // the code the controller holds at each read is the one the vote must be about
+        stale = stale_votes;
+        for (int vote = 0; vote < VOTES; vote++) begin
+          @(posedge dut.controller_clock);
+          codes[vote]  = dut.code;
+          errors[vote] = dut.detect.error;
+        end
+        #1;
+        changes = 0;
+        lowest  = codes[0];
+        highest = codes[0];
+        for (int vote = 1; vote < VOTES; vote++) begin
+          if (codes[vote] != codes[vote - 1]) changes++;
+          if (codes[vote] < lowest) lowest = codes[vote];
+          if (codes[vote] > highest) highest = codes[vote];
+        end
+        distinct = 0;
+        middle   = lowest;
+        for (int code = lowest; code <= highest; code++) begin
+          bit seen = 1'b0;
+          for (int vote = 0; vote < VOTES; vote++) if (codes[vote] == code) seen = 1'b1;
+          if (seen) distinct++;
+          if (seen && code != lowest && code != highest) middle = code;
+        end
+        unheld = 0;
+        if (distinct == 3)
+          for (int vote = 0; vote < VOTES; vote++)
+            if (codes[vote] == middle && !(errors[vote] < dut.dead_zone_ps && -errors[vote] < dut.dead_zone_ps)) unheld++;
+
+        $display("%s: %0d votes on %0d codes, %0d:%0d to %0d:%0d, %0d changes", what, VOTES, distinct, lowest[9:6],
+                 lowest[5:0], highest[9:6], highest[5:0], changes);
+        check(changes >= VOTES / 2, $sformatf("%s: the code moves in lock (%0d changes in %0d votes)", what, changes,
+                                              VOTES));
+        check(stale_votes == stale, $sformatf("%s: every vote after a change reflects the new code (%0d stale)", what,
+                                              stale_votes - stale));
+        check(distinct == 2 || (distinct == 3 && unheld == 0),
+              $sformatf("%s: the code dithers over %0d codes, %0d:%0d to %0d:%0d", what, distinct, lowest[9:6],
+                        lowest[5:0], highest[9:6], highest[5:0]));
+      end
+    end
+    finish_case("vote_fresh");
+  endtask
+
   initial begin
     for (int index = 0; index < 3; index++) begin
       string file;
@@ -462,6 +541,7 @@ module tb_logic;
     freeze();
     clock_stop();
     registers();
+    vote_fresh();
 
     $display("failures = %0d", total_failed);
     $display("checks = %0d", total_passed + total_failed);
