@@ -21,4 +21,9 @@ set_input_delay 320 -clock divclk [get_ports {reg_we reg_addr* reg_wdata* rst_n}
 
 # CODE, UPDATE and GATE feed the retimers, which load on a later reference edge
 set_output_delay 320 -clock divclk [all_outputs]
+
+# CODE is selected by the registered vote after the edge, and the retimer's A latches open when FB
+# falls 3.5 periods after e0 (700 ps at 5.0 GHz, DIVCLK 42 ps behind CLKBI at ss), so CODE must be
+# at the port within 600 ps of the edge.
+set_output_delay -max 1000 -clock divclk [get_ports {code*}]
 set_load 2 [all_outputs]
