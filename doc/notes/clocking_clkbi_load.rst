@@ -11,7 +11,8 @@ With the detector in place of its std_stage stand-ins, the clocking bench's rece
 rising edge less CLKI's, less T/2) went from 0.02 ps at tt (the bench of revision 4de245d) to 4.23 ps
 at tt, 5.79 ps at ss and 3.28 ps at ff (revision dd273b9). Against the stand-ins of revision 1e5a74d,
 at ss the divider's delay grew from 41.8 to 44.8 ps, and at 5.0 GHz the VOTE_EN setup to the rank's
-CLKI edge fell from 23.5 to 13.9 ps and the update slack from 39.2 to 33.7 ps. WINDOW now rises
+CLKI edge fell from 23.5 to 13.9 ps and the update slack from 39.2 to 33.7 ps, although the
+controller's timing file of the later revision had UPDATE 1.9 ps earlier. WINDOW now rises
 19.9 ps before REF falls at 3.5T, where it was 22.5 ps. All of these are clocking bench figures on the
 schematic.
 

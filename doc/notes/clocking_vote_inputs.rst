@@ -33,7 +33,7 @@ Fix
 None in the clocking blocks. With the windowed detector's 121 ps from REF falling to EARLY at ss
 (detector note), a decision at 6.5T settles about 7.1 periods after e0 at 5.0 GHz, so the rank's CLKI
 edge at 7.5T is the first one after it, and a later DIVCLK would cost the update slack, which is
-33.7 ps at ss (clocking bench, revision dd273b9).
+24.0 ps at ss (clocking bench, revision 3f1205a, with the controller's registered votes).
 The controller has to take the votes into flops of their own at the port and use them a DIVCLK period
 later. To keep each vote about the code it measured, the code can then move every second DIVCLK
 period, which halves the loop's update rate.

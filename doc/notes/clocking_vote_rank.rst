@@ -67,9 +67,9 @@ the greatest. The bench includes the file as committed:
 ================================  =======  ========  =======
 controller, routed (ps)           slow     typical   fast
 ================================  =======  ========  =======
-clock latency, least              83.11    56.43     41.18
-clock latency, greatest           103.88   70.42     51.52
-UPDATE at the port                266.76   174.38    122.91
+clock latency, least              87.15    59.09     43.14
+clock latency, greatest           109.27   73.84     53.93
+UPDATE at the port                276.52   180.76    127.61
 ================================  =======  ========  =======
 
 The figures are defined as follows, each the least (or for the settling, the greatest) over the
@@ -95,27 +95,30 @@ ahead and fall in the next, and EARLY must follow at the rank's edge, or the rat
 Results
 -------
 
-Schematic, clocking bench at revision dd273b9 (``signoff sim signoff/strobe.toml clocking`` at each
-corner), with CLKI and CLKBI loaded as in the core and the detector of that revision. All figures are
-in ps.
+Schematic, clocking bench at revision 3f1205a (``signoff sim signoff/strobe.toml clocking`` at each
+corner), with CLKI and CLKBI loaded as in the core, the detector of that revision and the timing file of
+the controller with registered votes. All figures are in ps.
 
 =======  =====  ========  =========  ======  ========  ========  =======  =======  ========
 corner   GHz    setup     hold       update  decision  EARLY     VOTE_EN  VOTE_EN  DIVCLK
                 distance  distance   slack   slack     settling  setup    hold     delay
 =======  =====  ========  =========  ======  ========  ========  =======  =======  ========
-tt       2.5    215.0     2970.7     491.5   334.4     78.9      140.6    50.3     30.7
-tt       4.0    140.0     1845.7     229.0   184.4     78.9      65.9     50.3     30.7
-tt       5.0    114.7     1470.7     141.4   134.1     79.3      40.9     50.3     30.7
-ss       2.5    222.7     2954.3     383.8   311.2     108.5     112.9    72.4     44.8
-ss       4.0    147.7     1829.2     121.2   161.0     108.5     38.2     72.5     44.8
-ss       5.0    118.3     1454.6     33.7    111.8     108.5     13.9     72.5     44.8
-ff       2.5    212.2     2976.5     552.6   342.3     66.6      157.9    36.3     21.8
-ff       4.0    137.2     1851.5     290.1   192.0     66.9      83.0     36.3     21.8
-ff       5.0    112.3     1476.5     202.6   141.8     67.1      58.0     36.2     21.8
+tt       2.5    217.7     2967.2     485.1   334.4     78.9      140.6    50.3     30.7
+tt       4.0    142.6     1842.3     222.6   184.4     78.9      65.9     50.3     30.7
+tt       5.0    117.4     1467.3     135.1   134.1     79.3      40.9     50.3     30.7
+ss       2.5    226.8     2948.9     374.0   311.2     108.5     112.9    72.4     44.8
+ss       4.0    151.8     1823.8     111.4   161.0     108.5     38.2     72.5     44.8
+ss       5.0    122.3     1449.3     24.0    111.8     108.5     13.9     72.5     44.8
+ff       2.5    214.2     2974.1     547.9   342.3     66.6      157.9    36.3     21.8
+ff       4.0    139.2     1849.1     285.4   192.0     66.9      83.0     36.3     21.8
+ff       5.0    114.2     1474.1     197.9   141.8     67.1      58.0     36.2     21.8
 =======  =====  ========  =========  ======  ========  ========  =======  =======  ========
 
-``vote_fresh`` is therefore 134.1 (tt), 33.7 (ss) and 141.8 (ff), set by the decision slack at tt and
-ff and by the update slack at ss, all at 5.0 GHz. The function run gives the rest:
+``vote_fresh`` is therefore 134.1 (tt), 24.0 (ss) and 141.8 (ff), set by the decision slack at tt and
+ff and by the update slack at ss, all at 5.0 GHz. The update slack at ss lost 9.8 ps to the controller
+with registered votes, whose UPDATE reaches its port later, and about 7 ps to CLKBI's load (note on
+CLKBI's load), so it is 4 ps above its row. In the core MID follows CLKI through the lines, which at lock take
+half the skew more than T/4, so there it has about 3 ps more. The function run gives the rest:
 
 =======  =========  ========  ========  =======  =================  =================
 corner   LATE       receiver  receiver  CLKBI    FB late at the     FB early at the
@@ -143,7 +146,7 @@ ff       39.1         33.9         39.1          33.7
 
 At 5.0 GHz and ss WINDOW rises 19.9 ps before REF falls at 3.5T, and VOTE_EN's gate is set up
 13.9 ps before the rank's CLKI edge. Those two, the update slack at ss and the setup distance at
-5.0 GHz (12 to 18 ps above its row) are the tightest margins of the frame. The detector bench takes
+5.0 GHz (14 to 22 ps above its row) are the tightest margins of the frame. The detector bench takes
 WINDOW 70 ps after REF rises, 10 ps earlier than the divider gives it at ss. The hold side is far from
 any limit, because a vote stays for a whole frame.
 
@@ -186,7 +189,8 @@ of the 2 ps run at tt, but it stopped at ff with "timestep too small", as a 4 ps
 2 ps function run read the LATE threshold within 0.01 ps of a 1 ps run at tt. KLU gave the same
 figures as Sparse in 71 % of the CPU time (327 s against 460 s at tt, on an earlier version of the
 bench). At revision dd273b9 the bench took 302 s (tt), 292 s (ss) and 292 s (ff) of CPU, two corners
-at a time with the machine shared. The function run and the 2.5 GHz timing run take about 30 % each,
+at a time with the machine shared, and at 3f1205a 306 s (tt), 287 s (ss) and 398 s (ff, alone on a
+machine that was busier). The function run and the 2.5 GHz timing run take about 30 % each,
 and the detector is half of the transistors in every run. The bench before these changes,
 with the present detector in its timing runs alone, took 272 s at tt.
 
