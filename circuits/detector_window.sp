@@ -3,8 +3,8 @@
 
 * Clock entry
 * One inverter on REF clocks the flops on REF falling. FB carries the same inverter and a copy of
-* the flops on the same inputs, because their clock load kicks back into the pin. 5+5 fins for
-* 44 fins of clock gate.
+* the flops on the same inputs, because their clock load kicks back through the input stage
+* into the pin. 5+5 fins for 44 fins of clock gate.
 MP_clock clock REF VDD VDD pmos_rvt l=20n nfin=5
 MN_clock clock REF VSS VSS nmos_rvt l=20n nfin=5
 MP_fb_clock fb_clock FB VDD VDD pmos_rvt l=20n nfin=5
@@ -22,15 +22,15 @@ Cw_fb_clock_rise fb_clock_rise VSS {cwire*cap_scale}
 
 * Cycle marks
 * Each mark is high for one cycle, from one REF fall to the next: mark1 from 3.5T, mark2
-* from 4.5T, mark3 from 5.5T and mark4 from 6.5T.
+* from 4.5T, mark3 from 5.5T and DECIDE from 6.5T. DECIDE is the strong flop's own output, so the
+* delay that the pin's input stage adds is won back and EARLY settles no later than before.
 X_mark1 clock WINDOW mark1 VDD VSS window_flop_small
 X_mark2 clock mark1 mark2 VDD VSS window_flop_small
 X_mark3 clock mark2 mark3 VDD VSS window_flop_small
-X_mark4 clock mark3 mark4 VDD VSS window_flop
+X_mark4 clock mark3 DECIDE VDD VSS window_flop_strong
 Cw_mark1 mark1 VSS {cwire*cap_scale}
 Cw_mark2 mark2 VSS {cwire*cap_scale}
 Cw_mark3 mark3 VSS {cwire*cap_scale}
-Cw_mark4 mark4 VSS {cwire*cap_scale}
 
 * Swap arming
 * ARM is mark2 taken on REF rising, high from 5T to 6T, so that REF's own fall at 5.5T can
@@ -78,20 +78,13 @@ MN_second_3 SECOND FIRST VSS VSS nmos_rvt l=20n nfin=3
 Cw_second_p1 second_p1 VSS {cwire*cap_scale}
 Cw_second_p2 second_p2 VSS {cwire*cap_scale}
 
-* Decision clock, from 6.5T
-* 2+2 and 4+4 fins for the SAFF's 8 tail fins and 4 precharge fins
-MP_decide_b decide_b mark4 VDD VDD pmos_rvt l=20n nfin=2
-MN_decide_b decide_b mark4 VSS VSS nmos_rvt l=20n nfin=2
-MP_decide DECIDE decide_b VDD VDD pmos_rvt l=20n nfin=4
-MN_decide DECIDE decide_b VSS VSS nmos_rvt l=20n nfin=4
-Cw_decide_b decide_b VSS {cwire*cap_scale}
 
 * FB's copy of the flops
 X_fb_mark1 fb_clock WINDOW fb_mark1 VDD VSS window_flop_small
 X_fb_mark2 fb_clock mark1 fb_mark2 VDD VSS window_flop_small
 X_fb_mark3 fb_clock mark2 fb_mark3 VDD VSS window_flop_small
 X_fb_arm fb_clock_rise mark2 fb_arm VDD VSS window_flop_strong
-X_fb_mark4 fb_clock mark3 fb_mark4 VDD VSS window_flop
+X_fb_mark4 fb_clock mark3 fb_mark4 VDD VSS window_flop_strong
 X_fb_open fb_clock any3 fb_open VDD VSS window_flop_strong
 X_fb_first fb_clock any2_n fb_first VDD VSS window_flop_strong
 Cw_fb_mark1 fb_mark1 VSS {cwire*cap_scale}

@@ -93,53 +93,54 @@ Cw_copy_straighten_p copy_straighten_p VSS {cwire*cap_scale}
 Cw_copy_straighten copy_straighten VSS {cwire*cap_scale}
 Cw_copy_straighten_load copy_straighten_load VSS {cwire*cap_scale}
 
-* Input stages
-* 4+3 fins, strong on the precharge edge. Behind the swap, a standard input stage was 15 ps
-* from the clock's fall to a_b at ss with doubled wire.
-MP_a_in a_b clock_a VDD VDD pmos_rvt l=20n nfin=4
-MN_a_in a_b clock_a VSS VSS nmos_rvt l=20n nfin=3
-MP_b_in b_b clock_b VDD VDD pmos_rvt l=20n nfin=4
-MN_b_in b_b clock_b VSS VSS nmos_rvt l=20n nfin=3
+* Other-clock delays
+* Each block sees the other clock two 2+2-fin stages late, which keeps the pulses at zero error
+* long enough to swing fully. The swap sits ahead of these stages, so their delays cancel.
+MP_a_b a_b clock_a VDD VDD pmos_rvt l=20n nfin=2
+MN_a_b a_b clock_a VSS VSS nmos_rvt l=20n nfin=2
+MP_a_late a_late a_b VDD VDD pmos_rvt l=20n nfin=2
+MN_a_late a_late a_b VSS VSS nmos_rvt l=20n nfin=2
+MP_b_b b_b clock_b VDD VDD pmos_rvt l=20n nfin=2
+MN_b_b b_b clock_b VSS VSS nmos_rvt l=20n nfin=2
+MP_b_late b_late b_b VDD VDD pmos_rvt l=20n nfin=2
+MN_b_late b_late b_b VSS VSS nmos_rvt l=20n nfin=2
 Cw_a_b a_b VSS {cwire*cap_scale}
 Cw_b_b b_b VSS {cwire*cap_scale}
+Cw_a_late a_late VSS {cwire*cap_scale}
+Cw_b_late b_late VSS {cwire*cap_scale}
 
-X_up a_b b_b UP VDD VSS pfd_block
-X_dn b_b a_b DN VDD VSS pfd_block
+X_up clock_a b_late UP VDD VSS pfd_block
+X_dn clock_b a_late DN VDD VSS pfd_block
 .ends pfd
 
 * One PFD block: OUT rises with its own clock and falls once the other clock is high too
-* Both clocks come in inverted, as OWN_B and OTHER_B.
-.subckt pfd_block OWN_B OTHER_B OUT VDD VSS
+.subckt pfd_block OWN OTHER OUT VDD VSS
 
-* Precharge stage
-* seen is precharged low while the own clock is low and set once both clocks are high.
-* 2-fin stack: its set time is the least overlap of the clocks that still ends a pulse.
-MN_pre seen OWN_B VSS VSS nmos_rvt l=20n nfin=2
-MP_own seen_mid OWN_B VDD VDD pmos_rvt l=20n nfin=2
-MP_other seen OTHER_B seen_mid VDD pmos_rvt l=20n nfin=2
-Cw_seen seen VSS {cwire*cap_scale}
-Cw_seen_mid seen_mid VSS {cwire*cap_scale}
+* p-precharge stage
+* ready is precharged high while the own clock is low and cleared once both clocks are high.
+* 4-fin precharge device for the precharge time at ss with doubled wire. 2-fin stack, because its
+* clear time is the least overlap of the clocks that still ends a pulse.
+MP_pre ready OWN VDD VDD pmos_rvt l=20n nfin=4
+MN_own ready OWN set_n VSS nmos_rvt l=20n nfin=2
+MN_other set_n OTHER VSS VSS nmos_rvt l=20n nfin=2
+Cw_ready ready VSS {cwire*cap_scale}
+Cw_set_n set_n VSS {cwire*cap_scale}
 
-* Pulse width
-* Slightly skewed, slow on the set edge and fast on the precharge edge. The two set edges make
-* the pulses at zero error full swing (35 ps at ss with doubled wire), and the precharge edges
-* add little to the precharge time.
-MP_hold1 seen_b seen VDD VDD pmos_rvt l=20n nfin=4
-MN_hold1 seen_b seen VSS VSS nmos_rvt l=20n nfin=3
-MP_hold2 ended seen_b VDD VDD pmos_rvt l=20n nfin=3
-MN_hold2 ended seen_b VSS VSS nmos_rvt l=20n nfin=4
-Cw_seen_b seen_b VSS {cwire*cap_scale}
-Cw_ended ended VSS {cwire*cap_scale}
+* n-precharge stage
+* pulse_b falls with the own clock while ready is high, and returns high when ready is cleared
+* or the own clock falls, so a pulse never outlives its own clock's high phase. 3-fin stack, so
+* the pulse starts one stage after the own clock, and 2-fin pull-ups against the 2-fin output
+* pull-down.
+MN_start pulse_b OWN start_n VSS nmos_rvt l=20n nfin=3
+MN_ready start_n ready VSS VSS nmos_rvt l=20n nfin=3
+MP_end pulse_b ready VDD VDD pmos_rvt l=20n nfin=2
+MP_reset pulse_b OWN VDD VDD pmos_rvt l=20n nfin=2
+Cw_pulse_b pulse_b VSS {cwire*cap_scale}
+Cw_start_n start_n VSS {cwire*cap_scale}
 
-* Output stage
-* 3-fin series pull-up for the integrator's pulse gates, 2-fin pull-down to end the pulse. The
-* single-fin device holds OUT low while the own clock is low, so a pulse never outlives its
-* own clock's high phase.
-MP_eval_own out_pull OWN_B VDD VDD pmos_rvt l=20n nfin=3
-MP_eval OUT ended out_pull VDD pmos_rvt l=20n nfin=3
-MN_cut OUT OWN_B VSS VSS nmos_rvt l=20n nfin=1
-MN_end OUT ended VSS VSS nmos_rvt l=20n nfin=2
-Cw_out_pull out_pull VSS {cwire*cap_scale}
+* output inverter, 3-fin pull-up for the integrator's pulse gates
+MP_out OUT pulse_b VDD VDD pmos_rvt l=20n nfin=3
+MN_out OUT pulse_b VSS VSS nmos_rvt l=20n nfin=2
 .ends pfd_block
 
 * Drive of the two gates into one PFD input: STRAIGHT while CROSS has not come, CROSSED from

@@ -1,10 +1,16 @@
 * Phase detector: swapped precharge PFD, two-cycle pulse integrator and SAFF in a window
 .subckt phase_detector REF FB WINDOW EARLY VDD VSS
-X_window REF FB WINDOW REF_B_B FB_A_B OPEN FIRST SECOND ARM ARM_B DECIDE VDD VSS detector_window
-X_pfd REF FB ARM ARM_B REF_B_B FB_A_B UP DN VDD VSS pfd
+X_ref_input REF ref_clock ref_timing VDD VSS detector_input
+X_fb_input FB fb_clock fb_timing VDD VSS detector_input
+X_window ref_timing fb_timing WINDOW REF_B_B FB_A_B OPEN FIRST SECOND ARM ARM_B DECIDE VDD VSS detector_window
+X_pfd ref_clock fb_clock ARM ARM_B REF_B_B FB_A_B UP DN VDD VSS pfd
 X_integrate UP DN OPEN FIRST SECOND SU SD VDD VSS pulse_integrator
 X_decide SU SD DECIDE EARLY VDD VSS saff
 
+Cw_ref_clock ref_clock VSS {cwire*cap_scale}
+Cw_fb_clock fb_clock VSS {cwire*cap_scale}
+Cw_ref_timing ref_timing VSS {cwire*cap_scale}
+Cw_fb_timing fb_timing VSS {cwire*cap_scale}
 Cw_up UP VSS {cwire*cap_scale}
 Cw_dn DN VSS {cwire*cap_scale}
 Cw_open OPEN VSS {cwire*cap_scale}

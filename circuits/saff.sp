@@ -85,12 +85,12 @@ Cw_up up VSS {cwire*cap_scale}
 Cw_dn dn VSS {cwire*cap_scale}
 
 * Output latch
-* single-fin cross-coupled pair that the 2-fin nMOS on either decision flips
-MN_set held_b up VSS VSS nmos_rvt l=20n nfin=2
-MN_clr held dn VSS VSS nmos_rvt l=20n nfin=2
-MP_keep held held_b VDD VDD pmos_rvt l=20n nfin=1
+* The 3-fin nMOS on either decision flips the cross-coupled pair against its 2-fin pull-ups.
+MN_set held_b up VSS VSS nmos_rvt l=20n nfin=3
+MN_clr held dn VSS VSS nmos_rvt l=20n nfin=3
+MP_keep held held_b VDD VDD pmos_rvt l=20n nfin=2
 MN_keep held held_b VSS VSS nmos_rvt l=20n nfin=1
-MP_keep_b held_b held VDD VDD pmos_rvt l=20n nfin=1
+MP_keep_b held_b held VDD VDD pmos_rvt l=20n nfin=2
 MN_keep_b held_b held VSS VSS nmos_rvt l=20n nfin=1
 Cw_held held VSS {cwire*cap_scale}
 Cw_held_b held_b VSS {cwire*cap_scale}
