@@ -45,13 +45,14 @@ Cw_early_load early_load 0 {cwire*cap_scale}
 .options method=trap
 .control
 set num_threads=1
-save v(ref) v(fb) v(early) v(x_detect.up) v(x_detect.dn) v(x_detect.open) v(x_detect.first)
+save v(ref) v(fb) v(x_detect.ref_clock) v(x_detect.fb_clock) v(early) v(x_detect.up) v(x_detect.dn) v(x_detect.open) v(x_detect.first)
 + v(x_detect.second) v(x_detect.x_pfd.ref_a) v(x_detect.x_pfd.fb_b) v(x_detect.x_pfd.fb_a) v(x_detect.x_pfd.ref_b)
 + v(x_detect.decide)
-+ v(x_detect.x_pfd.x_up.ended) v(x_detect.x_pfd.x_dn.ended)
++ v(x_detect.x_pfd.x_up.ready) v(x_detect.x_pfd.x_dn.ready)
 tran $&max_step $&stop_at 0 $&max_step uic
 let half = supply/2
 let tenth = supply/10
+let nine_tenths = supply - tenth
 
 * Each frame has frame_cycles REF cycles k = 0, 1, ...; the integrator opens after cycle 0,
 * takes the pulses of cycles 1 and 2 (swapped in cycle 2) and decides when cycle 2's REF falls,
@@ -61,6 +62,17 @@ let tenth = supply/10
 let frame = 0
 while frame < frames
   let base = first_edge + frame*frame_cycles*period
+  let ref_pin_rise0 = -7
+  let fb_pin_rise0 = -7
+  let ref_pin_rise1 = -7
+  let fb_pin_rise1 = -7
+  let ref_pin_fall1 = -7
+  let fb_pin_fall1 = -7
+  let ref_pin_rise2 = -7
+  let fb_pin_rise2 = -7
+  let ref_pin_fall2 = -7
+  let ref_pin_rise3 = -7
+  let ref_pin_fall3 = -7
   let ref_rise0 = -7
   let fb_rise0 = -7
   let ref_fall0 = -7
@@ -71,8 +83,6 @@ while frame < frames
   let ref_rise2 = -7
   let fb_rise2 = -7
   let ref_fall2 = -7
-  let ref_rise3 = -7
-  let ref_fall3 = -7
   let up_start1 = -7
   let dn_start1 = -7
   let up_start2 = -7
@@ -94,21 +104,34 @@ while frame < frames
 
   * clock edges at the pins
   let search = base - 0.4*period
-  meas tran ref_rise0 when v(ref)=$&half rise=1 td=$&search
-  meas tran fb_rise0 when v(fb)=$&half rise=1 td=$&search
-  meas tran ref_fall0 when v(ref)=$&half fall=1 td=$&ref_rise0
+  meas tran ref_pin_rise0 when v(ref)=$&half rise=1 td=$&search
+  meas tran fb_pin_rise0 when v(fb)=$&half rise=1 td=$&search
   let search = search + period
-  meas tran ref_rise1 when v(ref)=$&half rise=1 td=$&search
-  meas tran fb_rise1 when v(fb)=$&half rise=1 td=$&search
-  meas tran ref_fall1 when v(ref)=$&half fall=1 td=$&ref_rise1
-  meas tran fb_fall1 when v(fb)=$&half fall=1 td=$&fb_rise1
+  meas tran ref_pin_rise1 when v(ref)=$&half rise=1 td=$&search
+  meas tran fb_pin_rise1 when v(fb)=$&half rise=1 td=$&search
+  meas tran ref_pin_fall1 when v(ref)=$&half fall=1 td=$&ref_pin_rise1
+  meas tran fb_pin_fall1 when v(fb)=$&half fall=1 td=$&fb_pin_rise1
   let search = search + period
-  meas tran ref_rise2 when v(ref)=$&half rise=1 td=$&search
-  meas tran fb_rise2 when v(fb)=$&half rise=1 td=$&search
-  meas tran ref_fall2 when v(ref)=$&half fall=1 td=$&ref_rise2
+  meas tran ref_pin_rise2 when v(ref)=$&half rise=1 td=$&search
+  meas tran fb_pin_rise2 when v(fb)=$&half rise=1 td=$&search
+  meas tran ref_pin_fall2 when v(ref)=$&half fall=1 td=$&ref_pin_rise2
   let search = search + period
-  meas tran ref_rise3 when v(ref)=$&half rise=1 td=$&search
-  meas tran ref_fall3 when v(ref)=$&half fall=1 td=$&ref_rise3
+  meas tran ref_pin_rise3 when v(ref)=$&half rise=1 td=$&search
+  meas tran ref_pin_fall3 when v(ref)=$&half fall=1 td=$&ref_pin_rise3
+
+  * The same edges where they enter the swap gates, each the first after its pin edge. The
+  * pulses, the swap and the window are timed against these, the precharge and EARLY against
+  * the pins.
+  meas tran ref_rise0 when v(x_detect.ref_clock)=$&half rise=1 td=$&ref_pin_rise0
+  meas tran fb_rise0 when v(x_detect.fb_clock)=$&half rise=1 td=$&fb_pin_rise0
+  meas tran ref_fall0 when v(x_detect.ref_clock)=$&half fall=1 td=$&ref_rise0
+  meas tran ref_rise1 when v(x_detect.ref_clock)=$&half rise=1 td=$&ref_pin_rise1
+  meas tran fb_rise1 when v(x_detect.fb_clock)=$&half rise=1 td=$&fb_pin_rise1
+  meas tran ref_fall1 when v(x_detect.ref_clock)=$&half fall=1 td=$&ref_rise1
+  meas tran fb_fall1 when v(x_detect.fb_clock)=$&half fall=1 td=$&fb_rise1
+  meas tran ref_rise2 when v(x_detect.ref_clock)=$&half rise=1 td=$&ref_pin_rise2
+  meas tran fb_rise2 when v(x_detect.fb_clock)=$&half rise=1 td=$&fb_pin_rise2
+  meas tran ref_fall2 when v(x_detect.ref_clock)=$&half fall=1 td=$&ref_rise2
 
   * later pulse end of cycles 0, 1 and 2: each block's fall after the earlier clock rise, or
   * that rise itself where a block gave no pulse before the cycle's REF fall ended it
@@ -178,12 +201,12 @@ while frame < frames
   meas tran dn_start2 when v(x_detect.dn)=$&half rise=1 td=$&ref_fall1
 
   * precharge after cycle 1, from the earlier clock fall
-  let earlier_fall = ref_fall1
-  if fb_fall1 < earlier_fall
-    let earlier_fall = fb_fall1
+  let earlier_fall = ref_pin_fall1
+  if fb_pin_fall1 < earlier_fall
+    let earlier_fall = fb_pin_fall1
   end
-  meas tran up_ready when v(x_detect.x_pfd.x_up.ended)=$&tenth fall=1 td=$&earlier_fall
-  meas tran dn_ready when v(x_detect.x_pfd.x_dn.ended)=$&tenth fall=1 td=$&earlier_fall
+  meas tran up_ready when v(x_detect.x_pfd.x_up.ready)=$&nine_tenths rise=1 td=$&earlier_fall
+  meas tran dn_ready when v(x_detect.x_pfd.x_dn.ready)=$&nine_tenths rise=1 td=$&earlier_fall
 
   * window and swap edges
   meas tran open_rise when v(x_detect.open)=$&half rise=1 td=$&ref_fall0
@@ -196,16 +219,16 @@ while frame < frames
   meas tran decide_rise when v(x_detect.decide)=$&half rise=1 td=$&ref_fall2
 
   * EARLY where the samplers read it, its settling, and its hold until the next decision
-  let read_at = ref_fall3 - 2p
+  let read_at = ref_pin_fall3 - 2p
   meas tran early_level find v(early) at=$&read_at
-  meas tran early_before find v(early) at=$&ref_fall2
+  meas tran early_before find v(early) at=$&ref_pin_fall2
   let settle = 0
   let read_margin = 0
   if (early_before - half)*(early_level - half) < 0
     let early_cross = -7
-    meas tran early_cross when v(early)=$&half cross=1 td=$&ref_fall2
-    let settle = (early_cross - ref_fall2)*1e12
-    let read_margin = (ref_fall3 - early_cross)*1e12
+    meas tran early_cross when v(early)=$&half cross=1 td=$&ref_pin_fall2
+    let settle = (early_cross - ref_pin_fall2)*1e12
+    let read_margin = (ref_pin_fall3 - early_cross)*1e12
   end
   let hold_to = base + (frame_cycles + 2.5)*period
   if hold_to > stop_at
@@ -250,14 +273,17 @@ while frame < frames
   end
 
   * decision after cycle 2's pulses
-  let clock_delay = (decide_rise - ref_fall2)*1e12
+  let clock_delay = (decide_rise - ref_pin_fall2)*1e12
   let clock_margin = (decide_rise - later_end2)*1e12
-  let pre_up = (up_ready - ref_fall1)*1e12
-  let pre_dn = (dn_ready - fb_fall1)*1e12
+  let pre_up = (up_ready - ref_pin_fall1)*1e12
+  let pre_dn = (dn_ready - fb_pin_fall1)*1e12
 
-  let missing = (ref_rise0 eq -7) + (fb_rise0 eq -7) + (ref_fall0 eq -7) + (ref_rise1 eq -7) + (fb_rise1 eq -7)
+  let missing = (ref_pin_rise0 eq -7) + (fb_pin_rise0 eq -7) + (ref_pin_rise1 eq -7) + (fb_pin_rise1 eq -7)
+  let missing = missing + (ref_pin_fall1 eq -7) + (fb_pin_fall1 eq -7) + (ref_pin_rise2 eq -7) + (fb_pin_rise2 eq -7)
+  let missing = missing + (ref_pin_fall2 eq -7) + (ref_pin_rise3 eq -7) + (ref_pin_fall3 eq -7)
+  let missing = missing + (ref_rise0 eq -7) + (fb_rise0 eq -7) + (ref_fall0 eq -7) + (ref_rise1 eq -7) + (fb_rise1 eq -7)
   let missing = missing + (ref_fall1 eq -7) + (fb_fall1 eq -7) + (ref_rise2 eq -7) + (fb_rise2 eq -7) + (ref_fall2 eq -7)
-  let missing = missing + (ref_rise3 eq -7) + (ref_fall3 eq -7) + (later_end0 eq -7) + (later_end1 eq -7) + (later_end2 eq -7)
+  let missing = missing + (later_end0 eq -7) + (later_end1 eq -7) + (later_end2 eq -7)
   let missing = missing + (up_start1 eq -7) + (dn_start1 eq -7) + (up_start2 eq -7) + (dn_start2 eq -7) + (up_ready eq -7)
   let missing = missing + (dn_ready eq -7) + (open_rise eq -7) + (first_fall eq -7) + (second_rise eq -7) + (ref_a_fall eq -7)
   let missing = missing + (fb_b_fall eq -7) + (fb_a_rise eq -7) + (ref_b_rise eq -7) + (decide_rise eq -7) + (early_level eq -7)
