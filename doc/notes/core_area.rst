@@ -16,7 +16,7 @@ and is 0.324 µm wide). The script places the core the same way:
 
 - A device of n fins takes ceil(n/3) fingers, plus one gate pitch of diffusion break.
 - nMOS and pMOS share the columns of a row, so a block takes as many columns as its wider side.
-- A kit cell (the five ``DFFHQNx1_ASAP7_75t_R`` samplers) takes its LEF size, 1.08 × 0.27 µm.
+- A kit cell (the samplers' ``DFFHQNx1_ASAP7_75t_R`` flops) takes its LEF size, 1.08 × 0.27 µm.
 - An ideal capacitor becomes an nMOS capacitor with the gate on the node and source, drain and
   body on ground. Its fins are its nominal value over the gate capacitance of a fin, rounded
   up, and the pMOS half of its columns stays empty.
@@ -32,36 +32,36 @@ A MOS capacitor must reach its value at the corner where a fin gives the least, 
 Results
 -------
 
-Schematic, ``scripts/core_area.py`` under ``signoff sim`` at each corner. The device rows do
-not depend on the corner.
+Schematic, ``scripts/core_area.py`` under ``signoff sim`` at each corner, on the circuits with
+one input stage on each detector pin. The device rows do not depend on the corner.
 
 =================  =======  =====  =======  =========  ==========
 block              devices  fins   fingers  kit cells  area (µm²)
 =================  =======  =====  =======  =========  ==========
-receivers          12       62     24       0          0.32
+receivers          26       62     34       0          0.52
 retimers           265      746    373      0          4.72
-half-lines         1077     3600   1641     0          19.90
+half-lines         1392     3600   1884     0          23.93
 output buffer      10       184    64       0          0.54
-detector           171      370    203      0          3.21
-samplers           22       42     24       5          1.79
-divider            43       53     43       0          0.67
-load dummies       12       30     12       0          0.17
-capacitors (ss)    22       634    221      0          3.54
-all blocks (ss)                                        34.88
-core, ×2 (ss)                                          69.75
+detector           428      887    486      0          7.84
+samplers           26       52     28       6          2.16
+divider            82       105    82       0          1.25
+load dummies       4        10     4        0          0.06
+capacitors (ss)    20       558    193      0          3.11
+all blocks (ss)                                        44.13
+core, ×2 (ss)                                          88.27
 =================  =======  =====  =======  =========  ==========
 
 ==================================  =======  =======  =======
 corner                              tt       ss       ff
 ==================================  =======  =======  =======
 gate capacitance a fin (fF)         0.0656   0.0538   0.0832
-capacitors (µm²)                    3.00     3.54     2.43
-core, ×2 (µm²)                      68.67    69.75    67.53
+capacitors (µm²)                    2.65     3.11     2.14
+core, ×2 (µm²)                      87.36    88.27    86.34
 ==================================  =======  =======  =======
 
-The half-lines are 57 % of the device area. Each is 359 transistors, mostly the 16 coarse
-elements and the ten code latches. The capacitors are 10 %, and two thirds of that are the
-four 6 fF sense capacitors of the pulse integrator.
+The half-lines are 54 % of the device area, 464 transistors each. The detector is 18 %, with
+its two pin input stages, the swap and the FB copies of the window's flops. The capacitors
+are 7 %.
 
 Caveats
 -------
