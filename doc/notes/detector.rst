@@ -8,11 +8,19 @@ exchanged at the PFD's inputs and the sense nodes exchanged for e6, decides when
 6.5T, and holds EARLY until the next period's decision. Every device between the pins and the
 integrator's pulse devices serves both signs of the error once in a decision, so their offsets
 cancel, and the signal doubles. What is left is the SAFF's offset and that of the devices the
-swap does not reach, which are averaged by repeated single-fin instances.
+swap does not reach, above all the input stage on each pin, which are averaged by repeated
+single-fin instances.
+
+Each pin sees exactly one standard input stage, the half-line's ``line_input`` with its second
+input tied high, like every other tap of CLKI, CLKBI and FB in the core. Everything else (the
+swap gates, the swap timing, the window's flops and the PFD clocks) sits behind that stage, so
+the core's CLKBI and FB carry the same load whatever the detector does inside.
 
 ====================  ==========================================================================
 cell                  contents
 ====================  ==========================================================================
+``detector_input``    one ``line_input`` stage on the pin, then the PFD clock (5 single-fin pMOS,
+                      10-fin nMOS) and the window clock (4+4 fins); one for REF, one for FB
 ``detector_window``   REF's clock entry, six TSPC flops on REF falling that mark the cycles from
                       WINDOW, the flop that arms the swap on REF rising, the drivers of OPEN,
                       FIRST, SECOND and DECIDE, and FB's copy of all this
@@ -30,13 +38,9 @@ Ports
 ======  =========  ===============================================================
 port    direction  description
 ======  =========  ===============================================================
-REF     input      CLKBI. Loads: a 5+5-fin inverter (the window's clock), the
-                   both-low NOR (4 pMOS fins in two stacks, 2 nMOS fins), two
-                   swap-timing NORs (3 pMOS and 2 nMOS fins each), and two 3+3-fin
-                   transmission gates, one of them closed at any time into a 4+3-fin
-                   inverter and the wire of the PFD input node
-FB      input      the same load as REF, by construction (copies of every gate that
-                   REF alone drives, with copies of their loads)
+REF     input      CLKBI. One ``line_input`` stage: a 2-fin pMOS and three
+                   single-fin nMOS, 5 fins of gate
+FB      input      the same single stage as REF
 WINDOW  input      from ``tspc_div8``, high from e3 to e4 plus the first toggle's delay;
                    the D inputs of two single-fin TSPC flops (1+1 fins each)
 EARLY   output     1 when FB led REF; a 2+2-fin inverter
@@ -81,14 +85,16 @@ decision the second-cycle switches are open again and the first-cycle ones stay 
 from 7.5T to the next 4.5T, through the first-cycle switches, which also brings the pulse
 devices' common nodes back up.
 
-The SAFF is clocked two stages after the flop that marks 6.5T. It decides EARLY = 1 when SD
+The SAFF is clocked by the flop that marks 6.5T itself, a strong TSPC flop, so the delay of
+the pin's input stage is won back and EARLY settles as soon after REF's fall as before. It decides EARLY = 1 when SD
 ended lower than SU, its outputs drive one inverter each, and a small latch holds EARLY through
 the amplifier's precharge. Because EARLY changes only at a decision, the vote rank sees the same
 level at every CLKI edge of the period.
 
 What the swap cancels
-   The PFD input inverters, both PFD blocks and the eight pulse devices are used by both signs
-   in one decision. Not cancelled are the
+   The other-clock delay stages, both PFD blocks and the eight pulse devices are used by both
+   signs in one decision. Not cancelled are the input stage and clock buffers on each pin
+   (``detector_input``, ahead of the swap), the
    transmission gates' own delays (REF and FB each pass two of them), the first- and
    second-cycle switches (four groups of eight single-fin repeats, near the cascode end of each
    stack), and the SAFF (sixteen single-fin repeats a side in the input pair, four and three in
@@ -127,11 +133,14 @@ stage so that ``out_b`` returns high when the own clock falls (9 transistors a b
 had single-fin stacks, so that ``out_b`` reaches ground before ``seen_b`` releases it and the
 pulses at zero error are full swing.
 
-The block kept is the same cascade driven by the inverted clocks that the input stages
-give, so every stage is the dual of the one above: ``seen`` is precharged by an nMOS and set
-through a pMOS stack, and the output stage pulls up through a pMOS stack. This saves the clock
-inverters, and the inverter pair between ``seen`` and the output stage sets the pulse width
-without slowing the set of ``seen``. All three designs were run at ss with doubled wire and
+The first windowed detector kept the same cascade driven by the inverted clocks of its input
+stages, so every stage was the dual of the one above (the "kept block" below). Since the pins
+got one input stage each, the clocks reach the PFD in phase again behind ``detector_input``, and
+the blocks are now the named cascade with the pMOS on the own clock (9 transistors a block).
+Each block sees the other clock through two 2+2-fin inverters ahead of its stack, which keeps
+the pulses at zero error full swing, and the swap puts those inverters on both signs too. With
+them the named cascade decides errors up to 70 ps right at every corner (Results). All three
+earlier designs were run at ss with doubled wire and
 5.0 GHz, the precharge time from the own clock falling (for the earlier single block, from the
 later clock falling), the pulse times from the clock edges at the pins.
 
@@ -147,9 +156,10 @@ end, zero error (ps)
 the same with 55 ps error (ps)      88.7            80.3            66.3
 ==================================  ==============  ==============  ==============
 
-The kept block ends its pulses 10 to 14 ps sooner than the named cascade at the same
+The dual block ended its pulses 10 to 14 ps sooner than the named cascade at the same
 precharge time, and the named cascade's pulses did not end within the cycle for errors of
-60 ps and more, where the clocks overlap for 40 ps or less, so the design keeps the dual form.
+60 ps and more, where the clocks overlap for 40 ps or less. The other-clock delays of the
+current block remove that failure.
 
 The named cascade's figures come from the variant described above, with clock inverters of
 4+4 fins, a 2-fin precharge device and single-fin stack in stage 1, a 4-fin stack and 3-fin
@@ -166,7 +176,9 @@ integrated ones and the one in which EARLY is read, which also carries WINDOW fo
 (high from 70 ps after REF rises, the divider's slowest first toggle, until 70 ps after the next
 rise). FB moves to half the new error in the first cycle of each frame, as it does while line A
 has the new code and line B not yet. Frame 0 has zero error and is not judged. The deck
-measures every frame itself and prints one row of numbers per frame.
+measures every frame itself and prints one row of numbers per frame. The pulse, swap and
+window edges are timed against the PFD clocks behind the input stages (``ref_clock``,
+``fb_clock``), and the precharge, the SAFF clock delay and EARLY against the pins.
 
 =================================  ========================================================  ======
 figure                             definition                                                limit
@@ -180,7 +192,7 @@ figure                             definition                                   
 ``sign_reach_ps``                  largest E with every error from the dead zone up to E     55
                                    decided right at 5.0 GHz, 3 to 70 ps of both signs
 ``precharge_ps``                   from a block's own clock falling in e5 (50 % at the pin)  45
-                                   to its ``ended`` node within 10 % of VDD of ground,       (ss)
+                                   to its ``ready`` node within 10 % of VDD of VDD,          (ss)
                                    worst of both blocks and all rates, over frames within 2
                                    ps of lock
 ``saff_clock_delay_ps``            REF falling at 6.5T to DECIDE, mean at 5.0 GHz
@@ -191,7 +203,7 @@ figure                             definition                                   
 ``swap_late_margin_ps``            least of: each crossed gate's closing to its new clock's
                                    e6 edge, and SECOND to e6's first pulse
 ``swap_precharge_margin_ps``       each block's new own clock rising in e6 minus the block
-                                   precharged (``ended`` within 10 %), least of both
+                                   precharged (``ready`` within 10 %), least of both
 ``release_margin_ps``              OPEN rising against e4's later pulse end and e5's first
                                    pulse start, the lesser
 ``early_settle_ps``                REF falling at 6.5T to EARLY at 50 %, worst over frames
@@ -213,79 +225,92 @@ Results
 -------
 
 Schematic (transistors), detector bench, ``signoff sim signoff/strobe.toml detector`` at each
-corner, and at ss with ``--at cwire=3.0e-16`` for doubled wire, on the circuits of this
-revision. Margins are the least over errors up to 55 ps at 5.0 GHz, and near lock over errors
-up to 2 ps.
+corner, and at ss with ``--at cwire=3.0e-16`` for doubled wire, on the circuits with one input
+stage on each pin (commit 3e6f65e and its bench, c6a87cb). Margins are the least over errors up
+to 55 ps at 5.0 GHz, and near lock over errors up to 2 ps. CPU is the user time of the whole
+``signoff sim`` run.
 
 ==============================  =======  =======  =======  ==========
 figure (ps)                     tt       ss       ff       ss, wire×2
 ==============================  =======  =======  =======  ==========
 dead zone                       0.05     0.05     0.05     0.05
 flip point, 5.0 GHz             0        0        0        0
-sign reach                      70       70       70       65
-precharge                       23.41    32.68    17.37    41.45
-SAFF clock delay                34.24    47.87    25.15    59.92
-SAFF clock margin               41.72    38.67    43.91    35.25
-swap, early side                29.91    21.17    35.12    12.18
-swap, early side, near lock     83.60    76.16    88.46    69.00
-swap, late side                 -3.38    -24.27   10.22    -40.54
-swap, late side, near lock      51.12    31.50    63.56    14.16
-blocks precharged in time       20.46    1.60     27.61    -149.38
-the same, near lock             74.66    65.38    80.53    55.47
-release                         34.95    30.06    36.03    19.91
-EARLY settle                    84.41    121.27   75.23    159.17
-EARLY margin to 7.5T            115.56   78.69    124.75   40.74
+sign reach                      70       70       70       70
+precharge                       26.82    37.79    19.69    44.63
+SAFF clock delay                38.10    53.14    28.22    61.85
+SAFF clock margin               27.91    22.37    32.73    23.66
+swap, early side                26.22    19.94    30.93    8.00
+swap, early side, near lock     78.61    70.94    83.71    60.00
+swap, late side                 1.97     -18.99   16.05    -34.66
+swap, late side, near lock      57.09    38.05    69.08    22.22
+blocks precharged in time       35.45    22.56    40.29    -119.35
+the same, near lock             91.17    86.99    93.69    83.34
+release                         33.64    28.11    37.88    17.30
+EARLY settle                    87.96    123.94   71.21    167.86
+EARLY margin to 7.5T            112.04   76.06    128.79   32.14
 frames with EARLY moved         0        0        0        0
-CPU (s)                         156      273      141      259
+CPU (s)                         137      270      143      276
 ==============================  =======  =======  =======  ==========
 
-The detector has 400 transistors, the FB copies included.
+The detector has 428 transistors, the FB copies and both pin stages included. Each pin loads
+its net with the 5 fins of one ``line_input`` stage, where the first windowed detector put about
+35 fins on each.
 
-Every binding row is met at every corner, and with doubled wire at ss. The dead zone reads the
+Every binding row is met at every corner, and with doubled wire at ss. The precharge time
+with doubled wire is the closest, 44.63 ps against 45, because the precharge edge now passes
+the pin stage and the PFD clock buffer ahead of the swap gates. The dead zone reads the
 smallest error swept, at 5.0 GHz and 2.5 GHz at ss, and each error of 0.05 ps is decided right
-after a 2 ps error of the other sign. The detector has one decision path, so its flip point and
-dead zone are the figures above. Without mismatch the dead zone is below 0.05 ps, and the
-mismatch sweep below sets the real offset.
+after a 2 ps error of the other sign. The detector has one decision path, one integrator and
+one SAFF that take both signs in every decision, so its flip point and dead zone are the
+figures above.
 
-The negative swap margins are those of the large errors described under Operation. At ss the
-gate from FB closes after FB's e6 edge for FB 30 ps early or more, and with doubled wire from
-about 15 ps, while the B block is precharged before REF's e6 edge down to FB 70 ps late at ss
-and only to about 20 ps late with doubled wire. With doubled wire an FB edge 70 ps early is
-decided wrong: REF and FB are both low for only 30 ps after REF falls, too short for the FB
-gate's wait latch (``seen``) to catch, so that gate does not close in e6 and the B block's
-pulse runs on until REF falls.
+The swap against the precharge time at ss with doubled wire: near lock each block is
+precharged 83.34 ps before its new own clock rises in e6. Over errors up to 55 ps the least
+is -119.35 ps, for FB late, where the B block gets REF only when its crossed gate closes and
+gives no e6 pulse, as described under Operation. Nothing reaches the wrong node then, and every
+error up to 70 ps is decided right at every corner.
 
-The bench runs a frame of four cycles, where the divider's frame has eight. One run at ss with
-the same ten errors (the smallest of both signs and 3, 20 and 55 ps of both signs) in frames of
-four and of eight cycles gave the same decisions, and every timing and margin agreed within
-0.2 ps, so the idle cycles do not matter.
+Against the first windowed detector the SAFF clock margin fell from 38.67 to 22.37 ps at ss,
+because DECIDE no longer passes two inverters after its flop, and EARLY settles 123.94 ps
+after REF falls instead of 121.27 ps. The sign reach with doubled wire rose from 65 to 70 ps.
+CPU rose from 259 to 276 s at ss with doubled wire and from 141 to 143 s at ff, and fell at
+tt (156 to 137 s) and ss (273 to 270 s), on a shared machine with two runs at a time.
+
+The bench runs a frame of four cycles, where the divider's frame has eight. An earlier run of
+the first windowed detector with frames of four and of eight cycles gave the same decisions and
+timings within 0.2 ps; that comparison was not repeated for this revision.
 
 Offset under mismatch
 ---------------------
 
 The offset of a seed is the error at which EARLY flips. It was measured outside the bench, with
-a seeded sweep that is not kept in the repository: the four detector cells with
-``delvtrand={agauss(0,delvt_sigma,1)}`` on every transistor (the mismatch bench's
+a seeded sweep that is not kept in the repository: the detector cells (with both pin stages)
+with ``delvtrand={agauss(0,delvt_sigma,1)}`` on every transistor (the mismatch bench's
 ``with_mismatch``) at 20 mV, the bench's drivers unvaried, the seed's ``.option seed`` ahead of
 the corner header, ss and 2.5 GHz, the detector bench's deck at a 1 ps step. For each seed one
 run of eight frames from -3.5 to 3.5 ps in 1 ps steps brackets the flip, and a second of seven
-frames in 0.125 ps steps inside the bracket places it. Every seed's decisions agreed with one
-flip point, both runs of a seed drew the same offsets, and no two seeds drew the same. The same
-sweep without mismatch reads -0.06 ps, within its grid. A seed took 128 to 191 CPU s.
+frames in 0.125 ps steps inside the bracket places it. Every seed's fifteen decisions agreed
+with one flip point. A seed took about 142 CPU s, two seeds at a time.
 
-=============================  =====  =========  ==========  ===============
-SAFF input pair                seeds  mean (ps)  sigma (ps)  range (ps)
-=============================  =====  =========  ==========  ===============
-eight repeats a side           16     0.29       0.87        -1.31 to 1.44
-sixteen repeats a side (kept)  22     0.18       0.76        -1.19 to 1.94
-=============================  =====  =========  ==========  ===============
+====================================  =====  =========  ==========  ===============
+detector                              seeds  mean (ps)  sigma (ps)  range (ps)
+====================================  =====  =========  ==========  ===============
+first windowed, SAFF pair 8 a side    16     0.29       0.87        -1.31 to 1.44
+first windowed, SAFF pair 16 a side   22     0.18       0.76        -1.19 to 1.94
+one input stage on each pin           20     -0.01      1.37        -2.81 to 2.44
+====================================  =====  =========  ==========  ===============
 
-Seeds 3001 to 3016 and 3001 to 3022. Together with the receivers' 0.9 ps the detector's 0.76 ps
-gives 1.18 ps, within the 1.5 ps that the architecture's mismatch budget allows the two.
+Seeds 3001 to 3016, 3001 to 3022 and 3001 to 3020. The sweep without mismatch was not run for
+this revision (it read -0.06 ps for the first windowed detector).
 
-With eight repeats a side in the SAFF's input pair, two seeds were run again with the SAFF's own
-devices unvaried (their draws kept): seed 3004 went from 1.44 to 0.19 ps and seed 3006 from
-1.44 to 0.94 ps, so the SAFF gave most of the offset. The pair now has sixteen repeats a side.
+The offset has grown by 0.6 ps in sigma, because each pin's ``line_input`` stage and its PFD
+clock buffer lie ahead of the swap, so their offsets reach EARLY uncancelled, and the pin stage
+has the 2-fin pMOS and three single-fin nMOS of the half-line's input, too few devices to
+average. Together with the receivers' 0.9 ps the detector's 1.37 ps gives 1.64 ps, over the
+1.5 ps that the architecture's mismatch budget allows the two. The way back is to move the
+swap ahead of the PFD clock buffers, or to give the buffers more single-fin repeats, and to
+run the sweep again; neither has been tried.
+
 The spread across seeds is what the loop sees, because the detector has one decision path and
 the controller reads every decision. The sweep was run at ss alone.
 
@@ -300,7 +325,8 @@ Problems met and their fixes
 
 Each of these has its own note: the swap handing a block a high clock, the swap too late for
 the next edges, crossed gates with different drives, pins loaded alike only in name, a missing
-pulse hidden by a maximum, and an internal node named like a port (met once more).
+pulse hidden by a maximum, an internal node named like a port (met once more), and the offset
+of the pin's input stage ahead of the swap.
 
 The earlier alternating detector's notes (integrator reset before the SAFF had resolved, one
 SAFF copying the other's decision, select edges outside the gap between pulses) describe a
