@@ -274,7 +274,9 @@ Against the first windowed detector the SAFF clock margin fell from 38.67 to 22.
 because DECIDE no longer passes two inverters after its flop, and EARLY settles 123.94 ps
 after REF falls instead of 121.27 ps. The sign reach with doubled wire rose from 65 to 70 ps.
 CPU rose from 259 to 276 s at ss with doubled wire and from 141 to 143 s at ff, and fell at
-tt (156 to 137 s) and ss (273 to 270 s), on a shared machine with two runs at a time.
+tt (156 to 137 s) and ss (273 to 270 s), on a shared machine with two runs at a time. A
+second ff run of the same circuits gave the same figures in 160 s, so the CPU time of one run
+spreads by about 10 % here and the changes above are within that spread.
 
 The bench runs a frame of four cycles, where the divider's frame has eight. An earlier run of
 the first windowed detector with frames of four and of eight cycles gave the same decisions and
