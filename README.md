@@ -3,21 +3,44 @@
 islet-strobe is the read-strobe DLL of a wide stacked-memory PHY on ASAP7 at 0.7 V. It takes the forwarded
 clock CLK/CLKB at 2.5 to 5.0 GHz and delivers STROBE, a copy of CLK delayed by a quarter period, centred on
 the read data at every corner. A master line of two identical half-lines is locked to half a period against
-CLKB by a precharge phase-frequency detector. Its UP and DN pulses are integrated on alternate reference
-cycles by two matched halves, each with its own pair of sense nodes and its own sense-amplifier flip-flop, so
-that integrating, deciding and resetting each take a whole period. A slave half-line carries the master's code and gives the quarter
-period. The controller is synthesisable SystemVerilog clocked at CLK/8.
+CLKB by a precharge phase-frequency detector. Its UP and DN pulses are integrated over a window of two
+reference cycles, decoded from the divider once every eight cycles, with the PFD inputs and the sense nodes
+swapped in the second cycle so that the PFD's own offsets cancel. One sense-amplifier flip-flop decides after
+the window and holds EARLY until the next window. A vote rank samples EARLY, HARM and LATE once a DIVCLK
+period at a known phase, far from the DIVCLK edge that reads them. A slave half-line carries the master's
+code and gives the quarter period. The controller is synthesisable SystemVerilog clocked at CLK/8.
 
 ```
-CLK  -[50R]-> receiver -CLKI-+-> half_line A -MID-> half_line B -FB--> phase_detector ------------------+
-                             |                 |                  |     (pfd, two integrator halves,     |
-                             |                 +-> vote_samplers <+      two saff, REF/2 toggle)    EARLY_RAW
-                             |                     (HARM, LATE, EARLY on CLKI)      ^                    |
-                             +-> half_line S -SQ-> out_buffer -> STROBE -> strobe wire and 8 flops       |
-CLKB -[50R]-> receiver -CLKBI-----------------------------------------------+-> tspc_div8 -> DIVCLK       |
-                                                                                  |                     |
+CLK  -[50R]-> receiver -CLKI-+-> half_line A -MID-> half_line B -FB--> phase_detector -------------------+
+                             |                 |                  |     (pfd, swap, one integrator,       |
+                             |                 +-> vote_samplers <+      one saff, window flops)     EARLY_RAW
+                             |                     (rank on CLKI, VOTE_EN)          ^ WINDOW              |
+                             +-> half_line S -SQ-> out_buffer -> STROBE -> strobe wire and 8 flops        |
+CLKB -[50R]-> receiver -CLKBI-----------------------------------------------+-> tspc_div8 -> DIVCLK,      |
+                                                                                  |   WINDOW, VOTE_EN    |
                  code_retimer <- CODE, UPDATE, GATE <- controller (rtl/strobe_ctrl.sv) <- EARLY, HARM, LATE
 ```
+
+### Decision frame
+
+The edges of CLKBI in one DIVCLK period are numbered e0 to e7, where DIVCLK rises at e0. Times are in
+reference periods T after e0.
+
+| event | time | block |
+|---|---|---|
+| controller registers the code and toggles UPDATE | e0 plus the divider's and the clock tree's delay | controller |
+| lines A and S load the new code | third MID edge after the toggle | code retimer |
+| line B loads the new code | the FB edge after A | code retimer |
+| WINDOW high | from e3 to e4, plus one divider stage | tspc_div8 |
+| pulses integrated, inputs straight | e5 | phase_detector |
+| pulses integrated, inputs and sense nodes swapped | e6 | phase_detector |
+| decision, EARLY held | after REF falls at 6.5T | phase_detector |
+| VOTE_EN high | from e7 to e8, plus one divider stage | tspc_div8 |
+| rank samples EARLY, HARM and LATE | CLKI rising at 7.5T | vote_samplers |
+| controller reads the votes | e8 plus the divider's and the clock tree's delay | controller |
+
+The first FB edge that has passed through both A and B on the new code is e5, so every vote is read on the
+code registered one DIVCLK edge before, and the loop dithers between two codes.
 
 ## Controller
 
