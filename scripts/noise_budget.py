@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Noise bench: random jitter of the slave path, an estimate from kick sensitivities and device noise."""
+"""Noise bench: slave path random jitter, an estimate from kick sensitivities and device noise."""
 
 import math
 import re
@@ -14,10 +14,9 @@ import spicerun  # noqa: E402
 import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-PS = 1e-12
-FC = 1e-15
+PS, FS, FC = 1e-12, 1e-15, 1e-15
 
-# kicked nodes, the path stage each belongs to, and a charge of about 20 mV on the node (fC)
+# kicked node, its stage on the path, and a charge of about 20 mV on the node (fC)
 NODES = [("x_rx.mid", 1, 0.02), ("x_rx.out_stack", 2, 0.02), ("clki", 2, 0.03), ("x_slave.x_input.mid", 3, 0.02),
          ("x_slave.fwd0", 3, 0.02), ("x_slave.fwd1", 4, 0.02), ("x_slave.fwd2", 5, 0.02),
          ("x_slave.x_e2.turn", 6, 0.02), ("x_slave.x_e2.back_s", 7, 0.02), ("x_slave.back2", 7, 0.02),
@@ -26,14 +25,12 @@ NODES = [("x_rx.mid", 1, 0.02), ("x_rx.out_stack", 2, 0.02), ("clki", 2, 0.03), 
          ("x_slave.out_stack", 10, 0.02), ("sq", 10, 0.02), ("x_buffer.x_entry.mid", 11, 0.02),
          ("x_buffer.a", 11, 0.02), ("x_buffer.b", 12, 0.05), ("x_buffer.c", 13, 0.15), ("strobe", 14, 0.4),
          ("far", 15, 0.4)]
-PHASES = 12
-SPACING = 5
-EARLY, LATE = 5 * PS, 3 * PS
-KICK_WIDTH = 1 * PS
-QUIET_CYCLES = 3
+PHASES, SPACING, QUIET_CYCLES = 12, 5, 3
+EARLY, LATE, KICK_WIDTH = 5 * PS, 3 * PS, 1 * PS
 # the loop follows slower wander, and the edges sample at the clock rate
 FLICKER_BAND = (8e6, 2e9)
 GROUPS = {"x_rx": "receiver", "x_slave": "slave half-line", "x_buffer": "output buffer"}
+MODELS = ("nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt")
 
 
 class NoiseError(RuntimeError):
@@ -43,8 +40,8 @@ class NoiseError(RuntimeError):
 # Edges
 
 def edge_times(time, values, level, rising):
-    """Crossings refined by a cubic through the four samples around each, so that a changed time grid
-    moves an edge by well under 0.01 ps."""
+    # A cubic through the four samples around each crossing keeps an edge within 0.01 ps of where a
+    # finer time grid puts it, which the linear interpolation of .meas does not.
     edges = []
     for rough in waveform.crossings(time, values, level, rising):
         index = int(np.clip(np.searchsorted(time, rough) - 2, 0, time.size - 4))
@@ -56,14 +53,10 @@ def edge_times(time, values, level, rising):
     return np.array(edges)
 
 
-def path_table(file):
-    """The deck's path columns as one array: time, then one column a stage."""
-    return np.column_stack(list(waveform.read_wrdata(file).values()))
-
-
-def stage_edges(path, level):
-    """Each stage's crossing in each clock cycle, relative to the clock pad's rising edge (cycles x stages).
-    A stage's edge is its first crossing, either way, after the stage before it."""
+def stage_edges(file, level):
+    """Each stage's first crossing, either way, after the stage before it, relative to the clock pad
+    (cycles x stages)."""
+    path = np.column_stack(list(waveform.read_wrdata(file).values()))
     time, columns = path[:, 0], path[:, 1:]
     origins = edge_times(time, columns[:, 0], level, True)
     if origins.size < 2:
@@ -84,7 +77,6 @@ def stage_edges(path, level):
 # Kicks
 
 def kick_sets(nodes=NODES, spacing=SPACING):
-    """Nodes kicked together in one cycle, each set with stages at least spacing apart."""
     sets = []
     for index, (_, stage, _) in enumerate(nodes):
         home = next((group for group in sets if all(abs(nodes[other][1] - stage) >= spacing for other in group)), None)
@@ -94,26 +86,25 @@ def kick_sets(nodes=NODES, spacing=SPACING):
     return sets
 
 
-def schedule(reference, nodes=NODES, phases=PHASES):
-    """Rows of (kicked cycle, node, phase, charge): every set at every phase, then the first set again at
-    twice the charge for the linearity check."""
-    rows, cycle = [], QUIET_CYCLES
-    sets = kick_sets(nodes)
+def schedule(reference):
+    """(cycle, node, phase, charge): every set at every phase, then the first set again at twice the
+    charge for the linearity check."""
+    rows, cycle, sets = [], QUIET_CYCLES, kick_sets()
     for number, members in enumerate(sets + sets[:1]):
-        for step in range(phases):
+        for step in range(PHASES):
             for node in members:
-                stage = nodes[node][1]
+                stage = NODES[node][1]
                 start = reference[max(stage - 2, 0)] - EARLY
                 stop = reference[min(stage + 1, reference.size - 1)] + LATE
-                charge = nodes[node][2] * FC * (2 if number == len(sets) else 1)
-                rows.append((cycle, node, start + (stop - start) * step / (phases - 1), charge))
+                charge = NODES[node][2] * FC * (2 if number == len(sets) else 1)
+                rows.append((cycle, node, start + (stop - start) * step / (PHASES - 1), charge))
             cycle += 1
     return rows
 
 
-def kick_sources(rows, origin, period, nodes=NODES):
+def kick_sources(rows, origin, period):
     lines = []
-    for node, (name, _, _) in enumerate(nodes):
+    for node, (name, _, _) in enumerate(NODES):
         points = ["0 0"]
         for cycle, _, phase, charge in sorted(row for row in rows if row[1] == node):
             middle, peak = origin + cycle * period + phase, 2 * charge / KICK_WIDTH
@@ -123,8 +114,8 @@ def kick_sources(rows, origin, period, nodes=NODES):
 
 
 def sensitivities(rows, table, quiet, nodes=NODES):
-    """Impulse sensitivity of the strobe edge (s/C) for each row. A kick's share is the shift two stages
-    after its node, less the shift two stages before it when a kick further up shares its cycle."""
+    """Strobe edge shift a kick charge (s/C): the shift two stages after the node, less the shift two
+    stages before it when a kick further up shares the cycle."""
     shifts = table - table[quiet].mean(axis=0)
     last = table.shape[1] - 1
     result = []
@@ -138,10 +129,10 @@ def sensitivities(rows, table, quiet, nodes=NODES):
     return np.array(result)
 
 
-# Devices
+# Devices and their noise
 
 def devices(netlist, deck):
-    """Transistors of the deck's instances, flattened: (name, drain, gate, source, model, fins)."""
+    """Flattened transistors: (name, drain, gate, source, model, fins)."""
     cells = spicerun.subcircuits(netlist)
     found = []
 
@@ -155,67 +146,48 @@ def devices(netlist, deck):
                 expand(body, f"{prefix}{words[0]}.", dict(zip(ports, map(net, words[1:-1]))))
             elif words and words[0][0] in "mn" and re.match(r"[np]mos_", words[5]):
                 fins = re.search(r"nfin=(\d+)", " ".join(words))
-                found.append((prefix + words[0], net(words[1]), net(words[2]), net(words[3]), words[5],
-                              int(fins.group(1)) if fins else 1))
+                found.append((prefix + words[0], *map(net, words[1:4]), words[5], int(fins.group(1)) if fins else 1))
 
     expand([line.split() for line in re.sub(r"\n\+", " ", deck).lower().splitlines()], "", {})
     return found
 
 
 def noise_grid(log, vdd):
-    """White density (A^2/Hz) and flicker coefficient (A^2) a fin, on a square grid of |Vgs| by |Vds|."""
+    """White density (A^2/Hz) and flicker coefficient (A^2) a fin on a square grid of |Vgs| by |Vds|,
+    from the densities at 1 MHz and 100 GHz."""
     rows = np.array(spicerun.echoed(log, "point"))
     side = int(round(math.sqrt(len(rows))))
     if side < 2 or rows.shape != (side * side, 10) or not np.allclose(rows[-1, :2], vdd, rtol=1e-3):
         raise NoiseError(f"the noise grid has {len(rows)} readable points, not a square up to {vdd} V")
     low, high = rows[:, 2::2] ** 2, rows[:, 3::2] ** 2
     flicker = (low - high) / (1 / 1e6 - 1 / 1e11)
-    grids = {}
-    for column, model in enumerate(("nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt")):
-        grids[model] = (high[:, column] - flicker[:, column] / 1e11).reshape(side, side), \
-            np.maximum(flicker[:, column], 0).reshape(side, side)
-    return grids
+    return {model: ((high[:, column] - flicker[:, column] / 1e11).reshape(side, side),
+                    np.maximum(flicker[:, column], 0).reshape(side, side)) for column, model in enumerate(MODELS)}
 
 
 def bilinear(grid, x, y, top):
-    step = top / (grid.shape[0] - 1)
-    u = np.clip(x / step, 0, grid.shape[0] - 1 - 1e-9)
-    v = np.clip(y / step, 0, grid.shape[1] - 1 - 1e-9)
+    last = grid.shape[0] - 1
+    u, v = np.clip(x * last / top, 0, last - 1e-9), np.clip(y * last / top, 0, last - 1e-9)
     i, j = u.astype(int), v.astype(int)
     u, v = u - i, v - j
     return (grid[i, j] * (1 - u) * (1 - v) + grid[i + 1, j] * u * (1 - v) + grid[i, j + 1] * (1 - u) * v
             + grid[i + 1, j + 1] * u * v)
 
 
-def device_noise(model, drain, gate, source, grids, vdd):
-    """White density and flicker coefficient of one fin along the cycle, the lower terminal (upper for p)
-    taken as the source."""
-    if model.startswith("n"):
-        gate_drive, channel = gate - np.minimum(drain, source), abs(drain - source)
-    else:
-        gate_drive, channel = np.maximum(drain, source) - gate, abs(drain - source)
-    white, flicker = grids[model]
-    return bilinear(white, gate_drive, channel, vdd), bilinear(flicker, gate_drive, channel, vdd)
-
-
-# Budget
-
 def jitter(step, sensitivity_drain, sensitivity_source, white, flicker, band=FLICKER_BAND):
-    """Variances (s^2) of the edge from one noise current between drain and source: white with its
-    one-sided density, and flicker taken as constant over the edge and integrated over the band."""
+    """Edge variances (s^2) from one drain-source noise current: white from its one-sided density, and
+    flicker held constant over the edge and integrated over the band."""
     net = sensitivity_drain - sensitivity_source
-    white_variance = np.sum(net ** 2 * white / 2) * step
-    flicker_variance = (np.sum(net * np.sqrt(flicker)) * step) ** 2 * math.log(band[1] / band[0])
-    return white_variance, flicker_variance
+    return (np.sum(net ** 2 * white / 2) * step,
+            (np.sum(net * np.sqrt(flicker)) * step) ** 2 * math.log(band[1] / band[0]))
 
 
-def budget(rows, values, reference_nodes, grids, found, vdd, period, step=0.05 * PS):
-    """Variances by device from the sampled sensitivities and the reference cycle's node voltages."""
+def budget(rows, values, voltage, grids, found, vdd, period, step=0.05 * PS):
     tau = np.arange(0, period, step)
     curves = {}
     for node, (name, _, _) in enumerate(NODES):
         phases = np.array([row[2] for row in rows if row[1] == node])
-        samples = np.array([value for row, value in zip(rows, values) if row[1] == node])
+        samples = [value for row, value in zip(rows, values) if row[1] == node]
         spacing = phases[1] - phases[0]
         curves[name] = np.interp(tau, np.r_[phases[0] - spacing, phases, phases[-1] + spacing], np.r_[0, samples, 0])
     zero = np.zeros_like(tau)
@@ -224,22 +196,17 @@ def budget(rows, values, reference_nodes, grids, found, vdd, period, step=0.05 *
         if drain not in curves and source not in curves:
             continue
         try:
-            voltages = [reference_nodes(net)(tau) for net in (drain, gate, source)]
+            drain_v, gate_v, source_v = (voltage(net, tau) for net in (drain, gate, source))
         except KeyError as missing:
             raise NoiseError(f"the reference run wrote no voltage for {missing}") from None
-        white, flicker = device_noise(model, *voltages, grids, vdd)
-        result.append((name, *jitter(step, curves.get(drain, zero), curves.get(source, zero),
-                                     fins * white, fins * flicker)))
+        # the lower terminal is the source of an n device, the upper one of a p device
+        if model.startswith("n"):
+            drive = gate_v - np.minimum(drain_v, source_v)
+        else:
+            drive = np.maximum(drain_v, source_v) - gate_v
+        white, flicker = (fins * bilinear(grid, drive, abs(drain_v - source_v), vdd) for grid in grids[model])
+        result.append((name, *jitter(step, curves.get(drain, zero), curves.get(source, zero), white, flicker)))
     return result
-
-
-def table(result):
-    groups = {}
-    for name, white, flicker in result:
-        group = groups.setdefault(GROUPS.get(name.split(".")[0], "loads"), [0.0, 0.0])
-        group[0] += white
-        group[1] += flicker
-    return groups
 
 
 # Runs
@@ -260,14 +227,14 @@ def main():
     grids = noise_grid((points / "points.log").read_text(), vdd)
     first = simulate(env, "reference", "noise_kicks.sp", [".param reference=1 stop_at=1.26n"])
 
-    origins, reference = stage_edges(path_table(first / "path.txt"), vdd / 2)
+    origins, reference = stage_edges(first / "path.txt", vdd / 2)
     period = np.mean(np.diff(origins))
     rows = schedule(reference[-1])
     stop = origins[0] + (rows[-1][0] + 1) * period
     (env["folder"] / "kicks").mkdir(exist_ok=True)
     (env["folder"] / "kicks" / "kicks.inc").write_text(kick_sources(rows, origins[0], period))
     kicked = simulate(env, "kicks", "noise_kicks.sp", [f".param reference=0 stop_at={stop:.6e}", '.include "kicks.inc"'])
-    kick_origins, edges = stage_edges(path_table(kicked / "path.txt"), vdd / 2)
+    kick_origins, edges = stage_edges(kicked / "path.txt", vdd / 2)
     if abs(kick_origins[0] - origins[0]) > 0.01 * PS:
         raise NoiseError("the kicked run's clock does not start with the reference run's")
     values = sensitivities(rows, edges, slice(1, QUIET_CYCLES))
@@ -283,26 +250,26 @@ def main():
     if nodes["time"][-1] < start + 0.99 * period:
         raise NoiseError("the reference run ends before its last cycle does")
 
-    def reference_nodes(net):
-        trace = nodes[net] if net != "0" else np.zeros_like(nodes["time"])
-        return lambda tau: np.interp(start + tau, nodes["time"], trace)
+    def voltage(net, tau):
+        return np.interp(start + tau, nodes["time"], nodes[net]) if net != "0" else 0 * tau
 
     found = devices(env["netlist"].read_text(), (ROOT / "benches" / "noise_kicks.sp").read_text())
-    result = budget(rows, values, reference_nodes, grids, found, vdd, period)
-    groups = table(result)
-    white = sum(group[0] for group in groups.values())
-    flicker = sum(group[1] for group in groups.values())
+    result = budget(rows, values, voltage, grids, found, vdd, period)
+    groups = {}
+    for name, white, flicker in result:
+        group = groups.setdefault(GROUPS.get(name.split(".")[0], "loads"), np.zeros(2))
+        group += white, flicker
+    white, flicker = sum(groups.values())
 
     print("note: an estimate from kick sensitivities and .noise densities, not a noise simulation")
     lines = ["group,white_fs,flicker_fs,total_fs"]
     for group, (white_part, flicker_part) in groups.items():
-        lines.append(f"{group},{math.sqrt(white_part) / 1e-15:.2f},{math.sqrt(flicker_part) / 1e-15:.2f},"
-                     f"{math.sqrt(white_part + flicker_part) / 1e-15:.2f}")
-        print(f"jitter by source: {group:16s} white {math.sqrt(white_part) / 1e-15:7.2f} fs  "
-              f"flicker {math.sqrt(flicker_part) / 1e-15:7.2f} fs")
+        rms = [math.sqrt(part) / FS for part in (white_part, flicker_part, white_part + flicker_part)]
+        lines.append(f"{group},{rms[0]:.2f},{rms[1]:.2f},{rms[2]:.2f}")
+        print(f"jitter by source: {group:16s} white {rms[0]:7.2f} fs  flicker {rms[1]:7.2f} fs")
     (env["folder"] / "jitter_by_source.csv").write_text("\n".join(lines) + "\n")
     for name, white_part, flicker_part in sorted(result, key=lambda item: -item[1] - item[2])[:8]:
-        print(f"largest source: {name:32s} {math.sqrt(white_part + flicker_part) / 1e-15:7.2f} fs")
+        print(f"largest source: {name:32s} {math.sqrt(white_part + flicker_part) / FS:7.2f} fs")
     print(f"devices = {len(result)}\nkicks = {len(rows)}\nkick_linearity_pct = {linearity:.2f}")
     print(f"slave_delay_ps = {(reference[-1][-1] - reference[-1][2]) / PS:.3f}")
     print(f"white_rj_ps = {math.sqrt(white) / PS:.4f}\nflicker_rj_ps = {math.sqrt(flicker) / PS:.4f}")
@@ -311,7 +278,6 @@ def main():
 
 
 def plot(picture, tables):
-    """Bars of rms jitter by source and for the whole path, a group of bars a corner, from the CSV files."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

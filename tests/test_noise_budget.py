@@ -50,7 +50,7 @@ def test_cubic_edges_beat_linear_on_coarse_samples():
     assert bench.edge_times(time, values, 0.35, False).size == 0
 
 
-def test_stage_edges_follow_the_path_either_way():
+def test_stage_edges_follow_the_path_either_way(tmp_path):
     time = np.arange(0, 500 * PS, 0.5 * PS)
     period = 250 * PS
 
@@ -59,7 +59,9 @@ def test_stage_edges_follow_the_path_either_way():
         return np.clip(np.where(phase != inverted, 0.7, 0.0), 0, 0.7)
 
     path = np.column_stack([time, square(0, False), square(6 * PS, True), square(13 * PS, False)])
-    origins, table = bench.stage_edges(path, 0.35)
+    file = tmp_path / "path.txt"
+    np.savetxt(file, path, header="time clk a b", comments="")
+    origins, table = bench.stage_edges(file, 0.35)
     assert origins == pytest.approx([10 * PS, 260 * PS], abs=0.6 * PS)
     assert table[0, 1:] == pytest.approx([6 * PS, 13 * PS], abs=0.6 * PS)
 
@@ -130,4 +132,4 @@ def test_noise_grid_refuses_missing_or_garbled_output():
 
 def test_missing_path_file_fails(tmp_path):
     with pytest.raises(waveform.WaveError):
-        bench.path_table(tmp_path / "path.txt")
+        bench.stage_edges(tmp_path / "path.txt", 0.35)
