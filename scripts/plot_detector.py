@@ -15,12 +15,10 @@ import detector_bench as bench  # noqa: E402
 
 
 def plan(folder):
-    """The rates and sequences that the detector bench ran in a run folder named after its corner."""
     return bench.PLANS.get(Path(folder).name, bench.OTHER_PLAN)
 
 
 def cycles(folder, rate_ghz):
-    """Phase error in ps, EARLY in V and SAFF clock margin in ps for every judged frame of one rate."""
     log = Path(folder) / (f"detector_{rate_ghz:g}ghz".replace(".", "g") + ".log")
     if not log.is_file():
         raise SystemExit(f"{log} is missing")

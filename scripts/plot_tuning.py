@@ -12,7 +12,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def coarse_delays(log):
-    """Rising delay in ps at each coarse code, from the in_rise_cK and out_rise_cK measures of one run."""
     found = {(edge, int(code)): float(value)
              for edge, code, value in re.findall(r"(?m)^(in|out)_rise_c(\d+)\s*=\s*(\S+)", Path(log).read_text())}
     if sorted(found) != sorted((edge, code) for edge in ("in", "out") for code in range(16)):
