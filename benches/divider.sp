@@ -1,4 +1,5 @@
 * Divider testbench: CLKBI/8 and the state decodes at the ends of the clock range
+.include detector_pin.sp
 
 .param fast=1
 .param period=200p
@@ -9,66 +10,40 @@ Vdd vdd 0 {vdd}
 .if (fast == 1)
 
 * eight dividers at 5.0 GHz, one from each start state
-* Four receivers each drive a detector and two dividers, the three loads that
+* Four receivers each drive a detector pin and two dividers, the three loads that
 * CLKBI carries in the core. The second divider's clock entry is the same input
-* stage as the LATE sampler's. Each detector takes WINDOW from the first divider
-* of its pair and FB from a receiver of its own on the CLKB source.
+* stage as the LATE sampler's. The detector's REF pin is one line input stage with
+* its clock buffers behind it, so the stand-in carries exactly that.
 V_clkb clkb_source 0 PULSE(0 {vdd} {period} 20p 20p {period/2-20p} {period})
 R_clkb0 clkb_source clkb0 {50*res_scale}
-R_fb0 clkb_source fb_in0 {50*res_scale}
 X_rx0 clkb0 clkbi0 vdd 0 receiver
-X_rx_fb0 fb_in0 fb0 vdd 0 receiver
-X_detect0 clkbi0 fb0 window_0 early0 vdd 0 phase_detector
+X_detect0 clkbi0 vdd 0 detector_pin
 X_fast0 clkbi0 divclk_0 window_0 vote_enable_0 vdd 0 tspc_div8
 X_fast1 clkbi0 divclk_1 window_1 vote_enable_1 vdd 0 tspc_div8
 Cw_clkbi0 clkbi0 0 {cwire*cap_scale}
-Cw_fb0 fb0 0 {cwire*cap_scale}
-Cw_early0 early0 0 {cwire*cap_scale}
-Nmp_early_load0 early_load0 early0 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_early_load0 early_load0 early0 0 0 nmos_rvt l=20n nfin=2
-Cw_early_load0 early_load0 0 {cwire*cap_scale}
 R_clkb1 clkb_source clkb1 {50*res_scale}
-R_fb1 clkb_source fb_in1 {50*res_scale}
 X_rx1 clkb1 clkbi1 vdd 0 receiver
-X_rx_fb1 fb_in1 fb1 vdd 0 receiver
-X_detect1 clkbi1 fb1 window_2 early1 vdd 0 phase_detector
+X_detect1 clkbi1 vdd 0 detector_pin
 X_fast2 clkbi1 divclk_2 window_2 vote_enable_2 vdd 0 tspc_div8
 X_fast3 clkbi1 divclk_3 window_3 vote_enable_3 vdd 0 tspc_div8
 Cw_clkbi1 clkbi1 0 {cwire*cap_scale}
-Cw_fb1 fb1 0 {cwire*cap_scale}
-Cw_early1 early1 0 {cwire*cap_scale}
-Nmp_early_load1 early_load1 early1 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_early_load1 early_load1 early1 0 0 nmos_rvt l=20n nfin=2
-Cw_early_load1 early_load1 0 {cwire*cap_scale}
 R_clkb2 clkb_source clkb2 {50*res_scale}
-R_fb2 clkb_source fb_in2 {50*res_scale}
 X_rx2 clkb2 clkbi2 vdd 0 receiver
-X_rx_fb2 fb_in2 fb2 vdd 0 receiver
-X_detect2 clkbi2 fb2 window_4 early2 vdd 0 phase_detector
+X_detect2 clkbi2 vdd 0 detector_pin
 X_fast4 clkbi2 divclk_4 window_4 vote_enable_4 vdd 0 tspc_div8
 X_fast5 clkbi2 divclk_5 window_5 vote_enable_5 vdd 0 tspc_div8
 Cw_clkbi2 clkbi2 0 {cwire*cap_scale}
-Cw_fb2 fb2 0 {cwire*cap_scale}
-Cw_early2 early2 0 {cwire*cap_scale}
-Nmp_early_load2 early_load2 early2 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_early_load2 early_load2 early2 0 0 nmos_rvt l=20n nfin=2
-Cw_early_load2 early_load2 0 {cwire*cap_scale}
 R_clkb3 clkb_source clkb3 {50*res_scale}
-R_fb3 clkb_source fb_in3 {50*res_scale}
 X_rx3 clkb3 clkbi3 vdd 0 receiver
-X_rx_fb3 fb_in3 fb3 vdd 0 receiver
-X_detect3 clkbi3 fb3 window_6 early3 vdd 0 phase_detector
+X_detect3 clkbi3 vdd 0 detector_pin
 X_fast6 clkbi3 divclk_6 window_6 vote_enable_6 vdd 0 tspc_div8
 X_fast7 clkbi3 divclk_7 window_7 vote_enable_7 vdd 0 tspc_div8
 Cw_clkbi3 clkbi3 0 {cwire*cap_scale}
-Cw_fb3 fb3 0 {cwire*cap_scale}
-Cw_early3 early3 0 {cwire*cap_scale}
-Nmp_early_load3 early_load3 early3 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_early_load3 early_load3 early3 0 0 nmos_rvt l=20n nfin=2
-Cw_early_load3 early_load3 0 {cwire*cap_scale}
 
-* other loads: the controller's clock input, the rank's enable input and, where
-* no detector takes WINDOW, an input stage in its place
+* other loads: the controller's clock input, the rank's enable input and an input
+* stage on WINDOW
+X_window_in0 window_0 vdd window_in0 vdd 0 std_stage
+Cw_window_in0 window_in0 0 {cwire*cap_scale}
 X_enable_in0 vote_enable_0 vdd enable_in0 vdd 0 std_stage
 C_divclk0 divclk_0 0 {1f*cap_scale}
 Cw_divclk0 divclk_0 0 {cwire*cap_scale}
@@ -83,6 +58,8 @@ Cw_divclk1 divclk_1 0 {cwire*cap_scale}
 Cw_window1 window_1 0 {cwire*cap_scale}
 Cw_vote_enable1 vote_enable_1 0 {cwire*cap_scale}
 Cw_enable_in1 enable_in1 0 {cwire*cap_scale}
+X_window_in2 window_2 vdd window_in2 vdd 0 std_stage
+Cw_window_in2 window_in2 0 {cwire*cap_scale}
 X_enable_in2 vote_enable_2 vdd enable_in2 vdd 0 std_stage
 C_divclk2 divclk_2 0 {1f*cap_scale}
 Cw_divclk2 divclk_2 0 {cwire*cap_scale}
@@ -97,6 +74,8 @@ Cw_divclk3 divclk_3 0 {cwire*cap_scale}
 Cw_window3 window_3 0 {cwire*cap_scale}
 Cw_vote_enable3 vote_enable_3 0 {cwire*cap_scale}
 Cw_enable_in3 enable_in3 0 {cwire*cap_scale}
+X_window_in4 window_4 vdd window_in4 vdd 0 std_stage
+Cw_window_in4 window_in4 0 {cwire*cap_scale}
 X_enable_in4 vote_enable_4 vdd enable_in4 vdd 0 std_stage
 C_divclk4 divclk_4 0 {1f*cap_scale}
 Cw_divclk4 divclk_4 0 {cwire*cap_scale}
@@ -111,6 +90,8 @@ Cw_divclk5 divclk_5 0 {cwire*cap_scale}
 Cw_window5 window_5 0 {cwire*cap_scale}
 Cw_vote_enable5 vote_enable_5 0 {cwire*cap_scale}
 Cw_enable_in5 enable_in5 0 {cwire*cap_scale}
+X_window_in6 window_6 vdd window_in6 vdd 0 std_stage
+Cw_window_in6 window_in6 0 {cwire*cap_scale}
 X_enable_in6 vote_enable_6 vdd enable_in6 vdd 0 std_stage
 C_divclk6 divclk_6 0 {1f*cap_scale}
 Cw_divclk6 divclk_6 0 {cwire*cap_scale}
@@ -130,7 +111,6 @@ Cw_enable_in7 enable_in7 0 {cwire*cap_scale}
 * The receivers and each clock entry start at their levels for a low CLKB, so
 * that no stage is clocked at time 0.
 .ic v(x_rx0.mid)={vdd} v(x_rx1.mid)={vdd} v(x_rx2.mid)={vdd} v(x_rx3.mid)={vdd}
-.ic v(x_rx_fb0.mid)={vdd} v(x_rx_fb1.mid)={vdd} v(x_rx_fb2.mid)={vdd} v(x_rx_fb3.mid)={vdd}
 * (0,0,0)
 .ic v(x_fast0.x_div1.fb)={vdd} v(x_fast0.x_div1.x)=0 v(x_fast0.x_div1.y)={vdd}
 .ic v(x_fast0.x_div2.fb)={vdd} v(x_fast0.x_div2.x)=0 v(x_fast0.x_div2.y)={vdd}
@@ -183,29 +163,24 @@ Cw_enable_in7 enable_in7 0 {cwire*cap_scale}
 .else
 
 * one divider at 2.5 GHz, from 0 V on every node as at power-up
-* CLKBI drives the divider, the detector and the LATE sampler's input stage, as
-* in the core, and the detector takes FB from a receiver of its own.
+* CLKBI drives the divider, the detector pin and the LATE sampler's input stage,
+* as in the core.
 V_clkb clkb_source 0 PULSE(0 {vdd} {period} 20p 20p {period/2-20p} {period})
 R_clkb clkb_source clkb {50*res_scale}
-R_fb clkb_source fb_in {50*res_scale}
 X_rx clkb clkbi vdd 0 receiver
-X_rx_fb fb_in fb vdd 0 receiver
 X_slow clkbi divclk_slow window_slow vote_enable_slow vdd 0 tspc_div8
-X_detect clkbi fb window_slow early vdd 0 phase_detector
+X_detect clkbi vdd 0 detector_pin
+X_window_in window_slow vdd window_in vdd 0 std_stage
 X_late_entry clkbi vdd late_entry vdd 0 std_stage
 X_enable_in vote_enable_slow vdd enable_in vdd 0 std_stage
-Nmp_early_load early_load early vdd vdd pmos_rvt l=20n nfin=2
-Nmn_early_load early_load early 0 0 nmos_rvt l=20n nfin=2
 C_divclk divclk_slow 0 {1f*cap_scale}
 Cw_clkbi clkbi 0 {cwire*cap_scale}
-Cw_fb fb 0 {cwire*cap_scale}
 Cw_late_entry late_entry 0 {cwire*cap_scale}
-Cw_early early 0 {cwire*cap_scale}
-Cw_early_load early_load 0 {cwire*cap_scale}
 Cw_divclk divclk_slow 0 {cwire*cap_scale}
 Cw_window window_slow 0 {cwire*cap_scale}
 Cw_vote_enable vote_enable_slow 0 {cwire*cap_scale}
 Cw_enable_in enable_in 0 {cwire*cap_scale}
+Cw_window_in window_in 0 {cwire*cap_scale}
 
 .endif
 
