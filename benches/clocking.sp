@@ -1,4 +1,5 @@
 * Clocking testbench: receivers, divider, vote samplers and vote rank
+.include detector_pin.sp
 
 .param period=250p
 .csparam period=250p
@@ -56,8 +57,6 @@ Cw_vote_enable vote_enable 0 {cwire*cap_scale}
 .ic v(x_div.x_div2.fb)={vdd} v(x_div.x_div2.x)=0 v(x_div.x_div2.y)={vdd}
 .ic v(x_div.x_div3.fb)={vdd} v(x_div.x_div3.x)=0 v(x_div.x_div3.y)={vdd}
 .ic v(x_div.divclk_n)={vdd} v(x_div.x_retime.x)=0 v(x_div.x_retime.y)={vdd}
-* the detector's sense nodes charged, as its reset leaves them
-.ic v(x_detect.su)={vdd} v(x_detect.sd)={vdd}
 
 * MID, FB and SQ loads besides the sampler D pins: line B and the retimer on MID,
 * the retimer on FB, the retimer dummy on SQ
@@ -103,13 +102,15 @@ Cw_divclk divclk 0 {cwire*cap_scale}
 
 .if (timing == 0)
 
-* detector, its EARLY into a copy of the rank's input inverter
-* The rank takes EARLY_IN from a source here, so that it sees both levels.
-X_detect clkbi fb window early_detected vdd 0 phase_detector
-Nmp_early_load early_load early_detected vdd vdd pmos_rvt l=20n nfin=2
-Nmn_early_load early_load early_detected 0 0 nmos_rvt l=20n nfin=2
-Cw_early_detected early_detected 0 {cwire*cap_scale}
-Cw_early_load early_load 0 {cwire*cap_scale}
+* detector pins and an input stage on WINDOW
+* The rank takes EARLY_IN from a source here, so that it sees both levels, and no
+* decision is read. The core expects each detector pin to load its net as one
+* line input stage with the detector's clock buffers behind it, so stand-ins of
+* that load CLKBI and FB here at half the run's transistors.
+X_ref_pin clkbi vdd 0 detector_pin
+X_fb_pin fb vdd 0 detector_pin
+X_window_in window vdd window_in vdd 0 std_stage
+Cw_window_in window_in 0 {cwire*cap_scale}
 
 * MID is high one cycle in three and EARLY_IN two in three, both changing a
 * quarter or half a period away from CLKI rising, so the rank sees both levels.
@@ -125,7 +126,9 @@ V_fb fb_source 0 PULSE(0 {vdd} {period+fb_lag0} 20p 20p {period/2+2p} {period+sw
 .else
 
 * detector, deciding on REF edges e5 and e6 of every frame
+* Its sense nodes start charged, as its reset leaves them.
 X_detect clkbi fb window early_in vdd 0 phase_detector
+.ic v(x_detect.su)={vdd} v(x_detect.sd)={vdd}
 
 * The timing runs repeat two frames. FB lags CLKB by fb_error in the first and
 * leads it in the second, so EARLY changes every frame. In the first frame FB's
