@@ -29,7 +29,7 @@ e7     (0,0,0)      VOTE_EN rises, the rank samples on CLKI at 7.5T, VOTE_EN fal
 =====  ===========  =================================================
 
 DIVCLK is not taken from q3. A TSPC flop on the first stage's clock takes the level that q3 will have
-after the next edge, so DIVCLK follows CLKBI by one flop (42 ps at ss) and not by the whole ripple.
+after the next edge, so DIVCLK follows CLKBI by one flop (44.8 ps at ss) and not by the whole ripple.
 The flop's D is ``VOTE_EN or (q3 and not WINDOW)``, which is high after (0,0,0) and low after (0,0,1).
 
 The rank
@@ -155,9 +155,10 @@ EARLY settles here after an error of about 3 ps. Nearer the dead zone the detect
 
 The votes reach the controller's clock pin 35.1 ps (ss), 58.3 ps (tt) and 71.1 ps (ff) ahead of
 DIVCLK at 5.0 GHz (``vote_setup_at_pin_ps``), and the first change after a DIVCLK edge comes
-1528.0 ps (ff), 1541.2 ps (tt) and 1558.5 ps (ss) after it (``vote_hold_at_pin_ps``). The latter is
-5 ps under the 1533 ps least input delay in ``flow/constraint.sdc``, because CLKBI's skew delays DIVCLK
-against the rank's CLKI edge. The note on the controller's vote inputs covers what the flow makes of
+1528.0 ps (ff), 1541.2 ps (tt) and 1558.5 ps (ss) after it (``vote_hold_at_pin_ps``). CLKBI's skew
+delays DIVCLK against the rank's CLKI edge, so the least of these fell 5 ps under the former 1533 ps
+input delay. ``flow/constraint.sdc`` now takes the measured extremes, rounded outwards: at least 1528 ps
+(ff) and at most 1600 - 35.1 = 1565 ps (ss) after the launching edge. The note on the controller's vote inputs covers what the flow makes of
 these distances.
 
 Testbench
@@ -165,12 +166,14 @@ Testbench
 
 ``benches/clocking.sp`` makes four runs. CLKI carries the input stages of lines A and S and the
 sampler clock, CLKBI the detector, the divider and the LATE sampler's clock, as in the core, and MID
-and FB carry their loads in the core.
+and FB carry their loads in the core. The core expects each detector pin to load its net as one line
+input stage (the half-line's ``line_input``, second input high) with the detector's clock buffers
+behind it. The function run reads no decision, so it carries a copy of that load on CLKBI and on FB
+(``benches/detector_pin.sp``) in place of the detector, and the timing runs keep the detector.
 
 1. A function run at 4.0 GHz. FB slides past CLKBI by 4 ps a cycle, from 10 ps ahead (cycle 2) to
    98 ps behind (cycle 29) through exactly 10 ps, for the LATE threshold (``late_ok``). MID and
-   EARLY_IN take both levels at the rank's edges, EARLY_IN from a source while the detector's own
-   EARLY drives a copy of the rank's input, and ``rank_ok`` checks over three frames that each vote
+   EARLY_IN take both levels at the rank's edges, EARLY_IN from a source, and ``rank_ok`` checks over three frames that each vote
    takes its input at the enabled edge and changes nowhere else.
 2. Three timing runs, at 2.5, 4.0 and 5.0 GHz, with the detector deciding the rank's EARLY_IN. The
    divider starts in state (0,0,0) so that frame 0 begins at the first CLKBI edge, and FB and MID
@@ -194,9 +197,17 @@ machine that was busier). The function run and the 2.5 GHz timing run take about
 and the detector is half of the transistors in every run. The bench before these changes,
 with the present detector in its timing runs alone, took 272 s at tt.
 
+With the detector pin stand-ins in the function run (revision 71be88f) the bench took 249 s of CPU at
+ss, against 291 s at c1aebcd on the same machine, with every timing-run figure unchanged to the last
+digit. CLKBI now carries the same load as CLKI in the function run, so the receiver skew there reads
+-0.01 ps at ss (5.79 ps with the present detector) and the LATE sampler's clock delay 35.6 ps
+(38.9 ps). The timing runs still carry the present detector, whose heavier REF pin gives the skew in
+the tables above.
+
 The divider checks at the ends of the clock range run in ``benches/divider.sp``. Eight dividers run at
-5.0 GHz, one from each start state, on four receivers that each drive a detector and two dividers, so
-every CLKBI carries the core's three input stages. One divider runs at 2.5 GHz from 0 V, on a receiver
-with the detector and the LATE sampler's input stage. At revision e07dd98 the bench took 144 s (tt),
-151 s (ss) and 158 s (ff) of CPU, against 37 s at tt with the stand-ins, and the four detectors
-of the fast run are most of it.
+5.0 GHz, one from each start state, on four receivers that each drive a detector pin stand-in and two
+dividers, so every CLKBI carries the core's three input stages. One divider runs at 2.5 GHz from 0 V,
+on a receiver with a detector pin stand-in and the LATE sampler's input stage. WINDOW goes to an input
+stage. At revision e07dd98, with four real detectors, the bench took 144 s (tt), 151 s (ss) and
+158 s (ff) of CPU, and 162 s at ss at c1aebcd. With the stand-ins (revision 299e29e) it takes 48 s
+(tt), 50 s (ss) and 39 s (ff), with ``div_fast_ok`` and ``div_slow_ok`` met at each corner.
