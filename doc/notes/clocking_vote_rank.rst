@@ -72,6 +72,13 @@ clock latency, greatest           109.27   73.84     53.93
 UPDATE at the port                276.52   180.76    127.61
 ================================  =======  ========  =======
 
+The results below were taken with that file. With the vote input delays at the measured extremes the
+flow (``make flow`` at revision 4b06670) gives 88.21, 59.68 and 43.48 ps least latency, 110.62, 74.68
+and 54.50 ps greatest, and UPDATE at 274.55, 179.12 and 126.76 ps, all within 1.4 ps of the table. With
+that file (revision aa4ce1a) the ss run reads 123.4 ps setup distance, 1447.9 ps hold distance and
+25.9 ps update slack at 5.0 GHz, so ``vote_fresh`` is 25.9 ps there, and the tt run reads 117.9 ps
+and 1466.5 ps with ``vote_fresh`` unchanged at 134.1 ps.
+
 The figures are defined as follows, each the least (or for the settling, the greatest) over the
 measured frames and votes.
 
@@ -197,11 +204,13 @@ machine that was busier). The function run and the 2.5 GHz timing run take about
 and the detector is half of the transistors in every run. The bench before these changes,
 with the present detector in its timing runs alone, took 272 s at tt.
 
-With the detector pin stand-ins in the function run (revision 71be88f) the bench took 249 s of CPU at
-ss, against 291 s at c1aebcd on the same machine, with every timing-run figure unchanged to the last
+With the detector pin stand-ins in the function run (revision 71be88f) the bench took 249 s (ss),
+252 s (tt) and 249 s (ff) of CPU, against 291 s at ss at c1aebcd on the same machine, with every timing-run figure unchanged to the last
 digit. CLKBI now carries the same load as CLKI in the function run, so the receiver skew there reads
 -0.01 ps at ss (5.79 ps with the present detector) and the LATE sampler's clock delay 35.6 ps
-(38.9 ps). The timing runs still carry the present detector, whose heavier REF pin gives the skew in
+(38.9 ps). The LATE threshold reads 20.8 ps (tt), 29.1 ps (ss) and 12.5 ps (ff). The ss and tt runs at
+aa4ce1a took 285 s and 305 s while they ran together beside the flow, so a run's CPU varies by
+about 20 % with the machine's load. The timing runs still carry the present detector, whose heavier REF pin gives the skew in
 the tables above.
 
 The divider checks at the ends of the clock range run in ``benches/divider.sp``. Eight dividers run at
