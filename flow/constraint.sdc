@@ -10,7 +10,8 @@ set_clock_uncertainty 20 [get_clocks divclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Vote input delays from the clocking bench at 5.0 GHz (schematic, revision c1aebcd). The latest
+# Vote input delays from the clocking bench at 5.0 GHz (schematic, revision c1aebcd at ss and 71be88f
+# at ff, whose timing runs are the same). The latest
 # vote change is 35.1 ps ahead of DIVCLK at the clk pin (vote_setup_at_pin_ps at ss), so 1600 - 35.1 ps
 # after the launching edge, and the earliest comes 1528.0 ps after it (vote_hold_at_pin_ps at ff).
 # Both are rounded outwards.
