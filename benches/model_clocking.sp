@@ -1,4 +1,4 @@
-* Receivers, vote samplers and divider at 4.0 GHz, with FB sliding past CLKBI
+* Receivers, vote samplers, vote rank and divider at 4.0 GHz, with FB sliding past CLKBI
 
 * Times are plain numbers. Numparam rewrites a parameter to 16 digits, which ngspice can
 * read one bit away from the same number written short, and that moves the time steps.
@@ -17,10 +17,11 @@ X_receive_clk clk_pad clki vdd 0 receiver
 X_receive_clkb clkb_pad clkbi vdd 0 receiver
 * FB comes from a copy of the half-line output stage, which the receiver is
 X_drive_fb fb_pad fb vdd 0 receiver
-X_sample clki clkbi 0 fb 0 0 harm late early vdd 0 vote_samplers
-X_divide clkbi divclk vdd 0 tspc_div8
+X_sample clki clkbi 0 fb 0 0 vote_enable harm late early vdd 0 vote_samplers
+X_divide clkbi divclk window vote_enable vdd 0 tspc_div8
 
-* the core's other input stages on CLKI and CLKBI, with a stage behind each where a block goes on
+* The core's other input stages on CLKI, CLKBI and FB, with a stage behind each. The detector
+* pins are stand-ins of one standard input stage each.
 X_line_a clki vdd line_a vdd 0 std_stage
 Cw_line_a line_a 0 {cwire*cap_scale}
 X_line_a_next line_a vdd line_a_next vdd 0 std_stage
@@ -29,27 +30,29 @@ X_line_s clki vdd line_s vdd 0 std_stage
 Cw_line_s line_s 0 {cwire*cap_scale}
 X_line_s_next line_s vdd line_s_next vdd 0 std_stage
 Cw_line_s_next line_s_next 0 {cwire*cap_scale}
-X_dummy0 clki vdd dummy0 vdd 0 std_stage
-Cw_dummy0 dummy0 0 {cwire*cap_scale}
-X_dummy1 clki vdd dummy1 vdd 0 std_stage
-Cw_dummy1 dummy1 0 {cwire*cap_scale}
-X_pfd clkbi vdd pfd vdd 0 std_stage
-Cw_pfd pfd 0 {cwire*cap_scale}
-X_pfd_next pfd vdd pfd_next vdd 0 std_stage
-Cw_pfd_next pfd_next 0 {cwire*cap_scale}
-X_integrator clkbi vdd integrator vdd 0 std_stage
-Cw_integrator integrator 0 {cwire*cap_scale}
-X_integrator_next integrator vdd integrator_next vdd 0 std_stage
-Cw_integrator_next integrator_next 0 {cwire*cap_scale}
-X_saff clkbi vdd saff vdd 0 std_stage
-Cw_saff saff 0 {cwire*cap_scale}
-X_saff_next saff vdd saff_next vdd 0 std_stage
-Cw_saff_next saff_next 0 {cwire*cap_scale}
+X_detect_ref clkbi vdd detect_ref vdd 0 std_stage
+Cw_detect_ref detect_ref 0 {cwire*cap_scale}
+X_detect_ref_next detect_ref vdd detect_ref_next vdd 0 std_stage
+Cw_detect_ref_next detect_ref_next 0 {cwire*cap_scale}
+X_detect_fb fb vdd detect_fb vdd 0 std_stage
+Cw_detect_fb detect_fb 0 {cwire*cap_scale}
+X_retime_fb fb vdd retime_fb vdd 0 std_stage
+Cw_retime_fb retime_fb 0 {cwire*cap_scale}
+
+* WINDOW drives the D inputs of two single-fin flops in the detector
+Nmp_window_load0 window_load0 window vdd vdd pmos_rvt l=20n nfin=1
+Nmn_window_load0 window_load0 window 0 0 nmos_rvt l=20n nfin=1
+Nmp_window_load1 window_load1 window vdd vdd pmos_rvt l=20n nfin=1
+Nmn_window_load1 window_load1 window 0 0 nmos_rvt l=20n nfin=1
+Cw_window_load0 window_load0 0 {cwire*cap_scale}
+Cw_window_load1 window_load1 0 {cwire*cap_scale}
 
 * wire and flop inputs on the observed nets
 Cw_clki clki 0 {cwire*cap_scale}
 Cw_clkbi clkbi 0 {cwire*cap_scale}
 Cw_fb fb 0 {cwire*cap_scale}
+Cw_window window 0 {cwire*cap_scale}
+Cw_vote_enable vote_enable 0 {cwire*cap_scale}
 Cw_harm harm 0 {cwire*cap_scale}
 Cw_late late 0 {cwire*cap_scale}
 Cw_early early 0 {cwire*cap_scale}

@@ -18,7 +18,7 @@ module samplers (
     output logic [9:0] vote_code
 );
 
-  logic late_clock = 1'b0, late_sample = 1'b0;
+  logic late_clock = 1'b0, late_sample = 1'b0, harm_sample = 1'b0, harm_before = 1'b0;
   logic rank_clock = 1'b0;
 
   initial begin
@@ -33,14 +33,21 @@ module samplers (
 
   always @(posedge late_clock) late_sample = !fb;
 
+  // HARM: MID at CLKI rising. Its sampler shares the rank's edge but is slower than the rank, so the
+  // rank takes the sample of the edge before.
+  always @(posedge clki) begin
+    harm_before = harm_sample;
+    harm_sample = mid;
+  end
+
   // The rank's flops sample rank_delay_ps after CLKI rises, and only at the edge that VOTE_EN enables,
-  // which is the one at 7.5 T. HARM is MID at that edge.
+  // which is the one at 7.5 T
   always @(clki) rank_clock <= #(rank_delay_ps) clki;
 
   always @(posedge rank_clock) begin
     if (vote_enable) begin
       early     <= early_in;
-      harm      <= mid;
+      harm      <= harm_before;
       late      <= late_sample;
       vote_code <= early_code;
     end

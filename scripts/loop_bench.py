@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
 import spicerun  # noqa: E402
 import waveform  # noqa: E402
-from model_bench import FitError, cpu_seconds, following, load, source  # noqa: E402
+from model_bench import FitError, cpu_seconds, following, load, source, timed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "build/rtl/strobe_ctrl_cosim.vvp"
@@ -28,16 +28,20 @@ REENTRY = 18
 MOVES = 6
 # two votes after LOCK rises, and the code registered at the second read a little later
 HOLD = 2 * VOTE + 0.3e-9
-# GATE rises at 320 ps, and the lines have filled two periods later
-FILLED = 0.32e-9 + 2 * PERIOD
+# GATE rises at 320 ps, so the CLKI edge at 500 ps is the first to pass the lines whole, and FB
+# follows it at 625 ps. A held run goes on for ten cycles from there, and the preset run, which
+# reads the master alone, for four.
+FILLED = 2.5 * PERIOD
 HELD_CYCLES = 10
-# Each integrator half decides a cycle after it integrates, so the first steady vote of both halves
-# comes about four cycles after the lines fill. The read at four cycles still showed the start at ss.
-VOTES_FROM = FILLED + 5 * PERIOD
+PRESET_CYCLES = 4
+# DIVCLK through the adc bridge (1 ps), d_cosim (20 ps) and the dac bridge's 15 ps edge to its middle,
+# as in benches/loop.sp
+BRIDGE_DELAY_PS = 1 + 20 + 7.5
 MODEL_FIGURES = ["settle_ns", "pair_low", "pair_high", "step_updates", "votes_to_lock", "locked"]
 CORE = ["v(x_core.clki)", "v(x_core.mid)", "v(x_core.fb)", "v(x_core.sq)", "v(divclk)"]
 LOOP_SIGNALS = CORE + ["v(lock)", "v(update)", "v(gate)", "i(vdd)", *[f"v(code{bit})" for bit in range(10)]]
-HELD_SIGNALS = CORE + ["v(x_core.clkbi)", "v(early)", "v(harm)", "v(late)"]
+HELD_SIGNALS = CORE + ["v(x_core.clkbi)", "v(x_core.early_raw)", "v(x_core.x_sample.rank_clock)", "v(early)",
+                       "v(harm)", "v(late)"]
 
 
 # Codes
@@ -102,13 +106,28 @@ def run(env, name, stop, step_at, lines, signals, control, controller=0, minutes
                                 [source("clkb_source", clkb, EDGE), *lines], signals, control, minutes)
 
 
-def held_run(env, code, name, late=False):
+def held_sources(code):
+    # the transparent retimer has taken the code when GATE rises
+    return ["Vgate gate 0 pwl(0 0 300p 0 320p {vdd})", "Vupdate update 0 0",
+            *[f"Vcode{bit} code{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]]
+
+
+def held_run(env, code, name):
     stop = FILLED + HELD_CYCLES * PERIOD
-    # GATE rises after the supply, so the transparent retimer has taken the code
-    sources = ["Vgate gate 0 pwl(0 0 300p 0 320p {vdd})", "Vupdate update 0 0",
-               *[f"Vcode{bit} code{bit} 0 {'pwl(0 0 100p {vdd})' if code >> bit & 1 else 0}" for bit in range(10)]]
-    run(env, name, stop, 2 * stop if late else 0, sources, HELD_SIGNALS, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
-    return held(load(env["folder"] / f"{name}.txt", stop, HELD_SIGNALS), env["vdd"], VOTES_FROM, env["lsb"])
+    run(env, name, stop, 0, held_sources(code), HELD_SIGNALS, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
+    return held(load(env["folder"] / f"{name}.txt", stop, HELD_SIGNALS), env["vdd"], FILLED, env["lsb"])
+
+
+def preset_master(env, code):
+    """Master delay in the core at a held code with CLKB 4 ps late, over the cycles after the fill."""
+    stop = FILLED + (PRESET_CYCLES + 0.5) * PERIOD
+    signals = ["v(x_core.clki)", "v(x_core.fb)"]
+    run(env, "core_preset", stop, 2 * stop, held_sources(code), signals, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
+    moments, master = following(*rises(load(env["folder"] / "core_preset.txt", stop, signals), env["vdd"], *signals),
+                                1.5 * PERIOD)
+    if np.count_nonzero(moments >= FILLED) < PRESET_CYCLES:
+        raise FitError(f"fewer than {PRESET_CYCLES} master edges in the preset run")
+    return np.mean(master[moments >= FILLED])
 
 
 def transistor_loop(env, coarse, fine, updates_expected):
@@ -168,8 +187,7 @@ def bracket(pair, measure, moves=MOVES):
 
 def lock_point(model_locked, pair, moves, runs):
     low, high = runs[pair[0]], runs[pair[1]]
-    # a split call at one end still brackets, because the vote reads one half only
-    bracketed = low["call"] in (1, 0) and high["call"] in (0, -1) and (low["call"], high["call"]) != (0, 0)
+    bracketed = low["call"] == 1 and high["call"] == -1
     counted = low["divclk_cycles"] == high["divclk_cycles"] == DIVIDE
     return {
         "locked": int(model_locked == 1 and bracketed and counted),
@@ -261,41 +279,35 @@ def loop(waves, vdd, step_at, lsb):
     }
 
 
-def held_call(up):
-    # Consecutive reads come from the detector's two integrator halves. 1 or -1 when both halves call
-    # that way, 0 when each half is steady but they differ (the code lies between the halves' lock
-    # points), 2 when a half changes its call during the run.
-    calls = {1 if np.all(half) else -1 if not np.any(half) else 2 for half in (up[0::2], up[1::2])}
-    return 2 if 2 in calls else calls.pop() if len(calls) == 1 else 0
-
-
 def held(waves, vdd, start, lsb):
+    """Call, DIVCLK count and line delays of a held-code run whose frame lies between its first two DIVCLK rises.
+
+    The call is the vote that the rank takes once in the frame, read at the DIVCLK edge that would
+    capture it: 1 for more delay, -1 for less, and 2 when the rank did not take the detector's
+    decision exactly once."""
     time = waves["time"]
-    clki, mid, fb, sq, _, clkbi = rises(waves, vdd, *HELD_SIGNALS[:6])
+    signals = *CORE, "v(x_core.clkbi)", "v(x_core.x_sample.rank_clock)"
+    clki, mid, fb, sq, divclk, clkbi, rank = rises(waves, vdd, *signals)
 
-    # votes are read half a period after the CLKI edge that clocks the samplers
-    reads = clki[clki >= start] + PERIOD / 2
-    reads = reads[reads < time[-1]]
-    if reads.size < 4:
-        raise FitError(f"only {reads.size} vote reads after {start * 1e9:.2f} ns")
-    early, harm, late = (np.interp(reads, time, waves[f"v({name})"]) > vdd / 2 for name in ("early", "harm", "late"))
-    up = early & ~harm & ~late
+    # DIVCLK can pulse once while the supply and the divider's decodes settle, before the lines fill
+    frame = divclk[divclk > start][:2]
+    if frame.size < 2:
+        raise FitError(f"{frame.size} DIVCLK rises after the fill, so the held run holds no whole frame")
+    counted = np.count_nonzero((clkbi > frame[0]) & (clkbi <= frame[1]))
 
-    # CLKB cycles between DIVCLK edges of either sign, after the supply ramp
-    divclk = np.sort(np.concatenate([waveform.crossings(time, waves["v(divclk)"], vdd / 2, rising)
-                                     for rising in (True, False)]))
-    divclk = divclk[divclk > clkbi[0]] if clkbi.size else divclk[:0]
-    if divclk.size < 3:
-        raise FitError(f"only {divclk.size} DIVCLK edges in the run")
-    counts = [np.count_nonzero((clkbi > first) & (clkbi <= second)) for first, second in zip(divclk, divclk[1:])]
+    # the rank's one edge in the frame, and its votes at the frame's end
+    sampled = rank[(rank > frame[0]) & (rank < frame[1])]
+    early, harm, late = (np.interp(frame[1], time, waves[f"v({name})"]) > vdd / 2 for name in ("early", "harm", "late"))
+    decided = sampled.size == 1 and np.interp(sampled[0], time, waves["v(x_core.early_raw)"]) > vdd / 2
+    call = 2 if sampled.size != 1 or decided != early else 1 if early and not harm and not late else -1
 
     moments, slave = following(clki, sq, PERIOD)
     master_moments, master = following(clki, fb, 1.5 * PERIOD)
     if np.count_nonzero(moments >= start) < 4 or np.count_nonzero(master_moments >= start) < 4:
         raise FitError("fewer than four slave or master edges in the held run")
     return {
-        "call": held_call(up),
-        "divclk_cycles": 2 * counts[0] if len(set(counts)) == 1 else -1,
+        "call": call,
+        "divclk_cycles": counted,
         "slave_ps": np.mean(slave[moments >= start]) * 1e12,
         "master_ps": np.mean(master[master_moments >= start]) * 1e12,
         "sa_code_mismatch_cycles": code_mismatch(clki, mid, sq, lsb, start),
@@ -321,14 +333,18 @@ def main():
         raise spicerun.SpiceError(f"{CONTROLLER.relative_to(ROOT)} is not built; run make")
 
     # model fitted at this corner, its line offset from the master in the core
-    params = model_bench.fit(env, {})
-    fit_cpu = cpu_seconds() - start_cpu
+    cpu = {}
+    params = model_bench.fit(env, cpu)
     coarse, table_fine, env["lsb"] = table_code(params)
-    master = held_run(env, coarse * 64 + table_fine, "core_preset", late=True)["master_ps"] * 1e-12
+    master = timed(cpu, "core_preset", preset_master, env, coarse * 64 + table_fine)
     fine = table_fine + round((PERIOD / 2 + PHASE_STEP - master) / (2 * env["lsb"]))
     if not 0 <= fine <= 63:
         raise ValueError(f"the preset needs fine code {fine}, past the fine range at coarse {coarse}")
     params["line_offset_ps"] = (master / 2 - table_delay(params, coarse * 64 + table_fine)) * 1e12
+    # Against the whole loop the model's controller acts as the one in d_cosim does. In the fallback
+    # it stands for the routed controller, whose UPDATE the model bench takes from the flow.
+    if whole:
+        params["controller_delay_ps"] = BRIDGE_DELAY_PS
     params_path = env["folder"] / "model.params"
     model_bench.write_params(params, params_path, "python3 scripts/loop_bench.py", env["corner"])
     model = model_bench.run_model(model_bench.compile_model(env["folder"]), params_path, "step", f"+coarse={coarse}",
@@ -336,11 +352,12 @@ def main():
     model_pair = int(model["pair_low"]), int(model["pair_high"])
     figures = {"preset_coarse": coarse, "preset_fine": fine, "table_fine": table_fine,
                "table_master_error_ps": 2 * params["line_offset_ps"], "line_offset_ps": params["line_offset_ps"],
-               "fine_lsb_ps": env["lsb"] * 1e12}
+               "fine_lsb_ps": env["lsb"] * 1e12, "model_controller_delay_ps": params["controller_delay_ps"]}
     figures |= {f"model_{name}": value for name, value in model.items()}
 
     if whole:
-        loop_figures = transistor_loop(env, coarse, fine, round(PHASE_STEP / (2 * env["lsb"]) + 0.5))
+        updates = round(PHASE_STEP / (2 * env["lsb"]) + 0.5)
+        loop_figures = timed(cpu, "loop", transistor_loop, env, coarse, fine, updates)
         pair = loop_figures["pair_low"], loop_figures["pair_high"]
         judged = ("locked", "quarter_error_ps", "analog_power_mw", "sa_code_mismatch_cycles")
         figures |= {name: loop_figures[name] for name in judged}
@@ -357,12 +374,14 @@ def main():
             notes.append(f"run of settling_mismatch_pct: none, because the model settles on {model_pair} and the "
                          f"transistors on {pair}, more than one fine code apart")
     else:
-        figures |= lock_point(model["locked"], *bracket(model_pair, lambda code: held_run(env, code, f"held_{code}")))
+        figures |= lock_point(model["locked"], *bracket(
+            model_pair, lambda code: timed(cpu, f"held_{code}", held_run, env, code, f"held_{code}")))
         notes = ["run of locked: the model's lock, and the transistor lock point (opposite EARLY calls at the pair)",
                  "run of quarter_error_ps: transistors, the slave at the bracketing pair with the code held",
                  "run of sa_code_mismatch_cycles: transistors, every held-code run"]
 
-    figures |= {"fit_cpu_s": fit_cpu, "bench_cpu_s": cpu_seconds() - start_cpu}
+    figures |= {f"{name}_cpu_s": seconds for name, seconds in cpu.items()}
+    figures["bench_cpu_s"] = cpu_seconds() - start_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print("\n".join(notes))

@@ -22,7 +22,8 @@ EDGE = 20 * PS
 KEYS = (["receiver_delay_ps", "receiver_skew_ps"]
         + [f"line_delay_ps_{code}" for code in range(16)] + [f"line_span_ps_{code}" for code in range(16)]
         + ["line_offset_ps", "slave_offset_ps", "detector_offset_ps", "dead_zone_ps", "precharge_ps",
-           "late_threshold_ps", "divider_delay_ps", "buffer_delay_ps"])
+           "late_threshold_ps", "divider_delay_ps", "buffer_delay_ps", "decode_delay_ps", "decide_delay_ps",
+           "rank_delay_ps", "controller_delay_ps"])
 RATE_FIGURES = [f"{figure}_{rate}" for rate in ("2p5", "3p0", "3p5", "4p0", "4p5", "5p0")
                 for figure in ("lock_time_ns", "quarter_error_ps", "harmonic")]
 
@@ -146,8 +147,9 @@ def line_delays(time, line_in, line_out, vdd, rises, changes):
 def measure_line(env, top_delay):
     # a first pulse at the first code only sets the line running
     points = LINE_POINTS[:1] + LINE_POINTS
-    # the delay rises about evenly with the code from 0.3 of the top code's, so these bounds stay above it
-    bounds = [1.1 * top_delay * (0.3 + 0.7 * (coarse + fine / 63) / 16) + 30 * PS for coarse, fine in points]
+    # The delay rises about evenly with the code from 0.18 of the top code's, so these bounds stay
+    # 24 ps or more above it at every corner. A pulse that comes out late fails the table.
+    bounds = [1.05 * top_delay * (0.22 + 0.78 * (coarse + fine / 63) / 16) + 20 * PS for coarse, fine in points]
     rises, changes = line_schedule(bounds)
     falls = [change + CODE_SETTLE for change in changes]
     clock = [(0, 0)] + [(moment + shift, level) for rise, fall in zip(rises, falls)
@@ -189,33 +191,66 @@ def late_threshold(lags, late):
     return (lags[flips[0]] + lags[flips[0] + 1]) / 2
 
 
+def rise_delays(starts, ends, longest, what):
+    """From each end edge back to the last start edge before it."""
+    delays = [moment - starts[starts < moment][-1] for moment in ends if np.any(starts < moment)]
+    if not delays or max(delays) > longest:
+        raise FitError(f"{what}: no edge within {longest / PS:.0f} ps of the CLKBI or CLKI edge before it")
+    return np.array(delays)
+
+
 def measure_clocking(env):
     stop = (SWEEP_FIRST_CYCLE + SWEEP_CYCLES + 1.5) * PERIOD
-    signals = ["v(clk_source)", "v(clkb_source)", "v(clki)", "v(clkbi)", "v(fb)", "v(late)", "v(divclk)"]
+    signals = ["v(clk_source)", "v(clkb_source)", "v(clki)", "v(clkbi)", "v(fb)", "v(x_sample.late_sample_n)",
+               "v(divclk)", "v(window)", "v(vote_enable)", "v(x_sample.rank_clock)"]
     # At a 2 ps maximum step the receiver delay moves by 0.03 ps and the divider's by 0.2 ps at tt
     # against 1 ps, for a third of the run time
     waves, rise = transient(env, "clocking", "model_clocking.sp", {}, [], signals, stop, 2 * PS)
+    clki, clkbi = rise["v(clki)"], rise["v(clkbi)"]
 
     # receivers, over cycles 2 to 5
     clk, clkb = (rise[f"v({name}_source)"][rise[f"v({name}_source)"] > 1.9 * PERIOD][:4] for name in ("clk", "clkb"))
-    clk_delay = following(clk, rise["v(clki)"], PERIOD / 2, "CLK receiver")[1]
-    clkb_delay = following(clkb, rise["v(clkbi)"], PERIOD / 2, "CLKB receiver")[1]
+    clk_delay = following(clk, clki, PERIOD / 2, "CLK receiver")[1]
+    clkb_delay = following(clkb, clkbi, PERIOD / 2, "CLKB receiver")[1]
 
-    # LATE against FB's lag behind CLKBI, read 0.8 T after the next CLKI rise
-    clkbi = rise["v(clkbi)"][rise["v(clkbi)"] > (SWEEP_FIRST_CYCLE + 0.25) * PERIOD][:SWEEP_CYCLES]
-    if clkbi.size != SWEEP_CYCLES:
-        raise FitError(f"LATE sweep: {clkbi.size} CLKBI rises of {SWEEP_CYCLES}")
-    lags = following(clkbi - 0.3 * PERIOD, rise["v(fb)"], 0.8 * PERIOD, "FB")[1] - 0.3 * PERIOD
-    reads = clkbi + following(clkbi, rise["v(clki)"], PERIOD, "CLKI")[1] + 0.8 * PERIOD
-    late = (np.interp(reads, waves["time"], waves["v(late)"]) > env["vdd"] / 2).astype(int)
+    # LATE's every-cycle sample against FB's lag behind CLKBI, read 0.75 T after CLKBI
+    swept = clkbi[clkbi > (SWEEP_FIRST_CYCLE + 0.25) * PERIOD][:SWEEP_CYCLES]
+    if swept.size != SWEEP_CYCLES:
+        raise FitError(f"LATE sweep: {swept.size} CLKBI rises of {SWEEP_CYCLES}")
+    lags = following(swept - 0.3 * PERIOD, rise["v(fb)"], 0.8 * PERIOD, "FB")[1] - 0.3 * PERIOD
+    late = (np.interp(swept + 0.75 * PERIOD, waves["time"], waves["v(x_sample.late_sample_n)"])
+            > env["vdd"] / 2).astype(int)
 
-    # divider, from each DIVCLK rise back to the CLKBI rise that caused it
+    # divider and its decodes, each rise back to the CLKBI rise that caused it
     divclk = rise["v(divclk)"][rise["v(divclk)"] > 2 * PERIOD]
     if divclk.size < 2 or abs(np.diff(divclk).mean() - 8 * PERIOD) > 1 * PS:
         raise FitError(f"DIVCLK shows {divclk.size} rises, not one every 8 periods")
-    divider = [moment - rise["v(clkbi)"][rise["v(clkbi)"] < moment][-1] for moment in divclk]
+    decodes = {name: rise[f"v({name})"][rise[f"v({name})"] > 2 * PERIOD] for name in ("window", "vote_enable")}
+    for name, moments in decodes.items():
+        if moments.size < 2 or np.any(np.abs(np.diff(moments) - 8 * PERIOD) > 1 * PS):
+            raise FitError(f"{name.upper()} rises {moments.size} times, not once every 8 periods")
+    decode = max(rise_delays(clkbi, moments, PERIOD / 2, name.upper()).mean() for name, moments in decodes.items())
+
+    # the rank's clock at the CLKI edge that VOTE_EN enables, once a frame
+    rank = rise["v(x_sample.rank_clock)"][rise["v(x_sample.rank_clock)"] > 2 * PERIOD]
+    if rank.size != decodes["vote_enable"].size or np.any(rank < decodes["vote_enable"]):
+        raise FitError(f"the rank clock rises {rank.size} times for {decodes['vote_enable'].size} VOTE_EN pulses")
     return dict(receiver_delay_ps=clk_delay.mean() / PS, receiver_skew_ps=(clkb_delay - clk_delay).mean() / PS,
-                late_threshold_ps=late_threshold(lags, late) / PS, divider_delay_ps=np.mean(divider) / PS)
+                late_threshold_ps=late_threshold(lags, late) / PS,
+                divider_delay_ps=rise_delays(clkbi, divclk, PERIOD / 2, "DIVCLK").mean() / PS,
+                decode_delay_ps=decode / PS, rank_delay_ps=rise_delays(clki, rank, PERIOD / 2, "rank").mean() / PS)
+
+
+# Controller
+
+def controller_delay(path, vdd):
+    """UPDATE's arrival at the port after DIVCLK at the clock pin, from the routed flow, at the library
+    corner that the supply picks (as the clocking bench does), in ps."""
+    library = "slow" if vdd < 0.6825 else "fast" if vdd > 0.7175 else "typical"
+    found = re.findall(rf"\bupdate_arrival_{library}=([\d.]+)p\b", Path(path).read_text())
+    if len(found) != 1:
+        raise FitError(f"{path} gives {len(found)} values of update_arrival_{library}, not one")
+    return float(found[0])
 
 
 # Detector
@@ -250,10 +285,11 @@ def measure_detector(env):
                                       env["vdd"])
         signs = detector_bench.cycle_signs(run, env["vdd"])
         precharge = detector_bench.precharge_time(run, env["vdd"])
+        decide = detector_bench.early_timing(run, env["vdd"])[0]
     except (detector_bench.BenchError, waveform.WaveError) as failure:
         raise FitError(f"detector: {failure}") from None
     offset, dead_zone = zero_crossing(run["errors"], signs)
-    return dict(detector_offset_ps=offset, dead_zone_ps=dead_zone, precharge_ps=precharge / PS)
+    return dict(detector_offset_ps=offset, dead_zone_ps=dead_zone, precharge_ps=precharge / PS, decide_delay_ps=decide)
 
 
 # Fit
@@ -263,21 +299,23 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
+def timed(cpu, name, measure, *args):
+    start = cpu_seconds()
+    result = measure(*args)
+    cpu[name] = cpu.get(name, 0.0) + cpu_seconds() - start
+    return result
+
+
 def fit(env, cpu):
     """Every parameter of the model at this corner, in ps, with each measurement's CPU seconds put in cpu."""
-    def timed(name, measure, *args):
-        start = cpu_seconds()
-        result = measure(env, *args)
-        cpu[name] = cpu_seconds() - start
-        return result
-
-    top, buffer = timed("slave_path", measure_slave_path)
-    starts, spans = timed("line_table", measure_line, top)
+    top, buffer = timed(cpu, "slave_path", measure_slave_path, env)
+    starts, spans = timed(cpu, "line_table", measure_line, env, top)
     params = dict(line_offset_ps=0.0, slave_offset_ps=0.0, buffer_delay_ps=buffer / PS)
     params |= {f"line_delay_ps_{code}": value / PS for code, value in enumerate(starts)}
     params |= {f"line_span_ps_{code}": value / PS for code, value in enumerate(spans)}
-    params |= timed("clocking", measure_clocking)
-    params |= timed("detector", measure_detector)
+    params |= timed(cpu, "clocking", measure_clocking, env)
+    params |= timed(cpu, "detector", measure_detector, env)
+    params["controller_delay_ps"] = controller_delay(ROOT / "flow/controller_timing.sp", env["vdd"])
     return {key: float(params[key]) for key in KEYS}
 
 

@@ -137,14 +137,23 @@ def test_table_code_and_pair_agreement():
     assert not loop_bench.agree(params, (302, 303), (300, 301), lsb)
 
 
-def test_a_split_call_brackets_at_one_end_only():
+def test_only_opposite_calls_bracket():
     def locked(low, high):
         return loop_bench.lock_point(1, (300, 301), 0, {300: held(low), 301: held(high)})["locked"]
 
-    assert locked(0, -1) == 1
-    assert locked(1, 0) == 1
-    assert locked(0, 0) == 0
-    assert locked(-1, 0) == 0
-    assert locked(0, 1) == 0
-    assert locked(1, 2) == 0
-    assert locked(2, -1) == 0
+    assert locked(1, -1) == 1
+    for calls in ((-1, 1), (1, 2), (2, -1), (2, 2)):
+        assert locked(*calls) == 0
+
+
+def test_no_call_stops_the_walk():
+    pair, moves, runs = loop_bench.bracket((300, 301), lambda code: held(2 if code == 301 else 1))
+    assert (pair, moves, sorted(runs)) == ((300, 301), 0, [300, 301])
+
+
+def test_bridge_delay_is_the_decks():
+    deck = (Path(loop_bench.ROOT) / "benches/loop.sp").read_text()
+    adc = float(re.search(r"adc_bridge\(.*rise_delay=([\d.]+)p", deck)[1])
+    cosim = float(re.search(r"d_cosim\(.*delay=([\d.]+)p", deck)[1])
+    dac = float(re.search(r"dac_bridge\(.*t_rise=([\d.]+)p", deck)[1])
+    assert loop_bench.BRIDGE_DELAY_PS == pytest.approx(adc + cosim + dac / 2)

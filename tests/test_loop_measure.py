@@ -111,25 +111,30 @@ def test_lines_a_and_s_apart_are_counted():
     assert loop(synthetic_loop(SETTLING, lock_from=12, a_jump=0.2e-12))["sa_code_mismatch_cycles"] == 0
 
 
-def synthetic_held(early, harm=0, late=0, divide=8, stop=3.32e-9):
-    """A core with its code held: CLKBI at T/2, DIVCLK from CLKBI, votes flipping just after CLKI rises."""
+def synthetic_held(early, harm=0, late=0, decided=None, divide=8, rank_at=(2.515e-9,), stop=3.32e-9):
+    """A core with its code held: CLKBI at T/2, DIVCLK from the CLKBI edge at 625 ps on and a runt before, and
+    the rank's edges at the given moments."""
     time = np.arange(0, stop, 0.5e-12)
     cycles = int(stop / PERIOD) + 2
 
     def level(value):
         return np.full_like(time, VDD * value)
 
+    rank = sum(np.where((time > moment) & (time < moment + PERIOD / 2), VDD, 0.0) for moment in rank_at)
     return {"time": time, "v(x_core.clki)": clock(time, np.zeros(cycles)),
             "v(x_core.clkbi)": clock(time, np.full(cycles, PERIOD / 2)),
             "v(x_core.mid)": clock(time, np.full(cycles, 64e-12)),
             "v(x_core.fb)": clock(time, np.full(cycles, 126e-12)),
             "v(x_core.sq)": clock(time, np.full(cycles, 63.5e-12)),
-            "v(divclk)": clock(time, np.full(cycles, PERIOD / 2 + 30e-12), period=divide * PERIOD),
+            "v(divclk)": clock(time, np.full(cycles, 2.5 * PERIOD + 30e-12), period=divide * PERIOD)
+            + np.where((time > 0.18e-9) & (time < 0.19e-9), VDD, 0.0),
+            "v(x_core.x_sample.rank_clock)": rank + np.zeros_like(time),
+            "v(x_core.early_raw)": level(early if decided is None else decided),
             "v(early)": level(early), "v(harm)": level(harm), "v(late)": level(late)}
 
 
 def held(waves):
-    return loop_bench.held(waves, VDD, 0.82e-9, LSB)
+    return loop_bench.held(waves, VDD, loop_bench.FILLED, LSB)
 
 
 def test_held_run_gives_its_call_count_and_delays():
@@ -140,19 +145,21 @@ def test_held_run_gives_its_call_count_and_delays():
     assert held(synthetic_held(early=0))["call"] == -1
     assert held(synthetic_held(early=1, harm=1))["call"] == -1
     assert held(synthetic_held(early=1, late=1))["call"] == -1
-    assert held(synthetic_held(early=1, divide=6, stop=5e-9))["divclk_cycles"] == 6
+    assert held(synthetic_held(early=1, divide=6, rank_at=(2.015e-9,), stop=5e-9))["divclk_cycles"] == 6
 
 
-def test_mixed_votes_make_no_call():
-    waves = synthetic_held(early=1)
-    waves["v(early)"] = np.where(waves["time"] > 2e-9, 0.0, VDD)
-    assert held(waves)["call"] == 2
+def test_a_vote_not_taken_once_from_the_detector_makes_no_call():
+    assert held(synthetic_held(early=1, rank_at=()))["call"] == 2
+    assert held(synthetic_held(early=1, rank_at=(1.515e-9, 2.515e-9)))["call"] == 2
+    assert held(synthetic_held(early=1, decided=0))["call"] == 2
+    assert held(synthetic_held(early=0, decided=1))["call"] == 2
+    # a rank edge after the frame's second DIVCLK rise is not the frame's
+    assert held(synthetic_held(early=1, rank_at=(2.765e-9,)))["call"] == 2
 
 
-def test_halves_that_differ_make_a_split_call():
-    waves = synthetic_held(early=1)
-    waves["v(early)"] = np.where(np.floor((waves["time"] - 0.1e-12) / PERIOD) % 2 == 0, VDD, 0.0)
-    assert held(waves)["call"] == 0
+def test_a_run_without_a_whole_frame_fails():
+    with pytest.raises(model_bench.FitError, match="no whole frame"):
+        held(synthetic_held(early=1, stop=2.6e-9))
 
 
 def test_missing_garbled_or_short_traces_fail(tmp_path):

@@ -93,6 +93,45 @@ def test_late_threshold_needs_one_rising_flip(late):
         fit.late_threshold(np.arange(6) * 3 * PS, late)
 
 
+# Divider, decodes and rank
+
+def test_rise_delays_reach_back_to_the_last_clock_edge():
+    clock = np.arange(10) * 250 * PS
+    ends = np.array([30, 780, 1532]) * PS
+    assert fit.rise_delays(clock, ends, 125 * PS, "DIVCLK") == pytest.approx(np.array([30, 30, 32]) * PS)
+    with pytest.raises(fit.FitError, match="WINDOW"):
+        fit.rise_delays(clock, np.array([30, 900]) * PS, 125 * PS, "WINDOW")
+    with pytest.raises(fit.FitError):
+        fit.rise_delays(clock, np.array([-5]) * PS, 125 * PS, "rank")
+
+
+TIMING = """* Controller clock latency and UPDATE arrival
+.param controller_latency_min_slow=87.15p controller_latency_max_slow=109.27p update_arrival_slow=276.52p
+.param controller_latency_min_typical=59.09p controller_latency_max_typical=73.84p update_arrival_typical=180.76p
+.param controller_latency_min_fast=43.14p controller_latency_max_fast=53.93p update_arrival_fast=127.61p
+"""
+
+
+def test_controller_delay_follows_the_supply(tmp_path):
+    path = tmp_path / "controller_timing.sp"
+    path.write_text(TIMING)
+    assert fit.controller_delay(path, 0.665) == pytest.approx(276.52)
+    assert fit.controller_delay(path, 0.70) == pytest.approx(180.76)
+    assert fit.controller_delay(path, 0.735) == pytest.approx(127.61)
+    path.write_text(TIMING.replace("update_arrival_fast=127.61p", "update_arrival_fast=x"))
+    with pytest.raises(fit.FitError, match="update_arrival_fast"):
+        fit.controller_delay(path, 0.735)
+    path.write_text(TIMING + TIMING)
+    with pytest.raises(fit.FitError, match="2 values"):
+        fit.controller_delay(path, 0.70)
+    with pytest.raises(OSError):
+        fit.controller_delay(tmp_path / "absent.sp", 0.70)
+
+
+def test_controller_delay_of_the_committed_flow():
+    assert 50 < fit.controller_delay(fit.ROOT / "flow/controller_timing.sp", 0.70) < 400
+
+
 # Detector
 
 RAMPS = np.array([0, 1.0, 0.3, 0.1, -0.1, -0.3, -1.0, -0.3, -0.1, 0.1, 0.3, 1.0])
@@ -120,6 +159,13 @@ def test_zero_crossing_dead_zone():
     offset, dead_zone = fit.zero_crossing(RAMPS, decide(RAMPS, 0, 0.2))
     assert offset == pytest.approx(0)
     assert dead_zone == pytest.approx(0.2)
+
+
+def test_the_bench_sweep_places_offset_and_dead_zone():
+    sweep = np.array([0.0, *fit.DETECTOR_ERRORS_PS])
+    for offset in (0.2, -0.2):
+        assert fit.zero_crossing(sweep, decide(sweep, offset, 0)) == pytest.approx((offset, 0))
+    assert fit.zero_crossing(sweep, decide(sweep, 0, 0.2)) == pytest.approx((0, 0.2))
 
 
 def test_zero_crossing_swapped_sign_fails():
