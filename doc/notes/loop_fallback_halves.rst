@@ -18,3 +18,8 @@ brackets, because the controller's vote reads one half only, so the loop settles
 of either half's lock point. Reads start one cycle later than before. On the saved waveforms of that
 failed run, the pair then read 0 at 91 and -1 at 92 at ss, and 1 and -1 at ff, with the same slave
 delays.
+
+Since the detector became one windowed integrator over e5 and e6, there are no halves to split.
+A held-code run now starts the divider in the state entered at e5, so one whole frame and the
+rank's sample at 7.5T fall inside its ten cycles, and its call is that one vote, read at the
+DIVCLK edge that would capture it.
