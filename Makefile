@@ -143,7 +143,10 @@ logic-bench:
 clean:
 	rm -rf build
 
-# Forty seeds of the mismatch bench, recorded outside CI
+# Forty seeds of the mismatch bench at every corner, one corner after another, recorded outside CI.
+# A corner that fails or misses the row doesn't stop the others, and the target fails at the end.
 .PHONY: mismatch
 mismatch:
-	MISMATCH_SEEDS=40 $(SIGNOFF) sim $(CONFIG) mismatch --corner tt --out build/mismatch
+	status=0; for corner in tt ss ff; do rm -rf build/mismatch/$$corner; \
+	  MISMATCH_SEEDS=40 $(SIGNOFF) sim $(CONFIG) mismatch --corner $$corner --out build/mismatch/$$corner || status=1; \
+	done; exit $$status

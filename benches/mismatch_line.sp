@@ -1,6 +1,6 @@
 * Mismatch bench: receivers and the three half-lines at one code
 
-* The bench script sets coarse, fine and period.
+* The bench script sets coarse, fine, period and max_step.
 .param t_gate=150p t_edge={t_gate+100p}
 
 * code bits, C0..C3 coarse and F0..F5 fine
@@ -14,6 +14,7 @@
 .csparam supply={vdd}
 .csparam measure_from={t_edge-50p}
 .csparam stop_at={t_edge+400p}
+.csparam max_step={max_step}
 
 * supplies ramp up because the latch-like nodes give no DC solution
 V_supply vdd 0 PWL(0 0 100p {vdd})
@@ -44,9 +45,21 @@ X_line_a clki mid gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line
 X_line_b mid fb gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line
 X_line_s clki sq gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line
 X_drive sq strobe vdd 0 out_buffer
-* The strobe wire and its eight flop clock pins are lumped. The whole strobe load moved
-* SQ by under 0.001 ps and took a third of the run time.
-C_strobe strobe 0 {24f*cap_scale}
+
+* strobe wire and the clock pins of eight read samplers
+* Standard input stages stand in for the kit flops' clock pins, which with their
+* extracted wiring took a third of the run time.
+C_near strobe 0 {10f*cap_scale}
+R_wire strobe far {100*res_scale}
+C_far far 0 {10f*cap_scale}
+X_pin0 far vdd pin0 vdd 0 std_stage
+X_pin1 far vdd pin1 vdd 0 std_stage
+X_pin2 far vdd pin2 vdd 0 std_stage
+X_pin3 far vdd pin3 vdd 0 std_stage
+X_pin4 far vdd pin4 vdd 0 std_stage
+X_pin5 far vdd pin5 vdd 0 std_stage
+X_pin6 far vdd pin6 vdd 0 std_stage
+X_pin7 far vdd pin7 vdd 0 std_stage
 
 * line loads as in the core: retimer clock stages, sampler D pins, the PFD's FB entry
 * A standard input stage (2 + 3 fins) stands in for each sampler flop's D pin (3 + 3 fins
@@ -108,11 +121,20 @@ Cw_clkbi1_next clkbi1_next 0 {cwire*cap_scale}
 Cw_clkbi2_next clkbi2_next 0 {cwire*cap_scale}
 Cw_clkbi3_next clkbi3_next 0 {cwire*cap_scale}
 Cw_clkbi4_next clkbi4_next 0 {cwire*cap_scale}
+Cw_pin0 pin0 0 {cwire*cap_scale}
+Cw_pin1 pin1 0 {cwire*cap_scale}
+Cw_pin2 pin2 0 {cwire*cap_scale}
+Cw_pin3 pin3 0 {cwire*cap_scale}
+Cw_pin4 pin4 0 {cwire*cap_scale}
+Cw_pin5 pin5 0 {cwire*cap_scale}
+Cw_pin6 pin6 0 {cwire*cap_scale}
+Cw_pin7 pin7 0 {cwire*cap_scale}
 
 .options method=trap
 .control
 set num_threads=1
-tran 0.5p $&stop_at 0 1p uic
+save clk_source clkb_source clki clkbi mid fb sq strobe
+tran 0.5p $&stop_at 0 $&max_step uic
 let half = supply/2
 
 * rising edges after measure_from, every delay from the 50 % points
@@ -123,14 +145,17 @@ meas tran clkbi_at when v(clkbi)=$&half rise=1 td=$&measure_from
 meas tran mid_at when v(mid)=$&half rise=1 td=$&measure_from
 meas tran fb_at when v(fb)=$&half rise=1 td=$&measure_from
 meas tran sq_at when v(sq)=$&half rise=1 td=$&measure_from
+meas tran strobe_at when v(strobe)=$&half rise=1 td=$&measure_from
 let line_a_ps = (mid_at - clki_at)*1e12
 let line_b_ps = (fb_at - mid_at)*1e12
 let line_s_ps = (sq_at - clki_at)*1e12
+let buffer_ps = (strobe_at - sq_at)*1e12
 let receiver_skew_ps = ((clkbi_at - clkb_at) - (clki_at - clk_at))*1e12
 let drawn_mv = @n.x_receive_clk.nmp_in[delvtrand]*1e3
 echo "line_a_ps = $&line_a_ps"
 echo "line_b_ps = $&line_b_ps"
 echo "line_s_ps = $&line_s_ps"
 echo "receiver_skew_ps = $&receiver_skew_ps"
+echo "buffer_ps = $&buffer_ps"
 echo "drawn_mv = $&drawn_mv"
 .endc

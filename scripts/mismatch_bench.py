@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mismatch bench: delvtrand on the receivers, half-lines and detector over fixed seeds."""
+"""Mismatch bench: delvtrand on the receivers, half-lines, output buffer and detector over fixed seeds."""
 
 import os
 import re
@@ -16,17 +16,28 @@ import spicerun  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
 PERIOD = 400 * PS
-EDGE = 20 * PS
 SIGMA_VOLTS = 0.02
-TERMS = ("line_a_ps", "line_b_ps", "line_s_ps", "receiver_skew_ps", "offset_ps")
+LINE_TERMS = ("line_a_ps", "line_b_ps", "line_s_ps", "receiver_skew_ps", "buffer_ps")
+NAMES = {"a": "line_a_ps", "b": "line_b_ps", "s": "line_s_ps", "skew": "receiver_skew_ps",
+         "buffer": "buffer_ps", "offset": "offset_ps"}
 
-# FB lateness steps, each held three cycles
-# The first cycle after a step is not judged, because the detector decides it differently.
+# A sigma over seeds is a difference of delays. Against a 0.5 ps step, a 2 ps step moved no
+# term's sigma by more than 0.16 ps at any corner, and MISMATCH_LINE_STEP_PS=0.5 reruns that
+# comparison. The detector deck keeps 1 ps, because at 2 ps the drivers' skew wandered by up
+# to 0.08 ps from frame to frame.
+LINE_STEP_PS = float(os.environ.get("MISMATCH_LINE_STEP_PS", "2"))
+DETECTOR_STEP_PS = 1.0
+
+# detector search, lateness in ps
+FRAME_CYCLES = 8
+STARTUP = 1
+CENTER = 0.0
+FIRST_STEP = 1.0
+RESOLUTION = 0.25
+FRAMES_MAX = 14
 FIRST_EDGE = 200 * PS
-STARTUP = 3
-DWELL = 3
-COARSE_PS = np.arange(-9.0, 9.1, 3.0)
-FINE_PS = 0.75
+WINDOW_DELAY = 45 * PS
+WINDOW_RANGE_PS = (20, 70)
 
 
 class MismatchError(RuntimeError):
@@ -67,8 +78,9 @@ def simulate(env, folder, bench, seed, sigma, lines):
 
 def line_run(env, seed, sigma, coarse, fine):
     folder = env["folder"] / (f"line_{seed}" if sigma else f"nominal_{coarse}_{fine}")
-    log = simulate(env, folder, "mismatch_line.sp", seed, sigma, [f".param coarse={coarse} fine={fine}"])
-    return figures(log, TERMS[:4] + ("drawn_mv",))
+    log = simulate(env, folder, "mismatch_line.sp", seed, sigma,
+                   [f".param coarse={coarse} fine={fine} max_step={LINE_STEP_PS}p"])
+    return figures(log, LINE_TERMS + ("drawn_mv",))
 
 
 def lock_code(env):
@@ -95,54 +107,71 @@ def lock_code(env):
     return coarse, fine, delay(coarse, fine)
 
 
-def clock(rises):
-    points = [(0, 0)] + [(rise + shift, level) for rise in rises for shift, level in
-                         ((-EDGE / 2, 0), (EDGE / 2, 1), ((PERIOD - EDGE) / 2, 1), ((PERIOD + EDGE) / 2, 0))]
-    return "PWL(" + " ".join(f"{time:.6e} {'{vdd}' if level else 0}" for time, level in points) + ")"
+# Detector
+
+def next_lateness(tested, early):
+    """The deck's search, replayed: the lateness of the next judged frame, or None once bracketed."""
+    if not len(tested):
+        return CENTER
+    ones = [value for value, call in zip(tested, early) if call]
+    zeros = [value for value, call in zip(tested, early) if not call]
+    if ones and zeros:
+        low, high = max(ones), min(zeros)
+        return None if high - low <= RESOLUTION else (low + high) / 2
+    step = FIRST_STEP * 2 ** (len(tested) - 1)
+    return ones[-1] + step if ones else zeros[-1] - step
 
 
-def sweep(env, folder, seed, steps_ps):
-    # start-up cycles first, and a last one to read the decision before it
-    lateness = np.concatenate([steps_ps[:1].repeat(STARTUP), np.repeat(steps_ps, DWELL), steps_ps[-1:]])
-    rises = FIRST_EDGE + PERIOD * np.arange(lateness.size)
-    log = simulate(env, folder, "mismatch_detector.sp", seed, SIGMA_VOLTS, [
-        f"V_ref ref_source 0 {clock(rises)}", f"V_fb fb_source 0 {clock(rises + lateness * PS)}",
-        f".param cycles={lateness.size - 1} first_edge={FIRST_EDGE} stop_at={rises[-1] + PERIOD / 2 + 50 * PS}"])
-    rows = np.array(spicerun.echoed(log, "cycle")).reshape(-1, 3)
-    if not np.array_equal(rows[:, 0], np.arange(lateness.size - 1)):
-        raise MismatchError(f"{folder.name} printed {rows.shape[0]} cycles of {lateness.size - 1}")
-    early = np.select([rows[:, 2] > 0.9 * env["vdd"], rows[:, 2] < 0.1 * env["vdd"]], [1, 0], -1)
+def read_frames(text, vdd):
+    """Judged frames of a detector run: FB's lateness at the source and at the pins, and EARLY."""
+    rows = spicerun.echoed(text, "frame")
+    if len(rows) <= STARTUP or any(len(row) != 5 for row in rows):
+        raise MismatchError(f"the run printed {len(rows)} frame rows, none of them judged or some garbled")
+    rows = np.array(rows)
+    if not np.array_equal(rows[:, 0], np.arange(len(rows))):
+        raise MismatchError("the frame rows are not numbered 0, 1, 2 ...")
+    early = np.select([rows[:, 4] > 0.9 * vdd, rows[:, 4] < 0.1 * vdd], [1, 0], -1)
     if np.any(early < 0):
-        raise MismatchError(f"{folder.name}: EARLY sat between levels")
-    judged = (np.arange(rows.shape[0]) >= STARTUP) & ((np.arange(rows.shape[0]) - STARTUP) % DWELL > 0)
-    return rows[judged, 1], early[judged], rows[judged, 0] % 2, figures(log, ["drawn_mv"])["drawn_mv"]
+        raise MismatchError("EARLY sat between levels")
+
+    # e5 and e6 must see the same lateness, and the drivers the same skew in every frame
+    # A failed measurement keeps its last value, which shows up here as a jump.
+    source, pins = rows[STARTUP:, 1], rows[STARTUP:, 2]
+    if np.max(np.abs(rows[STARTUP:, 3] - pins)) > 0.05:
+        raise MismatchError("FB's lateness moved between e5 and e6")
+    if np.ptp(pins - source) > 0.05:
+        raise MismatchError("the drivers' skew moved between frames")
+
+    # the deck must have followed the search
+    for count in range(len(source)):
+        expected = next_lateness(source[:count], early[STARTUP:][:count])
+        if expected is None or abs(expected - source[count]) > 1e-3:
+            raise MismatchError(f"frame {STARTUP + count} ran at {source[count]} ps, the search gives {expected}")
+    if next_lateness(source, early[STARTUP:]) is not None:
+        raise MismatchError(f"the search had not bracketed the flip to {RESOLUTION} ps in {len(rows)} frames")
+    return pins, early[STARTUP:]
 
 
 def flip(lateness, early):
-    # the lateness with as many cycles below it as EARLY called FB early
+    # the lateness with as many frames below it as EARLY called FB early
     order = np.argsort(lateness, kind="stable")
     if early[order[0]] != 1 or early[order[-1]] != 0:
-        raise MismatchError(f"EARLY is not 1 at {lateness.min():.1f} ps and 0 at {lateness.max():.1f} ps of lateness")
+        raise MismatchError(f"EARLY is not 1 at {lateness.min():.2f} ps and 0 at {lateness.max():.2f} ps of lateness")
     ones = int(early.sum())
     return (lateness[order[ones - 1]] + lateness[order[ones]]) / 2
 
 
 def detector_offset(env, seed):
-    pins, early, _, drawn = sweep(env, env["folder"] / f"detector_{seed}", seed, COARSE_PS)
-    flip(pins, early)
-
-    # fine steps across the flip, less the drivers' own skew
-    skew = np.mean(pins - np.repeat(COARSE_PS, DWELL - 1))
-    spacing = COARSE_PS[1] - COARSE_PS[0]
-    low, high = pins[early == 0].min() - spacing, pins[early == 1].max() + spacing
-    steps = np.arange(low - skew, high - skew + FINE_PS / 2, FINE_PS)
-    pins, early, parity, again = sweep(env, env["folder"] / f"detector_{seed}_fine", seed, steps)
-    if again != drawn:
-        raise MismatchError(f"seed {seed} drew {again} mV in its second run, {drawn} mV in its first")
-
-    # the integrator halves take turns, each with its own offset
-    return dict(offsets_ps=[flip(pins[parity == half], early[parity == half]) for half in (0, 1)],
-                detector_drawn_mv=drawn)
+    settings = dict(frame_cycles=FRAME_CYCLES, startup=STARTUP, center=CENTER, first_step=FIRST_STEP,
+                    resolution=RESOLUTION, frames_max=FRAMES_MAX, first_edge=FIRST_EDGE,
+                    window_delay=WINDOW_DELAY, max_step=DETECTOR_STEP_PS * PS)
+    log = simulate(env, env["folder"] / f"detector_{seed}", "mismatch_detector.sp", seed, SIGMA_VOLTS,
+                   [".param " + " ".join(f"{name}={value:g}" for name, value in settings.items())])
+    pins, early = read_frames(log, env["vdd"])
+    found = figures(log, ["window_after_ref_ps", "drawn_mv"])
+    if not WINDOW_RANGE_PS[0] <= found["window_after_ref_ps"] <= WINDOW_RANGE_PS[1]:
+        raise MismatchError(f"WINDOW rose {found['window_after_ref_ps']:.1f} ps after e3, outside {WINDOW_RANGE_PS} ps")
+    return dict(offset_ps=flip(pins, early), frames=len(pins) + STARTUP, detector_drawn_mv=found["drawn_mv"])
 
 
 # Statistics
@@ -150,19 +179,18 @@ def detector_offset(env, seed):
 def statistics(rows):
     if len(rows) < 2:
         raise MismatchError("a sigma needs two seeds or more")
-    terms = {name: np.array([row[key] for row in rows]) for name, key in zip(("a", "b", "s", "skew", "offset"), TERMS)}
-    terms["quarter_error"] = terms["s"] - (terms["a"] + terms["b"]) / 2 + (terms["skew"] + terms["offset"]) / 2
+    terms = {name: np.array([row[key] for row in rows]) for name, key in NAMES.items() if key in rows[0]}
+    if "offset" in terms:
+        terms["quarter_error"] = terms["s"] - (terms["a"] + terms["b"]) / 2 + (terms["skew"] + terms["offset"]) / 2
+        # the buffer's insertion delay is matched in the data path, its spread is not
+        terms["strobe_error"] = terms["quarter_error"] + terms["buffer"] - terms["buffer"].mean()
     result = {}
     for name, values in terms.items():
         result[f"{name}_mean_ps"], result[f"{name}_sigma_ps"] = values.mean(), values.std(ddof=1)
-    result["quarter_error_3sigma_ps"] = 3 * result["quarter_error_sigma_ps"]
-    return terms["quarter_error"], result
-
-
-def worst_half(rows):
-    # the loop balances one half, chosen by the divider's start
-    halves = [statistics([dict(row, offset_ps=row["offsets_ps"][half]) for row in rows]) for half in (0, 1)]
-    return sorted(halves, key=lambda half: -half[1]["quarter_error_3sigma_ps"])
+    for name in ("quarter_error", "strobe_error"):
+        if name in terms:
+            result[f"{name}_3sigma_ps"] = 3 * result[f"{name}_sigma_ps"]
+    return terms, result
 
 
 def main():
@@ -183,32 +211,36 @@ def main():
         coarse, fine, master = code.result()
         lines = [pool.submit(line_run, env, 1000 + seed, SIGMA_VOLTS, coarse, fine) for seed in seeds]
         for seed, line, detector in zip(seeds, lines, detectors):
-            try:
-                rows.append(dict(seed=seed, **line.result(), **detector.result()))
-            except (MismatchError, spicerun.SpiceError) as failure:
-                failures.append(f"seed {seed}: {failure}")
-    drawn = [row[key] for key in ("drawn_mv", "detector_drawn_mv") for row in rows]
+            rows.append(dict(seed=seed))
+            for part in (line, detector):
+                try:
+                    rows[-1].update(part.result())
+                except (MismatchError, spicerun.SpiceError) as failure:
+                    failures.append(f"seed {seed}: {failure}")
+    drawn = [row[key] for row in rows for key in ("drawn_mv", "detector_drawn_mv") if key in row]
     if len(set(drawn)) < len(drawn) or 0 in drawn:
         failures.append("two runs drew the same delvtrand, so the seeds did not take")
-    if failures:
-        raise MismatchError("; ".join(failures))
 
-    (quarter, result), (other, _) = worst_half(rows)
-    _, averaged = statistics([dict(row, offset_ps=np.mean(row["offsets_ps"])) for row in rows])
-    columns = ["seed", *TERMS[:4], "offset_even_ps", "offset_odd_ps", "quarter_error_ps", "quarter_error_other_half_ps"]
-    table = [",".join(columns)] + [f"{row['seed']}," + ",".join(
-        f"{value:.4f}" for value in [*map(row.get, TERMS[:4]), *row["offsets_ps"], error, error_other])
-        for row, error, error_other in zip(rows, quarter, other)]
-    (env["folder"] / "mismatch_seeds.csv").write_text("\n".join(table) + "\n")
+    # the line terms are printed even when a detector run failed
     print("kit cells in the netlist, varied like the rest: " + (", ".join(kit) or "none"))
-    print(f"sigma_mv = {SIGMA_VOLTS * 1e3:g}\nseeds = {len(rows)}")
+    print(f"sigma_mv = {SIGMA_VOLTS * 1e3:g}\nseeds = {len(rows)}\nline_step_ps = {LINE_STEP_PS:g}")
     print(f"lock_coarse = {coarse}\nlock_fine = {fine}\nmaster_nominal_ps = {master:.3f}")
+    print(f"cpu_s = {sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2]):.0f}")
+    if failures:
+        lines_only = [{key: row[key] for key in LINE_TERMS} for row in rows if "line_a_ps" in row]
+        for name, value in statistics(lines_only)[1].items():
+            print(f"{name} = {value:.4f}")
+        raise MismatchError("; ".join(failures))
+    terms, result = statistics(rows)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
-    split = [row["offsets_ps"][0] - row["offsets_ps"][1] for row in rows]
-    print(f"offset_split_sigma_ps = {np.std(split, ddof=1):.4f}")
-    print(f"quarter_error_halves_averaged_3sigma_ps = {averaged['quarter_error_3sigma_ps']:.4f}")
-    print(f"cpu_s = {sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2]):.0f}")
+    print(f"detector_frames_max = {max(row['frames'] for row in rows)}")
+    columns = ["seed", *LINE_TERMS, "offset_ps", "frames", "quarter_error_ps", "strobe_error_ps"]
+    errors = zip(rows, terms["quarter_error"], terms["strobe_error"])
+    table = [",".join(columns)] + [",".join(
+        [str(row["seed"]), *(f"{row[key]:.4f}" for key in [*LINE_TERMS, "offset_ps"]), str(row["frames"]),
+         f"{error:.4f}", f"{strobe:.4f}"]) for row, error, strobe in errors]
+    (env["folder"] / "mismatch_seeds.csv").write_text("\n".join(table) + "\n")
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 ENV = {"vdd": 0.7, "folder": Path("unused")}
 
 
-def row(a=100.0, b=100.0, s=100.0, skew=0.0, offset=0.0):
-    return dict(line_a_ps=a, line_b_ps=b, line_s_ps=s, receiver_skew_ps=skew, offset_ps=offset)
+def row(a=100.0, b=100.0, s=100.0, skew=0.0, offset=0.0, buffer=30.0):
+    return dict(line_a_ps=a, line_b_ps=b, line_s_ps=s, receiver_skew_ps=skew, offset_ps=offset, buffer_ps=buffer)
 
 
 # Crossing finder
@@ -41,6 +41,108 @@ def test_flip_refuses_swapped_sign_and_no_change():
         bench.flip(lateness, np.zeros(lateness.size, int))
 
 
+# Search over the frames
+
+def search(threshold, inverted=False):
+    """Replays the search against a detector that calls FB early below threshold."""
+    tested, calls = [], []
+    while (lateness := bench.next_lateness(tested, calls)) is not None and len(tested) < 40:
+        tested.append(lateness)
+        calls.append(int((lateness < threshold) != inverted))
+    return tested, lateness
+
+
+def test_search_known_sequences():
+    # FB early at the start moves FB later, late moves it earlier, then bisection to 0.25 ps
+    assert search(0.3) == ([0.0, 1.0, 0.5, 0.25], None)
+    assert search(-2.6) == ([0.0, -1.0, -3.0, -2.0, -2.5, -2.75], None)
+    assert search(5.1) == ([0.0, 1.0, 3.0, 7.0, 5.0, 6.0, 5.5, 5.25], None)
+
+
+def test_search_brackets_every_threshold():
+    for threshold in np.arange(-12.0, 12.0, 0.37):
+        tested, _ = search(threshold)
+        below = max(value for value in tested if value < threshold)
+        above = min(value for value in tested if value >= threshold)
+        assert above - below <= bench.RESOLUTION
+        assert len(tested) <= bench.FRAMES_MAX - bench.STARTUP
+
+
+def test_search_runs_away_on_a_swapped_sign():
+    tested, lateness = search(0.3, inverted=True)
+    assert lateness is not None and len(tested) == 40
+
+
+def frames_log(threshold, skew=-0.4, startup_call=0, inverted=False, frames=None):
+    """Deck output of a detector that calls FB early below threshold (at the pins), driven by the search."""
+    lines, tested, calls, lateness = [], [], [], bench.CENTER
+    for frame in range(frames or bench.FRAMES_MAX):
+        pins = lateness + skew
+        call = int((pins < threshold) != inverted) if frame >= bench.STARTUP else startup_call
+        lines.append(f"frame {frame} {lateness:.6g} {pins:.6g} {pins + 0.002:.6g} {0.7 if call else 1.6e-07:.6g}")
+        if frame >= bench.STARTUP:
+            tested.append(lateness)
+            calls.append(call)
+            lateness = bench.next_lateness(tested, calls)
+            if lateness is None:
+                break
+    return "\n".join(lines + ["window_after_ref_ps = 41.378", "drawn_mv = 15.1635", ""])
+
+
+def test_frames_give_the_flip_at_the_pins(monkeypatch):
+    # threshold 0.3 at the pins, drivers -0.4 ps: judged at 0, 1, 0.5, 0.75 ps, so the flip lies
+    # between 0.1 and 0.35 ps at the pins
+    for startup_call in (0, 1):
+        pins, early = bench.read_frames(frames_log(0.3, startup_call=startup_call), 0.7)
+        assert pins == pytest.approx([-0.4, 0.6, 0.1, 0.35])
+        assert early.tolist() == [1, 0, 1, 0]
+    monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(0.3))
+    result = bench.detector_offset(ENV, 2001)
+    assert result["offset_ps"] == pytest.approx(0.225)
+    assert result["frames"] == 5 and result["detector_drawn_mv"] == 15.1635
+    for threshold in (-3.3, 2.7, 6.05):
+        monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(threshold, skew=0.9))
+        assert bench.detector_offset(ENV, 2001)["offset_ps"] == pytest.approx(threshold, abs=bench.RESOLUTION / 2)
+
+
+def test_recorded_frames(monkeypatch):
+    # a run of the deck at tt, seed 2004, with the alternating detector behind the new ports
+    recorded = (CASES / "mismatch_detector.log").read_text()
+    pins, early = bench.read_frames(recorded, 0.7)
+    assert early.tolist() == [1, 1, 1, 0, 0, 0, 1, 1]
+    monkeypatch.setattr(bench, "simulate", lambda *args: recorded)
+    result = bench.detector_offset(ENV, 2004)
+    assert result["offset_ps"] == pytest.approx((2.93827 + 3.18789) / 2)
+    assert result["frames"] == 9 and result["detector_drawn_mv"] == -19.1997
+
+
+def test_frames_missing_or_garbled_fail(monkeypatch):
+    good = frames_log(0.3)
+    broken = [
+        "",
+        good.replace("frame 2 ", "frame 3 "),
+        good.replace("frame 0 0 -0.4 -0.398 1.6e-07\n", ""),
+        "\n".join(line for line in good.splitlines() if not line.startswith("frame ") or line.startswith("frame 0")),
+        good.replace("frame 3 0.5 0.1 0.102 0.7", "frame 3 0.5 0.1 0.102 0.35"),
+        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.5 0.1 0.3"),
+        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.5 0.6 0.602"),
+        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.6 0.2 0.202"),
+        good.replace("frame 3 0.5 0.1 0.102 0.7", "frame 3 0.5 0.1 0.102 0.7 0.7"),
+        good.replace("frame 4 0.75 0.35 0.352 1.6e-07\n", ""),
+        frames_log(0.3, inverted=True),
+        frames_log(200.0),
+    ]
+    for text in broken:
+        with pytest.raises(bench.MismatchError):
+            bench.read_frames(text, 0.7)
+    with pytest.raises(spicerun.SpiceError):
+        bench.read_frames(good.replace("frame 3 0.5 0.1", "frame 3 0.5 0.x1"), 0.7)
+    for text in (good.replace("drawn_mv = 15.1635", ""), good.replace("= 41.378", "= 12.0")):
+        monkeypatch.setattr(bench, "simulate", lambda *args: text)
+        with pytest.raises(bench.MismatchError):
+            bench.detector_offset(ENV, 2001)
+
+
 # Statistics
 
 def test_quarter_error_mean():
@@ -56,10 +158,23 @@ def test_three_sigma_weights_and_signs():
     for case in cases:
         rows = [row(**{key: 100 * (key in ("a", "b", "s")) + value * sign for key, value in case.items()})
                 for sign in signs]
-        quarter, result = bench.statistics(rows)
-        assert quarter - quarter.mean() == pytest.approx(2.0 * signs)
+        terms, result = bench.statistics(rows)
+        assert terms["quarter_error"] - terms["quarter_error"].mean() == pytest.approx(2.0 * signs)
         assert result["quarter_error_3sigma_ps"] == pytest.approx(3 * np.std(2.0 * signs, ddof=1))
         assert result["quarter_error_3sigma_ps"] == pytest.approx(6.928, abs=1e-3)
+
+
+def test_strobe_error_adds_the_buffer():
+    signs = np.array([1, -1, 1, -1])
+    _, alone = bench.statistics([row(buffer=30 + sign) for sign in signs])
+    assert alone["quarter_error_sigma_ps"] == 0
+    assert alone["strobe_error_3sigma_ps"] == pytest.approx(3 * np.std(signs, ddof=1))
+    assert alone["strobe_error_mean_ps"] == pytest.approx(0)
+    _, together = bench.statistics([row(s=100 + sign, buffer=30 + sign) for sign in signs])
+    _, against = bench.statistics([row(s=100 + sign, buffer=30 - sign) for sign in signs])
+    assert together["strobe_error_3sigma_ps"] == pytest.approx(2 * together["quarter_error_3sigma_ps"])
+    assert against["strobe_error_3sigma_ps"] == pytest.approx(0)
+    assert together["buffer_mean_ps"] == 30 and together["buffer_sigma_ps"] == pytest.approx(1.1547, abs=1e-4)
 
 
 def test_term_sigmas():
@@ -68,6 +183,13 @@ def test_term_sigmas():
     assert result["a_sigma_ps"] == pytest.approx(np.std([1, -1, 3, -3], ddof=1))
     assert result["offset_sigma_ps"] == result["a_sigma_ps"]
     assert result["offset_mean_ps"] == 0 and result["a_mean_ps"] == 100
+
+
+def test_line_terms_alone_give_no_error():
+    rows = [{key: value for key, value in row(s=100 + sign).items() if key != "offset_ps"} for sign in (1, -1)]
+    _, result = bench.statistics(rows)
+    assert result["s_sigma_ps"] == pytest.approx(np.sqrt(2))
+    assert not any(name.startswith(("quarter", "strobe", "offset")) for name in result)
 
 
 def test_statistics_needs_two_seeds():
@@ -133,65 +255,11 @@ def test_figures_missing_or_garbled_fail():
             bench.figures(text, ["line_a_ps"])
 
 
-def fake_run(monkeypatch, text):
-    monkeypatch.setattr(bench, "simulate", lambda *args: text)
-    return bench.sweep(ENV, Path("detector_2001"), 2001, bench.COARSE_PS)
-
-
-def test_sweep_reads_held_cycles_by_parity(monkeypatch):
-    pins, early, parity, drawn = fake_run(monkeypatch, (CASES / "mismatch_detector.log").read_text())
-    assert pins == pytest.approx(np.repeat(bench.COARSE_PS, 2) - 0.08)
-    assert early.tolist() == [1] * 6 + [1, 0] + [0] * 6
-    assert parity.tolist() == [0, 1, 1, 0] * 3 + [0, 1]
-    assert drawn == 15.1635
-    assert bench.flip(pins[parity == 0], early[parity == 0]) == pytest.approx(-1.58)
-    assert bench.flip(pins[parity == 1], early[parity == 1]) == pytest.approx(1.42)
-
-
-def test_sweep_fails_on_missing_or_garbled_output(monkeypatch):
-    good = (CASES / "mismatch_detector.log").read_text()
-    broken = [good.replace("cycle 23 ", "cycle 24 "), good.replace("cycle 5 -9.080 0.7", ""),
-              good.replace("drawn_mv = 15.1635", ""), good.replace("cycle 7 -6.080 0.7", "cycle 7 -6.080 0.35"), ""]
-    for text in broken:
-        with pytest.raises(bench.MismatchError):
-            fake_run(monkeypatch, text)
-    with pytest.raises(spicerun.SpiceError):
-        fake_run(monkeypatch, good.replace("cycle 3 -9.080", "cycle 3 -9.0x0"))
-
-
-def model_sweep(thresholds, skew=-0.3):
-    """A detector whose halves flip at their own lateness, seen through drivers that move FB by skew."""
-    def sweep(env, folder, seed, steps):
-        pins = np.repeat(steps, bench.DWELL - 1) + skew
-        cycles = bench.STARTUP + np.array([bench.DWELL * step + 1 + read for step in range(len(steps)) for read in (0, 1)])
-        return pins, (pins < np.array(thresholds)[cycles % 2]).astype(int), cycles % 2, 12.5
-    return sweep
-
-
-def test_offset_of_each_half(monkeypatch):
-    for thresholds in ((0.3, -1.7), (-1.7, 0.3), (4.1, 4.6)):
-        monkeypatch.setattr(bench, "sweep", model_sweep(thresholds))
-        offsets = bench.detector_offset(ENV, 2001)["offsets_ps"]
-        assert offsets == pytest.approx(thresholds, abs=bench.FINE_PS / 2)
-
-
-def test_offset_out_of_range_fails(monkeypatch):
-    for thresholds in ((12.5, 0.0), (-20.0, -20.0), (20.0, 20.0)):
-        monkeypatch.setattr(bench, "sweep", model_sweep(thresholds))
-        with pytest.raises(bench.MismatchError):
-            bench.detector_offset(ENV, 2001)
-
-
-def test_worse_half_in_both_orders():
-    rows = [dict(row(s=100 + sign), offsets_ps=[2.0 * sign, 0.0]) for sign in (1, -1, 1, -1)]
-    worse, other = bench.worst_half(rows)
-    assert worse[1]["quarter_error_3sigma_ps"] == pytest.approx(3 * np.std([2, -2, 2, -2], ddof=1))
-    assert other[1]["quarter_error_3sigma_ps"] == pytest.approx(3 * np.std([1, -1, 1, -1], ddof=1))
-    swapped = [dict(one, offsets_ps=one["offsets_ps"][::-1]) for one in rows]
-    assert bench.worst_half(swapped)[0][1] == worse[1]
-
-
 def test_line_run_fails_without_a_figure(monkeypatch):
-    monkeypatch.setattr(bench, "simulate", lambda *args: "line_a_ps = 1\nline_b_ps = 1\nline_s_ps = 1\ndrawn_mv = 3")
-    with pytest.raises(bench.MismatchError):
-        bench.line_run({"folder": Path("unused")}, 1001, 0.02, 8, 22)
+    complete = "line_a_ps = 1\nline_b_ps = 1\nline_s_ps = 1\nreceiver_skew_ps = 0.1\nbuffer_ps = 28\ndrawn_mv = 3"
+    monkeypatch.setattr(bench, "simulate", lambda *args: complete)
+    assert bench.line_run({"folder": Path("unused")}, 1001, 0.02, 8, 22)["buffer_ps"] == 28
+    for name in ("buffer_ps", "receiver_skew_ps"):
+        monkeypatch.setattr(bench, "simulate", lambda *args: complete.replace(name, "other"))
+        with pytest.raises(bench.MismatchError):
+            bench.line_run({"folder": Path("unused")}, 1001, 0.02, 8, 22)
