@@ -135,11 +135,12 @@ def read_frames(text, vdd):
         raise MismatchError("EARLY sat between levels")
 
     # e5 and e6 must see the same lateness, and the drivers the same skew in every frame
-    # A failed measurement keeps its last value, which shows up here as a jump.
+    # A failed measurement keeps its last value, which shows up here as a jump of at least
+    # half the resolution. The 1 ps step alone moves the skew by up to 0.06 ps at ff.
     source, pins = rows[STARTUP:, 1], rows[STARTUP:, 2]
     if np.max(np.abs(rows[STARTUP:, 3] - pins)) > 0.05:
         raise MismatchError("FB's lateness moved between e5 and e6")
-    if np.ptp(pins - source) > 0.05:
+    if np.ptp(pins - source) > 0.1:
         raise MismatchError("the drivers' skew moved between frames")
 
     # the deck must have followed the search
@@ -228,9 +229,10 @@ def main():
     print(f"cpu_s = {sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2]):.0f}")
     if failures:
         lines_only = [{key: row[key] for key in LINE_TERMS} for row in rows if "line_a_ps" in row]
-        for name, value in statistics(lines_only)[1].items():
+        for name, value in (statistics(lines_only)[1] if len(lines_only) > 1 else {}).items():
             print(f"{name} = {value:.4f}")
-        raise MismatchError("; ".join(failures))
+        print("\n".join(f"failed: {failure}" for failure in failures))
+        raise MismatchError(f"{len(failures)} failures, the first {failures[0]}")
     terms, result = statistics(rows)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")

@@ -125,7 +125,7 @@ def test_frames_missing_or_garbled_fail(monkeypatch):
         "\n".join(line for line in good.splitlines() if not line.startswith("frame ") or line.startswith("frame 0")),
         good.replace("frame 3 0.5 0.1 0.102 0.7", "frame 3 0.5 0.1 0.102 0.35"),
         good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.5 0.1 0.3"),
-        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.5 0.6 0.602"),
+        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.5 0.22 0.222"),
         good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.6 0.2 0.202"),
         good.replace("frame 3 0.5 0.1 0.102 0.7", "frame 3 0.5 0.1 0.102 0.7 0.7"),
         good.replace("frame 4 0.75 0.35 0.352 1.6e-07\n", ""),
