@@ -74,23 +74,17 @@ X_sample_sq sq vdd sample_sq vdd 0 std_stage
 X_pfd_fb fb vdd pfd_fb vdd 0 std_stage
 X_pfd_fb_next pfd_fb vdd pfd_fb_next vdd 0 std_stage
 
-* CLKI loads: the sampler clock entry and two dummies besides lines A and S
+* CLKI loads: the sampler clock entry besides lines A and S
 X_sample_entry clki vdd sample_clock_n vdd 0 std_stage
 X_sample_next sample_clock_n vdd sample_clock vdd 0 std_stage
-X_dummy_clki0 clki vdd dummy_clki0 vdd 0 std_stage
-X_dummy_clki1 clki vdd dummy_clki1 vdd 0 std_stage
 
-* CLKBI loads: PFD, integrator, SAFF, divider and LATE sampler entries
+* CLKBI loads: the detector's REF pin, the divider and LATE sampler entries
 X_clkbi0 clkbi vdd clkbi0 vdd 0 std_stage
 X_clkbi1 clkbi vdd clkbi1 vdd 0 std_stage
 X_clkbi2 clkbi vdd clkbi2 vdd 0 std_stage
-X_clkbi3 clkbi vdd clkbi3 vdd 0 std_stage
-X_clkbi4 clkbi vdd clkbi4 vdd 0 std_stage
 X_clkbi0_next clkbi0 vdd clkbi0_next vdd 0 std_stage
 X_clkbi1_next clkbi1 vdd clkbi1_next vdd 0 std_stage
 X_clkbi2_next clkbi2 vdd clkbi2_next vdd 0 std_stage
-X_clkbi3_next clkbi3 vdd clkbi3_next vdd 0 std_stage
-X_clkbi4_next clkbi4 vdd clkbi4_next vdd 0 std_stage
 
 * wire
 Cw_clki clki 0 {cwire*cap_scale}
@@ -109,18 +103,12 @@ Cw_sample_fb sample_fb 0 {cwire*cap_scale}
 Cw_sample_sq sample_sq 0 {cwire*cap_scale}
 Cw_sample_clock_n sample_clock_n 0 {cwire*cap_scale}
 Cw_sample_clock sample_clock 0 {cwire*cap_scale}
-Cw_dummy_clki0 dummy_clki0 0 {cwire*cap_scale}
-Cw_dummy_clki1 dummy_clki1 0 {cwire*cap_scale}
 Cw_clkbi0 clkbi0 0 {cwire*cap_scale}
 Cw_clkbi1 clkbi1 0 {cwire*cap_scale}
 Cw_clkbi2 clkbi2 0 {cwire*cap_scale}
-Cw_clkbi3 clkbi3 0 {cwire*cap_scale}
-Cw_clkbi4 clkbi4 0 {cwire*cap_scale}
 Cw_clkbi0_next clkbi0_next 0 {cwire*cap_scale}
 Cw_clkbi1_next clkbi1_next 0 {cwire*cap_scale}
 Cw_clkbi2_next clkbi2_next 0 {cwire*cap_scale}
-Cw_clkbi3_next clkbi3_next 0 {cwire*cap_scale}
-Cw_clkbi4_next clkbi4_next 0 {cwire*cap_scale}
 Cw_pin0 pin0 0 {cwire*cap_scale}
 Cw_pin1 pin1 0 {cwire*cap_scale}
 Cw_pin2 pin2 0 {cwire*cap_scale}
