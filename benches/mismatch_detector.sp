@@ -2,6 +2,7 @@
 
 * The bench script sets period, frame_cycles, startup, center, first_step, resolution,
 * frames_max, first_edge, window_delay and max_step. Lateness values are in ps.
+.include ../circuits/phase_detector.sp
 .csparam supply={vdd}
 .csparam period={period}
 .csparam high_time={period/2-20p}
@@ -19,7 +20,8 @@ V_supply vdd 0 PWL(0 0 100p {vdd})
 
 * REF and FB from 50 ohm sources with 20 ps edges, FB late by center to start with
 * REF enters through a receiver as in the core, FB through a copy of it that stands in for
-* the half-line's NOR output stage.
+* the half-line's NOR output stage. The script leaves both receivers without mismatch, so
+* that the search starts where the detector alone puts the flip.
 V_ref ref_source 0 PULSE(0 {vdd} {first_edge} 20p 20p {period/2-20p} {period})
 V_fb fb_source 0 PULSE(0 {vdd} {first_edge+center*1p} 20p 20p {period/2-20p} {period})
 R_ref ref_source ref_pad {50*res_scale}
@@ -27,7 +29,7 @@ R_fb fb_source fb_pad {50*res_scale}
 X_ref_driver ref_pad ref vdd 0 receiver
 X_fb_driver fb_pad fb vdd 0 receiver
 
-* WINDOW high for the fourth reference cycle of every frame, from e3 plus the divider's delay
+* WINDOW high in the fourth reference cycle of every frame, from e3 plus the divider's delay
 * One standard stage drives it, as the divider's decode would, so the source is inverted.
 V_window window_source 0 PULSE({vdd} 0 {first_edge+3*period+window_delay} 20p 20p {period-20p}
 + {frame_cycles*period})
@@ -63,15 +65,17 @@ set num_threads=1
 save ref fb window early
 let half = supply/2
 
-* Frame k starts at the REF edge e0, and its decision comes after REF falls at 6.5 periods.
-* The run pauses at 7.75 periods, with FB low, reads EARLY and moves FB for the next frame,
-* which leaves five cycles for the PFD to settle before e5.
-* The search starts at center. EARLY = 1 (FB early) moves FB later, first by first_step and
-* then by twice the last step, until both answers are seen, and then bisects down to
-* resolution. The first startup frames are not judged.
+* WINDOW in frame k's cycle 3 gives the decision that integrates e5 and e6 after frame k's e0
+* and comes when REF falls at 6.5 periods. The run pauses at 7.75 periods, with FB low, reads
+* EARLY and moves FB's source. With four-cycle frames that is the start of frame k + 1,
+* whose own decision then sees the new lateness on every edge from e4 to e7.
+* The search starts at center. While every answer is the same, FB moves first_step from
+* center the way EARLY points (later while EARLY = 1), then twice as far each frame. Once
+* both answers are seen, it bisects down to resolution. The first startup frames are not
+* judged.
 let frame = 0
 let lateness = center
-let step = first_step
+let distance = first_step
 let low = -1e3
 let high = 1e3
 let searching = 1
@@ -88,7 +92,9 @@ while searching
 
   * FB's lateness at the pins at e5 and e6, and the decision
   * A measured time keeps six digits, 0.05 ps at 40 ns, so the lateness is measured as one
-  * trig-targ interval.
+  * trig-targ interval. A failed meas keeps the old value, so each starts at -7 s.
+  let late5 = -7
+  let late6 = -7
   let from = frame_at + 4.75*period
   meas tran late5 trig v(ref) val=$&half rise=1 td=$&from targ v(fb) val=$&half rise=1 td=$&from
   let from = frame_at + 5.75*period
@@ -108,11 +114,11 @@ while searching
       let lateness = (low + high)/2
     else
       if low gt -1e3
-        let lateness = low + step
+        let lateness = center + distance
       else
-        let lateness = high - step
+        let lateness = center - distance
       end
-      let step = 2*step
+      let distance = 2*distance
     end
   end
   let frame = frame + 1
@@ -126,7 +132,7 @@ let from = first_edge + 2.75*period
 meas tran ref3 when v(ref)=$&half rise=1 td=$&from
 meas tran window_at when v(window)=$&half rise=1 td=$&from
 let window_after_ref_ps = (window_at - ref3)*1e12
-let drawn_mv = @n.x_ref_driver.nmp_in[delvtrand]*1e3
+let drawn_mv = @n.x_detect.x_decide.nmn_inu1[delvtrand]*1e3
 echo "window_after_ref_ps = $&window_after_ref_ps"
 echo "drawn_mv = $&drawn_mv"
 .endc

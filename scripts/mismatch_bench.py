@@ -26,15 +26,15 @@ NAMES = {"a": "line_a_ps", "b": "line_b_ps", "s": "line_s_ps", "skew": "receiver
 # comparison. The detector deck keeps 1 ps, because at 2 ps the drivers' skew wandered by up
 # to 0.08 ps from frame to frame.
 LINE_STEP_PS = float(os.environ.get("MISMATCH_LINE_STEP_PS", "2"))
-DETECTOR_STEP_PS = 1.0
+DETECTOR_STEP_PS = float(os.environ.get("MISMATCH_DETECTOR_STEP_PS", "2"))
 
 # detector search, lateness in ps
-FRAME_CYCLES = 8
-STARTUP = 1
+FRAME_CYCLES = int(os.environ.get("MISMATCH_FRAME_CYCLES", "4"))
+STARTUP = int(os.environ.get("MISMATCH_STARTUP", "0"))
 CENTER = 0.0
-FIRST_STEP = 1.0
+FIRST_STEP = 0.5
 RESOLUTION = 0.25
-FRAMES_MAX = 14
+FRAMES_MAX = 12
 FIRST_EDGE = 200 * PS
 WINDOW_DELAY = 45 * PS
 WINDOW_RANGE_PS = (20, 70)
@@ -44,10 +44,19 @@ class MismatchError(RuntimeError):
     pass
 
 
-def with_mismatch(text):
-    # a kit cell's trailing layout comment ($) would swallow the parameter
-    lines = [line.partition("$")[0].rstrip() + " delvtrand={agauss(0,delvt_sigma,1)}"
-             if line[:1] in "MmNn" and re.search(r"\s[np]mos_", line) else line for line in text.splitlines()]
+def with_mismatch(text, fixed=()):
+    """The netlist with an offset on every transistor outside the subcircuits named in fixed."""
+    lines, cell, fixed = [], None, {name.lower() for name in fixed}
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+        elif words[:1] and words[0].startswith(".ends"):
+            cell = None
+        elif line[:1] in "MmNn" and re.search(r"\s[np]mos_", line) and cell not in fixed:
+            # a kit cell's trailing layout comment ($) would swallow the parameter
+            line = line.partition("$")[0].rstrip() + " delvtrand={agauss(0,delvt_sigma,1)}"
+        lines.append(line)
     kit = re.findall(r"(?im)^\.subckt\s+(\S+_asap7_\S+)", text)
     return "\n".join(lines) + "\n", sorted(name for name in kit if "%" not in name)
 
@@ -66,8 +75,9 @@ def figures(text, names):
 # Runs
 
 def simulate(env, folder, bench, seed, sigma, lines):
+    cells = env["varied"][bench]
     text = "\n".join([f"* mismatch bench, {folder.name}", f".option seed={seed}", f'.include "{env["header"]}"',
-                      f'.include "{env["varied"]}"', f".param delvt_sigma={sigma} period={PERIOD}", *lines,
+                      f'.include "{cells}"', f".param delvt_sigma={sigma} period={PERIOD}", *lines,
                       f'.include "{ROOT / "benches" / bench}"', ".end", ""])
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -118,12 +128,13 @@ def next_lateness(tested, early):
     if ones and zeros:
         low, high = max(ones), min(zeros)
         return None if high - low <= RESOLUTION else (low + high) / 2
-    step = FIRST_STEP * 2 ** (len(tested) - 1)
-    return ones[-1] + step if ones else zeros[-1] - step
+    distance = FIRST_STEP * 2 ** (len(tested) - 1)
+    return CENTER + distance if ones else CENTER - distance
 
 
 def read_frames(text, vdd):
-    """Judged frames of a detector run: FB's lateness at the source and at the pins, and EARLY."""
+    """Judged frames of a detector run: FB's lateness at the source and EARLY, and the pins' lateness
+    less the source's."""
     rows = spicerun.echoed(text, "frame")
     if len(rows) <= STARTUP or any(len(row) != 5 for row in rows):
         raise MismatchError(f"the run printed {len(rows)} frame rows, none of them judged or some garbled")
@@ -134,32 +145,29 @@ def read_frames(text, vdd):
     if np.any(early < 0):
         raise MismatchError("EARLY sat between levels")
 
-    # e5 and e6 must see the same lateness, and the drivers the same skew in every frame
-    # A failed measurement keeps its last value, which shows up here as a jump of at least
-    # half the resolution. The 1 ps step alone moves the skew by up to 0.06 ps at ff.
-    source, pins = rows[STARTUP:, 1], rows[STARTUP:, 2]
-    if np.max(np.abs(rows[STARTUP:, 3] - pins)) > 0.05:
-        raise MismatchError("FB's lateness moved between e5 and e6")
-    if np.ptp(pins - source) > 0.1:
-        raise MismatchError("the drivers' skew moved between frames")
+    # FB must have moved at the pins as at its source, at e5 and at e6 of every frame
+    # A failed measurement leaves -7 s. The smallest move of the search is half the resolution.
+    skew = rows[:, 2:4] - rows[:, 1:2]
+    if np.any(np.abs(skew) > 50) or np.any(np.ptp(skew, axis=0) > 0.1):
+        raise MismatchError("FB did not move at the pins as at its source")
 
     # the deck must have followed the search
+    source, early = rows[STARTUP:, 1], early[STARTUP:]
     for count in range(len(source)):
-        expected = next_lateness(source[:count], early[STARTUP:][:count])
+        expected = next_lateness(source[:count], early[:count])
         if expected is None or abs(expected - source[count]) > 1e-3:
             raise MismatchError(f"frame {STARTUP + count} ran at {source[count]} ps, the search gives {expected}")
-    if next_lateness(source, early[STARTUP:]) is not None:
+    if next_lateness(source, early) is not None:
         raise MismatchError(f"the search had not bracketed the flip to {RESOLUTION} ps in {len(rows)} frames")
-    return pins, early[STARTUP:]
+    return source, early, skew.mean()
 
 
 def flip(lateness, early):
-    # the lateness with as many frames below it as EARLY called FB early
-    order = np.argsort(lateness, kind="stable")
-    if early[order[0]] != 1 or early[order[-1]] != 0:
-        raise MismatchError(f"EARLY is not 1 at {lateness.min():.2f} ps and 0 at {lateness.max():.2f} ps of lateness")
-    ones = int(early.sum())
-    return (lateness[order[ones - 1]] + lateness[order[ones]]) / 2
+    # midway between the latest lateness called early and the earliest called late
+    ones, zeros = lateness[early == 1], lateness[early == 0]
+    if not ones.size or not zeros.size or ones.max() >= zeros.min():
+        raise MismatchError("EARLY does not turn from 1 to 0 once as FB gets later")
+    return (ones.max() + zeros.min()) / 2
 
 
 def detector_offset(env, seed):
@@ -168,11 +176,12 @@ def detector_offset(env, seed):
                     window_delay=WINDOW_DELAY, max_step=DETECTOR_STEP_PS * PS)
     log = simulate(env, env["folder"] / f"detector_{seed}", "mismatch_detector.sp", seed, SIGMA_VOLTS,
                    [".param " + " ".join(f"{name}={value:g}" for name, value in settings.items())])
-    pins, early = read_frames(log, env["vdd"])
+    source, early, skew = read_frames(log, env["vdd"])
     found = figures(log, ["window_after_ref_ps", "drawn_mv"])
     if not WINDOW_RANGE_PS[0] <= found["window_after_ref_ps"] <= WINDOW_RANGE_PS[1]:
         raise MismatchError(f"WINDOW rose {found['window_after_ref_ps']:.1f} ps after e3, outside {WINDOW_RANGE_PS} ps")
-    return dict(offset_ps=flip(pins, early), frames=len(pins) + STARTUP, detector_drawn_mv=found["drawn_mv"])
+    return dict(offset_ps=flip(source, early), pin_skew_ps=skew, frames=len(source) + STARTUP,
+                detector_drawn_mv=found["drawn_mv"])
 
 
 # Statistics
@@ -197,9 +206,12 @@ def statistics(rows):
 def main():
     env = spicerun.environment()
     seeds = range(1, int(os.environ.get("MISMATCH_SEEDS", "8")) + 1)
-    text, kit = with_mismatch(env["netlist"].read_text())
-    env["varied"] = env["folder"] / "mismatch_cells.spice"
-    env["varied"].write_text(text)
+    # the detector deck's REF and FB drivers stand in for blocks that the line deck varies
+    netlist, env["varied"] = env["netlist"].read_text(), {}
+    for bench, fixed in (("mismatch_line.sp", ()), ("mismatch_detector.sp", ("receiver",))):
+        text, kit = with_mismatch(netlist, fixed)
+        env["varied"][bench] = env["folder"] / bench.replace(".sp", "_cells.spice")
+        env["varied"][bench].write_text(text)
 
     # two workers, so at most two ngspice runs at once
     rows, failures = [], []
@@ -225,6 +237,7 @@ def main():
     # the line terms are printed even when a detector run failed
     print("kit cells in the netlist, varied like the rest: " + (", ".join(kit) or "none"))
     print(f"sigma_mv = {SIGMA_VOLTS * 1e3:g}\nseeds = {len(rows)}\nline_step_ps = {LINE_STEP_PS:g}")
+    print(f"detector_step_ps = {DETECTOR_STEP_PS:g}\nframe_cycles = {FRAME_CYCLES}\nframes_not_judged = {STARTUP}")
     print(f"lock_coarse = {coarse}\nlock_fine = {fine}\nmaster_nominal_ps = {master:.3f}")
     print(f"cpu_s = {sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2]):.0f}")
     if failures:
@@ -237,11 +250,12 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     print(f"detector_frames_max = {max(row['frames'] for row in rows)}")
-    columns = ["seed", *LINE_TERMS, "offset_ps", "frames", "quarter_error_ps", "strobe_error_ps"]
+    print(f"detector_frames_total = {sum(row['frames'] for row in rows)}")
+    columns = ["seed", *LINE_TERMS, "offset_ps", "pin_skew_ps", "frames", "quarter_error_ps", "strobe_error_ps"]
     errors = zip(rows, terms["quarter_error"], terms["strobe_error"])
     table = [",".join(columns)] + [",".join(
-        [str(row["seed"]), *(f"{row[key]:.4f}" for key in [*LINE_TERMS, "offset_ps"]), str(row["frames"]),
-         f"{error:.4f}", f"{strobe:.4f}"]) for row, error, strobe in errors]
+        [str(row["seed"]), *(f"{row[key]:.4f}" for key in [*LINE_TERMS, "offset_ps", "pin_skew_ps"]),
+         str(row["frames"]), f"{error:.4f}", f"{strobe:.4f}"]) for row, error, strobe in errors]
     (env["folder"] / "mismatch_seeds.csv").write_text("\n".join(table) + "\n")
 
 

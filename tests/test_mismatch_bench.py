@@ -23,22 +23,15 @@ def test_flip_is_midway_between_last_early_and_first_late():
     early = (lateness < 3).astype(int)
     assert bench.flip(lateness, early) == pytest.approx(3.0)
     assert bench.flip(lateness[::-1], early[::-1]) == pytest.approx(3.0)
+    assert bench.flip(np.array([0.5, -0.25, 0.0]), np.array([0, 1, 1])) == pytest.approx(0.25)
 
 
-def test_flip_balances_decisions_that_toggle():
-    lateness = np.array([-1.0, -0.5, 0.0, 0.5, 1.0, 1.5])
-    early = np.array([1, 1, 0, 1, 0, 0])
-    assert bench.flip(lateness, early) == pytest.approx(0.25)
-
-
-def test_flip_refuses_swapped_sign_and_no_change():
+def test_flip_refuses_toggles_swapped_sign_and_no_change():
     lateness = np.arange(-10.0, 10.1, 2.0)
-    with pytest.raises(bench.MismatchError):
-        bench.flip(lateness, (lateness > 3).astype(int))
-    with pytest.raises(bench.MismatchError):
-        bench.flip(lateness, np.ones(lateness.size, int))
-    with pytest.raises(bench.MismatchError):
-        bench.flip(lateness, np.zeros(lateness.size, int))
+    for early in ((lateness > 3).astype(int), np.ones(lateness.size, int), np.zeros(lateness.size, int),
+                  np.array([1, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0])):
+        with pytest.raises(bench.MismatchError):
+            bench.flip(lateness, early)
 
 
 # Search over the frames
@@ -53,19 +46,20 @@ def search(threshold, inverted=False):
 
 
 def test_search_known_sequences():
-    # FB early at the start moves FB later, late moves it earlier, then bisection to 0.25 ps
-    assert search(0.3) == ([0.0, 1.0, 0.5, 0.25], None)
-    assert search(-2.6) == ([0.0, -1.0, -3.0, -2.0, -2.5, -2.75], None)
-    assert search(5.1) == ([0.0, 1.0, 3.0, 7.0, 5.0, 6.0, 5.5, 5.25], None)
+    # out from the center by 0.5, 1, 2, 4 ... ps the way EARLY points, then bisection to 0.25 ps
+    assert search(0.3) == ([0.0, 0.5, 0.25], None)
+    assert search(-0.7) == ([0.0, -0.5, -1.0, -0.75], None)
+    assert search(-2.6) == ([0.0, -0.5, -1.0, -2.0, -4.0, -3.0, -2.5, -2.75], None)
+    assert search(5.1) == ([0.0, 0.5, 1.0, 2.0, 4.0, 8.0, 6.0, 5.0, 5.5, 5.25], None)
 
 
 def test_search_brackets_every_threshold():
-    for threshold in np.arange(-12.0, 12.0, 0.37):
+    for threshold in np.arange(-7.99, 8.0, 0.037):
         tested, _ = search(threshold)
         below = max(value for value in tested if value < threshold)
         above = min(value for value in tested if value >= threshold)
         assert above - below <= bench.RESOLUTION
-        assert len(tested) <= bench.FRAMES_MAX - bench.STARTUP
+        assert len(tested) <= bench.FRAMES_MAX - 1
 
 
 def test_search_runs_away_on_a_swapped_sign():
@@ -74,12 +68,12 @@ def test_search_runs_away_on_a_swapped_sign():
 
 
 def frames_log(threshold, skew=-0.4, startup_call=0, inverted=False, frames=None):
-    """Deck output of a detector that calls FB early below threshold (at the pins), driven by the search."""
+    """Deck output of a detector that calls FB early below threshold (at the source), driven by the search."""
     lines, tested, calls, lateness = [], [], [], bench.CENTER
     for frame in range(frames or bench.FRAMES_MAX):
         pins = lateness + skew
-        call = int((pins < threshold) != inverted) if frame >= bench.STARTUP else startup_call
-        lines.append(f"frame {frame} {lateness:.6g} {pins:.6g} {pins + 0.002:.6g} {0.7 if call else 1.6e-07:.6g}")
+        call = int((lateness < threshold) != inverted) if frame >= bench.STARTUP else startup_call
+        lines.append(f"frame {frame} {lateness:.6g} {pins:.6g} {pins + 0.04:.6g} {0.7 if call else 1.6e-07:.6g}")
         if frame >= bench.STARTUP:
             tested.append(lateness)
             calls.append(call)
@@ -89,46 +83,56 @@ def frames_log(threshold, skew=-0.4, startup_call=0, inverted=False, frames=None
     return "\n".join(lines + ["window_after_ref_ps = 41.378", "drawn_mv = 15.1635", ""])
 
 
-def test_frames_give_the_flip_at_the_pins(monkeypatch):
-    # threshold 0.3 at the pins, drivers -0.4 ps: judged at 0, 1, 0.5, 0.75 ps, so the flip lies
-    # between 0.1 and 0.35 ps at the pins
+@pytest.mark.parametrize("startup", [0, 1])
+def test_frames_give_the_flip_at_the_source(monkeypatch, startup):
+    # threshold 0.3 ps: judged at 0, 0.5 and 0.25 ps, so the flip lies midway between 0.25 and 0.5
+    monkeypatch.setattr(bench, "STARTUP", startup)
     for startup_call in (0, 1):
-        pins, early = bench.read_frames(frames_log(0.3, startup_call=startup_call), 0.7)
-        assert pins == pytest.approx([-0.4, 0.6, 0.1, 0.35])
-        assert early.tolist() == [1, 0, 1, 0]
+        source, early, skew = bench.read_frames(frames_log(0.3, startup_call=startup_call), 0.7)
+        assert source == pytest.approx([0.0, 0.5, 0.25])
+        assert early.tolist() == [1, 0, 1]
+        assert skew == pytest.approx(-0.38)
     monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(0.3))
     result = bench.detector_offset(ENV, 2001)
-    assert result["offset_ps"] == pytest.approx(0.225)
-    assert result["frames"] == 5 and result["detector_drawn_mv"] == 15.1635
-    for threshold in (-3.3, 2.7, 6.05):
+    assert result["offset_ps"] == pytest.approx(0.375)
+    assert result["frames"] == 3 + startup and result["detector_drawn_mv"] == 15.1635
+    for threshold in (-3.3, 2.7, 6.05, -0.01):
         monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(threshold, skew=0.9))
         assert bench.detector_offset(ENV, 2001)["offset_ps"] == pytest.approx(threshold, abs=bench.RESOLUTION / 2)
 
 
 def test_recorded_frames(monkeypatch):
-    # a run of the deck at tt, seed 2004, with the alternating detector behind the new ports
+    # a run of the deck at tt, seed 2002, 1 ps step, frame 0 not judged
+    monkeypatch.setattr(bench, "STARTUP", 1)
     recorded = (CASES / "mismatch_detector.log").read_text()
-    pins, early = bench.read_frames(recorded, 0.7)
-    assert early.tolist() == [1, 1, 1, 0, 0, 0, 1, 1]
+    source, early, skew = bench.read_frames(recorded, 0.7)
+    assert source.tolist() == [0, -0.5, -1, -0.75] and early.tolist() == [0, 0, 1, 1]
+    assert skew == pytest.approx(np.mean([-0.0253884, -0.1266, -0.0253884, -0.1266, -0.031449, -0.128231,
+                                          -0.02861, -0.12865, -0.036323, -0.130935]))
+    assert skew < 0
     monkeypatch.setattr(bench, "simulate", lambda *args: recorded)
-    result = bench.detector_offset(ENV, 2004)
-    assert result["offset_ps"] == pytest.approx((2.93827 + 3.18789) / 2)
-    assert result["frames"] == 9 and result["detector_drawn_mv"] == -19.1997
+    result = bench.detector_offset(ENV, 2002)
+    assert result["offset_ps"] == pytest.approx(-0.625)
+    assert result["frames"] == 5 and result["detector_drawn_mv"] == 15.6941
 
 
 def test_frames_missing_or_garbled_fail(monkeypatch):
+    monkeypatch.setattr(bench, "STARTUP", 1)
     good = frames_log(0.3)
+    assert "frame 2 0.5 0.1 0.14 1.6e-07\n" in good
     broken = [
         "",
         good.replace("frame 2 ", "frame 3 "),
-        good.replace("frame 0 0 -0.4 -0.398 1.6e-07\n", ""),
+        good.replace("frame 0 0 -0.4 -0.36 1.6e-07\n", ""),
         "\n".join(line for line in good.splitlines() if not line.startswith("frame ") or line.startswith("frame 0")),
-        good.replace("frame 3 0.5 0.1 0.102 0.7", "frame 3 0.5 0.1 0.102 0.35"),
-        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.5 0.1 0.3"),
-        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.5 0.22 0.222"),
-        good.replace("frame 3 0.5 0.1 0.102", "frame 3 0.6 0.2 0.202"),
-        good.replace("frame 3 0.5 0.1 0.102 0.7", "frame 3 0.5 0.1 0.102 0.7 0.7"),
-        good.replace("frame 4 0.75 0.35 0.352 1.6e-07\n", ""),
+        good.replace("frame 2 0.5 0.1 0.14 1.6e-07", "frame 2 0.5 0.1 0.14 0.35"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 -7e+12 0.14"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 0.1 -7e+12"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 -0.4 -0.36"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 0.1 0.3"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.6 0.2 0.24"),
+        good.replace("frame 2 0.5 0.1 0.14 1.6e-07", "frame 2 0.5 0.1 0.14 1.6e-07 0.7"),
+        good.replace("frame 3 0.25 -0.15 -0.11 0.7\n", ""),
         frames_log(0.3, inverted=True),
         frames_log(200.0),
     ]
@@ -136,7 +140,7 @@ def test_frames_missing_or_garbled_fail(monkeypatch):
         with pytest.raises(bench.MismatchError):
             bench.read_frames(text, 0.7)
     with pytest.raises(spicerun.SpiceError):
-        bench.read_frames(good.replace("frame 3 0.5 0.1", "frame 3 0.5 0.x1"), 0.7)
+        bench.read_frames(good.replace("frame 2 0.5 0.1", "frame 2 0.5 0.x1"), 0.7)
     for text in (good.replace("drawn_mv = 15.1635", ""), good.replace("= 41.378", "= 12.0")):
         monkeypatch.setattr(bench, "simulate", lambda *args: text)
         with pytest.raises(bench.MismatchError):
@@ -246,6 +250,13 @@ def test_delvtrand_on_every_transistor():
     assert lines[8] == "NM0 VSS D QN VSS nmos_rvt l=2e-08 nfin=2" + varied
     assert text.count("delvtrand") == 3
     assert kit == ["DFFHQNx1_ASAP7_75t_R"]
+
+    # a fixed cell keeps its devices as they were, and the cells around it are still varied
+    text, _ = bench.with_mismatch(netlist.replace(".ends inv", ".ends"), fixed=("INV",))
+    lines = text.splitlines()
+    assert lines[1] == "NMP Y A VDD VDD pmos_rvt l=20n nfin=2" and lines[2] == "NMN Y A VSS VSS nmos_lvt l=20n nfin=2"
+    assert lines[8] == "NM0 VSS D QN VSS nmos_rvt l=2e-08 nfin=2" + varied
+    assert text.count("delvtrand") == 1
 
 
 def test_figures_missing_or_garbled_fail():
