@@ -22,9 +22,9 @@ NAMES = {"a": "line_a_ps", "b": "line_b_ps", "s": "line_s_ps", "skew": "receiver
          "buffer": "buffer_ps", "offset": "offset_ps"}
 
 # A sigma over seeds is a difference of delays. Against a 0.5 ps step, a 2 ps step moved no
-# term's sigma by more than 0.16 ps at any corner, and MISMATCH_LINE_STEP_PS=0.5 reruns that
-# comparison. The detector deck keeps 1 ps, because at 2 ps the drivers' skew wandered by up
-# to 0.08 ps from frame to frame.
+# line term's sigma by more than 0.16 ps, and against 1 ps the offset's sigma by 0.064 ps. Four-
+# cycle frames and a judged frame 0 gave the same decisions as eight-cycle frames and a frame 0
+# left out. The environment settings below rerun those comparisons.
 LINE_STEP_PS = float(os.environ.get("MISMATCH_LINE_STEP_PS", "2"))
 DETECTOR_STEP_PS = float(os.environ.get("MISMATCH_DETECTOR_STEP_PS", "2"))
 
