@@ -5,9 +5,9 @@ The mismatch bench gives every transistor of the receivers, the three half-lines
 buffer and the detector its own threshold offset, and measures how far that moves the
 quarter-phase error at 2.5 GHz. It runs at tt, ss and ff, with eight fixed seeds a corner in CI
 and forty under ``make mismatch``. It is a command bench (``scripts/mismatch_bench.py``) with two
-decks, ``benches/mismatch_line.sp`` for the receivers, lines and buffer, and
-``benches/mismatch_detector.sp`` for the detector, because the detector needs many frames of
-eight cycles while a line needs a single edge.
+decks. ``benches/mismatch_line.sp`` times the receivers, lines and buffer on one clock edge, and
+``benches/mismatch_detector.sp`` finds the lateness of FB at which the detector's decision
+flips.
 
 Method
 ------
@@ -18,13 +18,18 @@ transistor line, with ``delvt_sigma`` = 20 mV, one sigma whatever the device's s
 draws the value once for every expanded device, so two devices of one subcircuit get
 different offsets. The nominal runs use the same copy with ``delvt_sigma`` = 0.
 
+There are two copies. The line deck's has every transistor varied. The detector deck's leaves
+the ``receiver`` cells as drawn, because in that deck two receivers only drive REF and FB, and
+their own mismatch is already in the line deck's terms.
+
 Each deck sets its own seed with ``.option seed``, placed ahead of the corner header, because
 ngspice keeps the first seed option it reads and the header carries one of its own. Seed k runs
 the line deck with seed 1000 + k and the detector deck with seed 2000 + k, so that the two
-circuits draw from different streams. Every run prints the offset it drew for one receiver
-transistor, and the bench fails if two runs drew the same value. A seed draws the same offsets
-for as long as the deck and the netlist keep their devices in the same order, so a change to
-either deck starts a new set of samples.
+circuits draw from different streams. Every run prints the offset it drew for one device (a
+receiver transistor in the line deck, an SAFF input device in the detector deck), and the bench
+fails if two runs drew the same value. A seed draws the same offsets for as long as the deck
+and the netlist keep their devices in the same order, so a change to either starts a new set of
+samples.
 
 No kit cell is used in the varied blocks. Standard input stages (2 + 3 fins) stand in for the
 sampler flops' D pins and the read samplers' clock pins (3 + 3 fins behind the kit's extracted
@@ -44,20 +49,24 @@ Lock code
 Half-lines, receivers and buffer
    CLK and CLKB come from 50 ohm sources with 20 ps edges, half a period apart, through the two
    receivers. Lines A and B form the master, and line S drives the output buffer. Every line
-   output carries the core's load (next stage, retimer clock stage, sampler input, wire), and
-   CLKI and CLKBI carry the same entry stages as in the core. STROBE drives the strobe wire (a pi
-   of 10 fF, 100 ohm and 10 fF, spread like every passive) into eight pin stand-ins. The first
-   clock edge after GATE rises is timed at the 50 % points: A is CLKI to MID, B is MID to FB, S
-   is CLKI to SQ, the buffer is SQ to STROBE, and the receiver skew is (CLKB to CLKBI) minus
-   (CLK to CLKI). The second edge moved the line part of the error by 0.006 to 0.017 ps at the
-   three corners (nominal and seed 1001), so one edge is enough.
+   output carries the core's load (next stage, retimer clock stage, sampler input, wire). CLKI
+   and CLKBI carry three input stages each, as in the core: lines A and S and the sampler clock
+   entry on CLKI, and the detector's REF pin and the divider and LATE sampler entries on CLKBI.
+   The detector's pin is a standard input stage here, which is the load its revised input stage
+   is to have. STROBE drives the strobe wire (a pi of 10 fF, 100 ohm and 10 fF, spread like
+   every passive) into eight pin stand-ins. The first clock edge after GATE rises is timed at
+   the 50 % points: A is CLKI to MID, B is MID to FB, S is CLKI to SQ, the buffer is SQ to
+   STROBE, and the receiver skew is (CLKB to CLKBI) minus (CLK to CLKI). The second edge moved
+   the line part of the error by 0.006 to 0.017 ps at the three corners (nominal and seed 1001,
+   line deck of 801ecd7), so one edge is enough.
 
 Time step
    The deck runs at a 2 ps maximum step. A sigma over seeds is a difference of delays, and the
    step's error is nearly the same in every line. The table compares the same eight seeds at a
    0.5 ps and a 2 ps step, each with its own lock code (``MISMATCH_LINE_STEP_PS=0.5`` against
-   the default, line deck of 801ecd7, schematic). No sigma moved by more than 0.16 ps, against
-   the 0.3 ps allowed.
+   the default, line deck and half-lines of 801ecd7, before the half-lines were averaged,
+   schematic). No sigma moved by more than 0.16 ps, against the 0.3 ps allowed. The comparison
+   has not been rerun on the averaged half-lines.
 
    ========================  ===============  ===============  ===============
    sigma (ps), 0.5 / 2 ps    tt               ss               ff
@@ -71,60 +80,95 @@ Time step
    S - (A + B)/2 + skew/2    1.443 / 1.440    1.908 / 1.921    1.438 / 1.381
    ========================  ===============  ===============  ===============
 
-   The fifteen line runs of a corner took about 460 CPU seconds at 0.5 ps and 150 to 190 s at
-   2 ps.
-
 Detector deck
 -------------
 
-The windowed detector takes one decision a frame of eight reference cycles. It integrates the
-PFD pulses of the REF edges e5 and e6, with the inputs and sense nodes swapped for e6, decides
-after REF falls at 6.5 periods and holds EARLY until the next frame's decision. The loop
-balances where that decision flips, so the deck finds the flip for each seed.
+The windowed detector takes WINDOW in cycle 3 of a frame, counted from its REF edge e0. It
+integrates the PFD pulses of e5 and e6, decides when REF falls at 6.5 periods and holds EARLY
+until the next decision. The loop balances where that decision flips, so the deck finds the
+flip for each seed.
 
-REF and FB come from 50 ohm sources with 20 ps edges through receivers, with the core's pin
-loads. WINDOW comes from a 50 ohm source through one standard stage, high for the fourth cycle
-of every frame, as the divider's decode would give it. It rises 40 to 43 ps after e3 at the
-pins at the three corners, and the bench fails if it lies outside the divider's 20 to 70 ps.
+REF and FB come from 50 ohm sources with 20 ps edges through unvaried receivers, and carry the
+core's pin loads. WINDOW comes from a 50 ohm source through one standard stage, high in the
+last cycle of every four-cycle frame, from 45 ps after REF rises at the source. At the pins that
+is 35 to 41 ps after e3 at the three corners, and the bench fails if it lies outside the
+divider's 20 to 70 ps. Frame k's WINDOW thus gives a decision on the edges of frame k + 1.
 
-The run pauses at 7.75 periods into every frame, 1.25 periods after the decision and with FB
-low. The control block reads EARLY, moves FB's source for the next frame (``alter`` on its
-pulse delay) and resumes, so the next frame has five cycles at its new lateness before e5. The
-search starts at 0 ps. While only one answer has been seen, FB moves 1 ps, then 2 ps, then 4 ps
-the way EARLY points (later while EARLY = 1). Once both answers are seen, it bisects until the
-lateness with EARLY = 1 and the one with EARLY = 0 lie 0.25 ps apart or less. Frame 0 is run at
-0 ps and not judged. A seed with an offset within 1 ps takes four judged frames, one within
-3 ps six, and the search gives up after 14 frames in all. Seed 2004 at tt, for example:
+The run pauses 7.75 periods after frame k's e0, which is 1.25 periods after the decision and
+with FB low. The control block reads EARLY, moves FB's source for the next decision (``alter``
+on its pulse delay) and resumes. Every edge of frame k + 1, from the one that opens the
+integrator to the one in which EARLY is read, then has the new lateness, as in the detector
+bench. Frame 0 runs at the first lateness of the search and is judged.
 
-=====  ==================  ===================  =====
-frame  FB late at source   FB late at the pins  EARLY
-=====  ==================  ===================  =====
-1      0                   -0.817               1
-2      1                   0.186                1
-3      3                   2.177                1
-4      7                   6.186                0
-5      5                   4.186                0
-6      4                   3.188                0
-7      3.5                 2.688                1
-8      3.75                2.938                1
-=====  ==================  ===================  =====
+The search starts at 0 ps, the flip without mismatch (between 0 and 0.25 ps at every corner in
+this deck, 0 ps in the detector bench). While only one answer has been seen, FB moves 0.5 ps
+from there the way EARLY points (later while EARLY = 1), then 1, 2 and 4 ps. Once both answers
+are seen, it bisects until the lateness with EARLY = 1 and the one with EARLY = 0 lie 0.25 ps
+apart. The offset is their midpoint, within 0.125 ps of the flip. With the offsets seen here
+(sigma about 0.3 to 1 ps) a seed takes three to six frames. Seed 2004 at ss, for example:
 
-The offset is the midpoint at the pins, 3.063 ps. The lateness is measured at the detector's
-pins at e5 and e6, so the drivers' own mismatch drops out. The script replays the search from
-the printed decisions and fails if the deck ran any frame at another lateness, if the search
-did not close to 0.25 ps, if e5 and e6 saw lateness 0.05 ps apart, if the drivers' skew moved
-by more than 0.1 ps between frames, or if EARLY sat between 10 % and 90 % of VDD.
+=====  ==================  ========================  =====
+frame  FB late at source   FB late at the pins,      EARLY
+                           e5 / e6
+=====  ==================  ========================  =====
+0      0                   0.008 / 0.273             1
+1      0.5                 0.471 / 0.753             1
+2      1                   0.945 / 1.235             1
+3      2                   2.001 / 2.297             0
+4      1.5                 1.498 / 1.774             1
+5      1.75                1.716 / 2.003             1
+=====  ==================  ========================  =====
 
-The method was tried with the alternating detector behind the windowed detector's ports, which
-ignores WINDOW and decides every cycle, read once a frame (so always the same half) at 7.9
-periods at tt and 8.25 periods at ss and ff, where its EARLY settles later:
+The offset is 1.875 ps. It is read at the sources, and the receivers have no mismatch here, so
+it includes what the detector's own pin loads do to the edges. Those loads differ between e5
+and e6 under mismatch, because REF and FB reach the PFD blocks through the swap, and in this
+seed e6 sees FB 0.28 ps later than e5 does. The bench prints the mean of the pins' lateness
+less the source's (``pin_skew_ps`` in the seed table), under 0.2 ps in these runs. The
+script replays the search from the printed decisions and fails if the deck ran any frame at
+another lateness or had not closed to 0.25 ps, if FB's lateness at the pins moved against its
+source by more than 0.1 ps between frames at e5 or at e6 (a failed measurement leaves -7 s,
+and the smallest move of the search is 0.125 ps), or if EARLY sat between 10 % and 90 % of
+VDD.
 
-* Started at -3 ps with a first step of 0.5 ps, the search gave the same eight flips at tt to
-  0.0001 ps, so a decision depends on its own frame's lateness alone.
-* Frame 0 decided like frame 1 in all 24 seed runs at the three corners.
-* At a 2 ps maximum step the drivers' skew wandered by up to 0.08 ps between frames and one
-  flip moved by 0.23 ps, so the deck keeps 1 ps. At 1 ps the skew moved by up to 0.03 ps at
-  tt and ss and 0.06 ps at ff.
+Where the offset comes from
+   A private copy of the deck also printed SU - SD just before the decision. That difference
+   falls by 22.7 mV/ps at tt, 12.4 mV/ps at ss and 38.2 mV/ps at ff with FB's lateness, and its
+   zero is the offset of everything ahead of the SAFF. Over seeds 2001 to 2008 (1 ps step) that
+   zero has a sigma of 0.27, 0.37 and 0.18 ps, and the flip minus that zero, the SAFF's share,
+   0.41, 0.83 and 0.22 ps at tt, ss and ff. In millivolts the SAFF's share is 8 to 10 mV at
+   every corner, so ss gives the most picoseconds because its integrator gives the fewest
+   millivolts per picosecond.
+
+Shortening the deck
+~~~~~~~~~~~~~~~~~~~
+
+Three shortcuts were each checked on the same seeds (2001 to 2008, circuits of 4de245d,
+schematic).
+
+Four-cycle frames
+   At ss and a 1 ps step, frames of eight cycles (WINDOW in cycle 3, the pause at 7.75 periods)
+   and of four gave the same 44 decisions and the same eight offsets. SU - SD before each
+   decision agreed within 0.006 mV (0.0005 ps) and the pins' lateness within 0.0001 ps. The
+   eight seeds took 634 CPU seconds with eight-cycle frames and 398 s with four.
+
+Frame 0 judged
+   With frame 0 not judged, frame 1 runs at the same lateness as frame 0. In all 24 seed runs
+   (tt, ss and ff, 1 ps step) frame 0 decided like frame 1, and SU - SD before the two decisions
+   agreed within 0.0063 mV, which is 0.0005 ps at ss. Frame 0 is therefore judged, which saves
+   one frame in four to seven.
+
+2 ps step
+   The runs of the figures below (2 ps) against the same seeds at 1 ps, both with four-cycle
+   frames: at tt the eight offsets were the same, at ss two moved by one 0.25 ps bracket (seed
+   2004 from 1.625 to 1.875 ps and seed 2005 from 0.125 to -0.125 ps) and at ff one (seed 2003
+   from 0.375 to 0.125 ps). The offset sigma went from 0.558 to 0.558 ps at tt, 0.940 to 1.004
+   ps at ss and 0.320 to 0.297 ps at ff, so it moved by at most 0.064 ps, against 0.3 ps
+   allowed, and the deck runs at 2 ps. In the 31 frames at ss that both steps ran at the same
+   lateness, SU - SD before the decision moved by 0.57 mV at most (0.05 ps), and by about 2.5 %
+   of its value, and the pins' lateness by 0.07 ps at most.
+
+``MISMATCH_FRAME_CYCLES=8``, ``MISMATCH_STARTUP=1`` and ``MISMATCH_DETECTOR_STEP_PS=1`` rerun
+the three comparisons. WINDOW 20 ps and 70 ps after e3 has not been compared with 45 ps.
 
 Offset sign
 -----------
@@ -135,8 +179,8 @@ A + B = T/2 + skew + offset, and the quarter error is
 
    e = S - T/4 = S - (A + B)/2 + (skew + offset)/2.
 
-The offset is therefore FB's lateness at REF (FB minus REF at the pins) at which EARLY turns
-from 1 (FB early) to 0. A detector that balances with FB late raises e.
+The offset is therefore FB's lateness on REF at which EARLY turns from 1 (FB early) to 0, taken
+at the sources of two matched drivers. A detector that balances with FB late raises e.
 
 The buffer's insertion delay is matched in the data path and excluded from e, but its spread
 is not. The bench also prints the error at STROBE, e plus the buffer's deviation from its mean
@@ -154,63 +198,52 @@ figure at every corner, because eight seeds can pass a design that forty miss.
 Figures
 -------
 
-Schematic, at 2.5 GHz and 20 mV a device. The line terms come from ``make mismatch`` (forty
-seeds at each corner, line deck of 801ecd7). Its detector runs stopped on the ports, because
-the windowed detector was not in the netlist, so the forty-seed table has no offset and no e.
-The last column is the line part of e, which alone gives 3 sigma of 6.5 ps at tt and 8.2 ps at
-ss.
+Schematic, 2.5 GHz, 20 mV a device, bench of this revision on the circuits of 4de245d (the
+detector before its pins got the averaged input stage). Sigma in ps, with the offset's mean
+in brackets.
 
-==========  =====  =====  =====  =============  ======  ======================
-sigma (ps)  A      B      S      receiver skew  buffer  S - (A + B)/2 + skew/2
-==========  =====  =====  =====  =============  ======  ======================
-tt          1.96   1.35   1.62   0.91           0.88    2.18
-ss          2.40   1.95   1.93   0.99           1.30    2.75
-ff          1.31   0.94   0.99   0.78           0.60    1.32
-budget      1.2    1.2    1.0
-==========  =====  =====  =====  =============  ======  ======================
+Eight seeds, ``signoff sim signoff/strobe.toml mismatch --corner X``:
 
-The eight CI seeds are the first eight of these. With the alternating detector behind the
-windowed detector's ports and read once a frame, as above, they give the figures below (sigma
-in ps, the offset's mean in brackets). These runs were made outside signoff, by the bench
-script on the corner's header and a copy of signoff's netlist with the wrapper added. The eight
-seeds draw well below the forty at tt, and the detector is not the one the bench is written
-for, so the table shows only that the bench runs end to end at every corner.
+======  =====  =====  =====  =====  =====  ======  ===========  =========  ==============
+corner  code   A      B      S      skew   buffer  offset       e 3 sigma  STROBE 3 sigma
+======  =====  =====  =====  =====  =====  ======  ===========  =========  ==============
+tt      8/22   0.64   1.14   0.88   0.47   0.67    0.56 (0.09)  3.14       3.74
+ss      5/9    0.83   1.10   0.70   0.49   0.97    1.00 (0.09)  3.59       5.35
+ff      12/10  0.74   0.72   1.14   0.38   0.47    0.30 (0.03)  3.27       3.61
+budget         1.2    1.2    1.0                                4.5
+======  =====  =====  =====  =====  =====  ======  ===========  =========  ==============
 
-=======  =====  =====  =====  =====  ======  ===========  =========  ==============
-8 seeds  A      B      S      skew   buffer  offset       e 3 sigma  STROBE 3 sigma
-=======  =====  =====  =====  =====  ======  ===========  =========  ==============
-tt       1.06   1.50   1.62   0.72   0.89    1.52 (0.44)  2.89       2.42
-ss       2.18   2.00   1.79   0.79   1.34    2.87 (0.48)  4.60       4.39
-ff       0.89   0.93   1.24   0.62   0.55    0.85 (0.34)  3.30       3.11
-=======  =====  =====  =====  =====  ======  ===========  =========  ==============
+Forty seeds, ``make mismatch`` (the eight CI seeds are its first eight):
 
-CPU seconds of one corner with eight seeds, two ngspice runs at a time while other simulations
-shared the machine:
+======  =====  =====  =====  =====  =====  ======  ===========  =========  ==============
+corner  code   A      B      S      skew   buffer  offset       e 3 sigma  STROBE 3 sigma
+======  =====  =====  =====  =====  =====  ======  ===========  =========  ==============
+tt      8/22   0.71   0.78   0.76   0.49   0.85    0.52 (0.04)  2.91       3.30
+ss      5/9    0.87   1.02   0.85   0.51   1.23    0.85 (0.04)  3.68       5.00
+ff      12/10  0.74   0.67   0.74   0.40   0.58    0.32 (0.01)  2.80       3.06
+budget         1.2    1.2    1.0                                4.5
+======  =====  =====  =====  =====  =====  ======  ===========  =========  ==============
 
-======  ==========================  ===============================
-corner  lock code and line runs     whole bench, alternating detector
-======  ==========================  ===============================
-tt      189                         648
-ss      152                         706
-ff      147                         618
-======  ==========================  ===============================
+The row is met at every corner, and so is the budget of each term. The detector's offset and
+the receiver skew together have a sigma of 0.71, 0.99 and 0.51 ps at tt, ss and ff against
+their 1.5 ps. The largest term at ss is the SAFF's share of the offset (see above), and the
+buffer, which only the STROBE figure carries. The mean of e (-0.48, -0.79 and -0.32 ps, with
+B about 1 ps longer than A and S) is a systematic error, which the static-error row judges in
+the closed loop. This row judges the spread.
 
-The line column comes from ``signoff sim`` runs whose detector runs stopped on the ports. The
-eight detector runs alone took 446 s at tt, about 9 s a frame, and a seed took five to nine
-frames. The forty-seed runs of ``make mismatch`` took 605 to 619 s a corner.
+CPU seconds of the whole bench for one corner, two ngspice runs at a time while other
+simulations shared the machine:
 
-Not run yet
------------
+======  ==========  ===========
+corner  8 seeds     40 seeds
+======  ==========  ===========
+tt      337         1,374
+ss      320         1,400
+ff      333         1,243
+======  ==========  ===========
 
-The windowed detector was not in the netlist, so nothing above measures it. Once it is, the
-following are run at the three corners on the same eight seeds, and the deck is shortened only
-where they show no change in any flip beyond the 0.25 ps resolution:
-
-* Frame 0 judged (``STARTUP`` = 0) against frame 0 skipped, which saves a frame a seed.
-* Four-cycle frames (WINDOW every fourth cycle) against eight, which halves the detector's cost
-  if the flip does not depend on the idle cycles.
-* WINDOW 20 ps and 70 ps after e3 against 41 ps.
-* The search started at -3 ps with a first step of 0.5 ps, as above.
+The detector took 25 to 33 frames for the eight seeds of a corner, about 5 CPU seconds a frame
+at a 2 ps step (10 s at 1 ps, 16 s for an eight-cycle frame).
 
 Problems met and their fixes
 ----------------------------
@@ -235,14 +268,15 @@ A stop condition that stays true
    condition still held. The deck deletes the stop before it resumes and sets a new one for
    the next frame.
 
-Sweeping the detector one cycle at a time
-   With the alternating detector and FB's lateness moving every cycle, the flip on a 2 ps ramp
-   lay up to 3 ps from the one on a 0.5 ps ramp, and the two integrator halves flipped up to
-   2.5 ps apart. The windowed detector gives one decision a frame from one path, and the deck
-   holds each lateness for a whole frame.
+e5 and e6 at the pins differ
+   The first runs on the windowed detector failed the check that e5 and e6 see the same
+   lateness at the pins within 0.05 ps. Under mismatch the detector's pins load the drivers
+   differently before and after the swap, by up to 0.4 ps at ss. The drivers now carry no
+   mismatch, the offset is read at the sources, and each edge is checked against its source
+   on its own.
 
 Run time
    The strobe load with the kit's flops took a third of a line run and the kit flops on the
    detector's pins half of a detector run, so both have stand-ins. One detector decision costs
-   a frame of eight cycles, about 9 s of CPU at tt, which is why the deck searches in place of
-   sweeping: a sweep over 8 ps at 0.25 ps would take 32 frames a seed.
+   a frame, which is why the deck searches in place of sweeping: a sweep over 8 ps at 0.25 ps
+   would take 32 frames a seed where the search takes three to six.
