@@ -147,9 +147,10 @@ schematic).
 
 Four-cycle frames
    At ss and a 1 ps step, frames of eight cycles (WINDOW in cycle 3, the pause at 7.75 periods)
-   and of four gave the same 44 decisions and the same eight offsets. SU - SD before each
-   decision agreed within 0.006 mV (0.0005 ps) and the pins' lateness within 0.0001 ps. The
-   eight seeds took 634 CPU seconds with eight-cycle frames and 398 s with four.
+   and of four gave the same decisions in all 41 frames and the same eight offsets. SU - SD
+   before each decision agreed within 0.006 mV (0.0005 ps) and the pins' lateness within
+   0.0001 ps. The eight seeds took 634 CPU seconds with eight-cycle frames and 398 s with
+   four.
 
 Frame 0 judged
    With frame 0 not judged, frame 1 runs at the same lateness as frame 0. In all 24 seed runs
