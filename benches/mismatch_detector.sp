@@ -2,7 +2,6 @@
 
 * The bench script sets period, frame_cycles, startup, center, first_step, resolution,
 * frames_max, first_edge, window_delay and max_step. Lateness values are in ps.
-.include ../circuits/phase_detector.sp
 .csparam supply={vdd}
 .csparam period={period}
 .csparam high_time={period/2-20p}
