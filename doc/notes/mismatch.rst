@@ -88,6 +88,11 @@ integrates the PFD pulses of e5 and e6, decides when REF falls at 6.5 periods an
 until the next decision. The loop balances where that decision flips, so the deck finds the
 flip for each seed.
 
+The deck holds no copy of the detector. It instantiates ``phase_detector`` from the netlist that
+signoff builds from ``circuits/``, and the bench's cell list carries it with its four parts, so a
+revised detector is what the bench varies. A revision that adds a circuit file must add it to that
+list too, or the netlist will lack the subcircuit and the run fails.
+
 REF and FB come from 50 ohm sources with 20 ps edges through unvaried receivers, and carry the
 core's pin loads. WINDOW comes from a 50 ohm source through one standard stage, high in the
 last cycle of every four-cycle frame, from 45 ps after REF rises at the source. At the pins that
@@ -199,11 +204,14 @@ figure at every corner, because eight seeds can pass a design that forty miss.
 Figures
 -------
 
-Schematic, 2.5 GHz, 20 mV a device, bench of this revision on the circuits of 4de245d (the
-detector before its pins got the averaged input stage). Sigma in ps, with the offset's mean
-in brackets.
+Schematic, 2.5 GHz, 20 mV a device, bench and circuits of c9d554d, run on 2026-12-23 with the
+detector of that revision (before its REF and FB pins get a ``line_input`` stage each). Sigma in
+ps, with the offset's mean in brackets. The same seeds gave the same figures on the circuits of
+4de245d, because none of the varied circuits has changed since.
 
-Eight seeds, ``signoff sim signoff/strobe.toml mismatch --corner X``:
+Eight seeds, ``signoff sim signoff/strobe.toml mismatch --corner X``. At c9d554d only ss was run
+this way; tt and ff are the first eight seeds of the forty-seed run, which are the same seeds
+and give the same figures (at ss the two agree in every digit):
 
 ======  =====  =====  =====  =====  =====  ======  ===========  =========  ==============
 corner  code   A      B      S      skew   buffer  offset       e 3 sigma  STROBE 3 sigma
@@ -232,16 +240,18 @@ buffer, which only the STROBE figure carries. The mean of e (-0.48, -0.79 and -0
 B about 1 ps longer than A and S) is a systematic error, which the static-error row judges in
 the closed loop. This row judges the spread.
 
-CPU seconds of the whole bench for one corner, two ngspice runs at a time while other
-simulations shared the machine:
+CPU seconds of the whole bench for one corner at c9d554d, two ngspice runs at a time while
+other simulations shared the machine:
 
 ======  ==========  ===========
 corner  8 seeds     40 seeds
 ======  ==========  ===========
-tt      337         1,374
-ss      320         1,400
-ff      333         1,243
+tt      not run     1,374
+ss      343         1,657
+ff      not run     1,478
 ======  ==========  ===========
+
+At 4de245d the eight seeds took 337, 320 and 333 s at tt, ss and ff, on the same frames.
 
 The detector took 25 to 33 frames for the eight seeds of a corner, about 5 CPU seconds a frame
 at a 2 ps step (10 s at 1 ps, 16 s for an eight-cycle frame).
