@@ -151,7 +151,7 @@ detector dead zone                               at most 1 ps at ss             
 detector sign reach at 5.0 GHz                   at least 55 ps         70       70      70      detector bench, schematic
 PFD precharge time                               at most 45 ps at ss             32.5            detector bench, schematic
 SAFF clock after the later pulse end             at least 15 ps         46.6     45.5    47.2    detector bench, schematic
-quarter error from mismatch, 3 sigma, 8 seeds    at most 6 ps at tt     5.49                     mismatch bench, schematic
+quarter error from mismatch, 3 sigma, 8 seeds    at most 6 ps           3.14     3.59    3.27    mismatch bench, schematic (3)
 ripple jitter, slave and buffer, 4.0 GHz         at most 3 ps pp at ss           2.53            ripple bench, schematic
 lock from reset at 2.5 GHz, worst of 32 (µs)     at most 1.5 µs         0.186    0.186   0.186   model bench, model
 rates locked on the fundamental within 4 ps      6 of 6                 6        6       6       model bench, model
@@ -170,6 +170,9 @@ point; the quarter error there is the transistor slave's at that pair.
 (2) The line's time-step check is missed: the delay moves by 0.8 to 1.5 ps between a 2 ps and a 0.5 ps
 maximum step. A loop run at 1 ps moved the quarter error by 0.13 ps, and CI keeps 2 ps for run time. The
 item is listed in ``signoff/pending``.
+
+(3) Mismatch bench at c9d554d. The ss figure is its eight-seed run; tt and ff are the first eight seeds
+of ``make mismatch``, which are the same seeds.
 
 
 Stretch rows
@@ -209,10 +212,11 @@ closed loop at tt and ff               locked, ±4 ps        locked, -0.35 and -
 closed loop at ss                      locked               no figure: "timestep too small"      no
 =====================================  ===================  ===================================  ====
 
-Mismatch, ``make mismatch`` (forty seeds, 20 mV a device, tt, 2.5 GHz, schematic) at revision 19816a0: the
-quarter error's 3 sigma is 8.30 ps against the specification's 6 ps, missed. The sigma of lines A, B and
-S is 2.02, 1.36 and 1.64 ps, the receivers' skew 0.91 ps and the detector's offset 2.27 ps. The eight
-seeds of CI read 5.49 ps. Both misses are listed in ``signoff/pending``.
+Mismatch, ``make mismatch`` (forty seeds, 20 mV a device, 2.5 GHz, schematic) at revision c9d554d on
+2026-12-23: the quarter error's 3 sigma is 2.91, 3.68 and 2.80 ps at tt, ss and ff against the
+specification's 6 ps, and the error at STROBE, with the output buffer's spread, 3.30, 5.00 and 3.06 ps.
+Every term is within the architecture's budget. The terms are listed in the design note on the mismatch
+bench.
 
 Controller layout
 ~~~~~~~~~~~~~~~~~

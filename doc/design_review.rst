@@ -26,8 +26,8 @@ First review
      - Each pulse discharges its own precharged sense node for its width, and the SAFF compares the two
        nodes after both pulses. Integrator and SAFF input pair are built from repeated instances.
      - Detector bench dead-zone sweep at every corner (errors of 0.05 to 2 ps, both signs). Mismatch
-       bench (eight seeds in CI, forty in ``make mismatch``, whose 8.30 ps miss is listed in
-       ``signoff/pending``).
+       bench (eight seeds in CI, forty in ``make mismatch``, which reads 2.91, 3.68 and 2.80 ps
+       at tt, ss and ff against 6 ps at c9d554d).
    * - R2
      - A coarse trial could land in the PFD's blind zone (5.0 GHz, tt, coarse 8 gives a master 94 ps late
        with HARM low), and a wrong "early" ends the search near one period.

@@ -96,7 +96,7 @@ the real-number model in `model/`, fitted at that corner by transistor runs at t
 | detector sign reach at 5.0 GHz | at least 55 ps | 70 | 70 | 70 | detector bench, schematic |
 | PFD precharge time | at most 45 ps at ss | | 32.5 | | detector bench, schematic |
 | SAFF clock after the later pulse end | at least 15 ps | 46.6 | 45.5 | 47.2 | detector bench, schematic |
-| quarter error added by mismatch, 3 sigma, 8 seeds | at most 6 ps at tt | 5.49 | | | mismatch bench, schematic |
+| quarter error added by mismatch, 3 sigma, 8 seeds | at most 6 ps | 3.14 | 3.59 | 3.27 | mismatch bench at c9d554d, schematic (tt and ff: first eight seeds of `make mismatch`) |
 | ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.53 | | ripple bench, schematic |
 | lock from reset at 2.5 GHz, worst of 32 starts | at most 1.5 us | 0.185 | 0.186 | 0.186 | model bench, model |
 | rates locked on the fundamental within 4 ps | 6 of 6 | 6 | 6 | 6 | model bench, model |
@@ -160,11 +160,19 @@ same detector and clocking circuits). Binding rows only, worst corner where a ro
 | closed loop, ff (whole loop) | locked, within 4 ps | locked, -0.23 ps, 0.49 mW, agreement -6.2% | yes |
 | closed loop, ss (whole loop) | locked | no figure: the model bench's line table stopped with "timestep too small" | no |
 
-Mismatch, `make mismatch` (forty seeds, 20 mV a device, tt, 2.5 GHz, schematic) on 2026-12-22 with the
-circuits of revision 19816a0: 3 sigma of the quarter error 8.30 ps against the specification's 6 ps, missed.
-Sigma of A 2.02 ps, B 1.36 ps, S 1.64 ps (the plan allows 1.2 ps each), receiver skew 0.91 ps, detector
-offset 2.27 ps (worse half), and 8.01 ps with the two halves' offsets averaged. The eight seeds of CI read
-5.49 ps, so the CI row passes on a lucky draw; the forty-seed miss is listed in `signoff/pending`.
+Mismatch, `make mismatch` (forty seeds, 20 mV a device, 2.5 GHz, schematic) on 2026-12-23 at revision
+c9d554d, with the detector of that revision. The quarter error meets 6 ps at three sigma at every corner.
+Sigma in ps. The last line is the architecture's budget, which gives the skew and offset 1.5 ps together.
+
+| corner | A | B | S | receiver skew | detector offset | buffer | quarter error, 3 sigma | STROBE error, 3 sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.71 | 0.78 | 0.76 | 0.49 | 0.52 | 0.85 | 2.91 | 3.30 |
+| ss | 0.87 | 1.02 | 0.85 | 0.51 | 0.85 | 1.23 | 3.68 | 5.00 |
+| ff | 0.74 | 0.67 | 0.74 | 0.40 | 0.32 | 0.58 | 2.80 | 3.06 |
+| budget | 1.2 | 1.2 | 1.0 | 1.5 | 1.5 | | 4.5 | |
+
+The STROBE error adds the output buffer's spread, which no row judges. The method, the eight-seed figures
+and the run times are in `doc/notes/mismatch.rst`.
 
 Crossings of the specification's ranges, `make crossings` on 2026-12-22 with the circuits of 19816a0
 (schematic): slow process at -40 C, fast process at 125 C and 0.665 V, and the passives at 0.85 with slow and
