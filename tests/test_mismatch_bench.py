@@ -12,8 +12,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 ENV = {"vdd": 0.7, "folder": Path("unused")}
 
 
-def row(a=100.0, b=100.0, s=100.0, skew=0.0, offset=0.0):
-    return dict(line_a_ps=a, line_b_ps=b, line_s_ps=s, receiver_skew_ps=skew, offset_ps=offset)
+def row(a=100.0, b=100.0, s=100.0, skew=0.0, offset=0.0, buffer=30.0):
+    return dict(line_a_ps=a, line_b_ps=b, line_s_ps=s, receiver_skew_ps=skew, offset_ps=offset, buffer_ps=buffer)
 
 
 # Crossing finder
@@ -23,22 +23,128 @@ def test_flip_is_midway_between_last_early_and_first_late():
     early = (lateness < 3).astype(int)
     assert bench.flip(lateness, early) == pytest.approx(3.0)
     assert bench.flip(lateness[::-1], early[::-1]) == pytest.approx(3.0)
+    assert bench.flip(np.array([0.5, -0.25, 0.0]), np.array([0, 1, 1])) == pytest.approx(0.25)
 
 
-def test_flip_balances_decisions_that_toggle():
-    lateness = np.array([-1.0, -0.5, 0.0, 0.5, 1.0, 1.5])
-    early = np.array([1, 1, 0, 1, 0, 0])
-    assert bench.flip(lateness, early) == pytest.approx(0.25)
-
-
-def test_flip_refuses_swapped_sign_and_no_change():
+def test_flip_refuses_toggles_swapped_sign_and_no_change():
     lateness = np.arange(-10.0, 10.1, 2.0)
-    with pytest.raises(bench.MismatchError):
-        bench.flip(lateness, (lateness > 3).astype(int))
-    with pytest.raises(bench.MismatchError):
-        bench.flip(lateness, np.ones(lateness.size, int))
-    with pytest.raises(bench.MismatchError):
-        bench.flip(lateness, np.zeros(lateness.size, int))
+    for early in ((lateness > 3).astype(int), np.ones(lateness.size, int), np.zeros(lateness.size, int),
+                  np.array([1, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0])):
+        with pytest.raises(bench.MismatchError):
+            bench.flip(lateness, early)
+
+
+# Search over the frames
+
+def search(threshold, inverted=False):
+    """Replays the search against a detector that calls FB early below threshold."""
+    tested, calls = [], []
+    while (lateness := bench.next_lateness(tested, calls)) is not None and len(tested) < 40:
+        tested.append(lateness)
+        calls.append(int((lateness < threshold) != inverted))
+    return tested, lateness
+
+
+def test_search_known_sequences():
+    # out from the center by 0.5, 1, 2, 4 ... ps the way EARLY points, then bisection to 0.25 ps
+    assert search(0.3) == ([0.0, 0.5, 0.25], None)
+    assert search(-0.7) == ([0.0, -0.5, -1.0, -0.75], None)
+    assert search(-2.6) == ([0.0, -0.5, -1.0, -2.0, -4.0, -3.0, -2.5, -2.75], None)
+    assert search(5.1) == ([0.0, 0.5, 1.0, 2.0, 4.0, 8.0, 6.0, 5.0, 5.5, 5.25], None)
+
+
+def test_search_brackets_every_threshold():
+    for threshold in np.arange(-7.99, 8.0, 0.037):
+        tested, _ = search(threshold)
+        below = max(value for value in tested if value < threshold)
+        above = min(value for value in tested if value >= threshold)
+        assert above - below <= bench.RESOLUTION
+        assert len(tested) <= bench.FRAMES_MAX - 1
+
+
+def test_search_runs_away_on_a_swapped_sign():
+    tested, lateness = search(0.3, inverted=True)
+    assert lateness is not None and len(tested) == 40
+
+
+def frames_log(threshold, skew=-0.4, startup_call=0, inverted=False, frames=None):
+    """Deck output of a detector that calls FB early below threshold (at the source), driven by the search."""
+    lines, tested, calls, lateness = [], [], [], bench.CENTER
+    for frame in range(frames or bench.FRAMES_MAX):
+        pins = lateness + skew
+        call = int((lateness < threshold) != inverted) if frame >= bench.STARTUP else startup_call
+        lines.append(f"frame {frame} {lateness:.6g} {pins:.6g} {pins + 0.04:.6g} {0.7 if call else 1.6e-07:.6g}")
+        if frame >= bench.STARTUP:
+            tested.append(lateness)
+            calls.append(call)
+            lateness = bench.next_lateness(tested, calls)
+            if lateness is None:
+                break
+    return "\n".join(lines + ["window_after_ref_ps = 41.378", "drawn_mv = 15.1635", ""])
+
+
+@pytest.mark.parametrize("startup", [0, 1])
+def test_frames_give_the_flip_at_the_source(monkeypatch, startup):
+    # threshold 0.3 ps: judged at 0, 0.5 and 0.25 ps, so the flip lies midway between 0.25 and 0.5
+    monkeypatch.setattr(bench, "STARTUP", startup)
+    for startup_call in (0, 1):
+        source, early, skew = bench.read_frames(frames_log(0.3, startup_call=startup_call), 0.7)
+        assert source == pytest.approx([0.0, 0.5, 0.25])
+        assert early.tolist() == [1, 0, 1]
+        assert skew == pytest.approx(-0.38)
+    monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(0.3))
+    result = bench.detector_offset(ENV, 2001)
+    assert result["offset_ps"] == pytest.approx(0.375)
+    assert result["frames"] == 3 + startup and result["detector_drawn_mv"] == 15.1635
+    for threshold in (-3.3, 2.7, 6.05, -0.01):
+        monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(threshold, skew=0.9))
+        assert bench.detector_offset(ENV, 2001)["offset_ps"] == pytest.approx(threshold, abs=bench.RESOLUTION / 2)
+
+
+def test_recorded_frames(monkeypatch):
+    # a run of the deck at tt, seed 2002, 1 ps step, frame 0 not judged
+    monkeypatch.setattr(bench, "STARTUP", 1)
+    recorded = (CASES / "mismatch_detector.log").read_text()
+    source, early, skew = bench.read_frames(recorded, 0.7)
+    assert source.tolist() == [0, -0.5, -1, -0.75] and early.tolist() == [0, 0, 1, 1]
+    assert skew == pytest.approx(np.mean([-0.0253884, -0.1266, -0.0253884, -0.1266, -0.031449, -0.128231,
+                                          -0.02861, -0.12865, -0.036323, -0.130935]))
+    assert skew < 0
+    monkeypatch.setattr(bench, "simulate", lambda *args: recorded)
+    result = bench.detector_offset(ENV, 2002)
+    assert result["offset_ps"] == pytest.approx(-0.625)
+    assert result["frames"] == 5 and result["detector_drawn_mv"] == 15.6941
+
+
+def test_frames_missing_or_garbled_fail(monkeypatch):
+    monkeypatch.setattr(bench, "STARTUP", 1)
+    good = frames_log(0.3)
+    assert "frame 2 0.5 0.1 0.14 1.6e-07\n" in good
+    broken = [
+        "",
+        good.replace("frame 2 ", "frame 3 "),
+        good.replace("frame 0 0 -0.4 -0.36 1.6e-07\n", ""),
+        "\n".join(line for line in good.splitlines() if not line.startswith("frame ") or line.startswith("frame 0")),
+        good.replace("frame 2 0.5 0.1 0.14 1.6e-07", "frame 2 0.5 0.1 0.14 0.35"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 -7e+12 0.14"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 0.1 -7e+12"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 -0.4 -0.36"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 0.1 0.3"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.6 0.2 0.24"),
+        good.replace("frame 2 0.5 0.1 0.14 1.6e-07", "frame 2 0.5 0.1 0.14 1.6e-07 0.7"),
+        good.replace("frame 3 0.25 -0.15 -0.11 0.7\n", ""),
+        frames_log(0.3, inverted=True),
+        frames_log(200.0),
+    ]
+    for text in broken:
+        with pytest.raises(bench.MismatchError):
+            bench.read_frames(text, 0.7)
+    with pytest.raises(spicerun.SpiceError):
+        bench.read_frames(good.replace("frame 2 0.5 0.1", "frame 2 0.5 0.x1"), 0.7)
+    for text in (good.replace("drawn_mv = 15.1635", ""), good.replace("= 41.378", "= 12.0")):
+        monkeypatch.setattr(bench, "simulate", lambda *args: text)
+        with pytest.raises(bench.MismatchError):
+            bench.detector_offset(ENV, 2001)
 
 
 # Statistics
@@ -56,10 +162,23 @@ def test_three_sigma_weights_and_signs():
     for case in cases:
         rows = [row(**{key: 100 * (key in ("a", "b", "s")) + value * sign for key, value in case.items()})
                 for sign in signs]
-        quarter, result = bench.statistics(rows)
-        assert quarter - quarter.mean() == pytest.approx(2.0 * signs)
+        terms, result = bench.statistics(rows)
+        assert terms["quarter_error"] - terms["quarter_error"].mean() == pytest.approx(2.0 * signs)
         assert result["quarter_error_3sigma_ps"] == pytest.approx(3 * np.std(2.0 * signs, ddof=1))
         assert result["quarter_error_3sigma_ps"] == pytest.approx(6.928, abs=1e-3)
+
+
+def test_strobe_error_adds_the_buffer():
+    signs = np.array([1, -1, 1, -1])
+    _, alone = bench.statistics([row(buffer=30 + sign) for sign in signs])
+    assert alone["quarter_error_sigma_ps"] == 0
+    assert alone["strobe_error_3sigma_ps"] == pytest.approx(3 * np.std(signs, ddof=1))
+    assert alone["strobe_error_mean_ps"] == pytest.approx(0)
+    _, together = bench.statistics([row(s=100 + sign, buffer=30 + sign) for sign in signs])
+    _, against = bench.statistics([row(s=100 + sign, buffer=30 - sign) for sign in signs])
+    assert together["strobe_error_3sigma_ps"] == pytest.approx(2 * together["quarter_error_3sigma_ps"])
+    assert against["strobe_error_3sigma_ps"] == pytest.approx(0)
+    assert together["buffer_mean_ps"] == 30 and together["buffer_sigma_ps"] == pytest.approx(1.1547, abs=1e-4)
 
 
 def test_term_sigmas():
@@ -68,6 +187,13 @@ def test_term_sigmas():
     assert result["a_sigma_ps"] == pytest.approx(np.std([1, -1, 3, -3], ddof=1))
     assert result["offset_sigma_ps"] == result["a_sigma_ps"]
     assert result["offset_mean_ps"] == 0 and result["a_mean_ps"] == 100
+
+
+def test_line_terms_alone_give_no_error():
+    rows = [{key: value for key, value in row(s=100 + sign).items() if key != "offset_ps"} for sign in (1, -1)]
+    _, result = bench.statistics(rows)
+    assert result["s_sigma_ps"] == pytest.approx(np.sqrt(2))
+    assert not any(name.startswith(("quarter", "strobe", "offset")) for name in result)
 
 
 def test_statistics_needs_two_seeds():
@@ -125,6 +251,13 @@ def test_delvtrand_on_every_transistor():
     assert text.count("delvtrand") == 3
     assert kit == ["DFFHQNx1_ASAP7_75t_R"]
 
+    # a fixed cell keeps its devices as they were, and the cells around it are still varied
+    text, _ = bench.with_mismatch(netlist.replace(".ends inv", ".ends"), fixed=("INV",))
+    lines = text.splitlines()
+    assert lines[1] == "NMP Y A VDD VDD pmos_rvt l=20n nfin=2" and lines[2] == "NMN Y A VSS VSS nmos_lvt l=20n nfin=2"
+    assert lines[8] == "NM0 VSS D QN VSS nmos_rvt l=2e-08 nfin=2" + varied
+    assert text.count("delvtrand") == 1
+
 
 def test_figures_missing_or_garbled_fail():
     assert bench.figures("line_a_ps = 101.5\nother = 3", ["line_a_ps"]) == {"line_a_ps": 101.5}
@@ -133,65 +266,11 @@ def test_figures_missing_or_garbled_fail():
             bench.figures(text, ["line_a_ps"])
 
 
-def fake_run(monkeypatch, text):
-    monkeypatch.setattr(bench, "simulate", lambda *args: text)
-    return bench.sweep(ENV, Path("detector_2001"), 2001, bench.COARSE_PS)
-
-
-def test_sweep_reads_held_cycles_by_parity(monkeypatch):
-    pins, early, parity, drawn = fake_run(monkeypatch, (CASES / "mismatch_detector.log").read_text())
-    assert pins == pytest.approx(np.repeat(bench.COARSE_PS, 2) - 0.08)
-    assert early.tolist() == [1] * 6 + [1, 0] + [0] * 6
-    assert parity.tolist() == [0, 1, 1, 0] * 3 + [0, 1]
-    assert drawn == 15.1635
-    assert bench.flip(pins[parity == 0], early[parity == 0]) == pytest.approx(-1.58)
-    assert bench.flip(pins[parity == 1], early[parity == 1]) == pytest.approx(1.42)
-
-
-def test_sweep_fails_on_missing_or_garbled_output(monkeypatch):
-    good = (CASES / "mismatch_detector.log").read_text()
-    broken = [good.replace("cycle 23 ", "cycle 24 "), good.replace("cycle 5 -9.080 0.7", ""),
-              good.replace("drawn_mv = 15.1635", ""), good.replace("cycle 7 -6.080 0.7", "cycle 7 -6.080 0.35"), ""]
-    for text in broken:
-        with pytest.raises(bench.MismatchError):
-            fake_run(monkeypatch, text)
-    with pytest.raises(spicerun.SpiceError):
-        fake_run(monkeypatch, good.replace("cycle 3 -9.080", "cycle 3 -9.0x0"))
-
-
-def model_sweep(thresholds, skew=-0.3):
-    """A detector whose halves flip at their own lateness, seen through drivers that move FB by skew."""
-    def sweep(env, folder, seed, steps):
-        pins = np.repeat(steps, bench.DWELL - 1) + skew
-        cycles = bench.STARTUP + np.array([bench.DWELL * step + 1 + read for step in range(len(steps)) for read in (0, 1)])
-        return pins, (pins < np.array(thresholds)[cycles % 2]).astype(int), cycles % 2, 12.5
-    return sweep
-
-
-def test_offset_of_each_half(monkeypatch):
-    for thresholds in ((0.3, -1.7), (-1.7, 0.3), (4.1, 4.6)):
-        monkeypatch.setattr(bench, "sweep", model_sweep(thresholds))
-        offsets = bench.detector_offset(ENV, 2001)["offsets_ps"]
-        assert offsets == pytest.approx(thresholds, abs=bench.FINE_PS / 2)
-
-
-def test_offset_out_of_range_fails(monkeypatch):
-    for thresholds in ((12.5, 0.0), (-20.0, -20.0), (20.0, 20.0)):
-        monkeypatch.setattr(bench, "sweep", model_sweep(thresholds))
-        with pytest.raises(bench.MismatchError):
-            bench.detector_offset(ENV, 2001)
-
-
-def test_worse_half_in_both_orders():
-    rows = [dict(row(s=100 + sign), offsets_ps=[2.0 * sign, 0.0]) for sign in (1, -1, 1, -1)]
-    worse, other = bench.worst_half(rows)
-    assert worse[1]["quarter_error_3sigma_ps"] == pytest.approx(3 * np.std([2, -2, 2, -2], ddof=1))
-    assert other[1]["quarter_error_3sigma_ps"] == pytest.approx(3 * np.std([1, -1, 1, -1], ddof=1))
-    swapped = [dict(one, offsets_ps=one["offsets_ps"][::-1]) for one in rows]
-    assert bench.worst_half(swapped)[0][1] == worse[1]
-
-
 def test_line_run_fails_without_a_figure(monkeypatch):
-    monkeypatch.setattr(bench, "simulate", lambda *args: "line_a_ps = 1\nline_b_ps = 1\nline_s_ps = 1\ndrawn_mv = 3")
-    with pytest.raises(bench.MismatchError):
-        bench.line_run({"folder": Path("unused")}, 1001, 0.02, 8, 22)
+    complete = "line_a_ps = 1\nline_b_ps = 1\nline_s_ps = 1\nreceiver_skew_ps = 0.1\nbuffer_ps = 28\ndrawn_mv = 3"
+    monkeypatch.setattr(bench, "simulate", lambda *args: complete)
+    assert bench.line_run({"folder": Path("unused")}, 1001, 0.02, 8, 22)["buffer_ps"] == 28
+    for name in ("buffer_ps", "receiver_skew_ps"):
+        monkeypatch.setattr(bench, "simulate", lambda *args: complete.replace(name, "other"))
+        with pytest.raises(bench.MismatchError):
+            bench.line_run({"folder": Path("unused")}, 1001, 0.02, 8, 22)
