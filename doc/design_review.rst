@@ -185,9 +185,9 @@ the specification and the plan. The numbering follows the plan's own review tabl
      - high
      - The transistor run holds the model's final pair with no controller and checks that EARLY calls for
        more delay at the lower code and less at the upper, stepping the pair until it does, and that
-       DIVCLK counts eight CLKB cycles. The static quarter error at ss and ff comes from that run. With the
-       two-half detector the calls are read per half, and a code where the halves differ counts as
-       bracketing at one end of the pair (design note on held-code calls).
+       DIVCLK counts eight CLKB cycles. The static quarter error at ss and ff comes from that run. Each held
+       run reads the one vote that the rank takes in its frame, as the controller would (design note on
+       held-code calls).
      - Loop bench at ss and ff.
    * - R15
      - With freeze set in LOCKED every vote has one sign, so after 65 votes LOCK fell and the lines were
@@ -217,3 +217,118 @@ the specification and the plan. The numbering follows the plan's own review tabl
        did not end within the cycle from 60 ps of error, so the kept block is the faster one. The
        detector note shows stage by stage how the kept block maps onto the cascade.
      - Detector note (comparison table); detector bench rows at every corner.
+
+Review of the built design
+--------------------------
+
+With every part built, the netlists, benches, controller and model were read again, the model was run on
+cases that the benches do not hold, and the mismatch bench was run on seeds that the project had never used.
+The changed plan then went to one more reviewer (R27 to R30). The mismatch row is judged at every corner
+again, because the specification names no corner for it. R20, R23 to R26 and R30 belong to the
+controller's range and restart work and to the doubled wire, and are listed in ``signoff/pending`` until
+that work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The controller read its votes at an instant that nothing controlled. EARLY could change every
+       reference cycle and the vote flops resampled it on every CLKI edge, while DIVCLK read it 87 ps (tt)
+       to 135 ps (ss) after a change, modulo T. At some rate and corner the capture fell on a change that
+       fans out into more than 20 flops.
+     - high
+     - A vote rank on CLKI, enabled by VOTE_EN (the divider state entered at e7 through the first toggle
+       alone), samples EARLY, HARM and LATE at 7.5T, so the votes change once a DIVCLK period. The
+       controller takes them into three flops of its own at the port (design note on the controller's
+       vote path), and the flow's SDC takes its input delays from the clocking bench (-max 1565 ps,
+       -min 1528 ps).
+     - Rows ``vote_rank``, ``vote_setup_distance`` and ``vote_hold_distance`` (clocking bench, every
+       corner at 2.5, 4.0 and 5.0 GHz, at least 100 ps). The least distances are 114.2 ps before the
+       edge (ff, 5.0 GHz) and 1447.9 ps after it (ss, 5.0 GHz). Flow rows with the measured input delays
+       (setup slack 33.34 ps slow and 38.95 ps fast, hold 44.26 and 8.65 ps).
+   * - R20
+     - Tracking from far away changes codes under travelling edges.
+     - high
+     - Not built yet (restart through the drained search on LATE or HARM in TRACK and LOCKED).
+     - Not yet covered (``review_restart_rule`` in ``signoff/pending``).
+   * - R21
+     - The mismatch row passed on a lucky draw. Eight seeds gave 5.49 ps at tt and forty gave 8.30 ps,
+       and at ss eight other seeds gave 10.75 ps (A 2.33, B 2.51, S 1.66 and the detector 3.03 ps, one
+       sigma). The half-lines spread 1.4 to 2.0 ps against a budget of 1.2 ps.
+     - high
+     - The half-lines carry their rising edges through single-fin repeats in elements 0 to 8, with the
+       input stage and the receiver split the same way (design note on half-lines that average their
+       devices). One windowed detector replaces the two halves (R27). The mismatch bench runs at tt, ss
+       and ff.
+     - Row ``mismatch_quarter_error`` at every corner (eight seeds in CI), and ``make mismatch`` with
+       forty seeds at every corner, recorded in the README. MISMATCH_FIGURES
+   * - R22
+     - The dead zone was shown for one integrator half only. One half never decided an error between
+       -0.05 and -0.5 ps at 2.5 and 4.0 GHz, and neither half was tested right after a 2 ps error of its
+       own.
+     - medium
+     - The windowed detector has one decision path. Every small error of both signs goes to it right
+       after a 2 ps error of the other sign, and the bench prints the flip point and the dead zone at each
+       rate.
+     - Detector bench, row ``detector_dead_zone``: 0.05 ps at tt, ss, ff and at ss with doubled wire,
+       flip point 0.
+   * - R23
+     - The loop's time step misreads the line.
+     - medium
+     - Not built yet.
+     - Row ``line_time_step``, missed and listed in ``signoff/pending``.
+   * - R24
+     - After a 5 % rate change the error leaves the row with LOCK high.
+     - medium
+     - Not built yet (a REENTRY default that keeps every coarse crossing monotonic).
+     - Not yet covered (``reentry_value`` in ``signoff/pending``).
+   * - R25
+     - The ripple bench keeps the receiver on the clean supply.
+     - low
+     - Not built yet.
+     - Not yet covered (``ripple_receiver_supply`` in ``signoff/pending``).
+   * - R26
+     - Doubled wire takes 5.0 GHz out of reach at ss.
+     - high for the stretch row
+     - Not built yet.
+     - ``make wire2``, recorded in the README (``wire_doubled`` in ``signoff/pending``).
+   * - R27
+     - A vote read once in eight cycles always read the same integrator half, chosen at power-up, so the
+       loop balanced that half's offset alone.
+     - medium
+     - One pulse integrator and one SAFF work in a window decoded from the divider. They integrate the
+       pulses of e5 and e6 with the PFD inputs and the sense nodes swapped for e6, decide after REF falls
+       at 6.5T and reset outside the window. The SAFF's input pair is 16 repeats a side. Each of REF and
+       FB loads its net with one half-line input stage, like every other tap. That stage and the PFD
+       clock buffer sit ahead of the swap, so their offsets stay: 1.37 ps sigma at ss over 20 seeds
+       (design note on the offset of the pin's input stage).
+     - Detector bench at every corner (dead zone 0.05 ps, sign reach 70 ps, precharge 37.79 ps at ss and
+       44.63 ps with doubled wire, SAFF clock margin at least 22.37 ps). Mismatch bench at every corner.
+       The detector's own offset over the plan's budget is listed in ``signoff/pending``.
+   * - R28
+     - Two-cycle integration could cost the loop its one-vote latency, and the model was one to two
+       periods faster than the circuit.
+     - medium
+     - The window starts at e5 and the rank samples at 7.5T. The model loads A and S on the third MID edge
+       after UPDATE, decides a fitted delay after REF falls at 6.5T (118.09 ps at ss) and samples at the
+       rank's edge (design note on the model on the frame).
+     - Row ``vote_fresh`` (clocking bench, every corner and rate, at least 20 ps): 25.9 ps at ss and
+       5.0 GHz. Model and loop benches at every corner. LOOP_FIGURES
+   * - R29
+     - The run-time budget did not add up once mismatch ran at three corners and the lines were split.
+     - high
+     - The whole tt loop stays at 2 ps. Devices were split only along the rising-edge path of elements 0
+       to 8 (2,233 transistors in the core, against about 3,100 for a split of every device). The divider
+       and clocking benches load their clocks with stand-ins of the detector pin where no decision is read.
+     - CPU table of the design note on CI run time. CPU_FIGURES
+   * - R30
+     - The restart rule leaves a band where codes move in a short quiet window.
+     - medium
+     - Not built yet.
+     - Not yet covered (``restart_quiet_band`` in ``signoff/pending``).

@@ -114,7 +114,9 @@ def held_sources(code):
 
 def held_run(env, code, name):
     stop = FILLED + HELD_CYCLES * PERIOD
-    run(env, name, stop, 0, held_sources(code), HELD_SIGNALS, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
+    # Gear, because trap stopped with "timestep too small" at ff in the held run of code 397
+    run(env, name, stop, 0, held_sources(code), HELD_SIGNALS,
+        ["option method=gear", f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
     return held(load(env["folder"] / f"{name}.txt", stop, HELD_SIGNALS), env["vdd"], FILLED, env["lsb"])
 
 

@@ -145,10 +145,12 @@ def read_frames(text, vdd):
     if np.any(early < 0):
         raise MismatchError("EARLY sat between levels")
 
-    # FB must have moved at the pins as at its source, at e5 and at e6 of every frame
-    # A failed measurement leaves -7 s. The smallest move of the search is half the resolution.
+    # FB must have moved at the pins as at its source, at e5 and at e6, from frame to frame
+    # A failed measurement leaves -7 s. The pins' driver carries the detector's kickback, so a pin
+    # moves 5 % less than the source at tt and ff, which we allow up to 10 % and 0.01 ps.
     skew = rows[:, 2:4] - rows[:, 1:2]
-    if np.any(np.abs(skew) > 50) or np.any(np.ptp(skew, axis=0) > 0.1):
+    moves = np.diff(rows[:, 1:4], axis=0)
+    if np.any(np.abs(skew) > 50) or np.any(np.abs(moves[:, 1:] - moves[:, :1]) > 0.1 * np.abs(moves[:, :1]) + 0.01):
         raise MismatchError("FB did not move at the pins as at its source")
 
     # the deck must have followed the search

@@ -116,6 +116,20 @@ def test_recorded_frames(monkeypatch):
     assert result["frames"] == 5 and result["detector_drawn_mv"] == 15.6941
 
 
+def test_pins_that_move_less_than_the_source(monkeypatch):
+    # frames of seed 2010 at tt on the detector with one input stage a pin: the pins move 95 % as far
+    monkeypatch.setattr(bench, "STARTUP", 0)
+    rows = [(0, 0.0489727, 0.0489725, 0.700229), (0.5, 0.52213, 0.52213, 0.700221), (1, 1.01637, 1.01637, 0.700214),
+            (2, 1.95078, 1.95078, -3.04437e-05), (1.5, 1.4468, 1.4468, 0.700209), (1.75, 1.7138, 1.7138, 0.7002)]
+    text = "\n".join(f"frame {number} {source} {e5} {e6} {early}" for number, (source, e5, e6, early) in enumerate(rows))
+    source, early, _ = bench.read_frames(text, 0.7)
+    assert source.tolist() == [0, 0.5, 1, 2, 1.5, 1.75] and early.tolist() == [1, 1, 1, 0, 1, 1]
+    assert bench.flip(source, early) == pytest.approx(1.875)
+    # a pin that moves 80 % as far as the source fails
+    with pytest.raises(bench.MismatchError):
+        bench.read_frames(text.replace("1.95078 1.95078", "1.61637 1.61637"), 0.7)
+
+
 def test_frames_missing_or_garbled_fail(monkeypatch):
     monkeypatch.setattr(bench, "STARTUP", 1)
     good = frames_log(0.3)
