@@ -112,11 +112,23 @@ def held_sources(code):
             *[f"Vcode{bit} code{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]]
 
 
+# At ff the held runs of codes 395 and 397 stopped with "timestep too small" 21 ps after e4, as
+# the LATE sampler's clock rises. Such a run is made again with Gear, then with Gear at a tighter
+# reltol, and the option that finished is printed with the run's figures.
+HELD_OPTIONS = ["", "option method=gear", "option method=gear reltol=1e-4"]
+
+
 def held_run(env, code, name):
     stop = FILLED + HELD_CYCLES * PERIOD
-    # Gear, because trap stopped with "timestep too small" at ff in the held run of code 397
-    run(env, name, stop, 0, held_sources(code), HELD_SIGNALS,
-        ["option method=gear", f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
+    for number, option in enumerate(HELD_OPTIONS):
+        try:
+            run(env, name, stop, 0, held_sources(code), HELD_SIGNALS,
+                [*([option] if option else []), f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
+            break
+        except spicerun.SpiceError as error:
+            if "Timestep too small" not in str(error) or number == len(HELD_OPTIONS) - 1:
+                raise
+    print(f"held {code}: {option or 'option method=trap'}", file=sys.stderr)
     return held(load(env["folder"] / f"{name}.txt", stop, HELD_SIGNALS), env["vdd"], FILLED, env["lsb"])
 
 

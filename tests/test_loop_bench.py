@@ -157,3 +157,32 @@ def test_bridge_delay_is_the_decks():
     cosim = float(re.search(r"d_cosim\(.*delay=([\d.]+)p", deck)[1])
     dac = float(re.search(r"dac_bridge\(.*t_rise=([\d.]+)p", deck)[1])
     assert loop_bench.BRIDGE_DELAY_PS == pytest.approx(adc + cosim + dac / 2)
+
+
+def test_held_run_made_again_only_after_a_timestep_failure(monkeypatch, tmp_path):
+    options = []
+
+    def fake_run(env, name, stop, step_at, lines, signals, control):
+        options.append(control[0] if len(control) == 2 else "trap")
+        if len(options) < failures:
+            raise spicerun.SpiceError(f"{name}: ngspice reported 'Timestep too small', see log")
+
+    monkeypatch.setattr(loop_bench, "run", fake_run)
+    monkeypatch.setattr(loop_bench, "load", lambda *args: None)
+    monkeypatch.setattr(loop_bench, "held", lambda *args: "figures")
+    env = dict(folder=tmp_path, vdd=0.7, lsb=0.3)
+    for failures, tried in ((1, ["trap"]), (2, ["trap", "option method=gear"]),
+                            (3, ["trap", "option method=gear", "option method=gear reltol=1e-4"])):
+        options.clear()
+        assert loop_bench.held_run(env, 395, "held_395") == "figures" and options == tried
+    failures = 4
+    options.clear()
+    with pytest.raises(spicerun.SpiceError):
+        loop_bench.held_run(env, 395, "held_395")
+
+    def other_failure(*args):
+        raise spicerun.SpiceError("held_395: ngspice exit code 1")
+
+    monkeypatch.setattr(loop_bench, "run", other_failure)
+    with pytest.raises(spicerun.SpiceError):
+        loop_bench.held_run(env, 395, "held_395")

@@ -130,10 +130,17 @@ and e6 under mismatch, because REF and FB reach the PFD blocks through the swap,
 seed e6 sees FB 0.28 ps later than e5 does. The bench prints the mean of the pins' lateness
 less the source's (``pin_skew_ps`` in the seed table), under 0.2 ps in these runs. The
 script replays the search from the printed decisions and fails if the deck ran any frame at
-another lateness or had not closed to 0.25 ps, if FB's lateness at the pins moved against its
-source by more than 0.1 ps between frames at e5 or at e6 (a failed measurement leaves -7 s,
-and the smallest move of the search is 0.125 ps), or if EARLY sat between 10 % and 90 % of
-VDD.
+another lateness or had not closed to 0.25 ps, if FB at the pins moved from one frame to the
+next by more than 10 % and 0.01 ps away from its source's move at e5 or at e6 (a failed
+measurement leaves -7 s), or if EARLY sat between 10 % and 90 % of VDD.
+
+That check first asked for the pins to keep their skew to the source within 0.1 ps over all
+frames. On the detector with one input stage a pin, ten seeds at tt and fifteen at ff failed
+it, because the pins' driver carries the detector's kickback and FB at the pins moves only
+about 95 % as far as its source (seed 2010 at tt: 1.951 ps at the pins for 2 ps at the source).
+The flip read at the source then lies within 5 % of its value from the flip at the pins. The
+check now compares each frame's move, and a pin that moves 80 % as far as the source still
+fails it (test of the script).
 
 Where the offset comes from
    A private copy of the deck also printed SU - SD just before the decision. That difference
