@@ -133,8 +133,8 @@ def next_lateness(tested, early):
 
 
 def read_frames(text, vdd):
-    """Judged frames of a detector run: FB's lateness at the source and EARLY, and the pins' lateness
-    less the source's."""
+    """Judged frames of a detector run: FB's lateness at the source, EARLY, the pins' mean lateness less
+    the source's, and FB's lateness at the pins (mean of e5 and e6)."""
     rows = spicerun.echoed(text, "frame")
     if len(rows) <= STARTUP or any(len(row) != 5 for row in rows):
         raise MismatchError(f"the run printed {len(rows)} frame rows, none of them judged or some garbled")
@@ -145,12 +145,12 @@ def read_frames(text, vdd):
     if np.any(early < 0):
         raise MismatchError("EARLY sat between levels")
 
-    # FB must have moved at the pins as at its source, at e5 and at e6, from frame to frame
-    # A failed measurement leaves -7 s. The pins' driver carries the detector's kickback, so a pin
-    # moves 5 % less than the source at tt and ff, which we allow up to 10 % and 0.01 ps.
+    # The flip is read at the pins, whose lateness must follow the source's order at e5 and at e6.
+    # A failed measurement leaves -7 s. The pins' driver carries the detector's kickback and its
+    # decision, so at ff a pin moved 0.04 ps for a 0.25 ps move of the source.
     skew = rows[:, 2:4] - rows[:, 1:2]
-    moves = np.diff(rows[:, 1:4], axis=0)
-    if np.any(np.abs(skew) > 50) or np.any(np.abs(moves[:, 1:] - moves[:, :1]) > 0.1 * np.abs(moves[:, :1]) + 0.01):
+    moves = np.sign(np.diff(rows[:, 1:4], axis=0).round(6))
+    if np.any(np.abs(skew) > 50) or np.any(moves[:, 1:] != moves[:, :1]):
         raise MismatchError("FB did not move at the pins as at its source")
 
     # the deck must have followed the search
@@ -161,7 +161,7 @@ def read_frames(text, vdd):
             raise MismatchError(f"frame {STARTUP + count} ran at {source[count]} ps, the search gives {expected}")
     if next_lateness(source, early) is not None:
         raise MismatchError(f"the search had not bracketed the flip to {RESOLUTION} ps in {len(rows)} frames")
-    return source, early, skew.mean()
+    return source, early, skew.mean(), rows[STARTUP:, 2:4].mean(axis=1)
 
 
 def flip(lateness, early):
@@ -178,11 +178,11 @@ def detector_offset(env, seed):
                     window_delay=WINDOW_DELAY, max_step=DETECTOR_STEP_PS * PS)
     log = simulate(env, env["folder"] / f"detector_{seed}", "mismatch_detector.sp", seed, SIGMA_VOLTS,
                    [".param " + " ".join(f"{name}={value:g}" for name, value in settings.items())])
-    source, early, skew = read_frames(log, env["vdd"])
+    _, early, skew, pins = read_frames(log, env["vdd"])
     found = figures(log, ["window_after_ref_ps", "drawn_mv"])
     if not WINDOW_RANGE_PS[0] <= found["window_after_ref_ps"] <= WINDOW_RANGE_PS[1]:
         raise MismatchError(f"WINDOW rose {found['window_after_ref_ps']:.1f} ps after e3, outside {WINDOW_RANGE_PS} ps")
-    return dict(offset_ps=flip(source, early), pin_skew_ps=skew, frames=len(source) + STARTUP,
+    return dict(offset_ps=flip(pins, early), pin_skew_ps=skew, frames=len(pins) + STARTUP,
                 detector_drawn_mv=found["drawn_mv"])
 
 

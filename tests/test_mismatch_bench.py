@@ -84,50 +84,53 @@ def frames_log(threshold, skew=-0.4, startup_call=0, inverted=False, frames=None
 
 
 @pytest.mark.parametrize("startup", [0, 1])
-def test_frames_give_the_flip_at_the_source(monkeypatch, startup):
-    # threshold 0.3 ps: judged at 0, 0.5 and 0.25 ps, so the flip lies midway between 0.25 and 0.5
+def test_frames_give_the_flip_at_the_pins(monkeypatch, startup):
+    # threshold 0.3 ps at the source: judged at 0, 0.5 and 0.25 ps, and the pins see each 0.38 ps
+    # earlier, so the flip lies midway between -0.13 and 0.12 ps at the pins
     monkeypatch.setattr(bench, "STARTUP", startup)
     for startup_call in (0, 1):
-        source, early, skew = bench.read_frames(frames_log(0.3, startup_call=startup_call), 0.7)
-        assert source == pytest.approx([0.0, 0.5, 0.25])
+        source, early, skew, pins = bench.read_frames(frames_log(0.3, startup_call=startup_call), 0.7)
+        assert source == pytest.approx([0.0, 0.5, 0.25]) and pins == pytest.approx([-0.38, 0.12, -0.13])
         assert early.tolist() == [1, 0, 1]
         assert skew == pytest.approx(-0.38)
     monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(0.3))
     result = bench.detector_offset(ENV, 2001)
-    assert result["offset_ps"] == pytest.approx(0.375)
+    assert result["offset_ps"] == pytest.approx(-0.005)
     assert result["frames"] == 3 + startup and result["detector_drawn_mv"] == 15.1635
     for threshold in (-3.3, 2.7, 6.05, -0.01):
         monkeypatch.setattr(bench, "simulate", lambda *args: frames_log(threshold, skew=0.9))
-        assert bench.detector_offset(ENV, 2001)["offset_ps"] == pytest.approx(threshold, abs=bench.RESOLUTION / 2)
+        assert bench.detector_offset(ENV, 2001)["offset_ps"] == pytest.approx(threshold + 0.92, abs=bench.RESOLUTION / 2)
 
 
 def test_recorded_frames(monkeypatch):
     # a run of the deck at tt, seed 2002, 1 ps step, frame 0 not judged
     monkeypatch.setattr(bench, "STARTUP", 1)
     recorded = (CASES / "mismatch_detector.log").read_text()
-    source, early, skew = bench.read_frames(recorded, 0.7)
+    source, early, skew, pins = bench.read_frames(recorded, 0.7)
     assert source.tolist() == [0, -0.5, -1, -0.75] and early.tolist() == [0, 0, 1, 1]
     assert skew == pytest.approx(np.mean([-0.0253884, -0.1266, -0.0253884, -0.1266, -0.031449, -0.128231,
                                           -0.02861, -0.12865, -0.036323, -0.130935]))
     assert skew < 0
     monkeypatch.setattr(bench, "simulate", lambda *args: recorded)
     result = bench.detector_offset(ENV, 2002)
-    assert result["offset_ps"] == pytest.approx(-0.625)
+    # read at the pins, midway between -0.57984 ps (late) and -0.833629 ps (early)
+    assert result["offset_ps"] == pytest.approx(-0.70673, abs=1e-5)
     assert result["frames"] == 5 and result["detector_drawn_mv"] == 15.6941
 
 
-def test_pins_that_move_less_than_the_source(monkeypatch):
+def test_pins_that_move_less_than_their_source(monkeypatch):
     # frames of seed 2010 at tt on the detector with one input stage a pin: the pins move 95 % as far
     monkeypatch.setattr(bench, "STARTUP", 0)
     rows = [(0, 0.0489727, 0.0489725, 0.700229), (0.5, 0.52213, 0.52213, 0.700221), (1, 1.01637, 1.01637, 0.700214),
             (2, 1.95078, 1.95078, -3.04437e-05), (1.5, 1.4468, 1.4468, 0.700209), (1.75, 1.7138, 1.7138, 0.7002)]
     text = "\n".join(f"frame {number} {source} {e5} {e6} {early}" for number, (source, e5, e6, early) in enumerate(rows))
-    source, early, _ = bench.read_frames(text, 0.7)
+    source, early, _, pins = bench.read_frames(text, 0.7)
     assert source.tolist() == [0, 0.5, 1, 2, 1.5, 1.75] and early.tolist() == [1, 1, 1, 0, 1, 1]
-    assert bench.flip(source, early) == pytest.approx(1.875)
-    # a pin that moves 80 % as far as the source fails
-    with pytest.raises(bench.MismatchError):
-        bench.read_frames(text.replace("1.95078 1.95078", "1.61637 1.61637"), 0.7)
+    assert bench.flip(pins, early) == pytest.approx((1.7138 + 1.95078) / 2)
+    # a pin that moves against its source fails, at e5 or at e6
+    for broken in ("1.95078 1.95078", "1.95078 0.9", "0.9 1.95078"):
+        with pytest.raises(bench.MismatchError):
+            bench.read_frames(text.replace("1.95078 1.95078", broken.replace("1.95078 1.95078", "0.9 0.9")), 0.7)
 
 
 def test_frames_missing_or_garbled_fail(monkeypatch):
@@ -143,7 +146,7 @@ def test_frames_missing_or_garbled_fail(monkeypatch):
         good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 -7e+12 0.14"),
         good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 0.1 -7e+12"),
         good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 -0.4 -0.36"),
-        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 0.1 0.3"),
+        good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.5 0.1 -0.5"),
         good.replace("frame 2 0.5 0.1 0.14", "frame 2 0.6 0.2 0.24"),
         good.replace("frame 2 0.5 0.1 0.14 1.6e-07", "frame 2 0.5 0.1 0.14 1.6e-07 0.7"),
         good.replace("frame 3 0.25 -0.15 -0.11 0.7\n", ""),

@@ -109,7 +109,7 @@ The search starts at 0 ps, the flip without mismatch (between 0 and 0.25 ps at e
 this deck, 0 ps in the detector bench). While only one answer has been seen, FB moves 0.5 ps
 from there the way EARLY points (later while EARLY = 1), then 1, 2 and 4 ps. Once both answers
 are seen, it bisects until the lateness with EARLY = 1 and the one with EARLY = 0 lie 0.25 ps
-apart. The offset is their midpoint, within 0.125 ps of the flip. With the offsets seen here
+apart. The search steps the source, and the offset is read at the pins (below). With the offsets seen here
 (sigma about 0.3 to 1 ps) a seed takes three to six frames. Seed 2004 at ss, for example:
 
 =====  ==================  ========================  =====
@@ -124,23 +124,26 @@ frame  FB late at source   FB late at the pins,      EARLY
 5      1.75                1.716 / 2.003             1
 =====  ==================  ========================  =====
 
-The offset is 1.875 ps. It is read at the sources, and the receivers have no mismatch here, so
-it includes what the detector's own pin loads do to the edges. Those loads differ between e5
+This seed ran on the detector before its pin-load revision. At the sources its flip is 1.875 ps,
+and at the pins, midway between 1.860 ps (mean of e5 and e6, early) and 2.149 ps (late), 2.004 ps.
+The receivers have no mismatch here, so the pins' lateness includes what the detector's own pin
+loads do to the edges. Those loads differ between e5
 and e6 under mismatch, because REF and FB reach the PFD blocks through the swap, and in this
 seed e6 sees FB 0.28 ps later than e5 does. The bench prints the mean of the pins' lateness
 less the source's (``pin_skew_ps`` in the seed table), under 0.2 ps in these runs. The
 script replays the search from the printed decisions and fails if the deck ran any frame at
-another lateness or had not closed to 0.25 ps, if FB at the pins moved from one frame to the
-next by more than 10 % and 0.01 ps away from its source's move at e5 or at e6 (a failed
-measurement leaves -7 s), or if EARLY sat between 10 % and 90 % of VDD.
+another lateness or had not closed to 0.25 ps, if FB at the pins moved against its source's
+order at e5 or at e6 (a failed measurement leaves -7 s), or if EARLY sat between 10 % and 90 %
+of VDD. The offset is read at the pins, midway between the latest mean lateness of e5 and e6
+called early and the earliest called late.
 
-That check first asked for the pins to keep their skew to the source within 0.1 ps over all
-frames. On the detector with one input stage a pin, ten seeds at tt and fifteen at ff failed
-it, because the pins' driver carries the detector's kickback and FB at the pins moves only
-about 95 % as far as its source (seed 2010 at tt: 1.951 ps at the pins for 2 ps at the source).
-The flip read at the source then lies within 5 % of its value from the flip at the pins. The
-check now compares each frame's move, and a pin that moves 80 % as far as the source still
-fails it (test of the script).
+The offset was first read at the sources, with a check that the pins kept their skew to the
+source within 0.1 ps over all frames. On the detector with one input stage a pin, five seeds at
+tt and every seed at ff failed that check. The pins' driver carries the detector's kickback and
+its decision, so the pins do not follow the source one for one. In seed 2001 at ff a 0.25 ps
+move of the source after EARLY turned moved FB at the pins by only 0.037 ps. The pins are the
+detector's inputs, so we read the flip there. In that seed the two readings are -0.631 ps at
+the pins and -0.625 ps at the source.
 
 Where the offset comes from
    A private copy of the deck also printed SU - SD just before the decision. That difference
