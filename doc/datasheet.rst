@@ -8,10 +8,12 @@ against CLKB, and a slave half-line with the master's code gives the quarter per
 the loop searches and tracks its own code after reset.
 
 The detector sets the design apart. It is a precharge phase-frequency detector of two identical blocks with
-no reset feedback, whose UP and DN pulses are integrated on alternate reference cycles by two matched
-halves, each with its own sense-amplifier flip-flop (SAFF). Its dead zone lies below the smallest error
-swept (0.05 ps) at every corner without mismatch, and it gives the right sign up to 70 ps of error at
-5.0 GHz.
+no reset feedback. Once every eight reference cycles, in a window decoded from the divider, one pulse
+integrator takes the UP and DN pulses of two cycles, with the PFD's inputs and its sense nodes swapped in the
+second so that the PFD's own offsets cancel, and one sense-amplifier flip-flop (SAFF) decides. Its dead zone
+lies below the smallest error swept (0.05 ps) at every corner without mismatch, and it gives the right sign
+up to 70 ps of error at 5.0 GHz. A vote rank hands the decision to the controller once a DIVCLK period, at a
+phase at least 114 ps from the controller's capture edge.
 
 This is a pre-layout design on the kit's predictive FinFET models. The analog core is hand-written SPICE
 and has not been drawn. The controller has been placed and routed by the stock OpenROAD flow.
@@ -22,12 +24,12 @@ Block diagram
 ::
 
    CLK  -[50R]-> receiver -CLKI-+-> half_line A -MID-> half_line B -FB-> phase_detector ---------+
-                                |                 |                 |    (PFD, two integrator    |
-                                |                 +-> vote_samplers <+     halves, two SAFFs)    EARLY
-                                |                    (HARM, LATE, EARLY)        ^                 |
-                                +-> half_line S -SQ-> out_buffer -> STROBE      | REF             |
-   CLKB -[50R]-> receiver -CLKBI------------------------------------------------+-> tspc_div8 -> DIVCLK
-                                                                                        |
+                                |                 |                 |    (PFD, swap, one         |
+                                |                 +-> vote_samplers <+     integrator, one SAFF) EARLY_RAW
+                                |                    (rank on CLKI)             ^ REF  ^ WINDOW   |
+                                +-> half_line S -SQ-> out_buffer -> STROBE      |      |          |
+   CLKB -[50R]-> receiver -CLKBI------------------------------------------------+-> tspc_div8 -> DIVCLK,
+                                                                                   WINDOW, VOTE_EN
                    code_retimer <- CODE, UPDATE, GATE <- controller <- EARLY, HARM, LATE
 
 Each half-line is a fold-back coarse chain of 16 elements, alternately NAND and NOR so that a code change
@@ -255,12 +257,12 @@ analog core, estimate                  69.75       area bench at ss, from the sc
 
 Nothing analog is drawn. The area bench (``scripts/core_area.py``) flattens ``dll_core`` and places each
 device on the kit's grid as the kit's own cells are drawn: 3-fin fingers at the 0.054 µm gate pitch in
-0.270 µm rows, n and p devices sharing columns, one pitch of diffusion break a device. The five DFFHQNx1
+0.270 µm rows, n and p devices sharing columns, one pitch of diffusion break a device. The six DFFHQNx1
 samplers take their LEF size, ideal capacitors become n MOS capacitors of the same value at ss (where a fin
-gives the least), and wire capacitors take no area. The device area, 34.88 µm², is doubled for wiring,
+gives the least), and wire capacitors take no area. The device area, 44.13 µm² at ss, is doubled for wiring,
 taps, guard rings and the supply grid; that factor is an assumption that no layout backs. The half-lines
-are 57% of the device area (design note on the core's area). The core has 1,612 transistors of its own
-circuits and five kit flops.
+are 54% of the device area and the detector 18% (design note on the core's area). The core has 2,233
+transistors of its own circuits and six kit flops.
 
 Plots
 -----

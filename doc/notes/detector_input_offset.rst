@@ -21,7 +21,11 @@ pins directly and only the gates' own delays were left uncancelled.
 Fix
 ---
 
-Not fixed yet. We can move the swap ahead of the PFD clock buffers (the buffers then serve both
-signs), or build the buffers from more single-fin repeats, and then run the seeded sweep
-again. Together with the receivers the detector now takes 1.64 ps of the 1.5 ps that the
-architecture's mismatch budget allows the two.
+No circuit change has been made. The forty-seed mismatch run at 7c5513b (schematic, flip read at
+the pins) puts the offset at 0.85 ps (tt), 1.32 ps (ss) and 0.61 ps (ff) sigma, and the receivers'
+skew at 0.49, 0.51 and 0.40 ps. Together they take 0.98, 1.41 and 0.73 ps of the 1.5 ps that the
+architecture's mismatch budget allows the two, and the quarter error meets 6 ps at every corner.
+The 0.9 ps we first assumed for the receivers came from the old line's run. If a later change needs
+the margin, the swap can move ahead of the PFD clock buffers so that the buffers serve both signs,
+or the buffers can be built from more single-fin repeats. Both touch the precharge edge, which has
+0.37 ps to spare at ss with doubled wire.

@@ -90,8 +90,10 @@ then COARSE, then FINE. The controller has no pin that only a bench drives.
 The real-number model in `model/` has one SystemVerilog module a block, with edges as events at real times,
 and wraps the controller unchanged. Its parameters are fitted at each corner by the model bench from
 transistor runs at that corner: the line table (every coarse code at fine 0 and 63, 0.5 ps maximum step),
-the receivers, the detector's zero crossing, dead zone and precharge time, the LATE threshold, the divider
-and the output buffer. The loop bench adds the line's absolute offset from the master measured in the core
+the receivers, the detector's zero crossing, dead zone, precharge time and decision delay, the LATE threshold,
+the divider and its decodes, the vote rank and the output buffer. The model keeps the circuit's latency: the
+lines take a new code on the third MID edge after UPDATE (B at the next FB edge), the detector decides a
+fitted delay after REF falls at 6.5T, and the rank samples at CLKI 7.5T. The loop bench adds the line's absolute offset from the master measured in the core
 at the loop's own 2 ps step. `make model-params` writes the fitted sets into `tests/cases/`, where the
 logic bench reads them. The model counts three invariant failures: lines A and S carrying different codes
 at a CLKI edge, a code changing while an edge is inside its line, and LOCK rising with the master more
@@ -156,9 +158,9 @@ Controller area from the flow: die 321.0 µm², 102.6 µm² of 812 logic cells. 
 its devices on the kit's grid (`make area`, ss): 69.75 µm², of which 34.88 µm² are devices and the rest an
 assumed factor of two for wiring (design note on the core's area).
 
-In the ss and ff fallback the held-code runs read EARLY per integrator half, because consecutive decisions
-come from the detector's two halves and the controller's vote reads one of them. A code whose two halves
-call differently lies between the halves' lock points, and it counts as bracketing at one end of the pair.
+In the ss and ff fallback each held-code run reads the one vote that the rank takes in its frame, as the
+controller would. A held run that stops with "timestep too small" is made again with Gear integration, then
+with Gear at a tighter tolerance; at ff this happens for some codes, 21 ps after e4.
 
 ### Longer runs
 
@@ -184,15 +186,21 @@ same detector and clocking circuits). Binding rows only, worst corner where a ro
 | closed loop, ss (whole loop) | locked | no figure: the model bench's line table stopped with "timestep too small" | no |
 
 Mismatch, `make mismatch` (forty seeds, 20 mV a device, 2.5 GHz, schematic) on 2026-12-23 at revision
-c9d554d, with the detector of that revision. The quarter error meets 6 ps at three sigma at every corner.
-Sigma in ps. The last line is the architecture's budget, which gives the skew and offset 1.5 ps together.
+7c5513b, with the detector's REF and FB pins on one input stage each and its flip read at the pins. The
+quarter error meets 6 ps at three sigma at every corner. Sigma in ps. The last line is the architecture's
+budget, which gives the skew and offset 1.5 ps together (0.98, 1.41 and 0.73 ps here).
 
 | corner | A | B | S | receiver skew | detector offset | buffer | quarter error, 3 sigma | STROBE error, 3 sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.71 | 0.78 | 0.76 | 0.49 | 0.52 | 0.85 | 2.91 | 3.30 |
-| ss | 0.87 | 1.02 | 0.85 | 0.51 | 0.85 | 1.23 | 3.68 | 5.00 |
-| ff | 0.74 | 0.67 | 0.74 | 0.40 | 0.32 | 0.58 | 2.80 | 3.06 |
+| tt | 0.71 | 0.78 | 0.76 | 0.49 | 0.85 | 0.85 | 2.87 | 3.35 |
+| ss | 0.87 | 1.02 | 0.85 | 0.51 | 1.32 | 1.23 | 3.54 | 4.99 |
+| ff | 0.74 | 0.67 | 0.74 | 0.40 | 0.61 | 0.58 | 2.80 | 3.07 |
 | budget | 1.2 | 1.2 | 1.0 | 1.5 | 1.5 | | 4.5 | |
+
+The mean quarter error is -0.51, -0.84 and -0.34 ps at tt, ss and ff. An earlier forty-seed run at c9d554d,
+on the windowed detector before its pin-load revision and with the flip read at the sources, gave 2.91,
+3.68 and 2.80 ps, with detector offsets of 0.52, 0.85 and 0.32 ps. The line terms are the same in both
+runs, seed for seed.
 
 The STROBE error adds the output buffer's spread, which no row judges. The method, the eight-seed figures
 and the run times are in `doc/notes/mismatch.rst`.
