@@ -29,7 +29,7 @@ Fix
 
 The model now follows the frame. The divider keeps its frame edge and decodes WINDOW (state entered at
 e3) and VOTE_EN (state entered at e7) after ``decode_delay_ps``. The detector finds e5 and e6 from
-WINDOW, integrates the lead of the FB edge nearest each of them, and changes EARLY ``decide_delay_ps``
+WINDOW, integrates the phase error of the FB edge nearest each of them, and changes EARLY ``decide_delay_ps``
 after REF falls at 6.5 T. The rank samples ``rank_delay_ps`` after the CLKI edge that VOTE_EN enables,
 and the controller runs ``controller_delay_ps`` after DIVCLK. Each FB edge carries the code of the lines
 it passed, and each decision the code of its two edges, so the logic bench checks at every vote the
