@@ -112,9 +112,9 @@ def held_sources(code):
             *[f"Vcode{bit} code{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]]
 
 
-# At ff the held runs of codes 395 and 397 stopped with "timestep too small" 21 ps after e4, as
-# the LATE sampler's clock rises. Such a run is made again with Gear, then with Gear at a tighter
-# reltol, and the option that finished is printed with the run's figures.
+# At ff the held runs of codes 395 and 397 stopped with "timestep too small" 21 ps after e4, where
+# the DIVCLK flop takes the ripple's glitch (design note on DIVCLK's glitch at e4). Such a run is
+# made again with Gear, then with Gear at a tighter reltol, and the option that finished is logged.
 HELD_OPTIONS = ["", "option method=gear", "option method=gear reltol=1e-4"]
 
 
