@@ -320,14 +320,18 @@ that work lands.
        after UPDATE, decides a fitted delay after REF falls at 6.5T (118.09 ps at ss) and samples at the
        rank's edge (design note on the model on the frame).
      - Row ``vote_fresh`` (clocking bench, every corner and rate, at least 20 ps): 25.9 ps at ss and
-       5.0 GHz. Model and loop benches at every corner. LOOP_FIGURES
+       5.0 GHz. Model and loop benches at every corner. At 7c5513b the ss fallback brackets on 94/95,
+       the same pair as the model, but the tt loop settles three codes from the model, so its
+       settling is not compared, and the ff fallback loses a frame to a DIVCLK glitch
+       (``model_detector_offset`` and ``divclk_hazard`` in ``signoff/pending``).
    * - R29
      - The run-time budget did not add up once mismatch ran at three corners and the lines were split.
      - high
      - The whole tt loop stays at 2 ps. Devices were split only along the rising-edge path of elements 0
        to 8 (2,233 transistors in the core, against about 3,100 for a split of every device). The divider
        and clocking benches load their clocks with stand-ins of the detector pin where no decision is read.
-     - CPU table of the design note on CI run time. CPU_FIGURES
+     - CPU table of the design note on CI run time: 10,276 CPU s for the whole clean-clone run of
+       7c5513b, under the 11,000 s budget.
    * - R30
      - The restart rule leaves a band where codes move in a short quiet window.
      - medium

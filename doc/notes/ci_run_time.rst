@@ -187,3 +187,42 @@ pending list's unkeyed rows and two comments changed) ran at the same time as th
 (exit 0, SIGNOFF OPEN with the same failed item, four faults caught) in 57 minutes and used 10,303 CPU
 seconds (10,240 s user, 63 s system), over the budget because the two runs shared the cores; its figures
 are not the budget's measure, the lone run's are.
+
+Sign-off with the windowed detector and mismatch at every corner
+----------------------------------------------------------------
+
+A whole ``.ci/run`` on a clean clone of 7c5513b with ``../shared`` beside it ran on the eight cores
+here, with one other loop run sharing them for its first half. It took 47 minutes and 10,276 CPU seconds
+(GNU time over the whole run: 10,215 s user, 61 s system), under the budget of 11,000, and failed (SIGNOFF
+FAIL, listed in the README). On two cores of the same speed that is about 86 minutes of CPU-bound work;
+the two-core run itself was not made.
+
+CPU seconds of each bench and corner, from a sampler that read every process's user and system
+time from ``/proc`` every 3 s and grouped it by run folder. It started about three minutes after
+the run, so the first minutes of the line, detector and mismatch benches and the whole of any
+command that had finished by then are missing from it.
+
+==========  ======  ======  ======  ==================================================
+bench       tt      ss      ff      notes
+==========  ======  ======  ======  ==================================================
+loop        2,092   770     1,228   tt whole loop; ss and ff fallback (ff with retries)
+mismatch    151     188     311     eight seeds (tt and ss started before the sampler)
+detector    142     281     147
+noise       274     264     274
+clocking    234     226     233
+line        190     196     183
+model       178     194     162     stopped at its detector run (a missing cell)
+ripple              217
+retimer     46      46      52
+divider     36      36      37      detector-pin stand-ins in place of four detectors
+==========  ======  ======  ======  ==================================================
+
+The faults took 522 s (``fine_metal_grounded``, the model bench at three corners) and 142 s
+(``divider_stage_skipped``, the divider bench at three corners). The flow bench and the logic bench
+were not caught by the sampler.
+
+Against the run of 1ade225 (8,796 s) the mismatch bench now runs at three corners, the line and
+clocking benches carry the split half-lines and the real detector's timing runs, and the ff
+fallback makes some held runs twice or three times, because of the DIVCLK glitch that
+stops them (design note on DIVCLK's glitch at e4). The divider bench went from 144 to 158 s a
+corner to 37 s with stand-ins of the detector's pin.

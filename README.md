@@ -103,6 +103,13 @@ than two coarse steps from half a period.
 
 The datasheet (`doc/datasheet.rst`) gathers operation, ports, registers, results, area and plots.
 
+The last whole `.ci/run`, on a clean clone of 7c5513b (2026-12-23, 47 minutes and 10,276 CPU seconds on
+eight cores), ended SIGNOFF FAIL. Rows that were met before are missed there: `lock_corners` at ff (a
+DIVCLK glitch at e4), `model_agreement` at tt (the loop settles three codes from the model), the clocking
+rows at ss (no detector decision found in the timing runs), and the model bench's rows at every corner (a
+missing cell in its list, added since). Each is in `signoff/pending` with its cause. The table below still
+gives the figures of the earlier run of 289200a, except the rows that name another run.
+
 Figures come from the whole `.ci/run` on a clean clone of revision 289200a (2026-12-22), except where a row
 names another run. "Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the
 ASAP7 models, wire loads and ideal passives through the corner's spread; nothing is laid out. "Model" means
