@@ -1,12 +1,11 @@
 * Clocking testbench: receivers, divider, vote samplers and vote rank
-.include detector_pin.sp
-
 .param period=250p
 .csparam period=250p
 * 0 for the function run at 4.0 GHz, 1 for the timing runs with the detector
 .param timing=0
 .param sweep_step=4p fb_lag0=-18p
-.param fb_error=2p late_lag={period/4}
+.param fb_error=2p fb_zero=2p late_lag={period/4}
+.param fb_late={fb_error-fb_zero} fb_early={fb_error+fb_zero}
 .param fb_high={period/2+22p} mid_high={period/2+11p}
 
 * controller clock latency and UPDATE arrival from the routed flow
@@ -104,11 +103,14 @@ Cw_divclk divclk 0 {cwire*cap_scale}
 
 * detector pins and an input stage on WINDOW
 * The rank takes EARLY_IN from a source here, so that it sees both levels, and no
-* decision is read. The core expects each detector pin to load its net as one
-* line input stage with the detector's clock buffers behind it, so stand-ins of
-* that load CLKBI and FB here at half the run's transistors.
-X_ref_pin clkbi vdd 0 detector_pin
-X_fb_pin fb vdd 0 detector_pin
+* decision is read. CLKBI and FB are loaded by the detector's two input cells alone,
+* with the wire on their clocks, at half the run's transistors.
+X_ref_pin clkbi ref_clock ref_timing vdd 0 detector_input
+X_fb_pin fb fb_clock fb_timing vdd 0 detector_input
+Cw_ref_clock ref_clock 0 {cwire*cap_scale}
+Cw_ref_timing ref_timing 0 {cwire*cap_scale}
+Cw_fb_clock fb_clock 0 {cwire*cap_scale}
+Cw_fb_timing fb_timing 0 {cwire*cap_scale}
 X_window_in window vdd window_in vdd 0 std_stage
 Cw_window_in window_in 0 {cwire*cap_scale}
 
@@ -130,32 +132,34 @@ V_fb fb_source 0 PULSE(0 {vdd} {period+fb_lag0} 20p 20p {period/2+2p} {period+sw
 X_detect clkbi fb window early_in vdd 0 phase_detector
 .ic v(x_detect.su)={vdd} v(x_detect.sd)={vdd}
 
-* The timing runs repeat two frames. FB lags CLKB by fb_error in the first and
-* leads it in the second, so EARLY changes every frame. In the first frame FB's
-* rise at e7 comes late_lag late, so LATE reads 1, and MID stays high across the
-* CLKI edge at 6.5T, so HARM reads 1. MID otherwise rises a quarter period
-* after CLKI, as at lock.
-* Keep fb_error at 2 ps or more. At 1 ps the frame with FB ahead was decided late
-* at 2.5 GHz, because the detector's zero lies about 0.3 ps of FB lead away from
-* equal crossings at its pins, where FB and CLKBI come from differently loaded
-* drivers.
+* The timing runs repeat two frames. FB lags the detector's zero by fb_error in
+* the first and leads it in the second, so EARLY changes every frame. In the first
+* frame FB's rise at e7 comes late_lag late, so LATE reads 1, and MID stays high
+* across the CLKI edge at 6.5T, so HARM reads 1. MID otherwise rises a quarter
+* period after CLKI, as at lock.
+* The errors are taken about fb_zero of FB lead at the source, where the detector
+* balances at ss. FB's driver puts it 1.0 ps later at the pins than at the source,
+* and the detector's pin stages balance with FB 1.2 ps ahead at the pins, because
+* FB and CLKBI come from differently loaded drivers and differ in edge shape. With
+* the errors about equal source edges, FB led by 1.0 ps at the pins and that frame
+* was decided late at every rate.
 V_fb fb_source 0 PWL(0 0 {0.875*period} 0
-+ {1*period+fb_error} 0 {1*period+fb_error+20p} {vdd} {1*period+fb_error+fb_high} {vdd} {1*period+fb_error+fb_high+20p} 0
-+ {2*period+fb_error} 0 {2*period+fb_error+20p} {vdd} {2*period+fb_error+fb_high} {vdd} {2*period+fb_error+fb_high+20p} 0
-+ {3*period+fb_error} 0 {3*period+fb_error+20p} {vdd} {3*period+fb_error+fb_high} {vdd} {3*period+fb_error+fb_high+20p} 0
-+ {4*period+fb_error} 0 {4*period+fb_error+20p} {vdd} {4*period+fb_error+fb_high} {vdd} {4*period+fb_error+fb_high+20p} 0
-+ {5*period+fb_error} 0 {5*period+fb_error+20p} {vdd} {5*period+fb_error+fb_high} {vdd} {5*period+fb_error+fb_high+20p} 0
-+ {6*period+fb_error} 0 {6*period+fb_error+20p} {vdd} {6*period+fb_error+fb_high} {vdd} {6*period+fb_error+fb_high+20p} 0
-+ {7*period+fb_error} 0 {7*period+fb_error+20p} {vdd} {7*period+fb_error+fb_high} {vdd} {7*period+fb_error+fb_high+20p} 0
-+ {8*period+fb_error+late_lag} 0 {8*period+fb_error+late_lag+20p} {vdd} {8*period+fb_error+fb_high} {vdd} {8*period+fb_error+fb_high+20p} 0
-+ {9*period-fb_error} 0 {9*period-fb_error+20p} {vdd} {9*period-fb_error+fb_high} {vdd} {9*period-fb_error+fb_high+20p} 0
-+ {10*period-fb_error} 0 {10*period-fb_error+20p} {vdd} {10*period-fb_error+fb_high} {vdd} {10*period-fb_error+fb_high+20p} 0
-+ {11*period-fb_error} 0 {11*period-fb_error+20p} {vdd} {11*period-fb_error+fb_high} {vdd} {11*period-fb_error+fb_high+20p} 0
-+ {12*period-fb_error} 0 {12*period-fb_error+20p} {vdd} {12*period-fb_error+fb_high} {vdd} {12*period-fb_error+fb_high+20p} 0
-+ {13*period-fb_error} 0 {13*period-fb_error+20p} {vdd} {13*period-fb_error+fb_high} {vdd} {13*period-fb_error+fb_high+20p} 0
-+ {14*period-fb_error} 0 {14*period-fb_error+20p} {vdd} {14*period-fb_error+fb_high} {vdd} {14*period-fb_error+fb_high+20p} 0
-+ {15*period-fb_error} 0 {15*period-fb_error+20p} {vdd} {15*period-fb_error+fb_high} {vdd} {15*period-fb_error+fb_high+20p} 0
-+ {16*period-fb_error} 0 {16*period-fb_error+20p} {vdd} {16*period-fb_error+fb_high} {vdd} {16*period-fb_error+fb_high+20p} 0
++ {1*period+fb_late} 0 {1*period+fb_late+20p} {vdd} {1*period+fb_late+fb_high} {vdd} {1*period+fb_late+fb_high+20p} 0
++ {2*period+fb_late} 0 {2*period+fb_late+20p} {vdd} {2*period+fb_late+fb_high} {vdd} {2*period+fb_late+fb_high+20p} 0
++ {3*period+fb_late} 0 {3*period+fb_late+20p} {vdd} {3*period+fb_late+fb_high} {vdd} {3*period+fb_late+fb_high+20p} 0
++ {4*period+fb_late} 0 {4*period+fb_late+20p} {vdd} {4*period+fb_late+fb_high} {vdd} {4*period+fb_late+fb_high+20p} 0
++ {5*period+fb_late} 0 {5*period+fb_late+20p} {vdd} {5*period+fb_late+fb_high} {vdd} {5*period+fb_late+fb_high+20p} 0
++ {6*period+fb_late} 0 {6*period+fb_late+20p} {vdd} {6*period+fb_late+fb_high} {vdd} {6*period+fb_late+fb_high+20p} 0
++ {7*period+fb_late} 0 {7*period+fb_late+20p} {vdd} {7*period+fb_late+fb_high} {vdd} {7*period+fb_late+fb_high+20p} 0
++ {8*period+fb_late+late_lag} 0 {8*period+fb_late+late_lag+20p} {vdd} {8*period+fb_late+fb_high} {vdd} {8*period+fb_late+fb_high+20p} 0
++ {9*period-fb_early} 0 {9*period-fb_early+20p} {vdd} {9*period-fb_early+fb_high} {vdd} {9*period-fb_early+fb_high+20p} 0
++ {10*period-fb_early} 0 {10*period-fb_early+20p} {vdd} {10*period-fb_early+fb_high} {vdd} {10*period-fb_early+fb_high+20p} 0
++ {11*period-fb_early} 0 {11*period-fb_early+20p} {vdd} {11*period-fb_early+fb_high} {vdd} {11*period-fb_early+fb_high+20p} 0
++ {12*period-fb_early} 0 {12*period-fb_early+20p} {vdd} {12*period-fb_early+fb_high} {vdd} {12*period-fb_early+fb_high+20p} 0
++ {13*period-fb_early} 0 {13*period-fb_early+20p} {vdd} {13*period-fb_early+fb_high} {vdd} {13*period-fb_early+fb_high+20p} 0
++ {14*period-fb_early} 0 {14*period-fb_early+20p} {vdd} {14*period-fb_early+fb_high} {vdd} {14*period-fb_early+fb_high+20p} 0
++ {15*period-fb_early} 0 {15*period-fb_early+20p} {vdd} {15*period-fb_early+fb_high} {vdd} {15*period-fb_early+fb_high+20p} 0
++ {16*period-fb_early} 0 {16*period-fb_early+20p} {vdd} {16*period-fb_early+fb_high} {vdd} {16*period-fb_early+fb_high+20p} 0
 + {16.875*period} 0) r={0.875*period}
 V_mid mid_source 0 PWL(0 0 {1.5*period} 0
 + {1.75*period} 0 {1.75*period+20p} {vdd} {1.75*period+mid_high} {vdd} {1.75*period+mid_high+20p} 0

@@ -44,8 +44,8 @@ Vddl vddl 0 {vdd}
 .ic v(x_core.x_divide.q1)=0 v(x_core.x_divide.q2)={vdd} v(x_core.x_divide.q3)=0
 * decodes and the DIVCLK flop, with DIVCLK low
 .ic v(x_core.x_divide.q3_n)={vdd} v(x_core.x_divide.any_n)=0 v(x_core.x_divide.any)={vdd}
-.ic v(x_core.x_divide.third_n)=0 v(x_core.x_divide.third)={vdd} v(x_core.x_divide.window_n)={vdd}
-.ic v(x_core.x_divide.divclk_next_n)={vdd} v(x_core.x_divide.divclk_next)=0
+.ic v(x_core.x_divide.third_n)=0 v(x_core.x_divide.third)={vdd}
+.ic v(x_core.x_divide.next_n)={vdd} v(x_core.x_divide.divclk_next)=0
 .ic v(x_core.x_divide.x_retime.x)={vdd} v(x_core.x_divide.x_retime.y)={vdd} v(x_core.x_divide.divclk_n)={vdd}
 .endif
 

@@ -23,23 +23,25 @@ Cw_q3 q3 VSS {cwire*cap_scale}
 * DIVCLK comes from a flop on the first stage's clock, not from q3, so it
 * follows CLKBI by one flop in place of the whole ripple (42 ps at ss against
 * 140 ps with the decode loads on the ripple). The flop takes the level that q3
-* will have after the edge, high after (0,0,0) and low after (0,0,1), the two
-* decoded states: divclk_next = VOTE_EN or (q3 and not WINDOW).
+* will have after the edge, which a set-reset latch holds: set by VOTE_EN
+* (0,0,0), reset by WINDOW (0,0,1). A decode of q3 itself would pulse while the
+* toggles ripple through (1,0,1) and (1,1,1) at e4, and the flop took that pulse
+* at ff. The latch moves only when a decode rises, after q1 falls at e3 and e7,
+* and needs no reset because every frame passes both states.
+
+* next-state latch, two NOR2
 * single-fin gates, they have most of a period to settle
-MP_next_enable next_s VOTE_EN VDD VDD pmos_rvt l=20n nfin=1
-MP_next_q3 divclk_next_n q3 next_s VDD pmos_rvt l=20n nfin=1
-MP_next_window divclk_next_n window_n next_s VDD pmos_rvt l=20n nfin=1
-MN_next_enable divclk_next_n VOTE_EN VSS VSS nmos_rvt l=20n nfin=1
-MN_next_q3 divclk_next_n q3 next_m VSS nmos_rvt l=20n nfin=1
-MN_next_window next_m window_n VSS VSS nmos_rvt l=20n nfin=1
-MP_window_n window_n WINDOW VDD VDD pmos_rvt l=20n nfin=1
-MN_window_n window_n WINDOW VSS VSS nmos_rvt l=20n nfin=1
-MP_next divclk_next divclk_next_n VDD VDD pmos_rvt l=20n nfin=1
-MN_next divclk_next divclk_next_n VSS VSS nmos_rvt l=20n nfin=1
+MP_reset next_s WINDOW VDD VDD pmos_rvt l=20n nfin=1
+MP_hold divclk_next next_n next_s VDD pmos_rvt l=20n nfin=1
+MN_reset divclk_next WINDOW VSS VSS nmos_rvt l=20n nfin=1
+MN_hold divclk_next next_n VSS VSS nmos_rvt l=20n nfin=1
+MP_set set_s VOTE_EN VDD VDD pmos_rvt l=20n nfin=1
+MP_keep next_n divclk_next set_s VDD pmos_rvt l=20n nfin=1
+MN_set next_n VOTE_EN VSS VSS nmos_rvt l=20n nfin=1
+MN_keep next_n divclk_next VSS VSS nmos_rvt l=20n nfin=1
 Cw_next_s next_s VSS {cwire*cap_scale}
-Cw_next_m next_m VSS {cwire*cap_scale}
-Cw_divclk_next_n divclk_next_n VSS {cwire*cap_scale}
-Cw_window_n window_n VSS {cwire*cap_scale}
+Cw_set_s set_s VSS {cwire*cap_scale}
+Cw_next_n next_n VSS {cwire*cap_scale}
 Cw_divclk_next divclk_next VSS {cwire*cap_scale}
 
 X_retime clock divclk_next divclk_n VDD VSS tspc_flop

@@ -113,7 +113,8 @@ def held_sources(code):
 
 
 # At ff the held runs of codes 395 and 397 stopped with "timestep too small" 21 ps after e4, where
-# the DIVCLK flop takes the ripple's glitch (design note on DIVCLK's glitch at e4). Such a run is
+# the DIVCLK flop took the ripple's glitch before the divider got its next-state latch (design note
+# on DIVCLK's glitch at e4). The held runs have not been repeated since, so such a run is still
 # made again with Gear, then with Gear at a tighter reltol, and the option that finished is logged.
 HELD_OPTIONS = ["", "option method=gear", "option method=gear reltol=1e-4"]
 
