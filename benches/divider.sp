@@ -228,99 +228,116 @@ let d_high = 0.9*v(vdd)[0]
 let fast_misses = 0
 let fast_period_worst = 0
 let fast_changes = 0
+let fast_least = 2
 let fast_hold = 1
 let fast_setup = 1
 foreach state 0 1 2 3 4 5 6 7
-  meas tran rise_1 when v(divclk_$state)=$&vh rise=1 td=0.3n > /dev/null
-  meas tran rise_2 when v(divclk_$state)=$&vh rise=2 td=0.3n > /dev/null
-  meas tran rise_3 when v(divclk_$state)=$&vh rise=3 td=0.3n > /dev/null
-  meas tran high_level max v(divclk_$state) from=0.3n to=5.2n > /dev/null
-  meas tran low_level min v(divclk_$state) from=0.3n to=5.2n > /dev/null
-  let period_error = max(abs(rise_2 - rise_1 - 8*period), abs(rise_3 - rise_2 - 8*period))
-  let fast_period_worst = max(fast_period_worst, period_error)
-  let fast_misses = fast_misses + (period_error gt 1e-12) + (high_level lt 0.9*v(vdd)[0]) + (low_level gt 0.1*v(vdd)[0])
-
-  * one WINDOW and one VOTE_EN pulse a frame over the two measured frames
-  * The pulses are counted first, so that a divider that never decodes a state
-  * counts as a miss in place of a measure that finds nothing.
+  * DIVCLK's rises are counted first, so that a divider that stops counts as a
+  * miss in place of a measure that finds nothing.
   let points = length(time)
-  let counted = (time[1,points-1] gt rise_1) * (time[1,points-1] lt rise_3)
-  let window_above = v(window_$state) gt vh
-  let enable_above = v(vote_enable_$state) gt vh
-  let window_rises = (points - 1)*mean((window_above[1,points-1] gt window_above[0,points-2]) * counted)
-  let enable_rises = (points - 1)*mean((enable_above[1,points-1] gt enable_above[0,points-2]) * counted)
-  let decoded = abs(window_rises - 2) lt 0.5 & abs(enable_rises - 2) lt 0.5
-  let fast_misses = fast_misses + (1 - decoded)
+  let divclk_above = v(divclk_$state) gt vh
+  let started = time[1,points-1] gt 0.3e-9
+  let divclk_rises = (points - 1)*mean((divclk_above[1,points-1] gt divclk_above[0,points-2]) * started)
+  if divclk_rises lt 2.5
+    let fast_misses = fast_misses + 1
+    let fast_least = 0
+  else
+    meas tran rise_1 when v(divclk_$state)=$&vh rise=1 td=0.3n > /dev/null
+    meas tran rise_2 when v(divclk_$state)=$&vh rise=2 td=0.3n > /dev/null
+    meas tran rise_3 when v(divclk_$state)=$&vh rise=3 td=0.3n > /dev/null
+    meas tran high_level max v(divclk_$state) from=0.3n to=5.2n > /dev/null
+    meas tran low_level min v(divclk_$state) from=0.3n to=5.2n > /dev/null
+    let period_error = max(abs(rise_2 - rise_1 - 8*period), abs(rise_3 - rise_2 - 8*period))
+    let fast_period_worst = max(fast_period_worst, period_error)
+    let fast_misses = fast_misses + (period_error gt 1e-12) + (high_level lt 0.9*v(vdd)[0]) + (low_level gt 0.1*v(vdd)[0])
 
-  * each decode from about 3T and 7T after DIVCLK rises, for one period
-  if decoded
-    meas tran window_rise when v(window_$state)=$&vh rise=1 td=$&rise_1 > /dev/null
-    meas tran window_fall when v(window_$state)=$&vh fall=1 td=$&window_rise > /dev/null
-    meas tran enable_rise when v(vote_enable_$state)=$&vh rise=1 td=$&rise_1 > /dev/null
-    meas tran enable_fall when v(vote_enable_$state)=$&vh fall=1 td=$&enable_rise > /dev/null
-    let window_at = (window_rise - rise_1)/period
-    let window_width = (window_fall - window_rise)/period
-    let enable_at = (enable_rise - rise_1)/period
-    let enable_width = (enable_fall - enable_rise)/period
-    let fast_misses = fast_misses + (abs(window_at - 3) gt 0.5) + (abs(window_width - 1) gt 0.2)
-    let fast_misses = fast_misses + (abs(enable_at - 7) gt 0.5) + (abs(enable_width - 1) gt 0.2)
-  end
+    * one WINDOW and one VOTE_EN pulse a frame over the two measured frames
+    * The pulses are counted first, so that a divider that never decodes a state
+    * counts as a miss in place of a measure that finds nothing.
+    let points = length(time)
+    let counted = (time[1,points-1] gt rise_1) * (time[1,points-1] lt rise_3)
+    let window_above = v(window_$state) gt vh
+    let enable_above = v(vote_enable_$state) gt vh
+    let window_rises = (points - 1)*mean((window_above[1,points-1] gt window_above[0,points-2]) * counted)
+    let enable_rises = (points - 1)*mean((enable_above[1,points-1] gt enable_above[0,points-2]) * counted)
+    let decoded = abs(window_rises - 2) lt 0.5 & abs(enable_rises - 2) lt 0.5
+    let fast_misses = fast_misses + (1 - decoded)
 
-  * DIVCLK flop's D, counted in each frame
-  * The [0] ends the variable's name ahead of the dot.
-  * Hold runs from the flop's CK rise to D leaving a rail by 10 % of VDD, which also
-  * catches a pulse too short to cross VDD/2. Setup runs from D settled within 10 %
-  * of VDD to the next CK rise.
-  let next_v = v(x_fast$state[0].divclk_next)
-  let next_above = next_v gt vh
-  let next_flips = abs(next_above[1,points-1] - next_above[0,points-2])
-  let in_first = (time[1,points-1] gt rise_1) * (time[1,points-1] lt rise_2)
-  let in_second = (time[1,points-1] gt rise_2) * (time[1,points-1] lt rise_3)
-  let fast_changes = max(fast_changes, (points - 1)*max(mean(next_flips*in_first), mean(next_flips*in_second)))
-  let off_low = next_v gt d_low
-  let off_high = next_v lt d_high
-  let leave_ups = (points - 1)*mean((off_low[1,points-1] gt off_low[0,points-2]) * counted)
-  let leave_downs = (points - 1)*mean((off_high[1,points-1] gt off_high[0,points-2]) * counted)
-  let cross_ups = (points - 1)*mean((next_above[1,points-1] gt next_above[0,points-2]) * counted)
-  let cross_downs = (points - 1)*mean((next_above[1,points-1] lt next_above[0,points-2]) * counted)
-  let edge = 1
-  while edge lt leave_ups + 0.5
-    meas tran t_leave when v(x_fast$state[0].divclk_next)=$&d_low rise=$&edge td=$&rise_1 > /dev/null
-    let t_back = t_leave - period
-    meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_back > /dev/null
-    let fast_hold = min(fast_hold, t_leave - t_clock)
-    let edge = edge + 1
-  end
-  let edge = 1
-  while edge lt leave_downs + 0.5
-    meas tran t_leave when v(x_fast$state[0].divclk_next)=$&d_high fall=$&edge td=$&rise_1 > /dev/null
-    let t_back = t_leave - period
-    meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_back > /dev/null
-    let fast_hold = min(fast_hold, t_leave - t_clock)
-    let edge = edge + 1
-  end
-  let edge = 1
-  while edge lt cross_ups + 0.5
-    meas tran t_cross when v(x_fast$state[0].divclk_next)=$&vh rise=$&edge td=$&rise_1 > /dev/null
-    meas tran t_settled when v(x_fast$state[0].divclk_next)=$&d_high rise=1 td=$&t_cross > /dev/null
-    meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_cross > /dev/null
-    let fast_setup = min(fast_setup, t_clock - t_settled)
-    let edge = edge + 1
-  end
-  let edge = 1
-  while edge lt cross_downs + 0.5
-    meas tran t_cross when v(x_fast$state[0].divclk_next)=$&vh fall=$&edge td=$&rise_1 > /dev/null
-    meas tran t_settled when v(x_fast$state[0].divclk_next)=$&d_low fall=1 td=$&t_cross > /dev/null
-    meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_cross > /dev/null
-    let fast_setup = min(fast_setup, t_clock - t_settled)
-    let edge = edge + 1
+    * each decode from about 3T and 7T after DIVCLK rises, for one period
+    if decoded
+      meas tran window_rise when v(window_$state)=$&vh rise=1 td=$&rise_1 > /dev/null
+      meas tran window_fall when v(window_$state)=$&vh fall=1 td=$&window_rise > /dev/null
+      meas tran enable_rise when v(vote_enable_$state)=$&vh rise=1 td=$&rise_1 > /dev/null
+      meas tran enable_fall when v(vote_enable_$state)=$&vh fall=1 td=$&enable_rise > /dev/null
+      let window_at = (window_rise - rise_1)/period
+      let window_width = (window_fall - window_rise)/period
+      let enable_at = (enable_rise - rise_1)/period
+      let enable_width = (enable_fall - enable_rise)/period
+      let fast_misses = fast_misses + (abs(window_at - 3) gt 0.5) + (abs(window_width - 1) gt 0.2)
+      let fast_misses = fast_misses + (abs(enable_at - 7) gt 0.5) + (abs(enable_width - 1) gt 0.2)
+    end
+
+    * DIVCLK flop's D, counted in each frame
+    * The [0] ends the variable's name ahead of the dot.
+    * Hold runs from the flop's CK rise to D leaving a rail by 10 % of VDD, which also
+    * catches a pulse too short to cross VDD/2. Setup runs from D settled within 10 %
+    * of VDD to the next CK rise.
+    let next_v = v(x_fast$state[0].divclk_next)
+    let next_above = next_v gt vh
+    let next_flips = abs(next_above[1,points-1] - next_above[0,points-2])
+    let in_first = (time[1,points-1] gt rise_1) * (time[1,points-1] lt rise_2)
+    let in_second = (time[1,points-1] gt rise_2) * (time[1,points-1] lt rise_3)
+    let fast_changes = max(fast_changes, (points - 1)*max(mean(next_flips*in_first), mean(next_flips*in_second)))
+    let fast_least = min(fast_least, (points - 1)*min(mean(next_flips*in_first), mean(next_flips*in_second)))
+    let off_low = next_v gt d_low
+    let off_high = next_v lt d_high
+    let leave_ups = (points - 1)*mean((off_low[1,points-1] gt off_low[0,points-2]) * counted)
+    let leave_downs = (points - 1)*mean((off_high[1,points-1] gt off_high[0,points-2]) * counted)
+    let cross_ups = (points - 1)*mean((next_above[1,points-1] gt next_above[0,points-2]) * counted)
+    let cross_downs = (points - 1)*mean((next_above[1,points-1] lt next_above[0,points-2]) * counted)
+    let edge = 1
+    while edge lt leave_ups + 0.5
+      meas tran t_leave when v(x_fast$state[0].divclk_next)=$&d_low rise=$&edge td=$&rise_1 > /dev/null
+      let t_back = t_leave - period
+      meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_back > /dev/null
+      let fast_hold = min(fast_hold, t_leave - t_clock)
+      let edge = edge + 1
+    end
+    let edge = 1
+    while edge lt leave_downs + 0.5
+      meas tran t_leave when v(x_fast$state[0].divclk_next)=$&d_high fall=$&edge td=$&rise_1 > /dev/null
+      let t_back = t_leave - period
+      meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_back > /dev/null
+      let fast_hold = min(fast_hold, t_leave - t_clock)
+      let edge = edge + 1
+    end
+    let edge = 1
+    while edge lt cross_ups + 0.5
+      meas tran t_cross when v(x_fast$state[0].divclk_next)=$&vh rise=$&edge td=$&rise_1 > /dev/null
+      meas tran t_settled when v(x_fast$state[0].divclk_next)=$&d_high rise=1 td=$&t_cross > /dev/null
+      meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_cross > /dev/null
+      let fast_setup = min(fast_setup, t_clock - t_settled)
+      let edge = edge + 1
+    end
+    let edge = 1
+    while edge lt cross_downs + 0.5
+      meas tran t_cross when v(x_fast$state[0].divclk_next)=$&vh fall=$&edge td=$&rise_1 > /dev/null
+      meas tran t_settled when v(x_fast$state[0].divclk_next)=$&d_low fall=1 td=$&t_cross > /dev/null
+      meas tran t_clock when v(x_fast$state[0].clock)=$&vh rise=1 td=$&t_cross > /dev/null
+      let fast_setup = min(fast_setup, t_clock - t_settled)
+      let edge = edge + 1
+    end
   end
 end
 let div_fast_worst_ps = 1e12*fast_period_worst
 echo "div_fast_period_error_ps = $&div_fast_worst_ps"
 let div_fast_ok = fast_misses eq 0
 echo "div_fast_ok = $&div_fast_ok"
+* the count furthest from 2
 let div_fast_next_changes = fast_changes
+if 2 - fast_least gt fast_changes - 2
+  let div_fast_next_changes = fast_least
+end
 let div_fast_next_hold_ps = 1e12*fast_hold
 let div_fast_next_setup_ps = 1e12*fast_setup
 echo "div_fast_next_changes = $&div_fast_next_changes"
@@ -337,69 +354,80 @@ alterparam period=400p
 reset
 tran 2p 10.7n uic
 let vh = 0.5*v(vdd)[0]
-meas tran slow_rise_1 when v(divclk_slow)=$&vh rise=1 td=4.2n > /dev/null
-meas tran slow_rise_2 when v(divclk_slow)=$&vh rise=2 td=4.2n > /dev/null
-meas tran slow_high max v(divclk_slow) from=4.2n to=10.7n > /dev/null
-meas tran slow_low min v(divclk_slow) from=4.2n to=10.7n > /dev/null
-let div_slow_period_ps = 1e12*(slow_rise_2 - slow_rise_1)
-echo "div_slow_period_ps = $&div_slow_period_ps"
-let div_slow_ok = abs(div_slow_period_ps - 8e12*period_slow) lt 1 & slow_high gt 0.9*v(vdd)[0] & slow_low lt 0.1*v(vdd)[0]
-echo "div_slow_ok = $&div_slow_ok"
-
-* DIVCLK flop's D over that frame, as at 5.0 GHz
 let d_low = 0.1*v(vdd)[0]
 let d_high = 0.9*v(vdd)[0]
 let points = length(time)
-let counted = (time[1,points-1] gt slow_rise_1) * (time[1,points-1] lt slow_rise_2)
-let next_v = v(x_slow.divclk_next)
-let next_above = next_v gt vh
-let off_low = next_v gt d_low
-let off_high = next_v lt d_high
-let div_slow_next_changes = (points - 1)*mean(abs(next_above[1,points-1] - next_above[0,points-2]) * counted)
-let leave_ups = (points - 1)*mean((off_low[1,points-1] gt off_low[0,points-2]) * counted)
-let leave_downs = (points - 1)*mean((off_high[1,points-1] gt off_high[0,points-2]) * counted)
-let cross_ups = (points - 1)*mean((next_above[1,points-1] gt next_above[0,points-2]) * counted)
-let cross_downs = (points - 1)*mean((next_above[1,points-1] lt next_above[0,points-2]) * counted)
+let divclk_above = v(divclk_slow) gt vh
+let started = time[1,points-1] gt 4.2e-9
+let divclk_rises = (points - 1)*mean((divclk_above[1,points-1] gt divclk_above[0,points-2]) * started)
+let div_slow_period_ps = 0
+let div_slow_ok = 0
+let div_slow_next_changes = 0
 let slow_hold = 1
 let slow_setup = 1
-let edge = 1
-while edge lt leave_ups + 0.5
-  meas tran t_leave when v(x_slow.divclk_next)=$&d_low rise=$&edge td=$&slow_rise_1 > /dev/null
-  let t_back = t_leave - period_slow
-  meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_back > /dev/null
-  let slow_hold = min(slow_hold, t_leave - t_clock)
-  let edge = edge + 1
+if divclk_rises gt 1.5
+  meas tran slow_rise_1 when v(divclk_slow)=$&vh rise=1 td=4.2n > /dev/null
+  meas tran slow_rise_2 when v(divclk_slow)=$&vh rise=2 td=4.2n > /dev/null
+  meas tran slow_high max v(divclk_slow) from=4.2n to=10.7n > /dev/null
+  meas tran slow_low min v(divclk_slow) from=4.2n to=10.7n > /dev/null
+  let div_slow_period_ps = 1e12*(slow_rise_2 - slow_rise_1)
+  let div_slow_ok = abs(div_slow_period_ps - 8e12*period_slow) lt 1 & slow_high gt 0.9*v(vdd)[0] & slow_low lt 0.1*v(vdd)[0]
+
+  * DIVCLK flop's D over that frame, as at 5.0 GHz
+  let counted = (time[1,points-1] gt slow_rise_1) * (time[1,points-1] lt slow_rise_2)
+  let next_v = v(x_slow.divclk_next)
+  let next_above = next_v gt vh
+  let off_low = next_v gt d_low
+  let off_high = next_v lt d_high
+  let div_slow_next_changes = (points - 1)*mean(abs(next_above[1,points-1] - next_above[0,points-2]) * counted)
+  let leave_ups = (points - 1)*mean((off_low[1,points-1] gt off_low[0,points-2]) * counted)
+  let leave_downs = (points - 1)*mean((off_high[1,points-1] gt off_high[0,points-2]) * counted)
+  let cross_ups = (points - 1)*mean((next_above[1,points-1] gt next_above[0,points-2]) * counted)
+  let cross_downs = (points - 1)*mean((next_above[1,points-1] lt next_above[0,points-2]) * counted)
+  let edge = 1
+  while edge lt leave_ups + 0.5
+    meas tran t_leave when v(x_slow.divclk_next)=$&d_low rise=$&edge td=$&slow_rise_1 > /dev/null
+    let t_back = t_leave - period_slow
+    meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_back > /dev/null
+    let slow_hold = min(slow_hold, t_leave - t_clock)
+    let edge = edge + 1
+  end
+  let edge = 1
+  while edge lt leave_downs + 0.5
+    meas tran t_leave when v(x_slow.divclk_next)=$&d_high fall=$&edge td=$&slow_rise_1 > /dev/null
+    let t_back = t_leave - period_slow
+    meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_back > /dev/null
+    let slow_hold = min(slow_hold, t_leave - t_clock)
+    let edge = edge + 1
+  end
+  let edge = 1
+  while edge lt cross_ups + 0.5
+    meas tran t_cross when v(x_slow.divclk_next)=$&vh rise=$&edge td=$&slow_rise_1 > /dev/null
+    meas tran t_settled when v(x_slow.divclk_next)=$&d_high rise=1 td=$&t_cross > /dev/null
+    meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_cross > /dev/null
+    let slow_setup = min(slow_setup, t_clock - t_settled)
+    let edge = edge + 1
+  end
+  let edge = 1
+  while edge lt cross_downs + 0.5
+    meas tran t_cross when v(x_slow.divclk_next)=$&vh fall=$&edge td=$&slow_rise_1 > /dev/null
+    meas tran t_settled when v(x_slow.divclk_next)=$&d_low fall=1 td=$&t_cross > /dev/null
+    meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_cross > /dev/null
+    let slow_setup = min(slow_setup, t_clock - t_settled)
+    let edge = edge + 1
+  end
 end
-let edge = 1
-while edge lt leave_downs + 0.5
-  meas tran t_leave when v(x_slow.divclk_next)=$&d_high fall=$&edge td=$&slow_rise_1 > /dev/null
-  let t_back = t_leave - period_slow
-  meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_back > /dev/null
-  let slow_hold = min(slow_hold, t_leave - t_clock)
-  let edge = edge + 1
-end
-let edge = 1
-while edge lt cross_ups + 0.5
-  meas tran t_cross when v(x_slow.divclk_next)=$&vh rise=$&edge td=$&slow_rise_1 > /dev/null
-  meas tran t_settled when v(x_slow.divclk_next)=$&d_high rise=1 td=$&t_cross > /dev/null
-  meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_cross > /dev/null
-  let slow_setup = min(slow_setup, t_clock - t_settled)
-  let edge = edge + 1
-end
-let edge = 1
-while edge lt cross_downs + 0.5
-  meas tran t_cross when v(x_slow.divclk_next)=$&vh fall=$&edge td=$&slow_rise_1 > /dev/null
-  meas tran t_settled when v(x_slow.divclk_next)=$&d_low fall=1 td=$&t_cross > /dev/null
-  meas tran t_clock when v(x_slow.clock)=$&vh rise=1 td=$&t_cross > /dev/null
-  let slow_setup = min(slow_setup, t_clock - t_settled)
-  let edge = edge + 1
-end
+echo "div_slow_period_ps = $&div_slow_period_ps"
+echo "div_slow_ok = $&div_slow_ok"
 let div_slow_next_hold_ps = 1e12*slow_hold
 let div_slow_next_setup_ps = 1e12*slow_setup
 echo "div_slow_next_changes = $&div_slow_next_changes"
 echo "div_slow_next_hold_ps = $&div_slow_next_hold_ps"
 echo "div_slow_next_setup_ps = $&div_slow_next_setup_ps"
-let div_next_changes = max($fast_changes, div_slow_next_changes)
+let div_next_changes = $fast_changes
+if abs(div_slow_next_changes - 2) gt abs(div_next_changes - 2)
+  let div_next_changes = div_slow_next_changes
+end
 echo "div_next_changes = $&div_next_changes"
 .endc
 
