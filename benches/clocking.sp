@@ -138,11 +138,9 @@ X_detect clkbi fb window early_in vdd 0 phase_detector
 * across the CLKI edge at 6.5T, so HARM reads 1. MID otherwise rises a quarter
 * period after CLKI, as at lock.
 * The errors are taken about fb_zero of FB lead at the source, where the detector
-* balances at ss. FB's driver puts it 1.0 ps later at the pins than at the source,
-* and the detector's pin stages balance with FB 1.2 ps ahead at the pins, because
-* FB and CLKBI come from differently loaded drivers and differ in edge shape. With
-* the errors about equal source edges, FB led by 1.0 ps at the pins and that frame
-* was decided late at every rate.
+* balances at ss. FB reaches the pins 1.0 ps later than CLKBI, and the pin stages
+* balance with FB 1.2 ps ahead there, because the two edges differ in shape. With
+* the errors about equal source edges the frame with FB ahead was decided late.
 V_fb fb_source 0 PWL(0 0 {0.875*period} 0
 + {1*period+fb_late} 0 {1*period+fb_late+20p} {vdd} {1*period+fb_late+fb_high} {vdd} {1*period+fb_late+fb_high+20p} 0
 + {2*period+fb_late} 0 {2*period+fb_late+20p} {vdd} {2*period+fb_late+fb_high} {vdd} {2*period+fb_late+fb_high+20p} 0

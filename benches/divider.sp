@@ -254,7 +254,6 @@ foreach state 0 1 2 3 4 5 6 7
     * one WINDOW and one VOTE_EN pulse a frame over the two measured frames
     * The pulses are counted first, so that a divider that never decodes a state
     * counts as a miss in place of a measure that finds nothing.
-    let points = length(time)
     let counted = (time[1,points-1] gt rise_1) * (time[1,points-1] lt rise_3)
     let window_above = v(window_$state) gt vh
     let enable_above = v(vote_enable_$state) gt vh

@@ -33,3 +33,6 @@ at 2 ps, FB late, ss, 5.0 GHz, detector bench), so the decision slack at the sma
 
 In the core the same kind of offset appears between FB from line B's output stage and CLKBI from the
 receiver, and the loop locks at it.
+
+Since each detector pin has its own ``line_input`` stage the zero lies further out, and the bench takes
+its errors about it (design note on the frame with FB ahead decided late at ss).

@@ -18,14 +18,69 @@ DIVCLK comes from a TSPC flop clocked by the divider's own clock stage, and its 
 next state's q3 decoded from the present state: ``divclk_next = VOTE_EN or (q3 and not WINDOW)``.
 At e4 the counter leaves (0,0,1) through (1,0,1) and (1,1,1) to (1,1,0), because the toggles
 ripple. WINDOW falls one q1 delay after the edge while q3 is still high, so ``divclk_next``
-rises for the two toggle delays until q3 falls. At ff that pulse reaches the flop before its
-hold time has passed, and the flop takes it. The transition at e0 has the mirror hazard
-(VOTE_EN falls before q3 rises), which has not been seen to fire.
+rises for the two toggle delays until q3 falls. The transition at e0 has the mirror hazard
+(VOTE_EN falls before q3 rises). In the ff held runs the flop took the pulse at e4.
 
 Fix
 ---
 
-Not made yet. The decode into the DIVCLK flop must hold for the flop's hold time after every
-edge, for example by taking WINDOW and VOTE_EN into ``divclk_next`` through a delay longer than
-the flop's hold window, or by a decode that changes through q3 alone. The divider and clocking
-benches must then add a hold figure for that flop at ff, which they do not print now.
+The flop now takes its D from a set-reset latch of two NOR2 gates, set by VOTE_EN in (0,0,0) and
+reset by WINDOW in (0,0,1). Both decodes are entered when q1 falls and left when q1 rises ahead of
+the ripple, so neither pulses, and the latch holds between them. Its output is high in (0,0,0),
+(1,1,1), (0,1,1) and (1,0,1) and low in the other four states, which is q3 after the next edge,
+and it moves only when a decode rises, after e3 and e7. The q3 decode and its inverters (10
+transistors) are gone and the latch has 8.
+
+The latch has no reset, because every frame passes both states. At power-up it can start at
+either level, so DIVCLK may hold one level for up to a frame before it divides. The divider
+bench's run from power-up at 2.5 GHz therefore measures its periods from 4.2 ns, one frame after
+the first nanosecond, and the 5.0 GHz runs set the latch and the toggles' static outputs with
+each start state.
+
+The divider bench now follows the flop's D (``divclk_next``) at both rates:
+
+==========================  ==================================================================
+figure                      definition
+==========================  ==================================================================
+``div_*_next_changes``      crossings of VDD/2 in one frame, the count furthest from 2 over
+                            the frames and start states; ``div_next_changes`` is the one of
+                            both rates furthest from 2, and row ``divider_flop_glitch_free``
+                            requires exactly 2
+``div_*_next_hold_ps``      least time from the flop's CK rise to D leaving a rail by 10 % of
+                            VDD, which also sees a pulse too small to cross VDD/2
+``div_*_next_setup_ps``     least time from D settled within 10 % of VDD to the next CK rise
+==========================  ==================================================================
+
+Results
+-------
+
+Divider bench, schematic, ``signoff sim signoff/strobe.toml divider`` at each corner on revision
+80bcd8f. The old cell is a57d971's ``tspc_div8`` in a copy of the same bench (without the latch's
+initial conditions), run at ff only. CPU is the user time of the whole ``signoff sim`` run.
+
+=============================  ==========  =======  =======  =======
+figure                         old, ff     tt       ss       ff
+=============================  ==========  =======  =======  =======
+D crossings a frame, 5.0 GHz   6           2        2        2
+D crossings a frame, 2.5 GHz   6           2        2        2
+hold, 5.0 GHz (ps)             36.40       45.54    67.02    31.87
+hold, 2.5 GHz (ps)             36.46       45.70    67.48    32.02
+setup, 5.0 GHz (ps)            128.91      121.53   81.47    145.45
+setup, 2.5 GHz (ps)            328.84      321.36   281.79   345.35
+``div_fast_ok``                1           1        1        1
+``div_slow_ok``                1           1        1        1
+CPU (s)                        42          42       42       42
+=============================  ==========  =======  =======  =======
+
+The old cell's pulses at e0 and e4 both cross VDD/2, so the row reads 6 and is missed at ff. With
+the latch D changes twice a frame at every corner, and its nearest approach to a CK rise is its
+rise at e7, 31.9 ps after CK at ff.
+
+The divider bench does not reproduce the extra DIVCLK edge itself. With the old cell at ff DIVCLK
+still divided right there, because the pulse starts 36.4 ps after the flop's CK rises. A run of
+the flop alone (not kept, CK through a 3-fin inverter and D through a single-fin one) took a D
+rise 5.1 ps after CK correctly at ff and lost it at 3.1 ps, and at ss it needed a falling D about
+20 ps ahead of CK (lost at 12.2 ps, half swing at 17.2 ps, right at 22.2 ps). So the held runs
+must have met the pulse in another form than the divider bench does, and we have not found how.
+The loop bench has not been run on the latch, so whether the ff held runs now bracket their pair
+is still open.

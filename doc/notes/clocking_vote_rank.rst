@@ -30,7 +30,8 @@ e7     (0,0,0)      VOTE_EN rises, the rank samples on CLKI at 7.5T, VOTE_EN fal
 
 DIVCLK is not taken from q3. A TSPC flop on the first stage's clock takes the level that q3 will have
 after the next edge, so DIVCLK follows CLKBI by one flop (44.8 ps at ss) and not by the whole ripple.
-The flop's D is ``VOTE_EN or (q3 and not WINDOW)``, which is high after (0,0,0) and low after (0,0,1).
+The flop's D is a set-reset latch, set by VOTE_EN in (0,0,0) and reset by WINDOW in (0,0,1), so it
+is high from e7 to e3 and low from e3 to e7 (design note on DIVCLK's glitch at e4).
 
 The rank
 --------

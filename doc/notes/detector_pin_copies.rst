@@ -28,3 +28,16 @@ and each swap-timing gate on REF has a copy on FB with a copy of its load. Gates
 pins (the both-low NOR) have two pull-up stacks in opposite order. At zero error UP and DN now
 agree within 0.03 ps in every cycle at ss with doubled wire, and the two cycles of a frame
 cancel to 0.004 ps. Note that a gate added on either pin needs its copy on the other.
+
+The benches' stand-in
+---------------------
+
+The same rule held for the divider and clocking benches, which load CLKBI (and FB in the clocking
+bench's function run) with the detector's pins where no decision is read. They used a stand-in,
+``benches/detector_pin.sp``, that copied ``line_input`` and the clock buffers of
+``detector_input``, because a deck's netlist carries only the cells that the deck names, and each
+change to either circuit had to be made in the copy too. The decks now name ``detector_input``
+itself, with the wire on its two clock outputs as in ``phase_detector``, and the stand-in is gone.
+signoff writes each named cell with the subcircuits it uses, so in the clocking bench, which also
+names ``phase_detector``, ``detector_input`` and ``line_input`` are written twice from the same
+files, and ngspice keeps the first and warns of the second.
