@@ -112,10 +112,11 @@ def held_sources(code):
             *[f"Vcode{bit} code{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]]
 
 
-# At ff the held runs of codes 395 and 397 stopped with "timestep too small" 21 ps after e4, where
-# the DIVCLK flop took the ripple's glitch before the divider got its next-state latch (design note
-# on DIVCLK's glitch at e4). The held runs have not been repeated since, so such a run is still
-# made again with Gear, then with Gear at a tighter reltol, and the option that finished is logged.
+# At ff the held runs stop with "timestep too small" under trap where DIVCLK falls at e4 (code 396
+# at 2ee4354 stopped at 1.668 ns with DIVCLK rung far past the rails). They did so before the divider's
+# next-state latch too, when the DIVCLK flop also took the ripple's glitch there (design note on
+# DIVCLK's glitch at e4). Such a run is made again with Gear, then with Gear at a tighter reltol, and
+# the option that finished is logged.
 HELD_OPTIONS = ["", "option method=gear", "option method=gear reltol=1e-4"]
 
 

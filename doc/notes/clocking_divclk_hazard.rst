@@ -80,7 +80,18 @@ The divider bench does not reproduce the extra DIVCLK edge itself. With the old 
 still divided right there, because the pulse starts 36.4 ps after the flop's CK rises. A run of
 the flop alone (not kept, CK through a 3-fin inverter and D through a single-fin one) took a D
 rise 5.1 ps after CK correctly at ff and lost it at 3.1 ps, and at ss it needed a falling D about
-20 ps ahead of CK (lost at 12.2 ps, half swing at 17.2 ps, right at 22.2 ps). So the held runs
-must have met the pulse in another form than the divider bench does, and we have not found how.
-The loop bench has not been run on the latch, so whether the ff held runs now bracket their pair
-is still open.
+20 ps ahead of CK (lost at 12.2 ps, half swing at 17.2 ps, right at 22.2 ps). So the divider
+bench does not show how the held runs came to take the pulse, and we have not found it.
+
+The loop bench at ff (fallback, schematic, ``signoff sim`` on revision 2ee4354) was run once on
+the latch. Every held run, codes 390 to 397, has DIVCLK rising at 660 ps and 2660 ps and falling
+at 1666 ps, a frame of eight CLKB cycles (``transistor_divclk_cycles`` 8). Trap integration still
+stops with "timestep too small" in these runs, so each was made again with Gear (390, 392, 396
+and 397) or with Gear at reltol 1e-4 (the others). A copy of the trap run of code 396 stopped at 1.668 ns
+with DIVCLK rung to 13 V as it fell at e4, while ``divclk_next`` stayed at 0 V, so those stops
+come from DIVCLK's falling edge and not from the latch. ``lock_corners`` is still missed at ff,
+for another reason. The held pair moved six fine steps from the model's 396/397 to 390/391 and
+both codes still called for less delay, with the master 0.19 ps over T/2. That is the detector's
+zero lying away from equal crossings at its pins (design note on the frame with FB ahead decided
+late at ss), which the model does not have. The bench took 1,944 CPU s, 1,666 of them in the
+eight held runs.
