@@ -29,9 +29,11 @@ edges differ in shape and the pin stages do not switch at their 50 % crossings. 
 had its own ``line_input`` stage that zero lay 0.28 ps from equal crossings at tt (design note on a
 1 ps error decided late), so 2 ps at the sources was enough on both sides.
 
-The bench was at fault, not the detector. In the core the loop locks where the detector balances,
-so the errors near lock lie about that zero. The detector bench, which drives both pins alike,
-reads its flip point at 0.
+For this bench the stimulus was at fault. In the core the loop locks where the detector balances,
+so the errors near lock lie about that zero, and the detector bench, which drives both pins alike,
+reads its flip point at 0. The offset itself stays a property of the core. It is also why the ff
+held runs of the loop bench do not bracket their pair within six moves (design note on DIVCLK's
+glitch at e4).
 
 Fix
 ---
