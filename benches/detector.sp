@@ -19,12 +19,37 @@ Nmn_2 OUT mid VSS VSS nmos_rvt l=20n nfin=4
 Cw_mid mid VSS {cwire*cap_scale}
 .ends bench_driver
 
+* FB's edge as the core gives it: the half-line's NOR output stage, whose input is slowed by a
+* stand-in for the fine load on back0. 4.5 fF gives FB a 20-80 % rise of about 7.8 ps at tt, the
+* core's, against 3.1 ps from bench_driver.
+.subckt core_edge_driver IN OUT VDD VSS
+Nmp_1 mid IN VDD VDD pmos_rvt l=20n nfin=2
+Nmn_1 mid IN VSS VSS nmos_rvt l=20n nfin=2
+C_fine mid VSS {4.5f*cap_scale}
+Nmp_gate stack VSS VDD VDD pmos_lvt l=20n nfin=12
+Nmp_out_a OUT mid stack VDD pmos_lvt l=20n nfin=1
+Nmp_out_b OUT mid stack VDD pmos_lvt l=20n nfin=1
+Nmp_out_c OUT mid stack VDD pmos_lvt l=20n nfin=1
+Nmp_out_d OUT mid stack VDD pmos_lvt l=20n nfin=1
+Nmp_out_e OUT mid stack VDD pmos_lvt l=20n nfin=1
+Nmn_out_a OUT mid VSS VSS nmos_lvt l=20n nfin=1
+Nmn_out_b OUT mid VSS VSS nmos_lvt l=20n nfin=1
+Nmn_out_c OUT mid VSS VSS nmos_lvt l=20n nfin=1
+Nmn_hold OUT VSS VSS VSS nmos_lvt l=20n nfin=1
+Cw_mid mid VSS {cwire*cap_scale}
+Cw_stack stack VSS {cwire*cap_scale}
+.ends core_edge_driver
+
 V_supply vdd 0 {vdd}
 R_ref ref_source ref_in {50*res_scale}
 R_fb fb_source fb_in {50*res_scale}
 R_window window_source window_in {50*res_scale}
 X_ref_driver ref_in ref vdd 0 bench_driver
+.if (core_edge == 1)
+X_fb_driver fb_in fb vdd 0 core_edge_driver
+.else
 X_fb_driver fb_in fb vdd 0 bench_driver
+.endif
 X_window_driver window_in window vdd 0 bench_driver
 
 X_detect ref fb window early vdd 0 phase_detector
@@ -53,6 +78,22 @@ tran $&max_step $&stop_at 0 $&max_step uic
 let half = supply/2
 let tenth = supply/10
 let nine_tenths = supply - tenth
+
+* 20-80 % rise of both pins and FB's lag behind REF, in ps, in frame 0's third cycle, where the
+* drivers have left their start from rest
+let low = 0.2*supply
+let high = 0.8*supply
+let search = first_edge + 1.6*period
+meas tran ref_low when v(ref)=$&low rise=1 td=$&search
+meas tran ref_high when v(ref)=$&high rise=1 td=$&search
+meas tran fb_low when v(fb)=$&low rise=1 td=$&search
+meas tran fb_high when v(fb)=$&high rise=1 td=$&search
+meas tran ref_middle when v(ref)=$&half rise=1 td=$&search
+meas tran fb_middle when v(fb)=$&half rise=1 td=$&search
+let ref_edge = (ref_high - ref_low)*1e12
+let fb_edge = (fb_high - fb_low)*1e12
+let fb_lag = (fb_middle - ref_middle)*1e12
+echo "edges $&ref_edge $&fb_edge $&fb_lag"
 
 * Each frame has frame_cycles REF cycles k = 0, 1, ...; the integrator opens after cycle 0,
 * takes the pulses of cycles 1 and 2 (swapped in cycle 2) and decides when cycle 2's REF falls,

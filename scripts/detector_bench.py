@@ -27,6 +27,8 @@ REACH_ROW_PS = 55
 FB_LOW_PS = 55
 DEAD_ZONE_FAILED = 99.0
 RATES_GHZ = (5.0, 2.5)
+# FB with the core's slow edge, REF with the bench's fast one, at every corner and 5.0 GHz
+CORE_EDGE_ERRORS_PS = (2.0, 1.0, 0.5, 0.3, 0.2, 0.1)
 # The dead-zone row is judged at ss alone: there every error goes in at 5.0 GHz and the smallest
 # at 2.5 GHz, and the other corners take the smallest only, for the EARLY timing.
 PLANS = {"ss": {5.0: ("dead zone", "reach"), 2.5: ("smallest",)}}
@@ -105,9 +107,13 @@ def pwl_text(points):
     return " ".join(f"{time:.9e} {volts:g}" for time, volts in points)
 
 
-def deck_text(title, header, netlist, period, ref, fb, vdd, frame_cycles, stop, max_step=MAX_STEP):
+def core_edge_sequence(magnitudes=CORE_EDGE_ERRORS_PS):
+    return [sign * size for size in magnitudes for sign in (-1, 1)]
+
+
+def deck_text(title, header, netlist, period, ref, fb, vdd, frame_cycles, stop, max_step=MAX_STEP, core_edge=False):
     settings = (f"period={period:.6g} frames={len(ref) // frame_cycles} frame_cycles={frame_cycles} "
-                f"first_edge={ref[0]:.9e} stop_at={stop:.9e} max_step={max_step:.3g}")
+                f"first_edge={ref[0]:.9e} stop_at={stop:.9e} max_step={max_step:.3g} core_edge={int(core_edge)}")
     return "\n".join([
         f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f".param {settings}",
         f'.include "{ROOT / "benches/detector.sp"}"',
@@ -131,18 +137,30 @@ def frame_rows(text, count):
     return rows
 
 
-def run_rate(folder, rate_ghz, errors_ps, header, netlist, vdd, frame_cycles=FRAME_CYCLES, name=None):
+def pin_edges(text):
+    """REF's and FB's 20-80 % rise and FB's lag behind REF at the pins, in frame 0, in ps."""
+    try:
+        edges = spicerun.echoed(text, "edges")
+    except spicerun.SpiceError as problem:
+        raise BenchError(str(problem)) from None
+    fail_if(len(edges) != 1 or len(edges[0]) != 3 or not all(0 < edge < 50 for edge in edges[0][:2])
+            or abs(edges[0][2]) > 50, "the deck found no pin edges in frame 0")
+    return edges[0]
+
+
+def run_rate(folder, rate_ghz, errors_ps, header, netlist, vdd, frame_cycles=FRAME_CYCLES, name=None, core_edge=False):
     period = 1e-9 / rate_ghz
     ref, fb, errors = clock_edges(period, errors_ps, frame_cycles)
     # the last decision is read in the last frame's cycle 3
     stop = ref[-frame_cycles] + 3.5 * period + 50 * PS
-    deck = deck_text(f"Detector bench at {rate_ghz:g} GHz", header, netlist, period, ref, fb, vdd, frame_cycles, stop)
+    deck = deck_text(f"Detector bench at {rate_ghz:g} GHz", header, netlist, period, ref, fb, vdd, frame_cycles, stop,
+                     core_edge=core_edge)
     name = name or f"detector_{rate_ghz:g}ghz".replace(".", "g")
     try:
         text = spicerun.run(deck, folder, name, minutes=20)
     except spicerun.SpiceError as problem:
         raise BenchError(str(problem)) from None
-    return dict(period=period, errors=errors, rows=frame_rows(text, len(errors)))
+    return dict(period=period, errors=errors, rows=frame_rows(text, len(errors)), edges_ps=pin_edges(text))
 
 
 # Decisions
@@ -275,6 +293,16 @@ def measure(env):
                       ] if wrong.size else []
             figures |= decision_timing(run, vdd)
             figures["early_settle_ps"], figures["early_read_margin_ps"] = early_timing(run, vdd)
+    # The flip point with FB's edge slowed to the core's, read at the pins. The slow driver is
+    # later than REF's, so a first run of frame 0 alone finds its lag, and the errors of the
+    # second run are set at the pins. Its frame 1, at zero error, is not judged either, because
+    # frame 0 leaves FB late by the whole lag.
+    lag = run_rate(folder, 5.0, [], header, netlist, vdd, name="detector_core_lag", core_edge=True)["edges_ps"][2]
+    pin_errors = core_edge_sequence()
+    run = run_rate(folder, 5.0, [lag] + [error + lag for error in pin_errors], header, netlist, vdd,
+                   name="detector_core_edge", core_edge=True)
+    figures["flip_point_core_edge_ps"] = flip_point(pin_errors, cycle_signs(run, vdd)[SETTLE_FRAMES + 1:])
+    figures["ref_edge_ps"], figures["fb_core_edge_ps"], figures["fb_core_lag_ps"] = run["edges_ps"]
     figures["dead_zone_ps"] = max(value for name, value in figures.items() if name.startswith("dead_zone_"))
     figures["precharge_ps"] = worst_of(precharge)[1] / PS
     fail_if("sign_reach_ps" not in figures, "no run at 5.0 GHz")
