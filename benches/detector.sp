@@ -20,8 +20,8 @@ Cw_mid mid VSS {cwire*cap_scale}
 .ends bench_driver
 
 * FB's edge as the core gives it: the half-line's NOR output stage, whose input is slowed by a
-* stand-in for the fine load on back0. 4.5 fF gives FB a 20-80 % rise of about 7.8 ps at tt, the
-* core's, against 3.1 ps from bench_driver.
+* stand-in for the fine load on back0. With 4.5 fF FB rises in 6.7 ps (20-80 %) at tt and REF in
+* 2.8 ps, about the 3.7 ps apart of the core's FB and CLKBI, which carry more load.
 .subckt core_edge_driver IN OUT VDD VSS
 Nmp_1 mid IN VDD VDD pmos_rvt l=20n nfin=2
 Nmn_1 mid IN VSS VSS nmos_rvt l=20n nfin=2

@@ -29,3 +29,8 @@ The 0.9 ps we first assumed for the receivers came from the old line's run. If a
 the margin, the swap can move ahead of the PFD clock buffers so that the buffers serve both signs,
 or the buffers can be built from more single-fin repeats. Both touch the precharge edge, which has
 0.37 ps to spare at ss with doubled wire.
+
+A four-stage input that was tried against FB's slow edge (note "Balance moved by FB's slow edge")
+raised the offset sigma at tt from 0.32 to 0.84 ps over the eight CI seeds of the mismatch
+bench, because the single slvt fin of its second stage is on the rising clock edge ahead of the
+swap. Any later input design has to be judged on this offset as well as on its edge balance.
