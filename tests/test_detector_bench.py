@@ -248,10 +248,25 @@ def test_deck_gives_the_bench_its_stimulus():
     ref, fb, _ = bench.clock_edges(PERIOD, [0.5], frame_cycles=4)
     lines = bench.deck_text("deck", "header.spice", "cells.spice", PERIOD, ref, fb, VDD, 4, 2e-9).splitlines()
     assert lines[3] == (f".param period=2e-10 frames=2 frame_cycles=4 first_edge={ref[0]:.9e} "
-                        f"stop_at=2.000000000e-09 max_step={bench.MAX_STEP:.3g}")
+                        f"stop_at=2.000000000e-09 max_step={bench.MAX_STEP:.3g} core_edge=0")
     assert lines[4].endswith('benches/detector.sp"')
     assert [line.split()[0] for line in lines if line.startswith("V_")] == ["V_ref", "V_fb", "V_window"]
     assert (bench.ROOT / "benches/detector.sp").is_file()
+    slow = bench.deck_text("deck", "header.spice", "cells.spice", PERIOD, ref, fb, VDD, 4, 2e-9, core_edge=True)
+    assert slow.splitlines()[3].endswith(" core_edge=1")
+
+
+def test_core_edge_errors_alternate_in_sign_and_shrink():
+    errors = bench.core_edge_sequence((2.0, 0.5))
+    assert errors == [-2.0, 2.0, -0.5, 0.5]
+
+
+def test_pin_edges_reads_the_one_edges_line():
+    assert bench.pin_edges("edges 3.3 8.1 24.2\n") == [3.3, 8.1, 24.2]
+    with pytest.raises(bench.BenchError):
+        bench.pin_edges("no edges here\n")
+    with pytest.raises(bench.BenchError):
+        bench.pin_edges("edges 3.3 -1 24.2\n")
 
 
 # Bookkeeping

@@ -37,8 +37,8 @@ input ramp long after it crosses the threshold, and the part of the ramp below t
 threshold is lost time. A plain inverter of the same 5 fins in its place was no better.
 
 To compare input designs quickly we drove the two pins of ``phase_detector`` (WINDOW held high,
-so the swap stays straight) from ideal linear ramps centred on the same instant, and timed each pin to
-its PFD clock (``ref_clock``, ``fb_clock``). REF's ramp gives the core's CLKBI edge and FB's the
+so the swap stays straight) from ideal linear ramps centred on the same instant, and timed each
+pin to its PFD clock (``ref_clock``, ``fb_clock``). REF's ramp gives the core's CLKBI edge and FB's the
 core's FB edge at tt (20 to 80 % in 4.1 and 7.8 ps). At ss and ff the tt ramps were scaled by
 1.4 and 0.75, because the core's edges there were not measured. The figure is how much later FB
 reaches its clock than REF, which is how far ahead of REF FB must be at balance. Schematic, the
