@@ -27,8 +27,6 @@ REACH_ROW_PS = 55
 FB_LOW_PS = 55
 DEAD_ZONE_FAILED = 99.0
 RATES_GHZ = (5.0, 2.5)
-# FB with the core's slow edge, REF with the bench's fast one, at every corner and 5.0 GHz
-CORE_EDGE_ERRORS_PS = (2.0, 1.0, 0.5, 0.3, 0.2, 0.1)
 # The dead-zone row is judged at ss alone: there every error goes in at 5.0 GHz and the smallest
 # at 2.5 GHz, and the other corners take the smallest only, for the EARLY timing.
 PLANS = {"ss": {5.0: ("dead zone", "reach"), 2.5: ("smallest",)}}
@@ -105,10 +103,6 @@ def window_pwl(ref, frame_cycles, vdd, delay=WINDOW_DELAY, edge=EDGE):
 def pwl_text(points):
     fail_if(any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])), "PWL times must rise")
     return " ".join(f"{time:.9e} {volts:g}" for time, volts in points)
-
-
-def core_edge_sequence(magnitudes=CORE_EDGE_ERRORS_PS):
-    return [sign * size for size in magnitudes for sign in (-1, 1)]
 
 
 def deck_text(title, header, netlist, period, ref, fb, vdd, frame_cycles, stop, max_step=MAX_STEP, core_edge=False):
@@ -293,16 +287,6 @@ def measure(env):
                       ] if wrong.size else []
             figures |= decision_timing(run, vdd)
             figures["early_settle_ps"], figures["early_read_margin_ps"] = early_timing(run, vdd)
-    # The flip point with FB's edge slowed to the core's, read at the pins. The slow driver is
-    # later than REF's, so a first run of frame 0 alone finds its lag, and the errors of the
-    # second run are set at the pins. Its frame 1, at zero error, is not judged either, because
-    # frame 0 leaves FB late by the whole lag.
-    lag = run_rate(folder, 5.0, [], header, netlist, vdd, name="detector_core_lag", core_edge=True)["edges_ps"][2]
-    pin_errors = core_edge_sequence()
-    run = run_rate(folder, 5.0, [lag] + [error + lag for error in pin_errors], header, netlist, vdd,
-                   name="detector_core_edge", core_edge=True)
-    figures["flip_point_core_edge_ps"] = flip_point(pin_errors, cycle_signs(run, vdd)[SETTLE_FRAMES + 1:])
-    figures["ref_edge_ps"], figures["fb_core_edge_ps"], figures["fb_core_lag_ps"] = run["edges_ps"]
     figures["dead_zone_ps"] = max(value for name, value in figures.items() if name.startswith("dead_zone_"))
     figures["precharge_ps"] = worst_of(precharge)[1] / PS
     fail_if("sign_reach_ps" not in figures, "no run at 5.0 GHz")

@@ -42,8 +42,10 @@ SLAVE_STOP = 800 * PS
 SWEEP_FIRST_CYCLE = 2
 SWEEP_CYCLES = 18
 
-# detector ramps through zero both ways, so each flip follows a decision of either sign
-DETECTOR_ERRORS_PS = (1.0, 0.3, 0.1, -0.1, -0.3, -1.0, -0.3, -0.1, 0.1, 0.3, 1.0)
+# FB's lead at the detector's pins, ramped through the balance both ways, so each flip follows a
+# decision of either sign. With FB on the core's slow edge the balance lies at 1 to 2 ps of lead,
+# and it is placed to 0.2 ps between 0.2 and 2.2 ps.
+DETECTOR_ERRORS_PS = (3.0, 2.2, 1.8, 1.4, 1.0, 0.6, 0.2, -1.0, 0.2, 0.6, 1.0, 1.4, 1.8, 2.2, 3.0)
 
 
 class FitError(RuntimeError):
@@ -279,16 +281,27 @@ def zero_crossing(errors_ps, signs):
     return (down + up) / 2, max(up - down, 0.0) / 2
 
 
+def pin_errors(source_errors_ps, lag_ps):
+    """FB's lead at the pins, from its lead at the sources and its driver's lag behind REF's."""
+    return np.asarray(source_errors_ps, float) - lag_ps
+
+
 def measure_detector(env):
+    # FB comes through the bench's stand-in for the core's slow FB edge, because the balance moves
+    # with the difference between the two pin edges (design note on the balance moved by FB's
+    # slow edge). A first run of the settling frame alone finds that driver's lag.
+    common = env["header"], env["netlist"], env["vdd"]
     try:
-        run = detector_bench.run_rate(env["folder"], RATE_GHZ, DETECTOR_ERRORS_PS, env["header"], env["netlist"],
-                                      env["vdd"])
+        lag = detector_bench.run_rate(env["folder"], RATE_GHZ, [], *common, name="detector_core_lag",
+                                      core_edge=True)["edges_ps"][2]
+        run = detector_bench.run_rate(env["folder"], RATE_GHZ, np.add(DETECTOR_ERRORS_PS, lag), *common,
+                                      core_edge=True)
         signs = detector_bench.cycle_signs(run, env["vdd"])
         precharge = detector_bench.precharge_time(run, env["vdd"])
         decide = detector_bench.early_timing(run, env["vdd"])[0]
     except (detector_bench.BenchError, waveform.WaveError) as failure:
         raise FitError(f"detector: {failure}") from None
-    offset, dead_zone = zero_crossing(run["errors"], signs)
+    offset, dead_zone = zero_crossing(pin_errors(run["errors"], run["edges_ps"][2]), signs)
     return dict(detector_offset_ps=offset, dead_zone_ps=dead_zone, precharge_ps=precharge / PS, decide_delay_ps=decide)
 
 

@@ -256,11 +256,6 @@ def test_deck_gives_the_bench_its_stimulus():
     assert slow.splitlines()[3].endswith(" core_edge=1")
 
 
-def test_core_edge_errors_alternate_in_sign_and_shrink():
-    errors = bench.core_edge_sequence((2.0, 0.5))
-    assert errors == [-2.0, 2.0, -0.5, 0.5]
-
-
 def test_pin_edges_reads_the_one_edges_line():
     assert bench.pin_edges("edges 3.3 8.1 24.2\n") == [3.3, 8.1, 24.2]
     with pytest.raises(bench.BenchError):

@@ -162,10 +162,17 @@ def test_zero_crossing_dead_zone():
 
 
 def test_the_bench_sweep_places_offset_and_dead_zone():
-    sweep = np.array([0.0, *fit.DETECTOR_ERRORS_PS])
-    for offset in (0.2, -0.2):
+    # the settling frame sits at zero source error, so FB trails at the pins by the driver's lag
+    sweep = fit.pin_errors([0.0, *(np.add(fit.DETECTOR_ERRORS_PS, 9.0))], 9.0)
+    assert sweep[0] == pytest.approx(-9.0)
+    for offset in (1.2, 0.8, 2.0):
         assert fit.zero_crossing(sweep, decide(sweep, offset, 0)) == pytest.approx((offset, 0))
-    assert fit.zero_crossing(sweep, decide(sweep, 0, 0.2)) == pytest.approx((0, 0.2))
+    assert fit.zero_crossing(sweep, decide(sweep, 1.2, 0.4)) == pytest.approx((1.2, 0.4))
+
+
+def test_pin_errors_take_the_lag_off_the_source_lead():
+    assert fit.pin_errors([10.5, 8.0], 9.0) == pytest.approx([1.5, -1.0])
+    assert fit.pin_errors([10.5, 8.0], -9.0) == pytest.approx([19.5, 17.0])
 
 
 def test_zero_crossing_swapped_sign_fails():
