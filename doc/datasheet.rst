@@ -252,16 +252,16 @@ part                                   area (µm²)  method
 =====================================  ==========  =====================================================
 controller, die                        321.0       flow bench, routed layout
 controller, standard cells             102.6       flow bench, routed layout (812 logic cells; fill, taps and ties left out)
-analog core, estimate                  69.75       area bench at ss, from the schematic's devices
+analog core, estimate                  88.21       area bench at ss (1ae46ba), from the schematic's devices
 =====================================  ==========  =====================================================
 
 Nothing analog is drawn. The area bench (``scripts/core_area.py``) flattens ``dll_core`` and places each
 device on the kit's grid as the kit's own cells are drawn: 3-fin fingers at the 0.054 µm gate pitch in
 0.270 µm rows, n and p devices sharing columns, one pitch of diffusion break a device. The six DFFHQNx1
 samplers take their LEF size, ideal capacitors become n MOS capacitors of the same value at ss (where a fin
-gives the least), and wire capacitors take no area. The device area, 44.13 µm² at ss, is doubled for wiring,
+gives the least), and wire capacitors take no area. The device area, 44.10 µm² at ss (revision 1ae46ba), is doubled for wiring,
 taps, guard rings and the supply grid; that factor is an assumption that no layout backs. The half-lines
-are 54% of the device area and the detector 18% (design note on the core's area). The core has 2,233
+are 54% of the device area and the detector 18% (design note on the core's area). The core has 2,231
 transistors of its own circuits and six kit flops.
 
 Plots

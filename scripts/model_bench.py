@@ -43,9 +43,9 @@ SWEEP_FIRST_CYCLE = 2
 SWEEP_CYCLES = 18
 
 # FB's lead at the detector's pins, ramped through the balance both ways, so each flip follows a
-# decision of either sign. With FB on the core's slow edge the balance lies at 1 to 2 ps of lead,
-# and it is placed to 0.2 ps between 0.2 and 2.2 ps.
-DETECTOR_ERRORS_PS = (3.0, 2.2, 1.8, 1.4, 1.0, 0.6, 0.2, -1.0, 0.2, 0.6, 1.0, 1.4, 1.8, 2.2, 3.0)
+# decision of either sign. With FB on the core's slow edge the balance lies at 0.8 (ff) to 3 ps (ss)
+# of lead, and it is placed to 0.2 ps between 0.2 and 3.0 ps.
+DETECTOR_ERRORS_PS = (3.8, 3.0, 2.6, 2.2, 1.8, 1.4, 1.0, 0.6, 0.2, -1.0, 0.2, 0.6, 1.0, 1.4, 1.8, 2.2, 2.6, 3.0, 3.8)
 
 
 class FitError(RuntimeError):

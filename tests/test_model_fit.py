@@ -165,7 +165,7 @@ def test_the_bench_sweep_places_offset_and_dead_zone():
     # the settling frame sits at zero source error, so FB trails at the pins by the driver's lag
     sweep = fit.pin_errors([0.0, *(np.add(fit.DETECTOR_ERRORS_PS, 9.0))], 9.0)
     assert sweep[0] == pytest.approx(-9.0)
-    for offset in (1.2, 0.8, 2.0):
+    for offset in (1.2, 0.8, 2.8):
         assert fit.zero_crossing(sweep, decide(sweep, offset, 0)) == pytest.approx((offset, 0))
     assert fit.zero_crossing(sweep, decide(sweep, 1.2, 0.4)) == pytest.approx((1.2, 0.4))
 

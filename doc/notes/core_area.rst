@@ -32,8 +32,9 @@ A MOS capacitor must reach its value at the corner where a fin gives the least, 
 Results
 -------
 
-Schematic, ``scripts/core_area.py`` under ``signoff sim`` at each corner, on the circuits with
-one input stage on each detector pin. The device rows do not depend on the corner.
+Schematic, ``scripts/core_area.py`` under ``signoff sim`` at ss on revision 1ae46ba, whose
+divider takes DIVCLK's next state from a latch. The device rows do not depend on the corner. The
+tt and ff columns of the second table were run on the former divider, two devices more.
 
 =================  =======  =====  =======  =========  ==========
 block              devices  fins   fingers  kit cells  area (µm²)
@@ -44,11 +45,11 @@ half-lines         1392     3600   1884     0          23.93
 output buffer      10       184    64       0          0.54
 detector           428      887    486      0          7.84
 samplers           26       52     28       6          2.16
-divider            82       105    82       0          1.25
+divider            80       103    80       0          1.22
 load dummies       4        10     4        0          0.06
 capacitors (ss)    20       558    193      0          3.11
-all blocks (ss)                                        44.13
-core, ×2 (ss)                                          88.27
+all blocks (ss)                                        44.10
+core, ×2 (ss)                                          88.21
 =================  =======  =====  =======  =========  ==========
 
 ==================================  =======  =======  =======
@@ -56,7 +57,7 @@ corner                              tt       ss       ff
 ==================================  =======  =======  =======
 gate capacitance a fin (fF)         0.0656   0.0538   0.0832
 capacitors (µm²)                    2.65     3.11     2.14
-core, ×2 (µm²)                      87.36    88.27    86.34
+core, ×2 (µm²)                      87.36    88.21    86.34
 ==================================  =======  =======  =======
 
 The half-lines are 54 % of the device area, 464 transistors each. The detector is 18 %, with

@@ -189,8 +189,6 @@ figure                             definition                                   
                                    after a 2 ps error of the other sign; 99 if 2 ps fails
 ``flip_point_*_ps``                midway between the largest error decided late and the
                                    smallest decided early, of the same errors
-``flip_point_core_edge_ps``        the same at the pins with FB on the core's slower edge,
-                                   errors of 0.1 to 2 ps at 5.0 GHz, every corner
 ``sign_reach_ps``                  largest E with every error from the dead zone up to E     55
                                    decided right at 5.0 GHz, 3 to 70 ps of both signs
 ``precharge_ps``                   from a block's own clock falling in e5 (50 % at the pin)  45

@@ -58,15 +58,23 @@ Fix
 ---
 
 No circuit change has been made yet. ``detector_input`` keeps its ``line_input`` stage, and the
-detector bench now shows the offset: it runs FB through ``core_edge_driver``, the half-line's NOR
-output stage behind a first stage slowed by 4.5 fF, which stands in for back0's fine load. A
-first run of frame 0 alone finds the driver's lag behind REF at the pins, the second run sets
-its errors at the pins (2, 1, 0.5, 0.3, 0.2 and 0.1 ps of both signs, at 5.0 GHz, after one
-frame at zero error that is not judged), and ``flip_point_core_edge_ps`` is the flip point
-there. REF's and FB's 20 to 80 % rise are printed with it. At tt the pins then rise in 2.8 and
-6.7 ps, about as far apart as the core's CLKBI and FB (4.1 and 7.8 ps), and at ss and ff the
-stand-in's edges are its own, not the core's. No row judges the figure yet. The run adds about
-100 CPU s a corner. On the circuits of 8653eb1 it reads the offset that the loop showed:
+model takes the offset as the core shows it. The detector bench has a second FB driver,
+``core_edge_driver``, the half-line's NOR output stage behind a first stage slowed by 4.5 fF,
+which stands in for back0's fine load. At tt the pins then rise in 2.8 and 6.7 ps, about as far
+apart as the core's CLKBI and FB (4.1 and 7.8 ps). At ss and ff the stand-in's edges are its
+own, not the core's.
+
+The model bench's detector fit runs on that driver at 4.0 GHz. A first run of the settling
+frame alone finds the driver's lag behind REF at the pins, and the second sets FB's lead at the
+pins from 3.0 down to -1.0 ps and back in steps of 0.4 ps, so the zero crossing is placed to
+0.2 ps anywhere from 0.2 to 2.2 ps of lead. That zero crossing is the model's detector offset, and
+the loop bench's model settles on it. The detector bench itself keeps equal pin edges for its
+rows.
+
+A first version of the check ran in the detector bench at 5.0 GHz, with errors of 2, 1, 0.5,
+0.3, 0.2 and 0.1 ps of both signs at the pins, and added about 100 CPU s a corner. It was moved
+into the model's fit, where the figure is used, to keep CI's run time. On the circuits of 8653eb1
+it read the offset that the loop showed:
 
 =================================  =======  =======
 8653eb1, schematic                 tt       ss
