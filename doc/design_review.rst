@@ -178,7 +178,10 @@ the specification and the plan. The numbering follows the plan's own review tabl
        which settle at their own offset.
      - high
      - The model takes the detector's zero crossing and the receivers' skew from transistor runs at its
-       corner. Settling times are compared only when both final dither pairs agree within one fine code.
+       corner. The zero crossing is read with FB on a stand-in for the core's slow FB edge, because
+       the balance moves with the difference between the pin edges (design note on the balance moved
+       by FB's slow edge). Settling times are compared only when both final dither pairs agree within
+       one fine code.
      - Loop bench at tt (``settling_mismatch_pct`` printed beside both pairs).
    * - R14
      - A fallback that is all model would not show a detector offset that only the transistors have.
@@ -320,16 +323,16 @@ that work lands.
        after UPDATE, decides a fitted delay after REF falls at 6.5T (118.09 ps at ss) and samples at the
        rank's edge (design note on the model on the frame).
      - Row ``vote_fresh`` (clocking bench, every corner and rate, at least 20 ps): 25.9 ps at ss and
-       5.0 GHz. Model and loop benches at every corner. At 7c5513b the ss fallback brackets on 94/95,
-       the same pair as the model, but the tt loop settles three codes from the model, so its
-       settling is not compared, and the ff fallback loses a frame to a DIVCLK glitch
-       (``model_detector_offset`` and ``divclk_hazard`` in ``signoff/pending``).
+       5.0 GHz. Model and loop benches at every corner. The divider's next state comes from a latch
+       set by VOTE_EN and reset by WINDOW, so DIVCLK's flop no longer takes the ripple's glitch at e4
+       (row ``divider_flop_glitch_free``, design note on DIVCLK's glitch at e4).
    * - R29
      - The run-time budget did not add up once mismatch ran at three corners and the lines were split.
      - high
      - The whole tt loop stays at 2 ps. Devices were split only along the rising-edge path of elements 0
-       to 8 (2,233 transistors in the core, against about 3,100 for a split of every device). The divider
-       and clocking benches load their clocks with stand-ins of the detector pin where no decision is read.
+       to 8 (2,231 transistors in the core, against about 3,100 for a split of every device). The divider
+       and clocking benches load their clocks with the detector's input cell alone where no decision is
+       read.
      - CPU table of the design note on CI run time: 10,276 CPU s for the whole clean-clone run of
        7c5513b, under the 11,000 s budget.
    * - R30
