@@ -149,3 +149,30 @@ so that the wire is a small share of their load, and average more devices on the
 The other way is to give CLKBI and CLKI the edge of MID and FB at the receiver, which would also
 take out the part of the quarter error that line B's input stage gets from MID's slow edge. No
 held-code or closed-loop run of the core was made on the candidate.
+
+The model on the core's edge
+----------------------------
+
+With the zero crossing read on the stand-in's edge, the loop bench at every corner (``signoff sim``,
+schematic, 1ae46ba, whose detector fit had errors up to 3.0 ps; the ss run on the fit that reaches
+3.8 ps, as committed) gave:
+
+==================================  ========  ========  ========
+loop bench, schematic               tt        ss        ff
+==================================  ========  ========  ========
+model's detector offset (ps)        1.2       2.8       0.8
+model's final pair                  223/224   89/90     393/394
+transistor pair                     223/224   91/92     389/390
+held runs in the fallback                     4         6
+master error at the pair (ps)                 -1.77     -1.01
+settling, model against transistors 0.16 %
+quarter error (ps)                  -1.25     -2.04     -0.91
+bench CPU (s)                       2,495     795       1,901
+==================================  ========  ========  ========
+
+At tt the model and the whole transistor loop settle on the same pair, and their settling times
+agree to 0.16 % (row ``model_agreement``). At ss and ff the fallback's held runs bracket the lock
+point in two and four moves. At ss the core balances with FB about 1.8 ps ahead, less than the
+stand-in's 2.8 ps, because the stand-in's edges at ss are its own and differ more than the
+core's. The first fit, whose errors reached 2.2 ps, found no flip at ss and stopped the loop bench
+there, so the errors now reach 3.8 ps.
