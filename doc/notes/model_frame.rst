@@ -54,9 +54,9 @@ the clocking deck 22 to 25 s and the slave path 9 to 10 s. The model's own runs 
 Model against the schematic
 ---------------------------
 
-The model keeps two simplifications. The detector offset is zero in the fit (the zero crossing
-reads within 0.1 ps at every corner), while the transistor loop settles with the master 0.36 ps
-(tt), -0.33 ps (ss) and 0.21 ps (ff) off T/2. The detector also keeps a blind rule: a lead whose
+The model keeps two simplifications. Its detector offset is read with FB on a stand-in for the
+core's slow FB edge, which matches the core at tt alone (design note on the balance moved by FB's
+slow edge). The detector also keeps a blind rule: a lead whose
 FB fell less than precharge_ps before REF rose counts with the wrong sign. The detector bench
 decides every error up to 70 ps right at 5.0 GHz, and at ss a 70 ps lag lets FB fall only 30 ps
 before REF rises, inside the fitted 32.6 ps, so the rule is pessimistic there. It stays because

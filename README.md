@@ -90,7 +90,7 @@ then COARSE, then FINE. The controller has no pin that only a bench drives.
 The real-number model in `model/` has one SystemVerilog module a block, with edges as events at real times,
 and wraps the controller unchanged. Its parameters are fitted at each corner by the model bench from
 transistor runs at that corner: the line table (every coarse code at fine 0 and 63, 0.5 ps maximum step),
-the receivers, the detector's zero crossing, dead zone, precharge time and decision delay, the LATE threshold,
+the receivers, the detector's zero crossing (with FB on a stand-in for the core's slow FB edge), dead zone, precharge time and decision delay, the LATE threshold,
 the divider and its decodes, the vote rank and the output buffer. The model keeps the circuit's latency: the
 lines take a new code on the third MID edge after UPDATE (B at the next FB edge), the detector decides a
 fitted delay after REF falls at 6.5T, and the rank samples at CLKI 7.5T. The loop bench adds the line's absolute offset from the master measured in the core
@@ -162,12 +162,12 @@ reference, rebuilt, goals`, exit 1. A release takes nothing open, so no release 
 time-step row stands in `signoff/pending`.
 
 Controller area from the flow: die 321.0 µm², 102.6 µm² of 812 logic cells. Analog core, estimated from
-its devices on the kit's grid (`make area`, ss): 69.75 µm², of which 34.88 µm² are devices and the rest an
-assumed factor of two for wiring (design note on the core's area).
+its devices on the kit's grid (`make area`, ss, revision 1ae46ba): 88.21 µm², of which 44.10 µm² are devices
+and the rest an assumed factor of two for wiring (design note on the core's area).
 
 In the ss and ff fallback each held-code run reads the one vote that the rank takes in its frame, as the
 controller would. A held run that stops with "timestep too small" is made again with Gear integration, then
-with Gear at a tighter tolerance; at ff this happens for some codes, 21 ps after e4.
+with Gear at a tighter tolerance; at ff this happens for most codes, where DIVCLK falls at e4.
 
 ### Longer runs
 
