@@ -150,8 +150,10 @@ def measure_line(env, top_delay):
     # a first pulse at the first code only sets the line running
     points = LINE_POINTS[:1] + LINE_POINTS
     # The delay rises about evenly with the code from 0.18 of the top code's, so these bounds stay
-    # 24 ps or more above it at every corner. A pulse that comes out late fails the table.
-    bounds = [1.05 * top_delay * (0.22 + 0.78 * (coarse + fine / 63) / 16) + 20 * PS for coarse, fine in points]
+    # 24 ps or more above it at every corner. A line whose fine range has shrunk starts higher
+    # (0.27 of the top code's at ss with the fine metal grounded), which the bounds must still hold.
+    # A pulse that comes out late fails the table.
+    bounds = [1.05 * top_delay * (0.32 + 0.68 * (coarse + fine / 63) / 16) + 20 * PS for coarse, fine in points]
     rises, changes = line_schedule(bounds)
     falls = [change + CODE_SETTLE for change in changes]
     clock = [(0, 0)] + [(moment + shift, level) for rise, fall in zip(rises, falls)
