@@ -226,3 +226,42 @@ clocking benches carry the split half-lines and the real detector's timing runs,
 fallback makes some held runs twice or three times, because of the DIVCLK glitch that
 stops them (design note on DIVCLK's glitch at e4). The divider bench went from 144 to 158 s a
 corner to 37 s with stand-ins of the detector's pin.
+
+Over the budget again at ca3ab4f
+--------------------------------
+
+A whole ``.ci/run`` on a clean clone of ca3ab4f with ``../shared`` beside it and an empty HOME ran
+on the eight cores here on 2026-12-23 and took 54.5 minutes and 12,799 CPU seconds (GNU time:
+12,724 s user, 75 s system), over the budget of 11,000. On two cores that is about 107 minutes of
+CPU-bound work, under CI's 120 minutes but with little room. The run itself was not made on two
+cores.
+
+CPU seconds of each bench and corner, from the ``/proc`` sampler (every 5 s, grouped by run
+folder, started with the run). It did not catch the logic and flow benches, and its sum is
+11,613 s.
+
+==========  ======  ======  ======  ===================================================
+bench       tt      ss      ff      notes
+==========  ======  ======  ======  ===================================================
+loop        2,409   818     1,731   tt whole loop; ss fallback 4 held runs, ff 6 (with retries)
+model       347     355     331     now runs whole (it stopped at its detector run before)
+mismatch    336     355     325     eight seeds
+noise       319     307     303
+clocking    271     262     270     the real detector input cell on every clock
+detector    162     327     175
+line        223     231     220
+ripple              246
+retimer     48      51      57
+divider     44      42      40      next-state latch, the real detector input cell
+==========  ======  ======  ======  ===================================================
+
+The faults took 848 s (``fine_metal_grounded``, the model bench at three corners, whose ss run
+stopped early) and 135 s (``divider_stage_skipped``).
+
+Against the run of 7c5513b (10,276 s) the model bench and its fault run whole at every corner
+(about 900 s more, as their detector run no longer stops them), the detector fit reads its zero
+crossing on the core's edge over 19 frames after a run that finds the driver's lag, and the ff
+fallback makes six held runs, most of them twice (a trap run that stops where DIVCLK falls at e4,
+then Gear). The budget is missed (``ci_cpu_budget`` in ``signoff/pending``). The largest cuts not
+yet made are the ff held runs' failed trap attempts (about 100 s each) and the line table, which the
+model bench and the loop bench each measure at every corner.

@@ -103,12 +103,16 @@ than two coarse steps from half a period.
 
 The datasheet (`doc/datasheet.rst`) gathers operation, ports, registers, results, area and plots.
 
-The last whole `.ci/run`, on a clean clone of 7c5513b (2026-12-23, 47 minutes and 10,276 CPU seconds on
-eight cores), ended SIGNOFF FAIL. Rows that were met before are missed there: `lock_corners` at ff (a
-DIVCLK glitch at e4), `model_agreement` at tt (the loop settles three codes from the model), the clocking
-rows at ss (no detector decision found in the timing runs), and the model bench's rows at every corner (a
-missing cell in its list, added since). Each is in `signoff/pending` with its cause. The table below still
-gives the figures of the earlier run of 289200a, except the rows that name another run.
+The last whole `.ci/run`, on a clean clone of ca3ab4f (2026-12-23, 54.5 minutes and 12,799 CPU seconds on
+eight cores, over the project's 11,000), ended SIGNOFF FAIL. Every specification row passed except the open
+`line_time_step` (42 of 43, OPEN), and three of the four faults were caught. The fault `fine_metal_grounded`
+was caught at tt and ff (3 and 4 rates locked of 6) but stopped the model bench's line table at ss, so it
+did not count; the line table's bounds were widened for it afterwards (revision after ca3ab4f, not yet run
+in a whole CI). In that run the tt loop and the model settle on the same pair, 223/224, with settling times
+0.16% apart; the ss and ff fallbacks bracket their lock points on 91/92 and 389/390, with quarter errors of
+-1.25 (tt), -2.04 (ss) and -0.91 ps (ff), and 0.408 mW at tt. The mismatch bench's eight seeds give 3.32
+(tt), 3.31 (ss) and 3.47 ps (ff) at three sigma. The table below still gives the figures of the earlier
+run of 289200a, except the rows that name another run.
 
 Figures come from the whole `.ci/run` on a clean clone of revision 289200a (2026-12-22), except where a row
 names another run. "Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the
