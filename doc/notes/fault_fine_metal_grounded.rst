@@ -55,3 +55,15 @@ A slip in one bit is a weak fault. With bit 4's switch on the inverted rail the 
 fails at tt and ff (4.5 GHz) lies within 0.6 ps of the end of a fine range, so a small trim
 anywhere in the line could hide it. The fine range has to lose well over half of its
 span before the rates fall into the gaps at every corner.
+
+The line table's bounds
+-----------------------
+
+In the clean-clone CI run of ca3ab4f the fault was caught at tt and ff (3 and 4 rates) but not
+counted, because at ss the model bench stopped in its line table: with the fault the line's lowest
+delay is 0.27 of its top code's at ss, and the first pulse came out 2 ps after its bound, which
+assumed 0.18. The bounds now start at 0.32 of the top delay (revision 90ad5d9). The fault's model
+bench runs under ``signoff run --only faults`` on 90ad5d9 then gave 3 rates at tt, 3 at ss (2.5 GHz
+never locks, lock time 99 us) and 4 at ff, schematic. That run was stopped before its clean
+specification run ended, so signoff gave no verdict on the fault. The model bench without the fault
+gave 6 rates and 0.1887 us at tt on the same revision.

@@ -107,8 +107,8 @@ The last whole `.ci/run`, on a clean clone of ca3ab4f (2026-12-23, 54.5 minutes 
 eight cores, over the project's 11,000), ended SIGNOFF FAIL. Every specification row passed except the open
 `line_time_step` (42 of 43, OPEN), and three of the four faults were caught. The fault `fine_metal_grounded`
 was caught at tt and ff (3 and 4 rates locked of 6) but stopped the model bench's line table at ss, so it
-did not count; the line table's bounds were widened for it afterwards (revision after ca3ab4f, not yet run
-in a whole CI). In that run the tt loop and the model settle on the same pair, 223/224, with settling times
+did not count; the line table's bounds were widened for it afterwards (90ad5d9), and the fault's model bench then
+locked 3, 3 and 4 rates at tt, ss and ff, which a whole CI has not yet judged. In that run the tt loop and the model settle on the same pair, 223/224, with settling times
 0.16% apart; the ss and ff fallbacks bracket their lock points on 91/92 and 389/390, with quarter errors of
 -1.25 (tt), -2.04 (ss) and -0.91 ps (ff), and 0.408 mW at tt. The mismatch bench's eight seeds give 3.32
 (tt), 3.31 (ss) and 3.47 ps (ff) at three sigma. The table below still gives the figures of the earlier
