@@ -31,9 +31,9 @@ had its own ``line_input`` stage that zero lay 0.28 ps from equal crossings at t
 
 For this bench the stimulus was at fault. In the core the loop locks where the detector balances,
 so the errors near lock lie about that zero, and the detector bench, which drives both pins alike,
-reads its flip point at 0. The offset itself stays a property of the core. It is also why the ff
-held runs of the loop bench do not bracket their pair within six moves (design note on DIVCLK's
-glitch at e4).
+reads its flip point at 0. The offset itself stays a property of the core. It was also why the ff
+held runs of the loop bench at 2ee4354 did not bracket their pair within six moves, before the model
+took the offset from FB on the core's edge (design note on DIVCLK's glitch at e4).
 
 Fix
 ---

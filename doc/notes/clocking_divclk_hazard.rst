@@ -95,3 +95,8 @@ both codes still called for less delay, with the master 0.19 ps over T/2. That i
 zero lying away from equal crossings at its pins (design note on the frame with FB ahead decided
 late at ss), which the model does not have. The bench took 1,944 CPU s, 1,666 of them in the
 eight held runs.
+
+The model now reads the detector's zero crossing with FB on a stand-in for the core's edge (design
+note on the balance moved by FB's slow edge). On that model the ff fallback starts at 393/394 and
+brackets the lock point on 389/390 in four moves, and ``lock_corners`` is met at ff in the
+clean-clone CI run of ca3ab4f.
