@@ -8,6 +8,19 @@ X_core clk_pad clkb_pad code0 code1 code2 code3 code4 code5 code6 code7 code8 co
 + early harm late vdd 0 dll_core
 X_load strobe vddl 0 strobe_load
 
+* controller inputs, as in the clocking and divider benches: a standard-cell input pin (the flow
+* buffers each port with a BUFx2 or BUFx4, 0.54 fF in the library at TT) rounded up to 1 fF, and the
+* wire. Unloaded, DIVCLK's edge at e4 was too fast for the time step at ff (design note on the
+* unloaded controller pins).
+C_divclk divclk 0 {1f*cap_scale}
+C_early early 0 {1f*cap_scale}
+C_harm harm 0 {1f*cap_scale}
+C_late late 0 {1f*cap_scale}
+Cw_divclk divclk 0 {cwire*cap_scale}
+Cw_early early 0 {cwire*cap_scale}
+Cw_harm harm 0 {cwire*cap_scale}
+Cw_late late 0 {cwire*cap_scale}
+
 .if (controller == 1)
 * supplies ramp up with GATE low, because the retimer latches have no DC solution at ff
 Vdd vdd 0 pwl(0 0 100p {vdd})

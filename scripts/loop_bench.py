@@ -112,25 +112,11 @@ def held_sources(code):
             *[f"Vcode{bit} code{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]]
 
 
-# At ff the held runs stop with "timestep too small" under trap where DIVCLK falls at e4 (code 396
-# at 2ee4354 stopped at 1.668 ns with DIVCLK rung far past the rails). They did so before the divider's
-# next-state latch too, when the DIVCLK flop also took the ripple's glitch there (design note on
-# DIVCLK's glitch at e4). Such a run is made again with Gear, then with Gear at a tighter reltol, and
-# the option that finished is logged.
-HELD_OPTIONS = ["", "option method=gear", "option method=gear reltol=1e-4"]
-
-
 def held_run(env, code, name):
+    # Every held run of a bracket uses the deck's trap method: Gear read the master 1.7 ps longer at
+    # the same code at ff, more than the bracket's step (design note on the unloaded controller pins).
     stop = FILLED + HELD_CYCLES * PERIOD
-    for number, option in enumerate(HELD_OPTIONS):
-        try:
-            run(env, name, stop, 0, held_sources(code), HELD_SIGNALS,
-                [*([option] if option else []), f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
-            break
-        except spicerun.SpiceError as error:
-            if "Timestep too small" not in str(error) or number == len(HELD_OPTIONS) - 1:
-                raise
-    print(f"held {code}: {option or 'option method=trap'}", file=sys.stderr)
+    run(env, name, stop, 0, held_sources(code), HELD_SIGNALS, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
     return held(load(env["folder"] / f"{name}.txt", stop, HELD_SIGNALS), env["vdd"], FILLED, env["lsb"])
 
 
@@ -350,7 +336,7 @@ def main():
 
     # model fitted at this corner, its line offset from the master in the core
     cpu = {}
-    params = model_bench.fit(env, cpu)
+    params, reused = model_bench.shared_fit(env, cpu)
     coarse, table_fine, env["lsb"] = table_code(params)
     master = timed(cpu, "core_preset", preset_master, env, coarse * 64 + table_fine)
     fine = table_fine + round((PERIOD / 2 + PHASE_STEP - master) / (2 * env["lsb"]))
@@ -368,7 +354,7 @@ def main():
     model_pair = int(model["pair_low"]), int(model["pair_high"])
     figures = {"preset_coarse": coarse, "preset_fine": fine, "table_fine": table_fine,
                "table_master_error_ps": 2 * params["line_offset_ps"], "line_offset_ps": params["line_offset_ps"],
-               "fine_lsb_ps": env["lsb"] * 1e12, "model_controller_delay_ps": params["controller_delay_ps"]}
+               "fine_lsb_ps": env["lsb"] * 1e12, "model_controller_delay_ps": params["controller_delay_ps"], "fit_reused": reused}
     figures |= {f"model_{name}": value for name, value in model.items()}
 
     if whole:

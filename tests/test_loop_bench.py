@@ -159,30 +159,23 @@ def test_bridge_delay_is_the_decks():
     assert loop_bench.BRIDGE_DELAY_PS == pytest.approx(adc + cosim + dac / 2)
 
 
-def test_held_run_made_again_only_after_a_timestep_failure(monkeypatch, tmp_path):
-    options = []
+def test_held_run_keeps_the_decks_method_and_fails_on_a_timestep_failure(monkeypatch, tmp_path):
+    controls = []
 
     def fake_run(env, name, stop, step_at, lines, signals, control):
-        options.append(control[0] if len(control) == 2 else "trap")
-        if len(options) < failures:
+        controls.append(control)
+        if failing:
             raise spicerun.SpiceError(f"{name}: ngspice reported 'Timestep too small', see log")
 
     monkeypatch.setattr(loop_bench, "run", fake_run)
     monkeypatch.setattr(loop_bench, "load", lambda *args: None)
     monkeypatch.setattr(loop_bench, "held", lambda *args: "figures")
     env = dict(folder=tmp_path, vdd=0.7, lsb=0.3)
-    for failures, tried in ((1, ["trap"]), (2, ["trap", "option method=gear"]),
-                            (3, ["trap", "option method=gear", "option method=gear reltol=1e-4"])):
-        options.clear()
-        assert loop_bench.held_run(env, 395, "held_395") == "figures" and options == tried
-    failures = 4
-    options.clear()
-    with pytest.raises(spicerun.SpiceError):
+    failing = False
+    assert loop_bench.held_run(env, 395, "held_395") == "figures"
+    # one tran line and no option, so every run of a bracket integrates alike
+    assert len(controls) == 1 and len(controls[0]) == 1 and controls[0][0].startswith("tran ")
+    failing = True
+    with pytest.raises(spicerun.SpiceError, match="Timestep too small"):
         loop_bench.held_run(env, 395, "held_395")
-
-    def other_failure(*args):
-        raise spicerun.SpiceError("held_395: ngspice exit code 1")
-
-    monkeypatch.setattr(loop_bench, "run", other_failure)
-    with pytest.raises(spicerun.SpiceError):
-        loop_bench.held_run(env, 395, "held_395")
+    assert len(controls) == 2
