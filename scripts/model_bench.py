@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Model bench: fit the real-number model to this corner's blocks, then lock it from reset and at every rate."""
 
+import fcntl
+import hashlib
+import json
+import os
 import re
 import resource
 import subprocess
@@ -334,6 +338,48 @@ def fit(env, cpu):
     return {key: float(params[key]) for key in KEYS}
 
 
+# The model bench and the loop bench fit the same cells at the same corner in one sign-off run, so the
+# first to start writes its fit beside the run's bench folders and the other waits for it and reads it.
+# The key holds all that the fit reads: the header, the fitted cells as netlisted, the decks and scripts.
+FIT_CELLS = ("receiver", "half_line", "detector_input", "detector_window", "pfd", "pulse_integrator", "saff",
+             "vote_samplers", "tspc_div8", "out_buffer")
+
+
+def fit_key(header, netlist, told):
+    blocks = {match[1].lower(): match[0] for match in
+              re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b.*?$", Path(netlist).read_text())}
+    needed, wanted = set(), list(FIT_CELLS)
+    while wanted:
+        name = wanted.pop()
+        if name not in blocks:
+            raise FitError(f"the netlist holds no cell {name}")
+        if name not in needed:
+            needed.add(name)
+            wanted += [token for token in set(re.split(r"[\s=()]+", blocks[name].lower())) if token in blocks]
+    digest = hashlib.sha256(Path(header).read_bytes())
+    for part in [*(blocks[name] for name in sorted(needed)), *map(Path.read_text, sorted(ROOT.glob("benches/*.sp"))),
+                 *map(Path.read_text, sorted(ROOT.glob("scripts/*.py"))), repr(sorted(told.items()))]:
+        digest.update(part.encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_fit(env, cpu):
+    """The fit, and whether it was read from another bench's run of the same cells."""
+    told = {name: value for name, value in os.environ.items()
+            if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    folder = Path(env["folder"]).parents[1] / "fits"
+    folder.mkdir(exist_ok=True)
+    stored = folder / f"{env['corner']}_{fit_key(env['header'], env['netlist'], told)}.json"
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            return json.loads(stored.read_text()), 1
+        params = fit(env, cpu)
+        stored.with_suffix(".part").write_text(json.dumps(params))
+        stored.with_suffix(".part").rename(stored)
+    return params, 0
+
+
 def write_params(params, path, command, corner):
     missing = [key for key in KEYS if key not in params or not np.isfinite(params[key])]
     if missing:
@@ -373,7 +419,7 @@ def run_model(runner, params, scenario, *plusargs, wanted=()):
 def main():
     env = spicerun.environment()
     cpu = {}
-    params = fit(env, cpu)
+    params, reused = shared_fit(env, cpu)
     params_file = env["folder"] / "model.params"
     write_params(params, params_file, "python3 scripts/model_bench.py", env["corner"])
 
@@ -388,6 +434,7 @@ def main():
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"fit_cpu_s = {sum(cpu.values()):.1f}")
+    print(f"fit_reused = {reused}")
 
 
 if __name__ == "__main__":

@@ -256,3 +256,54 @@ def test_run_model_reads_figures_and_fails_on_missing_or_fatal(tmp_path):
         fit.run_model(runner, "none", "rates", wanted=["rates_locked"])
     with pytest.raises(fit.FitError, match="failed"):
         fit.run_model(runner, "none", "reset_lock", "+broken", wanted=["lock_time_us"])
+
+
+# Fit shared between the model and the loop benches
+
+CELLS = (Path(__file__).resolve().parent / "cases/fit_cells.sp").read_text()
+TOLD = {"SIGNOFF_CORNER": "ss", "SIGNOFF_CWIRE": "1.5e-16"}
+
+
+def key_of(tmp_path, text, told=TOLD, header="* header\n.param vdd=0.665\n"):
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "header.spice").write_text(header)
+    return fit.fit_key(tmp_path / "header.spice", tmp_path / "cells.spice", told)
+
+
+def test_fit_key_same_cells_in_other_order_and_company(tmp_path):
+    blocks = CELLS.split(".subckt ")
+    reordered = ".subckt ".join([blocks[0], *reversed(blocks[1:-1]), blocks[-1]])
+    if not reordered.endswith("\n"):
+        reordered += "\n"
+    assert key_of(tmp_path, CELLS) == key_of(tmp_path, reordered)
+    # a cell that no fitted cell instantiates leaves the key alone
+    assert key_of(tmp_path, CELLS) == key_of(tmp_path, CELLS.replace("C1 m VSS 1f", "C1 m VSS 2f"))
+
+
+def test_fit_key_follows_what_the_fit_reads(tmp_path):
+    base = key_of(tmp_path, CELLS)
+    # a device of a cell instantiated inside the fitted cells
+    assert key_of(tmp_path, CELLS.replace("nfin=2", "nfin=3")) != base
+    assert key_of(tmp_path, CELLS, told=TOLD | {"SIGNOFF_CWIRE": "3e-16"}) != base
+    assert key_of(tmp_path, CELLS, header="* header\n.param vdd=0.735\n") != base
+
+
+def test_fit_key_missing_cell_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="saff"):
+        key_of(tmp_path, CELLS.replace(".subckt saff", ".subckt saff_other"))
+
+
+def test_shared_fit_runs_the_fit_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(fit, "fit", lambda env, cpu: calls.append(env["folder"]) or {"line_offset_ps": 0.25})
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "header.spice").write_text("* header\n")
+    envs = []
+    for bench in ("model", "loop"):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        envs.append(dict(folder=folder, corner="tt", header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice"))
+    assert fit.shared_fit(envs[0], {}) == ({"line_offset_ps": 0.25}, 0)
+    assert fit.shared_fit(envs[1], {}) == ({"line_offset_ps": 0.25}, 1)
+    assert calls == [envs[0]["folder"]]
