@@ -100,3 +100,9 @@ The model now reads the detector's zero crossing with FB on a stand-in for the c
 note on the balance moved by FB's slow edge). On that model the ff fallback starts at 393/394 and
 brackets the lock point on 389/390 in four moves, and ``lock_corners`` is met at ff in the
 clean-clone CI run of ca3ab4f.
+
+The trap stops at DIVCLK's fall came from the loop deck itself, which left DIVCLK and the votes
+without the controller's input pins that every block bench gives them, and the Gear reruns read
+the master 1.7 ps longer than trap at the same code, so that bracket on 389/390 mixed two methods.
+With the pins loaded every held run finishes under trap, and the ff bracket is the model's pair,
+393/394 (design note on the unloaded controller pins).

@@ -176,3 +176,8 @@ point in two and four moves. At ss the core balances with FB about 1.8 ps ahead,
 stand-in's 2.8 ps, because the stand-in's edges at ss are its own and differ more than the
 core's. The first fit, whose errors reached 2.2 ps, found no flip at ss and stopped the loop bench
 there, so the errors now reach 3.8 ps.
+
+The ff bracket on 389/390 was not the core's: most of its held runs were made again under Gear,
+which reads the master 1.7 ps longer than trap. With the controller's pins loaded in the loop deck
+every held run finishes under trap, and the ff bracket is 393/394, the model's pair, in no move
+(design note on the unloaded controller pins).

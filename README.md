@@ -170,8 +170,8 @@ its devices on the kit's grid (`make area`, ss, revision 1ae46ba): 88.21 µm², 
 and the rest an assumed factor of two for wiring (design note on the core's area).
 
 In the ss and ff fallback each held-code run reads the one vote that the rank takes in its frame, as the
-controller would. A held run that stops with "timestep too small" is made again with Gear integration, then
-with Gear at a tighter tolerance; at ff this happens for most codes, where DIVCLK falls at e4.
+controller would. Every held run of a bracket uses the deck's trap integration, and one that stops fails the
+bench; Gear read the master 1.7 ps longer at the same code (design note on the unloaded controller pins).
 
 ### Longer runs
 
