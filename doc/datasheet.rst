@@ -134,7 +134,7 @@ Binding rows
 ~~~~~~~~~~~~
 
 Rows of the specification and the project's own rows, from the whole ``.ci/run`` on a clean clone of
-revision 289200a (2026-12-22). Delays in ps.
+revision 81f4a7e (2026-12-23). Delays in ps.
 
 ===============================================  =====================  =======  ======  ======  =================================
 row                                              limit                  tt       ss      ff      run
@@ -149,18 +149,21 @@ line delay, 2 ps against 0.5 ps time step        at most 0.3 ps         1.24    
 retimer settle after a load (QA)                 at most 50 ps          30.4     41.0    23.4    retimer bench, schematic
 retimer glitches; transparent while gated        0; 1                   0; 1     0; 1    0; 1    retimer bench, schematic
 LATE, HARM and divider checks                    1 each                 1        1       1       clocking bench, schematic
+vote change to capturing DIVCLK edge (least)     at least 100 ps        111.1    116.5   109.0   clocking bench, schematic (4)
+capturing DIVCLK edge to next vote change        at least 100 ps        1473.4   1457.3  1479.0  clocking bench, schematic (4)
+vote freshness                                   at least 20 ps         137.9    35.9    149.2   clocking bench, schematic (4)
 detector dead zone                               at most 1 ps at ss              0.05            detector bench, schematic
 detector sign reach at 5.0 GHz                   at least 55 ps         70       70      70      detector bench, schematic
-PFD precharge time                               at most 45 ps at ss             32.5            detector bench, schematic
-SAFF clock after the later pulse end             at least 15 ps         46.6     45.5    47.2    detector bench, schematic
-quarter error from mismatch, 3 sigma, 8 seeds    at most 6 ps           3.14     3.59    3.27    mismatch bench, schematic (3)
-ripple jitter, slave and buffer, 4.0 GHz         at most 3 ps pp at ss           2.53            ripple bench, schematic
-lock from reset at 2.5 GHz, worst of 32 (µs)     at most 1.5 µs         0.186    0.186   0.186   model bench, model
+PFD precharge time                               at most 45 ps at ss             37.8            detector bench, schematic
+SAFF clock after the later pulse end             at least 15 ps         27.9     22.4    32.7    detector bench, schematic
+quarter error from mismatch, 3 sigma, 8 seeds    at most 6 ps           3.32     3.31    3.47    mismatch bench, schematic (3)
+ripple jitter, slave and buffer, 4.0 GHz         at most 3 ps pp at ss           2.55            ripple bench, schematic
+lock from reset at 2.5 GHz, worst of 32 (µs)     at most 1.5 µs         0.189    0.189   0.189   model bench, model
 rates locked on the fundamental within 4 ps      6 of 6                 6        6       6       model bench, model
 closed loop locks after a 4 ps CLKB step         1                      1        1       1       loop bench, schematic (1)
-static quarter-phase error at 4.0 GHz            within ±4 ps           -0.28    -0.48   +0.19   loop bench, schematic (1)
-analog power at 4.0 GHz (mW)                     at most 2 mW at tt     0.369                    loop bench, schematic
-model against transistors, settling (%)          within ±20%            17.7                     loop bench, model and schematic
+static quarter-phase error at 4.0 GHz            within ±4 ps           -1.25    -2.04   -0.80   loop bench, schematic (1)
+analog power at 4.0 GHz (mW)                     at most 2 mW at tt     0.409                    loop bench, schematic
+model against transistors, settling (%)          within ±20%            0.13                     loop bench, model and schematic
 cycles in which lines A and S differ             0                      0        0       0       loop bench, schematic
 logic bench failures; failure flagged; unknowns  0; 1; 0                0; 1; 0                  logic bench, RTL and model
 ===============================================  =====================  =======  ======  ======  =================================
@@ -173,8 +176,11 @@ point; the quarter error there is the transistor slave's at that pair.
 maximum step. A loop run at 1 ps moved the quarter error by 0.13 ps, and CI keeps 2 ps for run time. The
 item is listed in ``signoff/pending``.
 
-(3) Mismatch bench at c9d554d. The ss figure is its eight-seed run; tt and ff are the first eight seeds
-of ``make mismatch``, which are the same seeds.
+(3) The eight CI seeds. ``make mismatch`` (forty seeds at 7c5513b, whose mismatch cells and benches are
+those of 81f4a7e) gives 2.87, 3.54 and 2.80 ps at tt, ss and ff.
+
+(4) Least over 2.5, 4.0 and 5.0 GHz, at the controller's flops with the routed controller's clock latency.
+Freshness is the lesser of UPDATE to MID and EARLY settled to the rank's CLKI edge.
 
 
 Stretch rows
@@ -269,12 +275,12 @@ Plots
 
 .. figure:: tuning_curve.png
 
-   Half-line delay against coarse code at fine 0, tt, ss and ff (line bench, schematic, CI run of 289200a).
+   Half-line delay against coarse code at fine 0, tt, ss and ff (line bench, schematic, CI run of 81f4a7e).
 
 .. figure:: lock_transient.png
 
    Closed loop on transistors at tt and 4.0 GHz after a 4 ps step of CLKB: the code and the quarter error
-   at each vote, LOCK high shaded (loop bench, schematic, CI run of 289200a).
+   at each vote, LOCK high shaded (loop bench, schematic, CI run of 81f4a7e).
 
 .. figure:: detector_characteristic.png
 

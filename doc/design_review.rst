@@ -334,7 +334,9 @@ that work lands.
        and clocking benches load their clocks with the detector's input cell alone where no decision is
        read.
      - CPU table of the design note on CI run time: 10,276 CPU s for the whole clean-clone run of
-       7c5513b, under the 11,000 s budget.
+       7c5513b, under the 11,000 s budget; 12,799 s at ca3ab4f and 11,842 s at 81f4a7e, after the
+       model and loop benches came to share one fit a corner and the ff fallback to two held runs.
+       Still over the budget (``ci_cpu_budget`` in ``signoff/pending``).
    * - R30
      - The restart rule leaves a band where codes move in a short quiet window.
      - medium

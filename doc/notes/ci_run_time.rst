@@ -265,3 +265,60 @@ fallback makes six held runs, most of them twice (a trap run that stops where DI
 then Gear). The budget is missed (``ci_cpu_budget`` in ``signoff/pending``). The largest cuts not
 yet made are the ff held runs' failed trap attempts (about 100 s each) and the line table, which the
 model bench and the loop bench each measure at every corner.
+
+One fit a corner, and the ff bracket on trap alone, at 81f4a7e
+--------------------------------------------------------------
+
+Two changes cut the work of the loop bench:
+
+* The model bench and the loop bench fitted the same cells at the same corner, each on its own
+  (about 365 CPU s a corner: slave path, line table, clocking and detector runs). The first of the
+  two to start now writes its fit into the run's ``fits`` folder, under a key made of the header, the
+  fitted cells' subcircuits as netlisted (with every cell they instantiate), the decks, the scripts
+  and the corner's settings, and the other waits on a file lock and reads it. Both print
+  ``fit_reused``. The fitted parameters are the same either way: the two benches' fits at ca3ab4f
+  agreed to the last printed digit.
+* The ff held runs no longer stop and run again (design note on the unloaded controller pins), and
+  the bracket starts on the right pair, so ff makes two held runs in place of six.
+
+A whole ``.ci/run`` on a clean clone of 81f4a7e with ``../shared`` beside it and an empty HOME, on the
+eight cores here on 2026-12-23: exit 0, SIGNOFF OPEN (42 of 43 specification items, the open
+``line_time_step`` failed; four faults caught), 58.9 minutes and 11,842 CPU seconds (GNU time:
+11,769 s user, 73 s system). That is still over the budget of 11,000, and on two cores about 99
+minutes of CPU-bound work. The run itself was not made on two cores, where a bench that waits for
+another's fit leaves its core idle for up to one fit (about 6 minutes a corner), so the two-core estimate with
+those waits is about 108 minutes, under CI's 120.
+
+CPU seconds of each bench and corner, from the ``/proc`` sampler (every 5 s, grouped by run folder;
+it does not catch the logic and flow benches, and its sum is 10,577 s):
+
+==========  ======  ======  ======  =======================================================
+bench       tt      ss      ff      notes
+==========  ======  ======  ======  =======================================================
+loop        2,139   516     323     fit read from the model bench at every corner; ss 4 held
+                                    runs, ff 2
+model       354     374     339     the fit at every corner
+mismatch    445     486     331     eight seeds, two ngspice runs at a time
+noise       347     327     330
+clocking    311     299     309
+line        288     295     284
+detector    219     383     234     two rates at ss
+ripple              274
+retimer     60      51      73
+divider     51      50      54
+==========  ======  ======  ======  =======================================================
+
+The faults took 877 s (``fine_metal_grounded``, the model bench at three corners) and 122 s
+(``divider_stage_skipped``).
+
+Against the run of ca3ab4f the loop bench took 1,980 s less (tt 270 s, ss 302 s, ff 1,408 s), but the
+block benches each took 9 to 37 % more for the same runs: the line bench 288 s at tt against 223 s,
+the mismatch bench 445 s against 336 s, with no change to either. The loop bench's own printed CPU
+for the same held runs at ss (112 to 118 s each) matches ca3ab4f's (100 to 116 s), so the block
+benches' rise is the machine's, most likely from more of them running at once now that the ff loop
+ends early. The budget is missed by 842 s (``ci_cpu_budget`` in ``signoff/pending``).
+
+Cuts not yet made, largest first: the tt loop's 19 ns before the step (about 700 s of its 2,069 s,
+in the model's step scenario as well, and the register writes there could be packed closer); the
+noise bench's 288 kicks a corner (about 320 s a corner, for a stretch row); the mismatch bench's
+seven nominal line runs a corner that find the lock code (about 100 s a corner).

@@ -103,22 +103,15 @@ than two coarse steps from half a period.
 
 The datasheet (`doc/datasheet.rst`) gathers operation, ports, registers, results, area and plots.
 
-The last whole `.ci/run`, on a clean clone of ca3ab4f (2026-12-23, 54.5 minutes and 12,799 CPU seconds on
-eight cores, over the project's 11,000), ended SIGNOFF FAIL. Every specification row passed except the open
-`line_time_step` (42 of 43, OPEN), and three of the four faults were caught. The fault `fine_metal_grounded`
-was caught at tt and ff (3 and 4 rates locked of 6) but stopped the model bench's line table at ss, so it
-did not count; the line table's bounds were widened for it afterwards (90ad5d9), and the fault's model bench then
-locked 3, 3 and 4 rates at tt, ss and ff, which a whole CI has not yet judged. In that run the tt loop and the model settle on the same pair, 223/224, with settling times
-0.16% apart; the ss and ff fallbacks bracket their lock points on 91/92 and 389/390, with quarter errors of
--1.25 (tt), -2.04 (ss) and -0.91 ps (ff), and 0.408 mW at tt. The mismatch bench's eight seeds give 3.32
-(tt), 3.31 (ss) and 3.47 ps (ff) at three sigma. The table below still gives the figures of the earlier
-run of 289200a, except the rows that name another run.
-
-Figures come from the whole `.ci/run` on a clean clone of revision 289200a (2026-12-22), except where a row
-names another run. "Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the
-ASAP7 models, wire loads and ideal passives through the corner's spread; nothing is laid out. "Model" means
-the real-number model in `model/`, fitted at that corner by transistor runs at that corner. Corners are tt
-(0.70 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C). The sign-off verdict was SIGNOFF OPEN, with every failed item on `signoff/pending`.
+The last whole `.ci/run`, on a clean clone of 81f4a7e (2026-12-23) with `../shared` beside it and an empty
+HOME, passed (exit 0) with SIGNOFF OPEN: 42 of 43 specification items passed, the one failed item being the
+open `line_time_step`, and all four faults were caught. It took 58.9 minutes and 11,842 CPU seconds on eight
+cores, over the project's 11,000 (`ci_cpu_budget` in `signoff/pending`); the CPU of each bench is in the
+design note on CI run time. The table gives that run's figures except where a row names another run.
+"Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the ASAP7 models, wire
+loads and ideal passives through the corner's spread; nothing is laid out. "Model" means the real-number
+model in `model/`, fitted at that corner by transistor runs at that corner. Corners are tt (0.70 V, 25 C),
+ss (0.665 V, 125 C) and ff (0.735 V, -40 C).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -128,35 +121,40 @@ the real-number model in `model/`, fitted at that corner by transistor runs at t
 | fine full scale over a coarse step | 1.3 to 1.5 | 1.43 | 1.49 | 1.32 | line bench, schematic |
 | MID edge to the taps settled, 5.0 GHz | at most 50 ps at ss | | 40.5 | | line bench, schematic |
 | extra MID edges after a code load | 0 | 0 | 0 | 0 | line bench, schematic |
+| line delay, 2 ps against 0.5 ps maximum step | at most 0.3 ps | 1.24 | 0.84 | 1.47 | line bench, schematic; missed, open |
+| retimer settle after a load (QA) | at most 50 ps | 30.4 | 41.0 | 23.4 | retimer bench, schematic |
 | detector dead zone | at most 1 ps at ss | | 0.05 | | detector bench, schematic, smallest swept error |
 | detector sign reach at 5.0 GHz | at least 55 ps | 70 | 70 | 70 | detector bench, schematic |
-| PFD precharge time | at most 45 ps at ss | | 32.5 | | detector bench, schematic |
-| SAFF clock after the later pulse end | at least 15 ps | 46.6 | 45.5 | 47.2 | detector bench, schematic |
-| quarter error added by mismatch, 3 sigma, 8 seeds | at most 6 ps | 3.14 | 3.59 | 3.27 | mismatch bench at c9d554d, schematic (tt and ff: first eight seeds of `make mismatch`) |
-| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.53 | | ripple bench, schematic |
-| lock from reset at 2.5 GHz, worst of 32 starts | at most 1.5 us | 0.185 | 0.186 | 0.186 | model bench, model |
+| PFD precharge time | at most 45 ps at ss | | 37.8 | | detector bench, schematic |
+| SAFF clock after the later pulse end | at least 15 ps | 27.9 | 22.4 | 32.7 | detector bench, schematic |
+| vote change to the capturing DIVCLK edge, least over 2.5, 4.0, 5.0 GHz | at least 100 ps | 111.1 | 116.5 | 109.0 | clocking bench, schematic, with the routed controller's clock latency |
+| capturing DIVCLK edge to the next vote change | at least 100 ps | 1473.4 | 1457.3 | 1479.0 | clocking bench, schematic |
+| vote freshness (UPDATE to MID, EARLY to the rank) | at least 20 ps | 137.9 | 35.9 | 149.2 | clocking bench, schematic |
+| quarter error added by mismatch, 3 sigma, 8 seeds | at most 6 ps | 3.32 | 3.31 | 3.47 | mismatch bench, schematic (forty seeds below) |
+| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.55 | | ripple bench, schematic |
+| lock from reset at 2.5 GHz, worst of 32 starts | at most 1.5 us | 0.189 | 0.189 | 0.189 | model bench, model |
 | rates locked on the fundamental within 4 ps | 6 of 6 | 6 | 6 | 6 | model bench, model |
 | closed loop locks after a 4 ps CLKB step | 1 | 1 | 1 | 1 | loop bench: tt whole loop on schematic; ss and ff model settling run and schematic lock-point runs |
-| static quarter-phase error at 4.0 GHz | within 4 ps | -0.284 | -0.482 | 0.186 | loop bench, schematic (tt whole loop; ss and ff slave at the bracketing pair) |
-| analog power at 4.0 GHz | at most 2 mW at tt | 0.369 | | | loop bench, schematic |
-| model against transistors, settling after the 4 ps step | within 20% | 17.7 | | | loop bench, model and schematic |
+| static quarter-phase error at 4.0 GHz | within 4 ps | -1.25 | -2.04 | -0.80 | loop bench, schematic (tt whole loop; ss and ff slave at the bracketing pair) |
+| analog power at 4.0 GHz | at most 2 mW at tt | 0.409 | | | loop bench, schematic |
+| model against transistors, settling after the 4 ps step | within 20% | 0.13 | | | loop bench, model and schematic |
 | cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench, schematic |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench, RTL around the model (no corner) |
 | controller: route violations, DIVCLK period, derate | 0, at most 1600 ps, at least 5% | 0, 1600, 5 | | | flow bench, routed layout (no corner) |
-| controller: setup and hold slack at the library's slow corner | at least 0 | 225.29, 55.68 ps | | | flow bench, routed layout |
-| controller: setup and hold slack at the library's fast corner | at least 0 | 774.44, 14.86 ps | | | flow bench, routed layout |
+| controller: setup and hold slack at the library's slow corner | at least 0 | 33.34, 44.26 ps | | | flow bench, routed layout |
+| controller: setup and hold slack at the library's fast corner | at least 0 | 38.95, 8.65 ps | | | flow bench, routed layout |
 | random jitter added by the slave path (stretch) | at most 0.3 ps rms | 0.192 | 0.319 | 0.129 | noise bench, schematic, an estimate from device noise and sensitivity |
 
-The line's time-step check (`line_time_step`) is missed, and the noise estimate misses the stretch row at ss;
-both are listed in `signoff/pending`. Four [[fault]] entries ran and were caught: the vote rule without
-LATE (logic bench), a divider stage clocked from the wrong toggle (clocking bench), the fine loads' metal
-part grounded (model bench's rates row) and the DIVCLK period in the flow's constraints set for the slowest
-rate (flow bench's period row). The whole run took 8,240 CPU seconds (36 minutes on eight cores); the CPU
-of each bench is in the design note on CI run time. `doc/lock_transient.png` and `doc/tuning_curve.png`
-were redrawn from this run's loop and line folders. A second clean-clone CI run of 56b8b13, which changed only
-documents, the pending list's unkeyed rows and two comments, also passed (SIGNOFF OPEN, exit 0) while the
-release run shared the machine. The last clean-clone CI run, of 1ade225 (one netlist reader shared by
-the benches), passed with the same figures in 39 minutes and 8,796 CPU seconds.
+In that run the tt loop and the model settle on the same pair, 223/224. The ss fallback brackets its lock
+point on 91/92, two moves from the model's 89/90, and the ff fallback on the model's own pair, 393/394, in
+two held runs; before the loop deck loaded the controller's pins, the ff bracket mixed trap and Gear runs
+and read 389/390 (design note on the unloaded controller pins). The line's time-step check
+(`line_time_step`) is missed, and the noise estimate misses the stretch row at ss; both are listed in
+`signoff/pending`. The four [[fault]] entries, all caught: the vote rule without LATE (logic bench), a
+divider stage clocked from the wrong toggle (divider bench), the fine loads' metal part grounded (model
+bench's rates row) and the DIVCLK period in the flow's constraints set for the slowest rate (flow bench's
+period row). `doc/lock_transient.png` and `doc/tuning_curve.png` were redrawn from this run's tt loop and line
+folders.
 
 Release run: `signoff run signoff/strobe.toml --release`, once, on the clean clone of 289200a on
 2026-12-22, printed `FAIL  spec  36 of 37 items passed`, `fail line_time_step: 1.4696 ps (at most 0.3) at ff`
