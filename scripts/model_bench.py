@@ -340,7 +340,8 @@ def fit(env, cpu):
 
 # The model bench and the loop bench fit the same cells at the same corner in one sign-off run, so the
 # first to start writes its fit beside the run's bench folders and the other waits for it and reads it.
-# The key holds all that the fit reads: the header, the fitted cells as netlisted, the decks and scripts.
+# The key holds all that the fit reads: the header, the fitted cells as netlisted, the decks, the scripts
+# and the routed controller's timing. FIT_CELLS is the model bench's cell list in signoff/strobe.toml.
 FIT_CELLS = ("receiver", "half_line", "detector_input", "detector_window", "pfd", "pulse_integrator", "saff",
              "vote_samplers", "tspc_div8", "out_buffer")
 
@@ -358,7 +359,8 @@ def fit_key(header, netlist, told):
             wanted += [token for token in set(re.split(r"[\s=()]+", blocks[name].lower())) if token in blocks]
     digest = hashlib.sha256(Path(header).read_bytes())
     for part in [*(blocks[name] for name in sorted(needed)), *map(Path.read_text, sorted(ROOT.glob("benches/*.sp"))),
-                 *map(Path.read_text, sorted(ROOT.glob("scripts/*.py"))), repr(sorted(told.items()))]:
+                 *map(Path.read_text, sorted(ROOT.glob("scripts/*.py"))),
+                 (ROOT / "flow/controller_timing.sp").read_text(), repr(sorted(told.items()))]:
         digest.update(part.encode())
     return digest.hexdigest()[:20]
 

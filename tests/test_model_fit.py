@@ -307,3 +307,10 @@ def test_shared_fit_runs_the_fit_once(tmp_path, monkeypatch):
     assert fit.shared_fit(envs[0], {}) == ({"line_offset_ps": 0.25}, 0)
     assert fit.shared_fit(envs[1], {}) == ({"line_offset_ps": 0.25}, 1)
     assert calls == [envs[0]["folder"]]
+
+
+def test_fit_cells_are_the_model_benchs():
+    import tomllib
+    config = tomllib.loads((Path(fit.ROOT) / "signoff/strobe.toml").read_text())
+    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
+    assert sorted(fit.FIT_CELLS) == sorted(cells)
