@@ -109,7 +109,9 @@ LOCK rises after four vote reversals within 16 votes (LOCKCFG), so in lock the c
 neighbours.
 
 LOCK falls, and the search starts again, after a run of one-sign votes as long as the loss count (64 votes
-by default) or on a HARM reading.
+by default) or on a LATE or HARM reading. In TRACK the same readings, or a 49th one-sign vote in a row,
+restart the search too. A coarse step is at most 48 fine LSBs, so a longer walk means the loop is far from
+lock, where the half-lines are too long for their taps to move between edges.
 
 Special cases
 ~~~~~~~~~~~~~

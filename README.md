@@ -49,15 +49,17 @@ when EARLY is 1 and neither HARM nor LATE is. After reset it starts at the minim
 coarse bits and then the six fine bits MSB first, and then tracks bang-bang with one fine step a vote.
 Outside tracking every code change drains the lines first: GATE falls, the code changes one cycle later,
 GATE rises, and the vote after the lines refill is dropped, so a search trial takes four DIVCLK cycles. In
-TRACK and LOCKED the code changes under a toggle of UPDATE, which the retimers follow at a MID edge.
+TRACK and LOCKED the code changes under a toggle of UPDATE, which the retimers follow at a MID edge. A
+tracking vote with LATE or HARM, or a long one-sign run in TRACK, restarts through START instead, because
+a master that long leaves the taps no quiet window to move in.
 
 | state | what it does | leaves when |
 |---|---|---|
 | START | GATE low, code 0, eight cycles | always, to COARSE |
 | COARSE | four trials with fine 0 | the fourth trial, to FINE |
 | FINE | six trials | the sixth trial, to TRACK with the result |
-| TRACK | one fine step a vote, coarse step with fine re-entry at the fine ends | LOCKCFG reversals within 16 votes, to LOCKED |
-| LOCKED | as TRACK, LOCK high | a run of one-sign votes reaching the loss count, or HARM, to START |
+| TRACK | one fine step a vote, coarse step with fine re-entry at the fine ends | LOCKCFG reversals within 16 votes, to LOCKED; LATE, HARM or the 49th one-sign vote, to START |
+| LOCKED | as TRACK, LOCK high | a run of one-sign votes reaching the loss count, LATE or HARM, to START |
 | FAIL | code held, LOCK low, STATUS.fail high | reset or CTRL.restart |
 
 A vote that points past either end of the code range in TRACK restarts the search once. The second one
@@ -75,7 +77,7 @@ Unmapped addresses read 0.
 | 1 | STATUS | 0 lock, 1 fail, 4:2 state, 5 HARM seen while frozen (write 1 to clear); read only | 0x00 |
 | 2 | COARSE | 3:0 applied coarse code; a write holds the coarse part of the next override load | 0x00 |
 | 3 | FINE | 5:0 applied fine code; a write with CTRL.override loads the code and enters TRACK | 0x00 |
-| 4 | REENTRY | 5:0 fine code after a coarse step up; a step down re-enters at 63 less this | 18 |
+| 4 | REENTRY | 5:0 fine code after a coarse step up; a step down re-enters at 63 less this | 28 |
 | 5 | LOCKCFG | 3:0 reversals for lock within 16 votes, 7:4 loss count in units of 8 votes (0 turns it off) | 0x84 |
 
 States read from STATUS as START 0, COARSE 1, FINE 2, TRACK 3, LOCKED 4 and FAIL 5. While CTRL.freeze is
