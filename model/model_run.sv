@@ -1,4 +1,4 @@
-// Model runner for lock from reset, the six rates and the preset 4 ps step
+// Model runner for lock from reset, the six rates, the preset 4 ps step, presets and rate changes
 
 `timescale 1ps / 1fs
 
@@ -23,10 +23,9 @@ module model_run;
   localparam real NOT_LOCKED = 99.0;
 
   // Cold start: clocks stopped and lines drained, reset, the divider's power-up state, then the
-  // clocks at a phase against the reset release. Returns the time from RST_N rising to LOCK.
-  task automatic cold_start(input real rate_ghz, input int divider_state, input real phase,
-                            output real lock_time_ps);
-    real release_time, start;
+  // clocks at a phase against the reset release
+  task automatic restart(input real rate_ghz, input int divider_state, input real phase);
+    real start;
     clocks.running = 1'b0;
     #(4.0 * NS);
     rst_n = 1'b0;
@@ -37,6 +36,13 @@ module model_run;
     clocks.running = 1'b1;
     #(start + 20.0 * clocks.period_ps - $realtime);
     rst_n = 1'b1;
+  endtask
+
+  // Time from RST_N rising to LOCK
+  task automatic cold_start(input real rate_ghz, input int divider_state, input real phase,
+                            output real lock_time_ps);
+    real release_time;
+    restart(rate_ghz, divider_state, phase);
     release_time = $realtime;
     for (int edge_count = 0; edge_count < LOCK_LIMIT_PS / (8.0 * clocks.period_ps) && !lock; edge_count++)
       @(posedge dut.controller_clock);
@@ -211,12 +217,149 @@ module model_run;
     $display("quarter_error_ps = %.3f", error);
   endtask
 
+  // Presets and rate changes
+
+  localparam int FOLLOW_VOTES = 1500;
+  localparam int STALE_VOTES = 2;
+  localparam int HOLD_VOTES = 2;
+  localparam int MEAN_VOTES = 4;
+  localparam real ERROR_LIMIT_PS = 4.0;
+
+  int scenario_runs = 0;
+
+  // CTRL with enable and override, then COARSE and FINE, on consecutive controller edges. The
+  // controller's reset synchroniser ignores writes for two edges after RST_N rises.
+  task automatic preset(input int coarse, input int fine);
+    repeat (2) @(posedge dut.controller_clock);
+    @(negedge dut.controller_clock);
+    reg_we    = 1'b1;
+    reg_addr  = 4'd0;
+    reg_wdata = 8'h09;
+    @(negedge dut.controller_clock);
+    reg_addr  = 4'd2;
+    reg_wdata = coarse[7:0];
+    @(negedge dut.controller_clock);
+    reg_addr  = 4'd3;
+    reg_wdata = fine[7:0];
+    @(negedge dut.controller_clock);
+    reg_we    = 1'b0;
+    reg_addr  = 4'd0;
+    reg_wdata = 8'd0;
+    if (dut.code !== {coarse[3:0], fine[5:0]})
+      $fatal(1, "the preset %0d:%0d did not load, the code is %0d:%0d", coarse, fine, dut.code[9:6], dut.code[5:0]);
+  endtask
+
+  // Follows the loop from an event (a preset or a rate change) until the code has settled with LOCK
+  // high, then holds for two votes and averages the quarter error over four. The code counts as
+  // settled at the second turn within its last six moves, which a walk never shows and a dither or
+  // the dead zone's three-code cycle always does. Moves of the first votes after the event are left
+  // out, because those votes can still come from decisions made before it. Prints one row a run and
+  // returns the worst error of any vote with LOCK high.
+  task automatic follow(input string name, input int failures_before, output real worst);
+    int         moves[6], turns, votes, settled_vote;
+    logic [9:0] last_code;
+    real        error, mean, master, period;
+    bit         dropped;
+    string      status;
+
+    foreach (moves[index]) moves[index] = 0;
+    last_code    = dut.code;
+    settled_vote = -1;
+    dropped      = 1'b0;
+    mean         = 0.0;
+    worst        = 0.0;
+    for (votes = 1; votes <= FOLLOW_VOTES; votes++) begin
+      @(posedge dut.controller_clock);
+      #1;
+      error = dut.slave_ps() - clocks.period_ps / 4.0;
+      if (lock && (error > worst || -error > worst)) worst = error > 0.0 ? error : -error;
+      if (votes <= STALE_VOTES) last_code = dut.code;
+      else if (dut.code != last_code) begin
+        for (int index = 5; index > 0; index--) moves[index] = moves[index - 1];
+        moves[0]  = dut.code > last_code ? 1 : -1;
+        last_code = dut.code;
+      end
+
+      if (settled_vote < 0) begin
+        turns = 0;
+        for (int index = 0; index < 5; index++) if (moves[index] * moves[index + 1] < 0) turns++;
+        if (lock && turns >= 2) settled_vote = votes;
+      end else begin
+        if (!lock) dropped = 1'b1;
+        if (votes > settled_vote + HOLD_VOTES) mean += error / MEAN_VOTES;
+        if (votes == settled_vote + HOLD_VOTES + MEAN_VOTES) break;
+      end
+    end
+
+    period = clocks.period_ps;
+    master = dut.master_ps();
+    if (settled_vote < 0) status = "unsettled";
+    else if (dropped || !lock) status = "dropped";
+    else if (!near(master, 0.5 * period, period)) status = "harmonic";
+    else if (mean > ERROR_LIMIT_PS || -mean > ERROR_LIMIT_PS) status = "error";
+    else status = "locked";
+    if (settled_vote < 0 || dropped || !lock) mean = NOT_LOCKED;
+    $display("scenario %s %s quarter_error_ps %.3f worst_locked_error_ps %.3f master_ps %.2f votes %0d assertions %0d",
+             name, status, mean, worst, master, votes > FOLLOW_VOTES ? FOLLOW_VOTES : votes,
+             dut.assertion_failures() - failures_before);
+    scenario_runs++;
+  endtask
+
+  // A register preset at both fine ends of every coarse code, at 2.5, 4.0 and 5.0 GHz
+  task automatic presets();
+    real rates_ghz[3] = '{2.5, 4.0, 5.0};
+    real worst;
+    int  failures;
+    foreach (rates_ghz[index]) begin
+      for (int coarse = 0; coarse < 16; coarse++) begin
+        for (int fine = 0; fine < 64; fine += 63) begin
+          failures = dut.assertion_failures();
+          restart(rates_ghz[index], 4, 0.0);
+          preset(coarse, fine);
+          follow($sformatf("preset_%s_c%0d_f%0d", rate_name(rates_ghz[index]), coarse, fine), failures, worst);
+        end
+      end
+    end
+    $display("scenario_runs = %0d", scenario_runs);
+  endtask
+
+  // Rate steps while locked: 5% either way at 4.0 GHz, and across the range both ways. The worst
+  // error with LOCK high after a 5% step is a figure.
+  task automatic rate_changes();
+    real from_ghz[4] = '{4.0, 4.0, 2.5, 5.0};
+    real to_ghz[4] = '{4.2, 3.8, 5.0, 2.5};
+    real lock_time, worst, step_error;
+    int  failures;
+    string name;
+    step_error = 0.0;
+    foreach (from_ghz[index]) begin
+      name     = $sformatf("rate_%s_to_%s", rate_name(from_ghz[index]), rate_name(to_ghz[index]));
+      failures = dut.assertion_failures();
+      cold_start(from_ghz[index], 4, 0.0, lock_time);
+      if (lock_time < 0.0) begin
+        $display("scenario %s unlocked_before quarter_error_ps %.3f worst_locked_error_ps %.3f master_ps %.2f votes 0 assertions %0d",
+                 name, NOT_LOCKED, NOT_LOCKED, dut.master_ps(), dut.assertion_failures() - failures);
+        scenario_runs++;
+        worst = NOT_LOCKED;
+      end else begin
+        repeat (HOLD_VOTES) @(posedge dut.controller_clock);
+        clocks.period_ps = 1.0e3 / to_ghz[index];
+        follow(name, failures, worst);
+      end
+      if (index < 2 && worst > step_error) step_error = worst;
+    end
+    $display("scenario_runs = %0d", scenario_runs);
+    $display("rate_step_error_ps = %.3f", step_error);
+  endtask
+
   initial begin
     string scenario;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no scenario: give +scenario=NAME");
     if (scenario == "reset_lock") reset_lock();
     else if (scenario == "rates") rates();
     else if (scenario == "step") step();
+    else if (scenario == "presets") presets();
+    else if (scenario == "rate_changes") rate_changes();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("assertion_failures = %0d", dut.assertion_failures());
     $finish(0);

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: fit the real-number model to this corner's blocks, then lock it from reset and at every rate."""
+"""Model bench: fit the real-number model to this corner's blocks, then lock it from reset, at every rate, from presets and through rate changes."""
 
 import fcntl
 import hashlib
@@ -418,6 +418,26 @@ def run_model(runner, params, scenario, *plusargs, wanted=()):
     return figures
 
 
+def scenario_misses(text, runs):
+    """Scenario rows of a group's log that did not end locked, as "name (status)"; the log must hold runs rows."""
+    rows = re.findall(r"(?m)^scenario (\w+) (\w+) ", text)
+    if runs < 1 or len(rows) != runs:
+        raise FitError(f"the scenario log holds {len(rows)} rows for {runs} runs")
+    return [f"{name} ({status})" for name, status in rows if status != "locked"]
+
+
+def scenarios(runner, params_file):
+    """Presets over the code range and rate changes while locked, with the CPU seconds they took."""
+    start = cpu_seconds()
+    groups = {group: run_model(runner, params_file, group, wanted=wanted) for group, wanted in
+              (("presets", ["scenario_runs"]), ("rate_changes", ["scenario_runs", "rate_step_error_ps"]))}
+    misses = [miss for group, found in groups.items() for miss in
+              scenario_misses(runner.with_name(f"model_{group}.log").read_text(), int(found["scenario_runs"]))]
+    figures = dict(scenario_assertion_failures=sum(found["assertion_failures"] for found in groups.values()),
+                   scenario_misses=len(misses), rate_step_error_ps=groups["rate_changes"]["rate_step_error_ps"])
+    return figures, misses, cpu_seconds() - start
+
+
 def main():
     env = spicerun.environment()
     cpu = {}
@@ -429,13 +449,19 @@ def main():
     lock = run_model(runner, params_file, "reset_lock", "+rate_ghz=2.5", wanted=["lock_time_us", "lock_cases_failed"])
     rates = run_model(runner, params_file, "rates", wanted=["rates_locked", *RATE_FIGURES])
     figures = lock | rates | {"assertion_failures": lock["assertion_failures"] + rates["assertion_failures"]}
+    scenario_figures, misses, scenario_cpu = scenarios(runner, params_file)
     for name in ["lock_time_us", "lock_cases_failed", "rates_locked", *RATE_FIGURES, "assertion_failures"]:
         print(f"{name} = {figures[name]:g}")
+    for name, value in scenario_figures.items():
+        print(f"{name} = {value:g}")
+    for miss in misses:
+        print(f"scenario missed: {miss}")
     for name, value in params.items():
         print(f"{name} = {value:.4f}")
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"fit_cpu_s = {sum(cpu.values()):.1f}")
+    print(f"scenario_cpu_s = {scenario_cpu:.1f}")
     print(f"fit_reused = {reused}")
 
 
