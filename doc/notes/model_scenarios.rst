@@ -1,0 +1,121 @@
+Model scenarios over presets and rate changes
+=============================================
+
+The model bench runs two scenario groups after lock from reset and the six rates, each group in
+one ``vvp`` process on the model it has just fitted:
+
+``presets``
+   A register preset through CTRL.override at every coarse code with fine 0 and with fine 63, at
+   2.5, 4.0 and 5.0 GHz, 96 runs. Each run starts cold (clocks stopped, lines drained, reset,
+   divider state 4) and writes CTRL, COARSE and FINE on three consecutive controller edges while
+   the controller is still in START, so the code loads with the lines empty and the controller
+   enters TRACK. The run stops with an error if the code read back is not the preset.
+
+``rate_changes``
+   Lock from reset at the first rate, two more votes, then the clock period changes at the
+   controller edge that took the second vote: 4.0 to 4.2 GHz, 4.0 to 3.8 GHz, 2.5 to 5.0 GHz and
+   5.0 to 2.5 GHz.
+
+After the preset or the rate change every vote is followed until the code has settled with LOCK
+high, which we take as the second turn of the code within its last six moves. A walk never turns,
+while a dither turns every vote and the dead zone's cycle over three codes turns every second
+vote. Moves of the first two votes after the event are left out, because those votes can still
+come from decisions made before it. Two votes of hold and four of averaging follow. A run that
+locks by tracking takes 14 to 60 votes, and one that restarts through the search 68 to 116. A run
+that has not settled after 1,500 votes is a miss.
+
+A run ends locked on the fundamental when LOCK stays high from settling to the end, the master
+lies within a quarter period of T/2 and the mean quarter error of the last four votes is within
+4 ps. Each run prints one row to ``model_presets.log`` or ``model_rate_changes.log`` in the bench
+folder, with its status (``locked``, ``unsettled``, ``dropped``, ``harmonic`` or ``error``), mean
+error, worst error at any vote with LOCK high, master, votes and its own quiet-line failures. The
+bench prints a ``scenario missed:`` line for every run that is not ``locked``.
+
+=================================  ===========================================================  ======
+figure                             definition                                                   limit
+=================================  ===========================================================  ======
+``scenario_assertion_failures``    the model's assertion failures over all 100 runs, mostly     0
+                                   the quiet-line check (R20)
+``scenario_misses``                runs that do not end locked on the fundamental within 4 ps   0
+``rate_step_error_ps``             worst quarter error at any vote with LOCK high after either  4 ps
+                                   5% step, the first vote after the change included (R24)
+``scenario_cpu_s``                 CPU seconds of the two ``vvp`` runs
+=================================  ===========================================================  ======
+
+What was seen before the restart rule
+-------------------------------------
+
+On the controller that treated a vote with LATE or HARM in TRACK as an ordinary down vote
+(revision f0037f3, model bench at tt, schematic block benches), every run ended locked, but the
+quiet-line check failed 13,931 times. A preset high in the range walked down one fine step a vote
+under UPDATE, for up to 657 votes, with each half-line far longer than its quiet window, and every step
+moved taps under travelling edges in all three lines. The committed parameter sets gave 28,669
+failures at ss and 3,184 at ff in the same scenario.
+
+Results
+-------
+
+Model bench (``signoff sim signoff/strobe.toml model``) at revision 1d1c350, which carries the
+controller's restart on LATE or HARM in TRACK and LOCKED, the 49-vote run limit in TRACK and a
+REENTRY default of 28. The model is fitted to that corner's schematic block benches. CPU is the
+user time of the two ``vvp`` runs, as the bench reports it.
+
+===================================  ========  ========  ========
+figure                               tt        ss        ff
+===================================  ========  ========  ========
+preset runs ending locked            96 of 96  96 of 96  96 of 96
+worst mean quarter error, presets    0.71 ps   1.50 ps   0.46 ps
+most votes after a preset            116       116       116
+quiet-line failures, presets         0         108       0
+4.0 to 4.2 GHz, worst with LOCK      2.38 ps   1.79 ps   2.65 ps
+4.0 to 3.8 GHz, worst with LOCK      3.88 ps   4.47 ps   3.62 ps
+2.5 to 5.0 GHz                       locked    locked    locked
+5.0 to 2.5 GHz                       locked    locked    locked
+quiet-line failures, rate changes    3         3         3
+``scenario_assertion_failures``      3         111       3
+``scenario_misses``                  0         0         0
+``rate_step_error_ps``               3.88      4.47      3.62
+``scenario_cpu_s``                   2.3       2.2       2.8
+===================================  ========  ========  ========
+
+So ``model_scenarios_locked`` is met at every corner, ``model_quiet_line`` is missed at every
+corner and ``model_rate_step_error`` is missed at ss. The three causes follow.
+
+A preset above two periods at ss
+   At ss and 5.0 GHz the preset 14:63 puts the master at 434.8 ps, 2.17 periods. Above two periods
+   both samplers are blind: FB rises 34.8 ps into the period, so it is high when LATE samples at
+   CLKBI plus 29.6 ps, and MID is low at CLKI rising. FB leads REF by 65 ps, inside the detector's
+   sign reach, so EARLY asks for more delay. TRACK walks up from 15:28 to 15:63 under UPDATE, 36
+   steps in all three lines (108 failures), and the end of the range restarts the search, which
+   then locks. The 49-vote limit comes too late, because the range ends first. The model agrees
+   with the circuit here, so the cause is in the controller. No other preset walks under UPDATE
+   with its lines past the quiet window.
+
+A rate step with an update in flight
+   In LOCKED every vote toggles UPDATE, and lines A and S take the code at the third MID edge
+   after the toggle. In 2.5 to 5.0 GHz the rate changes at the edge that made such a toggle, so
+   the new code arrives with the clock at 5.0 GHz and each half-line 100 ps long, as long as the
+   half period, and the quiet window is gone. That one update fails in all three lines. No
+   controller rule can take back an update that is already on its way. We moved the change later
+   in a copy of the runner (not kept) in steps of 0.4 ns over the 3.2 ns frame: a change from 1.2
+   to 2.0 ns after the vote edge is clean at every corner, because the update has landed and the
+   next vote already sees LATE or HARM, and a change from 2.4 ns to 0.4 ns of the next frame
+   fails at every corner. The bench keeps the change at the vote edge.
+
+The first vote after a 5% step down at ss
+   The worst error after 4.0 to 3.8 GHz comes at the first vote after the change, before the code
+   has moved. T/4 has grown by 3.29 ps, and the model's static quarter error at ss is already
+   -1.27 to -1.56 ps on its dither pair (the detector balances with FB ahead of CLKBI, because of
+   FB's slower edge at its pin stage), so the error reads -4.47 ps. The walk back takes eleven
+   votes on coarse 1 without a coarse crossing, so the re-entry value plays no part. LOCK stays
+   high, since eleven votes are far below the loss count.
+
+What was not run
+----------------
+
+The transistor loop was not run with these scenarios, and the R30 band (a master between the taps'
+settling limit and LATE's threshold at ss and 5.0 GHz) is not among them. The model's retimer still
+settles in a fixed 5 ps. The scenarios were also run on the model of revision 1abbb64 (a fitted
+tap settling time and a new detector blind rule), with that revision's fixed test parameter set and
+with the tt fit above given a 30 ps tap settling time. Both ran through, and only the 2.5 to 5.0 GHz
+step failed the quiet-line check, three times.
