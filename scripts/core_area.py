@@ -107,6 +107,12 @@ def estimate(bodies, top, sizes, fin_cap):
     return rows
 
 
+def transistors(rows):
+    """Transistors of the project's own circuits, and the kit cells beside them."""
+    blocks = [row for block, row in rows.items() if block != "capacitors"]
+    return sum(row["devices"] for row in blocks), sum(row["kit_cells"] for row in blocks)
+
+
 def fin_capacitance(text):
     """The lesser of the deck's two values a fin, in F."""
     rows = spicerun.echoed(text, "fin_cap")
@@ -129,6 +135,9 @@ def main():
     devices = sum(row["area"] for row in rows.values())
     print(f"{'all blocks':<58}{devices:>11.2f}")
     print(f"{'with wiring, wells and guard rings':<50}x{OVERHEAD:<7g}{devices * OVERHEAD:>11.2f}")
+    count, cells = transistors(rows)
+    print(f"transistors = {count}")
+    print(f"kit_cells = {cells}")
     print(f"device_area_um2 = {devices:.2f}")
     print(f"core_area_um2 = {devices * OVERHEAD:.2f}")
     print(f"mos_cap_per_fin_ff = {fin_cap * 1e15:.4f}")

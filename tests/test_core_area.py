@@ -36,6 +36,12 @@ def test_known_answer():
                                   "area": pytest.approx(6 * COLUMN)}
 
 
+def test_transistors_leave_out_capacitors_and_kit_cells():
+    rows = core_area.estimate(core_area.load([CASE]), "tiny_core", core_area.lef_sizes(LEF), FIN_CAP)
+    # two inverters of two devices and the holder's one device, beside one flop
+    assert core_area.transistors(rows) == (5, 1)
+
+
 def test_site_is_not_taken_from_a_macro():
     sizes = core_area.lef_sizes(LEF)
     assert sizes["asap7sc7p5t"] == (0.054, 0.27)
