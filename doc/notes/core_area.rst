@@ -64,6 +64,11 @@ The half-lines are 54 % of the device area, 464 transistors each. The detector i
 its two pin input stages, the swap and the FB copies of the window's flops. The capacitors
 are 7 %.
 
+The core has 2,231 transistors of its own circuits, the device column without the capacitor
+row, and the samplers' six DFFHQNx1 flops of 24 transistors each in the kit's netlist, so
+2,375 in all. The area bench prints the first two figures as ``transistors`` and
+``kit_cells`` (ss, revision 870054b, whose circuits are those of 1ae46ba).
+
 Caveats
 -------
 

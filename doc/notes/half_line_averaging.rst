@@ -33,7 +33,9 @@ output stage                        p 5, n 3                          6
 Elements 9 to 15 (``line_element_nand_upper``, ``line_element_nor_upper``) keep one device
 each. At 2.5 GHz the lock code is coarse 5 at ss, 8 at tt and 12 at ff, so those elements
 carry the lock edge only at ff, where every device spreads least. A half-line now has 464
-transistors (359 before), and the core 1,941 (1,612 before) with the receivers below.
+transistors (359 before), and the core had 1,941 (1,612 before) with the receivers below.
+Later blocks, above all the windowed detector, brought the core to 2,231 (design note on the
+core's area).
 
 The half-line's input stage is ``line_input``, a copy of ``std_stage`` with the same device
 types, fins and node names, so CLKI and MID still see the load of a standard input stage, and
