@@ -19,8 +19,10 @@ Vddl vddl 0 PWL(0 0 100p {vdd})
 V_ripple vddr vdd SIN(0 {ripple_sign*ripple_pp/2} {ripple_freq} 0 0 {ripple_phase})
 V_receiver vdd_receiver vdd SIN(0 {receiver_sign*ripple_pp/2} {ripple_freq} 0 0 {ripple_phase})
 
-* GATE rises while CLKI is low at every corner, so the edge at 500 ps is the
-* first to pass the slave and passes whole
+* GATE is clean, as the controller drives it in the core. Tied to the rippled
+* supply it put its driver on the ripple and added 0.11 ps at ss. It rises while
+* CLKI is low at every corner, so the edge at 500 ps is the first to pass the
+* slave and passes whole.
 V_gate gate 0 PWL(0 0 420p 0 440p {vdd})
 
 * forwarded clock, 4.0 GHz
@@ -66,7 +68,8 @@ Cw_strobe strobe 0 {cwire*cap_scale}
 * The crest and the trough are then run again with the receiver on the rippled
 * supply too. The receiver shares the supply in the core and the loop cannot
 * correct it, but the specification's figure leaves it out, so these runs feed
-* jitter_receiver_pp_ps alone.
+* jitter_receiver_pp_ps alone. They measure from the clock source, because the
+* receiver's own delay moves CLKI.
 
 .control
 set num_threads=1
