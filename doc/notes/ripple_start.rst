@@ -94,4 +94,4 @@ figure.
 The two runs cost 90 CPU s at ss. That comes from ngspice's own analysis time of each run in a
 copy of the 0debb3b run at ss: 52.8, 48.3 and 46.7 s for the clean, crest and trough runs and
 45.6 and 44.0 s for the two receiver runs, 239 s in all by GNU time. The bench takes about 1.6
-times its former three runs.
+times the CPU of the row's three.
