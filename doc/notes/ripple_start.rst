@@ -66,6 +66,19 @@ ripple and added about 0.11 ps of spread that belongs to GATE's driver. In the c
 is the controller, which the specification's row leaves on the clean supply, so the new figure
 is the one the row defines.
 
+The other two crossings and doubled wire ran as well, with the deck of 0debb3b. The old deck had
+read 2.29 ps and 1.50 ps at those crossings (``make crossings`` at 19816a0) and 3.03 ps with
+doubled wire.
+
+==========================  ==================  =================  ===============  =======
+run                         ``jitter_pp_ps``    ``clean_pp_ps``    slave delay      CPU (s)
+                                                                   (ps)
+==========================  ==================  =================  ===============  =======
+ss, passives at 0.85        2.207               0.004              61.108           242
+ff, 125 C, 0.665 V          1.441               0.012              45.839           246
+ss, ``--at cwire=3.0e-16``  2.859               0.018              80.222           208
+==========================  ==================  =================  ===============  =======
+
 Receiver on the rippled supply
 ------------------------------
 
@@ -84,12 +97,15 @@ tt                     1.959                       1.633               0.33
 ff                     1.203                       0.997               0.21
 ss, -40 C              3.103                       2.559               0.54
 ff, passives at 1.15   1.337                       1.086               0.25
+ss, passives at 0.85   2.667                       2.207               0.46
+ff, 125 C, 0.665 V     1.711                       1.441               0.27
+ss, doubled wire       3.471                       2.859               0.61
 =====================  ==========================  ==================  =============
 
-Schematic, the runs of the table above. The receiver adds 0.48 ps at ss, more than the 0.3 ps
-that was estimated for it. Note that at ss and -40 C the path with the receiver reaches 3.10 ps,
-above the 3 ps that the row sets for the slave and buffer alone, although no row judges this
-figure.
+Schematic, the runs of the tables above. The receiver adds 0.48 ps at ss, more than the 0.3 ps
+that was estimated for it. Note that at ss and -40 C (3.10 ps) and at ss with doubled wire
+(3.47 ps) the path with the receiver goes above the 3 ps that the row sets for the slave and
+buffer alone, although no row judges this figure.
 
 The two runs cost 90 CPU s at ss. That comes from ngspice's own analysis time of each run in a
 copy of the 0debb3b run at ss: 52.8, 48.3 and 46.7 s for the clean, crest and trough runs and
