@@ -67,8 +67,8 @@ is the controller, which the specification's row leaves on the clean supply, so 
 is the one the row defines.
 
 The other two crossings and doubled wire ran as well, with the deck of 0debb3b. The old deck had
-read 2.29 ps and 1.50 ps at those crossings (``make crossings`` at 19816a0) and 3.03 ps with
-doubled wire.
+read 2.29 ps and 1.50 ps at those crossings and 3.03 ps with doubled wire (``make crossings``
+and ``make wire2`` with the circuits of 19816a0).
 
 ==========================  ==================  =================  ===============  =======
 run                         ``jitter_pp_ps``    ``clean_pp_ps``    slave delay      CPU (s)
