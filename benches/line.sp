@@ -4,6 +4,7 @@
 .param coarse_a=0 fine_a=0 coarse_b=0 fine_b=0
 .param t_gate=400p t_change1={t_gate+700p} t_change2={t_gate+1850p}
 .param period=250p
+.param band_case=0
 
 * code bits, D0..D5 fine and D6..D9 coarse
 .param fa0={fine_a-2*floor(fine_a/2)} fa1={floor(fine_a/2)-2*floor(fine_a/4)} fa2={floor(fine_a/4)-2*floor(fine_a/8)}
@@ -43,12 +44,13 @@ V_update update 0 PWL(0 0 {t_change1+50p} 0 {t_change1+65p} {vdd} {t_change2+50p
 * FB is held low, so the retimer moves the pins as soon as MID falls, where in
 * the core it waits a quarter period for FB to fall. That is the harder case for
 * the line's own code latches, which close as MID falls.
-X_retimer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 update gate out 0
+X_retimer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 update gate out fb
 + f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 vdd 0 code_retimer
 
 * device under test
 X_line clk out gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line
 
+.if (band_case == 0)
 * code latches of line S, which shares the pins in the core, closed as they are
 * while the pins move
 X_s0 c0 0 vdd s_held0 s_held_n0 vdd 0 line_latch_dual
@@ -61,15 +63,19 @@ X_s6 f2 0 vdd s_held6 s_held_n6 vdd 0 line_latch_fine
 X_s7 f3 0 vdd s_held7 s_held_n7 vdd 0 line_latch_fine
 X_s8 f4 0 vdd s_held8 s_held_n8 vdd 0 line_latch_fine
 X_s9 f5 0 vdd s_held9 s_held_n9 vdd 0 line_latch_fine
+.endif
 
 * load of every half-line output, the retimer clock input being inside X_retimer
+.if (band_case == 0)
 X_next out vdd next_out vdd 0 std_stage
+.endif
 X_sampler 0 vdd clk out sampler_qn DFFHQNx1_ASAP7_75t_R
 
 * wire
 Cw_clk clk 0 {cwire*cap_scale}
 Cw_out out 0 {cwire*cap_scale}
 Cw_gate gate 0 {cwire*cap_scale}
+.if (band_case == 0)
 Cw_next_out next_out 0 {cwire*cap_scale}
 Cw_s_held0 s_held0 0 {cwire*cap_scale}
 Cw_s_held_n0 s_held_n0 0 {cwire*cap_scale}
@@ -91,6 +97,7 @@ Cw_s_held8 s_held8 0 {cwire*cap_scale}
 Cw_s_held_n8 s_held_n8 0 {cwire*cap_scale}
 Cw_s_held9 s_held9 0 {cwire*cap_scale}
 Cw_s_held_n9 s_held_n9 0 {cwire*cap_scale}
+.endif
 Cw_sampler_qn sampler_qn 0 {cwire*cap_scale}
 Cw_c0 c0 0 {cwire*cap_scale}
 Cw_c1 c1 0 {cwire*cap_scale}
@@ -112,6 +119,27 @@ Cw_qb6 qb6 0 {cwire*cap_scale}
 Cw_qb7 qb7 0 {cwire*cap_scale}
 Cw_qb8 qb8 0 {cwire*cap_scale}
 Cw_qb9 qb9 0 {cwire*cap_scale}
+
+* tracking band case: lines B and S, so that FB clocks the retimer as in the core
+* The other runs tie FB low and keep line S as its closed code latches.
+.if (band_case == 1)
+X_line_b out fb gate qb6 qb7 qb8 qb9 qb0 qb1 qb2 qb3 qb4 qb5 vdd 0 half_line
+X_line_s clk sq gate c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 vdd 0 half_line
+X_fb_next fb vdd fb_next vdd 0 std_stage
+X_fb_sampler 0 vdd clk fb fb_sampler_qn DFFHQNx1_ASAP7_75t_R
+X_sq_next sq vdd sq_next vdd 0 std_stage
+X_sq_dummy sq vdd sq_dummy vdd 0 std_stage
+X_sq_sampler 0 vdd clk sq sq_sampler_qn DFFHQNx1_ASAP7_75t_R
+Cw_fb fb 0 {cwire*cap_scale}
+Cw_sq sq 0 {cwire*cap_scale}
+Cw_fb_next fb_next 0 {cwire*cap_scale}
+Cw_fb_sampler_qn fb_sampler_qn 0 {cwire*cap_scale}
+Cw_sq_next sq_next 0 {cwire*cap_scale}
+Cw_sq_dummy sq_dummy 0 {cwire*cap_scale}
+Cw_sq_sampler_qn sq_sampler_qn 0 {cwire*cap_scale}
+.else
+V_fb fb 0 0
+.endif
 
 .control
 * Every transient starts from zero with uic. The operating point of the gated
@@ -162,6 +190,7 @@ set bound = $&bound
 * coarse sweep at fine 0, top down so that each code is bounded by the one above
 set step_max = 0
 set skew_coarse = 0
+set band_rise_list = ( )
 alterparam fine_a = 0
 alterparam fine_b = 0
 foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
@@ -195,6 +224,7 @@ foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
     set rise_mid0 = $&rise
   end
   set rise_last = $&rise
+  set band_rise_list = ( $band_rise_list $&rise )
   let skew = abs(fall - rise)
   if skew > $skew_coarse
     set skew_coarse = $&skew
@@ -419,6 +449,253 @@ else
   echo "code_setup_ps = failed"
   echo "code_early_moves = failed"
   echo "retimer_to_switch_ps = failed"
+end
+
+* tracking band at 5.0 GHz
+* TRACK moves codes as long as LATE reads 0, so the master is set to LATE's
+* threshold above T/2, where the quiet window is shortest. The deck cannot read
+* the clocking bench, so it takes the threshold measured there at each corner
+* (32.1 ps ss, 20.5 ps tt, 14.8 ps ff), told apart by the supply.
+let band_threshold = 20.5p
+if vsupply < 0.68
+  let band_threshold = 32.1p
+end
+if vsupply > 0.72
+  let band_threshold = 14.8p
+end
+let band_target = (100p + band_threshold)/2
+set band_threshold = $&band_threshold
+set band_target = $&band_target
+let band_lsb = ($rise_r2 - $rise_mid0)/63
+set band_lsb = $&band_lsb
+set band_offset = 0
+alterparam band_case = 1
+alterparam period = 200p
+let gate_at = 0.75*$bound_mid + 30p
+set band_gate = $&gate_at
+alterparam t_gate = $&gate_at
+set band_extra_total = 0
+set band_loads_missing = 0
+set band_runts_total = 0
+set band_switch_worst = 0
+set band_window_least = 1
+
+* Three runs with all three lines. The first holds its code and corrects the
+* table's delays, which come from a 2 ps step and a lighter clock, by the
+* master it measures. The second steps the fine code up across a boundary of
+* eight codes and back, so that at least four fine switches move. The third
+* crosses a coarse boundary as TRACK does from fine 63 (re-entry 18 above),
+* which moves tap selects. Coarse crossings lie a coarse step apart, so the
+* third run takes the last one whose master is not above the target.
+foreach band_run 1 2 3
+
+  * code nearest the target delay
+  set band_miss = 1
+  set band_code = 15
+  set band_above = 0
+  foreach rise_fine0 $band_rise_list
+    if $band_run < 3
+      foreach boundary 8 16 24 32 40 48 56
+        let miss = abs($rise_fine0 + ($boundary - 0.5)*$band_lsb + $band_offset - $band_target)
+        if miss < $band_miss
+          set band_miss = $&miss
+          set band_coarse_a = $band_code
+          set band_coarse_b = $band_code
+          let below = $boundary - 1
+          set band_fine_a = $&below
+          set band_fine_b = $boundary
+        end
+      end
+    end
+    if ($band_run = 3) & ($band_code < 15)
+      let miss = $band_target - ($rise_fine0 + $band_above)/2 - 40.5*$band_lsb - $band_offset
+      if (miss > -1p) & (miss < $band_miss)
+        set band_miss = $&miss
+        set band_coarse_a = $band_code
+        let above = $band_code + 1
+        set band_coarse_b = $&above
+        set band_fine_a = 63
+        set band_fine_b = 18
+      end
+    end
+    set band_above = $rise_fine0
+    let next = $band_code - 1
+    set band_code = $&next
+  end
+  alterparam coarse_a = $band_coarse_a
+  alterparam coarse_b = $band_coarse_b
+  alterparam fine_a = $band_fine_a
+  alterparam fine_b = $band_fine_b
+  if $band_run = 1
+    alterparam coarse_b = $band_coarse_a
+    alterparam fine_b = $band_fine_a
+  end
+
+  * Each toggle lands about half a period after a MID edge, four periods
+  * apart. The controller waits eight, but the retimer is idle again after
+  * three. Ten clock periods cover both loads and their next edges.
+  let change_at = $band_gate + 370p + $band_target
+  let change2_at = change_at + 800p
+  let stop_at = $band_gate + 2120p + 2*$band_target
+  if $band_run = 1
+    let stop_at = $band_gate + 400p + 2*$band_target
+  end
+  set band_change1 = $&change_at
+  set band_change2 = $&change2_at
+  alterparam t_change1 = $&change_at
+  alterparam t_change2 = $&change2_at
+  reset
+  tran 0.5p $&stop_at 0 1p uic
+  let n = length(time)
+  let t0 = time[0,n-2]
+  let t1 = time[1,n-1]
+  let vsupply = v(vdd)[n-1]
+  let half = vsupply/2
+  meas tran band_clk_r$band_run when v(clk)=$&half rise=2 td=$band_gate
+  meas tran band_mid_r$band_run when v(out)=$&half rise=2 td=$band_gate
+  meas tran band_fb_r$band_run when v(fb)=$&half rise=2 td=$band_gate
+  let master = band_fb_r$band_run - band_clk_r$band_run
+  let window = 100p - (band_mid_r$band_run - band_clk_r$band_run)
+  let window_b = 100p - (band_fb_r$band_run - band_mid_r$band_run)
+  if window_b < window
+    let window = window_b
+  end
+  set band_master_r$band_run = $&master
+
+  * table correction from the held run
+  if $band_run = 1
+    let table = 0
+    set band_code = 15
+    foreach rise_fine0 $band_rise_list
+      if $band_code = $band_coarse_a
+        let table = $rise_fine0 + $band_fine_a*$band_lsb
+      end
+      let next = $band_code - 1
+      set band_code = $&next
+    end
+    let offset = master/2 - table
+    set band_offset = $&offset
+  end
+
+  if $band_run > 1
+    * both loads must reach QA and QB
+    let v0 = v(f0)[0,n-2]
+    let v1 = v(f0)[1,n-1]
+    let qa_moves = mean(((v1 ge half) ne (v0 ge half))*(t1 gt $band_gate))*(n-1)
+    let v0 = v(qb0)[0,n-2]
+    let v1 = v(qb0)[1,n-1]
+    let qb_moves = mean(((v1 ge half) ne (v0 ge half))*(t1 gt $band_gate))*(n-1)
+    let loads_ok = (qa_moves > 1.5) & (qa_moves < 2.5) & (qb_moves > 1.5) & (qb_moves < 2.5)
+    if loads_ok < 0.5
+      set band_loads_missing = 1
+    end
+
+    * ten periods from one before the second CLKI edge, shifted by each
+    * output's delay
+    * A runt crosses 20% or 80% of the supply without crossing the other.
+    let from = band_clk_r$band_run - 250p
+    let extra = $band_extra_total
+    let runts = $band_runts_total
+    foreach lap 1 2 3
+      if $lap = 1
+        let trace = v(out)
+        let shift = band_mid_r$band_run - band_clk_r$band_run
+      end
+      if $lap = 2
+        let trace = v(sq)
+        let shift = band_mid_r$band_run - band_clk_r$band_run
+      end
+      if $lap = 3
+        let trace = v(fb)
+        let shift = master
+      end
+      let v0 = trace[0,n-2]
+      let v1 = trace[1,n-1]
+      let inside = (t1 gt (from + shift)) and (t1 le (from + shift + 2000p))
+      let low = 0.2*vsupply
+      let high = 0.8*vsupply
+      let up_low = mean(inside*(v1 ge low)*(v0 lt low))*(n-1)
+      let down_low = mean(inside*(v1 lt low)*(v0 ge low))*(n-1)
+      let up_half = mean(inside*(v1 ge half)*(v0 lt half))*(n-1)
+      let down_half = mean(inside*(v1 lt half)*(v0 ge half))*(n-1)
+      let up_high = mean(inside*(v1 ge high)*(v0 lt high))*(n-1)
+      let down_high = mean(inside*(v1 lt high)*(v0 ge high))*(n-1)
+      let extra = extra + abs(up_half - 10) + abs(down_half - 10)
+      let runts = runts + (abs(up_low - up_high) + abs(down_low - down_high))/2
+    end
+    set band_extra_total = $&extra
+    set band_runts_total = $&runts
+
+    * last switch gate to cross after the output edge that opens its latches
+    * Tap selects change only in the third run.
+    let switch = 0
+    foreach lap 1 2 3
+      if $lap = 1
+        let trace = v(out)
+      end
+      if $lap = 2
+        let trace = v(sq)
+      end
+      if $lap = 3
+        let trace = v(fb)
+      end
+      let v0 = trace[0,n-2]
+      let v1 = trace[1,n-1]
+      let rise_up = (v1 ge half) and (v0 lt half)
+      let rise_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - rise_up)
+      foreach start $band_change1 $band_change2
+        let first = 1
+        let last = 0
+        foreach node fine0 fine1 fine2 fine3 fine4 fine5 select_low0 select_low2 select_low1_n select_low3_n select_high0 select_high1 select_high2 select_high3 select_high0_n select_high1_n select_high2_n select_high3_n
+          if $lap = 1
+            let gate_trace = v(x_line.$node)
+          end
+          if $lap = 2
+            let gate_trace = v(x_line_s.$node)
+          end
+          if $lap = 3
+            let gate_trace = v(x_line_b.$node)
+          end
+          let v0 = gate_trace[0,n-2]
+          let v1 = gate_trace[1,n-1]
+          let cross = (v1 ge half) ne (v0 ge half)
+          let at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - cross)
+          let mine = cross*(at gt $start)*(at lt ($start + 800p))
+          let first = min(first, vecmin(at*mine + 1 - mine))
+          let last = max(last, vecmax(at*mine))
+        end
+        let opening = rise_up*(rise_at lt first)
+        let open_at = vecmax(rise_at*opening)
+        let switch = max(switch, last - open_at)
+      end
+    end
+    let worst = max($band_switch_worst, switch)
+    set band_switch_worst = $&worst
+    let least = min($band_window_least, window)
+    set band_window_least = $&least
+    set band_codes_r$band_run = "$band_coarse_a:$band_fine_a $band_coarse_b:$band_fine_b"
+  end
+end
+
+* figures
+let threshold_ps = $band_threshold*1e12
+echo "band codes $band_codes_r2 and $band_codes_r3, LATE threshold $&threshold_ps ps"
+let band_fine_over_half_ps = ($band_master_r2 - 100p)*1e12
+let band_coarse_over_half_ps = ($band_master_r3 - 100p)*1e12
+let band_window_ps = $band_window_least*1e12
+let band_switch_ps = $band_switch_worst*1e12
+echo "band_fine_over_half_ps = $&band_fine_over_half_ps"
+echo "band_coarse_over_half_ps = $&band_coarse_over_half_ps"
+echo "band_window_ps = $&band_window_ps"
+echo "band_switch_ps = $&band_switch_ps"
+if $band_loads_missing = 1
+  echo "band_extra_edges = failed"
+  echo "band_runts = failed"
+else
+  let band_extra_edges = floor($band_extra_total + 0.5)
+  let band_runts = floor($band_runts_total + 0.5)
+  echo "band_extra_edges = $&band_extra_edges"
+  echo "band_runts = $&band_runts"
 end
 .endc
 

@@ -3,10 +3,14 @@
 * schedule
 .param period=200p
 .param t_code=300p t_gate=700p t_clock=1000p t_load1=1700p t_load2=2900p t_stop=3800p
+* hold sweep, code changes after the MID edge that closes each load
+.param t_hold=3900p hold1=60p hold2=90p hold3=110p hold4=125p hold5=150p t_end={t_hold+3440p}
 .csparam t_gate={t_gate}
 .csparam t_load1={t_load1}
 .csparam t_load2={t_load2}
 .csparam t_stop={t_stop}
+.csparam t_hold={t_hold}
+.csparam t_end={t_end}
 
 * The supply ramps up with GATE low, as at power-up. This also skips the DC
 * operating point, which ngspice does not find at ff with the supply already on.
@@ -30,17 +34,18 @@ Cw_fb fb 0 {cwire*cap_scale}
 * GATE is low while the clocks are stopped, then each code is loaded once
 * through UPDATE, with all ten bits flipping (0111111111 and 1000000000).
 V_gate gate 0 PWL(0 0 {t_gate} 0 {t_gate+20p} {vdd})
-V_update update 0 PWL(0 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d0 d0 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d1 d1 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d2 d2 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d3 d3 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d4 d4 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d5 d5 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d6 d6 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d7 d7 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d8 d8 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0)
-V_d9 d9 0 PWL(0 0 {t_code} 0 {t_code+20p} {vdd} {t_load1} {vdd} {t_load1+20p} 0 {t_load2} 0 {t_load2+20p} {vdd})
+* UPDATE: the two loads, then one toggle for each step of the hold sweep
+V_update update 0 PWL(0 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold} 0 {t_hold+20p} {vdd} {t_hold+600p} {vdd} {t_hold+620p} 0 {t_hold+1200p} 0 {t_hold+1220p} {vdd} {t_hold+1800p} {vdd} {t_hold+1820p} 0 {t_hold+2400p} 0 {t_hold+2420p} {vdd})
+V_d0 d0 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d1 d1 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d2 d2 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d3 d3 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d4 d4 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d5 d5 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d6 d6 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d7 d7 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d8 d8 0 PWL(0 {vdd} {t_code} {vdd} {t_code+20p} 0 {t_load1} 0 {t_load1+20p} {vdd} {t_load2} {vdd} {t_load2+20p} 0 {t_hold+500p+hold1} 0 {t_hold+520p+hold1} {vdd} {t_hold+1100p+hold2} {vdd} {t_hold+1120p+hold2} 0 {t_hold+1700p+hold3} 0 {t_hold+1720p+hold3} {vdd} {t_hold+2300p+hold4} {vdd} {t_hold+2320p+hold4} 0 {t_hold+2900p+hold5} 0 {t_hold+2920p+hold5} {vdd})
+V_d9 d9 0 PWL(0 0 {t_code} 0 {t_code+20p} {vdd} {t_load1} {vdd} {t_load1+20p} 0 {t_load2} 0 {t_load2+20p} {vdd} {t_hold+500p+hold1} {vdd} {t_hold+520p+hold1} 0 {t_hold+1100p+hold2} 0 {t_hold+1120p+hold2} {vdd} {t_hold+1700p+hold3} {vdd} {t_hold+1720p+hold3} 0 {t_hold+2300p+hold4} 0 {t_hold+2320p+hold4} {vdd} {t_hold+2900p+hold5} {vdd} {t_hold+2920p+hold5} 0)
 
 XDUT d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 update gate mid fb
 + qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 vdd 0 code_retimer
@@ -133,7 +138,7 @@ Cw_qa9 qa9 0 {2*cwire*cap_scale}
 Cw_qb9 qb9 0 {cwire*cap_scale}
 Cw_gate gate 0 {cwire*cap_scale}
 
-.tran 1p 3800p 0 1p
+.tran 1p 7340p 0 1p
 .control
 set num_threads=1
 run
@@ -151,6 +156,8 @@ let v0 = v(fb)[0,n-2]
 let v1 = v(fb)[1,n-1]
 let fb_down = (v1 lt half) and (v0 ge half)
 let fb_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - fb_down)
+let fb_up = (v1 ge half) and (v0 lt half)
+let fb_up_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - fb_up)
 
 * transparent phase
 let v0 = v(d9)[0,n-2]
@@ -234,6 +241,88 @@ while load lt 2
   let load = load + 1
 end
 
+* hold sweep
+* Each step loads a code, and the controller side flips all ten bits a set time
+* after the MID edge that closes the A latches. Until the next load opens them
+* again, the pins must hold the old code or, for a code that beat the close,
+* take the new one whole.
+let v0 = v(xdut.en_a)[0,n-2]
+let v1 = v(xdut.en_a)[1,n-1]
+let en_down = (v1 lt half) and (v0 ge half)
+let en_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - en_down)
+let v0 = v(d9)[0,n-2]
+let v1 = v(d9)[1,n-1]
+let d_cross = (v1 ge half) ne (v0 ge half)
+let d_at = t0 + (half - v0)*(t1 - t0)/(v1 - v0 + 1 - d_cross)
+let hold_partial_count = 0
+let hold_late_taken = 0
+let hold_dip = 0
+let hold_held_from = 1
+let hold_taken_to = -1
+let step = 0
+while step lt 5
+  let close_at = t_hold + step*600p + 500p
+  let window_end = min(close_at + 540p, t_end - 1p)
+  let m = en_down*(en_at gt close_at - 100p)*(en_at lt close_at + 150p)
+  let closed_at = vecmax(en_at*m)
+  let m = d_cross*(d_at gt close_at - 100p)*(d_at lt close_at + 300p)
+  let arrival = vecmax(d_at*m) - closed_at
+  let m = mid_up*(mid_at gt close_at - 50p)*(mid_at lt close_at + 100p)
+  let window_start = vecmax(mid_at*m)
+  let m = fb_up*(fb_up_at gt window_start)*(fb_up_at lt window_start + 150p)
+  let b_start = vecmin(fb_up_at*m + 1 - m)
+  let moved = 0
+  let twice = 0
+  let dip = 0
+  let a_inside = (time ge window_start) and (time le window_end)
+  let b_inside = (time ge b_start) and (time le window_end)
+  let a_start_part = (time ge window_start) and (time le window_start + 5p)
+  let b_start_part = (time ge b_start) and (time le b_start + 5p)
+  let end_part = (time ge window_end - 10p) and (time le window_end)
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    let old_level = mean(v(qa$bit)*a_start_part)/mean(a_start_part)
+    let old_bit = old_level gt half
+    let a_end = mean(v(qa$bit)*end_part)/mean(end_part)
+    let b_end = mean(v(qb$bit)*end_part)/mean(end_part)
+    let moved = moved + ((a_end gt half) ne old_bit) + ((b_end gt half) ne old_bit)
+
+    * a pin that moved must cross once, a held pin not at all
+    let v0 = v(qa$bit)[0,n-2]
+    let v1 = v(qa$bit)[1,n-1]
+    let a_count = mean(((v1 ge half) ne (v0 ge half))*(t1 gt window_start)*(t1 le window_end))*(n-1)
+    let v0 = v(qb$bit)[0,n-2]
+    let v1 = v(qb$bit)[1,n-1]
+    let b_count = mean(((v1 ge half) ne (v0 ge half))*(t1 gt b_start)*(t1 le window_end))*(n-1)
+    let twice = twice + (a_count gt 1.5) + (b_count gt 1.5)
+    if a_count lt 0.5
+      let dip = max(dip, vecmax(abs(v(qa$bit) - old_level)*a_inside))
+    end
+    if b_count lt 0.5
+      let b_level = mean(v(qb$bit)*b_start_part)/mean(b_start_part)
+      let dip = max(dip, vecmax(abs(v(qb$bit) - b_level)*b_inside))
+    end
+  end
+  let partial = (twice gt 0.5) or ((moved gt 0.5) and (moved lt 19.5))
+  let hold_partial_count = hold_partial_count + partial*(arrival gt 0)
+  let hold_late_taken = hold_late_taken + (moved gt 0.5)*(arrival gt 0)
+  if moved lt 0.5
+    let hold_dip = max(hold_dip, dip*(arrival gt 0))
+    let hold_held_from = min(hold_held_from, arrival)
+  else
+    let hold_taken_to = max(hold_taken_to, arrival)
+  end
+  let arrival_ps = arrival*1e12
+  let dip_mv = dip*1e3
+  let moved = floor(moved + 0.5)
+  echo "hold step $&step: code $&arrival_ps ps after the A latches close, $&moved of 20 pins moved, largest dip $&dip_mv mV"
+  let step = step + 1
+end
+let hold_dip_mv = hold_dip*1e3
+let hold_partial_count = floor(hold_partial_count + 0.5)
+let hold_late_taken = floor(hold_late_taken + 0.5)
+let hold_held_from_ps = hold_held_from*1e12
+let hold_taken_to_ps = hold_taken_to*1e12
+
 let qa_settle_ps = 1e12*qa_settle
 let qb_settle_ps = 1e12*qb_settle
 let load_cycles = floor(load_cycles + 0.5)
@@ -241,6 +330,17 @@ let glitch_count = floor(glitch_count + 0.5)
 let transparent_ok = floor(transparent_ok + 0.5)
 echo "transparent_ok = $&transparent_ok"
 echo "glitch_count = $&glitch_count"
+echo "hold_partial_count = $&hold_partial_count"
+echo "hold_late_taken = $&hold_late_taken"
+echo "hold_dip_mv = $&hold_dip_mv"
+if hold_held_from lt 0.5
+  echo "hold_held_from_ps = $&hold_held_from_ps"
+else
+  echo "hold_held_from_ps = failed"
+end
+if hold_taken_to gt -0.5
+  echo "hold_taken_to_ps = $&hold_taken_to_ps"
+end
 if missing gt 0.5
   echo "qa_settle_ps = failed"
   echo "qb_settle_ps = failed"
