@@ -585,7 +585,7 @@ foreach band_run 1 2 3
     let v0 = v(qb0)[0,n-2]
     let v1 = v(qb0)[1,n-1]
     let qb_moves = mean(((v1 ge half) ne (v0 ge half))*(t1 gt $band_gate))*(n-1)
-    let loads_ok = (qa_moves > 1.5) & (qa_moves < 2.5) & (qb_moves > 1.5) & (qb_moves < 2.5)
+    let loads_ok = (qa_moves gt 1.5) and (qa_moves lt 2.5) and (qb_moves gt 1.5) and (qb_moves lt 2.5)
     if loads_ok < 0.5
       set band_loads_missing = 1
     end
