@@ -268,9 +268,13 @@ while step lt 5
   let m = d_cross*(d_at gt close_at - 100p)*(d_at lt close_at + 300p)
   let arrival = vecmax(d_at*m) - closed_at
   let m = mid_up*(mid_at gt close_at - 50p)*(mid_at lt close_at + 100p)
-  let window_start = vecmax(mid_at*m)
-  let m = fb_up*(fb_up_at gt window_start)*(fb_up_at lt window_start + 150p)
+  let mid_rise = vecmax(mid_at*m)
+  let m = fb_up*(fb_up_at gt mid_rise)*(fb_up_at lt mid_rise + 150p)
   let b_start = vecmin(fb_up_at*m + 1 - m)
+
+  * At ss QA crosses half supply as MID rises and settles about 20 ps later,
+  * so the A window starts 30 ps after MID and the B window as FB rises.
+  let window_start = mid_rise + 30p
   let moved = 0
   let twice = 0
   let dip = 0
