@@ -84,6 +84,69 @@ QA must settle within a quarter period and QB within half a period, which is
 two standard input stages, about a quarter of the real load, so its figures
 were optimistic.
 
+Code held after a load
+----------------------
+
+The A latches stay open for a while after MID rises. ``armed`` falls about
+35 ps after MID at ss, because its one-fin pull-down drives the 14-fin device of
+the enable stack, and ``en_a_n`` then rises through two small pull-ups in series
+into the 40 fins of latch clock. In a run of the bench at ss with the waveforms
+saved, ``en_a`` fell 86.5 ps after MID rose (50% points). The lines' A and S
+latches are open all that time, since MID is high.
+
+In the core this is harmless. The controller changes CODE only together with a
+toggle of UPDATE, the load follows two or three MID edges later, and the next
+code comes a DIVCLK period (eight reference periods) after the toggle, so at
+least four periods after the latches have closed. The bench still checks what
+a late code does. After the two loads above it makes five more, and after each
+one it flips all ten code bits a set time after the MID edge that ends the
+load, 60 to 150 ps after that edge at the source, in five steps. Until the next
+load opens the latches again, every QA and QB pin must keep its old value or,
+for a code that beat the close, take the new one whole.
+
+``hold_partial_count`` counts steps with the code after the close of ``en_a``
+(50% points) that left a mixed code or a pin crossing half supply twice, and
+``hold_late_taken`` counts such steps in which any pin moved at all.
+``hold_dip_mv`` is the largest excursion of a held pin in those steps, and
+``hold_held_from_ps`` the earliest code arrival that was held, relative to the
+close. The QA window starts 30 ps after MID, because at ss QA crosses half
+supply as MID rises and settles about 20 ps later, and the QB window starts as
+FB rises.
+
+The steps at ss, from ``signoff sim signoff/strobe.toml retimer`` at dc2104e
+(schematic):
+
+=========================================  ============  =====================
+code arrival after ``en_a`` falls (ps)     pins moved    largest excursion (mV)
+=========================================  ============  =====================
+-46.1                                      0 of 20       329
+-22.7                                      0 of 20       17
+-1.4                                       0 of 20       13
+8.4                                        0 of 20       10
+38.6                                       0 of 20       13
+=========================================  ============  =====================
+
+Every step held the old code, so the code is held cleanly from at least 46 ps
+before ``en_a``'s 50% point. The first step shows how close that is. Its code
+reached the latch inputs 24 ps before ``en_a`` fell, and QA9 (coarse bit 3)
+dropped to within 4 mV of half supply before the latch closed and the keeper
+pulled it back, while lines A and S had their latches open.
+
+=========================  ======  ======  ======
+figure                     ss      tt      ff
+=========================  ======  ======  ======
+``hold_partial_count``     0       0       0
+``hold_late_taken``        0       0       0
+``hold_dip_mv``            12.98   13.30    13.49
+``hold_held_from_ps``      -46.07  -24.10    -8.35
+=========================  ======  ======  ======
+
+All three corners are from dc2104e. The same runs read ``qa_settle_ps`` 41.05
+(ss), 30.36 (tt) and 23.40 (ff) and ``qb_settle_ps`` 71.71, 53.58 and 41.89,
+slightly above the table above, which comes from an earlier revision. At tt
+and ff ``en_a`` closes sooner, so the sweep starts nearer the close (-24.1 ps
+at tt, -8.3 ps at ff) and every step held there too.
+
 Failure notes
 -------------
 
