@@ -486,7 +486,7 @@ set band_window_least = 1
 * eight codes and back, so that at least four fine switches move. The third
 * crosses a coarse boundary as TRACK does from fine 63 (re-entry 18 above),
 * which moves tap selects. Coarse crossings lie a coarse step apart, so the
-* third run takes the last one whose master is not above the target.
+* third run takes the highest one that is not more than 1 ps above the target.
 foreach band_run 1 2 3
 
   * code nearest the target delay

@@ -145,7 +145,9 @@ All three corners are from dc2104e. The same runs read ``qa_settle_ps`` 41.05
 (ss), 30.36 (tt) and 23.40 (ff) and ``qb_settle_ps`` 71.71, 53.58 and 41.89,
 slightly above the table above, which comes from an earlier revision. At tt
 and ff ``en_a`` closes sooner, so the sweep starts nearer the close (-24.1 ps
-at tt, -8.3 ps at ff) and every step held there too.
+at tt, -8.3 ps at ff) and every step held there too. The sweep lengthens the
+transient from 3.8 to 7.3 ns, and on this shared machine the bench took 104,
+122 and 122 CPU s at ss, tt and ff, against 61, 58 and 66 s at 973d45c.
 
 Failure notes
 -------------
