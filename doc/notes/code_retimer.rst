@@ -126,8 +126,8 @@ code arrival after ``en_a`` falls (ps)     pins moved    largest excursion (mV)
 38.6                                       0 of 20       13
 =========================================  ============  =====================
 
-Every step held the old code, so the code is held cleanly from at least 46 ps
-before ``en_a``'s 50% point. The first step shows how close that is. Its code
+Every step held the old code, so a code that arrives later than 46 ps before
+``en_a``'s 50% point is held cleanly. The first step shows how close that is. Its code
 reached the latch inputs 24 ps before ``en_a`` fell, and QA9 (coarse bit 3)
 dropped to within 4 mV of half supply before the latch closed and the keeper
 pulled it back, while lines A and S had their latches open.
@@ -137,8 +137,8 @@ figure                     ss      tt      ff
 =========================  ======  ======  ======
 ``hold_partial_count``     0       0       0
 ``hold_late_taken``        0       0       0
-``hold_dip_mv``            12.98   13.30    13.49
-``hold_held_from_ps``      -46.07  -24.10    -8.35
+``hold_dip_mv``            12.98   13.30   13.49
+``hold_held_from_ps``      -46.07  -24.10  -8.35
 =========================  ======  ======  ======
 
 All three corners are from dc2104e. The same runs read ``qa_settle_ps`` 41.05
