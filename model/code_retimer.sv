@@ -12,10 +12,6 @@ module code_retimer (
     output logic [9:0] code_b
 );
 
-  // The tap switches move a little after the clock edge, which also orders the load after the
-  // edge that has just left the line.
-  localparam real SETTLE_PS = 5.0;
-
   logic sync1 = 1'b0, sync2 = 1'b0, held = 1'b0;
   logic b_pending = 1'b0;
 
@@ -30,11 +26,12 @@ module code_retimer (
 
   // UPDATE passes two flops on MID and a third keeps its last value, so a toggle loads A and S at the
   // third MID edge. The first edge samples it, QA moves while MID is low after the second, and the
-  // lines' own latches take it while MID is high after the third.
+  // lines' own latches take it while MID is high after the third. The code reaches the lines at the
+  // clock edge itself, and each line times its taps' settling from there.
   always @(posedge mid) begin
     if (gate && sync2 != held) begin
-      code_a    <= #(SETTLE_PS) code;
-      b_pending <= #(SETTLE_PS) 1'b1;
+      code_a    <= code;
+      b_pending <= 1'b1;
     end
     held  = sync2;
     sync2 = sync1;
@@ -44,7 +41,7 @@ module code_retimer (
   // B at the following FB edge
   always @(posedge fb) begin
     if (gate && b_pending) begin
-      code_b    <= #(SETTLE_PS) code_a;
+      code_b    <= code_a;
       b_pending = 1'b0;
     end
   end

@@ -5,7 +5,7 @@
 module detector (
     input  real        offset_ps,
     input  real        dead_zone_ps,
-    input  real        precharge_ps,
+    input  real        blind_ps,
     input  real        decide_delay_ps,
     input  logic       ref_clock,
     input  logic       fb,
@@ -36,13 +36,14 @@ module detector (
   always @(posedge fb) fb_rise = $realtime;
   always @(negedge fb) fb_fall = $realtime;
 
-  // FB fell less than a precharge time before this edge, so a block is not ready and the pulse pair
-  // has the wrong sign
+  // A lagging FB that fell less than blind_ps before this edge gives the wrong sign. The fit takes
+  // blind_ps from the largest lag that the detector still decides right at 5.0 GHz, so the model is
+  // wrong wherever the transistors have not been shown right, and no wider.
   always @(posedge ref_clock) begin
     period    = $realtime - ref_rise;
     ref_rise  = $realtime;
     this_edge = next_edge;
-    blind     = !fb && ref_rise - fb_fall < precharge_ps;
+    blind     = !fb && ref_rise - fb_fall < blind_ps;
   end
 
   // The pulses of e5 and e6 are integrated, those of e6 with the PFD's inputs and the sense nodes

@@ -19,12 +19,13 @@ module dll_model (
   real receiver_delay_ps, receiver_skew_ps;
   real line_delay_ps[16], line_span_ps[16];
   real line_offset_ps, slave_offset_ps;
-  real detector_offset_ps, dead_zone_ps, precharge_ps;
+  real tap_settle_ps;
+  real detector_offset_ps, dead_zone_ps, detector_blind_ps;
   real late_threshold_ps, divider_delay_ps, buffer_delay_ps;
   real decode_delay_ps, decide_delay_ps, rank_delay_ps, controller_delay_ps;
   real clkb_delay_ps, slave_line_offset_ps;
 
-  localparam int KEYS = 46;
+  localparam int KEYS = 47;
 
   function automatic string key_name(input int index);
     if (index == 0) return "receiver_delay_ps";
@@ -36,7 +37,7 @@ module dll_model (
       35: return "slave_offset_ps";
       36: return "detector_offset_ps";
       37: return "dead_zone_ps";
-      38: return "precharge_ps";
+      38: return "detector_blind_ps";
       39: return "late_threshold_ps";
       40: return "divider_delay_ps";
       41: return "buffer_delay_ps";
@@ -44,6 +45,7 @@ module dll_model (
       43: return "decide_delay_ps";
       44: return "rank_delay_ps";
       45: return "controller_delay_ps";
+      46: return "tap_settle_ps";
       default: return "";
     endcase
   endfunction
@@ -86,7 +88,7 @@ module dll_model (
     slave_offset_ps      = values[35];
     detector_offset_ps   = values[36];
     dead_zone_ps         = values[37];
-    precharge_ps         = values[38];
+    detector_blind_ps    = values[38];
     late_threshold_ps    = values[39];
     divider_delay_ps     = values[40];
     buffer_delay_ps      = values[41];
@@ -94,6 +96,7 @@ module dll_model (
     decide_delay_ps      = values[43];
     rank_delay_ps        = values[44];
     controller_delay_ps  = values[45];
+    tap_settle_ps        = values[46];
     clkb_delay_ps        = receiver_delay_ps + receiver_skew_ps;
     slave_line_offset_ps = line_offset_ps + slave_offset_ps;
   endtask
@@ -118,15 +121,15 @@ module dll_model (
 
   half_line line_a (
       .line_delay_ps(line_delay_ps), .line_span_ps(line_span_ps), .offset_ps(line_offset_ps),
-      .code(code_a), .gate(gate), .in(clki), .out(mid)
+      .settle_ps(tap_settle_ps), .code(code_a), .gate(gate), .in(clki), .out(mid)
   );
   half_line line_b (
       .line_delay_ps(line_delay_ps), .line_span_ps(line_span_ps), .offset_ps(line_offset_ps),
-      .code(code_b), .gate(gate), .in(mid), .out(fb)
+      .settle_ps(tap_settle_ps), .code(code_b), .gate(gate), .in(mid), .out(fb)
   );
   half_line line_s (
       .line_delay_ps(line_delay_ps), .line_span_ps(line_span_ps), .offset_ps(slave_line_offset_ps),
-      .code(code_a), .gate(gate), .in(clki), .out(sq)
+      .settle_ps(tap_settle_ps), .code(code_a), .gate(gate), .in(clki), .out(sq)
   );
 
   // Codes behind MID's and FB's last rising edges, for the freshness check. A FB edge is paired with
@@ -141,7 +144,7 @@ module dll_model (
   );
 
   detector detect (
-      .offset_ps(detector_offset_ps), .dead_zone_ps(dead_zone_ps), .precharge_ps(precharge_ps),
+      .offset_ps(detector_offset_ps), .dead_zone_ps(dead_zone_ps), .blind_ps(detector_blind_ps),
       .decide_delay_ps(decide_delay_ps), .ref_clock(clkbi), .fb(fb), .window(window), .fb_code(fb_code),
       .early(early_raw), .early_code(early_code)
   );

@@ -25,7 +25,8 @@ PERIOD = 1e-9 / RATE_GHZ
 EDGE = 20 * PS
 KEYS = (["receiver_delay_ps", "receiver_skew_ps"]
         + [f"line_delay_ps_{code}" for code in range(16)] + [f"line_span_ps_{code}" for code in range(16)]
-        + ["line_offset_ps", "slave_offset_ps", "detector_offset_ps", "dead_zone_ps", "precharge_ps",
+        + ["line_offset_ps", "slave_offset_ps", "tap_settle_ps", "detector_offset_ps", "dead_zone_ps",
+           "detector_blind_ps",
            "late_threshold_ps", "divider_delay_ps", "buffer_delay_ps", "decode_delay_ps", "decide_delay_ps",
            "rank_delay_ps", "controller_delay_ps"])
 RATE_FIGURES = [f"{figure}_{rate}" for rate in ("2p5", "3p0", "3p5", "4p0", "4p5", "5p0")
@@ -37,6 +38,16 @@ LINE_START = 300 * PS
 LINE_LOW = 125 * PS
 CODE_SETTLE = 50 * PS
 CODE_EDGE = 15 * PS
+
+# Tap settling after the line table: two loads through the line's own latches, 7/63 to 8/0 and back
+# as in the line bench, so every code pin toggles. The pins move while the output is low and the
+# latches open when it rises.
+SETTLE_CODES = [(7, 63), (8, 0), (7, 63)]
+SETTLE_HIGH = 100 * PS
+TAP_NODES = [f"v(x_line.{name})" for name in (
+    "select_low0", "select_low2", "select_low1_n", "select_low3_n", "select_high0", "select_high1", "select_high2",
+    "select_high3", "select_high0_n", "select_high1_n", "select_high2_n", "select_high3_n",
+    *(f"fine{bit}" for bit in range(6)))]
 
 # slave path deck: GATE is up at 320 ps and one CLK edge at 350 ps may take 450 ps to reach STROBE
 SLAVE_GATE = 320 * PS
@@ -50,6 +61,13 @@ SWEEP_CYCLES = 18
 # decision of either sign. With FB on the core's slow edge the balance lies at 0.8 (ff) to 3 ps (ss)
 # of lead, and it is placed to 0.2 ps between 0.2 and 3.0 ps.
 DETECTOR_ERRORS_PS = (3.8, 3.0, 2.6, 2.2, 1.8, 1.4, 1.0, 0.6, 0.2, -1.0, 0.2, 0.6, 1.0, 1.4, 1.8, 2.2, 2.6, 3.0, 3.8)
+
+# At 5.0 GHz, small errors about that balance, each after a large one of the other sign, for EARLY's
+# settling, then FB lags rising from the detector bench's 70 ps towards T/2. A lag only ever grows
+# FB's low time, which the bench's stimulus needs.
+BLIND_RATE_GHZ = 5.0
+DECIDE_ERRORS_PS = (-2.0, 0.2, 2.0, -0.2, -2.0, 0.05, 2.0, -0.05)
+BLIND_LAGS_PS = (60.0, 70.0, 80.0, 90.0, 95.0)
 
 
 class FitError(RuntimeError):
@@ -150,29 +168,80 @@ def line_delays(time, line_in, line_out, vdd, rises, changes):
     return ups - ins
 
 
-def measure_line(env, top_delay):
-    # a first pulse at the first code only sets the line running
-    points = LINE_POINTS[:1] + LINE_POINTS
+def delay_bound(top_delay, coarse, fine):
     # The delay rises about evenly with the code from 0.18 of the top code's, so these bounds stay
     # 24 ps or more above it at every corner. A line whose fine range has shrunk starts higher
     # (0.27 of the top code's at ss with the fine metal grounded), which the bounds must still hold.
-    # A pulse that comes out late fails the table.
-    bounds = [1.05 * top_delay * (0.32 + 0.68 * (coarse + fine / 63) / 16) + 20 * PS for coarse, fine in points]
+    return 1.05 * top_delay * (0.32 + 0.68 * (coarse + fine / 63) / 16) + 20 * PS
+
+
+def settle_schedule(start, bound, loads):
+    """Pin moves, CLK rises and falls, and the end of each load's window, for loads after start.
+
+    Each code waits at the closed latches from its pin move, so the taps can only move from the
+    output's rise. CLK falls SETTLE_HIGH after the rising edge has left, so no edge enters while
+    they settle, and the next pin move waits until the output has fallen."""
+    moves, rises, falls, moment = [], [], [], start
+    for _ in range(loads):
+        moves.append(moment)
+        rises.append(moment + CODE_SETTLE)
+        falls.append(rises[-1] + bound + SETTLE_HIGH)
+        moment = falls[-1] + bound
+    return moves, rises, falls, moves[1:] + [moment]
+
+
+def tap_settle(time, line_out, taps, vdd, rises, ends):
+    """Longest time from the output's rise after each CLK rise until the last tap node stays within
+    10 % of the supply of where it ends the window."""
+    ups = waveform.crossings(time, line_out, vdd / 2, True)
+    worst = 0.0
+    for rise, end in zip(rises, ends):
+        later = ups[(ups > rise) & (ups < end)]
+        if later.size != 1:
+            raise FitError(f"tap settling: {later.size} output rises in the load window at {rise * 1e9:.3f} ns")
+        window = (time >= later[0]) & (time <= end)
+        tail = (time >= end - 10 * PS) & (time <= end)
+        moved, settled = False, later[0]
+        for trace in taps:
+            final = trace[tail].mean()
+            away = window & (np.abs(trace - final) > 0.1 * vdd)
+            if np.any(away):
+                settled = max(settled, time[away][-1])
+            moved |= abs(np.interp(later[0], time, trace) - final) > vdd / 2
+        if not moved:
+            raise FitError(f"tap settling: no tap node moved after the output rise at {later[0] * 1e9:.3f} ns")
+        worst = max(worst, settled - later[0])
+    return worst
+
+
+def measure_line(env, top_delay):
+    # a first pulse at the first code only sets the line running
+    points = LINE_POINTS[:1] + LINE_POINTS
+    # a pulse that comes out late fails the table
+    bounds = [delay_bound(top_delay, *point) for point in points]
     rises, changes = line_schedule(bounds)
     falls = [change + CODE_SETTLE for change in changes]
-    clock = [(0, 0)] + [(moment + shift, level) for rise, fall in zip(rises, falls)
+    table_stop = falls[-1] + bounds[-1]
+
+    # the last table change sets the first settling code
+    moves, settle_rises, settle_falls, ends = settle_schedule(
+        table_stop, max(delay_bound(top_delay, *point) for point in SETTLE_CODES), len(SETTLE_CODES) - 1)
+    clock = [(0, 0)] + [(moment + shift, level) for rise, fall in zip(rises + settle_rises, falls + settle_falls)
                         for moment, shift, level in ((rise, -EDGE / 2, 0), (rise, EDGE / 2, 1), (fall, -EDGE / 2, 1),
                                                      (fall, EDGE / 2, 0))]
-    lines = [pwl("clk_source", clock), *code_sources(points, changes)]
-    waves, _ = transient(env, "line_table", "model_line.sp", {}, lines, ["v(line_in)", "v(line_out)"],
-                         falls[-1] + bounds[-1], PS / 2)
-    table = dict(zip(LINE_POINTS, line_delays(waves["time"], waves["v(line_in)"], waves["v(line_out)"], env["vdd"],
-                                              rises, changes)[1:]))
+    lines = [pwl("clk_source", clock), *code_sources(points + SETTLE_CODES, changes + moves)]
+    waves, _ = transient(env, "line_table", "model_line.sp", {}, lines, ["v(line_in)", "v(line_out)", *TAP_NODES],
+                         ends[-1], PS / 2)
+    time, line_in, line_out = waves["time"], waves["v(line_in)"], waves["v(line_out)"]
+    kept = time <= table_stop
+    table = dict(zip(LINE_POINTS, line_delays(time[kept], line_in[kept], line_out[kept], env["vdd"], rises,
+                                              changes)[1:]))
     spans = [table[(coarse, 63)] - table[(coarse, 0)] for coarse in range(16)]
     starts = [table[(coarse, 0)] for coarse in range(16)]
     if min(spans) <= 0 or np.any(np.diff(starts) <= 0):
         raise FitError("the line table is not monotonic in the code")
-    return starts, spans
+    settle = tap_settle(time, line_out, [waves[node] for node in TAP_NODES], env["vdd"], settle_rises, ends)
+    return starts, spans, settle
 
 
 def measure_slave_path(env):
@@ -292,6 +361,21 @@ def pin_errors(source_errors_ps, lag_ps):
     return np.asarray(source_errors_ps, float) - lag_ps
 
 
+def blind_time(period_ps, lags_ps, signs):
+    """Both-low time before REF rises at the largest FB lag up to which every lag is decided right.
+
+    FB is high for T/2, so a lag L leaves T/2 - L of both inputs low."""
+    lags, signs = np.asarray(lags_ps, float), np.asarray(signs, int)
+    if lags.size == 0 or lags.shape != signs.shape or np.any(np.diff(lags) <= 0):
+        raise FitError("the blind sweep needs rising lags, one decision each")
+    right = 0.0
+    for lag, sign in zip(lags, signs):
+        if sign != -1:
+            break
+        right = lag
+    return period_ps / 2 - right
+
+
 def measure_detector(env):
     # FB comes through the bench's stand-in for the core's slow FB edge, because the balance moves
     # with the difference between the two pin edges (design note on the balance moved by FB's
@@ -303,12 +387,21 @@ def measure_detector(env):
         run = detector_bench.run_rate(env["folder"], RATE_GHZ, np.add(DETECTOR_ERRORS_PS, lag), *common,
                                       core_edge=True)
         signs = detector_bench.cycle_signs(run, env["vdd"])
-        precharge = detector_bench.precharge_time(run, env["vdd"])
-        decide = detector_bench.early_timing(run, env["vdd"])[0]
+        offset, dead_zone = zero_crossing(pin_errors(run["errors"], run["edges_ps"][2]), signs)
+
+        # EARLY settles latest after the smallest errors, and the lags go past the detector bench's
+        # reach towards T/2, both at 5.0 GHz where the period is shortest
+        errors = [offset + error for error in DECIDE_ERRORS_PS] + [-lag_ps for lag_ps in BLIND_LAGS_PS]
+        fast = detector_bench.run_rate(env["folder"], BLIND_RATE_GHZ, np.add(errors, lag), *common,
+                                       name="detector_5ghz", core_edge=True)
+        small = fast | {"rows": fast["rows"][:detector_bench.SETTLE_FRAMES + len(DECIDE_ERRORS_PS)]}
+        decide = max(detector_bench.early_timing(run, env["vdd"])[0], detector_bench.early_timing(small, env["vdd"])[0])
+        fast_signs = detector_bench.cycle_signs(fast, env["vdd"])[-len(BLIND_LAGS_PS):]
     except (detector_bench.BenchError, waveform.WaveError) as failure:
         raise FitError(f"detector: {failure}") from None
-    offset, dead_zone = zero_crossing(pin_errors(run["errors"], run["edges_ps"][2]), signs)
-    return dict(detector_offset_ps=offset, dead_zone_ps=dead_zone, precharge_ps=precharge / PS, decide_delay_ps=decide)
+    fast_lags = -pin_errors(fast["errors"], fast["edges_ps"][2])[-len(BLIND_LAGS_PS):]
+    blind = blind_time(1e3 / BLIND_RATE_GHZ, fast_lags, fast_signs)
+    return dict(detector_offset_ps=offset, dead_zone_ps=dead_zone, detector_blind_ps=blind, decide_delay_ps=decide)
 
 
 # Fit
@@ -328,8 +421,8 @@ def timed(cpu, name, measure, *args):
 def fit(env, cpu):
     """Every parameter of the model at this corner, in ps, with each measurement's CPU seconds put in cpu."""
     top, buffer = timed(cpu, "slave_path", measure_slave_path, env)
-    starts, spans = timed(cpu, "line_table", measure_line, env, top)
-    params = dict(line_offset_ps=0.0, slave_offset_ps=0.0, buffer_delay_ps=buffer / PS)
+    starts, spans, settle = timed(cpu, "line_table", measure_line, env, top)
+    params = dict(line_offset_ps=0.0, slave_offset_ps=0.0, buffer_delay_ps=buffer / PS, tap_settle_ps=settle / PS)
     params |= {f"line_delay_ps_{code}": value / PS for code, value in enumerate(starts)}
     params |= {f"line_span_ps_{code}": value / PS for code, value in enumerate(spans)}
     params |= timed(cpu, "clocking", measure_clocking, env)

@@ -78,6 +78,44 @@ def test_code_sources_move_only_changed_bits():
     assert pins["Vf5"] == "Vf5 f5 0 pwl(0 0 1e-09 0 1.015e-09 {vdd})"
 
 
+# Tap settling
+
+def test_settle_schedule_keeps_each_load_apart():
+    moves, rises, falls, ends = fit.settle_schedule(1e-9, 80 * PS, 2)
+    assert moves == pytest.approx([1e-9, 1e-9 + 50 * PS + 260 * PS])
+    assert rises == pytest.approx([move + fit.CODE_SETTLE for move in moves])
+    # CLK falls SETTLE_HIGH after the slowest rising edge has left, and the pins move once the fall has
+    assert np.subtract(falls, rises) == pytest.approx([180 * PS] * 2)
+    assert ends == pytest.approx([moves[1], falls[1] + 80 * PS])
+
+
+def tap_run(settle, extra_rise=False):
+    """Output rising 60 ps into each of two windows, and two tap nodes, the slower settling a given time after it."""
+    time = np.arange(0, 1000 * PS, 0.25 * PS)
+    rises, ends = [100 * PS, 600 * PS], [500 * PS, 1000 * PS]
+    ups = sorted([rise + 60 * PS for rise in rises] + ([400 * PS] if extra_rise else []))
+    line_out = pulse_trace(time, ups, [up + 20 * PS if up == 400 * PS else up + 150 * PS for up in ups])
+    first, second = rises[0] + 60 * PS, rises[1] + 60 * PS
+    fast = pulse_trace(time, [first + 5 * PS], [second + 5 * PS], edge=4 * PS)
+    slow = VDD - pulse_trace(time, [first + settle[0]], [second + settle[1]], edge=4 * PS)
+    return time, line_out, [fast, slow], rises, ends
+
+
+def test_tap_settle_is_the_slowest_node_of_either_load():
+    time, line_out, taps, rises, ends = tap_run((30 * PS, 41 * PS))
+    # the 4 ps edge crosses 10 % of the supply from its far end 1.6 ps after its middle
+    assert fit.tap_settle(time, line_out, taps, VDD, rises, ends) == pytest.approx(42.6 * PS, abs=0.3 * PS)
+
+
+def test_tap_settle_needs_one_output_rise_and_a_moving_tap():
+    time, line_out, taps, rises, ends = tap_run((30 * PS, 41 * PS), extra_rise=True)
+    with pytest.raises(fit.FitError, match="2 output rises"):
+        fit.tap_settle(time, line_out, taps, VDD, rises, ends)
+    time, line_out, taps, rises, ends = tap_run((30 * PS, 41 * PS))
+    with pytest.raises(fit.FitError, match="no tap node moved"):
+        fit.tap_settle(time, line_out, [np.zeros_like(time)], VDD, rises, ends)
+
+
 # LATE sampler
 
 def test_late_threshold_is_midway_at_the_flip():
@@ -170,6 +208,22 @@ def test_the_bench_sweep_places_offset_and_dead_zone():
     assert fit.zero_crossing(sweep, decide(sweep, 1.2, 0.4)) == pytest.approx((1.2, 0.4))
 
 
+def test_blind_time_from_the_largest_lag_decided_right():
+    lags = fit.BLIND_LAGS_PS
+    assert fit.blind_time(200, lags, [-1] * len(lags)) == pytest.approx(100 - lags[-1])
+    assert fit.blind_time(200, lags, [-1, -1, 1, -1, 1]) == pytest.approx(100 - lags[1])
+    assert fit.blind_time(200, lags, [1] * len(lags)) == pytest.approx(100)
+    with pytest.raises(fit.FitError, match="rising lags"):
+        fit.blind_time(200, lags[::-1], [-1] * len(lags))
+
+
+def test_the_fast_sweep_only_lengthens_fb_low():
+    # each frame's cycle 0 moves halfway, and FB must stay low 55 ps at 5.0 GHz
+    errors = [1.2 + error for error in fit.DECIDE_ERRORS_PS] + [-lag for lag in fit.BLIND_LAGS_PS]
+    ref, fb, _ = fit.detector_bench.clock_edges(1e-9 / fit.BLIND_RATE_GHZ, np.add(errors, 9.0))
+    assert np.min(np.diff(fb)) - 100 * PS >= fit.detector_bench.FB_LOW_PS * PS
+
+
 def test_pin_errors_take_the_lag_off_the_source_lead():
     assert fit.pin_errors([10.5, 8.0], 9.0) == pytest.approx([1.5, -1.0])
     assert fit.pin_errors([10.5, 8.0], -9.0) == pytest.approx([19.5, 17.0])
@@ -210,10 +264,10 @@ def test_write_params_puts_every_key_once_in_order(tmp_path):
 def test_write_params_needs_every_value(tmp_path, value):
     values = params()
     if value is None:
-        del values["precharge_ps"]
+        del values["tap_settle_ps"]
     else:
-        values["precharge_ps"] = value
-    with pytest.raises(fit.FitError, match="precharge_ps"):
+        values["tap_settle_ps"] = value
+    with pytest.raises(fit.FitError, match="tap_settle_ps"):
         fit.write_params(values, tmp_path / "model.params", "the model bench", "tt")
 
 

@@ -32,16 +32,17 @@ module tb_model;
   // Edge times
   real rise_time = -1.0, fall_time = -1.0;
 
-  // Half-line: d(c) = 10 + 5c ps, span 6.3 ps (0.1 ps a fine code), offset 1 ps
+  // Half-line: d(c) = 10 + 5c ps, span 6.3 ps (0.1 ps a fine code), offset 1 ps, taps settled 20 ps
+  // after a code change
   real        line_delay[16], line_span[16];
-  real        line_offset = 1.0;
+  real        line_offset = 1.0, line_settle = 20.0;
   logic [9:0] line_code = {4'd3, 6'd20};
   logic       line_gate = 1'b1, line_in = 1'b0;
   wire        line_out;
 
   half_line line (
-      .line_delay_ps(line_delay), .line_span_ps(line_span), .offset_ps(line_offset), .code(line_code),
-      .gate(line_gate), .in(line_in), .out(line_out)
+      .line_delay_ps(line_delay), .line_span_ps(line_span), .offset_ps(line_offset), .settle_ps(line_settle),
+      .code(line_code), .gate(line_gate), .in(line_in), .out(line_out)
   );
 
   always @(posedge line_out) rise_time = $realtime;
@@ -92,7 +93,27 @@ module tb_model;
     line_code = {4'd2, 6'd0};
     #10;
     check(line.hazards == hazards + 1, "code change in a quiet line not counted");
+
+    // an edge that enters while the taps settle is a hazard, and one after they have settled is not
     line_in = 1'b0;
+    #1;
+    check(line.hazards == hazards + 2, "edge 11 ps into the 20 ps settling counted");
+    #100;
+    line_code = {4'd2, 6'd1};
+    #21;
+    line_in = 1'b1;
+    #1;
+    check(line.hazards == hazards + 2, "edge 21 ps after a code change not counted");
+    #100;
+
+    // a gated line is recoded with no hazard, even with an edge inside or entering
+    line_gate = 1'b0;
+    line_code = {4'd3, 6'd0};
+    #1;
+    line_in = 1'b0;
+    #100;
+    check(line.hazards == hazards + 2, "code change while GATE is low not counted");
+    line_gate = 1'b1;
     #100;
     finish_case("half_line");
   endtask
@@ -136,7 +157,7 @@ module tb_model;
   wire  [9:0] early_code;
 
   detector detect (
-      .offset_ps(detector_offset), .dead_zone_ps(0.25), .precharge_ps(20.0), .decide_delay_ps(50.0),
+      .offset_ps(detector_offset), .dead_zone_ps(0.25), .blind_ps(20.0), .decide_delay_ps(50.0),
       .ref_clock(ref_clock), .fb(detector_fb), .window(detector_window), .fb_code(detector_code),
       .early(early_raw), .early_code(early_code)
   );
@@ -211,7 +232,7 @@ module tb_model;
     #2.0;
     check(early_raw === 1'b0, "EARLY changes 50 ps after REF falls at 6.5 T");
 
-    // FB 90 ps behind falls 10 ps before the REF edge, inside the 20 ps precharge: wrong sign
+    // FB 90 ps behind falls 10 ps before the REF edge, inside the 20 ps blind time: wrong sign
     detector_frames(-90.0, -90.0, -90.0);
     check(early_raw === 1'b1, "blind zone gives the wrong sign (early for a late FB)");
     detector_frames(-70.0, -70.0, -70.0);
@@ -408,13 +429,11 @@ module tb_model;
     check(code_a == 10'd200 && code_b == 10'd200, "A and B hold after the second MID edge");
     #20 retimer_mid = 1'b1;
     #1;
-    check(code_a == 10'd200, "A loads a settle time after the third MID edge, not on it");
-    #10;
     check(code_a == 10'd201 && code_b == 10'd200, "A loads at the third MID edge, B still holds");
-    #30 retimer_fb = 1'b1;
-    #10;
+    #40 retimer_fb = 1'b1;
+    #1;
     check(code_b == 10'd201, "B loads at the next FB edge");
-    #50 retimer_mid = 1'b0;
+    #59 retimer_mid = 1'b0;
     #40 retimer_fb = 1'b0;
     #40;
     repeat (3) retimer_cycle();
