@@ -376,6 +376,31 @@ def blind_time(period_ps, lags_ps, signs):
     return period_ps / 2 - right
 
 
+def fast_run(env, source_errors_ps, name):
+    """Frame rows of the detector deck at 5.0 GHz, FB on the core's edge, and FB's lag at the pins.
+
+    A lag of 80 ps or more puts FB's rise past the swap's opening, so the deck's swap timings find no
+    edge there and ngspice logs those measures as errors. Only they may fail, and only in the frames
+    whose EARLY level alone is read."""
+    period = 1e-9 / BLIND_RATE_GHZ
+    ref, fb, errors = detector_bench.clock_edges(period, source_errors_ps)
+    stop = ref[-detector_bench.FRAME_CYCLES] + 3.5 * period + 50 * PS
+    deck = detector_bench.deck_text(f"Detector fit at {BLIND_RATE_GHZ:g} GHz", env["header"], env["netlist"], period,
+                                    ref, fb, env["vdd"], detector_bench.FRAME_CYCLES, stop, core_edge=True)
+    try:
+        text = spicerun.run(deck, env["folder"], name, minutes=20)
+    except spicerun.SpiceError:
+        text = (Path(env["folder"]) / f"{name}.log").read_text()
+        bad = [line for line in text.splitlines()
+               if spicerun.ABORTED.search(line) and not re.match(r"\s*error: measure .* out of interval", line, re.I)]
+        if bad or "detector_run_finished" not in text:
+            raise
+    rows, edges = spicerun.echoed(text, "frame"), spicerun.echoed(text, "edges")
+    if [row[0] for row in rows] != list(range(len(errors))) or len(edges) != 1:
+        raise FitError(f"{name}: the deck printed {len(rows)} frame rows for {len(errors)} frames")
+    return dict(period=period, errors=errors, rows=np.array(rows)[:, 1:], edges_ps=edges[0])
+
+
 def measure_detector(env):
     # FB comes through the bench's stand-in for the core's slow FB edge, because the balance moves
     # with the difference between the two pin edges (design note on the balance moved by FB's
@@ -390,16 +415,20 @@ def measure_detector(env):
         offset, dead_zone = zero_crossing(pin_errors(run["errors"], run["edges_ps"][2]), signs)
 
         # EARLY settles latest after the smallest errors, and the lags go past the detector bench's
-        # reach towards T/2, both at 5.0 GHz where the period is shortest
+        # reach towards T/2, both at 5.0 GHz where the period is shortest. The driver's lag differs
+        # there by over 1 ps, so it is found again.
+        fast_lag = detector_bench.run_rate(env["folder"], BLIND_RATE_GHZ, [], *common, name="detector_fast_lag",
+                                           core_edge=True)["edges_ps"][2]
         errors = [offset + error for error in DECIDE_ERRORS_PS] + [-lag_ps for lag_ps in BLIND_LAGS_PS]
-        fast = detector_bench.run_rate(env["folder"], BLIND_RATE_GHZ, np.add(errors, lag), *common,
-                                       name="detector_5ghz", core_edge=True)
+        fast = fast_run(env, np.add(errors, fast_lag), "detector_fast")
         small = fast | {"rows": fast["rows"][:detector_bench.SETTLE_FRAMES + len(DECIDE_ERRORS_PS)]}
+        if np.any(small["rows"][:, detector_bench.column("missing")] != 0):
+            raise FitError("detector_fast: a measure failed in a frame of small error")
         decide = max(detector_bench.early_timing(run, env["vdd"])[0], detector_bench.early_timing(small, env["vdd"])[0])
-        fast_signs = detector_bench.cycle_signs(fast, env["vdd"])[-len(BLIND_LAGS_PS):]
-    except (detector_bench.BenchError, waveform.WaveError) as failure:
+    except (detector_bench.BenchError, spicerun.SpiceError, waveform.WaveError) as failure:
         raise FitError(f"detector: {failure}") from None
     fast_lags = -pin_errors(fast["errors"], fast["edges_ps"][2])[-len(BLIND_LAGS_PS):]
+    fast_signs = detector_bench.cycle_signs(fast, env["vdd"])[-len(BLIND_LAGS_PS):]
     blind = blind_time(1e3 / BLIND_RATE_GHZ, fast_lags, fast_signs)
     return dict(detector_offset_ps=offset, dead_zone_ps=dead_zone, detector_blind_ps=blind, decide_delay_ps=decide)
 
