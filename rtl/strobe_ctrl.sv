@@ -2,10 +2,11 @@
 // search over the coarse and then the fine bits, and then tracks it bang-bang with one fine step per vote.
 // Outside tracking every code change drains the lines with GATE low first and discards the first vote after
 // they refill, while in TRACK and LOCKED the code changes under a toggle of UPDATE that the retimers follow.
-// The votes change just ahead of the clock edge, so they only enter three flops, and at the edge that takes
-// a vote CODE selects its step from codes registered a cycle earlier. The lock count, which declares lock
-// after enough reversals within 16 votes, and the restarts on HARM, a long one-sign run or a range end act
-// on the registered vote a cycle later.
+// A tracking vote with LATE or HARM, or a long one-sign run, restarts through START instead, so UPDATE only
+// moves the code near lock. The votes change just ahead of the clock edge, so they only enter three flops,
+// and at the edge that takes a vote CODE selects its step from codes registered a cycle earlier. The lock
+// count, which declares lock after enough reversals within 16 votes, and the restarts act on the registered
+// vote a cycle later.
 
 `timescale 1ps / 1ps
 
@@ -52,6 +53,10 @@ module strobe_ctrl (
   localparam logic [2:0] START_CYCLES = 3'd7;
   localparam logic [6:0] RUN_MAX      = 7'd127;
 
+  // TRACK restarts at the 49th one-sign vote. The fine full scale is at least 1.3 coarse steps, so a coarse
+  // step is at most 48 fine LSBs, and a longer walk is left to the drained search.
+  localparam logic [7:0] TRACK_RUN    = 8'd49;
+
   // Reset synchroniser
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -93,7 +98,7 @@ module strobe_ctrl (
   logic [1:0]  phase;
   logic [9:0]  base_code, up_code, down_code;
   logic        step_vote, trial_vote;
-  logic        take_up, take_down, take_harm;
+  logic        take_up, take_down;
   logic [3:0]  trial_bit;
   logic [2:0]  wait_count;
   logic        gate_before;
@@ -107,7 +112,7 @@ module strobe_ctrl (
   logic [1:0]  phase_next;
   logic [9:0]  base_code_next, up_code_next, down_code_next;
   logic        step_vote_next, trial_vote_next;
-  logic        take_up_next, take_down_next, take_harm_next;
+  logic        take_up_next, take_down_next;
   logic        update_next, gate_next, lock_next;
   logic [3:0]  trial_bit_next;
   logic [2:0]  wait_count_next;
@@ -136,7 +141,7 @@ module strobe_ctrl (
       override       <= 1'b0;
       harm_seen      <= 1'b0;
       pending_coarse <= 4'd0;
-      reentry        <= 6'd18;
+      reentry        <= 6'd28;
       lock_reversals <= 4'd4;
       loss_units     <= 4'd8;
     end else begin
@@ -209,17 +214,18 @@ module strobe_ctrl (
     end_hit = vote_up ? (base_code == CODE_MAX) : (base_code == 10'd0);
   end
 
-  // Applied code. A step vote selects its step at the edge that took it, and a vote that drops lock holds
-  // the code. At either end of the range the step is the code itself. The selection starts at flops and
-  // stays a few gates deep, because the retimers take CODE when FB falls before the third MID edge after
-  // UPDATE toggles, about 3.5 reference periods after the edge.
+  // Applied code. A step vote selects its step at the edge that took it, and a vote with LATE or HARM, or
+  // one that ends a run, holds the code. At either end of the range the step is the code itself. The
+  // selection starts at flops and stays a few gates deep, because the retimers take CODE when FB falls
+  // before the third MID edge after UPDATE toggles, about 3.5 reference periods after the edge.
   assign select_up   = early_vote && !harm_vote && !late_vote && take_up;
-  assign select_down = harm_vote ? take_harm : (!early_vote || late_vote) && take_down;
+  assign select_down = !early_vote && !harm_vote && !late_vote && take_down;
   assign lock_drop   = step_vote && !select_up && !select_down;
   assign code        = select_up ? up_code : select_down ? down_code : base_code;
 
   // Next state
   logic       start_request, reload_request, clear_votes, counted;
+  logic       loss_one_short, loss_two_short, track_one_short, track_two_short;
   logic       run_one_short, run_two_short, run_full;
   logic [9:0] reload_up, reload_down, decided;
 
@@ -255,13 +261,12 @@ module strobe_ctrl (
       down_code_next = decided;
     end
 
-    // Count the vote that stepped the code at the last edge. One that drops lock or points past an end of
-    // the range restarts or fails from here, and has held the code since it was taken.
+    // Count the vote that stepped the code at the last edge. One that points past an end of the range, or
+    // that held the code, restarts or fails from here. The end is checked first, because LATE or HARM at
+    // code 0 points below the range, and only that restart counts towards FAIL.
     counted = 1'b0;
     if (step_vote) begin
-      if (lock_drop) begin
-        start_request = 1'b1;
-      end else if (end_hit) begin
+      if (end_hit) begin
         // one restart, then FAIL
         if (restart_flag) begin
           state_next = FAIL;
@@ -270,6 +275,8 @@ module strobe_ctrl (
           restart_flag_next = 1'b1;
           start_request     = 1'b1;
         end
+      end else if (lock_drop) begin
+        start_request = 1'b1;
       end else begin
         counted               = 1'b1;
         have_vote_next        = 1'b1;
@@ -410,16 +417,19 @@ module strobe_ctrl (
       run_count_next        = 7'd0;
     end
 
-    // Which kinds of the next vote step the code. In LOCKED HARM drops lock, and so does a vote that
-    // continues a run up to the loss count. The run is compared from the registers, one and two votes
-    // on, so that the vote counted here only picks the comparison.
-    run_one_short  = (loss_units != 4'd0) && ({1'b0, run_count} + 8'd1 >= {1'b0, loss_units, 3'b000});
-    run_two_short  = (loss_units != 4'd0) && ({1'b0, run_count} + 8'd2 >= {1'b0, loss_units, 3'b000});
-    run_full       = (state_next == LOCKED) && have_vote_next
-                     && (counted ? have_vote && !reversal && run_two_short : run_one_short);
-    take_up_next   = step_vote_next && !(run_full && last_up_next);
-    take_down_next = step_vote_next && !(run_full && !last_up_next);
-    take_harm_next = step_vote_next && (state_next != LOCKED);
+    // Which kinds of the next vote step the code. A vote that continues a run up to the loss count in
+    // LOCKED, or to TRACK_RUN in TRACK, restarts. The run is compared from the registers, one and two
+    // votes on, so that the vote counted here only picks the comparison.
+    loss_one_short  = (loss_units != 4'd0) && ({1'b0, run_count} + 8'd1 >= {1'b0, loss_units, 3'b000});
+    loss_two_short  = (loss_units != 4'd0) && ({1'b0, run_count} + 8'd2 >= {1'b0, loss_units, 3'b000});
+    track_one_short = {1'b0, run_count} + 8'd1 >= TRACK_RUN;
+    track_two_short = {1'b0, run_count} + 8'd2 >= TRACK_RUN;
+    run_one_short   = (state_next == LOCKED) ? loss_one_short : track_one_short;
+    run_two_short   = (state_next == LOCKED) ? loss_two_short : track_two_short;
+    run_full        = (state_next == LOCKED || state_next == TRACK) && have_vote_next
+                      && (counted ? have_vote && !reversal && run_two_short : run_one_short);
+    take_up_next    = step_vote_next && !(run_full && last_up_next);
+    take_down_next  = step_vote_next && !(run_full && !last_up_next);
   end
 
   // Sequencer registers
@@ -434,7 +444,6 @@ module strobe_ctrl (
       trial_vote       <= 1'b0;
       take_up          <= 1'b0;
       take_down        <= 1'b0;
-      take_harm        <= 1'b0;
       update           <= 1'b0;
       gate             <= 1'b0;
       gate_before      <= 1'b0;
@@ -456,7 +465,6 @@ module strobe_ctrl (
       trial_vote       <= trial_vote_next;
       take_up          <= take_up_next;
       take_down        <= take_down_next;
-      take_harm        <= take_harm_next;
       update           <= update_next;
       gate             <= gate_next;
       gate_before      <= gate;

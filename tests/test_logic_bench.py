@@ -14,8 +14,8 @@ PARAMS = {corner: f"tests/cases/model_{corner}.params" for corner in ("tt", "ss"
 KNOWN = "tests/cases/model_known.params"
 FAULT = "tests/faults/vote_ignores_late.patch"
 
-LOGIC_CASES = ["cold_start", "search_guards", "no_lock", "step_in_lock", "freeze", "clock_stop", "registers",
-               "vote_fresh"]
+LOGIC_CASES = ["cold_start", "search_guards", "no_lock", "step_in_lock", "late_restart", "harm_restart", "track_run",
+               "freeze", "freeze_votes", "clock_stop", "registers", "vote_fresh"]
 LOGIC_FIGURES = ["failures", "checks", "failure_flagged", "reset_unknown_outputs"]
 MODEL_CASES = ["half_line", "fixed_delay", "detector", "samplers", "divider", "code_retimer"]
 

@@ -12,7 +12,7 @@ BUILD = ROOT / "build" / "rtl"
 CONTROLLER = ["rtl/strobe_ctrl.sv"]
 COSIM = "build/rtl/strobe_ctrl_cosim.vvp"
 
-CTRL_CASES = ["reset", "registers", "start", "search", "reload", "vote_rule", "end_fail", "restart", "lock_loss",
+CTRL_CASES = ["reset", "registers", "start", "search", "reload", "vote_rule", "track_run", "end_fail", "restart", "lock_loss",
               "freeze", "override", "reentry", "lockcfg", "enable", "reload_rules", "unknown_outputs"]
 
 # fewest checks the reset test must make (it makes 764)
@@ -184,16 +184,16 @@ def test_reset_bench():
 # Samples at even nanoseconds from 2 ns, one a DIVCLK cycle: (code, state, update, gate, lock).
 # Writes land at 9, 11 and 13 ns, the FINE write loads 3:60 (252) and enters TRACK, the
 # lines fill at 15 ns and the vote at 17 ns is dropped. Votes from 19 ns: four up (the fourth
-# re-enters at 4:18), then down, up, LATE, up (the fourth reversal, counted at the next edge,
-# which locks), down, and HARM, which holds the code under its toggle. Lock drops at the next
-# edge and GATE one edge later. START loads code 0 and waits 8 cycles before the first coarse trial.
+# re-enters at 4:28), then down, up, and LATE, which holds the code under its toggle. The
+# state goes to START at the next edge and GATE falls one edge later. START loads code 0 and
+# waits 8 cycles before the first coarse trial, so the HARM vote at 37 ns lands in START.
 SMOKE_EXPECTED = (
     [(0, 0, 0, 0, 0)] * 6
     + [(252, 3, 0, 0, 0), (252, 3, 0, 1, 0), (252, 3, 0, 1, 0), (253, 3, 1, 1, 0), (254, 3, 0, 1, 0),
-       (255, 3, 1, 1, 0), (274, 3, 0, 1, 0), (273, 3, 1, 1, 0), (274, 3, 0, 1, 0), (273, 3, 1, 1, 0),
-       (274, 3, 0, 1, 0), (273, 4, 1, 1, 1), (273, 4, 0, 1, 1), (273, 0, 0, 1, 0), (273, 0, 0, 0, 0)]
-    + [(0, 0, 0, 0, 0)] * 8
-    + [(512, 1, 0, 0, 0)]
+       (255, 3, 1, 1, 0), (284, 3, 0, 1, 0), (283, 3, 1, 1, 0), (284, 3, 0, 1, 0), (284, 3, 1, 1, 0),
+       (284, 0, 1, 1, 0), (284, 0, 1, 0, 0)]
+    + [(0, 0, 1, 0, 0)] * 8
+    + [(512, 1, 1, 0, 0)]
 )
 
 

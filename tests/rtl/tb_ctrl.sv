@@ -239,8 +239,12 @@ module tb_ctrl;
 
   // From reset into TRACK at a given code, ready for a valid vote at the next edge
   task automatic preset(input logic [3:0] coarse, input logic [5:0] fine);
-    int count;
     reset_dut();
+    override_load(coarse, fine);
+  endtask
+
+  task automatic override_load(input logic [3:0] coarse, input logic [5:0] fine);
+    int count;
     write_reg(CTRL, 8'h09);
     write_reg(COARSE_REG, {4'd0, coarse});
     write_reg(FINE_REG, {2'd0, fine});
@@ -315,7 +319,7 @@ module tb_ctrl;
     read_reg(FINE_REG, value);
     check(value === 8'h00, "FINE resets to 0");
     read_reg(REENTRY, value);
-    check(value === 8'd18, "REENTRY resets to 18");
+    check(value === 8'd28, "REENTRY resets to 28");
     read_reg(LOCKCFG, value);
     check(value === 8'h84, "LOCKCFG resets to 0x84");
     for (int address = 6; address < 16; address++) begin
@@ -334,7 +338,7 @@ module tb_ctrl;
     check(code === 10'd0 && gate === 1'b0 && lock === 1'b0 && state === START && update === 1'b0,
           "asynchronous reset without a clock edge");
     read_reg(REENTRY, value);
-    check(value === 8'd18, "REENTRY back at 18");
+    check(value === 8'd28, "REENTRY back at 28");
     read_reg(LOCKCFG, value);
     check(value === 8'h84, "LOCKCFG back at 0x84");
     read_reg(CTRL, value);
@@ -349,10 +353,10 @@ module tb_ctrl;
     tick();
     reg_we = 1'b0;
     read_reg(REENTRY, value);
-    check(value === 8'd18, "write at the first edge after release ignored");
+    check(value === 8'd28, "write at the first edge after release ignored");
     write_reg(REENTRY, 8'd8);
     read_reg(REENTRY, value);
-    check(value === 8'd18, "write at the second edge after release ignored");
+    check(value === 8'd28, "write at the second edge after release ignored");
     write_reg(REENTRY, 8'd9);
     read_reg(REENTRY, value);
     check(value === 8'd9, "write at the third edge after release taken");
@@ -525,18 +529,123 @@ module tb_ctrl;
     ticks(3);
     check(code === 10'd399, "LATE wins over EARLY");
 
-    // every vote pattern in TRACK
-    preset(4'd7, 6'd30);
-    for (int pattern = 0; pattern < 8; pattern++) begin
-      code_before   = code;
-      update_before = update;
-      vote(pattern[2], pattern[1], pattern[0]);
-      if (pattern == 3'b100) check(code == code_before + 10'd1, $sformatf("vote %03b steps up", pattern));
-      else check(code == code_before - 10'd1, $sformatf("vote %03b steps down", pattern));
-      check(update !== update_before, $sformatf("vote %03b toggles update", pattern));
-      check(gate === 1'b1 && state === TRACK, "gate high in TRACK");
+    // every vote pattern in TRACK and LOCKED. EARLY alone steps up, no vote steps down, and LATE or HARM
+    // holds the code under its toggle and restarts at the next edge.
+    for (int locked = 0; locked < 2; locked++) begin
+      for (int pattern = 0; pattern < 8; pattern++) begin
+        if (locked) preset_locked(4'd7, 6'd30);
+        else preset(4'd7, 6'd30);
+        state_before  = state;
+        code_before   = code;
+        update_before = update;
+        vote(pattern[2], pattern[1], pattern[0]);
+        check(update !== update_before && gate === 1'b1 && state === state_before,
+              $sformatf("vote %03b in state %0d toggles update with gate high", pattern, state_before));
+        if (pattern == 3'b100) check(code == code_before + 10'd1, $sformatf("vote %03b steps up", pattern));
+        else if (pattern == 3'b000) check(code == code_before - 10'd1, $sformatf("vote %03b steps down", pattern));
+        else check(code == code_before, $sformatf("vote %03b in state %0d holds the code", pattern, state_before));
+        tick();
+        if (pattern == 3'b100 || pattern == 3'b000)
+          check(state === state_before, $sformatf("vote %03b keeps state %0d", pattern, state_before));
+        else begin
+          check(state === START && lock === 1'b0 && gate === 1'b1 && code === code_before,
+                $sformatf("vote %03b in state %0d restarts at the next edge", pattern, state_before));
+          tick();
+          check(state === START && gate === 1'b0, "then drains");
+          read_reg(STATUS, value);
+          check(value === status_of(START, 1'b0), $sformatf("vote %03b restart is not a fail", pattern));
+        end
+      end
     end
+
+    // LATE and HARM restarts never lead to FAIL, however often they come
+    reset_dut();
+    for (int round = 0; round < 4; round++) begin
+      override_load(4'd7, 6'd30);
+      vote(1'b0, round[0], !round[0]);
+      tick();
+      check(state === START, $sformatf("LATE or HARM restart %0d", round + 1));
+    end
+    tick_until_state(COARSE, 12);
+    read_reg(STATUS, value);
+    check(value === status_of(COARSE, 1'b0), "four restarts, then the search");
+
+    // the restart flag that an end hit sets is kept through a LATE restart
+    search(1024);
+    ticks(2);
+    check(state === START, "first end hit");
+    tick_until_state(TRACK, 80);
+    while (gate !== 1'b1) tick();
+    tick();
+    ideal = 1'b0;
+    vote(1'b1, 1'b0, 1'b1);
+    check(state === TRACK && code === 10'd1023, "LATE at the top code holds it");
+    tick();
+    check(state === START, "and restarts, since it points down");
+    ideal = 1'b1;
+    tick_until_state(TRACK, 80);
+    tick_until_state(FAIL, 8);
+    check(state === FAIL, "the next end hit fails");
+
+    // LATE or HARM at code 0 points below the range, so it is an end hit
+    reset_dut();
+    late_from = 0;
+    ideal     = 1'b1;
+    tick_until_state(TRACK, 80);
+    tick_until_state(START, 8);
+    check(code === 10'd0 && state === START, "LATE at code 0 restarts");
+    read_reg(STATUS, value);
+    check(value === status_of(START, 1'b0), "no fail after the first");
+    tick_until_state(TRACK, 80);
+    tick_until_state(FAIL, 8);
+    check(state === FAIL && code === 10'd0, "the second LATE at code 0 fails");
+    reset_dut();
+    harm_from = 0;
+    ideal     = 1'b1;
+    tick_until_state(TRACK, 80);
+    tick_until_state(START, 8);
+    tick_until_state(TRACK, 80);
+    tick_until_state(FAIL, 8);
+    check(state === FAIL && code === 10'd0, "HARM at code 0 fails after one restart");
     finish_case("vote_rule");
+
+    // a one-sign run in TRACK steps 48 times and restarts on the 49th vote
+    for (int direction = 0; direction < 2; direction++) begin
+      preset(4'd8, 6'd20);
+      code_expected = code;
+      repeat (48) code_expected = next_code(code_expected, direction == 0, 6'd28);
+      if (direction == 0) up_votes(48);
+      else down_votes(48);
+      check(state === TRACK && code === code_expected,
+            $sformatf("48 one-sign votes step in TRACK (%0d, %0d)", code, code_expected));
+      code_before = code;
+      vote(direction == 0, 1'b0, 1'b0);
+      check(state === TRACK && code === code_before, "the 49th holds the code");
+      tick();
+      check(state === START && lock === 1'b0 && code === code_before, "and restarts at the next edge");
+      read_reg(STATUS, value);
+      check(value === status_of(START, 1'b0), "a run restart is not a fail");
+    end
+    preset(4'd8, 6'd20);
+    up_votes(40);
+    down_votes(48);
+    check(state === TRACK, "a reversal starts the run again");
+    down_votes(1);
+    tick();
+    check(state === START, "which restarts at its 49th vote");
+    preset(4'd8, 6'd20);
+    up_votes(44);
+    down_votes(1);
+    up_votes(1);
+    down_votes(1);
+    up_votes(2);
+    check(state === LOCKED, "locked after a run of 44");
+    up_votes(61);
+    check(state === LOCKED, "a run of 63 that began in TRACK keeps lock");
+    up_votes(1);
+    tick();
+    check(state === START, "the 64th in LOCKED restarts");
+    finish_case("track_run");
 
     // an end hit restarts once, the second ends in FAIL
     search(1024);
@@ -677,10 +786,10 @@ module tb_ctrl;
     update_before = update;
     all_ok        = 1'b1;
     for (int index = 0; index < 200; index++) begin
-      vote(1'b1, index % 50 == 7, 1'b0);
+      vote(1'b1, index % 50 == 7, index % 50 == 31);
       if (!(state === LOCKED && lock === 1'b1 && code === code_before && update === update_before)) all_ok = 1'b0;
     end
-    check(all_ok, "lock, state and code held through 200 frozen votes with HARM");
+    check(all_ok, "lock, state and code held through 200 frozen votes with HARM and LATE");
     read_reg(STATUS, value);
     check(value === status_of(LOCKED, 1'b1), "HARM while frozen sets harm_seen");
     write_with_vote(CTRL, 8'h09, 1'b1);
@@ -716,6 +825,14 @@ module tb_ctrl;
     write_with_vote(CTRL, 8'h0D, 1'b0);
     alternate(200);
     check(state === TRACK, "frozen reversals do not lock");
+    code_before   = code;
+    update_before = update;
+    vote(1'b0, 1'b0, 1'b1);
+    vote(1'b1, 1'b1, 1'b0);
+    vote(1'b0, 1'b1, 1'b1);
+    ticks(2);
+    check(state === TRACK && code === code_before && update === update_before && gate === 1'b1,
+          "LATE and HARM while frozen in TRACK change nothing");
     write_with_vote(CTRL, 8'h09, 1'b1);
     up_votes(2);
     check(state === LOCKED, "window kept through freeze");
@@ -798,10 +915,10 @@ module tb_ctrl;
     check(code === {4'd5, 6'd63}, "fine to 63");
     update_before = update;
     up_votes(1);
-    check(code === {4'd6, 6'd18} && update !== update_before, "up from fine 63 re-enters at 18");
+    check(code === {4'd6, 6'd28} && update !== update_before, "up from fine 63 re-enters at 28");
     preset(4'd5, 6'd1);
     down_votes(2);
-    check(code === {4'd4, 6'd45}, "down from fine 0 re-enters at 45");
+    check(code === {4'd4, 6'd35}, "down from fine 0 re-enters at 35");
     preset(4'd5, 6'd63);
     write_with_vote(REENTRY, 8'd10, 1'b0);
     check(code === {4'd5, 6'd62}, "vote on the REENTRY write edge");
@@ -838,7 +955,7 @@ module tb_ctrl;
     alternate(8);
     check(state === LOCKED, "locked with the run check off");
     code_expected = code;
-    repeat (200) code_expected = next_code(code_expected, 1'b1, 6'd18);
+    repeat (200) code_expected = next_code(code_expected, 1'b1, 6'd28);
     up_votes(200);
     check(state === LOCKED && code === code_expected,
           $sformatf("200 one-sign votes keep lock with the run check off (%0d, %0d)", code, code_expected));

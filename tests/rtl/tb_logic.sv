@@ -29,8 +29,8 @@ module tb_logic;
   // Checks
   int passed = 0, failed = 0;
   int total_passed = 0, total_failed = 0;
-  int assertions_before = 0, stale_before = 0, read_before = 0;
-  int read_votes = 0, stale_votes = 0;
+  int assertions_before = 0, stale_before = 0, read_before = 0, moved_before = 0, kept_before = 0;
+  int read_votes = 0, stale_votes = 0, late_moves = 0, late_kept = 0;
 
   task automatic check(input bit condition, input string what);
     if (condition) passed++;
@@ -47,12 +47,17 @@ module tb_logic;
     assertions_before = dut.assertion_failures();
     stale_before      = stale_votes;
     read_before       = read_votes;
+    moved_before      = late_moves;
+    kept_before       = late_kept;
   endtask
 
   task automatic finish_case(input string name);
     check(dut.assertion_failures() == assertions_before, "model invariants held");
     check(stale_votes == stale_before, $sformatf("every vote read was decided on the code it follows (%0d stale of %0d)",
                                                  stale_votes - stale_before, read_votes - read_before));
+    check(late_moves == moved_before && late_kept == kept_before,
+          $sformatf("every tracking vote with LATE or HARM held the code and restarted (%0d moved, %0d kept on)",
+                    late_moves - moved_before, late_kept - kept_before));
     $display("%s: %0d passed, %0d failed", name, passed, failed);
     total_passed += passed;
     total_failed += failed;
@@ -107,6 +112,39 @@ module tb_logic;
 
   always @(negedge lock) lock_falls++;
 
+  // Tracking votes, seen at the edge that takes them, which toggles UPDATE. One with LATE or HARM must
+  // hold the code under its toggle and leave for START (or FAIL at a range end) at the next edge. One
+  // without them that holds the code ends a run or points past an end.
+  int   late_votes = 0, harm_votes = 0;
+  int   tracking_steps = 0, held_restarts = 0;
+  logic restart_due = 1'b0, held_due = 1'b0;
+
+  always @(posedge dut.controller_clock) begin
+    logic       late_read, harm_read, update_read;
+    logic [9:0] code_read;
+    logic [2:0] state_read;
+    late_read   = dut.late;
+    harm_read   = dut.harm;
+    update_read = dut.update;
+    code_read   = dut.code;
+    state_read  = dut.state;
+    // half the wait of the bench's tasks, so a task that resumes after an edge sees this edge counted
+    #0.5;
+    if (restart_due && !(dut.state == START || dut.state == FAIL)) late_kept++;
+    if (held_due && (dut.state == START || dut.state == FAIL)) held_restarts++;
+    restart_due = 1'b0;
+    held_due    = 1'b0;
+    if (dut.update !== update_read && (state_read == TRACK || state_read == LOCKED)) begin
+      if (dut.code != code_read) tracking_steps++;
+      if (late_read || harm_read) begin
+        if (late_read) late_votes++;
+        if (harm_read) harm_votes++;
+        if (dut.code != code_read) late_moves++;
+        restart_due = 1'b1;
+      end else if (dut.code == code_read) held_due = 1'b1;
+    end
+  end
+
   task automatic clear_monitor();
     trial_votes   = 0;
     trial_harm    = 0;
@@ -114,6 +152,10 @@ module tb_logic;
     up_votes      = 0;
     start_entries = 0;
     lock_falls    = 0;
+    late_votes     = 0;
+    harm_votes     = 0;
+    tracking_steps = 0;
+    held_restarts  = 0;
   endtask
 
   // Corners
@@ -164,6 +206,10 @@ module tb_logic;
     #1;
   endtask
 
+  task automatic tick_until_start(input int limit);
+    for (int count = 0; count < limit && dut.state != START; count++) wait_votes(1);
+  endtask
+
   // Mean slave delay less T/4, and mean master delay, over the next votes
   task automatic measure(input int count, output real quarter_error, output real master);
     quarter_error = 0.0;
@@ -199,6 +245,60 @@ module tb_logic;
     check(no_more_than(quarter_error, QUARTER_LIMIT_PS),
           $sformatf("%s quarter error %.2f ps within 4 ps", what, quarter_error));
     check(lock === 1'b1 && lock_falls == 0, $sformatf("%s holds LOCK", what));
+  endtask
+
+  // Code whose master delay lies nearest a target, from the loaded line table
+  function automatic logic [9:0] code_for(input real master);
+    real        best, delay;
+    logic [9:0] found;
+    best  = 1.0e9;
+    found = 10'd0;
+    for (int code = 0; code < 1024; code++) begin
+      delay = 2.0 * (dut.line_delay_ps[code / 64] + (code % 64) * dut.line_span_ps[code / 64] / 63.0 + dut.line_offset_ps);
+      if (delay - master < best && master - delay < best) begin
+        best  = delay > master ? delay - master : master - delay;
+        found = code;
+      end
+    end
+    return found;
+  endfunction
+
+  // Override load in lock, as the loop benches preset, with the monitor cleared at the load
+  task automatic override(input logic [9:0] code);
+    write_register(CTRL, 8'h09);
+    write_register(COARSE_CODE, {4'd0, code[9:6]});
+    write_register(FINE_CODE, {2'd0, code[5:0]});
+    clear_monitor();
+    release_time = $realtime;
+  endtask
+
+  // One vote with LATE or HARM forced, read at the controller's next edge
+  task automatic force_vote(input bit late, input bit harm);
+    @(negedge divclk);
+    if (late) force dut.late = 1'b1;
+    if (harm) force dut.harm = 1'b1;
+    @(negedge divclk);
+    release dut.late;
+    release dut.harm;
+  endtask
+
+  // After a restart that was not an end hit, the loop searches again and locks within 1.5 us of
+  // release_time, on the fundamental and inside the quarter-error row
+  task automatic relock(input string what);
+    real lock_time, quarter_error, master;
+    logic [7:0] status;
+    check(dut.ctrl.restart_flag === 1'b0, $sformatf("%s: the restart does not count towards FAIL", what));
+    wait_lock(LOCK_LIMIT_PS, lock_time);
+    read_register(STATUS, status);
+    check(lock_time >= 0.0 && status[1] === 1'b0,
+          $sformatf("%s: locks again within 1.5 us (%.0f ns, STATUS 0x%02x)", what, lock_time / NS, status));
+    check(start_entries == 1, $sformatf("%s: one restart (%0d)", what, start_entries));
+    if (lock_time < 0.0) return;
+    measure(16, quarter_error, master);
+    $display("%s: restarted and locked again in %.0f ns, quarter error %.2f ps", what, lock_time / NS,
+             quarter_error);
+    check(fundamental(master) && no_more_than(quarter_error, QUARTER_LIMIT_PS),
+          $sformatf("%s: on the fundamental (master %.1f ps), quarter error %.2f ps", what, master, quarter_error));
   endtask
 
   // Cases
@@ -255,38 +355,217 @@ module tb_logic;
     finish_case("no_lock");
   endtask
 
-  // A 4 ps CLKB step in LOCKED at the ff LSB is tracked out with LOCK held
+  // A 4 ps CLKB step in LOCKED is tracked out with LOCK held at every corner. It takes 4 ps over the
+  // master's fine step of one-sign updates, which stays far below the loss count.
   task automatic step_in_lock();
-    real        lock_time, error_before, master_before, error_after, master_after;
+    real        lock_time, error_before, master_before, error_after, master_after, master_lsb, expected;
     logic [9:0] previous;
     int         updates;
     bit         turned;
+    string      corner;
     begin_case();
-    cold_start("ff", 4.0, 6, 0.0);
-    clocks.clkb_late_ps = PHASE_STEP_PS;
-    wait_lock(LOCK_LIMIT_PS, lock_time);
-    check(lock_time >= 0.0, "locked with CLKB 4 ps late");
-    measure(16, error_before, master_before);
-    lock_falls = 0;
-    clocks.late_until_ps = $realtime;
+    for (int index = 0; index < 3; index++) begin
+      corner = corner_names[index];
+      cold_start(corner, 4.0, (index + 4) % 8, 0.0);
+      clocks.clkb_late_ps = PHASE_STEP_PS;
+      wait_lock(LOCK_LIMIT_PS, lock_time);
+      check(lock_time >= 0.0, $sformatf("%s: locked with CLKB 4 ps late", corner));
+      measure(16, error_before, master_before);
+      master_lsb = 0.0;
+      for (int coarse = 0; coarse < 16; coarse++) master_lsb += 2.0 * dut.line_span_ps[coarse] / 63.0 / 16.0;
+      expected = PHASE_STEP_PS / master_lsb;
+      lock_falls    = 0;
+      start_entries = 0;
+      clocks.late_until_ps = $realtime;
 
-    // one-sign updates until the code first turns
-    previous = dut.code;
-    updates  = 0;
-    turned   = 1'b0;
-    repeat (40) begin
-      wait_votes(1);
-      if (dut.code > previous) turned = 1'b1;
-      else if (dut.code < previous && !turned) updates++;
+      // one-sign updates until the code first turns
       previous = dut.code;
+      updates  = 0;
+      turned   = 1'b0;
+      repeat (40) begin
+        wait_votes(1);
+        if (dut.code > previous) turned = 1'b1;
+        else if (dut.code < previous && !turned) updates++;
+        previous = dut.code;
+      end
+      $display("%s: %0d updates of one sign for the 4 ps step (%.1f fine steps of master)", corner, updates, expected);
+      check(updates >= expected - 3.0 && updates <= expected + 3.0,
+            $sformatf("%s: %0d updates of one sign for the step, %.1f expected", corner, updates, expected));
+      measure(16, error_after, master_after);
+      check(lock_falls == 0 && lock === 1'b1 && start_entries == 0,
+            $sformatf("%s: LOCK never falls and no restart through the step", corner));
+      check(master_after - master_before < -3.0 && master_after - master_before > -5.0,
+            $sformatf("%s: master moved %.2f ps for the 4 ps step", corner, master_after - master_before));
+      check(no_more_than(error_after, QUARTER_LIMIT_PS),
+            $sformatf("%s: quarter error %.2f ps after the step", corner, error_after));
     end
-    check(updates >= 10, $sformatf("%0d updates of one sign for the step", updates));
-    measure(16, error_after, master_after);
-    check(lock_falls == 0 && lock === 1'b1, "LOCK never falls through the step");
-    check(master_after - master_before < -3.0 && master_after - master_before > -5.0,
-          $sformatf("master moved %.2f ps for the 4 ps step", master_after - master_before));
-    check(no_more_than(error_after, QUARTER_LIMIT_PS), $sformatf("quarter error %.2f ps after the step", error_after));
     finish_case("step_in_lock");
+  endtask
+
+  // R20: in TRACK and LOCKED a vote with LATE restarts through START at every corner. The TRACK preset
+  // puts the master between T/2 plus the LATE threshold and T, the rate step from 3.0 to 4.0 GHz moves
+  // T/2 from 167 to 125 ps under a locked master, and the forced vote is one LATE reading in lock.
+  task automatic late_restart();
+    real        lock_time, period;
+    logic [9:0] preset;
+    string      what;
+    begin_case();
+    for (int index = 0; index < 3; index++) begin
+      what = $sformatf("%s TRACK preset", corner_names[index]);
+      cold_start(corner_names[index], 4.0, (index + 1) % 8, 0.0);
+      wait_lock(LOCK_LIMIT_PS, lock_time);
+      check(lock_time >= 0.0, $sformatf("%s: locked before the preset", what));
+      period = clocks.period_ps;
+      preset = code_for(0.75 * period + dut.late_threshold_ps / 2.0);
+      override(preset);
+      tick_until_start(8);
+      check(late_votes == 1 && harm_votes == 0 && tracking_steps == 0,
+            $sformatf("%s at %0d:%0d: the first vote reads LATE and moves no code (%0d LATE, %0d HARM, %0d steps)",
+                      what, preset[9:6], preset[5:0], late_votes, harm_votes, tracking_steps));
+      check(dut.state == START && dut.code == preset, $sformatf("%s: restarts from the preset code", what));
+      relock(what);
+
+      what = $sformatf("%s rate step in LOCKED", corner_names[index]);
+      cold_start(corner_names[index], 3.0, (index + 2) % 8, 0.0);
+      wait_lock(LOCK_LIMIT_PS, lock_time);
+      check(lock_time >= 0.0, $sformatf("%s: locked at 3.0 GHz", what));
+      wait_votes(8);
+      clear_monitor();
+      clocks.period_ps = 250.0;
+      release_time = $realtime;
+      tick_until_start(8);
+      check(late_votes == 1 && harm_votes == 0 && lock_falls == 1,
+            $sformatf("%s: one LATE vote in LOCKED drops lock (%0d LATE, %0d HARM)", what, late_votes, harm_votes));
+      relock(what);
+
+      what = $sformatf("%s forced LATE in LOCKED", corner_names[index]);
+      wait_votes(8);
+      clear_monitor();
+      release_time = $realtime;
+      force_vote(1'b1, 1'b0);
+      tick_until_start(4);
+      check(late_votes == 1 && tracking_steps == 0 && lock_falls == 1,
+            $sformatf("%s: the vote holds the code and drops lock (%0d LATE, %0d steps)", what, late_votes,
+                      tracking_steps));
+      relock(what);
+    end
+    finish_case("late_restart");
+  endtask
+
+  // R20: a vote with HARM restarts in TRACK and in LOCKED at every corner. The TRACK preset at 5.0 GHz
+  // puts the master between T plus the LATE threshold and 2T (or the longest code), where HARM alone reads.
+  task automatic harm_restart();
+    real        lock_time, period, longest;
+    logic [9:0] preset;
+    string      what;
+    begin_case();
+    for (int index = 0; index < 3; index++) begin
+      what = $sformatf("%s TRACK preset", corner_names[index]);
+      cold_start(corner_names[index], 5.0, (index + 3) % 8, 0.0);
+      wait_lock(LOCK_LIMIT_PS, lock_time);
+      check(lock_time >= 0.0, $sformatf("%s: locked before the preset", what));
+      period  = clocks.period_ps;
+      longest = 2.0 * (dut.line_delay_ps[15] + dut.line_span_ps[15] + dut.line_offset_ps);
+      if (longest > 2.0 * period) longest = 2.0 * period;
+      preset = code_for((period + dut.late_threshold_ps + longest) / 2.0);
+      override(preset);
+      tick_until_start(8);
+      check(harm_votes == 1 && late_votes == 0 && tracking_steps == 0,
+            $sformatf("%s at %0d:%0d: the first vote reads HARM and moves no code (%0d HARM, %0d LATE, %0d steps)",
+                      what, preset[9:6], preset[5:0], harm_votes, late_votes, tracking_steps));
+      check(dut.state == START && dut.code == preset, $sformatf("%s: restarts from the preset code", what));
+      relock(what);
+
+      what = $sformatf("%s forced HARM in LOCKED", corner_names[index]);
+      wait_votes(8);
+      clear_monitor();
+      release_time = $realtime;
+      force_vote(1'b0, 1'b1);
+      tick_until_start(4);
+      check(harm_votes == 1 && tracking_steps == 0 && lock_falls == 1,
+            $sformatf("%s: the vote holds the code and drops lock (%0d HARM, %0d steps)", what, harm_votes,
+                      tracking_steps));
+      relock(what);
+    end
+    finish_case("harm_restart");
+  endtask
+
+  // R20: a TRACK preset 40 ps of master short of T/2 at 2.5 GHz walks up one fine step a vote, and the
+  // 49th one-sign vote restarts. The walk would need 69 (ss) to 133 (ff) steps.
+  task automatic track_run();
+    real        lock_time;
+    logic [9:0] preset;
+    string      what;
+    begin_case();
+    for (int index = 0; index < 3; index++) begin
+      what = $sformatf("%s run", corner_names[index]);
+      cold_start(corner_names[index], 2.5, (index + 5) % 8, 0.0);
+      wait_lock(LOCK_LIMIT_PS, lock_time);
+      check(lock_time >= 0.0, $sformatf("%s: locked before the preset", what));
+      preset = code_for(clocks.period_ps / 2.0 - 40.0);
+      override(preset);
+      tick_until_start(80);
+      check(tracking_steps == 48 && held_restarts == 1 && late_votes == 0 && harm_votes == 0,
+            $sformatf("%s from %0d:%0d: 48 steps, then the 49th vote restarts (%0d steps, %0d held)", what,
+                      preset[9:6], preset[5:0], tracking_steps, held_restarts));
+      check(dut.code > preset, $sformatf("%s: the steps went up, to %0d:%0d", what, dut.code[9:6], dut.code[5:0]));
+      relock(what);
+    end
+    finish_case("track_run");
+  endtask
+
+  // R15 and R20: while frozen at every corner, the rate step from 3.0 to 4.0 GHz gives LATE on every vote
+  // and a forced HARM sets harm_seen, and neither moves the code, the state or LOCK. Once unfrozen, the
+  // next LATE vote restarts.
+  task automatic freeze_votes();
+    real        lock_time;
+    logic [9:0] held_code;
+    logic [7:0] status;
+    int         late_reads, moved, unlocked;
+    string      what;
+    begin_case();
+    for (int index = 0; index < 3; index++) begin
+      what = $sformatf("%s frozen", corner_names[index]);
+      cold_start(corner_names[index], 3.0, (index + 6) % 8, 0.0);
+      wait_lock(LOCK_LIMIT_PS, lock_time);
+      check(lock_time >= 0.0, $sformatf("%s: locked before freeze", what));
+      wait_votes(8);
+      write_register(CTRL, 8'h05);
+      wait_votes(1);
+      held_code = dut.code;
+      clear_monitor();
+      clocks.period_ps = 250.0;
+      late_reads = 0;
+      moved      = 0;
+      unlocked   = 0;
+      repeat (50) begin
+        @(posedge dut.controller_clock);
+        if (dut.late) late_reads++;
+        #1;
+        if (dut.code != held_code) moved++;
+        if (dut.state != LOCKED || lock !== 1'b1) unlocked++;
+      end
+      read_register(STATUS, status);
+      check(late_reads >= 48 && moved == 0 && unlocked == 0 && status[5] === 1'b0,
+            $sformatf("%s: %0d of 50 votes read LATE, %0d moved the code, %0d left LOCKED, STATUS 0x%02x", what,
+                      late_reads, moved, unlocked, status));
+      force_vote(1'b0, 1'b1);
+      wait_votes(2);
+      read_register(STATUS, status);
+      check(status[5] === 1'b1 && dut.state == LOCKED && lock === 1'b1 && dut.code == held_code,
+            $sformatf("%s: HARM sets harm_seen and nothing else (STATUS 0x%02x)", what, status));
+      check(start_entries == 0 && lock_falls == 0, $sformatf("%s: no restart while frozen", what));
+
+      what = $sformatf("%s, then unfrozen", corner_names[index]);
+      write_register(STATUS, 8'h20);
+      clear_monitor();
+      release_time = $realtime;
+      write_register(CTRL, 8'h01);
+      tick_until_start(4);
+      check(late_votes == 1 && tracking_steps == 0, $sformatf("%s: the first LATE vote restarts", what));
+      relock(what);
+    end
+    finish_case("freeze_votes");
   endtask
 
   // R15: a frozen lock holds through 200 one-sign votes, and HARM only sets harm_seen
@@ -386,7 +665,7 @@ module tb_logic;
     read_register(FINE_CODE, data);
     check(data == 8'h00, $sformatf("FINE resets to 0 (0x%02x)", data));
     read_register(REENTRY, data);
-    check(data == 8'd18, $sformatf("REENTRY resets to 18 (0x%02x)", data));
+    check(data == 8'd28, $sformatf("REENTRY resets to 28 (0x%02x)", data));
     read_register(LOCKCFG, data);
     check(data == 8'h84, $sformatf("LOCKCFG resets to 0x84 (0x%02x)", data));
     for (int address = 6; address < 16; address++) begin
@@ -398,7 +677,7 @@ module tb_logic;
     write_register(REENTRY, 8'd21);
     read_register(REENTRY, data);
     check(data == 8'd21, $sformatf("REENTRY reads back 21 (0x%02x)", data));
-    write_register(REENTRY, 8'd18);
+    write_register(REENTRY, 8'd28);
     write_register(LOCKCFG, 8'h63);
     read_register(LOCKCFG, data);
     check(data == 8'h63, $sformatf("LOCKCFG reads back 0x63 (0x%02x)", data));
@@ -421,19 +700,21 @@ module tb_logic;
     wait_votes(1);
     check(dut.state == LOCKED && dut.code[9:6] != 4'd9, "COARSE and FINE writes ignored without override");
 
-    // override load of 5:20 enters TRACK through the reload sequence
+    // override load of 4:20, 8 ps of master past T/2 and inside LATE's threshold, enters TRACK through
+    // the reload sequence
     write_register(CTRL, 8'h09);
-    write_register(COARSE_CODE, 8'd5);
+    write_register(COARSE_CODE, 8'd4);
+    start_entries = 0;
     write_register(FINE_CODE, 8'd20);
     wait_votes(2);
     read_register(COARSE_CODE, data);
-    check(data == 8'd5, $sformatf("override loads coarse 5 (%0d)", data));
+    check(data == 8'd4, $sformatf("override loads coarse 4 (%0d)", data));
     read_register(FINE_CODE, data);
     check(data == 8'd20, $sformatf("override loads fine 20 (%0d)", data));
     check(dut.state == TRACK && lock === 1'b0, "override load enters TRACK with LOCK low");
     release_time = $realtime;
     wait_lock(LOCK_LIMIT_PS, lock_time);
-    check(lock_time >= 0.0, "locks by tracking from the override code");
+    check(lock_time >= 0.0 && start_entries == 0, "locks by tracking from the override code");
     measure(16, quarter_error, master);
     check(no_more_than(quarter_error, QUARTER_LIMIT_PS), $sformatf("quarter error %.2f ps after the override", quarter_error));
 
@@ -538,7 +819,11 @@ module tb_logic;
     search_guards();
     no_lock();
     step_in_lock();
+    late_restart();
+    harm_restart();
+    track_run();
     freeze();
+    freeze_votes();
     clock_stop();
     registers();
     vote_fresh();
