@@ -86,7 +86,7 @@ Address  Register  Bits                                                         
 1        STATUS    0 lock, 1 fail, 4:2 state, 5 HARM seen while frozen (write 1 clears)    0x00
 2        COARSE    3:0 applied coarse code; a write holds the coarse part of an override   0x00
 3        FINE      5:0 applied fine code; a write with CTRL.override loads the code        0x00
-4        REENTRY   5:0 fine code after a coarse step up; a step down re-enters at 63 less  18
+4        REENTRY   5:0 fine code after a coarse step up; a step down re-enters at 63 less  28
 5        LOCKCFG   3:0 reversals for lock within 16 votes, 7:4 loss count in 8 votes       0x84
 =======  ========  ======================================================================  =====
 

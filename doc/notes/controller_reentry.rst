@@ -23,7 +23,34 @@ Fix
 ---
 
 The loop bench now picks a preset whose walk stays inside one coarse code (the higher fine code where two
-codes reach the wanted delay, up to fine 55), and the tt agreement reads +6.7% (loop bench at tt). The
-re-entry default itself is not changed yet. A REENTRY of 27, so that a step down re-enters at fine 36, would
-make every crossing move the delay the way the vote asks at every corner, and it can be written through the
-register port meanwhile. It is listed in ``signoff/pending``.
+codes reach the wanted delay, up to fine 55), and the tt agreement reads +6.7% (loop bench at tt).
+
+REENTRY now resets to 28, so a step up enters the next coarse code at fine 28 and a step down enters the
+one below at fine 35. We chose it from the model's line tables (``tests/cases/model_*.params``, the model
+bench's fit of the schematic as committed at a669bb3). A step up from (c, 63) to (c+1, e) must not lower
+the delay, which needs e of at least 63 less the coarse step in LSBs of the code above, and a step down
+from (c, 0) to (c-1, 63-e) needs the same of the code below. The shortest steps set the bound:
+
+======  ===================  ==================  ==================================
+corner  shortest coarse      e needed            crossing at e = 28, LSBs (ps of
+        step (LSBs)                              half-line)
+======  ===================  ==================  ==================================
+tt      36.2                 26.9                +1.1 to +7.9 (0.23 to 1.65)
+ss      35.3                 27.8                +0.2 to +7.3 (0.06 to 2.12)
+ff      37.8                 25.2                +2.8 to +9.9 (0.42 to 1.49)
+======  ===================  ==================  ==================================
+
+The review's 27 still moves the delay back by 0.8 LSB at ss on the crossing between coarse 1 and 2, so
+28 is the smallest value that is monotonic at all three corners. The tightest crossing is that same one
+at ss, with 0.06 ps to spare, which a refit of the tables could use up. A larger value would give more
+margin but also a larger forward jump on the long steps.
+
+Note that no single value makes every jump small. The steps alternate between about 36 and 43 LSBs, so
+when the short steps just stay monotonic, the long ones jump forward by the difference, up to 9.9 LSBs
+(1.5 ps of half-line) at ff. A crossing never moves the delay against the vote, but it can overshoot
+the lock point by that much, and the loop then walks back. Separate entries for odd and even coarse
+codes would remove the jump, and that would need a change to the register map.
+
+``tests/test_reentry.py`` reads the reset value from the RTL and checks every crossing of the three
+tables, so a refit of the tables that breaks monotonicity fails there. The crossings of the
+specification's ranges (``make crossings``) have no line table, and 28 has not been checked against them.

@@ -36,19 +36,20 @@ register                contents
 ``up_code``             step up from it, or the reload target while a drain is under way
 ``down_code``           step down from it, or the reload target with the trial bit cleared
 ``step_vote``           the vote taken at this edge moves the code (TRACK and LOCKED, READY)
-``take_up``             an up vote steps the code (it does not reach the loss count in LOCKED)
-``take_down``           a down vote without HARM steps, by the same rule
-``take_harm``           a HARM vote steps (TRACK), and in LOCKED it holds the code and drops lock
+``take_up``             an up vote steps the code (it does not reach the run limit of its state)
+``take_down``           a down vote steps, by the same rule
 ``trial_vote``          the vote taken at this edge decides a search trial at the next edge
 ``vote_frozen``         CTRL.freeze at the edge that took the vote, for STATUS bit 5
 ======================  =============================================================================
 
 CODE is ``select_up ? up_code : select_down ? down_code : base_code``, where each select is an AND of
-the vote flops and one ``take`` flag. At the ends of the range the step equals the code, so a vote that
-points past an end holds it. A search trial's vote decides only its reload code, which the old design
-also applied at the LOAD edge, so the trial now resolves ``up_code`` or ``down_code`` at that edge and
-search timing is unchanged (four cycles a trial). The run comparisons for the next vote are made from
-the registers one and two votes ahead, so the counted vote only picks between them.
+the vote flops and one ``take`` flag. A vote with LATE or HARM selects neither and restarts (note on the
+restart rule), so the ``take_harm`` flag of the first version is gone. At the ends of the range the
+step equals the code, so a vote that points past an end holds it. A search trial's vote decides only its
+reload code, which the old design also applied at the LOAD edge, so the trial now resolves ``up_code``
+or ``down_code`` at that edge and search timing is unchanged (four cycles a trial). The run comparisons
+for the next vote are made from the registers one and two votes ahead, so the counted vote only picks
+between them.
 
 These decisions now come one DIVCLK cycle after the vote's edge, where they used to come at it:
 
@@ -56,7 +57,7 @@ These decisions now come one DIVCLK cycle after the vote's edge, where they used
 decision                            effect
 ==================================  ==================================================================
 lock declared (TRACK to LOCKED)     LOCK rises one cycle later, the code is the same
-HARM or the loss run in LOCKED      the code holds at the vote's edge under the UPDATE toggle, LOCK and
+LATE, HARM or a run limit           the code holds at the vote's edge under the UPDATE toggle, LOCK and
                                     the state drop at the next edge
 range end in TRACK                  the code holds at the vote's edge, restart or FAIL at the next edge
 reversal history, run count         counted one edge later, and LOCKCFG's reversal count applies from

@@ -295,8 +295,7 @@ module tb_logic;
     check(start_entries == 1, $sformatf("%s: one restart (%0d)", what, start_entries));
     if (lock_time < 0.0) return;
     measure(16, quarter_error, master);
-    $display("%s: restarted and locked again in %.0f ns, quarter error %.2f ps", what, lock_time / NS,
-             quarter_error);
+    $display("%s: LOCK high %.0f ns after the event, quarter error %.2f ps", what, lock_time / NS, quarter_error);
     check(fundamental(master) && no_more_than(quarter_error, QUARTER_LIMIT_PS),
           $sformatf("%s: on the fundamental (master %.1f ps), quarter error %.2f ps", what, master, quarter_error));
   endtask
