@@ -97,6 +97,25 @@ The ``registers`` case used to override to 5:20 at tt and 4.0 GHz and lock by tr
 stepping down with LATE high. It now overrides to 4:20, 8 ps of master past T/2 and inside LATE's
 threshold. The controller smoke deck's LATE vote now restarts, and its expected rows follow.
 
+Timing
+------
+
+Routed controller, stock flow (``make flow``, RTL of revision 2ad54e0) at the library's corners. The
+routing has no violations, and the clock period is 1600 ps.
+
+========================  =========  =========
+figure (ps)               slow       fast
+========================  =========  =========
+setup slack               21.70      38.00
+hold slack                44.39      8.95
+UPDATE at the port        277.65     127.97
+========================  =========  =========
+
+The worst setup path runs from ``harm_vote`` through the selection to CODE bit 1, which arrives 558.30 ps
+after the edge against the 580 ps that the SDC allows. UPDATE arrives 3.10 ps later at slow than in the
+timing file committed at 973d45c (274.55 ps). The clocking bench reads that file, and it has not been run
+again with the new one.
+
 What is not covered here: the transistor loop has not been run with this controller, and the band that
 LATE cannot see (review finding R30, a master between the taps' settling limit and LATE's threshold at
 5.0 GHz and ss) is not closed by this rule.
