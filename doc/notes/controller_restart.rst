@@ -14,7 +14,7 @@ no vote bit                                    one fine step down          one f
 LATE or HARM, whatever EARLY says              hold, restart               hold, restart
 49th one-sign vote in a row                    hold, restart               step (run counts on)
 one-sign vote reaching the loss count          (not used)                  hold, restart
-past an end of the range                       hold, restart once, FAIL    hold, restart once, FAIL
+past an end of the range                       hold, restart, then FAIL    hold, restart, then FAIL
 =============================================  ==========================  ==========================
 
 The held vote still toggles UPDATE, and the state goes to START one edge later, the same path that a
@@ -30,9 +30,9 @@ the flag alone, and reaching LOCKED or writing CTRL.restart clears it, as before
 The TRACK limit of 48 steps comes from the line. The fine full scale must be 1.3 to 1.5 coarse steps, so
 a coarse step is at most 63 / 1.3 = 48 fine LSBs. A walk longer than that has left the point the search
 found by more than a coarse step, and the drained search finds the new one with the lines empty. The
-model's tables have steps of 35 to 45 LSBs (note on fine re-entry). In LOCKED the loss count (LOCKCFG, 64 votes by default)
-still applies, and a run that began in TRACK keeps counting after lock is declared. A 4 ps step of CLKB
-in lock takes 8 to 14 one-sign votes in the model, far below either limit.
+model's tables have steps of 35 to 45 LSBs (note on fine re-entry). In LOCKED the loss count (LOCKCFG,
+64 votes by default) still applies, and a run that began in TRACK keeps counting after lock is declared.
+A 4 ps step of CLKB in lock takes 8 to 14 one-sign votes in the model, far below either limit.
 
 What was seen
 -------------
