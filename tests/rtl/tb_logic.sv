@@ -254,7 +254,8 @@ module tb_logic;
     best  = 1.0e9;
     found = 10'd0;
     for (int code = 0; code < 1024; code++) begin
-      delay = 2.0 * (dut.line_delay_ps[code / 64] + (code % 64) * dut.line_span_ps[code / 64] / 63.0 + dut.line_offset_ps);
+      delay = 2.0 * (dut.line_delay_ps[code / 64] + (code % 64) * dut.line_span_ps[code / 64] / 63.0
+                     + dut.line_offset_ps);
       if (delay - master < best && master - delay < best) begin
         best  = delay > master ? delay - master : master - delay;
         found = code;
