@@ -379,8 +379,8 @@ def blind_time(period_ps, lags_ps, signs):
 def fast_run(env, source_errors_ps, name):
     """Frame rows of the detector deck at 5.0 GHz, FB on the core's edge, and FB's lag at the pins.
 
-    A lag of 80 ps or more puts FB's rise past the swap's opening, so the deck's swap timings find no
-    edge there and ngspice logs those measures as errors. Only they may fail, and only in the frames
+    A long lag puts FB's rise past the swap's opening (from 60 ps at ss), so the deck's swap timings
+    find no edge there and ngspice logs those measures as errors. Only they may fail, and only in the frames
     whose EARLY level alone is read."""
     period = 1e-9 / BLIND_RATE_GHZ
     ref, fb, errors = detector_bench.clock_edges(period, source_errors_ps)

@@ -54,12 +54,10 @@ the clocking deck 22 to 25 s and the slave path 9 to 10 s. The model's own runs 
 Model against the schematic
 ---------------------------
 
-The model keeps two simplifications. Its detector offset is read with FB on a stand-in for the
-core's slow FB edge, which matches the core at tt alone (design note on the balance moved by FB's
-slow edge). The detector also keeps a blind rule: a lead whose
-FB fell less than precharge_ps before REF rose counts with the wrong sign. The detector bench
-decides every error up to 70 ps right at 5.0 GHz, and at ss a 70 ps lag lets FB fall only 30 ps
-before REF rises, inside the fitted 32.6 ps, so the rule is pessimistic there. It stays because
-the logic bench needs a wrong-sign zone next to T/2 to show what LATE is for (see the note on
-the model's blind rule). The decide delay is fitted at 4.0 GHz, while EARLY settles up to 121 ps
-after REF falls at ss and 5.0 GHz, which still leaves 79 ps to the rank's sample.
+The model keeps one simplification. Its detector offset is read with FB on a stand-in for the
+core's slow FB edge and REF on the bench's own driver, which matches the core at tt and ff but not
+at ss (design note on where the model balances against the transistor core). Since that run the
+fit has also taken the taps' settling time, the blind time from lags up to 95 ps at 5.0 GHz in
+place of the precharge time, and the decide delay at the smallest errors at 5.0 GHz (design notes
+on the quiet-line check over the taps' settling, on the model's blind rule and on the model's
+decide delay).
