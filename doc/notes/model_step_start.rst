@@ -30,5 +30,7 @@ The half-line counts a quiet-line failure only while GATE is high, both for a co
 an edge inside and for an edge that enters while the taps settle. The known-answer case of the
 half-line recodes a gated line with an edge inside and checks that nothing is counted.
 
-The step run on the parameters of that ff loop run (``model.params`` of its folder, preset 6:26)
-now counts no failure, where the model before the fix counted the same three.
+The loop bench at ff on revision 56bc13a (``signoff sim``, schematic, 707 CPU s) prints
+``model_assertion_failures = 0`` for the same preset (6:26), and its model and held runs agree on
+the pair 393/394. The model before the fix, on that run's parameters less the new keys, counts the
+same three failures.
