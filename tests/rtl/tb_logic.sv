@@ -322,6 +322,10 @@ module tb_logic;
     check(trial_harm > 0, $sformatf("ss at 5.0 GHz: a trial read HARM (%0d)", trial_harm));
     check(trial_late > 0, $sformatf("ss at 5.0 GHz: a trial read LATE (%0d)", trial_late));
     check(trial_votes == 10, $sformatf("ss at 5.0 GHz: ten search trials (%0d)", trial_votes));
+    // At 3.6 GHz and ss the first coarse trial (8:0) puts the master just short of one period, inside
+    // the detector's blind time, where the PFD asks for more delay and only LATE reads the trial late
+    lock_and_measure("ss", 3.6, 7, 0.0, "ss at 3.6 GHz");
+    check(trial_late > 0, $sformatf("ss at 3.6 GHz: a trial read LATE (%0d)", trial_late));
     lock_and_measure("tt", 5.0, 1, 50.0, "tt at 5.0 GHz");
     check(trial_late > 0, $sformatf("tt at 5.0 GHz: a trial read LATE (%0d)", trial_late));
     check(trial_votes == 10, $sformatf("tt at 5.0 GHz: ten search trials (%0d)", trial_votes));
