@@ -132,7 +132,7 @@ module model_run;
   endtask
 
   task automatic step();
-    localparam real STEP_NS = 19.0;
+    localparam real STEP_NS = 17.0;
     localparam int  VOTE_LIMIT = 120;
     int         coarse, fine, votes, lock_vote, updates, settle_vote, direction, move;
     logic [9:0] codes[VOTE_LIMIT];
@@ -152,9 +152,9 @@ module model_run;
     // RST_N's 20 ps edge starts at 2.2 ns
     #(2.21 * NS);
     rst_n = 1'b1;
-    timed_write(4'd0, 8'h09, 6.3, 8.4);
-    timed_write(4'd2, coarse[7:0], 8.6, 10.7);
-    timed_write(4'd3, fine[7:0], 10.9, 13.0);
+    timed_write(4'd0, 8'h09, 5.9, 7.7);
+    timed_write(4'd2, coarse[7:0], 7.9, 9.7);
+    timed_write(4'd3, fine[7:0], 9.9, 11.7);
     #(STEP_NS * NS - $realtime);
 
     // votes after the step, until two after LOCK rises

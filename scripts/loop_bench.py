@@ -21,8 +21,12 @@ PERIOD = 1 / RATE
 PHASE_STEP = 4e-12
 DIVIDE = 8
 VOTE = DIVIDE * PERIOD
-STEP_AT = 19.0e-9
+STEP_AT = 17.0e-9
 MAX_STEP = 2e-12
+# Figures that read an absolute delay come from held runs at a 0.75 ps maximum step, where the line
+# bench's half-line stays within 0.3 ps of a 0.5 ps run. The whole loop's counts and settling stay at
+# MAX_STEP.
+FINE_STEP = 0.75e-12
 EDGE = 20e-12
 REENTRY = 18
 MOVES = 6
@@ -78,6 +82,12 @@ def neighbour(code, up):
     return following
 
 
+def moved(code, steps):
+    for _ in range(abs(steps)):
+        code = neighbour(code, steps > 0)
+    return code
+
+
 def agree(params, first, second, lsb):
     return all(abs(table_delay(params, one) - table_delay(params, other)) <= 1.5 * lsb
                for one, other in zip(first, second))
@@ -85,9 +95,17 @@ def agree(params, first, second, lsb):
 
 # Runs
 
+# Preset writes in ns (CTRL 0x09, COARSE, FINE), one on each DIVCLK rise from the first after the
+# controller's reset synchroniser lets go. DIVCLK rises at about 0.93 ns plus 2n ns (model, every
+# corner) and RST_N rises at 2.2 ns, so the writes land near 6.9, 8.9 and 10.9 ns, GATE rises near
+# 12.9 ns and the first vote of TRACK is taken near 16.9 ns, just before STEP_AT. Each window holds
+# exactly one rise for a DIVCLK phase from 0.3 to 1.4 ns. The model's step scenario writes at the
+# same times.
+WRITES = [(5.9, 7.7, 0), (7.9, 9.7, 2), (9.9, 11.7, 3)]
+
+
 def controller_sources(coarse, fine):
-    # preset writes in ns: CTRL 0x09, COARSE and FINE
-    writes = [(6.3, 8.4, 0, 0x09), (8.6, 10.7, 2, coarse), (10.9, 13.0, 3, fine)]
+    writes = [(*window, data) for window, data in zip(WRITES, (0x09, coarse, fine))]
     changes = {"rst_n": [(2.2, 1)], "reg_we": [(time, level) for rise, fall, _, _ in writes
                                                for time, level in ((rise, 1), (fall, 0))]}
     # address and data are set 0.1 ns before REG_WE rises and held until 0.1 ns after it falls
@@ -112,20 +130,24 @@ def held_sources(code):
             *[f"Vcode{bit} code{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(10)]]
 
 
+def tran(stop, step):
+    return f"tran 0.5p {stop:.6g} 0 {step:.6g} uic"
+
+
 def held_run(env, code, name):
     # Every held run of a bracket uses the deck's trap method: Gear read the master 1.7 ps longer at
     # the same code at ff, more than the bracket's step (design note on the unloaded controller pins).
     stop = FILLED + HELD_CYCLES * PERIOD
-    run(env, name, stop, 0, held_sources(code), HELD_SIGNALS, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
+    run(env, name, stop, 0, held_sources(code), HELD_SIGNALS, [tran(stop, FINE_STEP)])
     return held(load(env["folder"] / f"{name}.txt", stop, HELD_SIGNALS), env["vdd"], FILLED, env["lsb"])
 
 
-def preset_master(env, code):
+def preset_master(env, code, step, name):
     """Master delay in the core at a held code with CLKB 4 ps late, over the cycles after the fill."""
     stop = FILLED + (PRESET_CYCLES + 0.5) * PERIOD
     signals = ["v(x_core.clki)", "v(x_core.fb)"]
-    run(env, "core_preset", stop, 2 * stop, held_sources(code), signals, [f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g} uic"])
-    moments, master = following(*rises(load(env["folder"] / "core_preset.txt", stop, signals), env["vdd"], *signals),
+    run(env, name, stop, 2 * stop, held_sources(code), signals, [tran(stop, step)])
+    moments, master = following(*rises(load(env["folder"] / f"{name}.txt", stop, signals), env["vdd"], *signals),
                                 1.5 * PERIOD)
     if np.count_nonzero(moments >= FILLED) < PRESET_CYCLES:
         raise FitError(f"fewer than {PRESET_CYCLES} master edges in the preset run")
@@ -140,7 +162,7 @@ def transistor_loop(env, coarse, fine, updates_expected):
     control = [
         # stop at LOCK rising, then run on for the held votes only
         f"stop when v(lock) > {0.75 * env['vdd']:.6g}",
-        f"tran 0.5p {limit:.6g} 0 {MAX_STEP:.6g} uic",
+        tran(limit, MAX_STEP),
         "let lock_at = time[length(time)-1]",
         f"if lock_at < {limit - 1e-12:.6g}",
         "  delete all",
@@ -334,15 +356,17 @@ def main():
     if whole and not CONTROLLER.is_file():
         raise spicerun.SpiceError(f"{CONTROLLER.relative_to(ROOT)} is not built; run make")
 
-    # model fitted at this corner, its line offset from the master in the core
+    # model fitted at this corner, its line offset from the master in the core at the step of the runs it
+    # stands beside (the whole loop's, or the held runs' in the fallback)
     cpu = {}
     params, reused = model_bench.shared_fit(env, cpu)
     coarse, table_fine, env["lsb"] = table_code(params)
-    master = timed(cpu, "core_preset", preset_master, env, coarse * 64 + table_fine)
+    preset = coarse * 64 + table_fine
+    master = timed(cpu, "core_preset", preset_master, env, preset, MAX_STEP if whole else FINE_STEP, "core_preset")
     fine = table_fine + round((PERIOD / 2 + PHASE_STEP - master) / (2 * env["lsb"]))
     if not 0 <= fine <= 63:
         raise ValueError(f"the preset needs fine code {fine}, past the fine range at coarse {coarse}")
-    params["line_offset_ps"] = (master / 2 - table_delay(params, coarse * 64 + table_fine)) * 1e12
+    params["line_offset_ps"] = (master / 2 - table_delay(params, preset)) * 1e12
     # Against the whole loop the model's controller acts as the one in d_cosim does. In the fallback
     # it stands for the routed controller, whose UPDATE the model bench takes from the flow.
     if whole:
@@ -357,17 +381,20 @@ def main():
                "fine_lsb_ps": env["lsb"] * 1e12, "model_controller_delay_ps": params["controller_delay_ps"], "fit_reused": reused}
     figures |= {f"model_{name}": value for name, value in model.items()}
 
+    def measure(code):
+        return timed(cpu, f"held_{code}", held_run, env, code, f"held_{code}")
+
+    fine_ps = FINE_STEP * 1e12
     if whole:
         updates = round(PHASE_STEP / (2 * env["lsb"]) + 0.5)
         loop_figures = timed(cpu, "loop", transistor_loop, env, coarse, fine, updates)
         pair = loop_figures["pair_low"], loop_figures["pair_high"]
-        judged = ("locked", "quarter_error_ps", "analog_power_mw", "sa_code_mismatch_cycles")
+        judged = ("locked", "analog_power_mw", "sa_code_mismatch_cycles")
         figures |= {name: loop_figures[name] for name in judged}
         figures |= {f"transistor_{name}": value for name, value in loop_figures.items() if name not in judged}
         notes = ["run of locked: transistors, the whole loop with the controller in d_cosim",
-                 "run of quarter_error_ps: transistors, the slave over the votes after LOCK rose",
                  "run of analog_power_mw: transistors, the core supply over the votes after LOCK rose",
-                 "run of sa_code_mismatch_cycles: transistors, every cycle from the step on"]
+                 "run of sa_code_mismatch_cycles: transistors, every cycle of the whole loop from the step on"]
         if agree(params, model_pair, pair, env["lsb"]):
             settle_ns = loop_figures["settle_ns"]
             figures["settling_mismatch_pct"] = 100 * (model["settle_ns"] - settle_ns) / settle_ns
@@ -375,11 +402,30 @@ def main():
         else:
             notes.append(f"run of settling_mismatch_pct: none, because the model settles on {model_pair} and the "
                          f"transistors on {pair}, more than one fine code apart")
+
+        # The held pair starts from the loop's pair moved by the master's change between the two steps at
+        # the preset code, because every line reads shorter at the fine step and the core balances on
+        # another code there.
+        fine_master = timed(cpu, "core_preset_fine", preset_master, env, preset, FINE_STEP, "core_preset_fine")
+        shift = round((master - fine_master) / (2 * env["lsb"]))
+        start = moved(pair[0], shift)
+        held_figures = lock_point(1, *bracket((start, neighbour(start, True)), measure))
+        figures["held_pair_shift"] = shift
+        figures |= {name.replace("transistor_", "held_"): value for name, value in held_figures.items()
+                    if name.startswith("transistor_")}
+        figures["held_sa_code_mismatch_cycles"] = held_figures["sa_code_mismatch_cycles"]
+        if held_figures["locked"]:
+            figures["quarter_error_ps"] = held_figures["quarter_error_ps"]
+            notes.append(f"run of quarter_error_ps: transistors, the slave at the bracketing pair with the code "
+                         f"held, at a {fine_ps:g} ps maximum step, from the whole loop's pair")
+        else:
+            notes.append(f"run of quarter_error_ps: none, because the held runs at a {fine_ps:g} ps maximum step "
+                         f"found no bracketing pair near the whole loop's pair")
     else:
-        figures |= lock_point(model["locked"], *bracket(
-            model_pair, lambda code: timed(cpu, f"held_{code}", held_run, env, code, f"held_{code}")))
+        figures |= lock_point(model["locked"], *bracket(model_pair, measure))
         notes = ["run of locked: the model's lock, and the transistor lock point (opposite EARLY calls at the pair)",
-                 "run of quarter_error_ps: transistors, the slave at the bracketing pair with the code held",
+                 f"run of quarter_error_ps: transistors, the slave at the bracketing pair with the code held, at a "
+                 f"{fine_ps:g} ps maximum step",
                  "run of sa_code_mismatch_cycles: transistors, every held-code run"]
 
     figures |= {f"{name}_cpu_s": seconds for name, seconds in cpu.items()}

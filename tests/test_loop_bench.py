@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -46,16 +47,39 @@ def level_at(source, moment_ns):
 def test_register_writes_follow_the_preset_protocol():
     lines = {line.split()[0]: line for line in loop_bench.controller_sources(5, 37)}
     assert [level_at(lines["Vrst_n"], moment) for moment in (2.1, 2.3)] == [0, 1]
-    we = [level_at(lines["Vreg_we"], moment) for moment in (6.2, 7.0, 8.5, 9.0, 10.8, 12.0, 13.1)]
+    we = [level_at(lines["Vreg_we"], moment) for moment in (5.8, 6.5, 7.8, 8.5, 9.8, 10.5, 11.8)]
     assert we == [0, 1, 0, 1, 0, 1, 0]
 
     def bus(prefix, width, moment):
         return sum(level_at(lines[f"{prefix}{bit}"], moment) << bit for bit in range(width))
 
     # CTRL 0x09, COARSE 5, FINE 37, each set 0.1 ns before REG_WE rises and held 0.1 ns after it falls
-    moments = (6.15, 6.25, 8.45, 8.55, 10.75, 10.85, 13.05, 13.2)
+    moments = (5.75, 5.85, 7.75, 7.85, 9.75, 9.85, 11.75, 11.9)
     assert [bus("Vaddr", 4, moment) for moment in moments] == [0, 0, 0, 2, 2, 3, 3, 0]
     assert [bus("Vdata", 8, moment) for moment in moments] == [0, 9, 9, 5, 5, 37, 37, 0]
+
+
+@pytest.mark.parametrize("phase", [0.3, 0.66, 0.93, 1.22, 1.4])
+def test_each_write_takes_one_divclk_rise(phase):
+    # RST_N rises at 2.2 ns and the reset synchroniser lets go after the second DIVCLK rise that sees it
+    rises = phase + 2 * np.arange(12)
+    rises = rises[rises > 2.22]
+    for (start, end, _), wanted in zip(loop_bench.WRITES, rises[2:5]):
+        assert list(rises[(rises > start) & (rises < end)]) == [wanted]
+    # GATE rises on the edge after FINE and the first vote of TRACK is taken two edges later, so the step
+    # lies before the integration window of that vote's frame (from the fifth reference period)
+    ready = rises[7]
+    assert ready - 0.5 < loop_bench.STEP_AT * 1e9 < ready + 1.0
+
+
+def test_model_step_writes_at_the_same_times():
+    text = (Path(loop_bench.ROOT) / "model/model_run.sv").read_text()
+    body = text[text.index("task automatic step();"):]
+    body = body[:body.index("endtask")]
+    assert float(re.search(r"STEP_NS = ([\d.]+);", body)[1]) == pytest.approx(loop_bench.STEP_AT * 1e9)
+    writes = [(int(address), float(rise), float(fall)) for address, rise, fall
+              in re.findall(r"timed_write\(4'd(\d+), [^,]+, ([\d.]+), ([\d.]+)\)", body)]
+    assert writes == [(address, rise, fall) for rise, fall, address in loop_bench.WRITES]
 
 
 def test_neighbours_re_enter_at_a_coarse_step():
@@ -64,6 +88,12 @@ def test_neighbours_re_enter_at_a_coarse_step():
     assert loop_bench.neighbour(6 * 64, False) == 5 * 64 + 45
     with pytest.raises(ValueError):
         loop_bench.neighbour(1023, True)
+
+
+def test_moved_walks_through_the_re_entry():
+    assert loop_bench.moved(5 * 64 + 62, 3) == 6 * 64 + 19
+    assert loop_bench.moved(6 * 64 + 1, -2) == 5 * 64 + 45
+    assert loop_bench.moved(300, 0) == 300
 
 
 def held(call, slave_ps=63.0, cycles=8, mismatch=0):
@@ -175,6 +205,8 @@ def test_held_run_keeps_the_decks_method_and_fails_on_a_timestep_failure(monkeyp
     assert loop_bench.held_run(env, 395, "held_395") == "figures"
     # one tran line and no option, so every run of a bracket integrates alike
     assert len(controls) == 1 and len(controls[0]) == 1 and controls[0][0].startswith("tran ")
+    # at the fine step, not the whole loop's
+    assert controls[0][0].split()[4] == f"{loop_bench.FINE_STEP:.6g}" != f"{loop_bench.MAX_STEP:.6g}"
     failing = True
     with pytest.raises(spicerun.SpiceError, match="Timestep too small"):
         loop_bench.held_run(env, 395, "held_395")
