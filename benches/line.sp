@@ -128,6 +128,12 @@ Cw_qb9 qb9 0 {cwire*cap_scale}
 * the deck, and a code slower than its bound fails its measures. GATE, the
 * clock, the code loads and the measure windows all move with t_gate.
 
+* Every delay run takes a 0.75 ps maximum step. At the loop's 2 ps the
+* half-line reads up to 2.7 ps long, and runs 3 and 1 against runs 4 and 6 at
+* 0.5 ps check the step.
+set table_step = 0.75p
+set table_print = 0.375p
+
 * delay at one code: second clock edge after GATE, rising and falling
 * Each run measures under its own names, so a failed measure cannot hand an
 * earlier run's value to a later figure.
@@ -143,7 +149,7 @@ let measure_from = gate_at + 50p
 set measure_from = $&measure_from
 alterparam t_gate = $&gate_at
 reset
-tran 1p $&stop_at 0 2p uic
+tran $table_print $&stop_at 0 $table_step uic
 let vsupply = v(vdd)[length(time)-1]
 meas tran in_rise_r1 when v(clk)=$&vsupply/2 rise=2 td=$measure_from
 meas tran out_rise_r1 when v(out)=$&vsupply/2 rise=2 td=$measure_from
@@ -159,6 +165,17 @@ if fall > rise
 end
 set bound = $&bound
 
+* run 6: top code again at 0.5 ps, rising edge only, where the step error is
+* largest (about twice that at the mid code)
+let stop_at = gate_at + 385p + 300p
+reset
+tran 0.25p $&stop_at 0 0.5p uic
+let vsupply = v(vdd)[length(time)-1]
+meas tran in_rise_r6 when v(clk)=$&vsupply/2 rise=2 td=$measure_from
+meas tran out_rise_r6 when v(out)=$&vsupply/2 rise=2 td=$measure_from
+let rise = out_rise_r6 - in_rise_r6
+set rise_r6 = $&rise
+
 * coarse sweep at fine 0, top down so that each code is bounded by the one above
 set step_max = 0
 set skew_coarse = 0
@@ -173,7 +190,7 @@ foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   set measure_from = $&measure_from
   alterparam t_gate = $&gate_at
   reset
-  tran 1p $&stop_at 0 2p uic
+  tran $table_print $&stop_at 0 $table_step uic
   let vsupply = v(vdd)[length(time)-1]
   meas tran in_rise_c$code when v(clk)=$&vsupply/2 rise=2 td=$measure_from
   meas tran out_rise_c$code when v(out)=$&vsupply/2 rise=2 td=$measure_from
@@ -209,8 +226,8 @@ foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   end
 end
 
-* runs 2 to 5: mid code at full fine, and at half fine at 2 ps, 0.5 ps and
-* 1 ps maximum step, all bounded by code 10 at fine 0
+* runs 2 to 5: mid code at full fine, and at half fine at the table step,
+* 0.5 ps and the loop's 2 ps, all bounded by code 10 at fine 0
 * Only run 3 feeds a falling delay into a figure, so runs 2, 4 and 5 stop
 * after the rising edge.
 alterparam coarse_a = 8
@@ -236,10 +253,10 @@ foreach run 2 3 4 5
     tran 0.25p $&stop_at 0 0.5p uic
   end
   if $run = 5
-    tran 0.5p $&stop_at 0 1p uic
+    tran 1p $&stop_at 0 2p uic
   end
   if $run < 4
-    tran 1p $&stop_at 0 2p uic
+    tran $table_print $&stop_at 0 $table_step uic
   end
   let vsupply = v(vdd)[length(time)-1]
   meas tran in_rise_r$run when v(clk)=$&vsupply/2 rise=2 td=$measure_from
@@ -269,7 +286,7 @@ let stop_at = gate_at + 2640p + $bound_mid
 set gate_at = $&gate_at
 alterparam t_gate = $&gate_at
 reset
-tran 0.5p $&stop_at 0 1p uic
+tran $table_print $&stop_at 0 $table_step uic
 let gate_at = $gate_at
 let vsupply = v(vdd)[length(time)-1]
 let half = vsupply/2
@@ -379,8 +396,15 @@ let coarse_step_ps = $step_max*1e12
 let fine_fs_ps = ($rise_r2 - $rise_mid0)*1e12
 let fine_lsb_ps = fine_fs_ps/63
 let fine_fs_ratio = fine_fs_ps/coarse_step_ps
-let step_check_ps = ($rise_r3 - $rise_r4)*1e12
-let step_check_1ps_ps = ($rise_r5 - $rise_r4)*1e12
+
+* table step against 0.5 ps, worse of the mid and top codes
+let step_check_mid_ps = ($rise_r3 - $rise_r4)*1e12
+let step_check_top_ps = ($rise_r1 - $rise_r6)*1e12
+let step_check_ps = abs(step_check_mid_ps)
+if abs(step_check_top_ps) > step_check_ps
+  let step_check_ps = abs(step_check_top_ps)
+end
+let step_check_2ps_ps = ($rise_r5 - $rise_r4)*1e12
 
 * falling minus rising delay, worst of the min, mid and max codes
 let skew_min = $fall_min - $rise_min
@@ -404,7 +428,9 @@ echo "fine_fs_ps = $&fine_fs_ps"
 echo "fine_lsb_ps = $&fine_lsb_ps"
 echo "fine_fs_ratio = $&fine_fs_ratio"
 echo "step_check_ps = $&step_check_ps"
-echo "step_check_1ps_ps = $&step_check_1ps_ps"
+echo "step_check_mid_ps = $&step_check_mid_ps"
+echo "step_check_top_ps = $&step_check_top_ps"
+echo "step_check_2ps_ps = $&step_check_2ps_ps"
 echo "fall_minus_rise_ps = $&fall_minus_rise_ps"
 echo "fall_minus_rise_coarse_ps = $&fall_minus_rise_coarse_ps"
 echo "load_extra_edges = $&load_extra_edges"
