@@ -411,8 +411,8 @@ def main():
         start = moved(pair[0], shift)
         held_figures = lock_point(1, *bracket((start, neighbour(start, True)), measure))
         figures["held_pair_shift"] = shift
-        figures |= {name.replace("transistor_", "held_"): value for name, value in held_figures.items()
-                    if name.startswith("transistor_")}
+        figures |= {name.replace("transistor_held_", "held_").replace("transistor_", "held_"): value
+                    for name, value in held_figures.items() if name.startswith("transistor_")}
         figures["held_sa_code_mismatch_cycles"] = held_figures["sa_code_mismatch_cycles"]
         if held_figures["locked"]:
             figures["quarter_error_ps"] = held_figures["quarter_error_ps"]
