@@ -3,23 +3,30 @@ Closed-loop bench
 
 The loop bench (``scripts/loop_bench.py``) is the model bench continued onto the transistor core. At each
 corner it fits the model to that corner's blocks, picks from the fitted line table the code that puts the
-master at T/2 + 4 ps at 4.0 GHz, and runs the core with that code held and CLKB 4 ps late, at the loop's
-2 ps maximum step. Where two coarse codes reach that delay, the bench takes the higher fine code (up to 55),
+master at T/2 + 4 ps at 4.0 GHz, and runs the core with that code held and CLKB 4 ps late, at the maximum
+step of the runs that the model is compared with (2 ps where the whole loop runs, 0.75 ps in the fallback). Where two coarse codes reach that delay, the bench takes the higher fine code (up to 55),
 so that the step's walk of 10 to 14 fine codes stays inside one coarse code. The fine code is trimmed by the master measured there, and the same measurement sets the
 model's line offset (half the master in the core less the table's half-line delay at that code), because
 the table's absolute delays do not hold inside the core. The model then runs its step scenario from the
-trimmed preset: the preset protocol through the register port, CLKB 4 ps late until 19.0 ns and exactly
-T/2 after.
+trimmed preset: the preset protocol through the register port, CLKB 4 ps late until 17.0 ns and exactly
+T/2 after (design note on the preset writes).
 
 At tt the whole loop runs on transistors, with the controller in ngspice's d_cosim and the preset written
 through REG_WE, REG_ADDR and REG_WDATA at the same times as in the model. ngspice stops the run two votes
 after LOCK rises. A loop that never locks runs to a limit of 16 votes past the updates that the fine LSB
-predicts for the step.
+predicts for the step. The whole loop runs at a 2 ps maximum step, because its figures (lock, settling,
+update counts, agreement and power) read no absolute delay.
+
+The static quarter error reads an absolute delay, so at tt it comes from held runs at 0.75 ps, the step at
+which the line bench's half-line stays within 0.3 ps of a 0.5 ps run. After the whole loop the bench makes
+the same held-code bracket as the fallback below. It starts from the loop's final pair moved by the
+master's change between the two steps, which a second preset run at 0.75 ps gives at the preset code (the
+master reads shorter at the finer step, so the core balances on a higher code there).
 
 At ss and ff the whole loop would take over 30 minutes of one core, so the bench uses the specification's
 two-run fallback. The model's run gives lock, settling and its final code pair. The core then runs with
 each code of that pair held through the retimers (GATE low, then high, and no controller), CLKB exactly
-T/2 after CLK, for ten reference cycles after the lines have filled. EARLY must call for more delay at the
+T/2 after CLK, for ten reference cycles after the lines have filled, at a 0.75 ps maximum step. EARLY must call for more delay at the
 lower code and for less at the upper one. When both calls point the same way, the pair moves one fine
 step that way and the new code is run, at most six times.
 
@@ -40,9 +47,9 @@ from the step to the first vote after which the code stays on that pair.
        LOCK rose. ss, ff: the model locked, EARLY brackets the lock point at the transistor pair, and
        DIVCLK counts eight CLKB cycles
    * - ``quarter_error_ps``
-     - transistors
-     - slave delay (CLKI to SQ) less T/4, over the votes after LOCK rose (tt) or the mean of the two held
-       runs at the bracketing pair (ss, ff)
+     - transistors, held code at 0.75 ps
+     - slave delay (CLKI to SQ) less T/4, the mean of the two held runs at the bracketing pair. At tt it is
+       printed only when the held runs bracket
    * - ``analog_power_mw``
      - transistors, tt only
      - mean power from the core supply over the votes after LOCK rose
@@ -54,8 +61,9 @@ from the step to the first vote after which the code stays on that pair.
      - transistors
      - reference cycles in which lines A and S differ by more than 1.5 fine LSB from their fixed offset
 
-Figures of one run only carry its name (``model_settle_ns``, ``transistor_pair_low``), and a line such as
-``run of locked: ...`` names the run behind each judged figure. The bench prints its own CPU time as
+Figures of one run only carry its name (``model_settle_ns``, ``transistor_pair_low``, and at tt
+``held_pair_low`` for the held runs after the whole loop), and a line such as ``run of locked: ...`` names
+the run behind each judged figure. The bench prints its own CPU time as
 ``bench_cpu_s``.
 
 Held votes read too early
@@ -143,3 +151,45 @@ balanced) gave a quarter error of 0.13 ps against 0.26 ps at 2 ps, a settling ti
 12 updates for the 4 ps step against 14. The quarter error is well inside its row at either step, but the
 update count moved by two, which the model comparison will have to allow for or avoid by running the loop at
 1 ps. CI keeps 2 ps because a 1 ps loop doubles the run time.
+
+A 1 ps step still reads the half-line up to 0.52 ps long at ff, so the figures that read an absolute
+delay now come from runs at 0.75 ps (design note on the half-line time step). The whole loop stays at
+2 ps. At tt the bench then brackets the lock point with held runs at 0.75 ps, starting from the loop's
+pair moved up by the master's change at the preset code.
+
+In the tt run of 6c59916 (schematic) the whole loop locked on 223/224 as before, with the model on the
+same pair and settling 0.13% apart. The master at the preset code read 0.86 ps shorter at 0.75 ps than
+at 2 ps, which moved the held pair up two codes, and 225/226 bracketed at the first try (EARLY 1 at 225,
+-1 at 226, eight DIVCLK cycles each). The quarter error there is -1.32 ps, against -1.25 ps from the
+slave over the 2 ps loop's last votes (now printed as ``transistor_quarter_error_ps``). The two agree
+within 0.07 ps because at 2 ps all three half-lines read long together, so the loop balances one or two
+codes lower and the slave's error cancels.
+
+=======  ==============  ===========  ===============  ======================================
+corner   held pair       moves        quarter error    run
+=======  ==============  ===========  ===============  ======================================
+tt       225/226         0            -1.32 ps         6c59916, after the whole loop
+ss       91/92           1            -2.19 ps         2ff5cc9, fallback (model on 90/91)
+ff       400/401         0            -0.74 ps         fe27e09, fallback (model on 400/401)
+=======  ==============  ===========  ===============  ======================================
+
+In the clean-clone CI run of 81f4a7e, with the held runs at 2 ps, ss bracketed on the same 91/92 at
+-2.04 ps and ff on 393/394 at -0.80 ps. At ff the fallback's preset run now reads the master at 0.75 ps,
+so the model's offset and its pair moved up with it.
+
+Each run above was one ``signoff sim`` of the loop bench at one corner, with the fit made in the run
+(the model bench did not run beside it). CPU seconds from the bench's own ``bench_cpu_s``:
+
+=======================  =======  =======  =======
+part                     tt       ss       ff
+=======================  =======  =======  =======
+fit                      410      334      358
+preset run at 2 ps       62
+preset run at 0.75 ps    134      116      158
+whole loop at 2 ps       1,826
+held runs at 0.75 ps     440 (2)  597 (3)  490 (2)
+whole bench              2,871    1,046    1,005
+=======================  =======  =======  =======
+
+A held run costs about 200 to 260 s at 0.75 ps, against 100 to 120 s at 2 ps. The whole loop simulated
+55.26 ns, 2 ns less than before the preamble was cut (57.25 ns and 2,003 s in a tt run of 1ae46ba).
