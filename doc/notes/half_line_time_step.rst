@@ -70,7 +70,7 @@ figure                       tt 2    tt .75  ss 2    ss .75  ff 2    ff .75
 ``step_check_ps``            1.238   0.171   0.839   0.113   1.470   0.214
 ``retimer_to_switch_ps``     29.94   29.44   40.47   40.68   22.72   23.54
 ``code_setup_ps``            86.06   86.09   69.28   69.31   95.11   95.12
-CPU seconds                  235     364     246     404     176     422
+CPU seconds                  235     365     246     404     176     422
 ===========================  ======  ======  ======  ======  ======  ======
 
 Before the change ``step_check_ps`` was the mid code at 2 ps. It is now the
