@@ -482,6 +482,9 @@ end
 * threshold above T/2, where the quiet window is shortest. The deck cannot read
 * the clocking bench, so it takes the threshold measured there at each corner
 * (32.1 ps ss, 20.5 ps tt, 14.8 ps ff), told apart by the supply.
+* The case runs at ss alone, where the window is shortest, because it costs
+* 110 to 240 CPU s a corner (design note on the quiet window).
+if vsupply < 0.68
 let band_threshold = 20.5p
 if vsupply < 0.68
   let band_threshold = 32.1p
@@ -510,7 +513,7 @@ set band_window_least = 1
 * table's delays, which come from a 2 ps step and a lighter clock, by the
 * master it measures. The second steps the fine code up across a boundary of
 * eight codes and back, so that at least four fine switches move. The third
-* crosses a coarse boundary as TRACK does from fine 63 (re-entry 18 above),
+* crosses a coarse boundary as TRACK does from fine 63 (re-entry 28 above),
 * which moves tap selects. Coarse crossings lie a coarse step apart, so the
 * third run takes the highest one that is not more than 1 ps above the target.
 foreach band_run 1 2 3
@@ -541,7 +544,7 @@ foreach band_run 1 2 3
         let above = $band_code + 1
         set band_coarse_b = $&above
         set band_fine_a = 63
-        set band_fine_b = 18
+        set band_fine_b = 28
       end
     end
     set band_above = $rise_fine0
@@ -722,6 +725,7 @@ else
   let band_runts = floor($band_runts_total + 0.5)
   echo "band_extra_edges = $&band_extra_edges"
   echo "band_runts = $&band_runts"
+end
 end
 .endc
 

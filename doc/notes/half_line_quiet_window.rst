@@ -69,13 +69,15 @@ gives every output its full load. It then makes three runs at 5.0 GHz:
 * The fine run moves the fine code one LSB up across a boundary of eight codes
   and back through UPDATE, as TRACK does, so at least four fine switches move.
 * The coarse run crosses a coarse boundary from fine 63 to the re-entry value
-  18 and back, which moves tap selects as well. Coarse crossings lie one
+  (18 in the runs below, the reset value of REENTRY then, and 28 since) and back, which moves tap selects as well. Coarse crossings lie one
   coarse step (about 25 ps of master at ss) apart, so the run takes the highest
   one that is not more than 1 ps above the target.
 
 The deck cannot read the clocking testbench, so it takes LATE's threshold from
 that bench's figures (32.1 ps ss, 20.5 ps tt, 14.8 ps ff) and picks the corner
-by the supply. Over ten clock periods every edge of MID, FB and SQ is counted
+by the supply. Since the case costs 110 to 240 CPU s a corner, the deck runs it
+at ss alone, where the window is shortest, and rows ``line_band_extra_edges`` and
+``line_band_runts`` hold it there at 0. Over ten clock periods every edge of MID, FB and SQ is counted
 at 20%, 50% and 80% of the supply. ``band_extra_edges`` counts extra or missing
 crossings at 50%, and ``band_runts`` counts crossings at 20% or 80% that have no
 partner at the other level. ``band_switch_ps`` is the time from the output edge
