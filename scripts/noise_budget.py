@@ -25,8 +25,13 @@ NODES = [("x_rx.mid", 1, 0.02), ("x_rx.out_stack", 2, 0.02), ("clki", 2, 0.03), 
          ("x_slave.out_stack", 10, 0.02), ("sq", 10, 0.02), ("x_buffer.x_entry.mid", 11, 0.02),
          ("x_buffer.a", 11, 0.02), ("x_buffer.b", 12, 0.05), ("x_buffer.c", 13, 0.15), ("strobe", 14, 0.4),
          ("far", 15, 0.4)]
-PHASES, SPACING, QUIET_CYCLES = 12, 5, 3
+PHASES, QUIET_CYCLES = 12, 3
 EARLY, LATE, KICK_WIDTH = 5 * PS, 3 * PS, 1 * PS
+# A kick cannot move an edge that crossed before it. The cubic fit reads up to two 1.25 ps steps past a
+# crossing, and the kick starts 0.5 ps before its middle.
+PASSED = 3 * PS
+# kicked again at twice the charge, one node in each block, none of them in the busiest columns
+DOUBLED = (0, 7, 20)
 # the loop follows slower wander, and the edges sample at the clock rate
 FLICKER_BAND = (8e6, 2e9)
 GROUPS = {"x_rx": "receiver", "x_slave": "slave half-line", "x_buffer": "output buffer"}
@@ -55,7 +60,7 @@ def edge_times(time, values, level, rising):
 
 def stage_edges(file, level):
     """Each stage's first crossing, either way, after the stage before it, relative to the clock pad
-    (cycles x stages)."""
+    (cycles x stages), and the run's time points."""
     path = np.column_stack(list(waveform.read_wrdata(file).values()))
     time, columns = path[:, 0], path[:, 1:]
     origins = edge_times(time, columns[:, 0], level, True)
@@ -71,61 +76,62 @@ def stage_edges(file, level):
             later = edges[(edges > origin + table[cycle, stage - 1]) & (edges < origin + period)]
             if later.size:
                 table[cycle, stage] = later[0] - origin
-    return origins, table
+    return origins, table, time
 
 
 # Kicks
 
-def kick_sets(nodes=NODES, spacing=SPACING):
-    sets = []
-    for index, (_, stage, _) in enumerate(nodes):
-        home = next((group for group in sets if all(abs(nodes[other][1] - stage) >= spacing for other in group)), None)
-        if home is None:
-            sets.append(home := [])
-        home.append(index)
-    return sets
-
-
 def schedule(reference):
-    """(cycle, node, phase, charge): every set at every phase, then the first set again at twice the
-    charge for the linearity check."""
-    rows, cycle, sets = [], QUIET_CYCLES, kick_sets()
-    for number, members in enumerate(sets + sets[:1]):
-        for step in range(PHASES):
-            for node in members:
-                stage = NODES[node][1]
-                start = reference[max(stage - 2, 0)] - EARLY
-                stop = reference[min(stage + 1, reference.size - 1)] + LATE
-                charge = NODES[node][2] * FC * (2 if number == len(sets) else 1)
-                rows.append((cycle, node, start + (stop - start) * step / (PHASES - 1), charge))
-            cycle += 1
-    return rows
+    """(cycle, node, phase, charge, first, last): every node at every phase, then the doubled nodes at
+    twice the charge. A kick's share is read from column first to column last of the path, so kicks share
+    a cycle when each one's first column is at or after the last column of the kick before it."""
+    end, kicks = reference.size - 1, []
+    for node, factor in [(node, 1) for node in range(len(NODES))] + [(node, 2) for node in DOUBLED]:
+        stage = NODES[node][1]
+        last = min(stage + 2, end)
+        for phase in np.linspace(reference[max(stage - 2, 0)] - EARLY, reference[min(stage + 1, end)] + LATE, PHASES):
+            first = min(max(stage - 2, 0, np.searchsorted(reference, phase - PASSED) - 1), last - 1)
+            kicks.append([first, last, node, phase, NODES[node][2] * FC * factor])
+
+    # taken in order of the first column, first fit needs no more cycles than the busiest gap has kicks
+    ends = []
+    for kick in sorted(kicks, key=lambda kick: kick[:2]):
+        cycle = next((number for number, last in enumerate(ends) if last <= kick[0]), len(ends))
+        ends[cycle:cycle + 1] = [kick[1]]
+        kick.insert(0, QUIET_CYCLES + cycle)
+    return [(cycle, node, phase, charge, first, last) for cycle, first, last, node, phase, charge in kicks]
 
 
-def kick_sources(rows, origin, period):
+def kick_sources(rows, middles):
+    # Corner times carry every digit. On the femtosecond grid a plain 1.25 ps step could land just short
+    # of a corner, and ngspice then never set that source's later corners as breakpoints.
     lines = []
     for node, (name, _, _) in enumerate(NODES):
         points = ["0 0"]
-        for cycle, _, phase, charge in sorted(row for row in rows if row[1] == node):
-            middle, peak = origin + cycle * period + phase, 2 * charge / KICK_WIDTH
-            points += [f"{middle - KICK_WIDTH / 2:.6e} 0", f"{middle:.6e} {peak:.6e}", f"{middle + KICK_WIDTH / 2:.6e} 0"]
+        for middle, charge in sorted((middle, row[3]) for row, middle in zip(rows, middles) if row[1] == node):
+            peak = 2 * charge / KICK_WIDTH
+            points += [f"{middle - KICK_WIDTH / 2:.15e} 0", f"{middle:.15e} {peak:.6e}", f"{middle + KICK_WIDTH / 2:.15e} 0"]
         lines.append(f"I_kick{node} 0 {name} PWL({' '.join(points)})")
     return "\n".join(lines) + "\n"
 
 
-def sensitivities(rows, table, quiet, nodes=NODES):
-    """Strobe edge shift a kick charge (s/C): the shift two stages after the node, less the shift two
-    stages before it when a kick further up shares the cycle."""
+def missed_corners(time, middles):
+    """Kick corners that are not time points of the run, where a step passed over a kick."""
+    corners = np.add.outer(middles, [-KICK_WIDTH / 2, 0, KICK_WIDTH / 2]).ravel()
+    index = np.minimum(np.searchsorted(time, corners - 1e-17), time.size - 1)
+    return corners[abs(time[index] - corners) > 1e-17]
+
+
+def sensitivities(rows, table, quiet):
+    """Strobe edge shift a kick charge (s/C): the shift at the kick's last column, less the shift at its
+    first column when a kick further up shares the cycle."""
     shifts = table - table[quiet].mean(axis=0)
-    last = table.shape[1] - 1
     result = []
-    for cycle, node, phase, charge in rows:
-        stage = nodes[node][1]
-        if cycle >= table.shape[0] or np.isnan(shifts[cycle, [min(stage + 2, last), max(stage - 2, 0)]]).any():
-            raise NoiseError(f"kicked cycle {cycle} lacks an edge near {nodes[node][0]}")
-        upstream = any(other[0] == cycle and nodes[other[1]][1] < stage for other in rows)
-        before = shifts[cycle, stage - 2] if upstream else 0.0
-        result.append((shifts[cycle, min(stage + 2, last)] - before) / charge)
+    for cycle, _, _, charge, first, last in rows:
+        if cycle >= table.shape[0] or np.isnan(shifts[cycle, [first, last]]).any():
+            raise NoiseError(f"kicked cycle {cycle} lacks an edge in column {first} or {last}")
+        upstream = any(other[0] == cycle and other[4] < first for other in rows)
+        result.append((shifts[cycle, last] - (shifts[cycle, first] if upstream else 0.0)) / charge)
     return np.array(result)
 
 
@@ -227,21 +233,26 @@ def main():
     grids = noise_grid((points / "points.log").read_text(), vdd)
     first = simulate(env, "reference", "noise_kicks.sp", [".param reference=1 stop_at=1.26n"])
 
-    origins, reference = stage_edges(first / "path.txt", vdd / 2)
+    origins, reference, _ = stage_edges(first / "path.txt", vdd / 2)
     period = np.mean(np.diff(origins))
     rows = schedule(reference[-1])
-    stop = origins[0] + (rows[-1][0] + 1) * period
+    cycles = max(row[0] for row in rows) + 1
+    stop = origins[0] + cycles * period
     (env["folder"] / "kicks").mkdir(exist_ok=True)
-    (env["folder"] / "kicks" / "kicks.inc").write_text(kick_sources(rows, origins[0], period))
+    middles = np.array([origins[0] + row[0] * period + row[2] for row in rows])
+    (env["folder"] / "kicks" / "kicks.inc").write_text(kick_sources(rows, middles))
     kicked = simulate(env, "kicks", "noise_kicks.sp", [f".param reference=0 stop_at={stop:.6e}", '.include "kicks.inc"'])
-    kick_origins, edges = stage_edges(kicked / "path.txt", vdd / 2)
+    kick_origins, edges, time = stage_edges(kicked / "path.txt", vdd / 2)
     if abs(kick_origins[0] - origins[0]) > 0.01 * PS:
         raise NoiseError("the kicked run's clock does not start with the reference run's")
+    if (missed := missed_corners(time, middles)).size:
+        raise NoiseError(f"the kicked run stepped over {missed.size} kick corners, the first at {missed[0]:.6e} s")
     values = sensitivities(rows, edges, slice(1, QUIET_CYCLES))
 
-    # linearity: the first set at twice the charge
-    count = len(kick_sets()[0]) * PHASES
-    single, double = values[:count], values[-count:]
+    # linearity: the doubled nodes against their own first kicks
+    count = len(DOUBLED) * PHASES
+    single = np.concatenate([values[node * PHASES:(node + 1) * PHASES] for node in DOUBLED])
+    double = values[-count:]
     linearity = 100 * abs(math.sqrt(np.sum(double ** 2) / np.sum(single ** 2)) - 1)
     rows, values = rows[:-count], values[:-count]
 
@@ -270,7 +281,8 @@ def main():
     (env["folder"] / "jitter_by_source.csv").write_text("\n".join(lines) + "\n")
     for name, white_part, flicker_part in sorted(result, key=lambda item: -item[1] - item[2])[:8]:
         print(f"largest source: {name:32s} {math.sqrt(white_part + flicker_part) / FS:7.2f} fs")
-    print(f"devices = {len(result)}\nkicks = {len(rows)}\nkick_linearity_pct = {linearity:.2f}")
+    print(f"devices = {len(result)}\nkicks = {len(rows)}\nkick_cycles = {cycles - QUIET_CYCLES}")
+    print(f"kick_linearity_pct = {linearity:.2f}")
     print(f"slave_delay_ps = {(reference[-1][-1] - reference[-1][2]) / PS:.3f}")
     print(f"white_rj_ps = {math.sqrt(white) / PS:.4f}\nflicker_rj_ps = {math.sqrt(flicker) / PS:.4f}")
     print(f"slave_rj_ps = {math.sqrt(white + flicker) / PS:.4f}")

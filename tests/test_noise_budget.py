@@ -61,19 +61,18 @@ def test_stage_edges_follow_the_path_either_way(tmp_path):
     path = np.column_stack([time, square(0, False), square(6 * PS, True), square(13 * PS, False)])
     file = tmp_path / "path.txt"
     np.savetxt(file, path, header="time clk a b", comments="")
-    origins, table = bench.stage_edges(file, 0.35)
+    origins, table, _ = bench.stage_edges(file, 0.35)
     assert origins == pytest.approx([10 * PS, 260 * PS], abs=0.6 * PS)
     assert table[0, 1:] == pytest.approx([6 * PS, 13 * PS], abs=0.6 * PS)
 
 
 def test_kick_share_sign_and_upstream_shift_removed():
-    nodes = [("early", 2, 0.01), ("late", 9, 0.01)]
     table = np.tile(np.arange(16) * 6 * PS, (4, 1))
-    # cycle 3: the early kick delays stage 2 on by 0.1 ps, the late one advances stage 9 on by 0.04 ps
+    # cycle 3: the early kick delays column 2 on by 0.1 ps, the late one advances column 9 on by 0.04 ps
     table[3, 2:] += 0.1 * PS
     table[3, 9:] -= 0.04 * PS
-    rows = [(3, 0, 0.0, 0.01 * FC), (3, 1, 0.0, 0.01 * FC)]
-    values = bench.sensitivities(rows, table, slice(1, 3), nodes)
+    rows = [(3, 0, 0.0, 0.01 * FC, 0, 4), (3, 1, 0.0, 0.01 * FC, 7, 11)]
+    values = bench.sensitivities(rows, table, slice(1, 3))
     assert values == pytest.approx([0.1 * PS / (0.01 * FC), -0.04 * PS / (0.01 * FC)])
 
 
@@ -81,16 +80,36 @@ def test_kick_share_needs_its_edges():
     table = np.tile(np.arange(16) * 6 * PS, (4, 1))
     table[3, 11] = np.nan
     with pytest.raises(bench.NoiseError):
-        bench.sensitivities([(3, 0, 0.0, FC)], table, slice(1, 3), [("node", 9, 1.0)])
+        bench.sensitivities([(3, 0, 0.0, FC, 7, 11)], table, slice(1, 3))
     with pytest.raises(bench.NoiseError):
-        bench.sensitivities([(7, 0, 0.0, FC)], table, slice(1, 3), [("node", 9, 1.0)])
+        bench.sensitivities([(7, 0, 0.0, FC, 7, 11)], table, slice(1, 3))
 
 
-def test_kick_sets_keep_their_stages_apart():
-    for members in bench.kick_sets():
-        stages = sorted(bench.NODES[index][1] for index in members)
-        assert all(b - a >= bench.SPACING for a, b in zip(stages, stages[1:]))
-    assert sorted(sum(bench.kick_sets(), [])) == list(range(len(bench.NODES)))
+def test_kicks_sharing_a_cycle_are_read_apart():
+    reference = np.arange(16) * 6 * PS
+    rows = bench.schedule(reference)
+    assert len(rows) == (len(bench.NODES) + len(bench.DOUBLED)) * bench.PHASES
+    assert min(row[0] for row in rows) == bench.QUIET_CYCLES
+    for cycle in {row[0] for row in rows}:
+        spans = sorted(row[4:] for row in rows if row[0] == cycle)
+        assert all(earlier[1] <= later[0] for earlier, later in zip(spans, spans[1:]))
+    for _, node, phase, _, first, last in rows:
+        # read from two stages up, or from a column that crossed before the kick
+        stage = bench.NODES[node][1]
+        assert 0 <= first < last == min(stage + 2, 15)
+        assert first <= max(stage - 2, 0) or reference[first] < phase - bench.PASSED
+    # no fewer cycles can hold the kicks that span the busiest gap between two columns
+    busiest = max(sum(1 for row in rows if row[4] <= gap < row[5]) for gap in range(15))
+    assert max(row[0] for row in rows) + 1 - bench.QUIET_CYCLES == busiest
+
+
+def test_kick_corners_must_be_time_points():
+    middles = np.array([10 * PS, 20 * PS])
+    time = np.sort(np.r_[np.arange(0, 30 * PS, 1.25 * PS), middles, middles - 0.5 * PS, middles + 0.5 * PS])
+    assert bench.missed_corners(time, middles).size == 0
+    # a step from 19.5 to 21.25 ps passes the second kick's middle and end
+    stepped = time[(time < 19.6 * PS) | (time > 20.6 * PS)]
+    assert bench.missed_corners(stepped, middles) == pytest.approx([20 * PS, 20.5 * PS])
 
 
 # Devices and their noise
