@@ -30,8 +30,8 @@ EARLY, LATE, KICK_WIDTH = 5 * PS, 3 * PS, 1 * PS
 # A kick cannot move an edge that crossed before it. The cubic fit reads up to two 1.25 ps steps past a
 # crossing, and the kick starts 0.5 ps before its middle.
 PASSED = 3 * PS
-# kicked again at twice the charge, one node in each block
-DOUBLED = (0, 7, 20)
+# kicked again at twice the charge, one node in each block, none of them in the busiest gap
+DOUBLED = (0, 7, 21)
 # the loop follows slower wander, and the edges sample at the clock rate
 FLICKER_BAND = (8e6, 2e9)
 GROUPS = {"x_rx": "receiver", "x_slave": "slave half-line", "x_buffer": "output buffer"}
