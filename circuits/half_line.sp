@@ -92,12 +92,12 @@ MN_high3 select_high3_n select_high3 VSS VSS nmos_lvt l=20n nfin=4
 * Values are trimmed for the wire on each plate, so the weights stay binary,
 * and for the window tap on back0, which takes 1 to 3% off the full scale.
 * metal part, about two thirds of each weight
-C_f0 back0 plate0 {0.0654f*cap_scale}
-C_f1 back0 plate1 {0.154f*cap_scale}
-C_f2 back0 plate2 {0.228f*cap_scale}
-C_f3 back0 plate3 {0.428f*cap_scale}
-C_f4 back0 plate4 {0.823f*cap_scale}
-C_f5 back0 plate5 {1.47f*cap_scale}
+C_f0 back0 plate0 {0.0634f*cap_scale}
+C_f1 back0 plate1 {0.149f*cap_scale}
+C_f2 back0 plate2 {0.221f*cap_scale}
+C_f3 back0 plate3 {0.415f*cap_scale}
+C_f4 back0 plate4 {0.798f*cap_scale}
+C_f5 back0 plate5 {1.43f*cap_scale}
 * MOS part, about one third of each weight
 MN_f0c plate0 back0 plate0 VSS nmos_lvt l=20n nfin=1
 MN_f1c plate1 back0 plate1 VSS nmos_lvt l=20n nfin=1
