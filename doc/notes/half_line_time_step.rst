@@ -88,7 +88,26 @@ so row ``fine_full_scale`` (1.3 to 1.5) is missed there. At 2 ps it read 1.485.
 The coarse steps alternate between about 10.4 and 12.3 ps at ss, and the long
 ones came out about 0.14 ps shorter at the finer step, while the fine full
 scale grew by 0.015 ps. So the 2 ps reading had hidden a ratio that was already
-at the edge. At tt (1.460) and ff (1.390) the row holds. No change to the line
-has been made for it yet. The three corners span 1.39 to 1.50, which fits the
-row only if the fine stage is resized so that ss drops by at least 0.01 while
-ff stays above 1.3, and that must be checked at every corner at 0.75 ps.
+at the edge. At tt (1.460) and ff (1.390) the row holds. The three corners
+span 1.39 to 1.50, which fits the row only if the fine stage is resized so
+that ss drops by at least 0.01 while ff stays above 1.3.
+
+We took 3% off the metal part of each fine load (``C_f0`` to ``C_f5`` in
+``circuits/half_line.sp``), which is about two thirds of each weight, so the
+weights stay binary and the full scale drops by about 2%. The line bench at
+revision a78ba18 (schematic, ``signoff sim`` at one corner each, 0.75 ps step):
+
+=====================  ======  ======  ======
+figure                 tt      ss      ff
+=====================  ======  ======  ======
+``fine_fs_ratio``      1.428   1.468   1.364
+``min_delay_ps``       29.60   41.07   22.18
+``max_delay_ps``       165.61  228.32  125.34
+``coarse_step_ps``     8.90    12.28   6.76
+``step_check_ps``      0.170   0.112   0.215
+=====================  ======  ======  ======
+
+The row now holds at every corner with 0.03 to spare at ss and 0.06 at ff.
+The crossings and doubled wire were not run on this change; the fine full
+scale there follows the passives (the crossing with passives at 0.85 read
+1.24 before it and will read lower).
