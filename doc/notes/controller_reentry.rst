@@ -54,3 +54,24 @@ codes would remove the jump, and that would need a change to the register map.
 ``tests/test_reentry.py`` reads the reset value from the RTL and checks every crossing of the three
 tables, so a refit of the tables that breaks monotonicity fails there. The crossings of the
 specification's ranges (``make crossings``) have no line table, and 28 has not been checked against them.
+
+After the fine loads' trim
+--------------------------
+
+The metal part of each fine load was cut by 3% at a78ba18 to bring the fine full scale at ss under 1.5
+coarse steps (design note on the half-line time step). The fine LSB shrank with it, so each coarse step
+is more LSBs long and every crossing gained margin. On the tables refitted at 321fa20 (model bench at
+each corner, schematic):
+
+======  ===================  ==================  ====================
+corner  shortest coarse      e needed            crossing at e = 28,
+        step (LSBs)                              LSBs
+======  ===================  ==================  ====================
+tt      37.0                 26.0                +1.9 to +8.9
+ss      36.1                 26.9                +1.0 to +8.3
+ff      38.6                 24.4                +3.5 to +10.7
+======  ===================  ==================  ====================
+
+The tightest crossing at ss now has 1.0 LSB (about 0.29 ps of half-line) to spare. The review's 27 now
+clears it by 0.02 LSB, so the test that expected 27 to go back at ss fails and stays in the test file as
+a listed miss (marked as an expected failure). We kept 28, because 0.02 LSB is within what a refit moves.
