@@ -227,9 +227,8 @@ Review of the built design
 With every part built, the netlists, benches, controller and model were read again, the model was run on
 cases that the benches do not hold, and the mismatch bench was run on seeds that the project had never used.
 The changed plan then went to one more reviewer (R27 to R30). The mismatch row is judged at every corner
-again, because the specification names no corner for it. R20, R23 to R26 and R30 belong to the
-controller's range and restart work and to the doubled wire, and are listed in ``signoff/pending`` until
-that work lands.
+again, because the specification names no corner for it. R20, R23, R24, R25 and R30 are built, and what
+they still miss is listed in ``signoff/pending``. R26 belongs to the doubled wire, which is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -256,10 +255,20 @@ that work lands.
        edge (ff, 5.0 GHz) and 1447.9 ps after it (ss, 5.0 GHz). Flow rows with the measured input delays
        (setup slack 33.34 ps slow and 38.95 ps fast, hold 44.26 and 8.65 ps).
    * - R20
-     - Tracking from far away changes codes under travelling edges.
+     - Tracking from far away changes codes under travelling edges. After a preset high in the range or a
+       rate change from a low rate to a high one, TRACK walked one fine step a vote under UPDATE with the
+       half-lines far past their quiet window (13,931 quiet-line failures at tt in the model's presets).
      - high
-     - Not built yet (restart through the drained search on LATE or HARM in TRACK and LOCKED).
-     - Not yet covered (``review_restart_rule`` in ``signoff/pending``).
+     - In TRACK and LOCKED a vote with LATE or HARM restarts the acquisition through START and the drained
+       search, and TRACK restarts at its 49th one-sign vote in a row (more than a coarse step's worth of
+       fine steps). The freeze rule, the loss count of 64 and FAIL after one restart are unchanged, and
+       only a hit on the end of the range arms FAIL (design note on the controller's restart).
+     - Logic bench cases ``late_restart``, ``harm_restart``, ``track_run``, ``freeze_votes`` and
+       ``step_in_lock`` (a 4 ps step in lock with each corner's parameters, where no restart may fire),
+       all passing. Model scenarios at every corner (96 presets and four rate changes), rows
+       ``model_scenarios_locked`` (0 misses at every corner) and ``model_quiet_line``: 3, 164 and 3
+       failures at tt, ss and ff, listed in ``signoff/pending`` with their causes (a preset above two
+       periods at ss, the R30 band, an update in flight at a rate change).
    * - R21
      - The mismatch row passed on a lucky draw. Eight seeds gave 5.49 ps at tt and forty gave 8.30 ps,
        and at ss eight other seeds gave 10.75 ps (A 2.33, B 2.51, S 1.66 and the detector 3.03 ps, one
@@ -283,20 +292,33 @@ that work lands.
      - Detector bench, row ``detector_dead_zone``: 0.05 ps at tt, ss, ff and at ss with doubled wire,
        flip point 0.
    * - R23
-     - The loop's time step misreads the line.
+     - The loop's time step misreads the line. A 2 ps maximum step read the half-line 0.8 to 1.5 ps long.
      - medium
-     - Not built yet.
-     - Row ``line_time_step``, missed and listed in ``signoff/pending``.
+     - The line rows and the static quarter error come from runs at a 0.75 ps maximum step: the line
+       bench, and at every corner held runs of the transistor core at the final pair (after the whole
+       loop at tt and ss, in the fallback at ff). The whole loop stays at 2 ps for its lock, settling,
+       counts, agreement and power (design note on the half-line time step).
+     - Row ``line_time_step``, which compares 0.75 ps with 0.5 ps at the mid and top codes: 0.170, 0.112
+       and 0.215 ps at tt, ss and ff against 0.3 ps (line bench at a78ba18). Row ``quarter_error`` from
+       the held runs at every corner (loop bench).
    * - R24
-     - After a 5 % rate change the error leaves the row with LOCK high.
+     - After a 5 % rate change the error leaves the row with LOCK high. With REENTRY at 18 a coarse
+       crossing moved the delay against the vote, and at ss the quarter error reached 5.5 ps.
      - medium
-     - Not built yet (a REENTRY default that keeps every coarse crossing monotonic).
-     - Not yet covered (``reentry_value`` in ``signoff/pending``).
+     - REENTRY resets to 28, the smallest value that keeps every coarse crossing monotonic at every
+       corner on the model's line tables (design note on the re-entry value).
+     - ``tests/test_reentry.py`` (every crossing of the three fitted tables). Row
+       ``model_rate_step_error``: 3.857, 4.403 and 3.682 ps at tt, ss and ff. The ss figure misses 4 ps
+       at the first vote after 4.0 to 3.8 GHz, before the code can move, and is listed in
+       ``signoff/pending``.
    * - R25
      - The ripple bench keeps the receiver on the clean supply.
      - low
-     - Not built yet.
-     - Not yet covered (``ripple_receiver_supply`` in ``signoff/pending``).
+     - The ripple bench also runs with the receiver on the rippled supply and prints
+       ``jitter_receiver_pp_ps``, a figure beyond the specification's row. GATE is driven from a clean
+       source as in the core, so the deck starts at every corner (design note on the ripple deck's start).
+     - Ripple bench at ss: 2.435 ps for the row and 2.918 ps with the receiver on the rippled supply
+       (``signoff sim`` at 0debb3b).
    * - R26
      - Doubled wire takes 5.0 GHz out of reach at ss.
      - high for the stretch row
@@ -338,7 +360,14 @@ that work lands.
        model and loop benches came to share one fit a corner and the ff fallback to two held runs.
        Still over the budget (``ci_cpu_budget`` in ``signoff/pending``).
    * - R30
-     - The restart rule leaves a band where codes move in a short quiet window.
+     - The restart rule leaves a band where codes move in a short quiet window. At ss and 5.0 GHz the
+       taps settle 40.8 ps after MID, so the window closes with the master about 19 ps long, while LATE
+       fires only from about 30 ps.
      - medium
-     - Not built yet.
-     - Not yet covered (``restart_quiet_band`` in ``signoff/pending``).
+     - The line bench moves a code at ss and 5.0 GHz with the master at LATE's threshold and counts
+       runts and extra edges on MID, FB and SQ. The model takes the taps' measured settling time
+       (``tap_settle_ps``), so its quiet-line assertion sees the band. The replica of the latch and
+       predecode path is not built, because the line bench shows no runt.
+     - Rows ``line_band_extra_edges`` and ``line_band_runts`` at ss: 0 and 0 (line bench). The model
+       still counts 53 failures in the band at ss (``model_quiet_line``, listed in
+       ``signoff/pending``).
