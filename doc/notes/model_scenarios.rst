@@ -110,6 +110,37 @@ The first vote after a 5% step down at ss
    votes on coarse 1 without a coarse crossing, so the re-entry value plays no part. LOCK stays
    high, since eleven votes are far below the loss count.
 
+On the trimmed fine loads
+-------------------------
+
+Model bench at each corner on the circuits of 4801368 (the fine loads' metal part 3% smaller, design
+note on the half-line time step), with the model's taps settling in their measured time
+(``tap_settle_ps`` 30.0, 40.8 and 23.6 ps) and the detector's fitted blind rule:
+
+===================================  ========  ========  ========
+figure                               tt        ss        ff
+===================================  ========  ========  ========
+preset runs ending locked            96 of 96  96 of 96  96 of 96
+worst mean quarter error, presets    0.70 ps   1.46 ps   0.48 ps
+most votes after a preset            116       116       116
+quiet-line failures, presets         0         161       0
+4.0 to 4.2 GHz, worst with LOCK      2.41 ps   1.86 ps   2.58 ps
+4.0 to 3.8 GHz, worst with LOCK      3.86 ps   4.40 ps   3.68 ps
+quiet-line failures, rate changes    3         3         3
+``scenario_assertion_failures``      3         164       3
+``scenario_misses``                  0         0         0
+``rate_step_error_ps``               3.86      4.40      3.68
+``scenario_cpu_s``                   3.0       4.3       3.2
+===================================  ========  ========  ========
+
+At ss the measured settling time brings in two more presets at 5.0 GHz. From 0:63 (7 failures) and
+from 2:0 (46) TRACK walks through the codes around the lock pair, with the master between the taps'
+settling limit and LATE's threshold, and each step lets an edge into the lines 0.1 to 4.5 ps before
+the taps of the new code have settled. That is the band of the review's R30. The line bench moved a
+code in that band on transistors at ss (its band case) and saw no runt and no extra edge, because
+the last tap-select node that the settling time is measured to is not always on the edge's path. The
+model's rule takes the worst node, so it counts these steps. The other causes are as above.
+
 What was not run
 ----------------
 
