@@ -137,9 +137,10 @@ At ss the measured settling time brings in two more presets at 5.0 GHz. From 0:6
 from 2:0 (46) TRACK walks through the codes around the lock pair, with the master between the taps'
 settling limit and LATE's threshold, and each step lets an edge into the lines 0.1 to 4.5 ps before
 the taps of the new code have settled. That is the band of the review's R30. The line bench moved a
-code in that band on transistors at ss (its band case) and saw no runt and no extra edge, because
-the last tap-select node that the settling time is measured to is not always on the edge's path. The
-model's rule takes the worst node, so it counts these steps. The other causes are as above.
+code in that band on transistors at ss (its band case) and saw no runt and no extra edge. The model's
+rule is the stricter of the two, because it compares each edge entering a line with the last
+tap-select node to settle, where the line bench counts what reaches MID, FB and SQ. The other causes
+are as above.
 
 What was not run
 ----------------
