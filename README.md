@@ -223,9 +223,25 @@ the fine full scale (1.64, 1.24, 1.23 and 1.52) and the time-step check. The rip
 point at ss and -40 C nor at ff with passives at 1.15, and reads 2.29 ps and 1.50 ps at the other two. These
 are listed in `signoff/pending`.
 
-`make loop-corners` ran the whole transistor loop at ss and ff at revision 39fc1a3, before the new detector
-and the code latches. Both locked (-0.49 ps and +0.24 ps), and the model's agreement missed there (+27.4% and
-+23.9%). It has not been run on this revision.
+`make loop-corners` ran the whole transistor loop at ss and ff on 2026-12-24 at revision 973d45c (schematic,
+the loop at a 2 ps maximum step, the quarter error from the slave over the last votes at that step). The target
+exited with an error, because the ss agreement is not printed when the pairs differ:
+
+| figure | ss | ff |
+|---|---|---|
+| locked | 1 | 1 |
+| transistor pair, settling after the step | 91/92, 14.94 ns | 394/395, 27.91 ns |
+| model pair, settling after the step | 89/90, 19.97 ns | 393/394, 29.94 ns |
+| model against transistors, settling | none (pairs two codes apart) | +7.27% (met) |
+| quarter error, 2 ps step | -2.06 ps | -0.67 ps |
+| analog power | 0.356 mW | 0.474 mW |
+| loop CPU, simulated time | 1,674 s, 50.27 ns | 2,344 s, 63.25 ns |
+| bench CPU | 2,146 s | 2,789 s |
+
+The ss loop takes under 30 minutes of one core, so CI now runs it whole; ff keeps the fallback. At ss the
+model balances two codes below the transistors, because the detector fit's REF edge is faster than CLKBI's
+in the core (design note on where the model balances). Before that, at 39fc1a3, the model's agreement missed
+at both corners (+27.4% and +23.9%).
 
 ## Set-up
 
