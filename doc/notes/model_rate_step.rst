@@ -36,9 +36,14 @@ Attempts
 2. A detector input of four stages that removed the edge offset at nominal wire (design note on the
    detector's edge offset). It missed the SAFF clock margin with doubled wire at ss (13.48 against
    15 ps) and raised the offset's sigma, so it was not kept.
-3. The detector fit on the core's own edges, so that the model balances where the transistors do
-   (design note on where the model balances). This moves the model's static error towards the core's,
-   which is larger at ss, so it does not bring the first vote inside 4 ps either.
+3. The detector fit on the core's own edges: REF through the receiver with CLKBI's loads, and FB
+   through a half-line at the code where the core locks, so that the model balances where the
+   transistors do (design note on where the model balances). The model bench ran it at 805d5d9, a
+   branch off 4801368, at every corner on 2026-12-24 (schematic fits). The row read 4.06 ps at tt, a
+   new miss, 4.12 ps at ss and 3.68 ps at ff, with static errors at 4.0 GHz of -0.87, -0.97 and
+   -0.47 ps. The detector fit took 1,163 to 1,382 CPU s a corner against about 270 s, which the
+   sign-off's CPU budget can't take, and the detector bench stopped on the branch's deck, whose cell
+   list lacks the receiver that the new REF pin uses. It was not kept.
 
 What would meet it
 ------------------
