@@ -142,6 +142,36 @@ rule is the stricter of the two, because it compares each edge entering a line w
 tap-select node to settle, where the line bench counts what reaches MID, FB and SQ. The other causes
 are as above.
 
+Attempts on the quiet-line count
+--------------------------------
+
+Row ``model_quiet_line`` stays missed at every corner. These attempts were made on the model. The
+second and third ran on 2026-12-24 in a copy of revision 7e4f48d, with the model runner compiled from
+the model and the controller, on the committed ss parameter set (the model bench's fit at 4801368);
+neither was kept.
+
+1. The controller's restart on LATE or HARM in TRACK and LOCKED, with a 49-vote run limit (kept,
+   above). It took the count from 13,931 to 3 at tt and from 28,669 to 111 at ss on the parameter
+   sets of the time.
+2. The run limit at 25 votes in place of 49. At ss the presets gave 125 failures in place of 161:
+   14:63 at 5.0 GHz restarts after 24 steps (72 failures in place of 108), while 0:63 (7) and 2:0
+   (46) lock before either limit. A walk whose every step fails fails from its first step, so a
+   shorter limit only shortens it. tt stayed at 0.
+3. LATE sampled earlier, as a faster LATE delay cell would do: the fitted ``late_threshold_ps`` of
+   29.57 ps set to 22, 18 and 15 ps. At 22 ps the walk from 2:0 no longer fails, and from 18 ps down
+   neither does the one from 0:63: LATE restarts them before they enter the band. But the preset 15:0
+   then lands where LATE's earlier sample reads FB low with the master past two periods, and walks
+   blind for 144 failures at every setting, while 14:63 keeps its 108: 259 failures at 22 ps and 252
+   at 18 and 15 ps. The rates row, the rate changes (3 failures, 4.40 ps) and every run's lock were
+   unchanged.
+
+What would meet it: the R30 band needs LATE's sample, or a replica of the latch and predecode path,
+no later than the taps' settling allows (about 19 ps past T/2 at ss and 5.0 GHz), and a master beyond
+two periods needs a sensor of its own, for example a second HARM sampler at twice the period, because
+neither sampler nor the detector tells it from a master near lock. Both are circuit changes that
+have not been made. The three failures of the 2.5 to 5.0 GHz change are an update already in flight,
+which no rule can take back.
+
 What was not run
 ----------------
 
