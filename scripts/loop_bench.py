@@ -351,10 +351,10 @@ def write_trace(waves, vdd, path):
 def main():
     start_cpu = cpu_seconds()
     env = spicerun.environment()
-    # A corner runs whole where its loop takes under 30 minutes of one core: tt, and ss at 1,674 CPU s
-    # (make loop-corners at 973d45c). ff took 2,344 s and keeps the fallback, which make loop-corners
-    # replaces with the whole loop.
-    whole = env["corner"] in ("tt", "ss") or os.environ.get("LOOP_WHOLE") == "1"
+    # tt runs whole in CI. ss took 1,674 CPU s whole (make loop-corners at 973d45c), but with it whole a
+    # two-core CI run was on course for over 120 minutes, so ss keeps the fallback in CI as ff does (2,344 s
+    # whole), and make loop-corners runs both whole (design note on CI run time).
+    whole = env["corner"] == "tt" or os.environ.get("LOOP_WHOLE") == "1"
     if whole and not CONTROLLER.is_file():
         raise spicerun.SpiceError(f"{CONTROLLER.relative_to(ROOT)} is not built; run make")
 

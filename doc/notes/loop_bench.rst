@@ -23,8 +23,10 @@ the same held-code bracket as the fallback below. It starts from the loop's fina
 master's change between the two steps, which a second preset run at 0.75 ps gives at the preset code (the
 master reads shorter at the finer step, so the core balances on a higher code there).
 
-At ss and ff the whole loop would take over 30 minutes of one core, so the bench uses the specification's
-two-run fallback. The model's run gives lock, settling and its final code pair. The core then runs with
+At ff the whole loop takes over 30 minutes of one core (2,344 CPU s at 973d45c), so the bench uses the
+specification's two-run fallback there. At ss it took 1,674 CPU s, but with ss whole a two-core CI run was on
+course for over 120 minutes, after which a run does not land, so ss keeps the fallback in CI too (design
+note on CI run time), and ``make loop-corners`` runs both corners whole. The model's run gives lock, settling and its final code pair. The core then runs with
 each code of that pair held through the retimers (GATE low, then high, and no controller), CLKB exactly
 T/2 after CLK, for ten reference cycles after the lines have filled, at a 0.75 ps maximum step. EARLY must call for more delay at the
 lower code and for less at the upper one. When both calls point the same way, the pair moves one fine
