@@ -296,8 +296,8 @@ they still miss is listed in ``signoff/pending``. R26 belongs to the doubled wir
      - medium
      - The line rows and the static quarter error come from runs at a 0.75 ps maximum step: the line
        bench, and at every corner held runs of the transistor core at the final pair (after the whole
-       loop at tt, in the fallback at ss and ff, and after the whole loop at every corner in
-       ``make loop-corners``). The whole loop stays at 2 ps for its lock, settling,
+       loop at tt, in the fallback at ss and ff, and after the whole loop in
+       ``make loop-corners``, which runs ss and ff whole). The whole loop stays at 2 ps for its lock, settling,
        counts, agreement and power (design note on the half-line time step).
      - Row ``line_time_step``, which compares 0.75 ps with 0.5 ps at the mid and top codes: 0.170, 0.112
        and 0.215 ps at tt, ss and ff against 0.3 ps (line bench at a78ba18). Row ``quarter_error`` from
