@@ -238,7 +238,9 @@ exited with an error, because the ss agreement is not printed when the pairs dif
 | loop CPU, simulated time | 1,674 s, 50.27 ns | 2,344 s, 63.25 ns |
 | bench CPU | 2,146 s | 2,789 s |
 
-The ss loop takes under 30 minutes of one core, so CI now runs it whole; ff keeps the fallback. At ss the
+The ss loop takes under 30 minutes of one core, but with it whole a two-core CI run of 0be4170 was on course for
+over 120 minutes, after which a run does not land, so CI keeps the fallback at ss as at ff (`loop_whole_ss` in
+`signoff/pending`, design note on CI run time). At ss the
 model balances two codes below the transistors, because the detector fit's REF edge is faster than CLKBI's
 in the core (design note on where the model balances). Before that, at 39fc1a3, the model's agreement missed
 at both corners (+27.4% and +23.9%).
