@@ -447,31 +447,46 @@ def timed(cpu, name, measure, *args):
     return result
 
 
-def fit(env, cpu):
-    """Every parameter of the model at this corner, in ps, with each measurement's CPU seconds put in cpu."""
+def measure_line_part(env, cpu):
     top, buffer = timed(cpu, "slave_path", measure_slave_path, env)
     starts, spans, settle = timed(cpu, "line_table", measure_line, env, top)
-    params = dict(line_offset_ps=0.0, slave_offset_ps=0.0, buffer_delay_ps=buffer / PS, tap_settle_ps=settle / PS)
+    params = dict(buffer_delay_ps=buffer / PS, tap_settle_ps=settle / PS)
     params |= {f"line_delay_ps_{code}": value / PS for code, value in enumerate(starts)}
-    params |= {f"line_span_ps_{code}": value / PS for code, value in enumerate(spans)}
-    params |= timed(cpu, "clocking", measure_clocking, env)
-    params |= timed(cpu, "detector", measure_detector, env)
+    return params | {f"line_span_ps_{code}": value / PS for code, value in enumerate(spans)}
+
+
+# Parts of the fit and the cells each one simulates, with the cells that those instantiate.
+PARTS = {
+    "line": (measure_line_part, ("receiver", "half_line", "out_buffer", "std_stage", "dffhqnx1_asap7_75t_r")),
+    "clocking": (lambda env, cpu: timed(cpu, "clocking", measure_clocking, env),
+                 ("receiver", "vote_samplers", "tspc_div8", "std_stage")),
+    "detector": (lambda env, cpu: timed(cpu, "detector", measure_detector, env),
+                 ("detector_input", "detector_window", "pfd", "pulse_integrator", "saff")),
+}
+
+
+def fit(env, cpu, reused=None):
+    """Every parameter of the model at this corner, in ps, with each measurement's CPU seconds put in cpu."""
+    params = dict(line_offset_ps=0.0, slave_offset_ps=0.0)
+    for name, (measure, cells) in PARTS.items():
+        params |= fit_part(env, cpu, name, measure, cells, reused)
     params["controller_delay_ps"] = controller_delay(ROOT / "flow/controller_timing.sp", env["vdd"])
     return {key: float(params[key]) for key in KEYS}
 
 
 # The model bench and the loop bench fit the same cells at the same corner in one sign-off run, so the
 # first to start writes its fit beside the run's bench folders and the other waits for it and reads it.
-# The key holds all that the fit reads: the header, the fitted cells as netlisted, the decks, the scripts
-# and the routed controller's timing. FIT_CELLS is the model bench's cell list in signoff/strobe.toml.
+# The key holds all that the fit reads: the header, the fitted cells as netlisted, the decks with the
+# circuit files that they include, the scripts and the routed controller's timing. FIT_CELLS is the
+# model bench's cell list in signoff/strobe.toml.
 FIT_CELLS = ("receiver", "half_line", "detector_input", "detector_window", "pfd", "pulse_integrator", "saff",
              "vote_samplers", "tspc_div8", "out_buffer")
 
 
-def fit_key(header, netlist, told):
+def fit_key(header, netlist, told, cells=FIT_CELLS):
     blocks = {match[1].lower(): match[0] for match in
               re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b.*?$", Path(netlist).read_text())}
-    needed, wanted = set(), list(FIT_CELLS)
+    needed, wanted = set(), list(cells)
     while wanted:
         name = wanted.pop()
         if name not in blocks:
@@ -479,29 +494,56 @@ def fit_key(header, netlist, told):
         if name not in needed:
             needed.add(name)
             wanted += [token for token in set(re.split(r"[\s=()]+", blocks[name].lower())) if token in blocks]
+    decks = sorted(ROOT.glob("benches/*.sp"))
+    included = sorted({(ROOT / "circuits" / name).resolve() for deck in decks
+                       for name in re.findall(r"(?im)^\.include\s+\"?\.\./circuits/([^\s\"]+)", deck.read_text())})
     digest = hashlib.sha256(Path(header).read_bytes())
-    for part in [*(blocks[name] for name in sorted(needed)), *map(Path.read_text, sorted(ROOT.glob("benches/*.sp"))),
+    for part in [*(blocks[name] for name in sorted(needed)), *map(Path.read_text, decks + included),
                  *map(Path.read_text, sorted(ROOT.glob("scripts/*.py"))),
                  (ROOT / "flow/controller_timing.sp").read_text(), repr(sorted(told.items()))]:
         digest.update(part.encode())
     return digest.hexdigest()[:20]
 
 
-def shared_fit(env, cpu):
-    """The fit, and whether it was read from another bench's run of the same cells."""
-    told = {name: value for name, value in os.environ.items()
+def told_settings():
+    return {name: value for name, value in os.environ.items()
             if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+
+
+def fits_folder(env):
     folder = Path(env["folder"]).parents[1] / "fits"
     folder.mkdir(exist_ok=True)
-    stored = folder / f"{env['corner']}_{fit_key(env['header'], env['netlist'], told)}.json"
+    return folder
+
+
+def shared_fit(env, cpu, reused=None):
+    """The fit, and whether it was read from another bench's run of the same cells."""
+    stored = fits_folder(env) / f"{env['corner']}_{fit_key(env['header'], env['netlist'], told_settings())}.json"
     with open(stored.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if stored.is_file():
             return json.loads(stored.read_text()), 1
-        params = fit(env, cpu)
+        params = fit(env, cpu, reused)
         stored.with_suffix(".part").write_text(json.dumps(params))
         stored.with_suffix(".part").rename(stored)
     return params, 0
+
+
+# A fault's run lies inside the clean run's folder and patches one or two cells, so each part of the
+# fit is also stored under a key of the cells that it simulates, and a part whose cells the fault
+# leaves alone is read from the clean run's fits instead of being simulated again.
+def fit_part(env, cpu, name, measure, cells, reused=None):
+    file_name = f"{env['corner']}_{name}_{fit_key(env['header'], env['netlist'], told_settings(), cells)}.json"
+    own = fits_folder(env)
+    for folder in [own, *(ancestor / "spec" / "fits" for ancestor in Path(env["folder"]).parents[2:])]:
+        if (folder / file_name).is_file():
+            if reused is not None:
+                reused.append(name)
+            return json.loads((folder / file_name).read_text())
+    params = {key: float(value) for key, value in measure(env, cpu).items()}
+    (own / file_name).with_suffix(".part").write_text(json.dumps(params))
+    (own / file_name).with_suffix(".part").rename(own / file_name)
+    return params
 
 
 def write_params(params, path, command, corner):
@@ -563,7 +605,8 @@ def scenarios(runner, params_file):
 def main():
     env = spicerun.environment()
     cpu = {}
-    params, reused = shared_fit(env, cpu)
+    parts_reused = []
+    params, reused = shared_fit(env, cpu, parts_reused)
     params_file = env["folder"] / "model.params"
     write_params(params, params_file, "python3 scripts/model_bench.py", env["corner"])
 
@@ -585,6 +628,7 @@ def main():
     print(f"fit_cpu_s = {sum(cpu.values()):.1f}")
     print(f"scenario_cpu_s = {scenario_cpu:.1f}")
     print(f"fit_reused = {reused}")
+    print(f"fit_parts_reused = {len(parts_reused)}")
 
 
 if __name__ == "__main__":

@@ -349,7 +349,7 @@ def test_fit_key_missing_cell_fails(tmp_path):
 
 def test_shared_fit_runs_the_fit_once(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(fit, "fit", lambda env, cpu: calls.append(env["folder"]) or {"line_offset_ps": 0.25})
+    monkeypatch.setattr(fit, "fit", lambda env, cpu, *_: calls.append(env["folder"]) or {"line_offset_ps": 0.25})
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     (tmp_path / "cells.spice").write_text(CELLS)
     (tmp_path / "header.spice").write_text("* header\n")
@@ -361,6 +361,39 @@ def test_shared_fit_runs_the_fit_once(tmp_path, monkeypatch):
     assert fit.shared_fit(envs[0], {}) == ({"line_offset_ps": 0.25}, 0)
     assert fit.shared_fit(envs[1], {}) == ({"line_offset_ps": 0.25}, 1)
     assert calls == [envs[0]["folder"]]
+
+
+def part_env(tmp_path, folder, text):
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+    (folder / "header.spice").write_text("* header\n")
+    return dict(folder=folder, corner="ss", header=folder / "header.spice", netlist=folder / "cells.spice")
+
+
+def test_fault_run_reads_only_the_parts_it_leaves_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    measured = []
+
+    def measure(value):
+        return lambda env, cpu: measured.append((env["folder"], value)) or {"figure": value}
+
+    clean = part_env(tmp_path, tmp_path / "spec" / "model" / "ss", CELLS)
+    assert fit.fit_part(clean, {}, "line", measure(1.0), ("half_line",)) == {"figure": 1.0}
+    assert fit.fit_part(clean, {}, "detector", measure(2.0), ("saff",)) == {"figure": 2.0}
+
+    # the fault patches the half-line: its part is simulated again, the detector's is read
+    patched = CELLS.replace(".subckt half_line A Z VDD VSS\nx1", ".subckt half_line A Z VDD VSS\nC9 Z VSS 1f\nx1")
+    assert patched != CELLS
+    fault = part_env(tmp_path, tmp_path / "faults" / "planted" / "run" / "spec" / "model" / "ss", patched)
+    reused = []
+    assert fit.fit_part(fault, {}, "line", measure(5.0), ("half_line",), reused) == {"figure": 5.0}
+    assert fit.fit_part(fault, {}, "detector", measure(6.0), ("saff",), reused) == {"figure": 2.0}
+    assert reused == ["detector"]
+    assert [value for _, value in measured] == [1.0, 2.0, 5.0]
+
+    # a part stored by the fault's run is never read by the clean run
+    other = part_env(tmp_path, tmp_path / "spec" / "loop" / "ss", patched)
+    assert fit.fit_part(other, {}, "line", measure(7.0), ("half_line",)) == {"figure": 7.0}
 
 
 def test_fit_cells_are_the_model_benchs():
