@@ -32,7 +32,8 @@ KEYS = (["receiver_delay_ps", "receiver_skew_ps"]
 RATE_FIGURES = [f"{figure}_{rate}" for rate in ("2p5", "3p0", "3p5", "4p0", "4p5", "5p0")
                 for figure in ("lock_time_ns", "quarter_error_ps", "harmonic")]
 
-# line table
+# line table, at the step at which the line bench's half-line stays within 0.3 ps of a 0.5 ps run
+LINE_STEP = 0.75 * PS
 LINE_POINTS = [(coarse, fine) for coarse in range(16) for fine in (0, 63)]
 LINE_START = 300 * PS
 LINE_LOW = 125 * PS
@@ -231,7 +232,7 @@ def measure_line(env, top_delay):
                                                      (fall, EDGE / 2, 0))]
     lines = [pwl("clk_source", clock), *code_sources(points + SETTLE_CODES, changes + moves)]
     waves, _ = transient(env, "line_table", "model_line.sp", {}, lines, ["v(line_in)", "v(line_out)", *TAP_NODES],
-                         ends[-1], PS / 2)
+                         ends[-1], LINE_STEP)
     time, line_in, line_out = waves["time"], waves["v(line_in)"], waves["v(line_out)"]
     kept = time <= table_stop
     table = dict(zip(LINE_POINTS, line_delays(time[kept], line_in[kept], line_out[kept], env["vdd"], rises,
@@ -467,18 +468,25 @@ PARTS = {
 
 def fit(env, cpu, reused=None):
     """Every parameter of the model at this corner, in ps, with each measurement's CPU seconds put in cpu."""
-    params = dict(line_offset_ps=0.0, slave_offset_ps=0.0)
-    for name, (measure, cells) in PARTS.items():
-        params |= fit_part(env, cpu, name, measure, cells, reused)
+    # A part that another bench is fitting at this corner is left until the others are done, so the model
+    # and loop benches share the parts between them instead of one waiting for the other.
+    params, waiting = dict(line_offset_ps=0.0, slave_offset_ps=0.0), list(PARTS)
+    for blocking in (False, True):
+        for name in list(waiting):
+            found = fit_part(env, cpu, name, *PARTS[name], reused=reused, blocking=blocking)
+            if found is not None:
+                params |= found
+                waiting.remove(name)
     params["controller_delay_ps"] = controller_delay(ROOT / "flow/controller_timing.sp", env["vdd"])
     return {key: float(params[key]) for key in KEYS}
 
 
-# The model bench and the loop bench fit the same cells at the same corner in one sign-off run, so the
-# first to start writes its fit beside the run's bench folders and the other waits for it and reads it.
-# The key holds all that the fit reads: the header, the fitted cells as netlisted, the decks with the
-# circuit files that they include, the scripts and the routed controller's timing. FIT_CELLS is the
-# model bench's cell list in signoff/strobe.toml.
+# The model bench and the loop bench fit the same cells at the same corner in one sign-off run, so each
+# part of the fit is stored beside the run's bench folders, under a key of all that the part reads: the
+# header, its cells as netlisted with the cells that they instantiate, the decks with the circuit files
+# that they include, the scripts and the routed controller's timing. A fault's run lies inside the clean
+# run's folder, so a part whose cells the fault leaves alone is read from the clean run's fits.
+# FIT_CELLS is the model bench's cell list in signoff/strobe.toml.
 FIT_CELLS = ("receiver", "half_line", "detector_input", "detector_window", "pfd", "pulse_integrator", "saff",
              "vote_samplers", "tspc_div8", "out_buffer")
 
@@ -517,33 +525,33 @@ def fits_folder(env):
 
 
 def shared_fit(env, cpu, reused=None):
-    """The fit, and whether it was read from another bench's run of the same cells."""
-    stored = fits_folder(env) / f"{env['corner']}_{fit_key(env['header'], env['netlist'], told_settings())}.json"
-    with open(stored.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            return json.loads(stored.read_text()), 1
-        params = fit(env, cpu, reused)
-        stored.with_suffix(".part").write_text(json.dumps(params))
-        stored.with_suffix(".part").rename(stored)
-    return params, 0
+    """The fit, and 1 when every part of it was read from another bench's or run's fit of the same cells."""
+    reused = [] if reused is None else reused
+    params = fit(env, cpu, reused)
+    return params, int(len(reused) == len(PARTS))
 
 
-# A fault's run lies inside the clean run's folder and patches one or two cells, so each part of the
-# fit is also stored under a key of the cells that it simulates, and a part whose cells the fault
-# leaves alone is read from the clean run's fits instead of being simulated again.
-def fit_part(env, cpu, name, measure, cells, reused=None):
+def fit_part(env, cpu, name, measure, cells, reused=None, blocking=True):
+    """One part's parameters, or None when another bench holds it and blocking is false."""
     file_name = f"{env['corner']}_{name}_{fit_key(env['header'], env['netlist'], told_settings(), cells)}.json"
     own = fits_folder(env)
-    for folder in [own, *(ancestor / "spec" / "fits" for ancestor in Path(env["folder"]).parents[2:])]:
-        if (folder / file_name).is_file():
-            if reused is not None:
-                reused.append(name)
-            return json.loads((folder / file_name).read_text())
-    params = {key: float(value) for key, value in measure(env, cpu).items()}
-    (own / file_name).with_suffix(".part").write_text(json.dumps(params))
-    (own / file_name).with_suffix(".part").rename(own / file_name)
-    return params
+    stored = next((folder / file_name for folder in [own, *(ancestor / "spec" / "fits"
+                   for ancestor in Path(env["folder"]).parents[2:])] if (folder / file_name).is_file()), None)
+    if stored is None:
+        with open((own / file_name).with_suffix(".lock"), "w") as lock:
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | (0 if blocking else fcntl.LOCK_NB))
+            except BlockingIOError:
+                return None
+            if not (own / file_name).is_file():
+                params = {key: float(value) for key, value in measure(env, cpu).items()}
+                (own / file_name).with_suffix(".part").write_text(json.dumps(params))
+                (own / file_name).with_suffix(".part").rename(own / file_name)
+                return params
+        stored = own / file_name
+    if reused is not None:
+        reused.append(name)
+    return json.loads(stored.read_text())
 
 
 def write_params(params, path, command, corner):

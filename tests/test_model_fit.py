@@ -347,9 +347,15 @@ def test_fit_key_missing_cell_fails(tmp_path):
         key_of(tmp_path, CELLS.replace(".subckt saff", ".subckt saff_other"))
 
 
-def test_shared_fit_runs_the_fit_once(tmp_path, monkeypatch):
+def test_shared_fit_runs_each_part_once(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(fit, "fit", lambda env, cpu, *_: calls.append(env["folder"]) or {"line_offset_ps": 0.25})
+
+    def part(name):
+        return lambda env, cpu: calls.append((env["folder"].parent.name, name)) or {f"{name}_ps": 1.0}
+
+    monkeypatch.setattr(fit, "PARTS", {name: (part(name), ("receiver",)) for name in ("line", "detector")})
+    monkeypatch.setattr(fit, "KEYS", ["line_ps", "detector_ps", "line_offset_ps", "controller_delay_ps"])
+    monkeypatch.setattr(fit, "controller_delay", lambda path, vdd: 30.0)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     (tmp_path / "cells.spice").write_text(CELLS)
     (tmp_path / "header.spice").write_text("* header\n")
@@ -357,10 +363,23 @@ def test_shared_fit_runs_the_fit_once(tmp_path, monkeypatch):
     for bench in ("model", "loop"):
         folder = tmp_path / "spec" / bench / "tt"
         folder.mkdir(parents=True)
-        envs.append(dict(folder=folder, corner="tt", header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice"))
-    assert fit.shared_fit(envs[0], {}) == ({"line_offset_ps": 0.25}, 0)
-    assert fit.shared_fit(envs[1], {}) == ({"line_offset_ps": 0.25}, 1)
-    assert calls == [envs[0]["folder"]]
+        envs.append(dict(folder=folder, corner="tt", header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                         vdd=0.7))
+    wanted = {"line_ps": 1.0, "detector_ps": 1.0, "line_offset_ps": 0.0, "controller_delay_ps": 30.0}
+    assert fit.shared_fit(envs[0], {}) == (wanted, 0)
+    assert fit.shared_fit(envs[1], {}) == (wanted, 1)
+    assert calls == [("model", "line"), ("model", "detector")]
+
+
+def test_part_held_by_another_bench_is_left_for_later(tmp_path, monkeypatch):
+    import fcntl
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    env = part_env(tmp_path, tmp_path / "spec" / "loop" / "tt", CELLS)
+    name = f"{env['corner']}_line_{fit.fit_key(env['header'], env['netlist'], fit.told_settings(), ('receiver',))}"
+    with open(fit.fits_folder(env) / f"{name}.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        assert fit.fit_part(env, {}, "line", lambda env, cpu: {"x": 1.0}, ("receiver",), blocking=False) is None
+    assert fit.fit_part(env, {}, "line", lambda env, cpu: {"x": 2.0}, ("receiver",), blocking=False) == {"x": 2.0}
 
 
 def part_env(tmp_path, folder, text):
