@@ -32,8 +32,7 @@ KEYS = (["receiver_delay_ps", "receiver_skew_ps"]
 RATE_FIGURES = [f"{figure}_{rate}" for rate in ("2p5", "3p0", "3p5", "4p0", "4p5", "5p0")
                 for figure in ("lock_time_ns", "quarter_error_ps", "harmonic")]
 
-# line table, at the step at which the line bench's half-line stays within 0.3 ps of a 0.5 ps run
-LINE_STEP = 0.75 * PS
+# line table
 LINE_POINTS = [(coarse, fine) for coarse in range(16) for fine in (0, 63)]
 LINE_START = 300 * PS
 LINE_LOW = 125 * PS
@@ -232,7 +231,7 @@ def measure_line(env, top_delay):
                                                      (fall, EDGE / 2, 0))]
     lines = [pwl("clk_source", clock), *code_sources(points + SETTLE_CODES, changes + moves)]
     waves, _ = transient(env, "line_table", "model_line.sp", {}, lines, ["v(line_in)", "v(line_out)", *TAP_NODES],
-                         ends[-1], LINE_STEP)
+                         ends[-1], PS / 2)
     time, line_in, line_out = waves["time"], waves["v(line_in)"], waves["v(line_out)"]
     kept = time <= table_stop
     table = dict(zip(LINE_POINTS, line_delays(time[kept], line_in[kept], line_out[kept], env["vdd"], rises,

@@ -29,7 +29,7 @@ The fit measures the settling time at each corner and the half-line checks the w
   out for 100 ps, so no edge enters while the taps settle. ``tap_settle_ps`` is the longest time
   from the output's rise to the last of the 18 tap-select and fine-latch nodes staying within 10 %
   of the supply of its final level, the same rule as the line bench's ``retimer_to_switch_ps``.
-  The run is the table's own, at its 0.75 ps step, so it costs one more nanosecond of the same
+  The run is the table's own, at its 0.5 ps step, so it costs one more nanosecond of the same
   transient.
 * The retimer hands the code to the lines at the clock edge itself (third MID edge for A and S,
   the next FB edge for B). From there each half-line counts a failure if an edge is still inside

@@ -91,7 +91,7 @@ then COARSE, then FINE. The controller has no pin that only a bench drives.
 
 The real-number model in `model/` has one SystemVerilog module a block, with edges as events at real times,
 and wraps the controller unchanged. Its parameters are fitted at each corner by the model bench from
-transistor runs at that corner: the line table (every coarse code at fine 0 and 63, 0.75 ps maximum step),
+transistor runs at that corner: the line table (every coarse code at fine 0 and 63, 0.5 ps maximum step),
 the receivers, the detector's zero crossing (with FB on a stand-in for the core's slow FB edge), dead zone, precharge time and decision delay, the LATE threshold,
 the divider and its decodes, the vote rank and the output buffer. The model keeps the circuit's latency: the
 lines take a new code on the third MID edge after UPDATE (B at the next FB edge), the detector decides a
