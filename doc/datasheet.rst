@@ -136,53 +136,60 @@ Binding rows
 ~~~~~~~~~~~~
 
 Rows of the specification and the project's own rows, from the whole ``.ci/run`` on a clean clone of
-revision 81f4a7e (2026-12-23). Delays in ps.
+revision 9260b4e (2026-12-24). Delays in ps.
 
 ===============================================  =====================  =======  ======  ======  =================================
 row                                              limit                  tt       ss      ff      run
 ===============================================  =====================  =======  ======  ======  =================================
-half-line delay, lowest code                     at most 45 ps          29.8     41.2    22.3    line bench, schematic
-half-line delay, highest code                    at least 110 ps        167.7    230.1   128.1   line bench, schematic
-coarse step, largest                             under 18.75 ps at ss            12.4            line bench, schematic
-fine full scale over a coarse step               1.3 to 1.5             1.43     1.49    1.32    line bench, schematic
-MID edge to the taps settled, 5.0 GHz            at most 50 ps at ss             40.5            line bench, schematic
+half-line delay, lowest code                     at most 45 ps          29.6     41.1    22.2    line bench, schematic
+half-line delay, highest code                    at least 110 ps        165.6    228.3   125.3   line bench, schematic
+coarse step, largest                             under 18.75 ps at ss            12.3            line bench, schematic
+fine full scale over a coarse step               1.3 to 1.5             1.43     1.47    1.36    line bench, schematic
+MID edge to the taps settled, 5.0 GHz            at most 50 ps at ss             40.4            line bench, schematic
 extra MID edges after a code load                0                      0        0       0       line bench, schematic
-line delay, 2 ps against 0.5 ps time step        at most 0.3 ps         1.24     0.84    1.47    line bench, schematic; missed (2)
+code moved at LATE's threshold: edges; runts     0; 0 at ss                      0; 0            line bench, schematic (2)
+line delay, 0.75 ps against 0.5 ps time step     at most 0.3 ps         0.17     0.11    0.22    line bench, schematic
 retimer settle after a load (QA)                 at most 50 ps          30.4     41.0    23.4    retimer bench, schematic
 retimer glitches; transparent while gated        0; 1                   0; 1     0; 1    0; 1    retimer bench, schematic
 LATE, HARM and divider checks                    1 each                 1        1       1       clocking bench, schematic
-vote change to capturing DIVCLK edge (least)     at least 100 ps        111.1    116.5   109.0   clocking bench, schematic (4)
-capturing DIVCLK edge to next vote change        at least 100 ps        1473.4   1457.3  1479.0  clocking bench, schematic (4)
-vote freshness                                   at least 20 ps         137.9    35.9    149.2   clocking bench, schematic (4)
+vote change to capturing DIVCLK edge (least)     at least 100 ps        111.1    116.3   109.2   clocking bench, schematic (4)
+capturing DIVCLK edge to next vote change        at least 100 ps        1472.6   1456.7  1478.1  clocking bench, schematic (4)
+vote freshness                                   at least 20 ps         137.9    32.8    149.2   clocking bench, schematic (4)
 detector dead zone                               at most 1 ps at ss              0.05            detector bench, schematic
 detector sign reach at 5.0 GHz                   at least 55 ps         70       70      70      detector bench, schematic
 PFD precharge time                               at most 45 ps at ss             37.8            detector bench, schematic
 SAFF clock after the later pulse end             at least 15 ps         27.9     22.4    32.7    detector bench, schematic
-quarter error from mismatch, 3 sigma, 8 seeds    at most 6 ps           3.32     3.31    3.47    mismatch bench, schematic (3)
-ripple jitter, slave and buffer, 4.0 GHz         at most 3 ps pp at ss           2.55            ripple bench, schematic
+quarter error from mismatch, 3 sigma, 8 seeds    at most 6 ps           3.31     3.31    3.47    mismatch bench, schematic (3)
+ripple jitter, slave and buffer, 4.0 GHz         at most 3 ps pp at ss           2.43            ripple bench, schematic
 lock from reset at 2.5 GHz, worst of 32 (µs)     at most 1.5 µs         0.189    0.189   0.189   model bench, model
 rates locked on the fundamental within 4 ps      6 of 6                 6        6       6       model bench, model
+quiet-line failures, 100 presets and changes     0                      3        164     3       model bench, model; missed (5)
+those 100 runs not locked within 4 ps            0                      0        0       0       model bench, model
+quarter error with LOCK high, 5% rate step       within ±4 ps           3.86     4.40    3.68    model bench, model; missed (5)
 closed loop locks after a 4 ps CLKB step         1                      1        1       1       loop bench, schematic (1)
-static quarter-phase error at 4.0 GHz            within ±4 ps           -1.25    -2.04   -0.80   loop bench, schematic (1)
-analog power at 4.0 GHz (mW)                     at most 2 mW at tt     0.409                    loop bench, schematic
-model against transistors, settling (%)          within ±20%            0.13                     loop bench, model and schematic
+static quarter-phase error at 4.0 GHz            within ±4 ps           -1.27    -2.18   -0.80   loop bench, schematic (1)
+analog power at 4.0 GHz (mW)                     at most 2 mW at tt     0.400                    loop bench, schematic
+model against transistors, settling (%)          within ±20%            9.3                      loop bench, model and schematic
 cycles in which lines A and S differ             0                      0        0       0       loop bench, schematic
 logic bench failures; failure flagged; unknowns  0; 1; 0                0; 1; 0                  logic bench, RTL and model
 ===============================================  =====================  =======  ======  ======  =================================
 
-(1) The whole transistor loop at tt. At ss and ff the specification's two-run fallback: the model settles
-from the step, and transistor runs hold the model's final code pair and check that EARLY brackets the lock
-point; the quarter error there is the transistor slave's at that pair.
+(1) The whole transistor loop at tt gives the lock. At ss and ff the specification's two-run fallback: the
+model settles from the step, and transistor runs hold the model's final code pair and check that EARLY
+brackets the lock point. At every corner the quarter error is the transistor slave's at the bracketing
+pair, with the code held at a 0.75 ps maximum step (at tt after the whole loop, from its final pair).
 
-(2) The line's time-step check is missed: the delay moves by 0.8 to 1.5 ps between a 2 ps and a 0.5 ps
-maximum step. A loop run at 1 ps moved the quarter error by 0.13 ps, and CI keeps 2 ps for run time. The
-item is listed in ``signoff/pending``.
+(2) At ss and 5.0 GHz, a code moved through the retimer with the master at LATE's threshold, counted on
+MID, FB and SQ (finding R30 of the design review).
 
-(3) The eight CI seeds. ``make mismatch`` (forty seeds at 7c5513b, whose mismatch cells and benches are
-those of 81f4a7e) gives 2.87, 3.54 and 2.80 ps at tt, ss and ff.
+(3) The eight CI seeds. ``make mismatch`` (forty seeds at 7c5513b) gave 2.87, 3.54 and 2.80 ps at tt, ss
+and ff. The fine loads' capacitors have been 3% smaller since, and the forty-seed run has not been repeated.
 
 (4) Least over 2.5, 4.0 and 5.0 GHz, at the controller's flops with the routed controller's clock latency.
 Freshness is the lesser of UPDATE to MID and EARLY settled to the rank's CLKI edge.
+
+(5) Missed after three recorded attempts each, and listed in ``signoff/pending`` with the cause (design
+notes on the model scenarios and on the quarter error at the first vote after a rate step).
 
 
 Stretch rows
@@ -195,7 +202,7 @@ the noise budget):
 ==============================  ======  ======  ======  ==========================
 figure                          tt      ss      ff      run
 ==============================  ======  ======  ======  ==========================
-slave path random jitter (ps)   0.192   0.319   0.129   noise bench, schematic
+slave path random jitter (ps)   0.191   0.320   0.130   noise bench, schematic
 ==============================  ======  ======  ======  ==========================
 
 At ss the estimate misses 0.3 ps. The slave's and the buffer's input stages give the most, and no change
@@ -205,8 +212,8 @@ Doubled wire and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With every wire load doubled (the specification's stretch row), ``make wire2`` and ``make loop-wire2`` on
-2026-12-22 with the circuits of revision 19816a0, schematic; the circuits that those rows read have not
-changed since. Binding rows, worst corner:
+2026-12-22 with the circuits of revision 19816a0, schematic. The fine loads' capacitors have been 3% smaller
+since a78ba18, and these runs have not been repeated. Binding rows, worst corner:
 
 =====================================  ===================  ===================================  ====
 row                                    limit                doubled wire                         met
@@ -243,10 +250,10 @@ figure                                 limit               result
 route violations                       0                   0
 DIVCLK period (ps)                     at most 1600        1600
 derate (%)                             at least 5          5
-setup slack, slow (ps)                 at least 0          225.29
-hold slack, slow (ps)                  at least 0          55.68
-setup slack, fast (ps)                 at least 0          774.44
-hold slack, fast (ps)                  at least 0          14.86
+setup slack, slow (ps)                 at least 0          21.70
+hold slack, slow (ps)                  at least 0          44.39
+setup slack, fast (ps)                 at least 0          38.00
+hold slack, fast (ps)                  at least 0          8.95
 =====================================  ==================  ==========
 
 ORFS stops before ``make lvs``, which fails as installed. The layout is not extracted back into the
@@ -258,8 +265,8 @@ Area
 =====================================  ==========  =====================================================
 part                                   area (µm²)  method
 =====================================  ==========  =====================================================
-controller, die                        321.0       flow bench, routed layout
-controller, standard cells             102.6       flow bench, routed layout (812 logic cells; fill, taps and ties left out)
+controller, die                        377.8       flow bench, routed layout
+controller, standard cells             122.5       flow bench, routed layout (959 logic cells; fill, taps and ties left out)
 analog core, estimate                  88.21       area bench at ss (1ae46ba), from the schematic's devices
 =====================================  ==========  =====================================================
 
@@ -277,12 +284,12 @@ Plots
 
 .. figure:: tuning_curve.png
 
-   Half-line delay against coarse code at fine 0, tt, ss and ff (line bench, schematic, CI run of 81f4a7e).
+   Half-line delay against coarse code at fine 0, tt, ss and ff (line bench, schematic, CI run of 9260b4e).
 
 .. figure:: lock_transient.png
 
    Closed loop on transistors at tt and 4.0 GHz after a 4 ps step of CLKB: the code and the quarter error
-   at each vote, LOCK high shaded (loop bench, schematic, CI run of 81f4a7e).
+   at each vote, LOCK high shaded (loop bench, schematic, CI run of 9260b4e).
 
 .. figure:: detector_characteristic.png
 
@@ -291,12 +298,13 @@ Plots
 
 .. figure:: jitter_by_source.png
 
-   Random jitter of the slave path by source at tt, ss and ff (noise bench, schematic, one ``signoff sim``
-   run a corner with the circuits of 289200a, drawn as ``make noise-plot`` draws it). An estimate from device noise and sensitivity, not a noise simulation.
+   Random jitter of the slave path by source at tt, ss and ff (noise bench, schematic, CI run of 9260b4e,
+   drawn as ``make noise-plot`` draws it). An estimate from device noise and sensitivity, not a noise simulation.
 
 Open items
 ----------
 
-The items not yet met are listed in ``signoff/pending``, which CI prints. The chief ones are the
-quarter-phase error added by mismatch over forty seeds, the doubled-wire stretch rows and the line's
-time-step check.
+The items not yet met are listed in ``signoff/pending``, which CI prints. The chief ones are the model's
+quiet-line count and its quarter error after a 5% rate step at ss, each missed after three recorded
+attempts, the doubled-wire stretch row, the fine full scale at the crossings and the slave's random jitter
+at ss (a stretch row).

@@ -358,8 +358,9 @@ they still miss is listed in ``signoff/pending``. R26 belongs to the doubled wir
        read.
      - CPU table of the design note on CI run time: 10,276 CPU s for the whole clean-clone run of
        7c5513b, under the 11,000 s budget; 12,799 s at ca3ab4f and 11,842 s at 81f4a7e, after the
-       model and loop benches came to share one fit a corner and the ff fallback to two held runs.
-       Still over the budget (``ci_cpu_budget`` in ``signoff/pending``).
+       model and loop benches came to share one fit a corner and the ff fallback to two held runs;
+       20,200 s and 173 minutes on two cores at 9260b4e, after the line rows moved to 0.75 ps and the
+       held quarter-error runs to every corner. Over the budget and over CI's 120 minutes (``ci_cpu_budget`` in ``signoff/pending``).
    * - R30
      - The restart rule leaves a band where codes move in a short quiet window. At ss and 5.0 GHz the
        taps settle 40.8 ps after MID, so the window closes with the master about 19 ps long, while LATE

@@ -322,3 +322,109 @@ Cuts not yet made, largest first: the tt loop's 19 ns before the step (about 700
 in the model's step scenario as well, and the register writes there could be packed closer); the
 noise bench's 288 kicks a corner (about 320 s a corner, for a stretch row); the mismatch bench's
 seven nominal line runs a corner that find the lock code (about 100 s a corner).
+
+Line rows at 0.75 ps and the model as built
+-------------------------------------------
+
+Since 81f4a7e the benches do more work a corner for the rows of findings R20, R23, R24 and R30. The
+line bench reads every delay at 0.75 ps and checks that step against two runs at 0.5 ps. The loop
+bench reads the static quarter error from held runs at 0.75 ps at every corner, tt included. The
+model's fit finds the detector's balance on the core's FB edge at 4.0 GHz and EARLY's settling and the
+blind rule at 5.0 GHz, and reads the taps' settling in its line table run. The model bench runs 100
+preset and rate-change scenarios, the line bench moves a code in the quiet-window band at ss, and the
+retimer bench sweeps a code past its closing latches.
+
+With the whole ss loop in CI, a two-core run of 0be4170 (``taskset`` on two of the eight cores, other
+runs on the rest) had used 10,496 CPU s after 89 minutes. The tt and ss loops were still running, and
+the ff loop, the noise, clocking, retimer, divider, logic and flow benches and the faults had not
+started, so the run was stopped and CI went back to the fallback at ss (``loop_whole_ss`` in
+``signoff/pending``).
+
+At fbd33c6, with the fallback at ss, a clean-clone run on six cores and one on two cores ran side by
+side on 2026-12-24 and were both stopped early. The six-core run had counted 15,615 CPU s after 51
+minutes, with the loop bench's held runs, the flow and the faults still to come. The two-core run had
+counted about 5,400 s after 48 minutes. CPU seconds of each bench and corner in the six-core run when
+it was stopped, from the ``/proc`` sampler:
+
+==========  ======  ======  ======  ========================================================
+bench       tt      ss      ff      notes
+==========  ======  ======  ======  ========================================================
+line        811     1,182   816     every delay at 0.75 ps, two runs at 0.5 ps
+loop        1,223   1,150   965     stopped: tt in its whole loop, ss and ff in held runs
+model       819     864     836     the fit at every corner, of which the detector part
+                                    takes 420 to 470 s and the line table 310 to 380 s
+mismatch    746     771     599     eight seeds
+detector    331     668     354     two rates at ss
+noise       388     419     410
+clocking    353     295     231     stopped before its end
+retimer     240     216     232     with the hold sweep
+ripple              433
+divider     71      66      61
+==========  ======  ======  ======  ========================================================
+
+Eight jobs at once slow each other down here. The line bench at tt, the same work in both runs, took
+811 CPU s in the six-core run and 507 s in the two-core run of 9260b4e below, which had the
+machine to itself.
+
+Two changes followed. Neither moves a figure, because each part is the same simulation wherever it
+runs:
+
+* Each part of the model's fit (the line, the clocking and the detector) is stored under a key of the
+  cells that it simulates, with the decks, the circuit files that they include and the scripts. The
+  fault ``fine_metal_grounded`` patches the half-line alone, so its model runs read the clocking and
+  detector parts from the clean run's fits and simulate only the line part again.
+* The model and loop benches at one corner take the parts between them. A bench leaves a part that
+  the other is fitting until it has done the rest, so on two cores the loop bench no longer waits idle
+  for a whole fit.
+
+The model's line table at 0.75 ps in place of 0.5 ps was tried as a third cut and dropped, because at ss
+ngspice stopped it with "timestep too small" at 1.53 ns (``signoff sim signoff/strobe.toml model
+--corner ss``).
+
+The whole ``.ci/run`` of 9260b4e on a clean clone with ``../shared`` beside it and an empty HOME ran on
+two cores (``taskset``, the other six cores idle) on 2026-12-24: exit 0, SIGNOFF OPEN (46 of 48
+specification items, the open ``model_quiet_line`` and ``model_rate_step_error`` failed; four faults
+caught). It took 173 minutes and 20,200 CPU seconds (GNU time: 20,130 s user, 69 s system). That is
+over the 120 minutes in which a CI run on two cores must land, and over the project's 11,000 CPU
+seconds (``ci_cpu_budget`` in ``signoff/pending``). In the fault's model runs the clocking and detector
+parts were read from the clean run at every corner (``fit_parts_reused = 2``), and the fault was caught
+as before (``rates_locked`` 4, 2 and 3 at tt, ss and ff).
+
+CPU seconds of each bench and corner in that run, from the ``/proc`` sampler (it does not catch the
+logic and flow benches nor the flow's fault, and its sum is 18,351 s):
+
+==========  ======  ======  ======  =======================================================
+bench       tt      ss      ff      notes
+==========  ======  ======  ======  =======================================================
+loop        3,765   1,451   944     tt whole loop 2,838 s for 55.3 ns, then a 0.75 ps preset
+                                    run and two held runs; ss four held runs, ff two
+line        507     807     562
+model       755     760     707     the fit at every corner, parts shared with the loop bench
+mismatch    521     607     569     eight seeds
+clocking    534     480     509
+detector    277     546     286     two rates at ss
+noise       378     368     404
+retimer     214     206     251     with the hold sweep
+ripple              398
+divider     82      102     102
+==========  ======  ======  ======  =======================================================
+
+The faults took 965 s (``fine_metal_grounded``, the line part of the fit at three corners, one after
+another) and 226 s (``divider_stage_skipped``).
+
+The run is long for two reasons. The work has grown to about 20,000 CPU s, and the tt loop bench is one
+process of 3,778 CPU s that cannot start before the fit at tt, so even with more cores the run lasts at
+least that long plus the faults. The whole tt loop took 2,838 CPU s for 55.3 ns here, against 1,626 s
+for 50.3 ns in an earlier ``make lock`` on a fresh clone; the second core was busy throughout, and the
+same benches took 8 to 60 % more CPU with eight jobs on the machine than with two, so the per-process
+speed depends on what else runs. Cuts not yet made, largest first:
+
+* The ss fallback makes four held runs (about 320 CPU s each), because the model settles two codes
+  below the transistors' lock point there (detector edge offset in ``signoff/pending``). A model that
+  balanced where the core does would save two.
+* The tt held runs and the 0.75 ps preset run after the whole loop (about 850 s) could start while the
+  whole loop runs, from a pair predicted by the model, if the bench ran them in a second process; that
+  shortens the run, not its CPU.
+* The fault's three model runs run one after another in the fault phase (965 s), and only the line
+  part of the fit changes under it.
+* The retimer's hold sweep (about 100 s a corner) feeds no row and could become a make target.

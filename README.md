@@ -105,67 +105,76 @@ than two coarse steps from half a period.
 
 The datasheet (`doc/datasheet.rst`) gathers operation, ports, registers, results, area and plots.
 
-The last whole `.ci/run`, on a clean clone of 81f4a7e (2026-12-23) with `../shared` beside it and an empty
-HOME, passed (exit 0) with SIGNOFF OPEN: 42 of 43 specification items passed, the one failed item being the
-open `line_time_step`, and all four faults were caught. It took 58.9 minutes and 11,842 CPU seconds on eight
-cores, over the project's 11,000 (`ci_cpu_budget` in `signoff/pending`); the CPU of each bench is in the
-design note on CI run time. The table gives that run's figures except where a row names another run.
-"Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the ASAP7 models, wire
-loads and ideal passives through the corner's spread; nothing is laid out. "Model" means the real-number
-model in `model/`, fitted at that corner by transistor runs at that corner. Corners are tt (0.70 V, 25 C),
-ss (0.665 V, 125 C) and ff (0.735 V, -40 C).
+The last whole `.ci/run`, on a clean clone of 9260b4e (2026-12-24) with `../shared` beside it and an empty
+HOME, ran on two cores (`taskset`, the other six idle) and passed (exit 0) with SIGNOFF OPEN: 46 of 48 specification items passed, the two failed items being the
+open `model_quiet_line` and `model_rate_step_error`, and all four faults were caught. It took 173 minutes and
+20,200 CPU seconds (GNU time), over both the 120 minutes in which a CI run must land on two cores and the
+project's 11,000 CPU seconds (`ci_cpu_budget` in `signoff/pending`). No whole run of this revision was made on
+eight cores. The tt loop bench alone used 3,778 CPU s as one process, after the fit at tt and before the
+faults, so more cores shorten the run only down to about 80 minutes by that path. The CPU of
+each bench is in the design note on CI run time. The table gives that run's figures except where a row names another
+run. "Schematic" means the hand-written circuits in `circuits/` simulated in ngspice with the ASAP7 models,
+wire loads and ideal passives through the corner's spread; nothing is laid out. "Model" means the
+real-number model in `model/`, fitted at that corner by transistor runs at that corner. Corners are tt
+(0.70 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| half-line delay, lowest code | at most 45 ps | 29.8 | 41.2 | 22.3 | line bench, schematic |
-| half-line delay, highest code | at least 110 ps | 167.7 | 230.1 | 128.1 | line bench, schematic |
-| coarse step (largest) | under 18.75 ps at ss | | 12.4 | | line bench, schematic |
-| fine full scale over a coarse step | 1.3 to 1.5 | 1.43 | 1.49 | 1.32 | line bench, schematic |
-| MID edge to the taps settled, 5.0 GHz | at most 50 ps at ss | | 40.5 | | line bench, schematic |
+| half-line delay, lowest code | at most 45 ps | 29.6 | 41.1 | 22.2 | line bench, schematic |
+| half-line delay, highest code | at least 110 ps | 165.6 | 228.3 | 125.3 | line bench, schematic |
+| coarse step (largest) | under 18.75 ps at ss | | 12.3 | | line bench, schematic |
+| fine full scale over a coarse step | 1.3 to 1.5 | 1.43 | 1.47 | 1.36 | line bench, schematic |
+| MID edge to the taps settled, 5.0 GHz | at most 50 ps at ss | | 40.4 | | line bench, schematic |
 | extra MID edges after a code load | 0 | 0 | 0 | 0 | line bench, schematic |
-| line delay, 2 ps against 0.5 ps maximum step | at most 0.3 ps | 1.24 | 0.84 | 1.47 | line bench, schematic; missed, open |
+| code moved with the master at LATE's threshold, 5.0 GHz: extra edges, runts | 0, 0 at ss | | 0, 0 | | line bench, schematic |
+| line delay, 0.75 ps against 0.5 ps maximum step | at most 0.3 ps | 0.17 | 0.11 | 0.22 | line bench, schematic |
 | retimer settle after a load (QA) | at most 50 ps | 30.4 | 41.0 | 23.4 | retimer bench, schematic |
 | detector dead zone | at most 1 ps at ss | | 0.05 | | detector bench, schematic, smallest swept error |
 | detector sign reach at 5.0 GHz | at least 55 ps | 70 | 70 | 70 | detector bench, schematic |
 | PFD precharge time | at most 45 ps at ss | | 37.8 | | detector bench, schematic |
 | SAFF clock after the later pulse end | at least 15 ps | 27.9 | 22.4 | 32.7 | detector bench, schematic |
-| vote change to the capturing DIVCLK edge, least over 2.5, 4.0, 5.0 GHz | at least 100 ps | 111.1 | 116.5 | 109.0 | clocking bench, schematic, with the routed controller's clock latency |
-| capturing DIVCLK edge to the next vote change | at least 100 ps | 1473.4 | 1457.3 | 1479.0 | clocking bench, schematic |
-| vote freshness (UPDATE to MID, EARLY to the rank) | at least 20 ps | 137.9 | 35.9 | 149.2 | clocking bench, schematic |
-| quarter error added by mismatch, 3 sigma, 8 seeds | at most 6 ps | 3.32 | 3.31 | 3.47 | mismatch bench, schematic (forty seeds below) |
-| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.55 | | ripple bench, schematic |
+| vote change to the capturing DIVCLK edge, least over 2.5, 4.0, 5.0 GHz | at least 100 ps | 111.1 | 116.3 | 109.2 | clocking bench, schematic, with the routed controller's clock latency |
+| capturing DIVCLK edge to the next vote change | at least 100 ps | 1472.6 | 1456.7 | 1478.1 | clocking bench, schematic |
+| vote freshness (UPDATE to MID, EARLY to the rank) | at least 20 ps | 137.9 | 32.8 | 149.2 | clocking bench, schematic |
+| quarter error added by mismatch, 3 sigma, 8 seeds | at most 6 ps | 3.31 | 3.31 | 3.47 | mismatch bench, schematic (forty seeds below) |
+| ripple jitter, slave and buffer, 4.0 GHz | at most 3 ps pp at ss | | 2.43 | | ripple bench, schematic |
 | lock from reset at 2.5 GHz, worst of 32 starts | at most 1.5 us | 0.189 | 0.189 | 0.189 | model bench, model |
 | rates locked on the fundamental within 4 ps | 6 of 6 | 6 | 6 | 6 | model bench, model |
+| quiet-line assertion failures over 100 presets and rate changes | 0 | 3 | 164 | 3 | model bench, model; missed, pending |
+| of those 100 runs, not locked on the fundamental within 4 ps | 0 | 0 | 0 | 0 | model bench, model |
+| quarter error with LOCK high after a 5% rate step | within 4 ps | 3.86 | 4.40 | 3.68 | model bench, model; missed at ss, pending |
 | closed loop locks after a 4 ps CLKB step | 1 | 1 | 1 | 1 | loop bench: tt whole loop on schematic; ss and ff model settling run and schematic lock-point runs |
-| static quarter-phase error at 4.0 GHz | within 4 ps | -1.25 | -2.04 | -0.80 | loop bench, schematic (tt whole loop; ss and ff slave at the bracketing pair) |
-| analog power at 4.0 GHz | at most 2 mW at tt | 0.409 | | | loop bench, schematic |
-| model against transistors, settling after the 4 ps step | within 20% | 0.13 | | | loop bench, model and schematic |
+| static quarter-phase error at 4.0 GHz | within 4 ps | -1.27 | -2.18 | -0.80 | loop bench, schematic, the slave with the code held at the bracketing pair, 0.75 ps step |
+| analog power at 4.0 GHz | at most 2 mW at tt | 0.400 | | | loop bench, schematic |
+| model against transistors, settling after the 4 ps step | within 20% | 9.3 | | | loop bench, model and schematic |
 | cycles in which lines A and S differ | 0 | 0 | 0 | 0 | loop bench, schematic |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench, RTL around the model (no corner) |
 | controller: route violations, DIVCLK period, derate | 0, at most 1600 ps, at least 5% | 0, 1600, 5 | | | flow bench, routed layout (no corner) |
-| controller: setup and hold slack at the library's slow corner | at least 0 | 33.34, 44.26 ps | | | flow bench, routed layout |
-| controller: setup and hold slack at the library's fast corner | at least 0 | 38.95, 8.65 ps | | | flow bench, routed layout |
-| random jitter added by the slave path (stretch) | at most 0.3 ps rms | 0.192 | 0.319 | 0.129 | noise bench, schematic, an estimate from device noise and sensitivity |
+| controller: setup and hold slack at the library's slow corner | at least 0 | 21.70, 44.39 ps | | | flow bench, routed layout |
+| controller: setup and hold slack at the library's fast corner | at least 0 | 38.00, 8.95 ps | | | flow bench, routed layout |
+| random jitter added by the slave path (stretch) | at most 0.3 ps rms | 0.191 | 0.320 | 0.130 | noise bench, schematic, an estimate from device noise and sensitivity |
 
-In that run the tt loop and the model settle on the same pair, 223/224. The ss fallback brackets its lock
-point on 91/92, two moves from the model's 89/90, and the ff fallback on the model's own pair, 393/394, in
-two held runs; before the loop deck loaded the controller's pins, the ff bracket mixed trap and Gear runs
-and read 389/390 (design note on the unloaded controller pins). The line's time-step check
-(`line_time_step`) is missed, and the noise estimate misses the stretch row at ss; both are listed in
-`signoff/pending`. The four [[fault]] entries, all caught: the vote rule without LATE (logic bench), a
-divider stage clocked from the wrong toggle (divider bench), the fine loads' metal part grounded (model
-bench's rates row) and the DIVCLK period in the flow's constraints set for the slowest rate (flow bench's
-period row). `doc/lock_transient.png` and `doc/tuning_curve.png` were redrawn from this run's tt loop and line
-folders.
+In that run the whole tt loop settles on 224/225 and the model on 223/224, one code apart, so the
+agreement is printed (the model settles 9.3% later). The held runs at 0.75 ps bracket the tt lock point on
+226/227, the loop's pair moved by the two codes that the preset runs at the two steps predict. The ss
+fallback brackets its lock point on 92/93, two moves from the model's 90/91, in four held runs, and the ff
+fallback on the model's own pair, 400/401, in two (design note on where the model balances). The quiet-line count and the rate-step error at ss are missed after three recorded attempts each,
+and the noise estimate misses the stretch row at ss; all three are listed in `signoff/pending`. The four
+[[fault]] entries, all caught: the vote rule without LATE (logic bench), a divider stage clocked from the
+wrong toggle (divider bench), the fine loads' metal part grounded (model bench's rates row) and the DIVCLK
+period in the flow's constraints set for the slowest rate (flow bench's period row).
+`doc/lock_transient.png`, `doc/tuning_curve.png` and `doc/jitter_by_source.png` were redrawn from this run's
+tt loop, line and noise folders.
 
 Release run: `signoff run signoff/strobe.toml --release`, once, on the clean clone of 289200a on
 2026-12-22, printed `FAIL  spec  36 of 37 items passed`, `fail line_time_step: 1.4696 ps (at most 0.3) at ff`
 (the open row), `PASS  faults  4 of 4 items passed`, `PASS  lock`, and as its last line
 `SIGNOFF FAIL strobe (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals`, exit 1. A release takes nothing open, so no release is cut while the
-time-step row stands in `signoff/pending`.
+reference, rebuilt, goals`, exit 1. The time-step row has been met since, but a release takes nothing
+open, so no release is cut while `strobe:spec:model_quiet_line` and `strobe:spec:model_rate_step_error`
+stand in `signoff/pending`. No release run has been made since 289200a.
 
-Controller area from the flow: die 321.0 µm², 102.6 µm² of 812 logic cells. Analog core, estimated from
+Controller area from the flow: die 377.8 µm², 122.5 µm² of 959 logic cells. Analog core, estimated from
 its devices on the kit's grid (`make area`, ss, revision 1ae46ba): 88.21 µm², of which 44.10 µm² are devices
 and the rest an assumed factor of two for wiring (design note on the core's area).
 
@@ -177,7 +186,8 @@ bench; Gear read the master 1.7 ps longer at the same code (design note on the u
 
 Doubled wire (cwire = 0.3 fF on every local net), `make wire2` and `make loop-wire2` on 2026-12-22 with the
 circuits of revision 19816a0, schematic (the detector and clocking benches ran before that commit on the
-same detector and clocking circuits). Binding rows only, worst corner where a row holds at every corner:
+same detector and clocking circuits). The fine loads' capacitors have been 3% smaller since a78ba18, and these
+runs have not been repeated. Binding rows only, worst corner where a row holds at every corner:
 
 | row | limit | doubled wire | met |
 |---|---|---|---|
