@@ -6,7 +6,7 @@ What was seen
 
 The model's detector gave the wrong sign for a lagging FB that fell less than the PFD's
 precharge time before REF rose. At ss that was 32.6 ps, so at 5.0 GHz every lag above 67 ps read
-as a lead. The detector bench decides every error up to 70 ps right at 5.0 GHz at every corner,
+as FB ahead of REF. The detector bench decides every error up to 70 ps right at 5.0 GHz at every corner,
 so the model was wrong where the transistors are right.
 
 The rule had been kept for the logic bench. Its planted fault (the vote rule leaving out LATE)
@@ -50,7 +50,7 @@ The LATE fault
 --------------
 
 With the fitted rule the model's detector is wrong only for a master between T less
-``detector_blind_ps`` and T. Above T the lead that FB shows at the next REF edge has the wrong
+``detector_blind_ps`` and T. Above T the way FB lies ahead of the next REF edge has the wrong
 sign by nature, and HARM reads 1 there. So without LATE in the vote the model goes wrong only if
 a search trial puts the master in those last few ps below one period.
 
