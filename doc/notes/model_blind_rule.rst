@@ -50,7 +50,7 @@ The LATE fault
 --------------
 
 With the fitted rule the model's detector is wrong only for a master between T less
-``detector_blind_ps`` and T. Above T the way FB lies ahead of the next REF edge has the wrong
+``detector_blind_ps`` and T. Above T, FB comes ahead of the next REF edge, which gives the wrong
 sign by nature, and HARM reads 1 there. So without LATE in the vote the model goes wrong only if
 a search trial puts the master in those last few ps below one period.
 
