@@ -420,3 +420,9 @@ def test_fit_cells_are_the_model_benchs():
     config = tomllib.loads((Path(fit.ROOT) / "signoff/strobe.toml").read_text())
     cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
     assert sorted(fit.FIT_CELLS) == sorted(cells)
+
+
+def test_every_fitted_cell_is_in_a_part_key():
+    # a cell in no part's key could be patched by a fault and still be read from the clean run's fits
+    keyed = {cell for _, cells in fit.PARTS.values() for cell in cells}
+    assert set(fit.FIT_CELLS) <= keyed
