@@ -169,7 +169,7 @@ quarter error with LOCK high, 5% rate step       within ±4 ps           3.86   
 closed loop locks after a 4 ps CLKB step         1                      1        1       1       loop bench, schematic (1)
 static quarter-phase error at 4.0 GHz            within ±4 ps           -1.27    -2.18   -0.80   loop bench, schematic (1)
 analog power at 4.0 GHz (mW)                     at most 2 mW at tt     0.400                    loop bench, schematic
-model against transistors, settling (%)          within ±20%            9.3                      loop bench, model and schematic
+model against transistors, settling (%)          within ±20%            9.3                      loop bench, model and schematic (6)
 cycles in which lines A and S differ             0                      0        0       0       loop bench, schematic
 logic bench failures; failure flagged; unknowns  0; 1; 0                0; 1; 0                  logic bench, RTL and model
 ===============================================  =====================  =======  ======  ======  =================================
@@ -190,6 +190,13 @@ Freshness is the lesser of UPDATE to MID and EARLY settled to the rank's CLKI ed
 
 (5) Missed after three recorded attempts each, and listed in ``signoff/pending`` with the cause (design
 notes on the model scenarios and on the quarter error at the first vote after a rate step).
+
+(6) CI judges this row at tt alone. ``make loop-corners`` at revision 973d45c (2026-12-24, model and
+schematic) misses it at ss: after the 4 ps step the model settles in 19.97 ns on 89/90 and the whole
+transistor loop in 14.94 ns on 91/92, +34% against the specification's 20%. The cause is the detector's
+edge offset, which the model's fit reads two codes low (``detector_edge_offset`` in ``signoff/pending``).
+The loop bench prints no agreement when the two pairs are more than a code apart. At ff the same run
+gives +7.27% (met).
 
 
 Stretch rows
@@ -306,5 +313,6 @@ Open items
 
 The items not yet met are listed in ``signoff/pending``, which CI prints. The chief ones are the model's
 quiet-line count and its quarter error after a 5% rate step at ss, each missed after three recorded
-attempts, the doubled-wire stretch row, the fine full scale at the crossings and the slave's random jitter
-at ss (a stretch row).
+attempts, the model's settling agreement with the transistors at ss (+34% against 20%,
+``make loop-corners`` at 973d45c, footnote 6), the doubled-wire stretch row, the fine full scale at the
+crossings and the slave's random jitter at ss (a stretch row).

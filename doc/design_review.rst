@@ -373,3 +373,9 @@ they still miss is listed in ``signoff/pending``. R26 belongs to the doubled wir
      - Rows ``line_band_extra_edges`` and ``line_band_runts`` at ss: 0 and 0 (line bench). The model
        still counts 53 failures in the band at ss (``model_quiet_line``, listed in
        ``signoff/pending``).
+   * - R31
+     - The documents called the ss settling agreement unprinted; it misses: +34% (``make loop-corners`` at
+       973d45c).
+     - low
+     - Pending list, README and datasheet say missed.
+     - ``model_agreement_corners`` in ``signoff/pending``.

@@ -235,14 +235,16 @@ are listed in `signoff/pending`.
 
 `make loop-corners` ran the whole transistor loop at ss and ff on 2026-12-24 at revision 973d45c (schematic,
 the loop at a 2 ps maximum step, the quarter error from the slave over the last votes at that step). The target
-exited with an error, because the ss agreement is not printed when the pairs differ:
+exited with an error, because the ss agreement is not printed when the pairs differ. The ss figure below
+compares the two settling times of the table, and misses the specification's 20% (`model_agreement_corners`
+in `signoff/pending`):
 
 | figure | ss | ff |
 |---|---|---|
 | locked | 1 | 1 |
 | transistor pair, settling after the step | 91/92, 14.94 ns | 394/395, 27.91 ns |
 | model pair, settling after the step | 89/90, 19.97 ns | 393/394, 29.94 ns |
-| model against transistors, settling | none (pairs two codes apart) | +7.27% (met) |
+| model against transistors, settling | +34%, missed (pairs two codes apart) | +7.27% (met) |
 | quarter error, 2 ps step | -2.06 ps | -0.67 ps |
 | analog power | 0.356 mW | 0.474 mW |
 | loop CPU, simulated time | 1,674 s, 50.27 ns | 2,344 s, 63.25 ns |
