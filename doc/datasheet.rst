@@ -195,8 +195,7 @@ notes on the model scenarios and on the quarter error at the first vote after a 
 schematic) misses it at ss: after the 4 ps step the model settles in 19.97 ns on 89/90 and the whole
 transistor loop in 14.94 ns on 91/92, +34% against the specification's 20%. The cause is the detector's
 edge offset, which the model's fit reads two codes low (``detector_edge_offset`` in ``signoff/pending``).
-The loop bench prints no agreement when the two pairs are more than a code apart. At ff the same run
-gives +7.27% (met).
+At ff the same run gives +7.27% (met).
 
 
 Stretch rows

@@ -237,7 +237,9 @@ are listed in `signoff/pending`.
 the loop at a 2 ps maximum step, the quarter error from the slave over the last votes at that step). The target
 exited with an error, because the ss agreement is not printed when the pairs differ. The ss figure below
 compares the two settling times of the table, and misses the specification's 20% (`model_agreement_corners`
-in `signoff/pending`):
+in `signoff/pending`). At c98d8e8 the whole ss loop ran again and applied no preset, because the transistor
+divider at ss comes up at a DIVCLK phase that the bench's register writes miss, so it gave no figure
+(`loop_preset_divclk_phase` in `signoff/pending`); the table keeps 973d45c's figures:
 
 | figure | ss | ff |
 |---|---|---|
